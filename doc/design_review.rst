@@ -1,0 +1,188 @@
+=============
+Design review
+=============
+
+utcorr characterises the interdependent setup and hold of ASAP7 sequential
+cells in ngspice, writes them into Liberty, SDF and Verilog, and checks the
+written views and a timed register-to-register path. Its design was examined
+for failures before any part was built. Each finding is kept here with the
+test or run that covers it, and a high finding needs that test or run in the
+part that builds it.
+
+
+1 Findings
+==========
+
+The table below lists the findings DR-1 to DR-11 with their covering tests
+and runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - DR-1
+     - Yosys 0.69 stops on a specparam declaration inside a specify block
+       and on the notifier argument of $setuphold, so the Verilog models
+       cannot be read for the view comparison.
+     - high
+     - The specify block is read by the project's own reader, which accepts
+       exactly the forms that the writer emits and knows the argument order
+       of each system task. Icarus compiles every model.
+     - Comes with the Verilog reader of the view comparison.
+   * - DR-2
+     - A contour's setup and hold belong to opposite data edges. Paired on
+       one edge, the hold of DFFHQNx2_ASAP7_75t_R at tt and 40 ps slews is
+       wrong by about 20.7 ps.
+     - high
+     - One mapping of each contour to its table positions is used by every
+       writer (utcorr architecture, section 4.1).
+     - tests/test_mapping.py (the mapping of the contour to table positions)
+       and signoff's arcs check on the contour variant in CI.
+   * - DR-3
+     - Two flip-flops at three corners on the 3 by 3 slew grid needed 49 to
+       101 minutes of characterisation against 20 minutes budgeted.
+     - high
+     - The CI sample holds DFFHQNx2_ASAP7_75t_R at three corners and two
+       combinational cells. Searches are seeded and use secant steps to
+       average 6 runs, and the budget counts runs.
+     - The CI log prints runs and minutes for every stage (.ci/run), kept in
+       reports/ci-sample.txt.
+   * - DR-4
+     - Own accuracy gates written as signoff spec rows must hold at every
+       corner, which the CI sample cannot meet. A row added to the locked
+       limits by a landing makes the project's copy differ from the lock.
+     - high
+     - The replay, monotonicity and path gates are own CI checks, run at tt
+       on the sample and at every corner in the full run. Locked files
+       change only at a review.
+     - Comes with the contour replay and the path gates.
+   * - DR-5
+     - The pessimism figure mixed one design-wide failing period with
+       per-path STA periods, and its sign was fixed before any run.
+     - medium
+     - A failing period is found for each capturing register, and three
+       timings are compared (independent values, library point, own point).
+     - Comes with the path report.
+   * - DR-6
+     - A data pulse shorter than its ramps was simulated as another
+       waveform. ngspice gave only a warning, and the falling 50% crossing
+       came 85 ps later than labelled.
+     - high
+     - A pulse is the sum of its two ramps with strictly increasing PWL
+       times. A pulse that never crosses 50% is decided as not captured
+       without a run, and every source or model warning is an error.
+     - tests/test_stimulus.py (an overlapping pulse whose 50% crossings lie
+       where they are labelled, and a pulse with s + h at or below zero
+       decided as not captured without a run) and tests/test_session.py (a
+       source warning raises).
+   * - DR-7
+     - A run that never captures, which every search needs as its failing
+       end, was raised as an error.
+     - high
+     - A run has four outcomes (pass, late, not captured, error), and only
+       an error stops a search. A predicted bracket is widened at most four
+       times.
+     - tests/test_search.py (a failing skew gives "not captured", and a
+       bracket that never holds raises after four widenings).
+   * - DR-8
+     - Recovery and removal traced as the two edges of one reset pulse give
+       no bracket, because the output is reset for every hold time inside
+       the window.
+     - medium
+     - Recovery and removal are separate searches on one release edge, each
+       with its own rule.
+     - Comes with recovery and removal.
+   * - DR-9
+     - The signoff stage was budgeted as if it used eight cores. It uses
+       about one, so both configurations need about 8 minutes.
+     - medium
+     - The reduced sample of DR-3 is used, with the combinational cells only
+       in the contour configuration.
+     - The CI log prints runs and minutes for every stage (.ci/run), kept in
+       reports/ci-sample.txt.
+   * - DR-10
+     - The kit's median constraint is 6.6 to 15.3 ps, so a uniform offset of
+       1.65 to 3.8 ps reaches the 25% median error.
+     - medium
+     - The goal is locked at 25%. A corner that misses it is left out of the
+       written library and listed by name with its measured error.
+     - The first figure of kit_median_error_tt_constraints_pct in
+       reports/ci-sample.txt.
+   * - DR-11
+     - Each libngspice session kept every run's vectors and grew by about
+       2.1 MB a run, which exhausts 24 GiB on eight workers within about an
+       hour of a full run.
+     - medium
+     - Each run's plot is destroyed after its measures are read, and only
+       probed nodes are saved.
+     - tests/test_session.py (a worker's memory stays flat over 200 runs).
+
+
+2 Second review
+===============
+
+A second review of the design found six further cases. A case is high when
+it gives a wrong figure or accepts a wrong value without an error. A case not
+built yet stands as a row of signoff/pending under the key given in the last
+column. The table below lists them with the same columns as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - 1
+     - A failure at an upstream register is counted again at every later
+       register, which moves the failing period and the path report.
+     - high
+     - Not built yet. For each tested launch edge only the interval to its
+       capture edge is shortened, earlier periods stay long, and the
+       register is judged at that capture edge only.
+     - Pending row path:upstream_failure.
+   * - 2
+     - A Verilog model captures the wrong value when a setup or hold limit
+       is negative, because its $setuphold has five arguments and no delayed
+       signals.
+     - high
+     - Not built yet. Each $setuphold names delayed_reference and
+       delayed_data, the functional model is driven from them, and the view
+       comparison requires both.
+     - Pending row views:negative_limits.
+   * - 3
+     - Scan and clock-gate checks carry no condition in Verilog and SDF.
+     - high
+     - Not built yet. Each Liberty sdf_cond is written as a &&& condition
+       in $setuphold and as a matching COND in SDF, which the reader reads
+       and the view comparison compares.
+     - Pending row views:conditions.
+   * - 4
+     - The STA minimum period is wrong for half-cycle paths.
+     - high
+     - Not built yet. The slack is divided by the fraction of the period
+       that lies between the launch and capture edges.
+     - Pending row path:half_cycle.
+   * - 5
+     - An SE contour named by its captured value does not tell which edge
+       was constrained.
+     - high
+     - Not built yet. Each contour is named by the constrained pin's leading
+       edge and its side-input state, and SE is measured in both D/SI
+       states, each under its own ``when``.
+     - Pending row cells:SDFHx1_ASAP7_75t_R:se_states.
+   * - 6
+     - The kit-median gate widened to 50% accepts constraint tables whose
+       median error lies between 25% and 50%.
+     - medium
+     - Fixed. The wider bound is not used. A corner that misses 25% is left
+       out of the written library and listed by name with its measured
+       error.
+     - The locked goal kit_median_error_tt_constraints_pct (25%) in CI.

@@ -1,0 +1,216 @@
+# ------------------------------------------------------------------
+# test_cli.py : run configuration and the command's errors
+# ------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from utcorr import kit
+from utcorr.cli import ConfigError, load_config, main
+
+CONFIGS = Path(__file__).parents[1] / "configs"
+
+GOOD = """\
+[run]
+name             = "case"
+cells            = ["DFFHQNx2_ASAP7_75t_R"]
+corners          = ["tt"]
+pushout_fraction = 0.10
+point_policy     = "diagonal"
+data_slews_ps    = [10, 40, 160]
+clock_slews_ps   = [10, 40, 160]
+
+[crosscheck]
+contour       = "rise"
+data_slew_ps  = 40
+clock_slew_ps = 40
+"""
+
+
+def write_config(tmp_path, text):
+    path = tmp_path / "case.toml"
+    path.write_text(text)
+    return path
+
+
+def changed(old, new):
+    assert old in GOOD
+    return GOOD.replace(old, new)
+
+
+# ------------------------------------------------------------------
+# Shipped configurations
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["default.toml", "ci.toml"])
+def test_shipped_configs_load(name):
+    config = load_config(CONFIGS / name)
+    run = config["run"]
+    assert run["cells"] == ["DFFHQNx2_ASAP7_75t_R"]
+    assert run["corners"] == ["tt"]
+    assert run["pushout_fraction"] == 0.10
+    assert run["point_policy"] == "diagonal"
+    assert run["data_slews_ps"] == [10, 40, 160]
+    assert run["clock_slews_ps"] == [10, 40, 160]
+    assert config["crosscheck"] == {"contour": "rise", "data_slew_ps": 40, "clock_slew_ps": 40}
+    assert config["path"] == str(CONFIGS / name)
+
+
+# ------------------------------------------------------------------
+# Keys and types
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, message", [
+    (changed('name             = "case"\n', 'name = "case"\nworkers = 4\n'),
+     r"unknown keys \['workers'\] in \[run\]"),
+    (GOOD + '\n[sweep]\nsteps = 8\n', r"unknown tables \['sweep'\]"),
+    (changed('point_policy     = "diagonal"\n', ""), r"run\.point_policy is missing"),
+    (changed("clock_slew_ps = 40\n", ""), r"crosscheck\.clock_slew_ps is missing"),
+    (GOOD.split("[crosscheck]")[0], r"table \[crosscheck\] is missing"),
+    (changed("pushout_fraction = 0.10", 'pushout_fraction = "0.10"'),
+     r"run\.pushout_fraction has the wrong type"),
+    (changed("pushout_fraction = 0.10", "pushout_fraction = true"),
+     r"run\.pushout_fraction has the wrong type"),
+    (changed('cells            = ["DFFHQNx2_ASAP7_75t_R"]', 'cells = "DFFHQNx2_ASAP7_75t_R"'),
+     r"run\.cells has the wrong type"),
+    (changed("data_slew_ps  = 40", "data_slew_ps  = true"),
+     r"crosscheck\.data_slew_ps has the wrong type"),
+    (changed('contour       = "rise"', 'contour       = "both"'),
+     r"crosscheck\.contour must be 'rise' or 'fall'"),
+])
+def test_bad_key_or_type(tmp_path, text, message):
+    path = write_config(tmp_path, text)
+    with pytest.raises(ConfigError, match=message) as caught:
+        load_config(path)
+    assert str(path) in str(caught.value)
+
+
+# ------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("value", ["0.0", "0", "1.0", "1", "-0.1"])
+def test_pushout_outside_limits(tmp_path, value):
+    path = write_config(tmp_path, changed("pushout_fraction = 0.10",
+                                          f"pushout_fraction = {value}"))
+    with pytest.raises(ConfigError, match=r"run\.pushout_fraction must lie between 0 and 1"):
+        load_config(path)
+
+
+@pytest.mark.parametrize("value", [0.999, 0.001])
+def test_pushout_just_inside_limits(tmp_path, value):
+    path = write_config(tmp_path, changed("pushout_fraction = 0.10",
+                                          f"pushout_fraction = {value}"))
+    assert load_config(path)["run"]["pushout_fraction"] == value
+
+
+@pytest.mark.parametrize("key", ["data_slews_ps", "clock_slews_ps"])
+@pytest.mark.parametrize("slews", ["[10, 40]", "[10, 40, 160, 320]", "[10, 0, 160]",
+                                   "[10, -40, 160]", '[10, "40", 160]'])
+def test_slews_must_be_three_positive(tmp_path, key, slews):
+    old = f"{key:<17}= [10, 40, 160]"
+    path = write_config(tmp_path, changed(old, f"{key} = {slews}"))
+    with pytest.raises(ConfigError, match=rf"run\.{key} must hold three positive slews"):
+        load_config(path)
+
+
+@pytest.mark.xfail(strict=True, reason="a boolean slew passes the slew check as 1 ps")
+def test_boolean_slew_is_refused(tmp_path):
+    path = write_config(tmp_path, changed("data_slews_ps    = [10, 40, 160]",
+                                          "data_slews_ps = [10, 40, true]"))
+    with pytest.raises(ConfigError, match=r"run\.data_slews_ps"):
+        load_config(path)
+
+
+@pytest.mark.parametrize("policy", ["knee", "setup", "Diagonal"])
+def test_point_policy_other_than_diagonal(tmp_path, policy):
+    path = write_config(tmp_path, changed('point_policy     = "diagonal"',
+                                          f'point_policy = "{policy}"'))
+    with pytest.raises(ConfigError, match=rf"run\.point_policy '{policy}' is not built"):
+        load_config(path)
+
+
+# ------------------------------------------------------------------
+# Cells and corners
+# ------------------------------------------------------------------
+
+def test_unknown_cell(tmp_path):
+    path = write_config(tmp_path, changed('["DFFHQNx2_ASAP7_75t_R"]',
+                                          '["DFFHQNx2_ASAP7_75t_R", "DFFXYZx1_ASAP7_75t_R"]'))
+    with pytest.raises(kit.UnknownCell, match="DFFXYZx1_ASAP7_75t_R"):
+        load_config(path)
+
+
+def test_unknown_corner(tmp_path):
+    path = write_config(tmp_path, changed('corners          = ["tt"]', 'corners = ["tt", "xx"]'))
+    with pytest.raises(kit.KitError, match="corner 'xx'"):
+        load_config(path)
+
+
+@pytest.mark.xfail(strict=True, reason="the kit's error for an unknown cell or corner does not "
+                                       "name the configuration file")
+@pytest.mark.parametrize("old, new", [
+    ('cells            = ["DFFHQNx2_ASAP7_75t_R"]', 'cells = ["DFFXYZx1_ASAP7_75t_R"]'),
+    ('corners          = ["tt"]', 'corners = ["xx"]'),
+], ids=["cell", "corner"])
+def test_unknown_name_error_names_the_file(tmp_path, old, new):
+    path = write_config(tmp_path, changed(old, new))
+    with pytest.raises(Exception) as caught:
+        load_config(path)
+    assert str(path) in str(caught.value)
+
+
+@pytest.mark.xfail(strict=True, reason="an empty cell or corner list loads, and utcorr write "
+                                       "then stops on a bare StopIteration or returns []")
+@pytest.mark.parametrize("old, new, key", [
+    ('cells            = ["DFFHQNx2_ASAP7_75t_R"]', "cells = []", "cells"),
+    ('corners          = ["tt"]', "corners = []", "corners"),
+], ids=["cells", "corners"])
+def test_empty_list_is_refused(tmp_path, old, new, key):
+    path = write_config(tmp_path, changed(old, new))
+    with pytest.raises(ConfigError, match=rf"run\.{key}"):
+        load_config(path)
+
+
+# ------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------
+
+def test_missing_file(tmp_path):
+    path = tmp_path / "absent.toml"
+    with pytest.raises(ConfigError, match="cannot be read") as caught:
+        load_config(path)
+    assert str(path) in str(caught.value)
+
+
+@pytest.mark.parametrize("text", ['[run\nname = "case"\n', GOOD.replace(" = ", " ", 1),
+                                  GOOD + '\n[run]\nname = "again"\n'])
+def test_garbled_toml(tmp_path, text):
+    path = write_config(tmp_path, text)
+    with pytest.raises(ConfigError, match="not valid TOML") as caught:
+        load_config(path)
+    assert str(path) in str(caught.value)
+
+
+# ------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------
+
+def test_main_reports_a_bad_config(tmp_path, capsys):
+    path = write_config(tmp_path, changed("pushout_fraction = 0.10", "pushout_fraction = 1.0"))
+    status = main(["--config", str(path), "--build", str(tmp_path / "build"), "write"])
+    out, err = capsys.readouterr()
+    assert status != 0
+    assert out == ""
+    assert "utcorr write: ConfigError" in err
+    assert str(path) in err
+    assert "run.pushout_fraction" in err
+    assert not (tmp_path / "build").exists()
+
+
+def test_main_reports_a_missing_config(tmp_path, capsys):
+    path = tmp_path / "absent.toml"
+    status = main(["--config", str(path), "write"])
+    err = capsys.readouterr().err
+    assert status != 0
+    assert str(path) in err and "cannot be read" in err

@@ -1,0 +1,192 @@
+# ------------------------------------------------------------------
+# test_crosscheck.py : batch deck and its judgement
+# ------------------------------------------------------------------
+import re
+
+import pytest
+
+from utcorr import kit
+from utcorr.measure import crosscheck
+from utcorr.measure.bench import Corner, template
+from utcorr.measure.constraint import GLITCH_FRACTION, Levels, MeasureError
+from utcorr.spice.stimulus import crossings
+
+CELL = "DFFHQNx2_ASAP7_75t_R"
+VDD  = 0.7
+PS   = 1e-12
+
+# output falls (QN capturing a one) and rises (QN capturing a zero)
+FALLING = Levels(data_old=0.0, data_new=VDD, out_old=VDD, out_new=0.0,
+                 clock_from=0.0, clock_to=VDD)
+RISING  = Levels(data_old=VDD, data_new=0.0, out_old=0.0, out_new=VDD,
+                 clock_from=0.0, clock_to=VDD)
+GLITCH    = 0.07          # 10% of 0.7 V
+REFERENCE = 685.0
+LIMIT     = 73.271        # (1 + 0.1) * 66.61 ps
+T_REF     = REFERENCE * PS
+
+# rise contour, 40 ps data and clock slews, s = 12 ps, h = G = 200 ps, t0 = 66.61 ps
+# ASAP7 slews run from 10% to 90% with a derate of 1, so both ramps are 40 / 0.8 = 50 ps
+DECK_SETUP  = 12.0
+DECK_HOLD   = 200.0
+DECK_REF    = 685.0       # 440 + 20 + max(200 + 50 / 2, 50 / 2)
+DECK_STOP   = 1003.271    # 685 + max(200 + 25, 73.271) + 73.271 + 20
+DATA_WIDTH  = 50.0
+
+
+def measures(lv, delay_ps=None, last_ps=None, end=None):
+    values = {"t_ref": T_REF, "v_end": lv.out_new if end is None else end}
+    if delay_ps is not None:
+        values["t_first"] = T_REF + delay_ps * PS
+        values["t_last"] = T_REF + (delay_ps if last_ps is None else last_ps) * PS
+    return values
+
+
+def judge(values, lv):
+    return crosscheck.judge(values, REFERENCE, LIMIT, lv, GLITCH)
+
+
+# ------------------------------------------------------------------
+# Judgement
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("lv", [FALLING, RISING], ids=["falling", "rising"])
+def test_pass(lv):
+    assert judge(measures(lv, 70.0), lv) == "pass"
+    assert judge(measures(lv, LIMIT - 0.01), lv) == "pass"
+
+
+@pytest.mark.parametrize("lv", [FALLING, RISING], ids=["falling", "rising"])
+def test_late_just_past_limit(lv):
+    assert judge(measures(lv, LIMIT + 0.01), lv) == "late"
+
+
+@pytest.mark.parametrize("lv", [FALLING, RISING], ids=["falling", "rising"])
+def test_not_captured_within_glitch_bound(lv):
+    toward_new = 1 if lv.out_new > lv.out_old else -1
+    inside = lv.out_old + toward_new * 0.9 * GLITCH
+    outside = lv.out_old + toward_new * 1.1 * GLITCH
+    assert judge(measures(lv, end=inside), lv) == "not captured"
+    assert judge(measures(lv, end=lv.out_old), lv) == "not captured"
+    assert judge(measures(lv, end=outside), lv) == "late"
+
+
+@pytest.mark.parametrize("lv", [FALLING, RISING], ids=["falling", "rising"])
+def test_late_when_crossings_differ(lv):
+    assert judge(measures(lv, 60.0, last_ps=70.0), lv) == "late"
+    assert judge(measures(lv, 70.0, last_ps=60.0), lv) == "late"
+
+
+@pytest.mark.parametrize("lv", [FALLING, RISING], ids=["falling", "rising"])
+def test_late_when_end_short_of_half(lv):
+    half = (lv.out_old + lv.out_new) / 2
+    toward_new = 1 if lv.out_new > lv.out_old else -1
+    assert judge(measures(lv, 70.0, end=half - toward_new * 0.01), lv) == "late"
+    assert judge(measures(lv, 70.0, end=half + toward_new * 0.01), lv) == "pass"
+
+
+def test_sense_follows_levels():
+    # an end at 0.65 V is past 50% for a rising output and within g of the old value
+    # for a falling one
+    assert judge(measures(RISING, 70.0, end=0.65), RISING) == "pass"
+    assert judge(measures(FALLING, 70.0, end=0.65), FALLING) == "not captured"
+
+
+# ------------------------------------------------------------------
+# Batch deck
+# ------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    cell = kit.load_catalogue().cell(CELL)
+    corner = Corner("tt", kit.flavour_of(CELL))
+    netlist = kit.write_cut(CELL, tmp_path_factory.mktemp("cut"))
+    return cell, corner, netlist
+
+
+def deck(bench, contour="rise", setup=DECK_SETUP, hold=DECK_HOLD):
+    cell, corner, netlist = bench
+    return crosscheck.batch_deck(cell, corner, contour, setup, hold, 40.0, 40.0, 66.61, 200.0,
+                                 0.1, netlist)
+
+
+def pwl(text, source):
+    match = re.search(rf"^{source} \S+ 0 PWL\(([^)]*)\)$", text, re.MULTILINE)
+    assert match, f"no PWL source {source}"
+    numbers = [float(word) for word in match.group(1).split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+@pytest.mark.parametrize("contour", ["rise", "fall"])
+def test_deck_title_and_sources(bench, contour):
+    text, reference, limit, lv = deck(bench, contour)
+    lines = text.splitlines()
+    assert lines[0] == template("constraint.sp").splitlines()[0]
+    assert lines[0].startswith("* ")
+    assert lines[-1] == ".end"
+    assert reference == pytest.approx(DECK_REF)
+    assert limit == pytest.approx(LIMIT)
+    for source in ("vclk", "vdat"):
+        times = [time for time, _ in pwl(text, source)]
+        assert times[0] == 0.0
+        assert times[-1] == pytest.approx(DECK_STOP * PS, abs=1e-17)
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+@pytest.mark.parametrize("contour, sense", [("rise", "fall"), ("fall", "rise")])
+def test_deck_measures(bench, contour, sense):
+    text = deck(bench, contour)[0]
+    assert f".meas tran t_first when v(QN)=0.35 {sense}=1 td=685.000p" in text
+    assert f".meas tran t_last when v(QN)=0.35 {sense}=last td=685.000p" in text
+    assert ".meas tran v_end find v(QN) at=1002.271p" in text
+    assert ".meas tran t_ref when v(CLK)=0.35 cross=3" in text
+    assert ".tran 2p 1003.271p" in text
+    assert text.index(".tran") < text.index(".meas") < text.index(".control")
+
+
+@pytest.mark.parametrize("contour", ["rise", "fall"])
+def test_deck_reference_and_data_edges(bench, contour):
+    text, _, _, lv = deck(bench, contour)
+    clock = crossings(pwl(text, "vclk"), VDD / 2)
+    assert [direction for _, direction in clock] == [1, -1, 1]
+    assert clock[2][0] == pytest.approx(DECK_REF * PS, abs=1e-16)
+
+    # the preset edge of a falling contour raises data to its old value first
+    data = crossings(pwl(text, "vdat"), VDD / 2)
+    leading, trailing = data[-2:]
+    new_direction = 1 if lv.data_new > lv.data_old else -1
+    assert leading == (pytest.approx((DECK_REF - DECK_SETUP) * PS, abs=1e-16), new_direction)
+    assert trailing == (pytest.approx((DECK_REF + DECK_HOLD) * PS, abs=1e-16), -new_direction)
+    assert len(data) == (2 if contour == "rise" else 3)
+
+
+@pytest.mark.parametrize("setup, hold", [(5.0, -5.0), (-5.0, 5.0), (12.0, 12.0)])
+def test_pulse_without_new_value(bench, setup, hold):
+    # with 50 ps ramps a pulse reaches (s + h) / 50 of the swing: 0, 0 and 24 / 50 = 48%
+    with pytest.raises(MeasureError, match="carries no new value"):
+        deck(bench, setup=setup, hold=hold)
+
+
+def test_pulse_just_past_half(bench):
+    # s + h = 26 ps reaches 26 / 50 = 52% of the swing
+    text = deck(bench, setup=13.0, hold=13.0)[0]
+    assert ".meas tran t_first" in text
+
+
+# ------------------------------------------------------------------
+# One batch run
+# ------------------------------------------------------------------
+
+def test_batch_run_at_generous_skews(bench, tmp_path):
+    cell, corner, _ = bench
+    text, reference, limit, lv = deck(bench, setup=DECK_HOLD, hold=DECK_HOLD)
+    values = crosscheck.batch_run(text, tmp_path / "generous.sp")
+    glitch = GLITCH_FRACTION * corner.vdd
+    delay = (values["t_first"] - values["t_ref"]) / PS
+
+    assert values["t_ref"] == pytest.approx(reference * PS, abs=0.01 * PS)
+    assert values["t_first"] == values["t_last"]
+    assert abs(values["v_end"] - lv.out_new) <= glitch
+    assert 0 < delay < limit
+    assert crosscheck.judge(values, reference, limit, lv, glitch) == "pass"
+    assert crosscheck.judge(values, reference, delay - 0.01, lv, glitch) == "late"

@@ -1,0 +1,150 @@
+# ------------------------------------------------------------------
+# test_delay.py : load grid, grid refinement and table assembly
+# ------------------------------------------------------------------
+import pytest
+
+from utcorr.measure import delay
+from utcorr.measure.constraint import MeasureError
+
+SLEWS = [10.0, 20.0, 40.0]
+LOADS = [1.0, 2.0, 4.0]
+
+
+def tables(inner):
+    """Every table alike, with all corners of each interval different.
+
+    The centre of interval (0, 0), at 15 ps and 1.5 fF, is the mean of its corners,
+    (100 + 101.6 + 103.2 + inner) / 4, and that of interval (1, 1), at 30 ps and 3 fF,
+    (inner + 113.2 + 112.4 + 122) / 4.
+    """
+    rows = [[100.0, 101.6, 108.0],
+            [103.2, inner, 113.2],
+            [110.0, 112.4, 122.0]]
+    return {name: [list(row) for row in rows] for name in delay.TABLES}
+
+
+def centre(value, **direct):
+    values = {name: value for name in delay.TABLES}
+    values.update(direct)
+    return values
+
+
+# ------------------------------------------------------------------
+# Load grid
+# ------------------------------------------------------------------
+
+def test_load_grid_doubles():
+    assert delay.load_grid(0.5) == [0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0]
+
+
+def test_load_grid_from_measured_capacitance():
+    # 0.5437 fF is held as 0.544, then 0.544 * 2^k
+    assert delay.load_grid(0.5437) == [0.544, 1.088, 2.176, 4.352, 8.704, 17.408, 34.816]
+
+
+@pytest.mark.parametrize("capacitance", [0.0, -0.5, float("nan")])
+def test_load_grid_refuses_non_positive(capacitance):
+    with pytest.raises(MeasureError, match="input capacitance must be positive"):
+        delay.load_grid(capacitance)
+
+
+# ------------------------------------------------------------------
+# Refinement
+# ------------------------------------------------------------------
+
+def test_centre_within_limit_adds_nothing():
+    # estimate (100 + 101.6 + 103.2 + 104.8) / 4 = 102.4, run 100, (102.4 - 100) / 100 = 2.4%
+    slews, loads, worst = delay.refinements(SLEWS, LOADS, tables(104.8),
+                                            {(0, 0): centre(102.4, cell_rise=100.0)})
+    assert (slews, loads) == ([], [])
+    assert worst[0] == pytest.approx(2.4)
+    assert worst[1:] == ("cell_rise", 15.0, 1.5)
+
+
+def test_centre_past_limit_adds_midpoints():
+    # estimate (100 + 101.6 + 103.2 + 105.6) / 4 = 102.6, run 100, 2.6%
+    slews, loads, worst = delay.refinements(SLEWS, LOADS, tables(105.6),
+                                            {(0, 0): centre(102.6, cell_rise=100.0)})
+    assert (slews, loads) == ([15.0], [1.5])
+    assert worst[0] == pytest.approx(2.6)
+    assert worst[1:] == ("cell_rise", 15.0, 1.5)
+
+
+def test_last_interval_run_above_estimate():
+    # estimate (105.6 + 113.2 + 112.4 + 122) / 4 = 113.3, run 116.3, 3 / 116.3 = 2.58%
+    slews, loads, worst = delay.refinements(SLEWS, LOADS, tables(105.6),
+                                            {(1, 1): centre(113.3, rise_transition=116.3)})
+    assert (slews, loads) == ([30.0], [3.0])
+    assert worst[0] == pytest.approx(300 / 116.3)
+    assert worst[1:] == ("rise_transition", 30.0, 3.0)
+
+
+def test_exact_centres_add_nothing():
+    slews, loads, worst = delay.refinements(SLEWS, LOADS, tables(105.6),
+                                            {(0, 0): centre(102.6), (1, 1): centre(113.3)})
+    assert (slews, loads) == ([], [])
+    assert worst[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_no_centres():
+    assert delay.refinements(SLEWS, LOADS, tables(105.6), {}) == ([], [], None)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_of_unequal_errors(reverse):
+    # (0, 0): 2.6% in cell_rise, (1, 1): (113.3 - 110) / 110 = 3% in fall_transition
+    items = [((0, 0), centre(102.6, cell_rise=100.0)),
+             ((1, 1), centre(113.3, fall_transition=110.0))]
+    centres = dict(reversed(items) if reverse else items)
+    slews, loads, worst = delay.refinements(SLEWS, LOADS, tables(105.6), centres)
+    assert (slews, loads) == ([15.0, 30.0], [1.5, 3.0])
+    assert worst[0] == pytest.approx(3.0)
+    assert worst[1:] == ("fall_transition", 30.0, 3.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_of_unequal_errors_other_way(reverse):
+    # (0, 0): 2.6% in cell_rise, (1, 1): (115 - 113.3) / 115 = 1.48% in fall_transition
+    items = [((0, 0), centre(102.6, cell_rise=100.0)),
+             ((1, 1), centre(113.3, fall_transition=115.0))]
+    centres = dict(reversed(items) if reverse else items)
+    slews, loads, worst = delay.refinements(SLEWS, LOADS, tables(105.6), centres)
+    assert (slews, loads) == ([15.0], [1.5])
+    assert worst[0] == pytest.approx(2.6)
+    assert worst[1:] == ("cell_rise", 15.0, 1.5)
+
+
+@pytest.mark.parametrize("rise_run, fall_run, name", [(100.0, 99.0, "cell_fall"),
+                                                      (99.0, 100.0, "cell_rise")])
+def test_worst_across_tables_of_one_centre(rise_run, fall_run, name):
+    # estimate 102.6, run 100 gives 2.6%, run 99 gives 3.6 / 99 = 3.64%
+    worst = delay.refinements(SLEWS, LOADS, tables(105.6),
+                              {(0, 0): centre(102.6, cell_rise=rise_run,
+                                              cell_fall=fall_run)})[2]
+    assert worst[0] == pytest.approx(360 / 99)
+    assert worst[1:] == (name, 15.0, 1.5)
+
+
+# ------------------------------------------------------------------
+# Assembly
+# ------------------------------------------------------------------
+
+def test_assemble_order():
+    slews = [10.0, 20.0, 40.0]
+    loads = [1.0, 2.0]
+    offsets = {"cell_rise": 0, "cell_fall": 1000, "rise_transition": 2000,
+               "fall_transition": 3000}
+    measured = {(slew, load): {name: offset + 10 * slew + load
+                               for name, offset in offsets.items()}
+                for slew in slews for load in loads}
+    result = delay.assemble(slews, loads, measured)
+    assert set(result) == set(delay.TABLES)
+    assert result["cell_rise"] == [[101.0, 102.0], [201.0, 202.0], [401.0, 402.0]]
+    assert result["fall_transition"] == [[3101.0, 3102.0], [3201.0, 3202.0],
+                                         [3401.0, 3402.0]]
+
+
+def test_assemble_missing_point():
+    measured = {(10.0, 1.0): {name: 1.0 for name in delay.TABLES}}
+    with pytest.raises(KeyError):
+        delay.assemble([10.0], [1.0, 2.0], measured)

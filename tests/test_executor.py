@@ -1,0 +1,142 @@
+# ------------------------------------------------------------------
+# test_executor.py : job order, run folders and failures of the pool
+# ------------------------------------------------------------------
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from utcorr.spice.executor import JobError, local_context, run_jobs
+
+
+# ------------------------------------------------------------------
+# Job functions
+# ------------------------------------------------------------------
+def square_late_first(job, context):
+    # Earlier jobs sleep longer so that they finish after later ones.
+    time.sleep(job["wait"])
+    return job["value"] ** 2
+
+
+def record(job, context):
+    (context.run_dir / f"{job}.txt").write_text(f"{os.getpid()}\n")
+    return os.getpid(), context.worker, str(context.run_dir)
+
+
+def fail_on_bad(job, context):
+    if job["name"] == "bad":
+        raise ValueError(f"no crossing after the reference edge in {job['deck']}")
+    (context.run_dir / f"{job['name']}.txt").write_text("done\n")
+    return job["name"]
+
+
+# ------------------------------------------------------------------
+# Results and progress
+# ------------------------------------------------------------------
+def test_results_come_back_in_job_order(tmp_path):
+    jobs  = [{"value": value, "wait": (7 - value) * 0.03} for value in range(8)]
+    calls = []
+    results = run_jobs(square_late_first, jobs, workers=4, root=tmp_path,
+                       progress=lambda done, total: calls.append((done, total)))
+    assert results == [0, 1, 4, 9, 16, 25, 36, 49]
+    assert calls == [(done, 8) for done in range(1, 9)]
+
+
+def test_no_jobs_gives_no_results(tmp_path):
+    assert run_jobs(record, [], workers=2, root=tmp_path) == []
+
+
+# ------------------------------------------------------------------
+# Run folders
+# ------------------------------------------------------------------
+def check_folders(root, jobs, results, workers):
+    worker_of_pid = {}
+    for job, (pid, worker, run_dir) in zip(jobs, results):
+        assert 0 <= worker < workers
+        assert Path(run_dir) == root.resolve() / f"worker-{worker}"
+        assert worker_of_pid.setdefault(pid, worker) == worker
+        assert (Path(run_dir) / f"{job}.txt").read_text() == f"{pid}\n"
+
+    folders = {path.name for path in root.iterdir()}
+    assert folders <= {f"worker-{number}" for number in range(workers)}
+    written = sorted(path.relative_to(root).as_posix() for path in root.rglob("*")
+                     if path.is_file())
+    expected = sorted(f"worker-{worker}/{job}.txt" for job, (_, worker, _) in zip(jobs, results))
+    assert written == expected
+    assert len(set(worker_of_pid.values())) == len(worker_of_pid)
+    return worker_of_pid
+
+
+def test_each_worker_writes_only_in_its_own_folder(tmp_path):
+    jobs   = [f"job{number}" for number in range(24)]
+    result = run_jobs(record, jobs, workers=3, root=tmp_path)
+    used   = check_folders(tmp_path, jobs, result, workers=3)
+    assert 1 <= len(used) <= 3
+
+
+def test_more_workers_than_jobs(tmp_path):
+    jobs   = ["job0", "job1"]
+    result = run_jobs(record, jobs, workers=8, root=tmp_path)
+    used   = check_folders(tmp_path, jobs, result, workers=2)
+    assert 1 <= len(used) <= 2
+
+
+def test_one_worker_runs_in_a_child_process(tmp_path):
+    jobs   = [f"job{number}" for number in range(5)]
+    result = run_jobs(record, jobs, workers=1, root=tmp_path)
+    used   = check_folders(tmp_path, jobs, result, workers=1)
+    assert list(used.values()) == [0]
+    assert os.getpid() not in used
+
+
+def test_local_context(tmp_path):
+    context = local_context(tmp_path)
+    assert context.worker == 0
+    assert context.run_dir == tmp_path / "worker-0"
+    assert context.run_dir.is_dir()
+    assert record("here", context)[1] == 0
+
+
+# ------------------------------------------------------------------
+# Failures and limits
+# ------------------------------------------------------------------
+def test_exception_names_the_job(tmp_path):
+    jobs = [{"name": f"ok{number}", "deck": "constraint.sp"} for number in range(20)]
+    jobs[2] = {"name": "bad", "deck": "constraint.sp"}
+
+    with pytest.raises(JobError) as caught:
+        run_jobs(fail_on_bad, jobs, workers=1, root=tmp_path)
+    message = str(caught.value)
+    assert "job 2 {'name': 'bad', 'deck': 'constraint.sp'}" in message
+    assert "ValueError: no crossing after the reference edge in constraint.sp" in message
+    assert isinstance(caught.value.__cause__, ValueError)
+    assert caught.value.index == 2
+
+    # One worker runs jobs in order, and the pool queues at most a couple of
+    # calls ahead, so the tail of the list is cancelled rather than run.
+    finished = {path.stem for path in tmp_path.rglob("*.txt")}
+    assert {"ok0", "ok1"} <= finished
+    assert "ok19" not in finished
+    assert len(finished) < 19
+
+
+def test_worker_count_below_one_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="workers"):
+        run_jobs(record, ["job0"], workers=0, root=tmp_path)
+    with pytest.raises(ValueError, match="workers"):
+        run_jobs(record, ["job0"], workers=1.5, root=tmp_path)
+
+
+def test_local_function_is_refused(tmp_path):
+    with pytest.raises(TypeError, match="module level"):
+        run_jobs(lambda job, context: job, ["job0"], workers=1, root=tmp_path)
+
+
+def test_modules_do_not_load_ngspice():
+    script = ("import sys, utcorr.spice.executor, utcorr.spice.cache\n"
+              "assert 'utcorr.spice.session' not in sys.modules\n"
+              "assert 'ctypes' not in sys.modules\n")
+    subprocess.run([sys.executable, "-c", script], check=True, cwd=Path(__file__).parents[1])

@@ -1,0 +1,378 @@
+# ------------------------------------------------------------------
+# test_liberty.py : Liberty writer, results reader and tool reads
+# ------------------------------------------------------------------
+import copy
+import dataclasses
+import json
+import math
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import LibertyParser, parse_liberty
+from liberty.types import select_cell, select_pin
+
+from utcorr import kit
+from utcorr.views import liberty
+from utcorr.views.liberty import ResultsError
+
+CASE = Path(__file__).parent / "cases" / "results_dffhqnx2_tt.json"
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+@pytest.fixture
+def results():
+    return copy.deepcopy(liberty.read_results(CASE))
+
+
+@pytest.fixture
+def header():
+    return kit.header(kit.flavour_of(liberty.read_results(CASE)["cell"]), "tt")
+
+
+def _write(tmp_path, results, header, variant="contour", comment_lines=()):
+    name = liberty.library_name(variant, "tt")
+    return liberty.write_library([results], variant, "tt", header, kit.load_catalogue(),
+                                 tmp_path / "lib" / f"{name}.lib", list(comment_lines))
+
+
+def _text(value):
+    return str(value).strip('"')
+
+
+# ------------------------------------------------------------------
+# Names
+# ------------------------------------------------------------------
+
+def test_library_names():
+    assert liberty.library_name("contour", "tt") == "utcorr_seq_tt"
+    assert liberty.library_name("independent", "ss") == "utcorr_seq_independent_ss"
+    with pytest.raises(ValueError, match="variant"):
+        liberty.library_name("knee", "tt")
+    with pytest.raises(ValueError, match="corner"):
+        liberty.library_name("contour", "xx")
+
+
+# ------------------------------------------------------------------
+# Round trip through liberty-parser
+# ------------------------------------------------------------------
+
+def test_header_and_comment(tmp_path, results, header):
+    path = _write(tmp_path, results, header, comment_lines=["written by test_header_and_comment"])
+    text = path.read_text()
+    library = parse_liberty(text)
+
+    assert library.args == ["utcorr_seq_tt"]
+    assert _text(library["delay_model"]) == "table_lookup"
+    assert _text(library["time_unit"]) == header.time_unit
+    assert _text(library["leakage_power_unit"]) == header.leakage_power_unit
+    assert library["slew_derate_from_library"] == header.slew_derate_from_library
+    assert library["slew_upper_threshold_pct_rise"] == header.slew_upper_threshold_pct_rise
+    assert library["nom_voltage"] == header.nom_voltage
+    assert _text(library["default_operating_conditions"]) == header.operating_conditions
+    conditions = library.get_group("operating_conditions", header.operating_conditions)
+    assert conditions["voltage"] == header.voltage
+    assert conditions["temperature"] == header.temperature
+    assert "normalized_driver_waveform" not in text
+    assert "internal_power" not in text
+
+    for expected in ("pushout fraction f 0.1000", "glitch bound g 0.0700 V",
+                     "point policy diagonal", "run case-dffhqnx2-tt",
+                     "hand-written test case for the Liberty writer",
+                     "contour capturing a one: setup to rise_constraint, hold to fall_constraint",
+                     "written by test_header_and_comment"):
+        assert expected in text
+
+
+def test_cell_values(tmp_path, results, header):
+    text = _write(tmp_path, results, header).read_text()
+    cell = select_cell(parse_liberty(text), results["cell"])
+
+    # Area as the shipped cell group gives it
+    parser = LibertyParser()
+    parser.set_cell_name_filter(lambda name: name == results["cell"])
+    shipped = parser.parse_liberty(kit.seq_liberty("R", "tt").read_text())
+    assert cell["area"] == select_cell(shipped, results["cell"])["area"]
+    assert f"area as given by the shipped library {shipped.args[0]}" in text
+
+    # Supplies and leakage
+    assert {group.args[0]: _text(group["pg_type"]) for group in cell.get_groups("pg_pin")} \
+        == {"VDD": "primary_power", "VSS": "primary_ground"}
+    # (241.7 + 255.4 + 269.9 + 285.3 + 301.5 + 318.4 + 336.3 + 354.9) / 8 = 2363.4 / 8 = 295.425
+    assert cell["cell_leakage_power"] == pytest.approx(295.425, abs=5e-5)
+    leakage = [(_text(group["when"]), group["value"]) for group in cell.get_groups("leakage_power")]
+    assert leakage == [(state["when"], pytest.approx(state["value_pw"]))
+                       for state in results["leakage"]]
+
+    # State and pins
+    ff = cell.get_groups("ff")[0]
+    assert ff.args == ["IQ", "IQN"]
+    assert _text(ff["clocked_on"]) == "CLK" and _text(ff["next_state"]) == "D"
+    assert _text(select_pin(cell, "QN")["function"]) == "IQN"
+    assert _text(select_pin(cell, "CLK")["clock"]) == "true"
+    # CLK (0.4912 + 0.4837) / 2 = 0.48745, D (0.5561 + 0.5318) / 2 = 0.54395
+    assert select_pin(cell, "CLK")["capacitance"] == pytest.approx(0.48745, abs=1e-4)
+    assert select_pin(cell, "D")["capacitance"] == pytest.approx(0.54395, abs=1e-4)
+    assert select_pin(cell, "D")["rise_capacitance"] == pytest.approx(0.5561)
+    assert select_pin(cell, "D")["fall_capacitance"] == pytest.approx(0.5318)
+
+
+def test_delay_tables(tmp_path, results, header):
+    cell = select_cell(parse_liberty(_write(tmp_path, results, header).read_text()),
+                       results["cell"])
+    arc = results["delay"][0]
+    timing = select_pin(cell, "QN").get_groups("timing")
+    assert len(timing) == 1
+    assert _text(timing[0]["related_pin"]) == "CLK"
+    assert _text(timing[0]["timing_type"]) == "rising_edge"
+    assert _text(timing[0]["timing_sense"]) == "non_unate"
+
+    for name in DELAY_TABLES:
+        table = timing[0].get_group(name)
+        assert table.get_array("index_1").tolist()[0] == pytest.approx(arc["index_1"])
+        assert table.get_array("index_2").tolist()[0] == pytest.approx(arc["index_2"])
+        values = table.get_array("values")
+        assert values.shape == (8, 7)
+        assert values.tolist() == [pytest.approx(row, abs=5e-5) for row in arc[name]]
+
+
+def test_unit_conversion(tmp_path, results, header):
+    coarse = dataclasses.replace(header, time_unit="1ns", capacitive_load_unit=(1.0, "pf"),
+                                 leakage_power_unit="1nW")
+    text = _write(tmp_path, results, coarse).read_text()
+    cell = select_cell(parse_liberty(text), results["cell"])
+
+    assert 'time_unit : "1ns";' in text and "capacitive_load_unit (1,pf);" in text
+    setup = [group for group in select_pin(cell, "D").get_groups("timing")
+             if _text(group["timing_type"]) == "setup_rising"][0]
+    table = setup.get_group("rise_constraint")
+    # 10, 40, 160 ps in ns; 11.25 ps at data 40 ps, clock 40 ps in ns
+    assert table.get_array("index_1").tolist()[0] == pytest.approx([0.01, 0.04, 0.16])
+    assert table.get_array("values")[1][1] == pytest.approx(0.01125, abs=1e-9)
+    cell_rise = select_pin(cell, "QN").get_groups("timing")[0].get_group("cell_rise")
+    # 1.1 fF in pF, 55.166 ps in ns
+    assert cell_rise.get_array("index_2")[0][1] == pytest.approx(0.0011, abs=1e-9)
+    assert cell_rise.get_array("values")[0][0] == pytest.approx(0.055166, abs=1e-9)
+    # 241.7 pW in nW
+    assert cell.get_groups("leakage_power")[0]["value"] == pytest.approx(0.2417, abs=1e-9)
+
+
+@pytest.mark.parametrize("field, unit", [
+    ("time_unit", "1furlong"),
+    ("leakage_power_unit", "pW"),
+    ("capacitive_load_unit", (1.0, "nh")),
+])
+def test_unknown_unit_raises(tmp_path, results, header, field, unit):
+    with pytest.raises(ValueError, match=field):
+        _write(tmp_path, results, dataclasses.replace(header, **{field: unit}))
+
+
+# ------------------------------------------------------------------
+# Tool reads
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("variant", ["contour", "independent"])
+def test_opensta_reads(tmp_path, results, header, variant):
+    path = _write(tmp_path, results, header, variant)
+    name = liberty.library_name(variant, "tt")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n"
+                      f'puts "read [get_full_name [get_lib_cells {name}/{results["cell"]}]]"\n')
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert [line for line in output.splitlines() if "Warning" in line or "Error" in line] == []
+    assert f"read {name}/{results['cell']}" in output
+
+
+@pytest.mark.parametrize("variant", ["contour", "independent"])
+def test_yosys_reads(tmp_path, results, header, variant):
+    path = _write(tmp_path, results, header, variant)
+    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"],
+                         capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Imported 1 cell types" in output
+    assert [line for line in output.splitlines()
+            if "warning" in line.lower() or "error" in line.lower()] == []
+
+
+# ------------------------------------------------------------------
+# Results file errors
+# ------------------------------------------------------------------
+
+def test_missing_results_file(tmp_path):
+    path = tmp_path / "DFFHQNx2_ASAP7_75t_R.json"
+    with pytest.raises(ResultsError, match="cannot be read") as error:
+        liberty.read_results(path)
+    assert str(path) in str(error.value)
+
+
+def test_garbled_results_file(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text(CASE.read_text()[:-40])
+    with pytest.raises(ResultsError, match="not valid JSON") as error:
+        liberty.read_results(path)
+    assert str(path) in str(error.value)
+
+
+def _drop(key):
+    def change(data, *route):
+        for step in route:
+            data = data[step]
+        del data[key]
+    return change
+
+
+def _set(value):
+    def change(data, *route):
+        for step in route[:-1]:
+            data = data[step]
+        data[route[-1]] = value
+    return change
+
+
+@pytest.mark.parametrize("change, route, key", [
+    (_drop("setup_ps"), ("constraints", 3, "point"), "constraints[3].point.setup_ps: missing"),
+    (_drop("value_pw"), ("leakage", 1), "leakage[1].value_pw: missing"),
+    (_drop("constraints"), (), "constraints: missing"),
+    (_set(2), ("format",), "format: format 2 is not 1"),
+    (_set("12.5"), ("delay", 0, "rise_transition", 2, 4), "delay[0].rise_transition[2][4]"),
+    (_set(math.nan), ("pins", "D", "rise_capacitance_ff"), "pins.D.rise_capacitance_ff"),
+    (_set([5, 10, 10, 30, 40, 80, 160, 320]), ("delay", 0, "index_1"), "delay[0].index_1[2]"),
+    (_set("one"), ("constraints", 0, "contour"), "constraints[0].contour"),
+    (_set("knee"), ("constraints", 5, "point", "policy"), "constraints[5].point.policy"),
+    (_set(-3), ("constraints", 7, "runs", "h_ind"), "constraints[7].runs.h_ind"),
+    (_set(True), ("glitch_bound_v",), "glitch_bound_v: not a number"),
+    (_set('CLK"; value : 0'), ("leakage", 2, "when"), "leakage[2].when"),
+])
+def test_garbled_key(tmp_path, change, route, key):
+    data = json.loads(CASE.read_text())
+    change(data, *route)
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ResultsError) as error:
+        liberty.read_results(path)
+    assert f"results file {path}: {key}" in str(error.value)
+
+
+def test_short_table_row(tmp_path):
+    data = json.loads(CASE.read_text())
+    data["delay"][0]["cell_fall"].pop()
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ResultsError, match=r"delay\[0\].cell_fall: needs 8 rows of 7"):
+        liberty.read_results(path)
+
+
+# ------------------------------------------------------------------
+# Incomplete or inconsistent constraint arcs
+# ------------------------------------------------------------------
+
+POSITIONS = [(data_slew, clock_slew, contour) for data_slew in (10, 40, 160)
+             for clock_slew in (10, 40, 160) for contour in ("rise", "fall")]
+
+
+@pytest.mark.parametrize("data_slew, clock_slew, contour", POSITIONS)
+def test_missing_position_raises(tmp_path, results, header, data_slew, clock_slew, contour):
+    results["constraints"] = [
+        entry for entry in results["constraints"]
+        if (entry["data_slew_ps"], entry["clock_slew_ps"], entry["contour"])
+        != (data_slew, clock_slew, contour)]
+    assert len(results["constraints"]) == 17
+    with pytest.raises(ResultsError, match=f"data slew {data_slew} ps, clock slew {clock_slew} "
+                                           f"ps, contour {contour}"):
+        _write(tmp_path, results, header)
+    assert not (tmp_path / "lib").exists()
+
+
+def test_missing_slew_row_raises(tmp_path, results, header):
+    results["constraints"] = [entry for entry in results["constraints"]
+                              if entry["data_slew_ps"] != 160]
+    with pytest.raises(ResultsError, match="2 data slews and 3 clock slews"):
+        _write(tmp_path, results, header)
+
+
+def test_repeated_position_raises(tmp_path, results, header):
+    results["constraints"].append(copy.deepcopy(results["constraints"][4]))
+    with pytest.raises(ResultsError, match="repeats"):
+        _write(tmp_path, results, header)
+
+
+def test_reference_edge_against_catalogue(tmp_path, results, header):
+    for entry in results["constraints"]:
+        entry["reference_edge"] = "fall"
+    with pytest.raises(ResultsError, match="CLK fall, the catalogue gives CLK rise"):
+        _write(tmp_path, results, header)
+
+
+def test_arc_not_in_catalogue(tmp_path, results, header):
+    for entry in results["constraints"]:
+        entry["pin"], entry["related_pin"] = "CLK", "D"
+    with pytest.raises(ResultsError, match="arc CLK to D .* not in the cell catalogue"):
+        _write(tmp_path, results, header)
+
+
+def test_corner_mismatch(tmp_path, results, header):
+    results["corner"] = "ss"
+    with pytest.raises(ResultsError, match="corner ss in library of corner tt"):
+        _write(tmp_path, results, header)
+
+
+def test_cell_given_twice(tmp_path, results, header):
+    with pytest.raises(ResultsError, match="given twice"):
+        liberty.write_library([results, copy.deepcopy(results)], "contour", "tt", header,
+                              kit.load_catalogue(), tmp_path / "twice.lib", [])
+
+
+def _falling_edge_results(results):
+    catalogue = kit.load_catalogue()
+    other = copy.deepcopy(results)
+    other["cell"] = next(cell.name for cell in map(catalogue.cell, catalogue.names())
+                         if cell.ff and cell.reference_edge == "fall")
+    for entry in other["constraints"]:
+        entry["reference_edge"] = "fall"
+    for arc in other["delay"]:
+        arc["timing_type"] = "falling_edge"
+    return other
+
+
+def test_two_cells(tmp_path, results, header):
+    other = _falling_edge_results(results)
+    path = liberty.write_library([results, other], "contour", "tt", header,
+                                 kit.load_catalogue(), tmp_path / "two.lib", [])
+    text = path.read_text()
+    library = parse_liberty(text)
+
+    assert [group.args[0] for group in library.get_groups("cell")] == [results["cell"],
+                                                                       other["cell"]]
+    assert [group.args[0] for group in library.get_groups("lu_table_template")] \
+        == ["constraint_template_3x3", "delay_template_8x7"]
+    timing = select_pin(select_cell(library, other["cell"]), "D").get_groups("timing")
+    assert [_text(group["timing_type"]) for group in timing] == ["setup_falling", "hold_falling"]
+
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0
+    assert "Warning" not in run.stdout + run.stderr and "Error" not in run.stdout + run.stderr
+
+
+def test_pushout_differs_between_cells(tmp_path, results, header):
+    other = _falling_edge_results(results)
+    other["pushout_fraction"] = 0.2
+    with pytest.raises(ValueError, match="differ in pushout_fraction"):
+        liberty.write_library([results, other], "contour", "tt", header,
+                              kit.load_catalogue(), tmp_path / "two.lib", [])
+
+
+def test_comment_cannot_close_early(tmp_path, results, header):
+    with pytest.raises(ValueError, match="comment line"):
+        _write(tmp_path, results, header, comment_lines=["f = 0.1 */ library (x) {"])
+
+
+def test_shipped_area_of_unknown_cell():
+    with pytest.raises(ValueError, match="DFFHQNx9_ASAP7_75t_R"):
+        liberty.shipped_area("DFFHQNx9_ASAP7_75t_R", "tt")

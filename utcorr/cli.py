@@ -1,0 +1,213 @@
+# ------------------------------------------------------------------
+# cli.py : the utcorr command
+# ------------------------------------------------------------------
+import argparse
+import json
+import sys
+import time as clock
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DEFAULT_CONFIG = ROOT / "configs" / "default.toml"
+
+RUN_KEYS = {"name": str, "cells": list, "corners": list, "pushout_fraction": float,
+            "point_policy": str, "data_slews_ps": list, "clock_slews_ps": list}
+CROSSCHECK_KEYS = {"contour": str, "data_slew_ps": (int, float), "clock_slew_ps": (int, float)}
+
+
+class ConfigError(ValueError):
+    """A run configuration that cannot be used."""
+
+
+# ------------------------------------------------------------------
+# configuration
+# ------------------------------------------------------------------
+def load_config(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise ConfigError(f"{path}: cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: not valid TOML ({error})") from None
+    unknown = set(data) - {"run", "crosscheck"}
+    if unknown:
+        raise ConfigError(f"{path}: unknown tables {sorted(unknown)}")
+    run = _section(path, data, "run", RUN_KEYS)
+    crosscheck = _section(path, data, "crosscheck", CROSSCHECK_KEYS)
+    if not 0 < run["pushout_fraction"] < 1:
+        raise ConfigError(f"{path}: run.pushout_fraction must lie between 0 and 1")
+    if run["point_policy"] != "diagonal":
+        raise ConfigError(f"{path}: run.point_policy {run['point_policy']!r} is not built; "
+                          f"only 'diagonal' is")
+    for key in ("data_slews_ps", "clock_slews_ps"):
+        slews = run[key]
+        if len(slews) != 3 or any(not isinstance(s, (int, float)) or s <= 0 for s in slews):
+            raise ConfigError(f"{path}: run.{key} must hold three positive slews")
+    if crosscheck["contour"] not in ("rise", "fall"):
+        raise ConfigError(f"{path}: crosscheck.contour must be 'rise' or 'fall'")
+
+    from utcorr import kit
+    catalogue = kit.load_catalogue()
+    for cell in run["cells"]:
+        catalogue.cell(cell)
+    for corner in run["corners"]:
+        kit.model_file(corner)
+    return {"run": run, "crosscheck": crosscheck, "path": str(path)}
+
+
+def _section(path, data, name, keys):
+    section = data.get(name)
+    if not isinstance(section, dict):
+        raise ConfigError(f"{path}: table [{name}] is missing")
+    unknown = set(section) - set(keys)
+    if unknown:
+        raise ConfigError(f"{path}: unknown keys {sorted(unknown)} in [{name}]")
+    for key, kind in keys.items():
+        if key not in section:
+            raise ConfigError(f"{path}: {name}.{key} is missing")
+        value = section[key]
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = section[key] = float(value)
+        if not isinstance(value, kind) or isinstance(value, bool):
+            raise ConfigError(f"{path}: {name}.{key} has the wrong type ({value!r})")
+    return section
+
+
+def run_identifier(config):
+    stamp = datetime.now(timezone.utc).strftime("%Y%m%dT%H%M%SZ")
+    return f"{config['run']['name']}-{stamp}"
+
+
+def results_path(build, corner, cell):
+    return Path(build) / "results" / corner / f"{cell}.json"
+
+
+# ------------------------------------------------------------------
+# commands
+# ------------------------------------------------------------------
+def command_run(args):
+    from utcorr.measure import characterise
+
+    config = load_config(args.config)
+    run_id = run_identifier(config)
+    command = "utcorr " + " ".join(sys.argv[1:]) if sys.argv[1:] else "utcorr run"
+    build = Path(args.build)
+    started = clock.perf_counter()
+    print(f"run {run_id}: {command}", flush=True)
+    for corner in config["run"]["corners"]:
+        for cell in config["run"]["cells"]:
+            results = characterise.characterise(cell, corner, config["run"], build, args.workers)
+            path = characterise.write_results(results, results_path(build, corner, cell),
+                                              run_id, command)
+            print(f"results {path}", flush=True)
+    stages = build / "stages.json"
+    stages.write_text(json.dumps({"run_id": run_id, "command": command,
+                                  "stages": characterise.Stage.log}, indent=1))
+    print(f"measure stage done in {(clock.perf_counter() - started) / 60:.2f} min", flush=True)
+    command_write(args, config)
+    return 0
+
+
+def command_write(args, config=None):
+    from utcorr import kit
+    from utcorr.views import liberty
+
+    config = config or load_config(args.config)
+    build = Path(args.build)
+    catalogue = kit.load_catalogue()
+    written = []
+    for corner in config["run"]["corners"]:
+        results = [liberty.read_results(results_path(build, corner, cell))
+                   for cell in config["run"]["cells"]]
+        flavours = {kit.flavour_of(cell) for cell in config["run"]["cells"]}
+        headers = {flavour: kit.header(flavour, corner) for flavour in flavours}
+        header = next(iter(headers.values()))
+        if len({(h.time_unit, h.nom_voltage, h.slew_derate_from_library)
+                for h in headers.values()}) > 1:
+            raise ConfigError(f"cells of {corner} have headers that differ; one library "
+                              f"cannot hold them")
+        for variant in ("contour", "independent"):
+            name = liberty.library_name(variant, corner)
+            comments = [f"generated by utcorr write from {', '.join(r['run_id'] for r in results)}",
+                        f"measured by: {results[0]['command']}",
+                        f"variant {variant}"]
+            path = liberty.write_library(results, variant, corner, header, catalogue,
+                                         build / "lib" / f"{name}.lib", comments)
+            written.append(path)
+            print(f"liberty {path}", flush=True)
+    return written
+
+
+def command_crosscheck(args):
+    from utcorr.measure import crosscheck
+    from utcorr.views import liberty
+
+    config = load_config(args.config)
+    wanted = config["crosscheck"]
+    build = Path(args.build)
+    failures = 0
+    reports = []
+    for corner in config["run"]["corners"]:
+        for cell in config["run"]["cells"]:
+            results = liberty.read_results(results_path(build, corner, cell))
+            entries = [e for e in results["constraints"]
+                       if e["contour"] == wanted["contour"]
+                       and e["data_slew_ps"] == wanted["data_slew_ps"]
+                       and e["clock_slew_ps"] == wanted["clock_slew_ps"]]
+            if len(entries) != 1:
+                raise ConfigError(f"{cell} {corner}: {len(entries)} entries match the "
+                                  f"crosscheck slew pair")
+            report = crosscheck.independent_setup(results, entries[0],
+                                                  build / "check" / "crosscheck")
+            report.update(cell=cell, corner=corner)
+            reports.append(report)
+            verdict = "agrees" if report["agrees"] else "DISAGREES"
+            print(f"crosscheck {cell} {corner} {report['contour']} "
+                  f"d{report['data_slew_ps']} c{report['clock_slew_ps']}: s_ind "
+                  f"{report['s_ind_ps']:.3f} ps; batch deck at +{report['tolerance_ps']} ps "
+                  f"{report['above']}, at -{report['tolerance_ps']} ps {report['below']}: "
+                  f"{verdict}", flush=True)
+            failures += not report["agrees"]
+    out = build / "check" / "crosscheck.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(reports, indent=1))
+    return 1 if failures else 0
+
+
+def command_report(args):
+    from utcorr.report import sample
+
+    config = load_config(args.config)
+    path = sample.write(config, Path(args.build), Path(args.out))
+    print(f"report {path}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="utcorr", description="interdependent setup and hold "
+                                     "of ASAP7 sequential cells")
+    parser.add_argument("--config", default=str(DEFAULT_CONFIG), help="run configuration")
+    parser.add_argument("--build", default="build", help="build folder")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("run", help="measure and write the libraries")
+    run.add_argument("--workers", type=int, default=None, help="worker processes (nproc)")
+    commands.add_parser("write", help="write the libraries from stored results")
+    commands.add_parser("crosscheck", help="independent setup again in a plain batch deck")
+    report = commands.add_parser("report", help="write the short sample report")
+    report.add_argument("--out", default="reports/ci-sample.txt")
+    args = parser.parse_args(argv)
+
+    handlers = {"run": command_run, "write": lambda a: command_write(a) and 0,
+                "crosscheck": command_crosscheck, "report": command_report}
+    try:
+        return handlers[args.command](args)
+    except Exception as error:
+        print(f"utcorr {args.command}: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,686 @@
+# ------------------------------------------------------------------
+# kit.py : ASAP7 kit paths, Liberty headers and cell catalogue
+# ------------------------------------------------------------------
+import functools
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT_NAME        = "asap7"
+KITS            = (KIT_NAME,)
+FLAVOURS        = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
+LIBERTY_RELEASE = "220123"
+CATALOGUE_PATH  = Path(__file__).resolve().parent.parent / "cells.toml"
+
+
+class KitError(Exception):
+    """A kit name, kit file or catalogue entry that cannot be used."""
+
+
+class UnknownCell(KitError):
+    """A cell name that the catalogue or a kit netlist does not hold."""
+
+    def __init__(self, name, known=(), where=""):
+        self.name  = name
+        self.known = list(known)
+        self.where = where
+        place = f" ({where})" if where else ""
+        cells = ", ".join(self.known) if self.known else "none"
+        super().__init__(f"unknown cell {name!r}{place}; the catalogue holds: {cells}")
+
+    def __reduce__(self):
+        return (self.__class__, (self.name, self.known, self.where))
+
+
+# ------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name:                 str
+    model:                str      # file in models/ngspice
+    vdd:                  float    # V
+    temperature:          float    # degC
+    operating_conditions: str
+
+
+# The shipped headers are the authority for these values. The test suite compares
+# them with the header of every flavour, so a kit update that moves one fails.
+CORNERS = {
+    "tt": Corner("tt", "7nm_TT.pm", 0.70,  25.0, "PVT_0P7V_25C"),
+    "ff": Corner("ff", "7nm_FF.pm", 0.77,   0.0, "PVT_0P77V_0C"),
+    "ss": Corner("ss", "7nm_SS.pm", 0.63, 100.0, "PVT_0P63V_100C"),
+}
+
+
+# ------------------------------------------------------------------
+# Kit paths
+# ------------------------------------------------------------------
+
+def check_kit(name):
+    if name not in KITS:
+        raise KitError(f"kit {name!r} is not on this machine; the kits here are: {', '.join(KITS)}")
+
+
+def _environment_path(variable):
+    value = os.environ.get(variable)
+    if not value:
+        raise KitError(f"environment variable {variable} is not set")
+    return Path(value)
+
+
+def _existing(path, what):
+    if not path.exists():
+        raise KitError(f"{what} {path} does not exist")
+    return path
+
+
+def kit_root():
+    return _existing(_environment_path("PDK_ROOT") / KIT_NAME, "kit folder")
+
+
+def _corner(corner):
+    if corner not in CORNERS:
+        raise KitError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    return CORNERS[corner]
+
+
+def _flavour(flavour):
+    if flavour not in FLAVOURS:
+        raise KitError(f"threshold flavour {flavour!r} is not one of {', '.join(FLAVOURS)}")
+    return flavour
+
+
+def model_file(corner):
+    return _existing(kit_root() / "models" / "ngspice" / _corner(corner).model, "model file")
+
+
+def osdi_library():
+    return _existing(kit_root() / "models" / "osdi" / "bsimcmg.osdi", "OSDI library")
+
+
+def netlist_file(flavour):
+    name = f"asap7sc7p5t_28_{_flavour(flavour)}.sp"
+    return _existing(kit_root() / "netlist" / name, "cell netlist")
+
+
+def _suffix(cell_name):
+    return cell_name.rsplit("_", 1)[-1] if "_" in cell_name else ""
+
+
+def flavour_of(cell_name):
+    suffix = _suffix(cell_name)
+    if suffix not in FLAVOURS:
+        raise UnknownCell(cell_name, _catalogue_names(), "its name does not end in _R, _L or _SL")
+    return suffix
+
+
+def threshold_name(flavour):
+    return FLAVOURS[_flavour(flavour)]
+
+
+def seq_liberty(flavour, corner):
+    _corner(corner)
+    name = (f"asap7sc7p5t_SEQ_{threshold_name(flavour)}_{corner.upper()}"
+            f"_nldm_{LIBERTY_RELEASE}.lib")
+    folder = _environment_path("FLOW_HOME") / "platforms" / KIT_NAME / "lib" / "NLDM"
+    return _existing(folder / name, "Liberty file")
+
+
+# ------------------------------------------------------------------
+# Liberty header
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Header:
+    library:                       str
+    time_unit:                     str
+    capacitive_load_unit:          tuple
+    voltage_unit:                  str
+    current_unit:                  str
+    leakage_power_unit:            str
+    pulling_resistance_unit:       str
+    input_threshold_pct_rise:      float
+    input_threshold_pct_fall:      float
+    output_threshold_pct_rise:     float
+    output_threshold_pct_fall:     float
+    slew_lower_threshold_pct_rise: float
+    slew_lower_threshold_pct_fall: float
+    slew_upper_threshold_pct_rise: float
+    slew_upper_threshold_pct_fall: float
+    slew_derate_from_library:      float
+    nom_process:                   float
+    nom_temperature:               float
+    nom_voltage:                   float
+    operating_conditions:          str
+    process:                       float
+    temperature:                   float
+    voltage:                       float
+    voltage_map:                   dict
+
+
+UNIT_ATTRIBUTES = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+                   "pulling_resistance_unit")
+NUMBER_ATTRIBUTES = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage")
+CONDITION_ATTRIBUTES = ("process", "temperature", "voltage")
+UNIT_FORM = re.compile(r"^\d+(\.\d+)?[A-Za-z]+$")
+
+LIBERTY_TOKEN = re.compile(r"""
+      (?P<space>[ \t\r\f]+|\\\r?\n)
+    | (?P<newline>\n)
+    | (?P<comment>/\*.*?\*/)
+    | (?P<string>"(?:[^"\\\n]|\\.)*")
+    | (?P<punct>[(){}:;,])
+    | (?P<word>[^\s(){}:;,"\\]+)
+    | (?P<other>.)
+    """, re.VERBOSE | re.DOTALL)
+
+
+@dataclass
+class _Group:
+    name:               str
+    args:               list
+    simple:             dict
+    complex_attributes: list
+    groups:             list
+
+
+class _LibertyReader:
+    """Library-level statements of a Liberty file, up to its first cell group."""
+
+    def __init__(self, path, text):
+        self.path   = path
+        self.tokens = self._tokens(text)
+        self.ahead  = None
+
+    def _tokens(self, text):
+        line = 1
+        for match in LIBERTY_TOKEN.finditer(text):
+            kind, value = match.lastgroup, match.group()
+            if kind == "other":
+                raise self.error(line, f"unexpected character {value!r}")
+            if kind in ("word", "string", "punct"):
+                yield kind, value, line
+            line += value.count("\n")
+
+    def error(self, line, text):
+        return KitError(f"{self.path} line {line}: {text}")
+
+    def peek(self):
+        if self.ahead is None:
+            self.ahead = next(self.tokens, ("end", "", -1))
+        return self.ahead
+
+    def take(self):
+        token = self.peek()
+        self.ahead = None
+        return token
+
+    def expect(self, value):
+        kind, text, line = self.take()
+        if text != value or kind != "punct":
+            raise self.error(line, f"expected {value!r}, found {text or 'end of file'!r}")
+        return line
+
+    def value(self):
+        kind, text, line = self.take()
+        if kind not in ("word", "string"):
+            raise self.error(line, f"expected a value, found {text or 'end of file'!r}")
+        return text.strip('"') if kind == "string" else text
+
+    def arguments(self):
+        self.expect("(")
+        args = []
+        if self.peek()[1] == ")":
+            self.take()
+            return args
+        while True:
+            args.append(self.value())
+            kind, text, line = self.take()
+            if text == ")":
+                return args
+            if text != ",":
+                raise self.error(line, f"expected ',' or ')', found {text or 'end of file'!r}")
+
+    def body(self, group, stop_at_cell):
+        while True:
+            kind, text, line = self.take()
+            if text == "}" and kind == "punct":
+                return True
+            if kind == "end":
+                return False
+            if kind != "word":
+                raise self.error(line, f"expected an attribute name, found {text!r}")
+            if stop_at_cell and text == "cell" and self.peek()[1] == "(":
+                return True
+            following = self.peek()[1]
+            if following == ":":
+                self.take()
+                value = self.value()
+                self.expect(";")
+                if text in group.simple:
+                    raise self.error(line, f"attribute {text} is given twice")
+                group.simple[text] = (value, line)
+            elif following == "(":
+                args = self.arguments()
+                if self.peek()[1] == "{":
+                    self.take()
+                    inner = _Group(text, args, {}, [], [])
+                    if not self.body(inner, False):
+                        raise self.error(line, f"file ends inside group {text}")
+                    group.groups.append(inner)
+                else:
+                    self.expect(";")
+                    group.complex_attributes.append((text, args, line))
+            else:
+                raise self.error(line, f"expected ':' or '(' after {text}, found {following!r}")
+
+    def library(self):
+        kind, text, line = self.take()
+        if text != "library":
+            raise self.error(line, f"expected 'library', found {text or 'end of file'!r}")
+        args = self.arguments()
+        if len(args) != 1:
+            raise self.error(line, "library group needs exactly one name")
+        self.expect("{")
+        group = _Group("library", args, {}, [], [])
+        if not self.body(group, True):
+            raise self.error(line, "file ends inside the library group")
+        return group
+
+
+def _number(path, name, raw, line):
+    try:
+        return float(raw)
+    except ValueError:
+        raise KitError(f"{path} line {line}: {name} value {raw!r} is not a number") from None
+
+
+def read_header(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitError(f"cannot read Liberty file {path}: {error.strerror}") from None
+    library = _LibertyReader(path, text).library()
+
+    def simple(name, group=library):
+        if name not in group.simple:
+            where = "library" if group is library else f"{group.name} ({', '.join(group.args)})"
+            raise KitError(f"{path}: attribute {name} is missing from {where}")
+        return group.simple[name]
+
+    fields = {"library": library.args[0]}
+    for name in UNIT_ATTRIBUTES:
+        value, line = simple(name)
+        if not UNIT_FORM.match(value):
+            raise KitError(f"{path} line {line}: {name} value {value!r} is not a unit")
+        fields[name] = value
+    for name in NUMBER_ATTRIBUTES:
+        fields[name] = _number(path, name, *simple(name))
+
+    # capacitance unit
+    loads = [(args, line) for name, args, line in library.complex_attributes
+             if name == "capacitive_load_unit"]
+    if len(loads) != 1:
+        raise KitError(f"{path}: capacitive_load_unit must appear once, found {len(loads)}")
+    args, line = loads[0]
+    if len(args) != 2 or not args[1].isalpha():
+        raise KitError(f"{path} line {line}: capacitive_load_unit {args} is not (number, unit)")
+    fields["capacitive_load_unit"] = (_number(path, "capacitive_load_unit", args[0], line),
+                                      args[1])
+
+    # supply map
+    supplies = {}
+    for name, args, line in library.complex_attributes:
+        if name != "voltage_map":
+            continue
+        if len(args) != 2 or args[0] in supplies:
+            raise KitError(f"{path} line {line}: voltage_map {args} is not a new (supply, volts)")
+        supplies[args[0]] = _number(path, f"voltage_map ({args[0]})", args[1], line)
+    for supply in ("VDD", "VSS"):
+        if supply not in supplies:
+            raise KitError(f"{path}: attribute voltage_map ({supply}) is missing from library")
+    fields["voltage_map"] = supplies
+
+    # default operating conditions
+    condition_name, line = simple("default_operating_conditions")
+    matches = [group for group in library.groups
+               if group.name == "operating_conditions" and group.args == [condition_name]]
+    if len(matches) != 1:
+        raise KitError(f"{path} line {line}: default_operating_conditions {condition_name} "
+                       f"names {len(matches)} operating_conditions groups, not one")
+    fields["operating_conditions"] = condition_name
+    for name in CONDITION_ATTRIBUTES:
+        fields[name] = _number(path, name, *simple(name, matches[0]))
+
+    return Header(**fields)
+
+
+@functools.lru_cache(maxsize=None)
+def header(flavour, corner):
+    return read_header(seq_liberty(flavour, corner))
+
+
+# ------------------------------------------------------------------
+# Netlist cutting
+# ------------------------------------------------------------------
+
+def _logical_lines(path):
+    """Numbered netlist lines with comments dropped and continuations joined."""
+    try:
+        raw_lines = path.read_text().splitlines()
+    except OSError as error:
+        raise KitError(f"cannot read cell netlist {path}: {error.strerror}") from None
+    pending = None
+    for number, line in enumerate(raw_lines, 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if pending is None:
+                raise KitError(f"{path} line {number}: continuation line with nothing to continue")
+            pending = (pending[0], pending[1] + " " + stripped[1:].strip())
+            continue
+        if pending is not None:
+            yield pending
+        pending = (number, stripped)
+    if pending is not None:
+        yield pending
+
+
+def _cell_subcircuits(cell, netlist_path):
+    """The PM_ parasitic subcircuits of a cell in netlist order, then the cell itself."""
+    path = Path(netlist_path)
+    prefix = f"PM_{cell}%"
+    found = {}
+    current = None
+    for number, line in _logical_lines(path):
+        keyword = line.split(None, 1)[0].lower()
+        if keyword == ".subckt":
+            words = line.split()
+            if current is not None:
+                raise KitError(f"{path} line {number}: .subckt inside .subckt {current}")
+            if len(words) < 2:
+                raise KitError(f"{path} line {number}: .subckt without a name")
+            current = words[1]
+            if current == cell or current.startswith(prefix):
+                if current in found:
+                    raise KitError(f"{path} line {number}: .subckt {current} is defined twice")
+                found[current] = []
+        if current is None:
+            continue
+        if current in found:
+            found[current].append(line)
+        if keyword == ".ends":
+            current = None
+    if current is not None:
+        raise KitError(f"{path}: .subckt {current} has no .ends")
+
+    if cell not in found:
+        raise UnknownCell(cell, _catalogue_names(), f"no .subckt of that name in {path}")
+    return [lines for name, lines in found.items() if name != cell] + [found[cell]]
+
+
+# OSDI devices are N instances, and BSIM-CMG sizes a device by nfin, so
+# transistors are renamed from M to N and their W= is dropped.
+def _clean(line):
+    words = [word for word in line.split() if not word.startswith("$")]
+    if words and words[0][0] in "Mm":
+        words[0] = "N" + words[0][1:]
+        words = [word for word in words if not word.lower().startswith("w=")]
+    return " ".join(words)
+
+
+def cut_cell(cell, netlist_path):
+    lines = [_clean(line) for block in _cell_subcircuits(cell, netlist_path) for line in block]
+    return "\n".join(line for line in lines if line) + "\n"
+
+
+def write_cut(cell, dest_dir):
+    dest_dir = Path(dest_dir)
+    dest_dir.mkdir(parents=True, exist_ok=True)
+    target = dest_dir / f"{cell}.sp"
+    target.write_text(cut_cell(cell, netlist_file(flavour_of(cell))))
+    return target
+
+
+@functools.lru_cache(maxsize=None)
+def _ports(cell):
+    block = _cell_subcircuits(cell, netlist_file(flavour_of(cell)))[-1]
+    return tuple(block[0].split()[2:])
+
+
+def subckt_ports(cell):
+    return list(_ports(cell))
+
+
+# ------------------------------------------------------------------
+# Cell catalogue
+# ------------------------------------------------------------------
+
+CLASSES        = ("flip-flop", "latch", "clock-gate", "scan-flip-flop", "flip-flop-async",
+                  "combinational")
+FLIP_FLOPS     = ("flip-flop", "scan-flip-flop", "flip-flop-async")
+LATCHES        = ("latch", "clock-gate")
+NETLISTS       = ("R", "L", "SL", "none")
+EDGES          = ("rise", "fall")
+CELL_KEYS      = {"name", "netlist", "class", "built", "reason", "reference_pin",
+                  "reference_edge", "output", "inputs", "outputs", "ff", "latch", "function",
+                  "arc", "stand_in", "stands_in_for", "clock_gating"}
+FF_REQUIRED    = {"state", "clocked_on", "next_state"}
+FF_OPTIONAL    = {"clear", "preset", "clear_preset_var1", "clear_preset_var2"}
+LATCH_REQUIRED = {"state", "enable", "data_in"}
+ARC_KEYS       = {"pin", "related_pin", "side", "when"}
+
+
+@dataclass(frozen=True)
+class Cell:
+    name:           str
+    netlist:        str
+    klass:          str
+    built:          bool
+    reason:         str
+    reference_pin:  str | None
+    reference_edge: str | None
+    output:         str | None
+    inputs:         list
+    outputs:        list
+    ff:             dict | None
+    latch:          dict | None
+    function:       dict
+    arcs:           list
+    stand_in:       str | None = None
+    stands_in_for:  str | None = None
+    clock_gating:   str | None = None
+
+
+class Catalogue:
+    def __init__(self, cells):
+        self.cells = {}
+        for cell in cells:
+            if cell.name in self.cells:
+                raise KitError(f"cell {cell.name} appears twice in the catalogue")
+            self.cells[cell.name] = cell
+        for cell in self.cells.values():
+            if cell.stand_in is not None:
+                partner = self.cells.get(cell.stand_in)
+                if partner is None or partner.stands_in_for != cell.name:
+                    raise KitError(f"cell {cell.name}: stand-in {cell.stand_in} is not in the "
+                                   f"catalogue with stands_in_for = {cell.name!r}")
+            if cell.stands_in_for is not None:
+                partner = self.cells.get(cell.stands_in_for)
+                if partner is None or partner.stand_in != cell.name:
+                    raise KitError(f"cell {cell.name}: stands_in_for {cell.stands_in_for} does "
+                                   f"not name it as stand_in")
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise UnknownCell(name, self.names())
+        return self.cells[name]
+
+    def names(self):
+        return list(self.cells)
+
+    def built(self):
+        return [cell for cell in self.cells.values() if cell.built]
+
+
+class _Entry:
+    """One [[cell]] table, read with errors that name the cell and the key."""
+
+    def __init__(self, path, table, index):
+        if not isinstance(table, dict):
+            raise KitError(f"{path}: cell #{index + 1} is not a table")
+        self.path  = path
+        self.table = table
+        self.name  = table.get("name") if isinstance(table.get("name"), str) else f"#{index + 1}"
+
+    def error(self, key, text):
+        return KitError(f"{self.path}: cell {self.name}: key {key} {text}")
+
+    def get(self, key, kind, required=True, table=None, where=""):
+        table = self.table if table is None else table
+        label = f"{where}.{key}" if where else key
+        if key not in table:
+            if required:
+                raise self.error(label, "is missing")
+            return None
+        value = table[key]
+        if not isinstance(value, kind):
+            raise self.error(label, f"has {value!r}, expected a {kind.__name__}")
+        if kind is str and required and not value:
+            raise self.error(label, "is empty")
+        return value
+
+    def names(self, key, table=None, where=""):
+        value = self.get(key, list, table=table, where=where)
+        if not all(isinstance(item, str) and item for item in value):
+            raise self.error(f"{where}.{key}" if where else key, f"has {value!r}, expected names")
+        return value
+
+    def strings(self, key, required, optional=set()):
+        table = self.get(key, dict)
+        for name in set(table) - required - optional:
+            raise self.error(f"{key}.{name}", "is not a known key")
+        result = {}
+        for name in sorted(required | (optional & set(table))):
+            if name == "state":
+                state = self.names(name, table, key)
+                if len(state) != 2:
+                    raise self.error(f"{key}.state", f"has {state!r}, expected two names")
+                result[name] = state
+            else:
+                result[name] = self.get(name, str, table=table, where=key)
+        return result
+
+
+def _read_cell(path, table, index):
+    entry = _Entry(path, table, index)
+    for key in set(table) - CELL_KEYS:
+        raise entry.error(key, "is not a known key")
+
+    name    = entry.get("name", str)
+    netlist = entry.get("netlist", str)
+    klass   = entry.get("class", str)
+    built   = entry.get("built", bool)
+    if netlist not in NETLISTS:
+        raise entry.error("netlist", f"has {netlist!r}, expected one of {', '.join(NETLISTS)}")
+    if klass not in CLASSES:
+        raise entry.error("class", f"has {klass!r}, expected one of {', '.join(CLASSES)}")
+    if _suffix(name) not in FLAVOURS:
+        raise entry.error("name", "does not end in _R, _L or _SL")
+    if netlist != "none" and _suffix(name) != netlist:
+        raise entry.error("netlist", f"has {netlist!r}, but the name ends in _{_suffix(name)}")
+    reason = entry.get("reason", str, required=not built) or ""
+
+    stand_in      = entry.get("stand_in", str, required=False)
+    stands_in_for = entry.get("stands_in_for", str, required=False)
+    if netlist == "none":
+        if built:
+            raise entry.error("built", "is true, but the cell has no netlist")
+        if stand_in is None:
+            raise entry.error("stand_in", "is missing for a cell without a netlist")
+
+    sequential = klass != "combinational"
+    reference_pin  = entry.get("reference_pin", str, required=sequential)
+    reference_edge = entry.get("reference_edge", str, required=sequential)
+    if reference_edge is not None and reference_edge not in EDGES:
+        raise entry.error("reference_edge", f"has {reference_edge!r}, expected rise or fall")
+
+    has_pins = netlist != "none"
+    output   = entry.get("output", str, required=has_pins)
+    inputs   = entry.names("inputs") if has_pins or "inputs" in table else []
+    outputs  = entry.names("outputs") if has_pins or "outputs" in table else []
+    function = entry.strings("function", set(outputs)) if has_pins else {}
+    if output is not None and output not in outputs:
+        raise entry.error("output", f"has {output!r}, which is not among the outputs {outputs}")
+    if has_pins and reference_pin is not None and reference_pin not in inputs:
+        raise entry.error("reference_pin", f"has {reference_pin!r}, not among the inputs {inputs}")
+
+    ff = latch = None
+    if has_pins and klass in FLIP_FLOPS:
+        ff = entry.strings("ff", FF_REQUIRED, FF_OPTIONAL)
+    elif "ff" in table:
+        raise entry.error("ff", f"is not expected for class {klass}")
+    if has_pins and klass in LATCHES:
+        latch = entry.strings("latch", LATCH_REQUIRED)
+    elif "latch" in table:
+        raise entry.error("latch", f"is not expected for class {klass}")
+    clock_gating = entry.get("clock_gating", str, required=has_pins and klass == "clock-gate")
+
+    arcs = []
+    for number, arc in enumerate(entry.get("arc", list, required=False) or []):
+        where = f"arc[{number}]"
+        if not isinstance(arc, dict):
+            raise entry.error(where, "is not a table")
+        for key in set(arc) - ARC_KEYS:
+            raise entry.error(f"{where}.{key}", "is not a known key")
+        pin     = entry.get("pin", str, table=arc, where=where)
+        related = entry.get("related_pin", str, table=arc, where=where)
+        side    = entry.get("side", dict, table=arc, where=where)
+        when    = entry.get("when", str, required=False, table=arc, where=where)
+        if when is None:
+            raise entry.error(f"{where}.when", "is missing")
+        for pin_name in [pin, related, *side]:
+            if pin_name not in inputs:
+                raise entry.error(where, f"names pin {pin_name!r}, not among the inputs {inputs}")
+        for pin_name, level in side.items():
+            if level not in (0, 1) or isinstance(level, bool):
+                raise entry.error(f"{where}.side.{pin_name}", f"has {level!r}, expected 0 or 1")
+        arcs.append({"pin": pin, "related_pin": related, "side": dict(side), "when": when})
+
+    return Cell(name, netlist, klass, built, reason, reference_pin, reference_edge, output,
+                inputs, outputs, ff, latch, function, arcs, stand_in, stands_in_for,
+                clock_gating)
+
+
+def load_catalogue(path=None):
+    path = Path(path) if path is not None else CATALOGUE_PATH
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except OSError as error:
+        raise KitError(f"cannot read cell catalogue {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"cell catalogue {path} is not valid TOML: {error}") from None
+    tables = data.get("cell")
+    if not isinstance(tables, list) or not tables:
+        raise KitError(f"cell catalogue {path} has no [[cell]] tables")
+    return Catalogue([_read_cell(path, table, index) for index, table in enumerate(tables)])
+
+
+def _catalogue_names():
+    """Catalogue names for an UnknownCell message, or none when the catalogue cannot be read."""
+    try:
+        return load_catalogue().names()
+    except KitError:
+        return []

@@ -1,0 +1,180 @@
+# ------------------------------------------------------------------
+# characterise.py : measure stage of one cell and corner
+# ------------------------------------------------------------------
+import json
+import math
+import sys
+import time as clock
+from pathlib import Path
+
+from utcorr import kit
+from utcorr.measure import capacitance, constraint, delay
+from utcorr.spice.executor import run_jobs
+
+RESULTS_FORMAT = 1
+EDGE_TIMING    = {"rise": "rising_edge", "fall": "falling_edge"}
+
+
+class Stage:
+    """Counts ngspice runs and minutes of one stage and prints them."""
+
+    log = []
+
+    def __init__(self, name):
+        self.name = name
+        self.simulated = 0
+        self.sim_seconds = 0.0
+        self.started = clock.perf_counter()
+
+    def add(self, result):
+        self.simulated += result["simulated"]
+        self.sim_seconds += result["sim_seconds"]
+
+    def close(self):
+        minutes = (clock.perf_counter() - self.started) / 60
+        per_run = self.sim_seconds / self.simulated if self.simulated else 0.0
+        entry = {"stage": self.name, "runs": self.simulated, "minutes": minutes,
+                 "seconds_per_run": per_run, "sim_seconds": self.sim_seconds}
+        Stage.log.append(entry)
+        print(f"stage {self.name:<24} runs {self.simulated:5d}  minutes {minutes:6.2f}  "
+              f"s/run {per_run:5.2f}", flush=True)
+        return entry
+
+
+def progress_printer(label):
+    def report(done, total):
+        print(f"  {label}: {done}/{total} jobs", flush=True)
+    return report
+
+
+def characterise(cell_name, corner, settings, build="build", workers=None):
+    """Every measurement of one flip-flop at one corner, written as a results file."""
+    catalogue = kit.load_catalogue()
+    cell = catalogue.cell(cell_name)
+    if not cell.built:
+        raise kit.KitError(f"{cell_name} is not built yet: {cell.reason}")
+    kit.model_file(corner)
+    build = Path(build)
+    cache = str(build / "cache.sqlite")
+    runs = str(build / "runs")
+    base = {"cell": cell_name, "corner": corner, "cache": cache}
+    pushout = settings["pushout_fraction"]
+    print(f"characterise {cell_name} at {corner}: pushout fraction f = {pushout:.2f}, "
+          f"glitch bound g = {constraint.GLITCH_FRACTION:.0%} of VDD, "
+          f"point policy {settings['point_policy']}", flush=True)
+
+    # capacitance and leakage
+    stage = Stage(f"capacitance {corner}")
+    pins_result, leakage_result = run_jobs(
+        _static_job, [dict(base, kind="capacitance"), dict(base, kind="leakage")],
+        workers=workers, root=runs)
+    stage.add(pins_result)
+    stage.add(leakage_result)
+    stage.close()
+
+    # delay grid
+    stage = Stage(f"delay {corner}")
+    input_cap = pins_result["pins"][cell.arcs[0]["pin"]]
+    c_in = (input_cap["rise_capacitance_ff"] + input_cap["fall_capacitance_ff"]) / 2
+    slews = list(delay.SLEW_GRID_PS)
+    loads = delay.load_grid(c_in)
+    measured = _grid(base, slews, loads, {}, stage, workers, runs)
+    for _ in range(delay.REFINE_PASSES):
+        tables = delay.assemble(slews, loads, measured)
+        centres = _centres(base, slews, loads, stage, workers, runs)
+        add_slews, add_loads, worst = delay.refinements(slews, loads, tables, centres)
+        print(f"  delay grid {len(slews)}x{len(loads)}: worst centre error "
+              f"{worst[0]:.2f}% ({worst[1]} at {worst[2]:.1f} ps, {worst[3]:.3f} fF)",
+              flush=True)
+        if not add_slews and not add_loads:
+            break
+        slews = sorted(set(slews) | set(add_slews))
+        loads = sorted(set(loads) | set(add_loads))
+        measured = _grid(base, slews, loads, measured, stage, workers, runs)
+    else:
+        tables = delay.assemble(slews, loads, measured)
+        centres = _centres(base, slews, loads, stage, workers, runs)
+        add_slews, add_loads, worst = delay.refinements(slews, loads, tables, centres)
+        if add_slews or add_loads:
+            raise constraint.MeasureError(
+                f"{cell_name} {corner}: delay grid still misses the {delay.REFINE_PCT}% rule after "
+                f"{delay.REFINE_PASSES} refinements (worst {worst[0]:.2f}%)")
+    tables = delay.assemble(slews, loads, measured)
+    stage.close()
+
+    # constraints
+    stage = Stage(f"constraints {corner}")
+    jobs = [dict(base, contour=contour, clock_slew_ps=clock_slew,
+                 data_slews_ps=settings["data_slews_ps"], pushout=pushout)
+            for contour in ("rise", "fall") for clock_slew in settings["clock_slews_ps"]]
+    outcomes = run_jobs(constraint.clock_slew_job, jobs, workers=workers, root=runs,
+                        progress=progress_printer("constraint jobs"))
+    entries = []
+    for result in outcomes:
+        stage.add(result)
+        entries.extend(result["entries"])
+    stage.close()
+
+    output = cell.output
+    return {
+        "format": RESULTS_FORMAT,
+        "cell": cell_name,
+        "corner": corner,
+        "pushout_fraction": pushout,
+        "glitch_bound_v": constraint.GLITCH_FRACTION * kit.header(kit.flavour_of(cell_name),
+                                                                  corner).nom_voltage,
+        "point_policy": settings["point_policy"],
+        "pins": pins_result["pins"],
+        "leakage": leakage_result["leakage"],
+        "delay": [dict({"pin": output, "related_pin": cell.reference_pin,
+                        "timing_type": EDGE_TIMING[cell.reference_edge],
+                        "timing_sense": "non_unate",
+                        "index_1": slews, "index_2": loads}, **tables)],
+        "constraints": entries,
+    }
+
+
+def _static_job(job, context):
+    if job["kind"] == "capacitance":
+        return capacitance.capacitance_job(job, context)
+    return capacitance.leakage_job(job, context)
+
+
+def _grid(base, slews, loads, measured, stage, workers, runs):
+    missing = [(s, l) for s in slews for l in loads if (s, l) not in measured]
+    jobs = [dict(base, points=[p for p in missing if p[0] == slew])
+            for slew in slews if any(p[0] == slew for p in missing)]
+    results = run_jobs(delay.grid_job, jobs, workers=workers, root=runs)
+    measured = dict(measured)
+    for job, result in zip(jobs, results):
+        stage.add(result)
+        for point, values in zip(job["points"], result["points"]):
+            measured[point] = values
+    return measured
+
+
+def _centres(base, slews, loads, stage, workers, runs):
+    jobs = []
+    for i in range(len(slews) - 1):
+        row = [(i, j) for j in range(len(loads) - 1)]
+        jobs.append(dict(base, points=[((slews[i] + slews[i + 1]) / 2,
+                                        (loads[j] + loads[j + 1]) / 2) for _, j in row]))
+    results = run_jobs(delay.grid_job, jobs, workers=workers, root=runs)
+    centres = {}
+    for i, result in enumerate(results):
+        stage.add(result)
+        for j, values in enumerate(result["points"]):
+            centres[(i, j)] = values
+    return centres
+
+
+def write_results(results, path, run_id, command):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    data = dict(results, run_id=run_id, command=command)
+    for entry in data["constraints"]:
+        for key in ("s_ind_ps", "h_ind_ps", "t0_ps"):
+            if not math.isfinite(entry[key]):
+                raise ValueError(f"{key} of {entry['contour']} is not finite")
+    path.write_text(json.dumps(data, indent=1, sort_keys=True))
+    return path

@@ -1,0 +1,326 @@
+# ------------------------------------------------------------------
+# session.py : one libngspice instance driven through ctypes
+# ------------------------------------------------------------------
+import ctypes
+import ctypes.util
+import re
+import threading
+
+import numpy as np
+
+MAX_POINTS_DEFAULT = 20000
+
+# The kit's BSIM-CMG cards carry four parameters that the OSDI build does not
+# implement. ngspice prints a model warning for each card at load; only these
+# four names are accepted, and any other model or source warning is an error.
+KIT_IGNORED_PARAMETERS = {"version", "coremod", "capmod", "nseg"}
+
+ERROR_WORDS = re.compile(
+    r"error|too small|aborted|singular|not converge|no convergence|"
+    r"gmin stepping failed|source stepping failed|cannot|can't|unknown",
+    re.IGNORECASE)
+WARNING_WORD = re.compile(r"warning", re.IGNORECASE)
+UNRECOGNIZED = re.compile(r"unrecognized parameter \((\w+)\) - ignored")
+BENIGN = re.compile(
+    r"^\s*$|^Circuit:|^Note:|^Doing analysis|^No. of Data Rows|"
+    r"^Reference value|^\s*Model issue on line|^\s*\.model |"
+    r"^Using SPARSE|^Simulation interrupted|^Background thread",
+    re.IGNORECASE)
+
+
+class NgspiceError(RuntimeError):
+    """ngspice failed: names the deck, the parameters and ngspice's last message."""
+
+    def __init__(self, what, deck="", params=None, messages=()):
+        self.what     = what
+        self.deck     = deck
+        self.params   = dict(params or {})
+        self.messages = list(messages)
+        last = self.messages[-1] if self.messages else "no message"
+        text = f"{what}; deck {deck or '?'}; parameters {self.params}; ngspice: {last}"
+        super().__init__(text)
+
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("v_name",     ctypes.c_char_p),
+                ("v_type",     ctypes.c_int),
+                ("v_flags",    ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)),
+                ("v_compdata", ctypes.c_void_p),
+                ("v_length",   ctypes.c_int)]
+
+
+class VecValuesAll(ctypes.Structure):
+    _fields_ = [("veccount", ctypes.c_int),
+                ("vecindex", ctypes.c_int),
+                ("vecsa",    ctypes.c_void_p)]
+
+
+SEND_CHAR   = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+SEND_STAT   = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+EXIT        = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
+                               ctypes.c_int, ctypes.c_void_p)
+SEND_DATA   = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(VecValuesAll), ctypes.c_int,
+                               ctypes.c_int, ctypes.c_void_p)
+SEND_INIT   = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+BG_RUNNING  = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+_instance = None
+
+
+def library_path():
+    found = ctypes.util.find_library("ngspice")
+    if not found:
+        raise NgspiceError("libngspice is not installed (no shared library named ngspice)")
+    return found
+
+
+class Session:
+    """The process's single libngspice instance."""
+
+    def __init__(self):
+        global _instance
+        if _instance is not None:
+            raise RuntimeError("a process holds one libngspice session; use session()")
+        self.lib = ctypes.CDLL(library_path())
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_Circ.argtypes   = [ctypes.POINTER(ctypes.c_char_p)]
+        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.lib.ngGet_Vec_Info.restype  = ctypes.POINTER(VectorInfo)
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_AllVecs.restype  = ctypes.POINTER(ctypes.c_char_p)
+
+        self.messages   = []
+        self.points     = 0
+        self.max_points = MAX_POINTS_DEFAULT
+        self.exited     = None
+        self.deck_name  = ""
+        self.osdi       = set()
+        self.runs       = 0
+        self._state     = threading.Condition()
+        self._running   = False
+        self._over      = False
+
+        # callbacks kept on self so they are not collected
+        self._cb = (SEND_CHAR(self._on_char), SEND_STAT(self._on_stat), EXIT(self._on_exit),
+                    SEND_DATA(self._on_data), SEND_INIT(self._on_init),
+                    BG_RUNNING(self._on_bg))
+        self.lib.ngSpice_Init(*self._cb, None)
+        _instance = self
+        self.command("set num_threads=1")
+
+    # callbacks
+    def _on_char(self, text, ident, user):
+        line = text.decode(errors="replace")
+        for prefix in ("stdout ", "stderr "):
+            if line.startswith(prefix):
+                line = line[len(prefix):]
+        self.messages.append(line)
+        return 0
+
+    def _on_stat(self, text, ident, user):
+        return 0
+
+    def _on_exit(self, status, unload, quit_, ident, user):
+        self.exited = status
+        return 0
+
+    def _on_data(self, values, count, ident, user):
+        self.points += 1
+        if self.points > self.max_points and not self._over:
+            with self._state:
+                self._over = True
+                self._state.notify_all()
+        return 0
+
+    def _on_init(self, info, ident, user):
+        return 0
+
+    def _on_bg(self, not_running, ident, user):
+        with self._state:
+            self._running = not not_running
+            self._state.notify_all()
+        return 0
+
+    # commands
+    def command(self, text):
+        start = len(self.messages)
+        code = self.lib.ngSpice_Command(text.encode())
+        new = self.messages[start:]
+        if code != 0 or self.exited is not None:
+            raise NgspiceError(f"command '{text}' failed", self.deck_name, messages=new)
+        return new
+
+    def load_osdi(self, path):
+        path = str(path)
+        if path in self.osdi:
+            return
+        new = self.command(f"osdi {path}")
+        bad = [m for m in new if ERROR_WORDS.search(m)]
+        if bad:
+            raise NgspiceError(f"OSDI library {path} did not load", messages=bad)
+        self.osdi.add(path)
+
+    def load(self, lines, name="deck"):
+        """Parse a deck; kit model warnings of the known parameters pass, all others raise."""
+        self.deck_name = name
+        if lines[-1].strip().lower() != ".end":
+            lines = list(lines) + [".end"]
+        array = (ctypes.c_char_p * (len(lines) + 1))()
+        for index, line in enumerate(lines):
+            array[index] = line.encode()
+        array[len(lines)] = None
+        start = len(self.messages)
+        code = self.lib.ngSpice_Circ(array)
+        new = self.messages[start:]
+        problems = load_problems(new)
+        if code != 0 or problems or self.exited is not None:
+            raise NgspiceError("deck did not load", name, messages=problems or new)
+        return new
+
+    def _plot(self):
+        return self.lib.ngSpice_CurPlot().decode()
+
+    def vectors(self, plot=None):
+        plot = plot or self._plot()
+        names = self.lib.ngSpice_AllVecs(plot.encode())
+        out = []
+        index = 0
+        while names[index]:
+            out.append(names[index].decode())
+            index += 1
+        return out
+
+    def vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise NgspiceError(f"vector {name} is missing", self.deck_name,
+                               messages=self.messages[-3:])
+        length = info.contents.v_length
+        data = info.contents.v_realdata
+        if not data or length == 0:
+            raise NgspiceError(f"vector {name} is empty", self.deck_name)
+        return np.ctypeslib.as_array(data, shape=(length,)).copy()
+
+    def op(self, params=None):
+        """Operating point: every node voltage and source current of the plot."""
+        start = len(self.messages)
+        self.command("op")
+        check_run(self.messages[start:], self.deck_name, params)
+        plot = self._plot()
+        values = {}
+        for name in self.vectors(plot):
+            if name.startswith("@"):
+                continue
+            values[name] = float(self.vector(f"{plot}.{name}")[0])
+        self.command("destroy all")
+        return values
+
+    def settle(self, step, stop, params=None, max_points=None):
+        """Transient from the operating point; every vector's value at the stop time."""
+        self.max_points = max_points or MAX_POINTS_DEFAULT
+        self.points = 0
+        self._over = False
+        start = len(self.messages)
+        self._start_bg(f"tran {step} {stop}")
+        with self._state:
+            while self._running and not self._over:
+                self._state.wait()
+        if self._over:
+            self.lib.ngSpice_Command(b"bg_halt")
+            with self._state:
+                while self._running:
+                    self._state.wait()
+            self.command("destroy all")
+            self.command("reset")
+            raise NgspiceError("settling run was cut by its point count", self.deck_name, params)
+        check_run(self.messages[start:], self.deck_name, params)
+        plot = self._plot()
+        values = {}
+        for name in self.vectors(plot):
+            if name.startswith("@") or name == "time":
+                continue
+            values[name] = float(self.vector(f"{plot}.{name}")[-1])
+        self.command("destroy all")
+        self.runs += 1
+        return values
+
+    def tran(self, step, stop, probes, params=None, max_points=None, uic=True):
+        """Transient; returns time and probed waveforms, and whether the count limit cut it."""
+        self.max_points = max_points or MAX_POINTS_DEFAULT
+        self.points = 0
+        self._over = False
+        self._running = True
+        start = len(self.messages)
+        command = f"tran {step} {stop}" + (" uic" if uic else "")
+        self._start_bg(command)
+        halted = False
+        with self._state:
+            while self._running and not self._over:
+                self._state.wait()
+        if self._over and self._running:
+            self.lib.ngSpice_Command(b"bg_halt")
+            halted = True
+            with self._state:
+                while self._running:
+                    self._state.wait()
+        new = self.messages[start:]
+        check_run(new, self.deck_name, params)
+        plot = self._plot()
+        result = {"time": self.vector(f"{plot}.time")}
+        for probe in probes:
+            result[probe] = self.vector(f"{plot}.{probe}")
+        self.command("destroy all")
+        if halted:
+            self.command("reset")
+        self.runs += 1
+        return result, halted
+
+    def _start_bg(self, command):
+        with self._state:
+            self._running = True
+        code = self.lib.ngSpice_Command(("bg_" + command).encode())
+        if code != 0:
+            with self._state:
+                self._running = False
+            raise NgspiceError(f"'{command}' did not start", self.deck_name,
+                               messages=self.messages[-3:])
+
+    def alter_pwl(self, source, points):
+        times = [t for t, _ in points]
+        if any(b <= a for a, b in zip(times, times[1:])):
+            raise ValueError(f"PWL times of {source} must strictly increase: {times}")
+        flat = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
+        self.command(f"alter @{source}[pwl] = [ {flat} ]")
+
+    def alter(self, element, value):
+        self.command(f"alter {element} = {value:.9e}")
+
+
+def load_problems(messages):
+    """Lines of a load that are errors or warnings other than the kit's known ones."""
+    problems = []
+    for line in messages:
+        stripped = line.strip()
+        match = UNRECOGNIZED.search(stripped)
+        if match:
+            if match.group(1).lower() not in KIT_IGNORED_PARAMETERS:
+                problems.append(stripped)
+            continue
+        if WARNING_WORD.search(stripped) and "Model issue on line" in stripped:
+            continue
+        if WARNING_WORD.search(stripped) or ERROR_WORDS.search(stripped):
+            problems.append(stripped)
+    return problems
+
+
+def check_run(messages, deck, params):
+    problems = [m.strip() for m in messages
+                if (WARNING_WORD.search(m) or ERROR_WORDS.search(m)) and not BENIGN.search(m)]
+    if problems:
+        raise NgspiceError("ngspice run failed", deck, params, problems)
+
+
+def session():
+    return _instance or Session()

@@ -1,0 +1,622 @@
+# ------------------------------------------------------------------
+# liberty.py : sequential Liberty written from stored results
+# ------------------------------------------------------------------
+import functools
+import json
+import math
+import re
+from pathlib import Path
+
+from utcorr import kit
+from utcorr.views.mapping import CONTOURS, KINDS, constraint_positions, timing_type
+
+RESULTS_FORMAT = 1
+VARIANTS = {"contour": "utcorr_seq_{corner}", "independent": "utcorr_seq_independent_{corner}"}
+CONSTRAINT_SLEWS = 3
+POWER_PIN = "VDD"
+GROUND_PIN = "VSS"
+
+POINT_RULES = {
+    "diagonal": "equal margins over the independent values (s - s_ind = h - h_ind)",
+    "knee":     "least s + h on the traced contour",
+}
+DIRECTIONS = ("input", "output")
+DELAY_TIMING_TYPES = ("rising_edge", "falling_edge", "combinational")
+TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+RUN_COUNTS = ("t0", "s_ind", "h_ind", "point")
+PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+CONDITION = re.compile(r"[A-Za-z0-9_!&|*+^() ]+")
+
+TIME_SECONDS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
+CAPACITANCE_FARADS = {"ff": 1e-15, "pf": 1e-12}
+POWER_WATTS = {"fw": 1e-15, "pw": 1e-12, "nw": 1e-9, "uw": 1e-6, "mw": 1e-3, "w": 1.0}
+
+
+class ResultsError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------
+# Results file
+# ------------------------------------------------------------------
+
+class _Checker:
+    def __init__(self, source):
+        self.source = source
+
+    def fail(self, key, message):
+        raise ResultsError(f"results {self.source}: {key}: {message}")
+
+    def field(self, mapping, key, where):
+        name = f"{where}.{key}" if where else key
+        if not isinstance(mapping, dict):
+            self.fail(where or "top level", "is not an object")
+        if key not in mapping:
+            self.fail(name, "missing")
+        return name, mapping[key]
+
+    def number(self, mapping, key, where, least=None, above=None):
+        name, value = self.field(mapping, key, where)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            self.fail(name, f"not a number: {value!r}")
+        if not math.isfinite(value):
+            self.fail(name, f"not finite: {value!r}")
+        if least is not None and value < least:
+            self.fail(name, f"{value} is below {least}")
+        if above is not None and value <= above:
+            self.fail(name, f"{value} is not above {above}")
+        return value
+
+    def text(self, mapping, key, where, allowed=None):
+        name, value = self.field(mapping, key, where)
+        if not isinstance(value, str) or not value.strip():
+            self.fail(name, f"not a non-empty string: {value!r}")
+        if allowed is not None and value not in allowed:
+            self.fail(name, f"{value!r} is not one of {', '.join(allowed)}")
+        return value
+
+    def items(self, mapping, key, where, kind):
+        name, value = self.field(mapping, key, where)
+        if not isinstance(value, kind):
+            self.fail(name, f"not a {'list' if kind is list else 'object'}")
+        if not value:
+            self.fail(name, "empty")
+        return name, value
+
+    def index(self, mapping, key, where):
+        name, points = self.items(mapping, key, where, list)
+        if len(points) < 2:
+            self.fail(name, "needs at least 2 points")
+        for position, point in enumerate(points):
+            if isinstance(point, bool) or not isinstance(point, (int, float)) \
+                    or not math.isfinite(point) or point <= 0.0:
+                self.fail(f"{name}[{position}]", f"not a finite positive number: {point!r}")
+            if position and point <= points[position - 1]:
+                self.fail(f"{name}[{position}]", "index not strictly increasing")
+        return points
+
+    def table(self, mapping, key, where, rows, columns):
+        name, table = self.field(mapping, key, where)
+        if not isinstance(table, list) or len(table) != rows:
+            self.fail(name, f"needs {rows} rows of {columns} values")
+        for row_number, row in enumerate(table):
+            if not isinstance(row, list) or len(row) != columns:
+                self.fail(f"{name}[{row_number}]", f"needs {columns} values")
+            for column, value in enumerate(row):
+                if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                        or not math.isfinite(value):
+                    self.fail(f"{name}[{row_number}][{column}]", f"not a finite number: {value!r}")
+        return table
+
+
+def check_results(data, source):
+    check = _Checker(source)
+    if not isinstance(data, dict):
+        check.fail("top level", "is not an object")
+
+    # Run identity
+    name, value = check.field(data, "format", "")
+    if value != RESULTS_FORMAT or isinstance(value, bool):
+        check.fail(name, f"format {value!r} is not {RESULTS_FORMAT}")
+    for key in ("cell", "corner", "run_id", "command"):
+        check.text(data, key, "")
+    check.number(data, "pushout_fraction", "", above=0.0)
+    check.number(data, "glitch_bound_v", "", above=0.0)
+    policy = check.text(data, "point_policy", "", allowed=tuple(POINT_RULES))
+
+    # Pins
+    _, pins = check.items(data, "pins", "", dict)
+    for pin, info in pins.items():
+        where = f"pins.{pin}"
+        if not PIN_NAME.fullmatch(pin):
+            check.fail(where, "is not a pin name")
+        direction = check.text(info, "direction", where, allowed=DIRECTIONS)
+        if direction == "input":
+            check.number(info, "rise_capacitance_ff", where, above=0.0)
+            check.number(info, "fall_capacitance_ff", where, above=0.0)
+
+    # Leakage
+    _, states = check.items(data, "leakage", "", list)
+    for number, state in enumerate(states):
+        where = f"leakage[{number}]"
+        if not CONDITION.fullmatch(check.text(state, "when", where)):
+            check.fail(f"{where}.when", "is not a Liberty boolean expression")
+        check.number(state, "value_pw", where, least=0.0)
+
+    # Delay arcs
+    _, arcs = check.items(data, "delay", "", list)
+    for number, arc in enumerate(arcs):
+        where = f"delay[{number}]"
+        for key in ("pin", "related_pin"):
+            check.text(arc, key, where, allowed=tuple(pins))
+        check.text(arc, "timing_type", where, allowed=DELAY_TIMING_TYPES)
+        check.text(arc, "timing_sense", where, allowed=TIMING_SENSES)
+        rows = len(check.index(arc, "index_1", where))
+        columns = len(check.index(arc, "index_2", where))
+        for key in DELAY_TABLES:
+            check.table(arc, key, where, rows, columns)
+
+    # Constraint entries
+    _, entries = check.items(data, "constraints", "", list)
+    for number, entry in enumerate(entries):
+        where = f"constraints[{number}]"
+        for key in ("pin", "related_pin"):
+            check.text(entry, key, where, allowed=tuple(pins))
+        check.text(entry, "reference_edge", where, allowed=("rise", "fall"))
+        check.text(entry, "contour", where, allowed=CONTOURS)
+        for key in ("data_slew_ps", "clock_slew_ps", "t0_ps", "generous_ps"):
+            check.number(entry, key, where, above=0.0)
+        for key in ("s_ind_ps", "h_ind_ps"):
+            check.number(entry, key, where)
+        name, point = check.field(entry, "point", where)
+        check.text(point, "policy", name, allowed=(policy,))
+        check.number(point, "setup_ps", name)
+        check.number(point, "hold_ps", name)
+        name, runs = check.items(entry, "runs", where, dict)
+        for key in RUN_COUNTS:
+            count_name, count = check.field(runs, key, name)
+            if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+                check.fail(count_name, f"not a run count: {count!r}")
+    return data
+
+
+def read_results(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ResultsError(f"results file {path}: cannot be read ({error.strerror})") from error
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ResultsError(
+            f"results file {path}: not valid JSON ({error.msg} at line {error.lineno})") from error
+    return check_results(data, f"file {path}")
+
+
+# ------------------------------------------------------------------
+# Units
+# ------------------------------------------------------------------
+
+def _unit_scale(text, units, what):
+    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([A-Za-z]+)\s*", str(text))
+    if not match or match.group(2).lower() not in units or float(match.group(1)) <= 0.0:
+        raise ValueError(f"{what} {text!r} cannot be converted (known units: {', '.join(units)})")
+    return float(match.group(1)) * units[match.group(2).lower()]
+
+
+class _Quantity:
+    # A header unit coarser than the stored one gets more decimals, so that
+    # every value keeps the 4 decimals of its stored unit (ps, fF, pW).
+    def __init__(self, stored, header_unit):
+        self.factor = stored / header_unit
+        self.decimals = 4 + max(0, math.ceil(-math.log10(self.factor) - 1e-9))
+
+    def text(self, value):
+        text = f"{value * self.factor:.{self.decimals}f}"
+        return text.lstrip("-") if float(text) == 0.0 else text
+
+    def row(self, values):
+        return ", ".join(self.text(value) for value in values)
+
+
+class _Units:
+    def __init__(self, header):
+        self.time = _Quantity(1e-12, _unit_scale(header.time_unit, TIME_SECONDS, "time_unit"))
+        load_scale, load_unit = header.capacitive_load_unit
+        self.load = _Quantity(1e-15, _unit_scale(f"{load_scale}{load_unit}", CAPACITANCE_FARADS,
+                                                 "capacitive_load_unit"))
+        self.power = _Quantity(1e-12, _unit_scale(header.leakage_power_unit, POWER_WATTS,
+                                                  "leakage_power_unit"))
+
+
+# ------------------------------------------------------------------
+# Text output
+# ------------------------------------------------------------------
+
+class _Text:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text=""):
+        self.lines.append("  " * self.depth + text if text else "")
+
+    def open(self, text):
+        self.line(text + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+
+def _plain(number):
+    return f"{number:.10g}"
+
+
+def _table(text, name, template, index_1, index_2, rows, quantity):
+    text.open(f"{name} ({template})")
+    text.line(f'index_1 ("{index_1}");')
+    text.line(f'index_2 ("{index_2}");')
+    text.line("values ( \\")
+    for number, row in enumerate(rows):
+        text.line(f'  "{quantity.row(row)}"' + (", \\" if number < len(rows) - 1 else " \\"))
+    text.line(");")
+    text.close()
+
+
+# ------------------------------------------------------------------
+# Shipped area
+# ------------------------------------------------------------------
+
+@functools.lru_cache(maxsize=None)
+def _shipped_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"shipped Liberty {path} cannot be read ({error.strerror})") from error
+
+
+def shipped_area(cell_name, corner):
+    # Area is a scalar of the cell group, not a table, and no bench measures
+    # it, so it is taken from the shipped library of the same flavour and corner.
+    path = kit.seq_liberty(kit.flavour_of(cell_name), corner)
+    text = _shipped_text(str(path))
+    library = re.search(r"^\s*library\s*\(\s*([^)\s]+)\s*\)", text, re.MULTILINE)
+    start = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell_name)}\"?\s*\)\s*\{{", text,
+                      re.MULTILINE)
+    if not library or not start:
+        raise ValueError(f"shipped Liberty {path} has no cell ({cell_name})")
+    following = re.search(r"^\s*cell\s*\(", text[start.end():], re.MULTILINE)
+    group = text[start.end():start.end() + following.start()] if following else text[start.end():]
+    area = re.search(r"^\s*area\s*:\s*([^;]*);", group, re.MULTILINE)
+    try:
+        value = float(area.group(1)) if area else math.nan
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value <= 0.0:
+        raise ValueError(f"shipped Liberty {path}: cell ({cell_name}) has no usable area")
+    return library.group(1), value
+
+
+# ------------------------------------------------------------------
+# Constraint arcs
+# ------------------------------------------------------------------
+
+def _constraint_value(entry, variant, kind):
+    if variant == "contour":
+        return entry["point"][f"{kind}_ps"]
+    return entry["s_ind_ps" if kind == "setup" else "h_ind_ps"]
+
+
+def _constraint_arcs(results, cell, variant, source):
+    groups = {}
+    for number, entry in enumerate(results["constraints"]):
+        arc = (entry["pin"], entry["related_pin"], entry["reference_edge"])
+        position = (entry["data_slew_ps"], entry["clock_slew_ps"], entry["contour"])
+        group = groups.setdefault(arc, {})
+        if position in group:
+            raise ResultsError(f"results {source}: constraints[{number}]: repeats {arc[0]} "
+                               f"data slew {position[0]} ps, clock slew {position[1]} ps, "
+                               f"contour {position[2]}")
+        group[position] = entry
+
+    catalogue_arcs = {(arc["pin"], arc["related_pin"]): arc for arc in cell.arcs}
+    arcs = []
+    for (pin, related_pin, reference_edge), group in groups.items():
+        name = f"arc {pin} to {related_pin} of {cell.name}"
+        if (pin, related_pin) not in catalogue_arcs:
+            raise ResultsError(f"results {source}: {name} is not in the cell catalogue")
+        if catalogue_arcs[(pin, related_pin)].get("when"):
+            raise ValueError(f"{name} needs a when condition, which the Liberty writer "
+                             "does not write yet")
+        if related_pin != cell.reference_pin or reference_edge != cell.reference_edge:
+            raise ResultsError(f"results {source}: {name} is referenced to {related_pin} "
+                               f"{reference_edge}, the catalogue gives {cell.reference_pin} "
+                               f"{cell.reference_edge}")
+
+        data_slews = sorted({position[0] for position in group})
+        clock_slews = sorted({position[1] for position in group})
+        if len(data_slews) != CONSTRAINT_SLEWS or len(clock_slews) != CONSTRAINT_SLEWS:
+            raise ResultsError(
+                f"results {source}: {name} has {len(data_slews)} data slews and "
+                f"{len(clock_slews)} clock slews, {CONSTRAINT_SLEWS} of each are needed")
+        for data_slew in data_slews:
+            for clock_slew in clock_slews:
+                for contour in CONTOURS:
+                    if (data_slew, clock_slew, contour) not in group:
+                        raise ResultsError(
+                            f"results {source}: {name} has no entry for data slew {data_slew} "
+                            f"ps, clock slew {clock_slew} ps, contour {contour}")
+
+        # Table positions
+        tables = {kind: {} for kind in KINDS}
+        for contour in CONTOURS:
+            for kind, position in constraint_positions(contour).items():
+                tables[kind][position] = [
+                    [_constraint_value(group[(data_slew, clock_slew, contour)], variant, kind)
+                     for clock_slew in clock_slews]
+                    for data_slew in data_slews]
+        arcs.append({"pin": pin, "related_pin": related_pin, "reference_edge": reference_edge,
+                     "data_slews": data_slews, "clock_slews": clock_slews, "tables": tables,
+                     "group": group})
+    return arcs
+
+
+# ------------------------------------------------------------------
+# Library
+# ------------------------------------------------------------------
+
+def library_name(variant, corner):
+    if variant not in VARIANTS:
+        raise ValueError(f"unknown Liberty variant {variant!r}, expected one of "
+                         f"{', '.join(VARIANTS)}")
+    if corner not in kit.CORNERS:
+        raise ValueError(f"unknown corner {corner!r}, expected one of {', '.join(kit.CORNERS)}")
+    return VARIANTS[variant].format(corner=corner)
+
+
+def _template_names(grids, prefix):
+    names = {}
+    for grid in grids:
+        if grid in names:
+            continue
+        base = f"{prefix}_{len(grid[0])}x{len(grid[1])}"
+        taken = sum(1 for name in names.values() if name == base or name.startswith(base + "_"))
+        names[grid] = base if not taken else f"{base}_{taken + 1}"
+    return names
+
+
+def _shared(results, key):
+    values = {result[key] for result in results}
+    if len(values) != 1:
+        listed = ", ".join(f"{result['cell']} {result[key]}" for result in results)
+        raise ValueError(f"results of one library differ in {key}: {listed}")
+    return values.pop()
+
+
+def write_library(results, variant, corner, header, catalogue, out_path, comment_lines):
+    name = library_name(variant, corner)
+    if not results:
+        raise ValueError(f"library {name} has no cells")
+    units = _Units(header)
+    for power_name in (POWER_PIN, GROUND_PIN):
+        if power_name not in header.voltage_map:
+            raise ValueError(f"header of {header.library} has no voltage_map for {power_name}")
+
+    # Cells and their results
+    cells = []
+    seen = set()
+    for number, result in enumerate(results):
+        source = f"entry {number}"
+        check_results(result, source)
+        source = f"entry {number} ({result['cell']})"
+        if result["corner"] != corner:
+            raise ResultsError(f"results {source}: corner {result['corner']} in library of "
+                               f"corner {corner}")
+        if result["cell"] in seen:
+            raise ResultsError(f"results {source}: cell given twice")
+        seen.add(result["cell"])
+        cell = catalogue.cell(result["cell"])
+        if not cell.ff:
+            raise ValueError(f"cell {cell.name} has no ff group in the catalogue, and this "
+                             "writer holds flip-flops only")
+        expected = {pin: "input" for pin in cell.inputs} | {pin: "output" for pin in cell.outputs}
+        found = {pin: info["direction"] for pin, info in result["pins"].items()}
+        if found != expected:
+            raise ResultsError(f"results {source}: pins {found} differ from the catalogue's "
+                               f"{expected}")
+        arcs = _constraint_arcs(result, cell, variant, source)
+        library, area = shipped_area(cell.name, corner)
+        cells.append((result, cell, arcs, library, area))
+
+    pushout = _shared(results, "pushout_fraction")
+    glitch = _shared(results, "glitch_bound_v")
+    policy = _shared(results, "point_policy")
+
+    # Template names
+    constraint_grids = [(tuple(arc["data_slews"]), tuple(arc["clock_slews"]))
+                        for _, _, arcs, _, _ in cells for arc in arcs]
+    delay_grids = [(tuple(arc["index_1"]), tuple(arc["index_2"]))
+                   for result, _, _, _, _ in cells for arc in result["delay"]]
+    constraint_templates = _template_names(constraint_grids, "constraint_template")
+    delay_templates = _template_names(delay_grids, "delay_template")
+
+    # Comment
+    comment = [f"{name}: {variant} variant of the utcorr sequential cells",
+               f"pushout fraction f {pushout:.4f}, glitch bound g {glitch:.4f} V"]
+    if variant == "contour":
+        comment.append(f"point policy {policy}: {POINT_RULES[policy]}")
+    else:
+        comment.append("independent values: s_ind is the least passing setup with hold G, "
+                       "h_ind the least passing hold with setup G")
+    for contour in CONTOURS:
+        positions = constraint_positions(contour)
+        comment.append(f"contour capturing a {'one' if contour == 'rise' else 'zero'}: setup to "
+                       f"{positions['setup']}, hold to {positions['hold']}")
+    for result, cell, arcs, _, _ in cells:
+        comment.append(f"{cell.name}: run {result['run_id']}, command {result['command']}")
+        if variant != "contour":
+            continue
+        for arc in arcs:
+            for data_slew in arc["data_slews"]:
+                for clock_slew in arc["clock_slews"]:
+                    for contour in CONTOURS:
+                        entry = arc["group"][(data_slew, clock_slew, contour)]
+                        comment.append(
+                            f"{cell.name} {arc['pin']} data slew {_plain(data_slew)} ps, clock "
+                            f"slew {_plain(clock_slew)} ps, contour {contour}: point setup "
+                            f"{units.time.text(entry['point']['setup_ps'])} hold "
+                            f"{units.time.text(entry['point']['hold_ps'])}, independent setup "
+                            f"{units.time.text(entry['s_ind_ps'])} hold "
+                            f"{units.time.text(entry['h_ind_ps'])} ({header.time_unit})")
+    comment.extend(comment_lines)
+    for line in comment:
+        if not isinstance(line, str) or "*/" in line or "\n" in line:
+            raise ValueError(f"comment line {line!r} cannot go into a Liberty comment")
+
+    # Header
+    text = _Text()
+    text.open(f"library ({name})")
+    text.line("/*")
+    for line in comment:
+        text.line("  " + line)
+    text.line("*/")
+    text.line("delay_model : table_lookup;")
+    load_scale, load_unit = header.capacitive_load_unit
+    text.line(f"capacitive_load_unit ({_plain(load_scale)},{load_unit});")
+    for key in ("current_unit", "leakage_power_unit", "pulling_resistance_unit", "time_unit",
+                "voltage_unit"):
+        text.line(f'{key} : "{getattr(header, key)}";')
+    for power_name, voltage in header.voltage_map.items():
+        text.line(f"voltage_map ({power_name}, {_plain(voltage)});")
+    for key in ("input_threshold_pct_fall", "input_threshold_pct_rise",
+                "nom_process", "nom_temperature", "nom_voltage",
+                "output_threshold_pct_fall", "output_threshold_pct_rise",
+                "slew_derate_from_library",
+                "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+                "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise"):
+        text.line(f"{key} : {_plain(getattr(header, key))};")
+    text.open(f"operating_conditions ({header.operating_conditions})")
+    text.line(f"process : {_plain(header.process)};")
+    text.line(f"temperature : {_plain(header.temperature)};")
+    text.line(f"voltage : {_plain(header.voltage)};")
+    text.close()
+    text.line(f"default_operating_conditions : {header.operating_conditions};")
+
+    # Templates
+    for (data_slews, clock_slews), template in constraint_templates.items():
+        text.open(f"lu_table_template ({template})")
+        text.line("variable_1 : constrained_pin_transition;")
+        text.line("variable_2 : related_pin_transition;")
+        text.line(f'index_1 ("{units.time.row(data_slews)}");')
+        text.line(f'index_2 ("{units.time.row(clock_slews)}");')
+        text.close()
+    for (slews, loads), template in delay_templates.items():
+        text.open(f"lu_table_template ({template})")
+        text.line("variable_1 : input_net_transition;")
+        text.line("variable_2 : total_output_net_capacitance;")
+        text.line(f'index_1 ("{units.time.row(slews)}");')
+        text.line(f'index_2 ("{units.load.row(loads)}");')
+        text.close()
+
+    for result, cell, arcs, library, area in cells:
+        _write_cell(text, result, cell, arcs, library, area, units,
+                    constraint_templates, delay_templates)
+    text.close()
+
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text("\n".join(text.lines) + "\n")
+    return out_path
+
+
+# ------------------------------------------------------------------
+# Cell group
+# ------------------------------------------------------------------
+
+def _write_cell(text, result, cell, arcs, library, area, units,
+                constraint_templates, delay_templates):
+    text.line()
+    text.open(f"cell ({cell.name})")
+    text.line(f"/* area as given by the shipped library {library} */")
+    text.line(f"area : {_plain(area)};")
+
+    # Supplies
+    for power_name, power_type in ((POWER_PIN, "primary_power"), (GROUND_PIN, "primary_ground")):
+        text.open(f"pg_pin ({power_name})")
+        text.line(f"pg_type : {power_type};")
+        text.line(f'voltage_name : "{power_name}";')
+        text.close()
+
+    # Leakage
+    states = result["leakage"]
+    mean = sum(state["value_pw"] for state in states) / len(states)
+    text.line(f"cell_leakage_power : {units.power.text(mean)};")
+    for state in states:
+        text.open("leakage_power ()")
+        text.line(f'when : "{state["when"]}";')
+        text.line(f"value : {units.power.text(state['value_pw'])};")
+        text.line(f"related_pg_pin : {POWER_PIN};")
+        text.close()
+
+    # State
+    first, second = cell.ff["state"]
+    text.open(f"ff ({first},{second})")
+    text.line(f'clocked_on : "{cell.ff["clocked_on"]}";')
+    text.line(f'next_state : "{cell.ff["next_state"]}";')
+    text.close()
+
+    for pin, info in result["pins"].items():
+        text.open(f"pin ({pin})")
+        text.line(f"direction : {info['direction']};")
+        if pin == cell.reference_pin:
+            text.line("clock : true;")
+        text.line(f"related_power_pin : {POWER_PIN};")
+        text.line(f"related_ground_pin : {GROUND_PIN};")
+
+        if info["direction"] == "input":
+            rise = info["rise_capacitance_ff"]
+            fall = info["fall_capacitance_ff"]
+            text.line(f"capacitance : {units.load.text((rise + fall) / 2.0)};")
+            text.line(f"rise_capacitance : {units.load.text(rise)};")
+            text.line(f"fall_capacitance : {units.load.text(fall)};")
+        else:
+            if pin not in cell.function:
+                raise ValueError(f"catalogue gives no function for output {pin} of {cell.name}")
+            text.line(f'function : "{cell.function[pin]}";')
+
+        # Delay arcs
+        for arc in result["delay"]:
+            if arc["pin"] != pin:
+                continue
+            template = delay_templates[(tuple(arc["index_1"]), tuple(arc["index_2"]))]
+            slews = units.time.row(arc["index_1"])
+            loads = units.load.row(arc["index_2"])
+            text.open("timing ()")
+            text.line(f'related_pin : "{arc["related_pin"]}";')
+            text.line(f"timing_sense : {arc['timing_sense']};")
+            text.line(f"timing_type : {arc['timing_type']};")
+            for table in DELAY_TABLES:
+                _table(text, table, template, slews, loads, arc[table], units.time)
+            text.close()
+
+        # Constraint arcs
+        for arc in arcs:
+            if arc["pin"] != pin:
+                continue
+            template = constraint_templates[(tuple(arc["data_slews"]), tuple(arc["clock_slews"]))]
+            data_slews = units.time.row(arc["data_slews"])
+            clock_slews = units.time.row(arc["clock_slews"])
+            for kind in KINDS:
+                text.open("timing ()")
+                text.line(f'related_pin : "{arc["related_pin"]}";')
+                text.line(f"timing_type : {timing_type(kind, arc['reference_edge'])};")
+                for position in ("rise_constraint", "fall_constraint"):
+                    _table(text, position, template, data_slews, clock_slews,
+                           arc["tables"][kind][position], units.time)
+                text.close()
+        text.close()
+    text.close()

@@ -1,0 +1,63 @@
+# utcorr
+
+utcorr measures the interdependent setup and hold of ASAP7 sequential cells in ngspice and writes
+them into Liberty. For each data edge and slew pair it finds the nominal clock-to-output delay t0,
+the independent setup s_ind and hold h_ind, and the diagonal point of the setup and hold contour,
+at which both margins over the independent values are equal. The contour library holds the
+diagonal point and the independent library holds s_ind and h_ind, with the same delay,
+transition, capacitance and leakage data. A run passes when the output crosses 50% toward the
+captured value within (1 + f) t0 of the clock edge and stays there; the pushout fraction f is 10%
+unless the configuration says otherwise, and every output prints it.
+
+## 1 Commands
+
+The two commands below do all set-up on a fresh machine of this kind: they create `.venv`, install
+the Python packages and run.
+
+| command     | does                                                                      |
+|-------------|---------------------------------------------------------------------------|
+| `make run`  | measures DFFHQNx2_ASAP7_75t_R at tt (configs/default.toml) and writes build/lib |
+| `make test` | runs the test suite                                                       |
+
+`make run CONFIG=configs/ci.toml` runs the CI sample. With the environment in place,
+`.venv/bin/utcorr --config FILE run | write | crosscheck | report` runs one stage: `write` rewrites
+the libraries from stored results without simulating, `crosscheck` finds the independent setup of
+one slew pair again in a plain ngspice batch deck, and `report` writes the short sample report.
+
+## 2 Tools
+
+The tools below are used where the machine installs them. Nothing of the kit is copied into the
+repository.
+
+| tool                  | used for                                                        |
+|-----------------------|-----------------------------------------------------------------|
+| ngspice 45, libngspice | every simulation, with the kit's BSIM-CMG OSDI model           |
+| ASAP7 ($PDK_ROOT/asap7) | extracted cell netlists, device models                        |
+| shipped ASAP7 Liberty ($FLOW_HOME/platforms/asap7/lib/NLDM) | header values, cell area    |
+| Yosys                 | mapping a two-flop design with each written library             |
+| OpenSTA (sta)         | reading the written Liberty in the tests                        |
+| signoff               | sign-off of both written libraries                              |
+
+`signoff` is the project's sign-off and a tool that the project needs: `signoff run
+signoff/utcorr.toml` and `signoff run signoff/utcorr-independent.toml` judge the written
+libraries against fresh ngspice runs and the kit's tables. Only a run whose last line is
+SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands
+on signoff/pending, which lists every figure and part not yet met with its reason.
+
+## 3 Layout
+
+The table below shows where each part lives.
+
+| path              | holds                                                        |
+|-------------------|--------------------------------------------------------------|
+| utcorr/kit.py, cells.toml | kit paths, header reading, netlist cutting, the cell catalogue |
+| utcorr/spice/     | libngspice session, stimulus, executor, result cache         |
+| decks/            | SPICE deck templates                                         |
+| utcorr/measure/   | constraint search, delay, capacitance, leakage, batch cross-check |
+| utcorr/views/     | Liberty writer, table lookup, contour mapping, Yosys check   |
+| utcorr/report/    | the sample report                                            |
+| configs/          | run configurations (default.toml, ci.toml)                   |
+| signoff/          | signoff configurations, locked limits, pending list          |
+| samples/          | a committed Liberty sample of the CI run                     |
+| reports/          | short committed reports                                      |
+| doc/              | design review table                                          |
