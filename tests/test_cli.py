@@ -114,7 +114,6 @@ def test_slews_must_be_three_positive(tmp_path, key, slews):
         load_config(path)
 
 
-@pytest.mark.xfail(strict=True, reason="a boolean slew passes the slew check as 1 ps")
 def test_boolean_slew_is_refused(tmp_path):
     path = write_config(tmp_path, changed("data_slews_ps    = [10, 40, 160]",
                                           "data_slews_ps = [10, 40, true]"))
@@ -137,18 +136,16 @@ def test_point_policy_other_than_diagonal(tmp_path, policy):
 def test_unknown_cell(tmp_path):
     path = write_config(tmp_path, changed('["DFFHQNx2_ASAP7_75t_R"]',
                                           '["DFFHQNx2_ASAP7_75t_R", "DFFXYZx1_ASAP7_75t_R"]'))
-    with pytest.raises(kit.UnknownCell, match="DFFXYZx1_ASAP7_75t_R"):
+    with pytest.raises(ConfigError, match="DFFXYZx1_ASAP7_75t_R"):
         load_config(path)
 
 
 def test_unknown_corner(tmp_path):
     path = write_config(tmp_path, changed('corners          = ["tt"]', 'corners = ["tt", "xx"]'))
-    with pytest.raises(kit.KitError, match="corner 'xx'"):
+    with pytest.raises(ConfigError, match="corner 'xx'"):
         load_config(path)
 
 
-@pytest.mark.xfail(strict=True, reason="the kit's error for an unknown cell or corner does not "
-                                       "name the configuration file")
 @pytest.mark.parametrize("old, new", [
     ('cells            = ["DFFHQNx2_ASAP7_75t_R"]', 'cells = ["DFFXYZx1_ASAP7_75t_R"]'),
     ('corners          = ["tt"]', 'corners = ["xx"]'),
@@ -160,8 +157,6 @@ def test_unknown_name_error_names_the_file(tmp_path, old, new):
     assert str(path) in str(caught.value)
 
 
-@pytest.mark.xfail(strict=True, reason="an empty cell or corner list loads, and utcorr write "
-                                       "then stops on a bare StopIteration or returns []")
 @pytest.mark.parametrize("old, new, key", [
     ('cells            = ["DFFHQNx2_ASAP7_75t_R"]', "cells = []", "cells"),
     ('corners          = ["tt"]', "corners = []", "corners"),

@@ -44,17 +44,28 @@ def load_config(path):
                           f"only 'diagonal' is")
     for key in ("data_slews_ps", "clock_slews_ps"):
         slews = run[key]
-        if len(slews) != 3 or any(not isinstance(s, (int, float)) or s <= 0 for s in slews):
+        if len(slews) != 3 or any(isinstance(s, bool) or not isinstance(s, (int, float))
+                                  or s <= 0 for s in slews):
             raise ConfigError(f"{path}: run.{key} must hold three positive slews")
+    for key in ("cells", "corners"):
+        if not run[key] or not all(isinstance(name, str) for name in run[key]):
+            raise ConfigError(f"{path}: run.{key} must name at least one {key[:-1]}")
     if crosscheck["contour"] not in ("rise", "fall"):
         raise ConfigError(f"{path}: crosscheck.contour must be 'rise' or 'fall'")
+    for key, slews in (("data_slew_ps", "data_slews_ps"), ("clock_slew_ps", "clock_slews_ps")):
+        if crosscheck[key] not in run[slews]:
+            raise ConfigError(f"{path}: crosscheck.{key} {crosscheck[key]} is not one of "
+                              f"run.{slews}")
 
     from utcorr import kit
-    catalogue = kit.load_catalogue()
-    for cell in run["cells"]:
-        catalogue.cell(cell)
-    for corner in run["corners"]:
-        kit.model_file(corner)
+    try:
+        catalogue = kit.load_catalogue()
+        for cell in run["cells"]:
+            catalogue.cell(cell)
+        for corner in run["corners"]:
+            kit.model_file(corner)
+    except kit.KitError as error:
+        raise ConfigError(f"{path}: {error}") from None
     return {"run": run, "crosscheck": crosscheck, "path": str(path)}
 
 
@@ -141,6 +152,11 @@ def command_write(args, config=None):
     return written
 
 
+def command_write_status(args):
+    command_write(args)
+    return 0
+
+
 def command_crosscheck(args):
     from utcorr.measure import crosscheck
     from utcorr.views import liberty
@@ -200,7 +216,7 @@ def main(argv=None):
     report.add_argument("--out", default="reports/ci-sample.txt")
     args = parser.parse_args(argv)
 
-    handlers = {"run": command_run, "write": lambda a: command_write(a) and 0,
+    handlers = {"run": command_run, "write": command_write_status,
                 "crosscheck": command_crosscheck, "report": command_report}
     try:
         return handlers[args.command](args)

@@ -8,6 +8,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from utcorr import kit
+from utcorr.spice.cache import Cache
 from utcorr.spice.session import NgspiceError, session
 from utcorr.spice.stimulus import pwl_text
 
@@ -46,14 +47,9 @@ def ngspice_version():
 def digest(*parts):
     hasher = hashlib.sha256()
     for part in parts:
-        hasher.update(part.encode() if isinstance(part, str) else part)
+        hasher.update(part.encode())
         hasher.update(b"\0")
     return hasher.hexdigest()
-
-
-@lru_cache(maxsize=None)
-def file_digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 class Corner:
@@ -77,8 +73,7 @@ class Deck:
         self.text     = text
         self.included = [Path(p) for p in included]
         self.run_dir  = Path(run_dir)
-        self.key_base = digest(text, *[file_digest(p) for p in self.included],
-                               ngspice_version(), OPTIONS)
+        self.key_base = Cache.key(text, self.included, ngspice_version(), OPTIONS)
         self.loaded   = False
 
     def path(self):
@@ -87,12 +82,11 @@ class Deck:
     def load(self):
         ngspice = session()
         ngspice.load_osdi(kit.osdi_library())
-        if _loaded.get("deck") == self.key_base:
+        if ngspice.loaded_key == self.key_base:
             return ngspice
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.path().write_text(self.text)
-        ngspice.load(self.text.splitlines(), name=str(self.path()))
-        _loaded["deck"] = self.key_base
+        ngspice.load(self.text.splitlines(), name=str(self.path()), key=self.key_base)
         return ngspice
 
     def key(self, stimulus):
@@ -108,9 +102,6 @@ class Deck:
             ngspice.alter_pwl(source, points)
         return ngspice.tran(TRAN_STEP, f"{stop:.6e}", probes, params=params,
                             max_points=max_points, uic=False)
-
-
-_loaded = {}
 
 
 def stimulus_text(sources, stop, extra=""):

@@ -98,6 +98,7 @@ class Session:
         self.deck_name  = ""
         self.osdi       = set()
         self.runs       = 0
+        self.loaded_key = None
         self._state     = threading.Condition()
         self._running   = False
         self._over      = False
@@ -162,9 +163,10 @@ class Session:
             raise NgspiceError(f"OSDI library {path} did not load", messages=bad)
         self.osdi.add(path)
 
-    def load(self, lines, name="deck"):
+    def load(self, lines, name="deck", key=None):
         """Parse a deck; kit model warnings of the known parameters pass, all others raise."""
         self.deck_name = name
+        self.loaded_key = None
         if lines[-1].strip().lower() != ".end":
             lines = list(lines) + [".end"]
         array = (ctypes.c_char_p * (len(lines) + 1))()
@@ -177,6 +179,7 @@ class Session:
         problems = load_problems(new)
         if code != 0 or problems or self.exited is not None:
             raise NgspiceError("deck did not load", name, messages=problems or new)
+        self.loaded_key = key
         return new
 
     def _plot(self):
@@ -217,35 +220,6 @@ class Session:
         self.command("destroy all")
         return values
 
-    def settle(self, step, stop, params=None, max_points=None):
-        """Transient from the operating point; every vector's value at the stop time."""
-        self.max_points = max_points or MAX_POINTS_DEFAULT
-        self.points = 0
-        self._over = False
-        start = len(self.messages)
-        self._start_bg(f"tran {step} {stop}")
-        with self._state:
-            while self._running and not self._over:
-                self._state.wait()
-        if self._over:
-            self.lib.ngSpice_Command(b"bg_halt")
-            with self._state:
-                while self._running:
-                    self._state.wait()
-            self.command("destroy all")
-            self.command("reset")
-            raise NgspiceError("settling run was cut by its point count", self.deck_name, params)
-        check_run(self.messages[start:], self.deck_name, params)
-        plot = self._plot()
-        values = {}
-        for name in self.vectors(plot):
-            if name.startswith("@") or name == "time":
-                continue
-            values[name] = float(self.vector(f"{plot}.{name}")[-1])
-        self.command("destroy all")
-        self.runs += 1
-        return values
-
     def tran(self, step, stop, probes, params=None, max_points=None, uic=True):
         """Transient; returns time and probed waveforms, and whether the count limit cut it."""
         self.max_points = max_points or MAX_POINTS_DEFAULT
@@ -266,7 +240,13 @@ class Session:
                 while self._running:
                     self._state.wait()
         new = self.messages[start:]
-        check_run(new, self.deck_name, params)
+        try:
+            check_run(new, self.deck_name, params)
+        except NgspiceError:
+            self.command("destroy all")
+            if halted:
+                self.command("reset")
+            raise
         plot = self._plot()
         result = {"time": self.vector(f"{plot}.time")}
         for probe in probes:
@@ -288,11 +268,17 @@ class Session:
                                messages=self.messages[-3:])
 
     def alter_pwl(self, source, points):
-        times = [t for t, _ in points]
+        # times are checked as written, because two corners can round to one printed value
+        written = [(f"{t:.12e}", f"{v:.9e}") for t, v in points]
+        times = [float(t) for t, _ in written]
         if any(b <= a for a, b in zip(times, times[1:])):
             raise ValueError(f"PWL times of {source} must strictly increase: {times}")
-        flat = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
-        self.command(f"alter @{source}[pwl] = [ {flat} ]")
+        flat = " ".join(f"{t} {v}" for t, v in written)
+        new = self.command(f"alter @{source}[pwl] = [ {flat} ]")
+        problems = [line.strip() for line in new if WARNING_WORD.search(line)
+                    or ERROR_WORDS.search(line)]
+        if problems:
+            raise NgspiceError(f"alter of {source} failed", self.deck_name, messages=problems)
 
     def alter(self, element, value):
         self.command(f"alter {element} = {value:.9e}")
@@ -303,6 +289,8 @@ def load_problems(messages):
     problems = []
     for line in messages:
         stripped = line.strip()
+        if stripped.startswith("Circuit:"):
+            continue
         match = UNRECOGNIZED.search(stripped)
         if match:
             if match.group(1).lower() not in KIT_IGNORED_PARAMETERS:

@@ -4,6 +4,7 @@
 from dataclasses import dataclass
 
 TIME_EPSILON = 1e-18        # s; closer breakpoints are merged
+SHARE_EPSILON = 1e-9        # rounding of a sum of ramps in seconds
 
 
 def full_ramp(transition, header):
@@ -86,8 +87,12 @@ def peak_share(points, v_old, v_new):
 
 
 def carries_new_value(points, v_old, v_new):
-    """A pulse whose sum never passes 50% of the swing carries no new value."""
-    return peak_share(points, v_old, v_new) > 0.5
+    """A pulse whose sum never passes 50% of the swing carries no new value.
+
+    A pulse that peaks at exactly 50% sums to half plus or minus a few ulp in seconds, so the
+    comparison allows for that rounding.
+    """
+    return peak_share(points, v_old, v_new) > 0.5 + SHARE_EPSILON
 
 
 def crossings(points, level):
