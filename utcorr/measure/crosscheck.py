@@ -14,7 +14,8 @@ from utcorr.spice.session import load_problems
 from utcorr.spice.stimulus import (Ramp, carries_new_value, data_pulse, full_ramp,
                                    pulse_points, pwl_text)
 
-TOLERANCE_PS = 0.5
+TOLERANCE_PS       = 0.5
+LABEL_TOLERANCE_PS = 0.05
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
 
@@ -52,12 +53,22 @@ def batch_deck(cell, corner, contour, setup, hold, data_slew, clock_slew, t0, ge
 
     half = (lv.out_old + lv.out_new) / 2
     sense = "rise" if lv.out_new > lv.out_old else "fall"
+    data_pin = next(arc["pin"] for arc in cell.arcs)
+    lead = "rise" if lv.data_new > lv.data_old else "fall"
+    low = header.slew_lower_threshold_pct_rise / 100 * corner.vdd
+    high = header.slew_upper_threshold_pct_rise / 100 * corner.vdd
+    if lead == "fall":
+        low, high = high, low
     measures = "\n".join([
         f".tran 2p {stop:.3f}p",
         f".meas tran t_first when v({cell.output})={half} {sense}=1 td={reference:.3f}p",
         f".meas tran t_last when v({cell.output})={half} {sense}=last td={reference:.3f}p",
         f".meas tran v_end find v({cell.output}) at={stop - 1:.3f}p",
         f".meas tran t_ref when v({cell.reference_pin})={corner.vdd / 2} cross=3",
+        f".meas tran t_lead when v({data_pin})={corner.vdd / 2} cross=1 td={STORE_END_PS:.3f}p",
+        f".meas tran t_trail when v({data_pin})={corner.vdd / 2} cross=2 td={STORE_END_PS:.3f}p",
+        f".meas tran t_slew trig v({data_pin}) val={low:.6f} {lead}=1 td={STORE_END_PS:.3f}p "
+        f"targ v({data_pin}) val={high:.6f} {lead}=1 td={STORE_END_PS:.3f}p",
         ".control",
         f"pre_osdi {kit.osdi_library()}",
         "set num_threads=1",
@@ -67,7 +78,7 @@ def batch_deck(cell, corner, contour, setup, hold, data_slew, clock_slew, t0, ge
     fields = {
         "model_file": corner.model, "cell_netlist": netlist, "temp": corner.temp,
         "vdd": corner.vdd, "clock_pin": cell.reference_pin,
-        "data_pin": next(arc["pin"] for arc in cell.arcs), "side_sources": "",
+        "data_pin": data_pin, "side_sources": "",
         "ports": " ".join(kit.subckt_ports(cell.name)), "cell": cell.name,
         "output": cell.output, "load": LOAD_FF, "initial": "",
         "probes": f"v({cell.output}) v({cell.reference_pin})", "measures": measures,
@@ -90,9 +101,25 @@ def batch_run(deck_text, path):
     if problems:
         raise MeasureError(f"ngspice -b {path}: {problems[0]}")
     values = {name.lower(): float(value) for name, value in MEASURE.findall(output)}
-    if "v_end" not in values or "t_ref" not in values:
-        raise MeasureError(f"ngspice -b {path} printed no v_end or t_ref")
+    for name in ("v_end", "t_ref", "t_lead", "t_trail", "t_slew"):
+        if name not in values:
+            raise MeasureError(f"ngspice -b {path} printed no {name}")
     return values
+
+
+def check_labels(values, setup, hold, transition, tolerance=LABEL_TOLERANCE_PS):
+    """The stimulus as ngspice measured it: skews from the 50% crossings, and the leading edge's
+    10 to 90% time, against the values the deck was written for."""
+    ps = 1e-12
+    measured = {"setup": (values["t_ref"] - values["t_lead"]) / ps,
+                "hold": (values["t_trail"] - values["t_ref"]) / ps,
+                "transition": values["t_slew"] / ps}
+    wanted = {"setup": setup, "hold": hold, "transition": transition}
+    for name, value in measured.items():
+        if abs(value - wanted[name]) > tolerance:
+            raise MeasureError(f"batch deck: {name} measured {value:.3f} ps, written for "
+                               f"{wanted[name]:.3f} ps")
+    return measured
 
 
 def judge(values, reference, limit, lv, glitch):
@@ -126,6 +153,8 @@ def independent_setup(results, entry, run_dir, tolerance=TOLERANCE_PS):
             entry["clock_slew_ps"], entry["t0_ps"], entry["generous_ps"],
             results["pushout_fraction"], netlist)
         values = batch_run(text, run_dir / f"crosscheck_{name}.sp")
+        check_labels(values, setup, entry["generous_ps"],
+                     entry["data_slew_ps"] * corner.header.slew_derate_from_library)
         outcomes[name] = judge(values, reference, limit, lv, glitch)
     agrees = outcomes["above"] == "pass" and outcomes["below"] != "pass"
     return {"s_ind_ps": entry["s_ind_ps"], "tolerance_ps": tolerance, "contour": entry["contour"],

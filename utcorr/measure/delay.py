@@ -17,7 +17,7 @@ LOAD_STEPS     = 7
 REFINE_PCT     = 2.5        # half of the 5% that signoff allows between points
 REFINE_PASSES  = 2
 DATA_SLEW_PS   = 40.0
-SETUP_PS       = 150.0      # data settles this long before each clock edge
+SETUP_PS       = 300.0      # data settles this long before each clock ramp starts
 TABLES         = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -44,14 +44,17 @@ def delay_point(bench, slew_ps, load_ff):
     data_width = full_ramp(DATA_SLEW_PS, header)
     settle = settle_ps(load_ff, slew_ps)
 
-    first = STORE_END_PS + MARGIN_PS + data_width + max(SETUP_PS, clock_width)
-    second = first + 2 * settle
+    # data settles a lead before each capture edge and moves again only once the output has
+    lead = SETUP_PS + clock_width / 2
+    first = STORE_END_PS + MARGIN_PS + data_width + lead
+    falling = first + settle
+    second = falling + lead
     stop = second + settle
     swing = lv.data_new - lv.data_old
-    data = bench.data_wave([(first - SETUP_PS, data_width, swing),
-                            (second - SETUP_PS, data_width, -swing)], stop)
+    data = bench.data_wave([(first - lead, data_width, swing),
+                            (falling, data_width, -swing)], stop)
     clock_wave = bench.clock_wave([(first, clock_width, 1.0),
-                                   (first + settle, clock_width, -1.0),
+                                   (falling, clock_width, -1.0),
                                    (second, clock_width, 1.0)], stop)
     sources = {"vclk": clock_wave, "vdat": data}
 

@@ -1,0 +1,90 @@
+======
+Method
+======
+
+1 Design
+========
+
+Every figure in the written libraries comes from ngspice runs of the kit's extracted netlist
+(asap7sc7p5t_28_R.sp and its flavours) with the BSIM-CMG OSDI model of the corner. A run applies
+straight ramps whose 10 to 90% time is the Liberty transition times slew_derate_from_library,
+and takes delays at the header's 50% thresholds and transitions between its 10 and 90% points.
+
+A constraint run drives the new data value from the leading edge (50% at the reference time minus
+the setup skew s) to the trailing edge (50% at the reference time plus the hold skew h). It passes
+when the output crosses 50% toward the captured value within (1 + f) t0 of the reference time and
+stays past 50% to the end of the window. The pushout fraction f is 10% unless the configuration
+sets it, and every output prints it. The outcomes are pass, late, not captured and error, and only
+an error stops a search.
+
+2 Start of every run
+====================
+
+Every transient solves its own operating point with the clock and data low, which holds a stored
+zero. The data then ramps to its old value (50% at 40 ps), a store clock pulse (50% at 120 ps and
+300 ps, 50 ps ramps) writes the old value, and no edge of the bench itself starts before 440 ps.
+The reference edge of a constraint run lies at 440 ps + 20 ps + max(G + w_data/2, w_clock/2),
+where w is the 0 to 100% ramp time. The start is the same for every bench and for the batch deck
+of the cross-check, so both see the same clock history.
+
+Runs are not started from saved initial conditions, for the reasons in the table below. Each was
+seen on DFFHQNx2_ASAP7_75t_R at tt with 40 ps slews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - start
+     - seen
+   * - .ic from a saved state, uic
+     - The model's internal nodes take no .ic, start at 0 V and share charge with the master
+       latch's stack node. At s = 9.9 ps the delay was 76.5 ps against 81.5 ps from a full
+       operating point, which moved s_ind by about 1 ps.
+   * - .nodeset or held .ic on QN
+     - The operating point failed with a time step too small, or the hint was ignored. QN is a
+       buffered output and not on the latch's loop.
+   * - operating point with data high
+     - Found only by gmin stepping, eight times slower than a start with data low.
+
+A run costs about 1 to 1.6 s on one core, against about 0.2 s from initial conditions, and this
+cost is counted in every stage's run and minute figures.
+
+3 Searches
+==========
+
+The generous skew G starts at 100 ps plus the largest data ramp plus half the clock ramp and is
+doubled until doubling moves t0 by less than 0.05 ps, at most four times. t0 and G are found once
+for each contour and clock slew. The independent values are found to 0.05 ps by a bracketed
+search that confirms its bracket first, widens it at most four times by doubling its width, uses
+inverse interpolation on the measured delays where both ends carry one and halving otherwise, and
+stops at 24 runs. The first data slew of a clock slew starts from the bracket -20 to 40 ps, and
+each later one from its neighbour's value plus and minus 3 ps.
+
+The diagonal point lies at equal margins m over s_ind and h_ind. A pulse whose 50%-to-50% width
+s + h is at most half its ramp never reaches 50% and is decided as not captured without a run, so
+the search on m starts at max(0, (w_data/2 - s_ind - h_ind)/2) as its known failing end. At 160 ps
+data slew this width floor puts the diagonal point 30 to 40 ps above both independent values.
+
+4 Delay, capacitance and leakage
+================================
+
+Delay tables use the seven transitions 5 to 320 ps and seven loads doubling from the D pin's own
+capacitance. The centre of every grid cell is run directly, and where it differs from the bilinear
+value by more than 2.5% the midpoints of that cell's intervals are added, at most twice.
+
+Pin capacitance is the charge drawn by the pin's source over one 40 ps ramp and 200 ps after it,
+divided by VDD. The falling clock is measured after a rising one.
+
+Leakage is the supply power at a DC operating point. ngspice's operating point holds a stored zero
+while the clock is low and a stored one while it is high, for either data value. Only these four
+states are written. The other four stand on the pending list, because a transient to reach them
+left the stack nodes far from DC (up to 13 nA after 300 ps, against about 0.25 nA in the kit's
+tables) and a longer quiet interval stalled ngspice at femtosecond steps.
+
+5 Checks
+========
+
+The independent setup of one slew pair is found again by a plain ngspice batch deck, written from
+the same template apart from the search's session and judged by ngspice's own .meas: it must pass
+at s_ind + 0.5 ps and fail at s_ind - 0.5 ps. signoff judges both written libraries, and its
+reference check gives kit_median_error_tt_constraints_pct for the independent library.
