@@ -48,8 +48,10 @@ and runs.
        101 minutes of characterisation against 20 minutes budgeted.
      - high
      - The CI sample holds DFFHQNx2_ASAP7_75t_R at three corners and two
-       combinational cells. Searches are seeded and use secant steps to
-       average 6 runs, and the budget counts runs.
+       combinational cells, and the budget counts runs. Searches are seeded
+       from the neighbouring slew pair and interpolate on the measured delay.
+       At tt they average 9.56 runs (run ci-20261220T120129Z), and the aim
+       of 6 comes with the ff and ss corners.
      - The CI log prints runs and minutes for every stage (.ci/run), kept in
        reports/ci-sample.txt.
    * - DR-4
@@ -103,8 +105,7 @@ and runs.
      - medium
      - The reduced sample of DR-3 is used, with the combinational cells only
        in the contour configuration.
-     - The CI log prints runs and minutes for every stage (.ci/run), kept in
-       reports/ci-sample.txt.
+     - The CI log prints the seconds of each signoff run (.ci/run).
    * - DR-10
      - The kit's median constraint is 6.6 to 15.3 ps, so a uniform offset of
        1.65 to 3.8 ps reaches the 25% median error.
@@ -147,7 +148,7 @@ column. The table below lists them with the same columns as section 1.
      - Not built yet. For each tested launch edge only the interval to its
        capture edge is shortened, earlier periods stay long, and the
        register is judged at that capture edge only.
-     - Pending row path:upstream_failure.
+     - Pending row path:period:upstream_failure.
    * - 2
      - A Verilog model captures the wrong value when a setup or hold limit
        is negative, because its $setuphold has five arguments and no delayed
@@ -156,20 +157,20 @@ column. The table below lists them with the same columns as section 1.
      - Not built yet. Each $setuphold names delayed_reference and
        delayed_data, the functional model is driven from them, and the view
        comparison requires both.
-     - Pending row views:negative_limits.
+     - Pending row views:verilog:negative_limits.
    * - 3
      - Scan and clock-gate checks carry no condition in Verilog and SDF.
      - high
      - Not built yet. Each Liberty sdf_cond is written as a &&& condition
        in $setuphold and as a matching COND in SDF, which the reader reads
        and the view comparison compares.
-     - Pending row views:conditions.
+     - Pending row views:compare:conditions.
    * - 4
      - The STA minimum period is wrong for half-cycle paths.
      - high
      - Not built yet. The slack is divided by the fraction of the period
        that lies between the launch and capture edges.
-     - Pending row path:half_cycle.
+     - Pending row path:sta:half_cycle.
    * - 5
      - An SE contour named by its captured value does not tell which edge
        was constrained.
@@ -177,7 +178,7 @@ column. The table below lists them with the same columns as section 1.
      - Not built yet. Each contour is named by the constrained pin's leading
        edge and its side-input state, and SE is measured in both D/SI
        states, each under its own ``when``.
-     - Pending row cells:SDFHx1_ASAP7_75t_R:se_states.
+     - Pending row cells:SDFHx1_ASAP7_75t_R:se_edge.
    * - 6
      - The kit-median gate widened to 50% accepts constraint tables whose
        median error lies between 25% and 50%.
@@ -186,3 +187,87 @@ column. The table below lists them with the same columns as section 1.
        out of the written library and listed by name with its measured
        error.
      - The locked goal kit_median_error_tt_constraints_pct (25%) in CI.
+
+
+3 Review of the start of every run
+==================================
+
+The start of every run changed from the planned saved initial conditions to an operating point
+and store pulse in every run (Method, section 2). One review, given the requirements and the
+changed plan only, found the cases below. The figures in the last column come from the CI sample
+run ci-20261220T120129Z and from the probe runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - S-1
+     - The delay bench led each capture by a fixed 150 ps, inside a 400 ps
+       clock ramp at 320 ps slew, and its data could move again right
+       after the first capture.
+     - high
+     - Fixed. Data leads each clock ramp by 300 ps and moves again only once
+       the output has settled, and the second edge comes a lead after that.
+       A lead 500 ps longer moved no delay or transition by more than
+       0.03 ps at (320 ps, 0.56 fF), (40 ps, 1.12 fF) and (320 ps, 35.84 fF).
+     - tests/test_delay.py (clock plateaus at both rails, data lead and
+       hold of each capture, at 5 and 320 ps).
+   * - S-2
+     - s_ind could depend on the quiet gap between the store pulse and the
+       reference edge, which differs between slew pairs.
+     - high
+     - Measured. With the reference 500 ps later, s_ind and h_ind at 40 ps
+       slews moved by 0.032 ps (falling contour, s_ind) and not at all
+       otherwise, within the 0.05 ps resolution.
+     - tests/test_start.py (s_ind of the falling contour with the quiet
+       gap 500 ps longer, at most 0.05 ps apart).
+   * - S-3
+     - The batch cross-check shared the stimulus definitions with the
+       search, so a wrong ramp or edge placement would move both alike.
+     - high
+     - Fixed. The batch deck measures its own setup and hold from the 50%
+       crossings of CLK and D and the leading edge's 10 to 90% time, and
+       fails when any differs from its label by more than 0.05 ps.
+     - The CI crosscheck step, and tests/test_crosscheck.py (labels just
+       past and just inside 0.05 ps).
+   * - S-4
+     - The plain operating point needs ngspice's transient fallback, shown
+       only with a load on QN and only at tt.
+     - medium
+     - Open. Every one of the seven loads of the delay grid ran at tt in the
+       CI sample. The ff and ss corners come with their own issue.
+     - The CI sample at tt.
+   * - S-5
+     - The generous-skew check could collide with the store pulse.
+     - medium
+     - Handled. The reference edge of a run at skew G lies after
+       440 ps + G + w/2, so the doubled G moves the reference later instead
+       of into the store pulse, and S-2 shows the later reference does not
+       move the result.
+     - tests/test_start.py.
+   * - S-6
+     - Runs of about 1.6 s put the three-corner CI sample at risk.
+     - medium
+     - Open for the three-corner sample. At tt the sample took 528
+       constraint runs at 1.6 s, about 7 minutes on two cores. Seeded
+       searches that average 6 runs come with the ff and ss corners.
+     - reports/ci-sample.txt (runs and minutes of every stage).
+   * - S-7
+     - A quiet interval of 1 ns stalled ngspice at femtosecond steps, and
+       some benches run longer than that.
+     - medium
+     - Open. The cause was not found. The longest delay run (320 ps,
+       35.84 fF) finished in the CI sample, and a stall would stop the run
+       at its point count as an error, never as a value.
+     - The CI sample at tt.
+   * - S-8
+     - Leakage is written for four of the eight static states.
+     - medium
+     - Open. A .nodeset on the holding latch's loop nodes was not tried.
+       The four states stand on signoff/pending.
+     - Pending row miss:DFFHQNx2_ASAP7_75t_R/tt/leakage.

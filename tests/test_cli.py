@@ -140,6 +140,12 @@ def test_unknown_cell(tmp_path):
         load_config(path)
 
 
+def test_unknown_kit(tmp_path):
+    path = write_config(tmp_path, changed('kit              = "asap7"', 'kit = "nokit"'))
+    with pytest.raises(ConfigError, match="nokit"):
+        load_config(path)
+
+
 def test_unknown_corner(tmp_path):
     path = write_config(tmp_path, changed('corners          = ["tt"]', 'corners = ["tt", "xx"]'))
     with pytest.raises(ConfigError, match="corner 'xx'"):

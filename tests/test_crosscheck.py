@@ -190,3 +190,34 @@ def test_batch_run_at_generous_skews(bench, tmp_path):
     assert 0 < delay < limit
     assert crosscheck.judge(values, reference, limit, lv, glitch) == "pass"
     assert crosscheck.judge(values, reference, delay - 0.01, lv, glitch) == "late"
+
+
+# ------------------------------------------------------------------
+# the batch deck's own reading of its stimulus
+# ------------------------------------------------------------------
+def labelled(setup=10.0, hold=325.0, transition=40.0, reference=1000.0):
+    ps = 1e-12
+    return {"t_ref": reference * ps, "t_lead": (reference - setup) * ps,
+            "t_trail": (reference + hold) * ps, "t_slew": transition * ps}
+
+
+def test_labels_that_match_pass():
+    measured = crosscheck.check_labels(labelled(), 10.0, 325.0, 40.0)
+
+    assert measured == pytest.approx({"setup": 10.0, "hold": 325.0, "transition": 40.0})
+
+
+@pytest.mark.parametrize("name, values", [
+    ("setup", labelled(setup=10.06)),
+    ("setup", labelled(setup=9.94)),
+    ("hold", labelled(hold=325.06)),
+    ("transition", labelled(transition=32.0)),
+    ("transition", labelled(transition=50.0)),
+])
+def test_labels_just_past_the_tolerance_fail(name, values):
+    with pytest.raises(MeasureError, match=name):
+        crosscheck.check_labels(values, 10.0, 325.0, 40.0)
+
+
+def test_labels_just_inside_the_tolerance_pass():
+    crosscheck.check_labels(labelled(setup=10.04, hold=324.96), 10.0, 325.0, 40.0)

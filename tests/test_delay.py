@@ -148,3 +148,50 @@ def test_assemble_missing_point():
     measured = {(10.0, 1.0): {name: 1.0 for name in delay.TABLES}}
     with pytest.raises(KeyError):
         delay.assemble([10.0], [1.0, 2.0], measured)
+
+
+# ------------------------------------------------------------------
+# stimulus of one delay run
+# ------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def delay_bench(tmp_path_factory):
+    from utcorr import kit
+    from utcorr.measure.constraint import FlopBench
+    from utcorr.spice.executor import local_context
+
+    cell = kit.load_catalogue().cell("DFFHQNx2_ASAP7_75t_R")
+    return FlopBench(cell, "tt", "rise", local_context(tmp_path_factory.mktemp("delay")),
+                     deck="delay.sp")
+
+
+@pytest.mark.parametrize("slew, load", [(320.0, 0.56), (5.0, 0.56), (320.0, 35.84)])
+def test_clock_reaches_both_rails_between_edges(delay_bench, slew, load):
+    import numpy as np
+
+    sources, times = delay.delay_stimulus(delay_bench, slew, load)
+    clock = np.array(sources["vclk"])
+    vdd = delay_bench.corner.vdd
+    width = slew / 0.8
+
+    # 320 ps with 10/90 thresholds is a 400 ps ramp, so the plateaus are what is left between
+    high = np.interp((times["first"] + width / 2 + 1) * 1e-12, clock[:, 0], clock[:, 1])
+    low = np.interp((times["falling"] + width / 2 + 1) * 1e-12, clock[:, 0], clock[:, 1])
+    assert high == pytest.approx(vdd)
+    assert low == pytest.approx(0.0)
+    assert times["falling"] - width / 2 > times["first"] + width / 2
+    assert times["second"] - width / 2 > times["falling"] + width / 2
+
+
+@pytest.mark.parametrize("slew", [5.0, 320.0])
+def test_data_leads_each_capture_and_holds_through_it(delay_bench, slew):
+    from utcorr.spice.stimulus import crossings
+
+    sources, times = delay.delay_stimulus(delay_bench, slew, 1.12)
+    vdd = delay_bench.corner.vdd
+    data_edges = [time * 1e12 for time, _ in crossings(sources["vdat"], vdd / 2)]
+    clock_ramp = slew / 0.8 / 2
+
+    assert len(data_edges) == 2
+    assert times["first"] - clock_ramp - data_edges[0] >= delay.SETUP_PS
+    assert data_edges[1] - times["first"] >= times["settle"] - 1e-6
+    assert times["second"] - clock_ramp - data_edges[1] >= delay.SETUP_PS

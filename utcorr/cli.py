@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_CONFIG = ROOT / "configs" / "default.toml"
 
-RUN_KEYS = {"name": str, "cells": list, "corners": list, "pushout_fraction": float,
+RUN_KEYS = {"name": str, "kit": str, "cells": list, "corners": list, "pushout_fraction": float,
             "point_policy": str, "data_slews_ps": list, "clock_slews_ps": list}
 CROSSCHECK_KEYS = {"contour": str, "data_slew_ps": (int, float), "clock_slew_ps": (int, float)}
 
@@ -59,6 +59,7 @@ def load_config(path):
 
     from utcorr import kit
     try:
+        kit.check_kit(run["kit"])
         catalogue = kit.load_catalogue()
         for cell in run["cells"]:
             catalogue.cell(cell)

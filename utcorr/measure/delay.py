@@ -33,18 +33,17 @@ def settle_ps(load_ff, slew_ps):
     return 250.0 + 12.0 * load_ff + slew_ps
 
 
-def delay_point(bench, slew_ps, load_ff):
-    """Clock to output at one clock slew and load: the output falls at the first edge, rises at
-    the second (QN of a rising-data capture), or the reverse for a non-inverting output."""
+def delay_stimulus(bench, slew_ps, load_ff):
+    """Clock and data of one delay run, and its capture edges and stop time in ps.
+
+    Data settles a lead before each capture edge and moves again only once the output has
+    settled, so neither capture sees a setup or hold skew that moves its delay.
+    """
     header = bench.header
     lv = bench.levels
-    vdd = bench.corner.vdd
-    ps = 1e-12
     clock_width = full_ramp(slew_ps, header)
     data_width = full_ramp(DATA_SLEW_PS, header)
     settle = settle_ps(load_ff, slew_ps)
-
-    # data settles a lead before each capture edge and moves again only once the output has
     lead = SETUP_PS + clock_width / 2
     first = STORE_END_PS + MARGIN_PS + data_width + lead
     falling = first + settle
@@ -56,7 +55,20 @@ def delay_point(bench, slew_ps, load_ff):
     clock_wave = bench.clock_wave([(first, clock_width, 1.0),
                                    (falling, clock_width, -1.0),
                                    (second, clock_width, 1.0)], stop)
-    sources = {"vclk": clock_wave, "vdat": data}
+    times = {"first": first, "falling": falling, "second": second, "stop": stop,
+             "settle": settle, "lead": lead}
+    return {"vclk": clock_wave, "vdat": data}, times
+
+
+def delay_point(bench, slew_ps, load_ff):
+    """Clock to output at one clock slew and load: the output falls at the first edge, rises at
+    the second (QN of a rising-data capture), or the reverse for a non-inverting output."""
+    header = bench.header
+    lv = bench.levels
+    vdd = bench.corner.vdd
+    ps = 1e-12
+    sources, times = delay_stimulus(bench, slew_ps, load_ff)
+    first, second, stop, settle = times["first"], times["second"], times["stop"], times["settle"]
 
     key = bench.deck.key(stimulus_text(sources, stop * ps, f"load={load_ff:.6f}"))
     if bench.cache is not None:
