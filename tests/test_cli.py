@@ -13,6 +13,7 @@ CONFIGS = Path(__file__).parents[1] / "configs"
 GOOD = """\
 [run]
 name             = "case"
+kit              = "asap7"
 cells            = ["DFFHQNx2_ASAP7_75t_R"]
 corners          = ["tt"]
 pushout_fraction = 0.10
