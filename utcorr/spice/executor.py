@@ -56,7 +56,7 @@ def local_context(root):
 def run_jobs(function, jobs, workers=None, root="build/runs", progress=None):
     jobs = list(jobs)
     if workers is None:
-        workers = os.cpu_count()
+        workers = len(os.sched_getaffinity(0))
     if not isinstance(workers, int) or isinstance(workers, bool) or workers < 1:
         raise ValueError(f"workers must be a whole number of at least 1, got {workers!r}")
     try:
