@@ -213,17 +213,19 @@ run ci-20261220T120129Z and from the probe runs named there.
      - high
      - Fixed. Data leads each clock ramp by 300 ps and moves again only once
        the output has settled, and the second edge comes a lead after that.
-       A lead 500 ps longer moved no delay or transition by more than
-       0.03 ps at (320 ps, 0.56 fF), (40 ps, 1.12 fF) and (320 ps, 35.84 fF).
+       In a probe run (script not kept), a lead 500 ps longer moved no delay
+       or transition by more than 0.03 ps at (320 ps, 0.56 fF),
+       (40 ps, 1.12 fF) and (320 ps, 35.84 fF).
      - tests/test_delay.py (clock plateaus at both rails, data lead and
        hold of each capture, at 5 and 320 ps).
    * - S-2
      - s_ind could depend on the quiet gap between the store pulse and the
        reference edge, which differs between slew pairs.
      - high
-     - Measured. With the reference 500 ps later, s_ind and h_ind at 40 ps
-       slews moved by 0.032 ps (falling contour, s_ind) and not at all
-       otherwise, within the 0.05 ps resolution.
+     - Measured in a probe run (script not kept). With the reference 500 ps
+       later, s_ind and h_ind at 40 ps slews moved by 0.032 ps (falling
+       contour, s_ind) and not at all otherwise, within the 0.05 ps
+       resolution.
      - tests/test_start.py (s_ind of the falling contour with the quiet
        gap 500 ps longer, at most 0.05 ps apart).
    * - S-3
@@ -268,6 +270,8 @@ run ci-20261220T120129Z and from the probe runs named there.
    * - S-8
      - Leakage is written for four of the eight static states.
      - medium
-     - Open. A .nodeset on the holding latch's loop nodes was not tried.
-       The four states stand on signoff/pending.
+     - Open. In a probe run, an operating point with the loop nodes of the
+       holding latch held by .ic gave the stored one with the clock high
+       but did not converge with the clock low. A .nodeset on those nodes
+       was not tried. The four states stand on signoff/pending.
      - Pending row miss:DFFHQNx2_ASAP7_75t_R/tt/leakage.

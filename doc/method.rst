@@ -28,7 +28,7 @@ where w is the 0 to 100% ramp time. The start is the same for every bench and fo
 of the cross-check, so both see the same clock history.
 
 Runs are not started from saved initial conditions, for the reasons in the table below. Each was
-seen on DFFHQNx2_ASAP7_75t_R at tt with 40 ps slews.
+seen in probe runs on DFFHQNx2_ASAP7_75t_R at tt with 40 ps slews, whose scripts are not kept.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,8 @@ each later one from its neighbour's value plus and minus 3 ps.
 The diagonal point lies at equal margins m over s_ind and h_ind. A pulse whose 50%-to-50% width
 s + h is at most half its ramp never reaches 50% and is decided as not captured without a run, so
 the search on m starts at max(0, (w_data/2 - s_ind - h_ind)/2) as its known failing end. At 160 ps
-data slew this width floor puts the diagonal point 30 to 40 ps above both independent values.
+data slew this width floor put the diagonal point 30 to 40 ps above both independent values in the
+CI sample run (reports/ci-sample.txt).
 
 4 Delay, capacitance and leakage
 ================================
@@ -77,9 +78,10 @@ divided by VDD. The falling clock is measured after a rising one.
 
 Leakage is the supply power at a DC operating point. ngspice's operating point holds a stored zero
 while the clock is low and a stored one while it is high, for either data value. Only these four
-states are written. The other four stand on the pending list, because a transient to reach them
-left the stack nodes far from DC (up to 13 nA after 300 ps, against about 0.25 nA in the kit's
-tables) and a longer quiet interval stalled ngspice at femtosecond steps.
+states are written. The other four stand on the pending list. In probe runs, a transient to reach
+them left the supply current far from DC (up to 13 nA after 300 ps, against 0.3 to 0.45 nA in the
+kit's tables), a longer quiet interval stalled ngspice at femtosecond steps, and an operating point
+with the latch's loop nodes held by .ic did not converge with the clock low.
 
 5 Checks
 ========

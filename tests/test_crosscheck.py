@@ -7,7 +7,7 @@ import pytest
 
 from utcorr import kit
 from utcorr.measure import crosscheck
-from utcorr.measure.bench import Corner, template
+from utcorr.measure.bench import CornerModels, template
 from utcorr.measure.constraint import GLITCH_FRACTION, Levels, MeasureError
 from utcorr.spice.stimulus import crossings
 
@@ -99,7 +99,7 @@ def test_sense_follows_levels():
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     cell = kit.load_catalogue().cell(CELL)
-    corner = Corner("tt", kit.flavour_of(CELL))
+    corner = CornerModels("tt", kit.flavour_of(CELL))
     netlist = kit.write_cut(CELL, tmp_path_factory.mktemp("cut"))
     return cell, corner, netlist
 

@@ -124,7 +124,7 @@ def test_search_counts_of_nothing():
 def test_lines(build):
     lines = sample.lines(CONFIG, build)
     assert lines[0] == ("run ci-20260101T000000Z : utcorr run --workers 2 "
-                        "(configuration configs/ci.toml)")
+                        "(configuration configs/ci.toml); written by utcorr report")
     pattern = re.compile(r"^[\w.]+ = \S.*$")
     assert all(pattern.match(line) for line in lines[1:]), \
         [line for line in lines[1:] if not pattern.match(line)]

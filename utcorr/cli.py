@@ -167,6 +167,7 @@ def command_crosscheck(args):
     build = Path(args.build)
     failures = 0
     reports = []
+    started = clock.perf_counter()
     for corner in config["run"]["corners"]:
         for cell in config["run"]["cells"]:
             results = liberty.read_results(results_path(build, corner, cell))
@@ -188,6 +189,9 @@ def command_crosscheck(args):
                   f"{report['above']}, at -{report['tolerance_ps']} ps {report['below']}: "
                   f"{verdict}", flush=True)
             failures += not report["agrees"]
+    minutes = (clock.perf_counter() - started) / 60
+    print(f"stage crosscheck               runs {2 * len(reports):5d}  minutes {minutes:6.2f}  "
+          f"(ngspice -b)", flush=True)
     out = build / "check" / "crosscheck.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(reports, indent=1))

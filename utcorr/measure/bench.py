@@ -52,7 +52,7 @@ def digest(*parts):
     return hasher.hexdigest()
 
 
-class Corner:
+class CornerModels:
     """Model file, supply and temperature of one corner, as the kit header gives them."""
 
     def __init__(self, name, flavour):

@@ -7,7 +7,7 @@ import time as clock
 import numpy as np
 
 from utcorr import kit
-from utcorr.measure.bench import Corner, Deck, fill, stimulus_text, template
+from utcorr.measure.bench import CornerModels, Deck, fill, stimulus_text, template
 from utcorr.measure.constraint import (GLITCH_FRACTION, LOAD_FF, MARGIN_PS, STORE_END_PS,
                                        FlopBench, MeasureError)
 from utcorr.spice.stimulus import full_ramp
@@ -105,7 +105,7 @@ def leakage_job(job, context):
     reported as not measured instead of being given a value.
     """
     cell = kit.load_catalogue().cell(job["cell"])
-    corner = Corner(job["corner"], kit.flavour_of(cell.name))
+    corner = CornerModels(job["corner"], kit.flavour_of(cell.name))
     netlist = kit.write_cut(cell.name, context.run_dir)
     data_pin = next(arc["pin"] for arc in cell.arcs)
     vdd = corner.vdd

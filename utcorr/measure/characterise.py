@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 import json
 import math
-import sys
 import time as clock
 from pathlib import Path
 

@@ -7,24 +7,24 @@ from dataclasses import dataclass
 
 from utcorr import kit
 from utcorr.measure import outcome
-from utcorr.measure.bench import Corner, Deck, fill, stimulus_text, template
-from utcorr.measure.outcome import NOT_CAPTURED, PASS, Run, judge_capture
-from utcorr.measure.search import SearchError, least_passing
+from utcorr.measure.bench import CornerModels, Deck, fill, stimulus_text, template
+from utcorr.measure.outcome import NOT_CAPTURED, Run, judge_capture
+from utcorr.measure.search import least_passing
 from utcorr.spice.stimulus import Ramp, carries_new_value, data_pulse, full_ramp, pulse_points
 
-PUSHOUT_DEFAULT   = 0.10
-GLITCH_FRACTION   = 0.10
-LOAD_FF           = 1.44
-MARGIN_PS         = 20.0
-GENEROUS_START_PS = 100.0
-GENEROUS_CHANGE   = 0.05        # ps; doubling G may move t0 by less than this
+PUSHOUT_DEFAULT    = 0.10
+GLITCH_FRACTION    = 0.10
+LOAD_FF            = 1.44
+MARGIN_PS          = 20.0
+GENEROUS_START_PS  = 100.0
+GENEROUS_CHANGE    = 0.05            # ps; doubling G may move t0 by less than this
 GENEROUS_DOUBLINGS = 4
-SEED_HALF_WIDTH   = 3.0         # ps around a neighbour's value
-FIRST_BRACKET     = (-20.0, 40.0)
-STORE_EDGES_PS    = (120.0, 300.0)  # clock pulse that writes the old value
-STORE_RAMP_PS     = 50.0
-STORE_END_PS      = 440.0           # no bench edge starts before this
-PRESET_PS         = 40.0            # data moves from 0 to its old value here
+SEED_HALF_WIDTH    = 3.0             # ps around a neighbour's value
+FIRST_BRACKET      = (-20.0, 40.0)
+STORE_EDGES_PS     = (120.0, 300.0)  # clock pulse that writes the old value
+STORE_RAMP_PS      = 50.0
+STORE_END_PS       = 440.0           # no bench edge starts before this
+PRESET_PS          = 40.0            # data moves from 0 to its old value here
 
 
 class MeasureError(RuntimeError):
@@ -73,7 +73,7 @@ class FlopBench:
         if not 0 < pushout < 1:
             raise ValueError(f"pushout fraction must lie between 0 and 1, got {pushout}")
         self.cell    = cell
-        self.corner  = Corner(corner_name, kit.flavour_of(cell.name))
+        self.corner  = CornerModels(corner_name, kit.flavour_of(cell.name))
         self.contour = contour
         self.context = context
         self.cache   = cache

@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 from utcorr import kit
-from utcorr.measure.bench import Corner, fill, template
+from utcorr.measure.bench import CornerModels, fill, template
 from utcorr.measure.constraint import (GLITCH_FRACTION, LOAD_FF, MARGIN_PS, PRESET_PS,
                                        STORE_EDGES_PS, STORE_END_PS, STORE_RAMP_PS, MeasureError,
                                        levels)
@@ -140,7 +140,7 @@ def independent_setup(results, entry, run_dir, tolerance=TOLERANCE_PS):
     """The batch deck passes at s_ind + tolerance and fails at s_ind - tolerance, h = G."""
     catalogue = kit.load_catalogue()
     cell = catalogue.cell(results["cell"])
-    corner = Corner(results["corner"], kit.flavour_of(cell.name))
+    corner = CornerModels(results["corner"], kit.flavour_of(cell.name))
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     netlist = kit.write_cut(cell.name, run_dir)

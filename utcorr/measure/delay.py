@@ -3,8 +3,6 @@
 # ------------------------------------------------------------------
 import time as clock
 
-import numpy as np
-
 from utcorr import kit
 from utcorr.measure.bench import stimulus_text
 from utcorr.measure.constraint import MARGIN_PS, STORE_END_PS, FlopBench, MeasureError

@@ -53,7 +53,8 @@ def lines(config, build):
     root = Path(__file__).resolve().parents[2]
     if config_path.is_relative_to(root):
         config_path = config_path.relative_to(root)
-    out = [f"run {stages['run_id']} : {stages['command']} (configuration {config_path})"]
+    out = [f"run {stages['run_id']} : {stages['command']} (configuration {config_path}); "
+           f"written by utcorr report"]
 
     results = []
     for corner in run["corners"]:
