@@ -195,3 +195,63 @@ def test_data_leads_each_capture_and_holds_through_it(delay_bench, slew):
     assert times["first"] - clock_ramp - data_edges[0] >= delay.SETUP_PS
     assert data_edges[1] - times["first"] >= times["settle"] - 1e-6
     assert times["second"] - clock_ramp - data_edges[1] >= delay.SETUP_PS
+
+
+# ------------------------------------------------------------------
+# grid refinement loop, with runs replaced by a function of slew and load
+# ------------------------------------------------------------------
+class Stage:
+    def add(self, result):
+        pass
+
+
+def fake_runs(monkeypatch, function):
+    from utcorr.measure import characterise
+
+    calls = []
+
+    def run_jobs(job_function, jobs, workers=None, root=None, progress=None):
+        results = []
+        for job in jobs:
+            calls.extend(job["points"])
+            values = [{name: function(slew, load) for name in delay.TABLES}
+                      for slew, load in job["points"]]
+            results.append({"points": values, "simulated": len(values), "sim_seconds": 0.0})
+        return results
+
+    monkeypatch.setattr(characterise, "run_jobs", run_jobs)
+    return characterise, calls
+
+
+BASE = {"cell": "DFFHQNx2_ASAP7_75t_R", "corner": "tt", "cache": None}
+LOAD_GRID = [0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0]
+
+
+def test_bilinear_delay_needs_no_refinement(monkeypatch):
+    characterise, calls = fake_runs(monkeypatch, lambda s, c: 20 + 0.3 * s + 4 * c + 0.01 * s * c)
+    slews, loads, tables = characterise.delay_grid(BASE, LOAD_GRID, Stage(), 1, "unused")
+
+    assert slews == list(delay.SLEW_GRID_PS)
+    assert loads == LOAD_GRID
+    assert len(calls) == 49 + 36
+
+
+def test_bent_delay_is_refined_until_it_meets_the_rule(monkeypatch):
+    # a bend at 7.5 ps: the centre of 5 to 10 ps lies 7.5 ps below the mean of its corners, and
+    # every other interval is linear, so one refinement meets the rule
+    characterise, _ = fake_runs(monkeypatch, lambda s, c: 20 + c + 3 * abs(s - 7.5))
+    slews, loads, tables = characterise.delay_grid(BASE, LOAD_GRID, Stage(), 1, "unused")
+
+    assert slews == sorted(list(delay.SLEW_GRID_PS) + [7.5])
+    # a failing centre adds the midpoints of both of its intervals
+    assert set(LOAD_GRID) < set(loads)
+    assert len(tables["cell_rise"]) == len(slews)
+    assert len(tables["cell_rise"][0]) == len(loads)
+
+
+def test_delay_that_never_meets_the_rule_raises(monkeypatch):
+    import math
+
+    characterise, _ = fake_runs(monkeypatch, lambda s, c: 50 + 20 * math.sin(s) * math.sin(3 * c))
+    with pytest.raises(MeasureError, match="still misses"):
+        characterise.delay_grid(BASE, LOAD_GRID, Stage(), 1, "unused")

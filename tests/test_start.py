@@ -37,3 +37,15 @@ def test_independent_setup_does_not_depend_on_the_quiet_gap(bench):
     far = independent_setup(bench, reference + LATER_PS)
 
     assert abs(far - near) <= RESOLUTION_PS
+
+
+def test_data_after_the_clock_edge_is_not_captured(bench):
+    reference = bench.layout(SLEW_PS, SLEW_PS, GENEROUS)
+    limit = (1 + bench.pushout) * T0_FALL
+    late_data = bench.run(-40.0, GENEROUS, SLEW_PS, SLEW_PS, reference, limit)
+    early_data = bench.run(GENEROUS, GENEROUS, SLEW_PS, SLEW_PS, reference, limit)
+
+    assert late_data.simulated
+    assert late_data.outcome == "not captured"
+    assert early_data.outcome == "pass"
+    assert early_data.delay_ps == pytest.approx(T0_FALL, abs=0.05)

@@ -75,30 +75,7 @@ def characterise(cell_name, corner, settings, build="build", workers=None):
     stage = Stage(f"delay {corner}")
     input_cap = pins_result["pins"][cell.arcs[0]["pin"]]
     c_in = (input_cap["rise_capacitance_ff"] + input_cap["fall_capacitance_ff"]) / 2
-    slews = list(delay.SLEW_GRID_PS)
-    loads = delay.load_grid(c_in)
-    measured = _grid(base, slews, loads, {}, stage, workers, runs)
-    for _ in range(delay.REFINE_PASSES):
-        tables = delay.assemble(slews, loads, measured)
-        centres = _centres(base, slews, loads, stage, workers, runs)
-        add_slews, add_loads, worst = delay.refinements(slews, loads, tables, centres)
-        print(f"  delay grid {len(slews)}x{len(loads)}: worst centre error "
-              f"{worst[0]:.2f}% ({worst[1]} at {worst[2]:.1f} ps, {worst[3]:.3f} fF)",
-              flush=True)
-        if not add_slews and not add_loads:
-            break
-        slews = sorted(set(slews) | set(add_slews))
-        loads = sorted(set(loads) | set(add_loads))
-        measured = _grid(base, slews, loads, measured, stage, workers, runs)
-    else:
-        tables = delay.assemble(slews, loads, measured)
-        centres = _centres(base, slews, loads, stage, workers, runs)
-        add_slews, add_loads, worst = delay.refinements(slews, loads, tables, centres)
-        if add_slews or add_loads:
-            raise constraint.MeasureError(
-                f"{cell_name} {corner}: delay grid still misses the {delay.REFINE_PCT}% rule after "
-                f"{delay.REFINE_PASSES} refinements (worst {worst[0]:.2f}%)")
-    tables = delay.assemble(slews, loads, measured)
+    slews, loads, tables = delay_grid(base, delay.load_grid(c_in), stage, workers, runs)
     stage.close()
 
     # constraints
@@ -131,6 +108,28 @@ def characterise(cell_name, corner, settings, build="build", workers=None):
                         "index_1": slews, "index_2": loads}, **tables)],
         "constraints": entries,
     }
+
+
+def delay_grid(base, loads, stage, workers, runs):
+    """Delay tables on the slew grid and the given loads, refined by the 2.5% rule."""
+    slews = list(delay.SLEW_GRID_PS)
+    loads = list(loads)
+    measured = _grid(base, slews, loads, {}, stage, workers, runs)
+    for _ in range(delay.REFINE_PASSES + 1):
+        tables = delay.assemble(slews, loads, measured)
+        centres = _centres(base, slews, loads, stage, workers, runs)
+        add_slews, add_loads, worst = delay.refinements(slews, loads, tables, centres)
+        print(f"  delay grid {len(slews)}x{len(loads)}: worst centre error "
+              f"{worst[0]:.2f}% ({worst[1]} at {worst[2]:.1f} ps, {worst[3]:.3f} fF)",
+              flush=True)
+        if not add_slews and not add_loads:
+            return slews, loads, tables
+        slews = sorted(set(slews) | set(add_slews))
+        loads = sorted(set(loads) | set(add_loads))
+        measured = _grid(base, slews, loads, measured, stage, workers, runs)
+    raise constraint.MeasureError(
+        f"{base['cell']} {base['corner']}: delay grid still misses the {delay.REFINE_PCT}% rule "
+        f"after {delay.REFINE_PASSES} refinements (worst {worst[0]:.2f}%)")
 
 
 def _static_job(job, context):
