@@ -61,3 +61,20 @@ The table below shows where each part lives.
 | samples/          | a committed Liberty sample of the CI run                     |
 | reports/          | short committed reports                                      |
 | doc/              | design review table                                          |
+
+## 4 Results
+
+reports/ci-sample.txt holds the figures of the CI sample, DFFHQNx2_ASAP7_75t_R at tt, and names
+the run that made them. The table below gives its main figures from run ci-20261220T120908Z.
+
+| figure                                                      | value        |
+|-------------------------------------------------------------|--------------|
+| kit_median_error_tt_constraints_pct (independent library)   | 16.19%       |
+| kit_median_error_tt_plain_pct (delays and transitions)      | 4.32%        |
+| s_ind, h_ind at 40/40 ps slews, rising data                 | 10.38, 15.70 ps |
+| s_ind, h_ind at 40/40 ps slews, falling data                | -0.59, -4.71 ps |
+| runs per search, mean and most                              | 9.56, 14     |
+| ngspice seconds per run                                     | 1.32         |
+
+doc/method.rst describes the method as built, and doc/design_review.rst the review findings with
+their covering tests.
