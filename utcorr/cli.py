@@ -184,7 +184,8 @@ def command_crosscheck(args):
             reports.append(report)
             verdict = "agrees" if report["agrees"] else "DISAGREES"
             print(f"crosscheck {cell} {corner} {report['contour']} "
-                  f"d{report['data_slew_ps']} c{report['clock_slew_ps']}: s_ind "
+                  f"d{report['data_slew_ps']} c{report['clock_slew_ps']} "
+                  f"f = {results['pushout_fraction']:.2f}: s_ind "
                   f"{report['s_ind_ps']:.3f} ps; batch deck at +{report['tolerance_ps']} ps "
                   f"{report['above']}, at -{report['tolerance_ps']} ps {report['below']}: "
                   f"{verdict}", flush=True)
