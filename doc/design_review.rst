@@ -270,8 +270,9 @@ run ci-20261220T120129Z and from the probe runs named there.
    * - S-8
      - Leakage is written for four of the eight static states.
      - medium
-     - Open. In a probe run, an operating point with the loop nodes of the
+     - Open. In probe runs, an operating point with the loop nodes of the
        holding latch held by .ic gave the stored one with the clock high
-       but did not converge with the clock low. A .nodeset on those nodes
-       was not tried. The four states stand on signoff/pending.
+       but did not converge with the clock low, and a .nodeset on the same
+       nodes either failed to converge or settled the other value. The
+       four states stand on signoff/pending.
      - Pending row miss:DFFHQNx2_ASAP7_75t_R/tt/leakage.

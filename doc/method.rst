@@ -80,8 +80,9 @@ Leakage is the supply power at a DC operating point. ngspice's operating point h
 while the clock is low and a stored one while it is high, for either data value. Only these four
 states are written. The other four stand on the pending list. In probe runs, a transient to reach
 them left the supply current far from DC (up to 13 nA after 300 ps, against 0.3 to 0.45 nA in the
-kit's tables), a longer quiet interval stalled ngspice at femtosecond steps, and an operating point
-with the latch's loop nodes held by .ic did not converge with the clock low.
+kit's tables), a longer quiet interval stalled ngspice at femtosecond steps, an operating point
+with the latch's loop nodes held by .ic did not converge with the clock low, and a .nodeset on the
+same nodes either did not converge or settled the other value.
 
 5 Checks
 ========
