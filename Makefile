@@ -8,11 +8,11 @@ CONFIG ?= configs/default.toml
 
 .PHONY: run test setup
 
-$(BIN)/utcorr: pyproject.toml
+$(BIN)/utcorr: pyproject.toml constraints.txt
 	$(PYTHON) -c 'import sys; assert sys.version_info >= (3, 11), "utcorr needs Python 3.11"'
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/python -m pip install --quiet --upgrade pip
-	$(BIN)/python -m pip install --quiet -e ".[test]"
+	$(BIN)/python -m pip install --quiet pip==26.3.1
+	$(BIN)/python -m pip install --quiet -c constraints.txt -e ".[test]"
 	touch $@
 
 setup: $(BIN)/utcorr

@@ -50,7 +50,7 @@ and runs.
      - The CI sample holds DFFHQNx2_ASAP7_75t_R at three corners and two
        combinational cells, and the budget counts runs. Searches are seeded
        from the neighbouring slew pair and interpolate on the measured delay.
-       At tt they average 9.56 runs (run ci-20261220T120129Z), and the aim
+       At tt they average 9.56 runs (run ci-20261220T120908Z), and the aim
        of 6 comes with the ff and ss corners.
      - The CI log prints runs and minutes for every stage (.ci/run), kept in
        reports/ci-sample.txt.
@@ -89,8 +89,11 @@ and runs.
      - A run has four outcomes (pass, late, not captured, error), and only
        an error stops a search. A predicted bracket is widened at most four
        times.
-     - tests/test_search.py (a failing skew gives "not captured", and a
-       bracket that never holds raises after four widenings).
+     - tests/test_search.py (the search on DFFHQNx2_ASAP7_75t_R in ngspice
+       runs through a fail end at s = -40 ps that never captures, and a
+       bracket that never holds raises after four widenings) and
+       tests/test_start.py (a run with data 40 ps after the clock edge is
+       simulated and not captured).
    * - DR-8
      - Recovery and removal traced as the two edges of one reset pulse give
        no bracket, because the output is reset for every hold time inside
@@ -127,10 +130,11 @@ and runs.
 2 Second review
 ===============
 
-A second review of the design found six further cases. A case is high when
-it gives a wrong figure or accepts a wrong value without an error. A case not
-built yet stands as a row of signoff/pending under the key given in the last
-column. The table below lists them with the same columns as section 1.
+A second review of the design found six further cases, DR-12 to DR-17. A
+case is high when it gives a wrong figure or accepts a wrong value without an
+error. A case not built yet stands as a row of signoff/pending under the key
+given in the last column. The table below lists them with the same columns as
+section 1.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +145,7 @@ column. The table below lists them with the same columns as section 1.
      - severity
      - fix or reason
      - covering test or run
-   * - 1
+   * - DR-12
      - A failure at an upstream register is counted again at every later
        register, which moves the failing period and the path report.
      - high
@@ -149,7 +153,7 @@ column. The table below lists them with the same columns as section 1.
        capture edge is shortened, earlier periods stay long, and the
        register is judged at that capture edge only.
      - Pending row path:period:upstream_failure.
-   * - 2
+   * - DR-13
      - A Verilog model captures the wrong value when a setup or hold limit
        is negative, because its $setuphold has five arguments and no delayed
        signals.
@@ -158,20 +162,20 @@ column. The table below lists them with the same columns as section 1.
        delayed_data, the functional model is driven from them, and the view
        comparison requires both.
      - Pending row views:verilog:negative_limits.
-   * - 3
+   * - DR-14
      - Scan and clock-gate checks carry no condition in Verilog and SDF.
      - high
      - Not built yet. Each Liberty sdf_cond is written as a &&& condition
        in $setuphold and as a matching COND in SDF, which the reader reads
        and the view comparison compares.
      - Pending row views:compare:conditions.
-   * - 4
+   * - DR-15
      - The STA minimum period is wrong for half-cycle paths.
      - high
      - Not built yet. The slack is divided by the fraction of the period
        that lies between the launch and capture edges.
      - Pending row path:sta:half_cycle.
-   * - 5
+   * - DR-16
      - An SE contour named by its captured value does not tell which edge
        was constrained.
      - high
@@ -179,7 +183,7 @@ column. The table below lists them with the same columns as section 1.
        edge and its side-input state, and SE is measured in both D/SI
        states, each under its own ``when``.
      - Pending row cells:SDFHx1_ASAP7_75t_R:se_edge.
-   * - 6
+   * - DR-17
      - The kit-median gate widened to 50% accepts constraint tables whose
        median error lies between 25% and 50%.
      - medium
@@ -195,7 +199,7 @@ column. The table below lists them with the same columns as section 1.
 The start of every run changed from the planned saved initial conditions to an operating point
 and store pulse in every run (Method, section 2). One review, given the requirements and the
 changed plan only, found the cases below. The figures in the last column come from the CI sample
-run ci-20261220T120129Z and from the probe runs named there.
+run ci-20261220T120908Z and from the probe runs named there.
 
 .. list-table::
    :header-rows: 1
@@ -256,15 +260,16 @@ run ci-20261220T120129Z and from the probe runs named there.
      - Runs of about 1.6 s put the three-corner CI sample at risk.
      - medium
      - Open for the three-corner sample. At tt the sample took 528
-       constraint runs at 1.6 s, about 7 minutes on two cores. Seeded
-       searches that average 6 runs come with the ff and ss corners.
+       constraint runs at 1.32 s a run, 5.75 minutes on two cores (run
+       ci-20261220T120908Z). Seeded searches that average 6 runs come with
+       the ff and ss corners.
      - reports/ci-sample.txt (runs and minutes of every stage).
    * - S-7
      - A quiet interval of 1 ns stalled ngspice at femtosecond steps, and
        some benches run longer than that.
      - medium
      - Open. The cause was not found. The longest delay run (320 ps,
-       35.84 fF) finished in the CI sample, and a stall would stop the run
+       35.456 fF) finished in the CI sample, and a stall would stop the run
        at its point count as an error, never as a value.
      - The CI sample at tt.
    * - S-8
@@ -276,3 +281,123 @@ run ci-20261220T120129Z and from the probe runs named there.
        nodes either failed to converge or settled the other value. The
        four states stand on signoff/pending.
      - Pending row miss:DFFHQNx2_ASAP7_75t_R/tt/leakage.
+
+
+4 Review of the changes after the first landing
+===============================================
+
+A review of the plan as changed after the first landing (KLU, leakage of every state,
+constraint tables between grid points) found five cases, DR-18 to DR-22. None of these parts is
+built yet. The table below lists them with the same columns as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - DR-18
+     - Constraint centres, the off-grid gate and one refinement come to
+       864 runs, 15.8 minutes on two cores at 2.2 s a run, which section 11
+       of the plan did not count.
+     - high
+     - Not built yet. The new stage gets its own budget row, runs at tt only
+       in CI, and refines at most once there until KLU is in place.
+     - Comes with the constraint tables between grid points.
+   * - DR-19
+     - Comparing the independent values of a sparse and a KLU search
+       measures where each search stopped inside its 0.05 ps bracket.
+     - high
+     - Not built yet. Both ends of every final bracket found with the
+       default solver are run with KLU and must keep their outcomes.
+     - Comes with the KLU solver.
+   * - DR-20
+     - A fixed off-grid slew pair at a refinement midpoint becomes a table
+       entry, so its error is zero by construction.
+     - medium
+     - Not built yet. Gate pairs lie at one third of an interval, and a pair
+       on a written index fails the gate.
+     - Comes with the constraint tables between grid points.
+   * - DR-21
+     - A latch's Q moves during its transparent phase, so measures that
+       start at the reference edge never see t0.
+     - high
+     - Not built yet. Measures start at a mark after the store pulse has
+       settled. judge_capture still counts crossings from the reference
+       edge, which suits the flip-flop alone.
+     - Comes with the latch.
+   * - DR-22
+     - Forcing the slave latch of DFFLQNx1_ASAP7_75t_L with the clock low
+       fights the master that holds the bit.
+     - medium
+     - Not built yet. The forced node of each clock level is listed per cell
+       in cells.toml.
+     - Comes with the leakage of every state.
+
+
+5 Review of the first landing
+=============================
+
+A review that ran and read the first landing (commit 8588d68) found the faults below. Each was
+repaired with a test that fails on the landed code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - R-1
+     - On two cores the one worker finished every job before the parent saw
+       the error of job 2, so a test of cancelled jobs failed.
+     - high
+     - At most the worker count plus two jobs are in flight, topped up as
+       each finishes.
+     - tests/test_executor.py, and .ci/run under taskset -c 0,1.
+   * - R-2
+     - The cache key held the worker's run folder, so a repeated run
+       simulated again.
+     - high
+     - Included files are keyed by content, the version is read from the
+       loaded libngspice, and MEASURES_VERSION is part of every key.
+     - tests/test_cache.py (one run in two workers is a hit the second
+       time, the measures fingerprint), and the warm-cache run of .ci/run.
+   * - R-3
+     - A cache hit counted as a simulated run and used up the 24-run bound.
+     - medium
+     - Hits are counted apart, feed the interpolation and count only
+       against a bound of 48 probes.
+     - tests/test_search.py, tests/test_report.py.
+   * - R-4
+     - t0 could come from a late run whose output crossed 50% three times.
+     - high
+     - Only a passing run gives t0.
+     - tests/test_nominal.py.
+   * - R-5
+     - The report printed a cross-check and signoff figures of other runs
+       under the run of its stage log.
+     - high
+     - Every stage output names its run, and the report refuses a
+       mismatch.
+     - tests/test_report.py.
+   * - R-6
+     - The test of DR-7 checked only a stand-in class.
+     - medium
+     - The product's search runs on the flip-flop in ngspice.
+     - tests/test_search.py.
+   * - R-7
+     - The session kept every ngspice message, about 21.5 KB a run.
+     - medium
+     - Only the current command's messages are kept.
+     - tests/test_session.py.
+   * - R-8
+     - The delay grid simulated a third refinement pass before it raised.
+     - medium
+     - The grid raises before a pass beyond the limit.
+     - tests/test_delay.py.

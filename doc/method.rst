@@ -53,8 +53,9 @@ cost is counted in every stage's run and minute figures.
 ==========
 
 The generous skew G starts at 100 ps plus the largest data ramp plus half the clock ramp and is
-doubled until doubling moves t0 by less than 0.05 ps, at most four times. t0 and G are found once
-for each contour and clock slew. The independent values are found to 0.05 ps by a bracketed
+doubled until doubling moves t0 by less than 0.05 ps, at most four times. Every run at s = h = G
+must pass, and a late or not captured run there is an error, so t0 never comes from an output
+that crossed 50% more than once. t0 and G are found once for each contour and clock slew. The independent values are found to 0.05 ps by a bracketed
 search that confirms its bracket first, widens it at most four times by doubling its width, uses
 inverse interpolation on the measured delays where both ends carry one and halving otherwise, and
 stops at 24 runs. The first data slew of a clock slew starts from the bracket -20 to 40 ps, and
@@ -63,8 +64,9 @@ each later one from its neighbour's value plus and minus 3 ps.
 The diagonal point lies at equal margins m over s_ind and h_ind. A pulse whose 50%-to-50% width
 s + h is at most half its ramp never reaches 50% and is decided as not captured without a run, so
 the search on m starts at max(0, (w_data/2 - s_ind - h_ind)/2) as its known failing end. At 160 ps
-data slew this width floor put the diagonal point 30 to 40 ps above both independent values in the
-CI sample run (reports/ci-sample.txt).
+data slew this width floor put the diagonal point 33 to 40 ps above both independent values for
+the rising contour and 50 to 59 ps above them for the falling contour (CI sample run
+ci-20261220T120908Z, reports/ci-sample.txt).
 
 4 Delay, capacitance and leakage
 ================================
@@ -84,7 +86,22 @@ kit's tables), a longer quiet interval stalled ngspice at femtosecond steps, an 
 with the latch's loop nodes held by .ic did not converge with the clock low, and a .nodeset on the
 same nodes either did not converge or settled the other value.
 
-5 Checks
+5 Result cache
+==============
+
+Every run's result is stored in build/cache.sqlite under a SHA-256 key of the deck text, the
+content of every included file (netlist cut, model file, OSDI library), the version lines of the
+loaded libngspice, the simulator options, MEASURES_VERSION and the stimulus. Included paths are
+replaced by their content hashes before the deck text is hashed, so a run in one worker's folder
+is found again from any other. MEASURES_VERSION is raised whenever the pass rule or a measure
+changes, and a test holds the fingerprint of that code.
+
+A result read back from the cache is a cache hit, not a run. Hits are counted and reported apart
+from ngspice runs, feed a search's interpolation like a run, and count only against the bound of
+48 probes a search, never against its 24 runs. A second run on a warm cache simulates nothing and
+says so.
+
+6 Checks
 ========
 
 The independent setup of one slew pair is found again by a plain ngspice batch deck, written from

@@ -135,6 +135,35 @@ def test_key_follows_version_options_and_stimulus(included):
     assert make_key(included, stimulus="alter @vclk[pwl]") != base
 
 
+def test_key_follows_the_measures_version(included):
+    base = Cache.key(DECK, included, VERSION, OPTIONS, measures="2")
+    assert Cache.key(DECK, included, VERSION, OPTIONS, measures="3") != base
+    assert Cache.key(DECK, included, VERSION, OPTIONS, measures="2") == base
+
+
+def include_deck(files):
+    return "* constraint\n" + "".join(f".include {path}\n" for path in files) + ".end\n"
+
+
+def test_key_is_the_same_in_every_run_folder(tmp_path, included):
+    # the same netlist cut in another worker's folder
+    other = tmp_path / "worker-1"
+    other.mkdir()
+    moved = [other / "cut.sp", included[1]]
+    moved[0].write_text(included[0].read_text())
+
+    first = Cache.key(include_deck(included), included, VERSION, OPTIONS)
+    second = Cache.key(include_deck(moved), moved, VERSION, OPTIONS)
+    assert include_deck(included) != include_deck(moved)
+    assert first == second
+
+
+def test_key_differs_for_other_content_at_the_same_path(tmp_path, included):
+    before = Cache.key(include_deck(included), included, VERSION, OPTIONS)
+    included[0].write_text(".subckt DFF D CLK QN VDD VSS\nr1 D QN 1\n.ends\n")
+    assert Cache.key(include_deck(included), included, VERSION, OPTIONS) != before
+
+
 def test_key_fields_do_not_run_together(included):
     assert make_key(included, options="ab", stimulus="c") != make_key(included, options="a",
                                                                       stimulus="bc")
@@ -244,3 +273,70 @@ def test_interrupted_run_resumes_from_cache(tmp_path):
                      root=tmp_path / "whole")
     assert results == whole
     assert [result["delay"] for result in results] == [7, 9, 11, 13, 15, 17, 19, 21, 23, 25]
+
+
+# ------------------------------------------------------------------
+# One run in two workers
+# ------------------------------------------------------------------
+def test_run_in_a_second_worker_is_a_cache_hit(tmp_path):
+    from utcorr import kit
+    from utcorr.measure.constraint import FlopBench
+    from utcorr.spice.executor import WorkerContext
+
+    cell = kit.load_catalogue().cell("DFFHQNx2_ASAP7_75t_R")
+    cache = Cache(tmp_path / "cache.sqlite")
+    benches = []
+    for worker in (0, 1):
+        run_dir = tmp_path / "runs" / f"worker-{worker}"
+        run_dir.mkdir(parents=True)
+        benches.append(FlopBench(cell, "tt", "rise", WorkerContext(run_dir, worker), cache))
+    first, second = benches
+    assert first.deck.text != second.deck.text
+
+    reference = first.layout(40, 40, 325.0)
+    runs = [bench.run(325.0, 325.0, 40, 40, reference, 80.0) for bench in benches]
+
+    assert (first.runs, first.hits) == (1, 0)
+    assert (second.runs, second.hits) == (0, 1)
+    assert runs[0].simulated and not runs[0].cached
+    assert runs[1].cached and not runs[1].simulated
+    assert (runs[1].outcome, runs[1].delay_ps) == (runs[0].outcome, runs[0].delay_ps)
+
+
+def test_key_names_the_loaded_libngspice():
+    from utcorr.measure import bench
+    from utcorr.spice.session import session
+
+    assert bench.ngspice_version() == session().version()
+    assert "ngspice-" in bench.ngspice_version()
+
+
+# ------------------------------------------------------------------
+# Measures version
+# ------------------------------------------------------------------
+# The fingerprint of the pass rule and the measures whose results the cache keeps. A change to
+# any of them must raise MEASURES_VERSION in utcorr/measure/bench.py, and the new fingerprint
+# is recorded here beside it.
+MEASURES_FINGERPRINTS = {
+    2: "f880c31bb9e013c97bf2b7af695a0e66ce13601fca9d6bf2bfee9f3918d8c589",
+}
+
+
+def measures_fingerprint():
+    import hashlib
+    import inspect
+
+    from utcorr.measure import capacitance, constraint, delay, outcome
+
+    parts = [outcome.crossing_times, outcome.judge_capture, constraint.FlopBench.run,
+             delay.delay_point, capacitance.pin_charge, capacitance.leakage_job]
+    text = "\n".join(inspect.getsource(part) for part in parts)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def test_measures_version_follows_the_measures():
+    from utcorr.measure.bench import MEASURES_VERSION
+
+    found = measures_fingerprint()
+    assert MEASURES_FINGERPRINTS.get(MEASURES_VERSION) == found, (
+        f"the pass rule or a measure changed: raise MEASURES_VERSION and record {found}")

@@ -43,7 +43,7 @@ def measures(lv, delay_ps=None, last_ps=None, end=None):
 
 
 def judge(values, lv):
-    return crosscheck.judge(values, REFERENCE, LIMIT, lv, GLITCH)
+    return crosscheck.judge(values, LIMIT, lv, GLITCH)
 
 
 # ------------------------------------------------------------------
@@ -83,6 +83,17 @@ def test_late_when_end_short_of_half(lv):
     toward_new = 1 if lv.out_new > lv.out_old else -1
     assert judge(measures(lv, 70.0, end=half - toward_new * 0.01), lv) == "late"
     assert judge(measures(lv, 70.0, end=half + toward_new * 0.01), lv) == "pass"
+
+
+@pytest.mark.parametrize("shift", [-100.0, 100.0])
+def test_bound_counts_from_the_measured_clock_edge(shift):
+    # the crossings lie 70 ps and LIMIT + 0.01 ps after a clock edge measured 100 ps away from
+    # the deck's reference
+    for delay, expected in ((70.0, "pass"), (LIMIT + 0.01, "late")):
+        values = measures(FALLING, delay)
+        for name in ("t_ref", "t_first", "t_last"):
+            values[name] += shift * PS
+        assert judge(values, FALLING) == expected
 
 
 def test_sense_follows_levels():
@@ -188,8 +199,8 @@ def test_batch_run_at_generous_skews(bench, tmp_path):
     assert values["t_first"] == values["t_last"]
     assert abs(values["v_end"] - lv.out_new) <= glitch
     assert 0 < delay < limit
-    assert crosscheck.judge(values, reference, limit, lv, glitch) == "pass"
-    assert crosscheck.judge(values, reference, delay - 0.01, lv, glitch) == "late"
+    assert crosscheck.judge(values, limit, lv, glitch) == "pass"
+    assert crosscheck.judge(values, delay - 0.01, lv, glitch) == "late"
 
 
 # ------------------------------------------------------------------

@@ -114,6 +114,23 @@ def test_worst_of_unequal_errors_other_way(reverse):
     assert worst[1:] == ("cell_rise", 15.0, 1.5)
 
 
+@pytest.mark.parametrize("value", [0.0, -0.0, float("nan"), float("inf"), -float("inf")])
+def test_centre_without_a_measured_value_fails(value):
+    with pytest.raises(MeasureError, match=r"fall_transition at slew 30 ps, load 3 fF"):
+        delay.refinements(SLEWS, LOADS, tables(105.6),
+                          {(0, 0): centre(102.6), (1, 1): centre(113.3, fall_transition=value)})
+
+
+@pytest.mark.parametrize("value", [1e-9, -1e-9])
+def test_centre_just_off_zero_is_refined(value):
+    # 113.3 ps against 1e-9 ps is an error of 1.133e13%
+    slews, loads, worst = delay.refinements(SLEWS, LOADS, tables(105.6),
+                                            {(1, 1): centre(113.3, fall_transition=value)})
+    assert (slews, loads) == ([30.0], [3.0])
+    assert worst[0] == pytest.approx((113.3 - value) / 1e-9 * 100)
+    assert worst[1:] == ("fall_transition", 30.0, 3.0)
+
+
 @pytest.mark.parametrize("rise_run, fall_run, name", [(100.0, 99.0, "cell_fall"),
                                                       (99.0, 100.0, "cell_rise")])
 def test_worst_across_tables_of_one_centre(rise_run, fall_run, name):
@@ -146,8 +163,17 @@ def test_assemble_order():
 
 def test_assemble_missing_point():
     measured = {(10.0, 1.0): {name: 1.0 for name in delay.TABLES}}
-    with pytest.raises(KeyError):
+    with pytest.raises(MeasureError, match="cell_rise has no value at slew 10 ps, load 2 fF"):
         delay.assemble([10.0], [1.0, 2.0], measured)
+
+
+@pytest.mark.parametrize("name", delay.TABLES)
+def test_assemble_point_without_one_table(name):
+    measured = {(slew, load): {table: 1.0 for table in delay.TABLES}
+                for slew in (10.0, 20.0) for load in (1.0, 2.0)}
+    del measured[(20.0, 1.0)][name]
+    with pytest.raises(MeasureError, match=f"{name} has no value at slew 20 ps, load 1 fF"):
+        delay.assemble([10.0, 20.0], [1.0, 2.0], measured)
 
 
 # ------------------------------------------------------------------
@@ -205,22 +231,62 @@ class Stage:
         pass
 
 
+class Simulated:
+    """Points of every grid and centre pass, in the order delay_grid ran them."""
+
+    def __init__(self):
+        self.passes = []
+
+    def of(self, kind):
+        return [points for name, points in self.passes if name == kind]
+
+    @property
+    def points(self):
+        return [point for _, points in self.passes for point in points]
+
+    def grid(self):
+        """Slews and loads of every grid point simulated so far."""
+        points = [point for points in self.of("grid") for point in points]
+        return sorted({slew for slew, _ in points}), sorted({load for _, load in points})
+
+
 def fake_runs(monkeypatch, function):
     from utcorr.measure import characterise
 
-    calls = []
+    simulated = Simulated()
 
     def run_jobs(job_function, jobs, workers=None, root=None, progress=None):
         results = []
         for job in jobs:
-            calls.extend(job["points"])
+            simulated.passes[-1][1].extend(job["points"])
             values = [{name: function(slew, load) for name in delay.TABLES}
                       for slew, load in job["points"]]
-            results.append({"points": values, "simulated": len(values), "sim_seconds": 0.0})
+            results.append({"points": values, "simulated": len(values), "hits": 0,
+                            "sim_seconds": 0.0})
         return results
 
+    def tagged(kind, original):
+        def start_pass(*args):
+            simulated.passes.append((kind, []))
+            return original(*args)
+        return start_pass
+
     monkeypatch.setattr(characterise, "run_jobs", run_jobs)
-    return characterise, calls
+    monkeypatch.setattr(characterise, "_grid", tagged("grid", characterise._grid))
+    monkeypatch.setattr(characterise, "_centres", tagged("centres", characterise._centres))
+    return characterise, simulated
+
+
+def bend(passes):
+    """Delay with a bend at 5 + 5 / 2^passes ps, which the refinement reaches on exactly that
+    pass, because each pass halves the interval that starts at 5 ps.
+
+    Every centre of that interval lies 15 / 2^passes ps (1.875 ps for three passes) below the
+    mean of its corners. That is more than 2.5% of the at most 20 + 24 + 7.5 ps at a centre,
+    so every centre short of the bend misses the rule.
+    """
+    knee = 5 + 5 / 2 ** passes
+    return knee, lambda s, c: 20 + c + 3 * abs(s - knee)
 
 
 BASE = {"cell": "DFFHQNx2_ASAP7_75t_R", "corner": "tt", "cache": None}
@@ -228,12 +294,14 @@ LOAD_GRID = [0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0]
 
 
 def test_bilinear_delay_needs_no_refinement(monkeypatch):
-    characterise, calls = fake_runs(monkeypatch, lambda s, c: 20 + 0.3 * s + 4 * c + 0.01 * s * c)
+    characterise, simulated = fake_runs(monkeypatch,
+                                        lambda s, c: 20 + 0.3 * s + 4 * c + 0.01 * s * c)
     slews, loads, tables = characterise.delay_grid(BASE, LOAD_GRID, Stage(), 1, "unused")
 
     assert slews == list(delay.SLEW_GRID_PS)
     assert loads == LOAD_GRID
-    assert len(calls) == 49 + 36
+    assert len(simulated.points) == 49 + 36
+    assert [name for name, _ in simulated.passes] == ["grid", "centres"]
 
 
 def test_bent_delay_is_refined_until_it_meets_the_rule(monkeypatch):
@@ -249,9 +317,49 @@ def test_bent_delay_is_refined_until_it_meets_the_rule(monkeypatch):
     assert len(tables["cell_rise"][0]) == len(loads)
 
 
+def test_delay_met_on_the_last_allowed_pass(monkeypatch):
+    knee, function = bend(delay.REFINE_PASSES)
+    characterise, simulated = fake_runs(monkeypatch, function)
+    slews, loads, tables = characterise.delay_grid(BASE, LOAD_GRID, Stage(), 1, "unused")
+
+    assert knee in slews
+    assert len(simulated.of("grid")) == 1 + delay.REFINE_PASSES
+    assert len(simulated.of("centres")) == 1 + delay.REFINE_PASSES
+    assert simulated.grid() == (slews, loads)
+    grid_points = [point for points in simulated.of("grid") for point in points]
+    assert len(grid_points) == len(set(grid_points)) == len(slews) * len(loads)
+    assert len(tables["cell_rise"]) == len(slews)
+
+
+def test_delay_that_needs_one_more_pass_raises(monkeypatch):
+    knee, function = bend(delay.REFINE_PASSES + 1)
+    characterise, simulated = fake_runs(monkeypatch, function)
+    with pytest.raises(MeasureError, match="still misses"):
+        characterise.delay_grid(BASE, LOAD_GRID, Stage(), 1, "unused")
+
+    # the last centres show the miss, and the pass that would add the bend is not simulated
+    assert len(simulated.of("grid")) == 1 + delay.REFINE_PASSES
+    assert len(simulated.of("centres")) == 1 + delay.REFINE_PASSES
+    assert simulated.passes[-1][0] == "centres"
+    assert knee in {slew for slew, _ in simulated.of("centres")[-1]}
+    slews, loads = simulated.grid()
+    assert knee not in slews
+    assert len(simulated.of("centres")[-1]) == (len(slews) - 1) * (len(loads) - 1)
+
+
 def test_delay_that_never_meets_the_rule_raises(monkeypatch):
     import math
 
-    characterise, _ = fake_runs(monkeypatch, lambda s, c: 50 + 20 * math.sin(s) * math.sin(3 * c))
+    characterise, simulated = fake_runs(monkeypatch,
+                                        lambda s, c: 50 + 20 * math.sin(s) * math.sin(3 * c))
     with pytest.raises(MeasureError, match="still misses"):
         characterise.delay_grid(BASE, LOAD_GRID, Stage(), 1, "unused")
+
+    assert len(simulated.of("grid")) == 1 + delay.REFINE_PASSES
+    assert len(simulated.of("centres")) == 1 + delay.REFINE_PASSES
+    kinds = [name for name, _ in simulated.passes]
+    assert kinds == ["grid", "centres"] * (1 + delay.REFINE_PASSES)
+    slews, loads = simulated.grid()
+    grid_points = [point for points in simulated.of("grid") for point in points]
+    assert len(grid_points) == len(set(grid_points)) == len(slews) * len(loads)
+    assert len(simulated.of("centres")[-1]) == (len(slews) - 1) * (len(loads) - 1)

@@ -5,11 +5,13 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from utcorr.spice.executor import JobError, local_context, run_jobs
+from utcorr.spice import executor
+from utcorr.spice.executor import JOBS_AHEAD, JobError, local_context, run_jobs
 
 
 # ------------------------------------------------------------------
@@ -31,6 +33,34 @@ def fail_on_bad(job, context):
         raise ValueError(f"no crossing after the reference edge in {job['deck']}")
     (context.run_dir / f"{job['name']}.txt").write_text("done\n")
     return job["name"]
+
+
+# ------------------------------------------------------------------
+# Submissions and collections seen by the parent
+# ------------------------------------------------------------------
+@pytest.fixture
+def events(monkeypatch):
+    log = []
+
+    class LoggingPool(ProcessPoolExecutor):
+        def submit(self, function, *args):
+            log.append(("submit", args[1]))
+            return super().submit(function, *args)
+
+    monkeypatch.setattr(executor, "ProcessPoolExecutor", LoggingPool)
+    return log
+
+
+def in_flight(events):
+    count, counts = 0, []
+    for kind, _ in events:
+        count += 1 if kind == "submit" else -1
+        counts.append(count)
+    return counts
+
+
+def submitted(events):
+    return [job for kind, job in events if kind == "submit"]
 
 
 # ------------------------------------------------------------------
@@ -115,12 +145,65 @@ def test_exception_names_the_job(tmp_path):
     assert isinstance(caught.value.__cause__, ValueError)
     assert caught.value.index == 2
 
-    # One worker runs jobs in order, and the pool queues at most a couple of
-    # calls ahead, so the tail of the list is cancelled rather than run.
+    # One worker runs the jobs in order, so the parent has collected at most
+    # jobs 0 and 1 when it sees the failure, and has submitted nothing past
+    # index 1 + window.
+    window   = 1 + JOBS_AHEAD
+    finished = {int(path.stem[2:]) for path in tmp_path.rglob("*.txt")}
+    assert {0, 1} <= finished
+    assert max(finished) <= 1 + window
+    assert 1 + window < len(jobs) - 1
+
+
+def test_failure_of_the_first_job_submits_one_window(tmp_path, events):
+    window = 1 + JOBS_AHEAD
+    jobs = [{"name": f"ok{number}", "deck": "constraint.sp"} for number in range(4 * window)]
+    jobs[0] = {"name": "bad", "deck": "constraint.sp"}
+
+    with pytest.raises(JobError) as caught:
+        run_jobs(fail_on_bad, jobs, workers=1, root=tmp_path,
+                 progress=lambda done, total: events.append(("done", done)))
+    assert caught.value.index == 0
+
+    # Job 0 finishes first on the one worker, so the first collection raises
+    # and the pool never sees job index window.
+    assert events == [("submit", job) for job in jobs[:window]]
     finished = {path.stem for path in tmp_path.rglob("*.txt")}
-    assert {"ok0", "ok1"} <= finished
-    assert "ok19" not in finished
-    assert len(finished) < 19
+    assert finished <= {job["name"] for job in jobs[1:window]}
+
+
+def test_jobs_in_flight_never_exceed_the_window(tmp_path, events):
+    workers = 2
+    window  = workers + JOBS_AHEAD
+    jobs    = [f"job{number}" for number in range(5 * window)]
+    results = run_jobs(record, jobs, workers=workers, root=tmp_path,
+                       progress=lambda done, total: events.append(("done", done)))
+
+    check_folders(tmp_path, jobs, results, workers=workers)
+    assert submitted(events) == jobs
+    assert [done for kind, done in events if kind == "done"] == list(range(1, len(jobs) + 1))
+    counts = in_flight(events)
+    assert counts[:window] == list(range(1, window + 1))
+    assert max(counts) == window
+    assert counts[-1] == 0
+
+
+def test_failure_leaves_unsubmitted_jobs_unstarted(tmp_path, events):
+    workers = 2
+    window  = workers + JOBS_AHEAD
+    jobs = [{"name": f"ok{number}", "deck": "constraint.sp"} for number in range(6 * window)]
+    jobs[window] = {"name": "bad", "deck": "constraint.sp"}
+
+    with pytest.raises(JobError) as caught:
+        run_jobs(fail_on_bad, jobs, workers=workers, root=tmp_path,
+                 progress=lambda done, total: events.append(("done", done)))
+    assert caught.value.index == window
+
+    sent = [job["name"] for job in submitted(events)]
+    assert sent == [job["name"] for job in jobs[:len(sent)]]
+    assert max(in_flight(events)) <= window
+    finished = {path.stem for path in tmp_path.rglob("*.txt")}
+    assert finished <= set(sent) - {"bad"}
 
 
 def test_worker_count_below_one_is_refused(tmp_path):

@@ -170,10 +170,14 @@ def test_run_without_points_after_the_reference_is_undecided():
 # ------------------------------------------------------------------
 # Stored runs
 # ------------------------------------------------------------------
-def test_run_round_trip():
+def test_run_from_the_cache_is_a_hit_not_a_run():
     run = Run(LATE, 61.25, 0.31, simulated=True)
+    stored = Run.from_cache(run.payload())
 
-    assert Run.from_dict(run.to_dict()) == run
+    assert (stored.outcome, stored.delay_ps, stored.end_v) == (LATE, 61.25, 0.31)
+    assert stored.cached is True
+    assert stored.simulated is False
+    assert set(run.payload()) == {"outcome", "delay_ps", "end_v"}
 
 
 @pytest.mark.parametrize("data", [
@@ -181,7 +185,9 @@ def test_run_round_trip():
     {"outcome": "error", "delay_ps": None, "end_v": None},
     {"outcome": None},
     {"delay_ps": 40.0, "end_v": 0.0},
+    [PASS, 40.0, 0.0],
+    None,
 ])
 def test_garbled_outcome_is_refused(data):
     with pytest.raises(ValueError, match="run outcome"):
-        Run.from_dict(data)
+        Run.from_cache(data)

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------
 # test_search.py : bracketed search for the least passing skew
 # ------------------------------------------------------------------
+import math
+
 import pytest
 
 from utcorr.measure.outcome import LATE, NOT_CAPTURED, PASS, Run
@@ -59,12 +61,42 @@ def test_threshold_found_within_resolution(x0, below, above):
     assert result.runs == len(flop.calls)
 
 
-def test_failing_skew_is_not_captured():
-    flop = Flop(3.0)
+# ------------------------------------------------------------------
+# The search on the flip-flop in ngspice
+# ------------------------------------------------------------------
+T0_RISE   = 70.97           # t0 of the rising contour at 40 ps slews, run ci-20261220T120908Z
+S_IND     = 10.375          # its independent setup in the same run
+GENEROUS  = 325.0
+SLEW_PS   = 40
 
-    assert flop(2.0).outcome == NOT_CAPTURED
-    assert flop(3.5).outcome == LATE
-    assert flop(4.0).outcome == PASS
+
+@pytest.fixture(scope="module")
+def flop_bench(tmp_path_factory):
+    from utcorr import kit
+    from utcorr.measure.constraint import FlopBench
+    from utcorr.spice.executor import local_context
+
+    cell = kit.load_catalogue().cell("DFFHQNx2_ASAP7_75t_R")
+    return FlopBench(cell, "tt", "rise", local_context(tmp_path_factory.mktemp("search")))
+
+
+def test_search_on_the_flop_runs_through_a_skew_that_never_captures(flop_bench):
+    # data that rises 40 ps after the clock edge never moves QN, so the fail end is a
+    # simulated run with no output crossing, and the search must go on from it
+    reference = flop_bench.layout(SLEW_PS, SLEW_PS, GENEROUS)
+    limit = (1 + flop_bench.pushout) * T0_RISE
+    result = least_passing(
+        lambda s: flop_bench.run(s, GENEROUS, SLEW_PS, SLEW_PS, reference, limit),
+        -40.0, 40.0, limit, resolution=0.5)
+
+    fail_end = result.probes[1]
+    assert fail_end.skew_ps == -40.0
+    assert fail_end.outcome == NOT_CAPTURED
+    assert fail_end.simulated
+    assert fail_end.delay_ps is None
+    assert result.value_ps - result.fail_ps <= 0.5
+    assert abs(result.value_ps - S_IND) <= 0.5 + RESOLUTION_PS
+    assert result.runs == len(result.probes)
 
 
 def test_not_captured_end_does_not_stop_the_search():
@@ -161,6 +193,53 @@ def test_search_past_its_run_bound_raises():
     flop = Flop(3.0)
     with pytest.raises(SearchError, match=f"no result within {needed - 1} runs"):
         least_passing(flop, -20.0, 40.0, LIMIT, max_runs=needed - 1)
+    assert len(flop.calls) == needed - 1
+
+
+class CachedFlop(Flop):
+    """The same capture read back from the cache at every skew at or above a split."""
+
+    def __init__(self, x0, split=-math.inf):
+        super().__init__(x0)
+        self.split = split
+
+    def __call__(self, skew):
+        run = super().__call__(skew)
+        if skew < self.split:
+            return run
+        return Run(run.outcome, run.delay_ps, run.end_v, simulated=False, cached=True)
+
+
+def test_cache_hits_feed_the_search_without_counting_as_runs():
+    simulated = least_passing(Flop(3.0), -20.0, 40.0, LIMIT)
+    cached = least_passing(CachedFlop(3.0), -20.0, 40.0, LIMIT, max_runs=1)
+
+    # the same probes in the same order, so the secant steps used the cached delays
+    assert [p.skew_ps for p in cached.probes] == [p.skew_ps for p in simulated.probes]
+    assert cached.runs == 0
+    assert cached.hits == len(cached.probes) == simulated.runs
+    assert cached.value_ps == simulated.value_ps
+
+
+def test_runs_and_hits_counted_apart():
+    flop = CachedFlop(3.0, split=3.5)
+    result = least_passing(flop, -20.0, 40.0, LIMIT)
+
+    assert_found(result, flop)
+    assert result.runs == sum(1 for skew in flop.calls if skew < 3.5)
+    assert result.hits == sum(1 for skew in flop.calls if skew >= 3.5)
+    assert result.runs > 0 and result.hits > 0
+    assert result.runs + result.hits == len(flop.calls)
+
+
+def test_search_past_its_probe_bound_raises():
+    needed = len(least_passing(CachedFlop(3.0), -20.0, 40.0, LIMIT).probes)
+    result = least_passing(CachedFlop(3.0), -20.0, 40.0, LIMIT, max_probes=needed)
+    assert len(result.probes) == needed
+
+    flop = CachedFlop(3.0)
+    with pytest.raises(SearchError, match=f"no result within {needed - 1} probes"):
+        least_passing(flop, -20.0, 40.0, LIMIT, max_probes=needed - 1)
     assert len(flop.calls) == needed - 1
 
 

@@ -167,13 +167,59 @@ def test_title_with_an_error_word_loads(ngspice, tmp_path):
 
 
 # ------------------------------------------------------------------
-# Memory and the single session
+# Messages, memory and the single session
 # ------------------------------------------------------------------
-# The deck saves every vector (48, with the devices' internal nodes) of about 1000 time points,
-# so each plot that ngspice kept would hold about 0.43 MB and 180 kept plots about 78 MB. With
-# the plots destroyed, the measured growth from run 20 to run 200 is under 1 MB. The 20 MB
-# bound lies between the two.
-MEMORY_BOUND_MB = 20.0
+def run_inverter(ngspice, run):
+    middle = (100.0 + run % 50) * PS
+    ngspice.alter_pwl("vin", [(0.0, 0.0), (middle - 10 * PS, 0.0),
+                              (middle + 10 * PS, VDD), (1e-9, VDD)])
+    waves, halted = ngspice.tran("1p", "1n", ["v(y)"], uic=False)
+    assert not halted
+
+    time, output = waves["time"], waves["v(y)"]
+    index = np.nonzero((output[:-1] > VDD / 2) & (output[1:] <= VDD / 2))[0][0]
+    crossing = np.interp(VDD / 2, output[index:index + 2][::-1], time[index:index + 2][::-1])
+    return (crossing - middle) / PS
+
+
+def test_each_command_starts_a_new_message_list(ngspice, tmp_path):
+    assert ngspice.command("echo first") == ["first"]
+    loaded = ngspice.load(inverter_deck(tmp_path), name=str(tmp_path / "inverter.sp"))
+    assert "first" not in loaded
+    assert any("unrecognized parameter" in line for line in loaded)
+
+    assert ngspice.op()["y"] == pytest.approx(VDD, abs=1e-3)
+    assert ngspice.command("echo second") == ["second"]
+    assert ngspice.messages == ["second"]
+
+    with pytest.raises(NgspiceError, match="vector nothere is missing") as raised:
+        ngspice.vector("nothere")
+    assert raised.value.messages[0] == "second"
+    assert "nothere" in raised.value.messages[-1]
+
+
+# An inverter transient prints about 50 lines (51 and 50 in the first two runs
+# of this deck on this machine). After a run the list holds only the output of
+# its last command (destroy all), so the bound lies well under one transient.
+MESSAGE_BOUND = 10
+
+
+def test_message_list_stays_short_over_100_runs(ngspice, tmp_path):
+    load(ngspice, tmp_path, "inverter", inverter_deck(tmp_path, save=False))
+    lengths = []
+
+    for run in range(1, 101):
+        run_inverter(ngspice, run)
+        lengths.append(len(ngspice.messages))
+
+    assert max(lengths) <= MESSAGE_BOUND
+
+
+# From run 20 to run 200 the resident size grew by 0.29 to 0.30 MB in five runs
+# of tests/test_executor.py and this file on this machine, and by 0.07 to
+# 0.08 MB in three runs of this test alone. A leak of 20 KB a run would add
+# 3.6 MB over those 180 runs, so the bound is set at 1.5 MB.
+MEMORY_BOUND_MB = 1.5
 
 
 def test_memory_flat_over_200_runs(ngspice, tmp_path):
@@ -183,16 +229,7 @@ def test_memory_flat_over_200_runs(ngspice, tmp_path):
     resident = {}
 
     for run in range(1, 201):
-        middle = (100.0 + run % 50) * PS
-        ngspice.alter_pwl("vin", [(0.0, 0.0), (middle - 10 * PS, 0.0),
-                                  (middle + 10 * PS, VDD), (1e-9, VDD)])
-        waves, halted = ngspice.tran("1p", "1n", ["v(y)"], uic=False)
-        assert not halted
-
-        time, output = waves["time"], waves["v(y)"]
-        index = np.nonzero((output[:-1] > VDD / 2) & (output[1:] <= VDD / 2))[0][0]
-        crossing = np.interp(VDD / 2, output[index:index + 2][::-1], time[index:index + 2][::-1])
-        delays.append((crossing - middle) / PS)
+        delays.append(run_inverter(ngspice, run))
         if run in (20, 200):
             resident[run] = process.memory_info().rss
 

@@ -3,19 +3,21 @@
 # ------------------------------------------------------------------
 import hashlib
 import json
-import subprocess
-from functools import lru_cache
 from pathlib import Path
 
 from utcorr import kit
 from utcorr.spice.cache import Cache
-from utcorr.spice.session import NgspiceError, session
+from utcorr.spice.session import session
 from utcorr.spice.stimulus import pwl_text
 
 DECK_DIR    = Path(__file__).resolve().parents[2] / "decks"
 TRAN_STEP   = "2p"          # also the largest step; a 5 ps step moved a crossing by 0.14 ps
 MAX_POINTS  = 20000         # accepted time points a run; a normal run takes about 500
 OPTIONS     = "default"     # ngspice's own tolerances; reltol=1e-4 broke the DFF operating point
+
+# Raise whenever the pass rule or a measure changes, so that no stored result of the old rule
+# is read back. tests/test_cache.py keeps the fingerprint of the code that this number names.
+MEASURES_VERSION = 2
 
 
 def template(name):
@@ -32,16 +34,8 @@ def fill(text, fields):
         raise KeyError(f"deck template needs the field {missing}") from None
 
 
-@lru_cache(maxsize=None)
 def ngspice_version():
-    try:
-        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise NgspiceError(f"ngspice -v failed: {error}") from None
-    for line in out.splitlines():
-        if "ngspice-" in line:
-            return line.strip().strip("*").strip()
-    raise NgspiceError("ngspice -v printed no version")
+    return session().version()
 
 
 def digest(*parts):
@@ -73,7 +67,8 @@ class Deck:
         self.text     = text
         self.included = [Path(p) for p in included]
         self.run_dir  = Path(run_dir)
-        self.key_base = Cache.key(text, self.included, ngspice_version(), OPTIONS)
+        self.key_base = Cache.key(text, self.included, ngspice_version(), OPTIONS,
+                                  measures=str(MEASURES_VERSION))
         self.loaded   = False
 
     def path(self):

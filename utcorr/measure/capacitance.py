@@ -51,6 +51,7 @@ def pin_charge(bench, pin, rising):
     if bench.cache is not None:
         cached = bench.cache.get(key)
         if cached is not None:
+            bench.hits += 1
             return cached["values"]["charge_fc"]
     started = clock.perf_counter()
     waves, halted = bench.deck.tran(sources, stop * ps, [f"{source}#branch"],
@@ -88,6 +89,7 @@ def capacitance_job(job, context):
         cell.output: {"direction": "output"},
     }
     return {"pins": pins, "simulated": rise_bench.runs + fall_bench.runs,
+            "hits": rise_bench.hits + fall_bench.hits,
             "sim_seconds": rise_bench.seconds + fall_bench.seconds,
             "seconds": clock.perf_counter() - started}
 
@@ -104,14 +106,17 @@ def leakage_job(job, context):
     a transient leaves the stack nodes far from their DC values, so the other four states are
     reported as not measured instead of being given a value.
     """
+    from utcorr.spice.cache import Cache
+
     cell = kit.load_catalogue().cell(job["cell"])
     corner = CornerModels(job["corner"], kit.flavour_of(cell.name))
+    cache = Cache(job["cache"]) if job.get("cache") else None
     netlist = kit.write_cut(cell.name, context.run_dir)
     data_pin = next(arc["pin"] for arc in cell.arcs)
     vdd = corner.vdd
     glitch = GLITCH_FRACTION * vdd
     started = clock.perf_counter()
-    states, missing, runs = [], [], 0
+    states, missing, runs, hits = [], [], 0, 0
     for clock_level, data_level, output_level in itertools.product((0, 1), repeat=3):
         when = " & ".join([("" if clock_level else "!") + cell.reference_pin,
                            ("" if data_level else "!") + data_pin,
@@ -124,15 +129,23 @@ def leakage_job(job, context):
             "cell": cell.name, "output": cell.output, "load": LOAD_FF})
         deck = Deck(f"leakage_{clock_level}{data_level}", text,
                     [corner.model, netlist, kit.osdi_library()], context.run_dir)
-        values = deck.op()
-        runs += 1
-        held = values[cell.output.lower()]
-        if abs(held - output_level * vdd) > glitch:
+        key = deck.key("op")
+        values = cache.get(key) if cache is not None else None
+        if values is not None:
+            hits += 1
+        else:
+            solution = deck.op()
+            runs += 1
+            values = {"outcome": "pass", "held_v": solution[cell.output.lower()],
+                      "supply_a": solution["vdd#branch"]}
+            if cache is not None:
+                cache.put(key, values)
+        if abs(values["held_v"] - output_level * vdd) > glitch:
             missing.append(when)
             continue
-        states.append({"when": when, "value_pw": abs(values["vdd#branch"]) * vdd * 1e12})
+        states.append({"when": when, "value_pw": abs(values["supply_a"]) * vdd * 1e12})
     if not states:
         raise MeasureError(f"{cell.name} {corner.name}: no static state was held")
-    return {"leakage": states, "leakage_not_measured": missing, "simulated": runs,
+    return {"leakage": states, "leakage_not_measured": missing, "simulated": runs, "hits": hits,
             "sim_seconds": clock.perf_counter() - started,
             "seconds": clock.perf_counter() - started}

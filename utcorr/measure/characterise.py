@@ -15,29 +15,36 @@ EDGE_TIMING    = {"rise": "rising_edge", "fall": "falling_edge"}
 
 
 class Stage:
-    """Counts ngspice runs and minutes of one stage and prints them."""
+    """Counts ngspice runs, cache hits and minutes of one stage and prints them."""
 
     log = []
 
     def __init__(self, name):
         self.name = name
         self.simulated = 0
+        self.hits = 0
         self.sim_seconds = 0.0
         self.started = clock.perf_counter()
 
     def add(self, result):
         self.simulated += result["simulated"]
+        self.hits += result["hits"]
         self.sim_seconds += result["sim_seconds"]
 
     def close(self):
         minutes = (clock.perf_counter() - self.started) / 60
-        per_run = self.sim_seconds / self.simulated if self.simulated else 0.0
-        entry = {"stage": self.name, "runs": self.simulated, "minutes": minutes,
-                 "seconds_per_run": per_run, "sim_seconds": self.sim_seconds}
+        per_run = f"{self.sim_seconds / self.simulated:5.2f}" if self.simulated else " none"
+        entry = {"stage": self.name, "runs": self.simulated, "hits": self.hits,
+                 "minutes": minutes, "sim_seconds": self.sim_seconds}
         Stage.log.append(entry)
-        print(f"stage {self.name:<24} runs {self.simulated:5d}  minutes {minutes:6.2f}  "
-              f"s/run {per_run:5.2f}", flush=True)
+        print(f"stage {self.name:<24} runs {self.simulated:5d}  cache hits {self.hits:5d}  "
+              f"minutes {minutes:6.2f}  s/run {per_run}", flush=True)
         return entry
+
+    @classmethod
+    def totals(cls):
+        return (sum(entry["runs"] for entry in cls.log),
+                sum(entry["hits"] for entry in cls.log))
 
 
 def progress_printer(label):
@@ -115,7 +122,7 @@ def delay_grid(base, loads, stage, workers, runs):
     slews = list(delay.SLEW_GRID_PS)
     loads = list(loads)
     measured = _grid(base, slews, loads, {}, stage, workers, runs)
-    for _ in range(delay.REFINE_PASSES + 1):
+    for refined in range(delay.REFINE_PASSES + 1):
         tables = delay.assemble(slews, loads, measured)
         centres = _centres(base, slews, loads, stage, workers, runs)
         add_slews, add_loads, worst = delay.refinements(slews, loads, tables, centres)
@@ -124,12 +131,17 @@ def delay_grid(base, loads, stage, workers, runs):
               flush=True)
         if not add_slews and not add_loads:
             return slews, loads, tables
+
+        # stop before a pass beyond the limit
+        if refined == delay.REFINE_PASSES:
+            raise constraint.MeasureError(
+                f"{base['cell']} {base['corner']}: delay grid still misses the "
+                f"{delay.REFINE_PCT}% rule after {delay.REFINE_PASSES} refinements "
+                f"(worst {worst[0]:.2f}%)")
+
         slews = sorted(set(slews) | set(add_slews))
         loads = sorted(set(loads) | set(add_loads))
         measured = _grid(base, slews, loads, measured, stage, workers, runs)
-    raise constraint.MeasureError(
-        f"{base['cell']} {base['corner']}: delay grid still misses the {delay.REFINE_PCT}% rule "
-        f"after {delay.REFINE_PASSES} refinements (worst {worst[0]:.2f}%)")
 
 
 def _static_job(job, context):

@@ -86,6 +86,7 @@ class FlopBench:
         self.clock_pin = cell.reference_pin
         self.template = deck
         self.runs    = 0
+        self.hits    = 0
         self.seconds = 0.0
         self.netlist = kit.write_cut(cell.name, context.run_dir)
         self.deck    = self._deck()
@@ -194,7 +195,8 @@ class FlopBench:
         if self.cache is not None:
             cached = self.cache.get(key)
             if cached is not None:
-                return Run.from_dict(cached)
+                self.hits += 1
+                return Run.from_cache(cached)
 
         params = {"setup_ps": setup, "hold_ps": hold, "data_slew_ps": data_slew,
                   "clock_slew_ps": clock_slew}
@@ -209,7 +211,7 @@ class FlopBench:
         except outcome.UndecidedRun as error:
             raise MeasureError(f"{self.cell.name} {params}: {error}") from None
         if self.cache is not None:
-            self.cache.put(key, result.to_dict())
+            self.cache.put(key, result.payload())
         return result
 
 
@@ -217,26 +219,28 @@ class FlopBench:
 # nominal delay and generous skew
 # ------------------------------------------------------------------
 def nominal(bench, clock_slew, data_slew):
-    """t0 at s = h = G, with G doubled until doubling moves t0 by less than 0.05 ps."""
+    """t0 of a passing run at s = h = G, with G doubled until doubling moves t0 by less than
+    0.05 ps."""
     data_width, clock_width = bench.widths(data_slew, clock_slew)
     generous = GENEROUS_START_PS + data_width + clock_width / 2
-    runs = 0
+    runs = hits = 0
 
     def delay_at(g):
-        nonlocal runs
+        nonlocal runs, hits
         reference = bench.layout(data_slew, clock_slew, g)
         run = bench.run(g, g, data_slew, clock_slew, reference, math.inf)
-        runs += 1
-        if run.delay_ps is None or run.outcome == NOT_CAPTURED:
-            raise MeasureError(f"{bench.cell.name}: no capture at s = h = {g:.1f} ps "
-                               f"({run.outcome}); the generous skew cannot be found")
+        runs += run.simulated
+        hits += run.cached
+        if not run.passed:
+            raise MeasureError(f"{bench.cell.name}: the run at s = h = {g:.1f} ps is "
+                               f"{run.outcome}, and only a passing run gives t0")
         return run.delay_ps
 
     delay = delay_at(generous)
     for _ in range(GENEROUS_DOUBLINGS):
         doubled = delay_at(2 * generous)
         if abs(doubled - delay) < GENEROUS_CHANGE:
-            return {"t0_ps": delay, "generous_ps": generous, "runs": runs}
+            return {"t0_ps": delay, "generous_ps": generous, "runs": runs, "hits": hits}
         generous, delay = 2 * generous, doubled
     raise MeasureError(f"{bench.cell.name}: t0 still moved by {abs(doubled - delay):.3f} ps "
                        f"after {GENEROUS_DOUBLINGS} doublings of G")
@@ -280,6 +284,7 @@ def slew_pair(bench, data_slew, clock_slew, t0, generous, seed=None):
         "margin_ps": margin,
         "point":     {"policy": "diagonal", "setup_ps": s_ind + margin, "hold_ps": h_ind + margin},
         "runs":      {"s_ind": setup.runs, "h_ind": hold.runs, "point": diagonal.runs},
+        "hits":      {"s_ind": setup.hits, "h_ind": hold.hits, "point": diagonal.hits},
         "widenings": {"s_ind": setup.widenings, "h_ind": hold.widenings,
                       "point": diagonal.widenings},
     }
@@ -315,7 +320,10 @@ def clock_slew_job(job, context):
             "point": values["point"],
             "runs": dict(values["runs"], t0=nominal_result["runs"]
                          if data_slew == data_slews[0] else 0),
+            "hits": dict(values["hits"], t0=nominal_result["hits"]
+                         if data_slew == data_slews[0] else 0),
             "widenings": values["widenings"],
         })
-    return {"entries": entries, "simulated": bench.runs, "sim_seconds": bench.seconds,
+    return {"entries": entries, "simulated": bench.runs, "hits": bench.hits,
+            "sim_seconds": bench.seconds,
             "seconds": clock.perf_counter() - started}

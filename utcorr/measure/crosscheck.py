@@ -122,7 +122,7 @@ def check_labels(values, setup, hold, transition, tolerance=LABEL_TOLERANCE_PS):
     return measured
 
 
-def judge(values, reference, limit, lv, glitch):
+def judge(values, limit, lv, glitch):
     """Pass, late or not captured from the batch measures alone."""
     end = values["v_end"]
     if abs(end - lv.out_old) <= glitch:
@@ -148,14 +148,14 @@ def independent_setup(results, entry, run_dir, tolerance=TOLERANCE_PS):
     outcomes = {}
     for name, setup in (("above", entry["s_ind_ps"] + tolerance),
                         ("below", entry["s_ind_ps"] - tolerance)):
-        text, reference, limit, lv = batch_deck(
+        text, _, limit, lv = batch_deck(
             cell, corner, entry["contour"], setup, entry["generous_ps"], entry["data_slew_ps"],
             entry["clock_slew_ps"], entry["t0_ps"], entry["generous_ps"],
             results["pushout_fraction"], netlist)
         values = batch_run(text, run_dir / f"crosscheck_{name}.sp")
         check_labels(values, setup, entry["generous_ps"],
                      entry["data_slew_ps"] * corner.header.slew_derate_from_library)
-        outcomes[name] = judge(values, reference, limit, lv, glitch)
+        outcomes[name] = judge(values, limit, lv, glitch)
     agrees = outcomes["above"] == "pass" and outcomes["below"] != "pass"
     return {"s_ind_ps": entry["s_ind_ps"], "tolerance_ps": tolerance, "contour": entry["contour"],
             "data_slew_ps": entry["data_slew_ps"], "clock_slew_ps": entry["clock_slew_ps"],

@@ -72,6 +72,7 @@ def delay_point(bench, slew_ps, load_ff):
     if bench.cache is not None:
         cached = bench.cache.get(key)
         if cached is not None:
+            bench.hits += 1
             return cached["values"]
 
     bench.deck.load().alter("cload", load_ff * 1e-15)
@@ -120,15 +121,22 @@ def grid_job(job, context):
     bench = FlopBench(cell, job["corner"], "rise", context, cache, deck="delay.sp")
     started = clock.perf_counter()
     points = [delay_point(bench, slew, load) for slew, load in job["points"]]
-    return {"points": points, "simulated": bench.runs, "sim_seconds": bench.seconds,
+    return {"points": points, "simulated": bench.runs, "hits": bench.hits,
+            "sim_seconds": bench.seconds,
             "seconds": clock.perf_counter() - started}
 
 
 def assemble(slews, loads, measured):
     """Tables from a dict keyed by (slew, load)."""
-    tables = {}
-    for name in TABLES:
-        tables[name] = [[measured[(slew, load)][name] for load in loads] for slew in slews]
+    tables = {name: [[None] * len(loads) for _ in slews] for name in TABLES}
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            values = measured.get((slew, load), {})
+            for name in TABLES:
+                if name not in values:
+                    raise MeasureError(f"delay table {name} has no value at slew {slew:g} ps, "
+                                       f"load {load:g} fF")
+                tables[name][i][j] = values[name]
     return tables
 
 
@@ -139,6 +147,9 @@ def refinements(slews, loads, tables, centres):
         slew = (slews[i] + slews[i + 1]) / 2
         load = (loads[j] + loads[j + 1]) / 2
         for name in TABLES:
+            if not 0 < abs(direct[name]) < float("inf"):
+                raise MeasureError(f"centre run of delay table {name} at slew {slew:g} ps, "
+                                   f"load {load:g} fF gave {direct[name]}")
             estimate = lookup(slews, loads, tables[name], slew, load)
             error = abs(estimate - direct[name]) / abs(direct[name]) * 100
             worst.append((error, name, slew, load))

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # outcome.py : run outcomes and the pass rule
 # ------------------------------------------------------------------
-from dataclasses import dataclass, asdict
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -20,21 +20,24 @@ class Run:
     outcome:   str
     delay_ps:  float | None     # reference 50% to the last output crossing toward the new value
     end_v:     float | None
-    simulated: bool = True
+    simulated: bool = True      # ngspice ran for it
+    cached:    bool = False     # read back from the result cache
 
     @property
     def passed(self):
         return self.outcome == PASS
 
-    def to_dict(self):
-        return asdict(self)
+    def payload(self):
+        """What the cache stores: the measured result, not how it was obtained."""
+        return {"outcome": self.outcome, "delay_ps": self.delay_ps, "end_v": self.end_v}
 
     @staticmethod
-    def from_dict(data):
-        if data.get("outcome") not in OUTCOMES:
-            raise ValueError(f"run outcome {data.get('outcome')!r} is not one of {OUTCOMES}")
+    def from_cache(data):
+        if not isinstance(data, dict) or data.get("outcome") not in OUTCOMES:
+            found = data.get("outcome") if isinstance(data, dict) else data
+            raise ValueError(f"run outcome {found!r} is not one of {OUTCOMES}")
         return Run(data["outcome"], data.get("delay_ps"), data.get("end_v"),
-                   data.get("simulated", True))
+                   simulated=False, cached=True)
 
 
 def crossing_times(time, values, level, direction):

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 
 RESOLUTION_PS = 0.05
 MAX_RUNS      = 24
+MAX_PROBES    = 48          # runs and cache hits together
 MAX_WIDENINGS = 4
 
 
@@ -15,10 +16,11 @@ class SearchError(RuntimeError):
 
 @dataclass
 class Probe:
-    skew_ps:  float
-    outcome:  str
-    delay_ps: float | None
+    skew_ps:   float
+    outcome:   str
+    delay_ps:  float | None
     simulated: bool
+    cached:    bool = False
 
 
 @dataclass
@@ -28,35 +30,41 @@ class SearchResult:
     runs:       int               # simulated runs
     widenings:  int
     probes:     list = field(default_factory=list)
+    hits:       int = 0           # results read back from the cache
 
 
 def least_passing(evaluate, fail_guess, pass_guess, limit_ps, known_fail=None,
                   resolution=RESOLUTION_PS, max_runs=MAX_RUNS, max_widenings=MAX_WIDENINGS,
-                  ceiling=None, label="search"):
+                  ceiling=None, label="search", max_probes=MAX_PROBES):
     """Least skew at which evaluate(skew) passes, to the resolution.
 
     evaluate returns a Run. The bracket [fail_guess, pass_guess] is confirmed before use and
     widened at most max_widenings times, each time doubling its width on the side that did not
     hold. known_fail is a skew known to fail without a run (the diagonal's origin). Secant steps on
-    the measured delay against limit_ps are taken while both ends carry a delay.
+    the measured delay against limit_ps are taken while both ends carry a delay, whether it was
+    simulated or read from the cache. Only simulated runs count against max_runs.
     """
     if not fail_guess < pass_guess:
         raise SearchError(f"{label}: bracket [{fail_guess}, {pass_guess}] is not ordered")
     probes = []
     runs = 0
+    hits = 0
 
     def probe(skew):
-        nonlocal runs
+        nonlocal runs, hits
         if known_fail is not None and skew == known_fail:
             result = Probe(skew, "not captured", None, False)
             probes.append(result)
             return result
         if runs >= max_runs:
             raise SearchError(f"{label}: no result within {max_runs} runs; probes {summary(probes)}")
+        if len(probes) >= max_probes:
+            raise SearchError(f"{label}: no result within {max_probes} probes; "
+                              f"probes {summary(probes)}")
         run = evaluate(skew)
-        if run.simulated:
-            runs += 1
-        result = Probe(skew, run.outcome, run.delay_ps, run.simulated)
+        runs += run.simulated
+        hits += run.cached
+        result = Probe(skew, run.outcome, run.delay_ps, run.simulated, run.cached)
         probes.append(result)
         return result
 
@@ -105,14 +113,14 @@ def least_passing(evaluate, fail_guess, pass_guess, limit_ps, known_fail=None,
             low, low_probe = candidate, result
         stalled = stalled + 1 if high - low > width / 2 else 0
 
-    return SearchResult(high, low, runs, widenings, probes)
+    return SearchResult(high, low, runs, widenings, probes, hits)
 
 
 def interpolate(probes, low, high, limit):
     """Skew at which the delay meets the limit, by inverse interpolation through the measured
     delays nearest the bracket; None where fewer than two delays straddle the limit."""
     measured = [p for p in probes if p.delay_ps is not None and math.isfinite(p.delay_ps)
-                and p.simulated]
+                and (p.simulated or p.cached)]
     passing = sorted((p for p in measured if p.outcome == "pass"), key=lambda p: p.skew_ps)
     failing = sorted((p for p in measured if p.outcome != "pass"), key=lambda p: -p.skew_ps)
     if not passing or not failing:

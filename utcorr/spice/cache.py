@@ -43,7 +43,8 @@ def file_hash(path):
 
 
 class Cache:
-    """Results keyed by deck, included files, ngspice version, options and stimulus."""
+    """Results keyed by deck, included file content, ngspice version, options, measures and
+    stimulus."""
 
     def __init__(self, path):
         self.path = Path(path)
@@ -77,9 +78,15 @@ class Cache:
     # Key
     # ------------------------------------------------------------------
     @staticmethod
-    def key(deck_text, included_files, ngspice_version, options, stimulus=""):
+    def key(deck_text, included_files, ngspice_version, options, stimulus="", measures=""):
         if not ngspice_version:
             raise CacheError("ngspice version is empty; a key needs the version that ran")
+
+        # Included files are keyed by content, so their paths are replaced by their hashes
+        # and one stimulus gets one key in every worker's run folder.
+        hashes = {str(path): file_hash(path) for path in included_files}
+        for path in sorted(hashes, key=len, reverse=True):
+            deck_text = deck_text.replace(path, f"<sha256 {hashes[path]}>")
 
         # Each field is framed by its name and length so that no two
         # different inputs give the same byte stream.
@@ -92,9 +99,10 @@ class Cache:
 
         field("deck", deck_text)
         for path in included_files:
-            field("include", file_hash(path))
+            field("include", hashes[str(path)])
         field("ngspice", ngspice_version)
         field("options", options)
+        field("measures", measures)
         field("stimulus", stimulus)
         return digest.hexdigest()
 

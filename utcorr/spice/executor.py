@@ -6,7 +6,13 @@ import os
 import pickle
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
+from itertools import islice
 from pathlib import Path
+
+# Keep at most this many jobs in flight beyond one per worker. A worker then
+# finds its next job queued, and after a failure no job past the window has
+# been handed to the pool.
+JOBS_AHEAD = 2
 
 
 @dataclass(frozen=True)
@@ -79,12 +85,21 @@ def run_jobs(function, jobs, workers=None, root="build/runs", progress=None):
         numbers.put(number)
 
     results = [None] * total
+    window  = workers + JOBS_AHEAD
+    waiting = iter(enumerate(jobs))
+    pending = {}
     pool = ProcessPoolExecutor(max_workers=workers, mp_context=spawn,
                                initializer=_start_worker, initargs=(str(root), numbers))
     try:
-        pending = {pool.submit(_run_one, function, job): index for index, job in enumerate(jobs)}
         done = 0
-        while pending:
+        while True:
+            # top up the window
+            for index, job in islice(waiting, window - len(pending)):
+                pending[pool.submit(_run_one, function, job)] = index
+            if not pending:
+                break
+
+            # collect in job order
             finished, _ = wait(pending, return_when=FIRST_COMPLETED)
             for future in sorted(finished, key=pending.get):
                 index = pending.pop(future)

@@ -99,6 +99,7 @@ class Session:
         self.osdi       = set()
         self.runs       = 0
         self.loaded_key = None
+        self._version   = None
         self._state     = threading.Condition()
         self._running   = False
         self._over      = False
@@ -146,12 +147,23 @@ class Session:
 
     # commands
     def command(self, text):
-        start = len(self.messages)
+        self.messages = []
         code = self.lib.ngSpice_Command(text.encode())
-        new = self.messages[start:]
+        new = self.messages
         if code != 0 or self.exited is not None:
             raise NgspiceError(f"command '{text}' failed", self.deck_name, messages=new)
         return new
+
+    def version(self):
+        """Version lines of the loaded libngspice, for the cache key."""
+        if self._version is None:
+            lines = [line.strip("* ").strip() for line in self.command("version -f")]
+            wanted = [line for line in lines
+                      if "ngspice-" in line or line.startswith(("Compiled with", "Creation Date"))]
+            if not any("ngspice-" in line for line in wanted):
+                raise NgspiceError("libngspice printed no version", messages=lines)
+            self._version = "; ".join(wanted)
+        return self._version
 
     def load_osdi(self, path):
         path = str(path)
@@ -173,9 +185,9 @@ class Session:
         for index, line in enumerate(lines):
             array[index] = line.encode()
         array[len(lines)] = None
-        start = len(self.messages)
+        self.messages = []
         code = self.lib.ngSpice_Circ(array)
-        new = self.messages[start:]
+        new = self.messages
         problems = load_problems(new)
         if code != 0 or problems or self.exited is not None:
             raise NgspiceError("deck did not load", name, messages=problems or new)
@@ -208,9 +220,7 @@ class Session:
 
     def op(self, params=None):
         """Operating point: every node voltage and source current of the plot."""
-        start = len(self.messages)
-        self.command("op")
-        check_run(self.messages[start:], self.deck_name, params)
+        check_run(self.command("op"), self.deck_name, params)
         plot = self._plot()
         values = {}
         for name in self.vectors(plot):
@@ -226,8 +236,11 @@ class Session:
         self.points = 0
         self._over = False
         self._running = True
-        start = len(self.messages)
         command = f"tran {step} {stop}" + (" uic" if uic else "")
+
+        # Replace the list only here, before the background thread starts,
+        # because _on_char appends to it from that thread during the run.
+        self.messages = []
         self._start_bg(command)
         halted = False
         with self._state:
@@ -239,7 +252,7 @@ class Session:
             with self._state:
                 while self._running:
                     self._state.wait()
-        new = self.messages[start:]
+        new = self.messages
         try:
             check_run(new, self.deck_name, params)
         except NgspiceError:

@@ -12,7 +12,7 @@ unless the configuration says otherwise, and every output prints it.
 ## 1 Commands
 
 The two commands below do all set-up on a fresh machine of this kind: they create `.venv`, install
-the Python packages and run.
+the Python packages at the versions in constraints.txt and run.
 
 | command     | does                                                                      |
 |-------------|---------------------------------------------------------------------------|
@@ -23,6 +23,11 @@ the Python packages and run.
 `.venv/bin/utcorr --config FILE run | write | crosscheck | report` runs one stage: `write` rewrites
 the libraries from stored results without simulating, `crosscheck` finds the independent setup of
 one slew pair again in a plain ngspice batch deck, and `report` writes the short sample report.
+
+Every ngspice result is kept in build/cache.sqlite, keyed by the content of the deck and its
+included files, the loaded libngspice and the version of the measures. A second `make run` reads
+every result back, runs no simulation and prints a line saying so. Each stage prints its ngspice
+runs and its cache hits apart, and the report refuses inputs that another run wrote.
 
 ## 2 Tools
 
@@ -51,6 +56,7 @@ The table below shows where each part lives.
 | path              | holds                                                        |
 |-------------------|--------------------------------------------------------------|
 | utcorr/kit.py, cells.toml | kit paths, header reading, netlist cutting, the cell catalogue |
+| pyproject.toml, constraints.txt | the package and the tested versions of its dependencies |
 | utcorr/spice/     | libngspice session, stimulus, executor, result cache         |
 | decks/            | SPICE deck templates                                         |
 | utcorr/measure/   | constraint search, delay, capacitance, leakage, batch cross-check |
