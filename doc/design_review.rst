@@ -50,8 +50,9 @@ and runs.
      - The CI sample holds DFFHQNx2_ASAP7_75t_R at three corners and two
        combinational cells, and the budget counts runs. Searches are seeded
        from the neighbouring slew pair and interpolate on the measured delay.
-       At tt they average 9.56 runs (run ci-20261220T120908Z), and the aim
-       of 6 comes with the ff and ss corners.
+       At tt they average 9.56 runs (runs ci-20261220T120908Z and
+       ci-20261220T153116Z), and the aim of 6 comes with the ff and ss
+       corners.
      - The CI log prints runs and minutes for every stage (.ci/run), kept in
        reports/ci-sample.txt.
    * - DR-4
@@ -261,8 +262,9 @@ run ci-20261220T120908Z and from the probe runs named there.
      - medium
      - Open for the three-corner sample. At tt the sample took 528
        constraint runs at 1.32 s a run, 5.75 minutes on two cores (run
-       ci-20261220T120908Z). Seeded searches that average 6 runs come with
-       the ff and ss corners.
+       ci-20261220T120908Z), and at 3.07 s a run, 14.75 minutes, on the
+       slower machine of run ci-20261220T153116Z. Seeded searches that
+       average 6 runs come with the ff and ss corners.
      - reports/ci-sample.txt (runs and minutes of every stage).
    * - S-7
      - A quiet interval of 1 ns stalled ngspice at femtosecond steps, and

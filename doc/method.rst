@@ -46,8 +46,9 @@ seen in probe runs on DFFHQNx2_ASAP7_75t_R at tt with 40 ps slews, whose scripts
    * - operating point with data high
      - Found only by gmin stepping, eight times slower than a start with data low.
 
-A run costs about 1 to 1.6 s on one core, against about 0.2 s from initial conditions, and this
-cost is counted in every stage's run and minute figures.
+A run took 1.32 s on one core on average in CI run ci-20261220T120908Z and 3.12 s in run
+ci-20261220T153116Z on a slower machine, against about 0.2 s from initial conditions in the probe
+runs. This cost is counted in every stage's run and minute figures.
 
 3 Searches
 ==========
@@ -65,8 +66,8 @@ The diagonal point lies at equal margins m over s_ind and h_ind. A pulse whose 5
 s + h is at most half its ramp never reaches 50% and is decided as not captured without a run, so
 the search on m starts at max(0, (w_data/2 - s_ind - h_ind)/2) as its known failing end. At 160 ps
 data slew this width floor put the diagonal point 33 to 40 ps above both independent values for
-the rising contour and 50 to 59 ps above them for the falling contour (CI sample run
-ci-20261220T120908Z, reports/ci-sample.txt).
+the rising contour and 50 to 59 ps above them for the falling contour (CI sample runs
+ci-20261220T120908Z and ci-20261220T153116Z, reports/ci-sample.txt).
 
 4 Delay, capacitance and leakage
 ================================

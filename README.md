@@ -71,16 +71,24 @@ The table below shows where each part lives.
 ## 4 Results
 
 reports/ci-sample.txt holds the figures of the CI sample, DFFHQNx2_ASAP7_75t_R at tt, and names
-the run that made them. The table below gives its main figures from run ci-20261220T120908Z.
+the run that made them. The table below gives its main figures from run ci-20261220T153116Z, a
+clean clone on two cores (taskset -c 0,1).
 
-| figure                                                      | value        |
-|-------------------------------------------------------------|--------------|
-| kit_median_error_tt_constraints_pct (independent library)   | 16.19%       |
-| kit_median_error_tt_plain_pct (delays and transitions)      | 4.32%        |
+| figure                                                      | value           |
+|-------------------------------------------------------------|-----------------|
+| kit_median_error_tt_constraints_pct (independent library)   | 16.19%          |
+| kit_median_error_tt_plain_pct (delays and transitions)      | 4.32%           |
 | s_ind, h_ind at 40/40 ps slews, rising data                 | 10.38, 15.70 ps |
 | s_ind, h_ind at 40/40 ps slews, falling data                | -0.59, -4.71 ps |
-| runs per search, mean and most                              | 9.56, 14     |
-| ngspice seconds per run                                     | 1.32         |
+| runs per search, mean and most                              | 9.56, 14        |
+| ngspice runs and cache hits                                 | 621, 4          |
+| ngspice seconds per run                                     | 3.12            |
+
+The same figures and run counts came from run ci-20261220T120908Z at 1.32 s a run on the machine
+of the first landing. The machine of run ci-20261220T153116Z is slower. In a probe of five
+constraint runs on it (script not kept), the code of the first landing took 3.08 s a run and the
+present code 3.05 s. The rerun of the sample on a copy of the warm cache in the same CI (run
+ci-20261220T154912Z) made no ngspice run and read 625 cache hits.
 
 doc/method.rst describes the method as built, and doc/design_review.rst the review findings with
 their covering tests.
