@@ -140,6 +140,16 @@ def test_search_counts_of_nothing():
         sample.search_counts([])
 
 
+@pytest.mark.parametrize("hits", [None, {"s_ind": 1, "h_ind": 0}, {"s_ind": 1, "h_ind": 0,
+                                                                  "point": "2"}])
+def test_search_counts_of_a_garbled_entry(hits):
+    garbled = entry(4, 6, 5)
+    if hits is not None:
+        garbled["hits"] = hits
+    with pytest.raises(ReportError, match="no whole hits count"):
+        sample.search_counts([entry(1, 1, 1, kind="hits"), garbled], "hits")
+
+
 def test_hits_are_counted_apart_from_runs():
     first = dict(entry(4, 6, 5), **entry(1, 0, 2, kind="hits"))
     second = dict(entry(11, 7, 9), **entry(0, 3, 0, kind="hits"))

@@ -43,7 +43,15 @@ def signoff_figure(report, name):
 
 def search_counts(entries, kind="runs"):
     """Mean and greatest count of one kind (runs or hits) over every search."""
-    counts = [entry[kind][name] for entry in entries for name in SEARCHES]
+    counts = []
+    for entry in entries:
+        found = entry.get(kind)
+        if not isinstance(found, dict) or not all(
+                isinstance(found.get(name), int) and not isinstance(found.get(name), bool)
+                for name in SEARCHES):
+            raise ReportError(f"a results entry holds no whole {kind} count of each search "
+                              f"({', '.join(SEARCHES)}): {found!r}")
+        counts.extend(found[name] for name in SEARCHES)
     if not counts:
         raise ReportError("results hold no searches")
     return sum(counts) / len(counts), max(counts)
