@@ -394,7 +394,8 @@ repaired with a test that fails on the landed code.
      - The product's search runs on the flip-flop in ngspice.
      - tests/test_search.py.
    * - R-7
-     - The session kept every ngspice message, about 21.5 KB a run.
+     - The session kept every ngspice message, about 21.5 KB (443 lines) a
+       DFFHQNx2_ASAP7_75t_R run in the review's probe.
      - medium
      - Only the current command's messages are kept.
      - tests/test_session.py.

@@ -121,6 +121,14 @@ def test_centre_without_a_measured_value_fails(value):
                           {(0, 0): centre(102.6), (1, 1): centre(113.3, fall_transition=value)})
 
 
+@pytest.mark.parametrize("name", delay.TABLES)
+def test_centre_without_one_table_fails(name):
+    direct = centre(113.3)
+    del direct[name]
+    with pytest.raises(MeasureError, match=fr"{name} at slew 30 ps, load 3 fF gave None"):
+        delay.refinements(SLEWS, LOADS, tables(105.6), {(1, 1): direct})
+
+
 @pytest.mark.parametrize("value", [1e-9, -1e-9])
 def test_centre_just_off_zero_is_refined(value):
     # 113.3 ps against 1e-9 ps is an error of 1.133e13%

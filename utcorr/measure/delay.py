@@ -147,9 +147,10 @@ def refinements(slews, loads, tables, centres):
         slew = (slews[i] + slews[i + 1]) / 2
         load = (loads[j] + loads[j + 1]) / 2
         for name in TABLES:
-            if not 0 < abs(direct[name]) < float("inf"):
+            value = direct.get(name)
+            if not isinstance(value, (int, float)) or not 0 < abs(value) < float("inf"):
                 raise MeasureError(f"centre run of delay table {name} at slew {slew:g} ps, "
-                                   f"load {load:g} fF gave {direct[name]}")
+                                   f"load {load:g} fF gave {value}")
             estimate = lookup(slews, loads, tables[name], slew, load)
             error = abs(estimate - direct[name]) / abs(direct[name]) * 100
             worst.append((error, name, slew, load))
