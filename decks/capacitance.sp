@@ -2,6 +2,7 @@
 .include {model_file}
 .include {cell_netlist}
 .temp {temp}
+.options {solver}
 
 * supplies
 vdd  VDD 0 {vdd}

@@ -319,6 +319,7 @@ def test_key_names_the_loaded_libngspice():
 # is recorded here beside it.
 MEASURES_FINGERPRINTS = {
     2: "f880c31bb9e013c97bf2b7af695a0e66ce13601fca9d6bf2bfee9f3918d8c589",
+    3: "1ea0e2cb8b6e41b590bf0413109d69414d688d4fa0140853f0d52cb7492f5781",
 }
 
 

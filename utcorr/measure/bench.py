@@ -14,10 +14,12 @@ DECK_DIR    = Path(__file__).resolve().parents[2] / "decks"
 TRAN_STEP   = "2p"          # also the largest step; a 5 ps step moved a crossing by 0.14 ps
 MAX_POINTS  = 20000         # accepted time points a run; a normal run takes about 500
 OPTIONS     = "default"     # ngspice's own tolerances; reltol=1e-4 broke the DFF operating point
+SOLVER      = "sparse"      # ngspice's default direct solver; .options klu is the other
+SOLVERS     = ("sparse", "klu")
 
 # Raise whenever the pass rule or a measure changes, so that no stored result of the old rule
 # is read back. tests/test_cache.py keeps the fingerprint of the code that this number names.
-MEASURES_VERSION = 2
+MEASURES_VERSION = 3
 
 
 def template(name):
@@ -32,6 +34,12 @@ def fill(text, fields):
         return text.format(**fields)
     except KeyError as missing:
         raise KeyError(f"deck template needs the field {missing}") from None
+
+
+def solver_option(solver):
+    if solver not in SOLVERS:
+        raise ValueError(f"solver {solver!r} is not one of {', '.join(SOLVERS)}")
+    return solver
 
 
 def ngspice_version():

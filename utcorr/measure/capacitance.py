@@ -7,7 +7,7 @@ import time as clock
 import numpy as np
 
 from utcorr import kit
-from utcorr.measure.bench import CornerModels, Deck, fill, stimulus_text, template
+from utcorr.measure.bench import SOLVER, CornerModels, Deck, fill, stimulus_text, template
 from utcorr.measure.constraint import (GLITCH_FRACTION, LOAD_FF, MARGIN_PS, STORE_END_PS,
                                        FlopBench, MeasureError)
 from utcorr.spice.stimulus import full_ramp
@@ -123,7 +123,7 @@ def leakage_job(job, context):
                            ("" if output_level else "!") + cell.output])
         text = fill(template("leakage.sp"), {
             "model_file": corner.model, "cell_netlist": netlist, "temp": corner.temp,
-            "vdd": vdd, "clock_pin": cell.reference_pin, "data_pin": data_pin,
+            "solver": SOLVER, "vdd": vdd, "clock_pin": cell.reference_pin, "data_pin": data_pin,
             "clock_level": clock_level * vdd, "data_level": data_level * vdd,
             "side_sources": "", "ports": " ".join(kit.subckt_ports(cell.name)),
             "cell": cell.name, "output": cell.output, "load": LOAD_FF})

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 
 from utcorr import kit
 from utcorr.measure import outcome
-from utcorr.measure.bench import CornerModels, Deck, fill, stimulus_text, template
+from utcorr.measure.bench import (SOLVER, CornerModels, Deck, fill, solver_option, stimulus_text,
+                                  template)
 from utcorr.measure.outcome import NOT_CAPTURED, Run, judge_capture
 from utcorr.measure.search import least_passing
 from utcorr.spice.stimulus import Ramp, carries_new_value, data_pulse, full_ramp, pulse_points
@@ -67,7 +68,7 @@ class FlopBench:
     """Constraint and delay runs of one flip-flop, corner and contour in this worker."""
 
     def __init__(self, cell, corner_name, contour, context, cache=None, load_ff=LOAD_FF,
-                 pushout=PUSHOUT_DEFAULT, deck="constraint.sp"):
+                 pushout=PUSHOUT_DEFAULT, deck="constraint.sp", solver=SOLVER):
         if cell.klass not in ("flip-flop",):
             raise MeasureError(f"{cell.name}: class {cell.klass!r} has no flip-flop bench yet")
         if not 0 < pushout < 1:
@@ -85,6 +86,7 @@ class FlopBench:
         self.data_pin  = next(arc["pin"] for arc in cell.arcs)
         self.clock_pin = cell.reference_pin
         self.template = deck
+        self.solver  = solver_option(solver)
         self.runs    = 0
         self.hits    = 0
         self.seconds = 0.0
@@ -98,6 +100,7 @@ class FlopBench:
             "model_file":   self.corner.model,
             "cell_netlist": self.netlist,
             "temp":         self.corner.temp,
+            "solver":       self.solver,
             "vdd":          self.corner.vdd,
             "clock_pin":    self.clock_pin,
             "data_pin":     self.data_pin,
@@ -129,7 +132,7 @@ class FlopBench:
         stem = self.template.removesuffix(".sp")
         clock_pwl, data_pwl = self._static_pwl()
         text = fill(template(self.template), self._fields("", clock_pwl, data_pwl))
-        return Deck(f"{stem}_{self.contour}", text, included, self.context.run_dir)
+        return Deck(f"{stem}_{self.contour}_{self.solver}", text, included, self.context.run_dir)
 
     def data_wave(self, ramps, stop_ps):
         """Data from 0 V at the operating point to its old value, then the bench's own ramps,
@@ -287,6 +290,9 @@ def slew_pair(bench, data_slew, clock_slew, t0, generous, seed=None):
         "hits":      {"s_ind": setup.hits, "h_ind": hold.hits, "point": diagonal.hits},
         "widenings": {"s_ind": setup.widenings, "h_ind": hold.widenings,
                       "point": diagonal.widenings},
+        "brackets":  {"s_ind": [setup.fail_ps, setup.value_ps],
+                      "h_ind": [hold.fail_ps, hold.value_ps],
+                      "point": [diagonal.fail_ps, diagonal.value_ps]},
     }
 
 
@@ -323,6 +329,7 @@ def clock_slew_job(job, context):
             "hits": dict(values["hits"], t0=nominal_result["hits"]
                          if data_slew == data_slews[0] else 0),
             "widenings": values["widenings"],
+            "brackets": values["brackets"],
         })
     return {"entries": entries, "simulated": bench.runs, "hits": bench.hits,
             "sim_seconds": bench.seconds,

@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 from utcorr import kit
-from utcorr.measure.bench import CornerModels, fill, template
+from utcorr.measure.bench import SOLVER, CornerModels, fill, template
 from utcorr.measure.constraint import (GLITCH_FRACTION, LOAD_FF, MARGIN_PS, PRESET_PS,
                                        STORE_EDGES_PS, STORE_END_PS, STORE_RAMP_PS, MeasureError,
                                        levels)
@@ -77,7 +77,7 @@ def batch_deck(cell, corner, contour, setup, hold, data_slew, clock_slew, t0, ge
     ])
     fields = {
         "model_file": corner.model, "cell_netlist": netlist, "temp": corner.temp,
-        "vdd": corner.vdd, "clock_pin": cell.reference_pin,
+        "solver": SOLVER, "vdd": corner.vdd, "clock_pin": cell.reference_pin,
         "data_pin": data_pin, "side_sources": "",
         "ports": " ".join(kit.subckt_ports(cell.name)), "cell": cell.name,
         "output": cell.output, "load": LOAD_FF, "initial": "",
