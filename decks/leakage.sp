@@ -13,7 +13,13 @@ vclk {clock_pin} 0 {clock_level}
 vdat {data_pin} 0 {data_level}
 {side_sources}
 
-* cell and load
+* merged cell
 xdut {ports} {cell}
-cload {output} 0 {load}f
+
+* storage node forced through 10**v(ctl) ohm
+vforce forced 0 {forced_level}
+vctl   ctl    0 {release_start}
+bforce {forced_node} forced I = v({forced_node}, forced) * pow(10, -v(ctl))
+
+.dc vctl {release_start} {release_stop} {release_step}
 .end

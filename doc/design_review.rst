@@ -275,22 +275,21 @@ run ci-20261220T120908Z and from the probe runs named there.
        at its point count as an error, never as a value.
      - The CI sample at tt.
    * - S-8
-     - Leakage is written for four of the eight static states.
+     - Leakage was written for four of the eight static states.
      - medium
-     - Open. In probe runs, an operating point with the loop nodes of the
-       holding latch held by .ic gave the stored one with the clock high
-       but did not converge with the clock low, and a .nodeset on the same
-       nodes either failed to converge or settled the other value. The
-       four states stand on signoff/pending.
-     - Pending row miss:DFFHQNx2_ASAP7_75t_R/tt/leakage.
+     - Every state is solved at DC on the merged netlist with the holding
+       latch's storage node forced and then released, and accepted only
+       when its source currents close within 2 pA.
+     - tests/test_leakage.py (all eight states of DFFHQNx2_ASAP7_75t_R and
+       DFFLQNx1_ASAP7_75t_L, the closure bound, the transient comparison).
 
 
 4 Review of the changes after the first landing
 ===============================================
 
 A review of the plan as changed after the first landing (KLU, leakage of every state,
-constraint tables between grid points) found five cases, DR-18 to DR-22. None of these parts is
-built yet. The table below lists them with the same columns as section 1.
+constraint tables between grid points) found five cases, DR-18 to DR-22. The latch of DR-21 is
+not built yet. The table below lists them with the same columns as section 1.
 
 .. list-table::
    :header-rows: 1
@@ -306,23 +305,30 @@ built yet. The table below lists them with the same columns as section 1.
        864 runs, 15.8 minutes on two cores at 2.2 s a run, which section 11
        of the plan did not count.
      - high
-     - Not built yet. The new stage gets its own budget row, runs at tt only
-       in CI, and refines at most once there until KLU is in place.
-     - Comes with the constraint tables between grid points.
+     - The centres, refinement and gate run at tt only in CI and refine at
+       most once there, because KLU is not in place. Searches between grid
+       points start from the tables' bilinear values, one job a slew pair,
+       and every step fits the metastable delay curve where it can.
+     - The stages grid centres, grid refinement and off-grid gate print
+       their runs and minutes in the CI log and reports/ci-sample.txt.
    * - DR-19
      - Comparing the independent values of a sparse and a KLU search
        measures where each search stopped inside its 0.05 ps bracket.
      - high
-     - Not built yet. Both ends of every final bracket found with the
-       default solver are run with KLU and must keep their outcomes.
-     - Comes with the KLU solver.
+     - Both ends of every final bracket found with the sparse solver are run
+       with KLU (`utcorr solver`). 5 of 108 failing ends passed with KLU, so
+       the sparse solver is kept.
+     - reports/solver.txt (run ci-20261220T171808Z), tests/test_solver.py
+       (five strict expected failures), pending rows tests:solver_klu.
    * - DR-20
      - A fixed off-grid slew pair at a refinement midpoint becomes a table
        entry, so its error is zero by construction.
      - medium
-     - Not built yet. Gate pairs lie at one third of an interval, and a pair
-       on a written index fails the gate.
-     - Comes with the constraint tables between grid points.
+     - Gate pairs lie at one third of an interval. A pair on a written
+       index, outside the grid or left unmeasured fails the gate, and the
+       configuration refuses a pair on a slew of the starting grid.
+     - tests/test_constraint_grid.py (a pair on a refinement midpoint),
+       tests/test_refine.py, tests/test_cli.py.
    * - DR-21
      - A latch's Q moves during its transparent phase, so measures that
        start at the reference edge never see t0.
@@ -335,9 +341,11 @@ built yet. The table below lists them with the same columns as section 1.
      - Forcing the slave latch of DFFLQNx1_ASAP7_75t_L with the clock low
        fights the master that holds the bit.
      - medium
-     - Not built yet. The forced node of each clock level is listed per cell
-       in cells.toml.
-     - Comes with the leakage of every state.
+     - The forced node of each clock level is listed per cell in cells.toml
+       and checked against the merged netlist when the catalogue is read.
+     - tests/test_leakage.py (every flip-flop of the catalogue at tt, and
+       DFFLQNx1_ASAP7_75t_L with its forced nodes swapped is refused),
+       tests/test_kit.py (a missing or garbled entry).
 
 
 5 Review of the first landing

@@ -57,10 +57,18 @@ The generous skew G starts at 100 ps plus the largest data ramp plus half the cl
 doubled until doubling moves t0 by less than 0.05 ps, at most four times. Every run at s = h = G
 must pass, and a late or not captured run there is an error, so t0 never comes from an output
 that crossed 50% more than once. t0 and G are found once for each contour and clock slew. The independent values are found to 0.05 ps by a bracketed
-search that confirms its bracket first, widens it at most four times by doubling its width, uses
-inverse interpolation on the measured delays where both ends carry one and halving otherwise, and
+search that confirms its bracket first, widens it at most four times by doubling its width, and
 stops at 24 runs. The first data slew of a clock slew starts from the bracket -20 to 40 ps, and
-each later one from its neighbour's value plus and minus 3 ps.
+each later one from its neighbour's value plus and minus 3 ps. A point between grid points starts
+from the bilinear value of the written tables plus and minus 3 ps.
+
+Each step aims at the skew where the delay meets (1 + f) t0. Near the boundary the latch resolves
+from close to its metastable point, and the delay grows with the logarithm of the skew left over
+it, d = c - tau ln(s - s_m). Where three measured delays fall with the skew and do so faster on
+its lower side, the step fits this curve through them. Otherwise it takes inverse interpolation
+through the delays on both sides of the boundary, a line through the two passing delays nearest
+it where the failing end was not captured and carries no delay, and halving where none of these
+applies or two steps in a row have not halved the bracket.
 
 The diagonal point lies at equal margins m over s_ind and h_ind. A pulse whose 50%-to-50% width
 s + h is at most half its ramp never reaches 50% and is decided as not captured without a run, so
@@ -79,15 +87,72 @@ value by more than 2.5% the midpoints of that cell's intervals are added, at mos
 Pin capacitance is the charge drawn by the pin's source over one 40 ps ramp and 200 ps after it,
 divided by VDD. The falling clock is measured after a rising one.
 
-Leakage is the supply power at a DC operating point. ngspice's operating point holds a stored zero
-while the clock is low and a stored one while it is high, for either data value. Only these four
-states are written. The other four stand on the pending list. In probe runs, a transient to reach
-them left the supply current far from DC (up to 13 nA after 300 ps, against 0.3 to 0.45 nA in the
-kit's tables), a longer quiet interval stalled ngspice at femtosecond steps, an operating point
-with the latch's loop nodes held by .ic did not converge with the clock low, and a .nodeset on the
-same nodes either did not converge or settled the other value.
+Leakage is the supply power in each of the eight static states of the reference pin, D and QN,
+solved at DC on a netlist of the cell in which each net's parasitic resistor network is merged
+into one node and every capacitor is dropped. The stored value is set by forcing the storage node
+of the latch that holds at that clock level through a resistor, which a DC sweep of its control
+voltage then raises from 1 ohm to 1e15 ohm in steps of 0.1 decade, each step starting from the
+previous solution. cells.toml names the node of each flip-flop and clock level (for
+DFFHQNx2_ASAP7_75t_R the slave node N_10 with the clock low and the master node N_8 with it high,
+for the falling-edge DFFLQNx1_ASAP7_75t_L the reverse) and its level for a stored one. A state is
+accepted only when the sum of all source currents at the last step is within 2 pA of zero and QN
+holds its value within the glitch bound, and an error names any other state. The cell's
+cell_leakage_power is the mean of the eight states.
 
-5 Result cache
+The extracted netlist's own operating point, used before, missed that sum by 15 to 19 pA with the
+clock low and read about 5% high. The sum scatters by about 2 pA from one solve to the next, so
+the bound sits close to ngspice's own noise. With KLU one state of DFFASRHQNx1_ASAP7_75t_R at tt
+was refused at -2.38 pA, and with the sparse solver three of its states at ss, neither of which
+the CI sample runs. One state (!CLK & !D & QN of DFFHQNx2_ASAP7_75t_R at tt) is compared with a
+6 ns transient of the extracted netlist whose store pulse writes it (tests/test_leakage.py). The
+supply charge over 3 to 6 ns gives 203.3 pW against 198.0 pW at DC. Its mean settles by about
+4 ns, while the current at a single time point still rings on the parasitic network.
+
+5 Constraint tables between grid points
+=======================================
+
+Constraint tables start on the 3 by 3 slew grid. At the centre of each grid cell the independent
+values and the diagonal point are measured directly for both contours, and each written value
+(s_ind and h_ind of the independent library, the setup and hold of the diagonal point in the
+contour library) is compared with the bilinear value of its table. Where one misses by more than
+the larger of 2.5% and 1 ps, the midpoints of that cell's data and clock intervals are added to
+the grid, measured, and the centres of the new grid checked again. A centre that has become a
+grid point is taken as measured. The loop is the one that refines the delay grid and runs at most
+twice, once in CI. The cells that would take a further pass are printed and reported.
+
+The gate then measures the fixed slew pairs of the configuration, which are never used for
+refinement. Each lies at one third of a grid interval (20, 30, 80 or 120 ps), where no midpoint of
+a refinement can fall. Every written constraint there must lie within the larger of 5% and 2 ps
+of the direct value. A pair on a written index, outside the grid or not measured for both
+contours fails the gate, and `utcorr gate` and the CI step fail with it. The table below gives the
+pairs of the CI sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - data slew (ps)
+     - clock slew (ps)
+   * - 20
+     - 80
+   * - 80
+     - 20
+   * - 30
+     - 30
+   * - 120
+     - 120
+
+6 Direct solver
+===============
+
+Every deck template names its direct solver in an .options line. ngspice's default sparse solver
+is used. KLU made a run about three times faster, but it changed the outcome of 5 of the 108
+final bracket ends of the CI sample's searches found with the sparse solver, each a failing end
+of the rising contour that passed with KLU (reports/solver.txt, `utcorr solver` on run
+ci-20261220T171808Z). Each of the five is a strict expected failure in tests/test_solver.py and
+a row of signoff/pending. t0 differed by less than 0.0001 ps between the solvers.
+
+7 Result cache
 ==============
 
 Every run's result is stored in build/cache.sqlite under a SHA-256 key of the deck text, the
@@ -102,7 +167,7 @@ from ngspice runs, feed a search's interpolation like a run, and count only agai
 48 probes a search, never against its 24 runs. A second run on a warm cache simulates nothing and
 says so.
 
-6 Checks
+8 Checks
 ========
 
 The independent setup of one slew pair is found again by a plain ngspice batch deck, written from

@@ -320,6 +320,7 @@ def test_key_names_the_loaded_libngspice():
 MEASURES_FINGERPRINTS = {
     2: "f880c31bb9e013c97bf2b7af695a0e66ce13601fca9d6bf2bfee9f3918d8c589",
     3: "1ea0e2cb8b6e41b590bf0413109d69414d688d4fa0140853f0d52cb7492f5781",
+    4: "076fd4e52b21d4537e9bb03e8e980713aa32736e0e2a4472d78a7b27c1b8d6e4",
 }
 
 
@@ -327,10 +328,12 @@ def measures_fingerprint():
     import hashlib
     import inspect
 
-    from utcorr.measure import capacitance, constraint, delay, outcome
+    from utcorr.measure import capacitance, constraint, delay, leakage, outcome
 
     parts = [outcome.crossing_times, outcome.judge_capture, constraint.FlopBench.run,
-             delay.delay_point, capacitance.pin_charge, capacitance.leakage_job]
+             delay.delay_point, capacitance.pin_charge, leakage.stored_bit, leakage.side_levels,
+             leakage.when_text, leakage.judge_state, leakage.leakage_deck, leakage.release,
+             leakage.leakage_job]
     text = "\n".join(inspect.getsource(part) for part in parts)
     return hashlib.sha256(text.encode()).hexdigest()
 

@@ -25,6 +25,10 @@ clock_slews_ps   = [10, 40, 160]
 contour       = "rise"
 data_slew_ps  = 40
 clock_slew_ps = 40
+
+[constraint_grid]
+refine_passes = 1
+gate_pairs_ps = [[20, 80], [80, 20], [30, 30], [120, 120]]
 """
 
 
@@ -55,6 +59,7 @@ def test_shipped_configs_load(name):
     assert run["clock_slews_ps"] == [10, 40, 160]
     assert config["crosscheck"] == {"contour": "rise", "data_slew_ps": 40, "clock_slew_ps": 40}
     assert config["path"] == str(CONFIGS / name)
+    assert len(run["constraint_grid"]["gate_pairs_ps"]) >= 4
 
 
 # ------------------------------------------------------------------
@@ -68,6 +73,9 @@ def test_shipped_configs_load(name):
     (changed('point_policy     = "diagonal"\n', ""), r"run\.point_policy is missing"),
     (changed("clock_slew_ps = 40\n", ""), r"crosscheck\.clock_slew_ps is missing"),
     (GOOD.split("[crosscheck]")[0], r"table \[crosscheck\] is missing"),
+    (GOOD.split("[constraint_grid]")[0], r"table \[constraint_grid\] is missing"),
+    (changed("refine_passes = 1", "refine_passes = 1.0"),
+     r"constraint_grid\.refine_passes has the wrong type"),
     (changed("pushout_fraction = 0.10", 'pushout_fraction = "0.10"'),
      r"run\.pushout_fraction has the wrong type"),
     (changed("pushout_fraction = 0.10", "pushout_fraction = true"),
@@ -89,6 +97,31 @@ def test_bad_key_or_type(tmp_path, text, message):
 # ------------------------------------------------------------------
 # Limits
 # ------------------------------------------------------------------
+
+@pytest.mark.parametrize("passes, accepted", [(-1, False), (0, True), (2, True), (3, False)])
+def test_refine_passes_limits(tmp_path, passes, accepted):
+    path = write_config(tmp_path, changed("refine_passes = 1", f"refine_passes = {passes}"))
+    if accepted:
+        assert load_config(path)["run"]["constraint_grid"]["refine_passes"] == passes
+    else:
+        with pytest.raises(ConfigError, match=r"refine_passes must lie between 0 and 2"):
+            load_config(path)
+
+
+@pytest.mark.parametrize("pairs, message", [
+    ("[[20, 80], [80, 20], [30, 30]]", "at least 4 pairs"),
+    ("[[20, 80], [80, 20], [30, 30], [40, 120]]", r"pair \(40, 120\) lies on a slew of the grid"),
+    ("[[20, 80], [80, 20], [30, 30], [120, 10]]", r"pair \(120, 10\) lies on a slew of the grid"),
+    ("[[20, 80], [80, 20], [30, 30], [200, 120]]", r"pair \(200, 120\) lies outside the grid"),
+    ("[[20, 80], [80, 20], [30, 30], [30, 30]]", r"pair \(30, 30\) appears twice"),
+    ("[[20, 80], [80, 20], [30, 30], [120]]", r"entry \[120\] is not a pair"),
+    ('[[20, 80], [80, 20], [30, 30], [120, "x"]]', "is not a pair"),
+])
+def test_gate_pairs_are_checked(tmp_path, pairs, message):
+    old = "gate_pairs_ps = [[20, 80], [80, 20], [30, 30], [120, 120]]"
+    path = write_config(tmp_path, changed(old, f"gate_pairs_ps = {pairs}"))
+    with pytest.raises(ConfigError, match=message):
+        load_config(path)
 
 @pytest.mark.parametrize("value", ["0.0", "0", "1.0", "1", "-0.1"])
 def test_pushout_outside_limits(tmp_path, value):

@@ -302,6 +302,73 @@ def test_stand_in_without_partner_raises(tmp_path):
         kit.load_catalogue(write_catalogue(tmp_path, text))
 
 
+FORCED_LOW  = 'low  = {node = "N_10",  stored_one = 1}\n'
+FORCED_HIGH = 'high = {node = "N_8",   stored_one = 0}\n'
+
+
+def test_every_flip_flop_names_a_forced_node_for_each_clock_level():
+    catalogue = kit.load_catalogue()
+    for name in catalogue.names():
+        cell = catalogue.cell(name)
+        if cell.klass in kit.FLIP_FLOPS and cell.netlist != "none":
+            assert set(cell.forced) == {"low", "high"}, name
+            for level in cell.forced.values():
+                assert level["node"] in kit.merged_cell(name).inner, name
+                assert level["stored_one"] in (0, 1), name
+        else:
+            assert cell.forced is None, name
+    assert catalogue.cell("DFFLQNx1_ASAP7_75t_L").forced == {
+        "low": {"node": "N_8", "stored_one": 0}, "high": {"node": "N_10", "stored_one": 1}}
+
+
+@pytest.mark.parametrize("old, new, key, message", [
+    ("[cell.forced]\n" + FORCED_LOW + FORCED_HIGH, "",  "forced",  "is missing"),
+    (FORCED_HIGH, "",                                     "forced.high", "is missing"),
+    (FORCED_LOW, 'low  = {node = "N_10"}\n',             "forced.low.stored_one", "is missing"),
+    (FORCED_LOW, 'low  = "N_10"\n',                      "forced.low", "expected a dict"),
+    (FORCED_LOW, FORCED_LOW.replace("= 1}", '= "one"}'),  "forced.low.stored_one",
+     "expected 0 or 1"),
+    (FORCED_LOW, FORCED_LOW.replace("= 1}", "= 2}"),      "forced.low.stored_one",
+     "expected 0 or 1"),
+    (FORCED_LOW, FORCED_LOW.replace("N_10", "N_99"),      "forced.low.node",
+     "not a net of the merged netlist"),
+    (FORCED_LOW, FORCED_LOW.replace("N_10", "CLK"),       "forced.low.node",
+     "supply or input pin"),
+    (FORCED_LOW, FORCED_LOW.replace("= 1}", "= 1, net = 3}"), "forced.low.net",
+     "is not a known key"),
+    (FORCED_HIGH, FORCED_HIGH + "middle = {}\n",        "forced.middle", "is not a known key"),
+])
+def test_missing_or_garbled_forced_node_names_cell_and_key(tmp_path, old, new, key, message):
+    text = kit.CATALOGUE_PATH.read_text()
+    start = text.index('name           = "DFFHQNx2_ASAP7_75t_R"')
+    end = text.index("[[cell]]", start)
+    block = text[start:end]
+    assert block.count(old) == 1
+    path = write_catalogue(tmp_path, text[:start] + block.replace(old, new) + text[end:])
+
+    with pytest.raises(kit.KitError, match=f"DFFHQNx2_ASAP7_75t_R: key {key} .*{message}"):
+        kit.load_catalogue(path)
+
+
+def test_flip_flop_missing_from_the_kit_netlist_raises(tmp_path, monkeypatch):
+    text = kit.CATALOGUE_PATH.read_text().replace('"DFFHQNx2_ASAP7_75t_R"',
+                                                  '"DFFHQNx9_ASAP7_75t_R"')
+    path = write_catalogue(tmp_path, text)
+    monkeypatch.setattr(kit, "CATALOGUE_PATH", path)
+
+    with pytest.raises(kit.UnknownCell, match="DFFHQNx9_ASAP7_75t_R.*no .subckt of that name"):
+        kit.load_catalogue()
+
+
+def test_forced_node_on_a_latch_raises(tmp_path):
+    text = kit.CATALOGUE_PATH.read_text().replace(
+        '[cell.latch]\nstate   = ["IQ", "IQN"]\nenable  = "CLK"',
+        '[cell.forced]\n' + FORCED_LOW + FORCED_HIGH +
+        '\n[cell.latch]\nstate   = ["IQ", "IQN"]\nenable  = "CLK"')
+    with pytest.raises(kit.KitError, match="DHLx1_ASAP7_75t_R: key forced is not expected"):
+        kit.load_catalogue(write_catalogue(tmp_path, text))
+
+
 def test_catalogue_not_toml_raises(tmp_path):
     with pytest.raises(kit.KitError, match="not valid TOML"):
         kit.load_catalogue(write_catalogue(tmp_path, "[[cell]\nname = "))

@@ -300,6 +300,113 @@ def test_repeated_position_raises(tmp_path, results, header):
         _write(tmp_path, results, header)
 
 
+# ------------------------------------------------------------------
+# Refined constraint grids
+# ------------------------------------------------------------------
+
+REFINED_DATA_SLEWS = [10.0, 25.0, 40.0, 160.0]
+REFINED_CLOCK_SLEWS = [10.0, 25.0, 40.0, 100.0, 160.0]
+
+# contour and quantities that each written table holds
+CONTOUR_TABLES = {
+    ("setup_rising", "rise_constraint"): ("rise", "setup_ps", "s_ind_ps"),
+    ("setup_rising", "fall_constraint"): ("fall", "setup_ps", "s_ind_ps"),
+    ("hold_rising", "rise_constraint"):  ("fall", "hold_ps", "h_ind_ps"),
+    ("hold_rising", "fall_constraint"):  ("rise", "hold_ps", "h_ind_ps"),
+}
+
+
+def refined_value(contour, quantity, i, j):
+    """Every quantity, contour and slew pair gets its own value, exact at 4 decimals."""
+    offsets = {"setup_ps": 10.0, "s_ind_ps": 20.0, "hold_ps": 30.0, "h_ind_ps": 40.0}
+    return offsets[quantity] + (0.0 if contour == "rise" else 100.0) + 2.0 * i + 0.25 * j
+
+
+def refined(results, data_slews=REFINED_DATA_SLEWS, clock_slews=REFINED_CLOCK_SLEWS):
+    template = results["constraints"][0]
+    entries = []
+    for i, data_slew in enumerate(data_slews):
+        for j, clock_slew in enumerate(clock_slews):
+            for contour in ("rise", "fall"):
+                entry = copy.deepcopy(template)
+                entry.update(contour=contour, data_slew_ps=data_slew, clock_slew_ps=clock_slew,
+                             s_ind_ps=refined_value(contour, "s_ind_ps", i, j),
+                             h_ind_ps=refined_value(contour, "h_ind_ps", i, j))
+                entry["point"].update(setup_ps=refined_value(contour, "setup_ps", i, j),
+                                      hold_ps=refined_value(contour, "hold_ps", i, j))
+                entries.append(entry)
+    results["constraints"] = entries
+    return results
+
+
+@pytest.mark.parametrize("variant", ["contour", "independent"])
+def test_refined_grid_of_4_by_5(tmp_path, results, header, variant):
+    refined(results)
+    assert len(results["constraints"]) == 4 * 5 * 2
+    library = parse_liberty(_write(tmp_path, results, header, variant).read_text())
+
+    template = library.get_group("lu_table_template", "constraint_template_4x5")
+    assert template.get_array("index_1").tolist() == [REFINED_DATA_SLEWS]
+    assert template.get_array("index_2").tolist() == [REFINED_CLOCK_SLEWS]
+
+    timing = select_pin(select_cell(library, results["cell"]), "D").get_groups("timing")
+    assert [_text(group["timing_type"]) for group in timing] == ["setup_rising", "hold_rising"]
+    for group in timing:
+        for position in ("rise_constraint", "fall_constraint"):
+            contour, point_key, independent_key = CONTOUR_TABLES[
+                (_text(group["timing_type"]), position)]
+            quantity = point_key if variant == "contour" else independent_key
+            table = group.get_group(position)
+            assert table.args == ["constraint_template_4x5"]
+            assert table.get_array("index_1").tolist() == [REFINED_DATA_SLEWS]
+            assert table.get_array("index_2").tolist() == [REFINED_CLOCK_SLEWS]
+            assert table.get_array("values").tolist() == [
+                [refined_value(contour, quantity, i, j) for j in range(5)] for i in range(4)]
+
+
+@pytest.mark.parametrize("data_slew, clock_slew, contour", [
+    (25.0, 100.0, "rise"), (160.0, 10.0, "fall"), (10.0, 160.0, "rise")])
+def test_refined_grid_with_a_hole_raises(tmp_path, results, header, data_slew, clock_slew,
+                                         contour):
+    refined(results)
+    results["constraints"] = [
+        entry for entry in results["constraints"]
+        if (entry["data_slew_ps"], entry["clock_slew_ps"], entry["contour"])
+        != (data_slew, clock_slew, contour)]
+    assert len(results["constraints"]) == 4 * 5 * 2 - 1
+    with pytest.raises(ResultsError, match=f"no entry for data slew {data_slew} ps, clock slew "
+                                           f"{clock_slew} ps, contour {contour}"):
+        _write(tmp_path, results, header)
+    assert not (tmp_path / "lib").exists()
+
+
+def test_each_refined_grid_has_its_own_template(tmp_path, results, header):
+    other = _falling_edge_results(results)
+    refined(results)
+    refined(other, REFINED_DATA_SLEWS, [10.0, 20.0, 40.0, 80.0, 160.0])
+    path = liberty.write_library([results, other], "contour", "tt", header,
+                                 kit.load_catalogue(), tmp_path / "two.lib", [])
+    library = parse_liberty(path.read_text())
+
+    templates = {group.args[0]: group for group in library.get_groups("lu_table_template")}
+    assert list(templates) == ["constraint_template_4x5", "constraint_template_4x5_2",
+                               "delay_template_8x7"]
+    assert templates["constraint_template_4x5_2"].get_array("index_2").tolist() \
+        == [[10.0, 20.0, 40.0, 80.0, 160.0]]
+    for cell, name in ((results["cell"], "constraint_template_4x5"),
+                       (other["cell"], "constraint_template_4x5_2")):
+        for group in select_pin(select_cell(library, cell), "D").get_groups("timing"):
+            assert group.get_group("rise_constraint").args == [name]
+
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output
+
+
 def test_reference_edge_against_catalogue(tmp_path, results, header):
     for entry in results["constraints"]:
         entry["reference_edge"] = "fall"

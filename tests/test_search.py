@@ -251,3 +251,67 @@ def test_runs_count_only_simulated_evaluations():
     assert len(flop.calls) > flop.simulated()
     assert result.runs == flop.simulated()
     assert sum(1 for probe in result.probes if probe.simulated) == result.runs
+
+
+# ------------------------------------------------------------------
+# Steps on a metastable delay
+# ------------------------------------------------------------------
+class LogFlop:
+    """Delay 80 - 5 ln(s - 2) ps above s = 2.02 ps, not captured below.
+
+    The delay meets the 77 ps limit at s = 2 + e**0.6 = 3.8221188 ps.
+    """
+
+    def __init__(self):
+        self.calls = []
+
+    threshold = 2.0 + math.exp(0.6)
+
+    def __call__(self, skew):
+        self.calls.append(skew)
+        if skew <= 2.02:
+            return Run(NOT_CAPTURED, None, 0.7)
+        delay = 80.0 - 5.0 * math.log(skew - 2.0)
+        return Run(PASS if delay <= LIMIT else LATE, delay, 0.0)
+
+
+def probe(skew, delay, outcome=PASS):
+    from utcorr.measure.search import Probe
+    return Probe(skew, outcome, delay, True)
+
+
+def test_metastable_fit_recovers_the_boundary_of_a_log_delay():
+    from utcorr.measure.search import metastable
+
+    # three delays of 80 - 5 ln(s - 2): at s = 3, 4 and 7 ps they are 80, 76.534 and 71.953 ps
+    points = [probe(s, 80.0 - 5.0 * math.log(s - 2.0), LATE if s == 3 else PASS)
+              for s in (7.0, 3.0, 4.0)]
+    assert metastable(points, LIMIT) == pytest.approx(LogFlop.threshold, abs=1e-6)
+
+
+@pytest.mark.parametrize("delays", [(76.0, 74.0, 72.0), (76.0, 75.5, 72.0), (74.0, 76.0, 72.0)])
+def test_metastable_fit_refuses_delays_that_are_not_convex_and_falling(delays):
+    from utcorr.measure.search import metastable
+
+    # equal steps of 2 ps; the first two fall no faster than the last, or do not fall
+    points = [probe(s, d) for s, d in zip((3.0, 5.0, 7.0), delays)]
+    assert metastable(points, LIMIT) is None
+
+
+def test_line_through_two_passing_delays_meets_the_limit():
+    from utcorr.measure.search import extrapolate
+
+    # 72 ps at 6 ps and 74 ps at 5 ps: the line reaches 77 ps at 3.5 ps
+    assert extrapolate(probe(5.0, 74.0), probe(6.0, 72.0), 0.0, 5.0, LIMIT) == 3.5
+    assert extrapolate(probe(5.0, 74.0), probe(6.0, 72.0), 3.6, 5.0, LIMIT) is None
+    assert extrapolate(probe(5.0, 72.0), probe(6.0, 72.0), 0.0, 5.0, LIMIT) is None
+
+
+@pytest.mark.parametrize("below, above", [(3.0, 3.0), (1.0, 5.0), (5.0, 1.0)])
+def test_search_on_a_metastable_delay(below, above):
+    flop = LogFlop()
+    result = least_passing(flop, flop.threshold - below, flop.threshold + above, LIMIT)
+
+    # the fit can land on the boundary itself, where the delay equals the limit to rounding
+    assert result.fail_ps < flop.threshold <= result.value_ps + 1e-12
+    assert result.value_ps - result.fail_ps <= RESOLUTION_PS

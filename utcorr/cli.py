@@ -15,6 +15,9 @@ DEFAULT_CONFIG = ROOT / "configs" / "default.toml"
 RUN_KEYS = {"name": str, "kit": str, "cells": list, "corners": list, "pushout_fraction": float,
             "point_policy": str, "data_slews_ps": list, "clock_slews_ps": list}
 CROSSCHECK_KEYS = {"contour": str, "data_slew_ps": (int, float), "clock_slew_ps": (int, float)}
+GRID_KEYS       = {"refine_passes": int, "gate_pairs_ps": list}
+MAX_REFINE      = 2
+LEAST_GATE      = 4
 
 
 class ConfigError(ValueError):
@@ -32,11 +35,12 @@ def load_config(path):
         raise ConfigError(f"{path}: cannot be read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: not valid TOML ({error})") from None
-    unknown = set(data) - {"run", "crosscheck"}
+    unknown = set(data) - {"run", "crosscheck", "constraint_grid"}
     if unknown:
         raise ConfigError(f"{path}: unknown tables {sorted(unknown)}")
     run = _section(path, data, "run", RUN_KEYS)
     crosscheck = _section(path, data, "crosscheck", CROSSCHECK_KEYS)
+    grid = _section(path, data, "constraint_grid", GRID_KEYS)
     if not 0 < run["pushout_fraction"] < 1:
         raise ConfigError(f"{path}: run.pushout_fraction must lie between 0 and 1")
     if run["point_policy"] != "diagonal":
@@ -57,6 +61,8 @@ def load_config(path):
             raise ConfigError(f"{path}: crosscheck.{key} {crosscheck[key]} is not one of "
                               f"run.{slews}")
 
+    _check_grid(path, grid, run)
+
     from utcorr import kit
     try:
         kit.check_kit(run["kit"])
@@ -67,7 +73,35 @@ def load_config(path):
             kit.model_file(corner)
     except kit.KitError as error:
         raise ConfigError(f"{path}: {error}") from None
+    run["constraint_grid"] = grid
     return {"run": run, "crosscheck": crosscheck, "path": str(path)}
+
+
+def _check_grid(path, grid, run):
+    passes = grid["refine_passes"]
+    if not 0 <= passes <= MAX_REFINE:
+        raise ConfigError(f"{path}: constraint_grid.refine_passes must lie between 0 and "
+                          f"{MAX_REFINE}, got {passes}")
+    pairs = grid["gate_pairs_ps"]
+    if len(pairs) < LEAST_GATE:
+        raise ConfigError(f"{path}: constraint_grid.gate_pairs_ps must hold at least "
+                          f"{LEAST_GATE} pairs of data and clock slew")
+    seen = set()
+    for pair in pairs:
+        if (not isinstance(pair, list) or len(pair) != 2
+                or any(isinstance(s, bool) or not isinstance(s, (int, float)) for s in pair)):
+            raise ConfigError(f"{path}: constraint_grid.gate_pairs_ps entry {pair!r} is not a "
+                              f"pair of data and clock slew in ps")
+        data_slew, clock_slew = pair
+        where = f"{path}: constraint_grid.gate_pairs_ps pair ({data_slew}, {clock_slew})"
+        if tuple(pair) in seen:
+            raise ConfigError(f"{where} appears twice")
+        seen.add(tuple(pair))
+        if data_slew in run["data_slews_ps"] or clock_slew in run["clock_slews_ps"]:
+            raise ConfigError(f"{where} lies on a slew of the grid")
+        if not (min(run["data_slews_ps"]) < data_slew < max(run["data_slews_ps"])
+                and min(run["clock_slews_ps"]) < clock_slew < max(run["clock_slews_ps"])):
+            raise ConfigError(f"{where} lies outside the grid")
 
 
 def _section(path, data, name, keys):
@@ -210,6 +244,53 @@ def command_crosscheck(args):
     return 1 if failures else 0
 
 
+def command_solver(args):
+    import platform
+
+    from utcorr.measure import characterise, solver
+    from utcorr.spice.executor import run_jobs
+    from utcorr.views import liberty
+
+    config = load_config(args.config)
+    build = Path(args.build)
+    outcomes, run_ids = [], set()
+    for corner in config["run"]["corners"]:
+        for cell in config["run"]["cells"]:
+            results = liberty.read_results(results_path(build, corner, cell))
+            run_ids.add(results["run_id"])
+            jobs = solver.jobs(results, cell, corner, (solver.REFERENCE, args.against))
+            print(f"solver {cell} {corner}: {len(jobs)} jobs, {solver.REFERENCE} then "
+                  f"{args.against} in each", flush=True)
+            outcomes += run_jobs(solver.solver_job, jobs, workers=args.workers,
+                                 root=str(build / "runs"),
+                                 progress=characterise.progress_printer("solver jobs"))
+    if len(run_ids) != 1:
+        raise ConfigError(f"the results come from {len(run_ids)} runs; one run is compared")
+    rows = solver.compare(outcomes, args.against)
+    machine = f"{platform.node()}, {args.workers or 'nproc'} workers"
+    lines = solver.report_lines(rows, args.against, run_ids.pop(), machine)
+    print("\n".join(lines), flush=True)
+    path = solver.write_report(lines, args.out)
+    print(f"report {path}", flush=True)
+    return 1 if rows["changed"] else 0
+
+
+def command_gate(args):
+    from utcorr.measure import constraint_grid
+    from utcorr.views import liberty
+
+    config = load_config(args.config)
+    build = Path(args.build)
+    failed = 0
+    for corner in config["run"]["corners"]:
+        for cell in config["run"]["cells"]:
+            results = liberty.read_results(results_path(build, corner, cell))
+            lines, passed = constraint_grid.report_lines(results)
+            print("\n".join(lines), flush=True)
+            failed += not passed
+    return 1 if failed else 0
+
+
 def command_report(args):
     from utcorr.report import sample
 
@@ -229,12 +310,20 @@ def main(argv=None):
     run.add_argument("--workers", type=int, default=None, help="worker processes (nproc)")
     commands.add_parser("write", help="write the libraries from stored results")
     commands.add_parser("crosscheck", help="independent setup again in a plain batch deck")
+    commands.add_parser("gate", help="written constraints against direct runs between grid "
+                        "points")
+    check = commands.add_parser("solver", help="final bracket ends rerun with another solver")
+    check.add_argument("--against", default="klu", help="solver compared with sparse")
+    check.add_argument("--workers", type=int, default=None, help="worker processes (nproc)")
+    check.add_argument("--out", default="reports/solver.txt")
     report = commands.add_parser("report", help="write the short sample report")
     report.add_argument("--out", default="reports/ci-sample.txt")
     args = parser.parse_args(argv)
 
     handlers = {"run": command_run, "write": command_write_status,
-                "crosscheck": command_crosscheck, "report": command_report}
+                "crosscheck": command_crosscheck, "gate": command_gate,
+                "solver": command_solver,
+                "report": command_report}
     try:
         return handlers[args.command](args)
     except Exception as error:

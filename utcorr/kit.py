@@ -464,6 +464,161 @@ def subckt_ports(cell):
 
 
 # ------------------------------------------------------------------
+# DC netlist
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class DcNetlist:
+    cell:  str
+    ports: tuple     # cell ports followed by every inner net
+    inner: tuple     # merged nets that are not cell ports
+    text:  str
+
+
+class _UnionFind:
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        self.parent.setdefault(node, node)
+        root = node
+        while self.parent[root] != root:
+            root = self.parent[root]
+        while self.parent[node] != root:
+            self.parent[node], node = root, self.parent[node]
+        return root
+
+    def join(self, first, second):
+        self.parent[self.find(first)] = self.find(second)
+
+
+def _terminals(path, words):
+    """The four terminals of a cleaned BSIM-CMG transistor line."""
+    first_parameter = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    terminals = words[1:first_parameter - 1]
+    if len(terminals) != 4:
+        raise KitError(f"{path}: transistor line {' '.join(words)!r} does not have four "
+                       f"terminals")
+    return terminals
+
+
+def _parasitic_resistors(path, block):
+    """Pins and resistor ends of one PM_ subcircuit, whose capacitors are dropped."""
+    header = block[0].split()
+    resistors = []
+    for line in block[1:-1]:
+        words = _clean(line).split()
+        if not words:
+            continue
+        kind = words[0][0].lower()
+        if kind == "r" and len(words) >= 4:
+            resistors.append((words[1].lower(), words[2].lower()))
+        elif kind != "c":
+            raise KitError(f"{path}: {header[1]}: line {line!r} is neither a resistor nor a "
+                           f"capacitor")
+    return [pin.lower() for pin in header[2:]], resistors
+
+
+def merge_cell(cell, netlist_path):
+    """The cell with each net's resistor network merged into one node and no capacitor.
+
+    A resistor network is joined by a union-find over its resistors rather than taken whole,
+    so a PM_ subcircuit that holds two separate nets gives two nodes. Each node is named after
+    the cell port it holds or else after its PM_ suffix (N_8), with a letter added when one
+    subcircuit holds several nets (N_8a, N_8b).
+    """
+    path = Path(netlist_path)
+    blocks = _cell_subcircuits(cell, path)
+    parasitics = {block[0].split()[1]: _parasitic_resistors(path, block) for block in blocks[:-1]}
+    header, *body = blocks[-1]
+    ports = header.split()[2:]
+    nodes = _UnionFind()
+
+    # cell body
+    transistors, instances = [], []
+    for line in body[:-1]:
+        words = _clean(line).split()
+        if not words:
+            continue
+        kind = words[0][0].lower()
+        if kind == "n":
+            terminals = _terminals(path, words)
+            transistors.append((words[0], terminals, words[1 + len(terminals):]))
+            for terminal in terminals:
+                nodes.find(("", terminal.lower()))
+        elif kind == "x":
+            name = words[-1]
+            if name not in parasitics:
+                raise KitError(f"{path}: {cell}: instance {words[0]} is of {name}, which is "
+                               f"not a PM_ subcircuit of the cell")
+            pins, resistors = parasitics[name]
+            outer = words[1:-1]
+            if len(outer) != len(pins):
+                raise KitError(f"{path}: {cell}: instance {words[0]} has {len(outer)} nets "
+                               f"for the {len(pins)} pins of {name}")
+            scope = words[0].lower()
+            for pin, net in zip(pins, outer):
+                nodes.join((scope, pin), ("", net.lower()))
+            for first, second in resistors:
+                nodes.join((scope, first), (scope, second))
+            instances.append((name, scope, pins))
+        elif kind == "r" and len(words) >= 4:
+            nodes.join(("", words[1].lower()), ("", words[2].lower()))
+        elif kind != "c":
+            raise KitError(f"{path}: {cell}: line {line!r} is not a transistor, resistor, "
+                           f"capacitor or PM_ instance")
+
+    # port nets
+    names = {}
+    for port in ports:
+        root = nodes.find(("", port.lower()))
+        if root in names:
+            raise KitError(f"{path}: {cell}: ports {names[root]} and {port} are one net "
+                           f"through the parasitic resistors")
+        names[root] = port
+
+    # inner nets, in netlist order of their PM_ subcircuits
+    inner = []
+    for name, scope, pins in instances:
+        suffix = name.rsplit("%", 1)[-1]
+        roots = list(dict.fromkeys(nodes.find((scope, pin)) for pin in pins))
+        new = [root for root in roots if root not in names]
+        for number, root in enumerate(new):
+            names[root] = f"N_{suffix}" + (chr(ord("a") + number) if len(new) > 1 else "")
+            inner.append(names[root])
+    for _, terminals, _ in transistors:
+        for terminal in terminals:
+            root = nodes.find(("", terminal.lower()))
+            if root not in names:
+                names[root] = terminal
+                inner.append(terminal)
+    folded = [net.lower() for net in ports + inner]
+    if len(set(folded)) != len(folded):
+        raise KitError(f"{path}: {cell}: merged net names are not unique: {ports + inner}")
+
+    # transistors on merged nets
+    lines = [f".subckt {cell} {' '.join(ports + inner)}"]
+    for instance, terminals, rest in transistors:
+        merged = [names[nodes.find(("", terminal.lower()))] for terminal in terminals]
+        lines.append(" ".join([instance, *merged, *rest]))
+    lines.append(".ends")
+    return DcNetlist(cell, tuple(ports + inner), tuple(inner), "\n".join(lines) + "\n")
+
+
+@functools.lru_cache(maxsize=None)
+def merged_cell(cell):
+    return merge_cell(cell, netlist_file(flavour_of(cell)))
+
+
+def write_dc(cell, dest_dir):
+    dest_dir = Path(dest_dir)
+    dest_dir.mkdir(parents=True, exist_ok=True)
+    target = dest_dir / f"{cell}_dc.sp"
+    target.write_text(merged_cell(cell).text)
+    return target
+
+
+# ------------------------------------------------------------------
 # Cell catalogue
 # ------------------------------------------------------------------
 
@@ -475,11 +630,13 @@ NETLISTS       = ("R", "L", "SL", "none")
 EDGES          = ("rise", "fall")
 CELL_KEYS      = {"name", "netlist", "class", "built", "reason", "reference_pin",
                   "reference_edge", "output", "inputs", "outputs", "ff", "latch", "function",
-                  "arc", "stand_in", "stands_in_for", "clock_gating"}
+                  "arc", "stand_in", "stands_in_for", "clock_gating", "forced"}
 FF_REQUIRED    = {"state", "clocked_on", "next_state"}
 FF_OPTIONAL    = {"clear", "preset", "clear_preset_var1", "clear_preset_var2"}
 LATCH_REQUIRED = {"state", "enable", "data_in"}
 ARC_KEYS       = {"pin", "related_pin", "side", "when"}
+FORCED_LEVELS  = ("low", "high")
+FORCED_KEYS    = {"node", "stored_one"}
 
 
 @dataclass(frozen=True)
@@ -501,6 +658,7 @@ class Cell:
     stand_in:       str | None = None
     stands_in_for:  str | None = None
     clock_gating:   str | None = None
+    forced:         dict | None = None
 
 
 class Catalogue:
@@ -565,6 +723,14 @@ class _Entry:
         value = self.get(key, list, table=table, where=where)
         if not all(isinstance(item, str) and item for item in value):
             raise self.error(f"{where}.{key}" if where else key, f"has {value!r}, expected names")
+        return value
+
+    def level(self, key, table, where):
+        if key not in table:
+            raise self.error(f"{where}.{key}", "is missing")
+        value = table[key]
+        if value not in (0, 1) or isinstance(value, bool):
+            raise self.error(f"{where}.{key}", f"has {value!r}, expected 0 or 1")
         return value
 
     def strings(self, key, required, optional=set()):
@@ -653,14 +819,43 @@ def _read_cell(path, table, index):
         for pin_name in [pin, related, *side]:
             if pin_name not in inputs:
                 raise entry.error(where, f"names pin {pin_name!r}, not among the inputs {inputs}")
-        for pin_name, level in side.items():
-            if level not in (0, 1) or isinstance(level, bool):
-                raise entry.error(f"{where}.side.{pin_name}", f"has {level!r}, expected 0 or 1")
+        for pin_name in side:
+            entry.level(pin_name, side, f"{where}.side")
         arcs.append({"pin": pin, "related_pin": related, "side": dict(side), "when": when})
+
+    forced = None
+    if has_pins and klass in FLIP_FLOPS:
+        forced = _read_forced(entry, inputs)
+    elif "forced" in table:
+        raise entry.error("forced", f"is not expected for class {klass}")
 
     return Cell(name, netlist, klass, built, reason, reference_pin, reference_edge, output,
                 inputs, outputs, ff, latch, function, arcs, stand_in, stands_in_for,
-                clock_gating)
+                clock_gating, forced)
+
+
+def _read_forced(entry, inputs):
+    """Storage node forced for leakage at each reference level, and its level for a stored one."""
+    table = entry.get("forced", dict)
+    for level in set(table) - set(FORCED_LEVELS):
+        raise entry.error(f"forced.{level}", "is not a known key")
+    nets = {net.lower(): net for net in merged_cell(entry.name).ports}
+    driven = {pin.lower() for pin in ["VDD", "VSS", *inputs]}
+    forced = {}
+    for level in FORCED_LEVELS:
+        where = f"forced.{level}"
+        item = entry.get(level, dict, table=table, where="forced")
+        for key in set(item) - FORCED_KEYS:
+            raise entry.error(f"{where}.{key}", "is not a known key")
+        node = entry.get("node", str, table=item, where=where)
+        if node.lower() not in nets:
+            raise entry.error(f"{where}.node", f"has {node!r}, which is not a net of the "
+                                                f"merged netlist ({', '.join(nets.values())})")
+        if node.lower() in driven:
+            raise entry.error(f"{where}.node", f"has {node!r}, which is a supply or input pin")
+        forced[level] = {"node": nets[node.lower()],
+                         "stored_one": entry.level("stored_one", item, where)}
+    return forced
 
 
 def load_catalogue(path=None):
@@ -679,8 +874,17 @@ def load_catalogue(path=None):
 
 
 def _catalogue_names():
-    """Catalogue names for an UnknownCell message, or none when the catalogue cannot be read."""
+    """Catalogue names for an UnknownCell message, or none when the catalogue cannot be read.
+
+    The names are taken from the TOML without checking the entries, because a check of a
+    flip-flop's forced nodes cuts its netlist and can itself raise UnknownCell.
+    """
     try:
-        return load_catalogue().names()
-    except KitError:
+        with open(CATALOGUE_PATH, "rb") as handle:
+            tables = tomllib.load(handle).get("cell")
+    except (OSError, tomllib.TOMLDecodeError):
         return []
+    if not isinstance(tables, list):
+        return []
+    return [table["name"] for table in tables
+            if isinstance(table, dict) and isinstance(table.get("name"), str)]

@@ -19,7 +19,7 @@ SOLVERS     = ("sparse", "klu")
 
 # Raise whenever the pass rule or a measure changes, so that no stored result of the old rule
 # is read back. tests/test_cache.py keeps the fingerprint of the code that this number names.
-MEASURES_VERSION = 3
+MEASURES_VERSION = 4
 
 
 def template(name):

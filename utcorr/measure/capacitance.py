@@ -1,15 +1,13 @@
 # ------------------------------------------------------------------
-# capacitance.py : pin capacitance and leakage
+# capacitance.py : pin capacitance
 # ------------------------------------------------------------------
-import itertools
 import time as clock
 
 import numpy as np
 
 from utcorr import kit
-from utcorr.measure.bench import SOLVER, CornerModels, Deck, fill, stimulus_text, template
-from utcorr.measure.constraint import (GLITCH_FRACTION, LOAD_FF, MARGIN_PS, STORE_END_PS,
-                                       FlopBench, MeasureError)
+from utcorr.measure.bench import stimulus_text
+from utcorr.measure.constraint import MARGIN_PS, STORE_END_PS, FlopBench, MeasureError
 from utcorr.spice.stimulus import full_ramp
 
 PIN_SLEW_PS  = 40.0
@@ -91,61 +89,4 @@ def capacitance_job(job, context):
     return {"pins": pins, "simulated": rise_bench.runs + fall_bench.runs,
             "hits": rise_bench.hits + fall_bench.hits,
             "sim_seconds": rise_bench.seconds + fall_bench.seconds,
-            "seconds": clock.perf_counter() - started}
-
-
-# ------------------------------------------------------------------
-# leakage
-# ------------------------------------------------------------------
-def leakage_job(job, context):
-    """Supply power of every static state that an operating point holds.
-
-    The operating point of the kit's flip-flop is found by ngspice's transient fallback, which
-    settles a stored zero while the clock is low and a stored one while it is high. A .nodeset
-    or a held .ic cannot steer it to the other value (the output is not on the latch's loop), and
-    a transient leaves the stack nodes far from their DC values, so the other four states are
-    reported as not measured instead of being given a value.
-    """
-    from utcorr.spice.cache import Cache
-
-    cell = kit.load_catalogue().cell(job["cell"])
-    corner = CornerModels(job["corner"], kit.flavour_of(cell.name))
-    cache = Cache(job["cache"]) if job.get("cache") else None
-    netlist = kit.write_cut(cell.name, context.run_dir)
-    data_pin = next(arc["pin"] for arc in cell.arcs)
-    vdd = corner.vdd
-    glitch = GLITCH_FRACTION * vdd
-    started = clock.perf_counter()
-    states, missing, runs, hits = [], [], 0, 0
-    for clock_level, data_level, output_level in itertools.product((0, 1), repeat=3):
-        when = " & ".join([("" if clock_level else "!") + cell.reference_pin,
-                           ("" if data_level else "!") + data_pin,
-                           ("" if output_level else "!") + cell.output])
-        text = fill(template("leakage.sp"), {
-            "model_file": corner.model, "cell_netlist": netlist, "temp": corner.temp,
-            "solver": SOLVER, "vdd": vdd, "clock_pin": cell.reference_pin, "data_pin": data_pin,
-            "clock_level": clock_level * vdd, "data_level": data_level * vdd,
-            "side_sources": "", "ports": " ".join(kit.subckt_ports(cell.name)),
-            "cell": cell.name, "output": cell.output, "load": LOAD_FF})
-        deck = Deck(f"leakage_{clock_level}{data_level}", text,
-                    [corner.model, netlist, kit.osdi_library()], context.run_dir)
-        key = deck.key("op")
-        values = cache.get(key) if cache is not None else None
-        if values is not None:
-            hits += 1
-        else:
-            solution = deck.op()
-            runs += 1
-            values = {"outcome": "pass", "held_v": solution[cell.output.lower()],
-                      "supply_a": solution["vdd#branch"]}
-            if cache is not None:
-                cache.put(key, values)
-        if abs(values["held_v"] - output_level * vdd) > glitch:
-            missing.append(when)
-            continue
-        states.append({"when": when, "value_pw": abs(values["supply_a"]) * vdd * 1e12})
-    if not states:
-        raise MeasureError(f"{cell.name} {corner.name}: no static state was held")
-    return {"leakage": states, "leakage_not_measured": missing, "simulated": runs, "hits": hits,
-            "sim_seconds": clock.perf_counter() - started,
             "seconds": clock.perf_counter() - started}

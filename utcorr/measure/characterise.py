@@ -7,7 +7,7 @@ import time as clock
 from pathlib import Path
 
 from utcorr import kit
-from utcorr.measure import capacitance, constraint, delay
+from utcorr.measure import capacitance, constraint, constraint_grid, delay
 from utcorr.spice.executor import run_jobs
 
 RESULTS_FORMAT = 1
@@ -88,7 +88,8 @@ def characterise(cell_name, corner, settings, build="build", workers=None):
     # constraints
     stage = Stage(f"constraints {corner}")
     jobs = [dict(base, contour=contour, clock_slew_ps=clock_slew,
-                 data_slews_ps=settings["data_slews_ps"], pushout=pushout)
+                 data_slews_ps=settings["data_slews_ps"], pushout=pushout,
+                 t0_data_slew_ps=max(settings["data_slews_ps"]))
             for contour in ("rise", "fall") for clock_slew in settings["clock_slews_ps"]]
     outcomes = run_jobs(constraint.clock_slew_job, jobs, workers=workers, root=runs,
                         progress=progress_printer("constraint jobs"))
@@ -97,6 +98,10 @@ def characterise(cell_name, corner, settings, build="build", workers=None):
         stage.add(result)
         entries.extend(result["entries"])
     stage.close()
+
+    # tables between grid points
+    entries, grid_record = constraint_grid.refine_and_gate(base, settings, entries, workers,
+                                                           runs, Stage)
 
     output = cell.output
     return {
@@ -114,6 +119,7 @@ def characterise(cell_name, corner, settings, build="build", workers=None):
                         "timing_sense": "non_unate",
                         "index_1": slews, "index_2": loads}, **tables)],
         "constraints": entries,
+        "constraint_grid": grid_record,
     }
 
 
@@ -147,7 +153,8 @@ def delay_grid(base, loads, stage, workers, runs):
 def _static_job(job, context):
     if job["kind"] == "capacitance":
         return capacitance.capacitance_job(job, context)
-    return capacitance.leakage_job(job, context)
+    from utcorr.measure import leakage
+    return leakage.leakage_job(job, context)
 
 
 def _grid(base, slews, loads, measured, stage, workers, runs):

@@ -307,13 +307,18 @@ def clock_slew_job(job, context):
                       pushout=job.get("pushout", PUSHOUT_DEFAULT))
     clock_slew = job["clock_slew_ps"]
     data_slews = sorted(job["data_slews_ps"])
+    seeds = job.get("seeds") or {}
     started = clock.perf_counter()
-    nominal_result = nominal(bench, clock_slew, max(data_slews))
+
+    # t0 and G come from the grid's slowest data slew, so every job of one clock slew shares them
+    t0_slew = job.get("t0_data_slew_ps", max(data_slews))
+    nominal_result = nominal(bench, clock_slew, t0_slew)
 
     entries = []
     seed = None
     arc = cell.arcs[0]
     for data_slew in data_slews:
+        seed = seeds.get(f"{data_slew:g}", seed)
         values = slew_pair(bench, data_slew, clock_slew, nominal_result["t0_ps"],
                            nominal_result["generous_ps"], seed)
         seed = values

@@ -4,11 +4,11 @@
 import time as clock
 
 from utcorr import kit
+from utcorr.measure import refine
 from utcorr.measure.bench import stimulus_text
 from utcorr.measure.constraint import MARGIN_PS, STORE_END_PS, FlopBench, MeasureError
 from utcorr.measure.outcome import crossing_times
 from utcorr.spice.stimulus import full_ramp
-from utcorr.views.lookup import lookup
 
 SLEW_GRID_PS   = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 LOAD_STEPS     = 7
@@ -17,6 +17,7 @@ REFINE_PASSES  = 2
 DATA_SLEW_PS   = 40.0
 SETUP_PS       = 300.0      # data settles this long before each clock ramp starts
 TABLES         = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAY_AXES     = ("slew {:g} ps", "load {:g} fF")
 
 
 def load_grid(input_capacitance_ff):
@@ -142,19 +143,9 @@ def assemble(slews, loads, measured):
 
 def refinements(slews, loads, tables, centres):
     """Intervals whose centre run differs from the bilinear value by more than 2.5%."""
-    add_slews, add_loads, worst = set(), set(), []
-    for (i, j), direct in centres.items():
-        slew = (slews[i] + slews[i + 1]) / 2
-        load = (loads[j] + loads[j + 1]) / 2
-        for name in TABLES:
-            value = direct.get(name)
-            if not isinstance(value, (int, float)) or not 0 < abs(value) < float("inf"):
-                raise MeasureError(f"centre run of delay table {name} at slew {slew:g} ps, "
-                                   f"load {load:g} fF gave {value}")
-            estimate = lookup(slews, loads, tables[name], slew, load)
-            error = abs(estimate - direct[name]) / abs(direct[name]) * 100
-            worst.append((error, name, slew, load))
-            if error > REFINE_PCT:
-                add_slews.add(round(slew, 4))
-                add_loads.add(round(load, 4))
-    return sorted(add_slews), sorted(add_loads), max(worst) if worst else None
+    add_slews, add_loads, _, worst = refine.refinements(slews, loads, tables, centres,
+                                                        REFINE_PCT, axes=DELAY_AXES)
+    if worst is None:
+        return add_slews, add_loads, None
+    percent = abs(worst.error) / abs(worst.direct) * 100
+    return add_slews, add_loads, (percent, worst.name, worst.x1, worst.x2)

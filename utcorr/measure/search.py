@@ -123,6 +123,13 @@ def interpolate(probes, low, high, limit):
                 and (p.simulated or p.cached)]
     passing = sorted((p for p in measured if p.outcome == "pass"), key=lambda p: p.skew_ps)
     failing = sorted((p for p in measured if p.outcome != "pass"), key=lambda p: -p.skew_ps)
+    nearest = sorted(measured, key=lambda p: max(low - p.skew_ps, p.skew_ps - high, 0.0))[:3]
+    estimate = metastable(nearest, limit)
+    if estimate is not None and low - RESOLUTION_PS < estimate < high + RESOLUTION_PS:
+        # just outside the bracket the boundary lies next to that end, so the step closes it
+        return min(max(estimate, low), high)
+    if len(passing) >= 2 and not failing:
+        return extrapolate(passing[0], passing[1], low, high, limit)
     if not passing or not failing:
         return None
     points = [failing[0], passing[0]]
@@ -148,6 +155,63 @@ def interpolate(probes, low, high, limit):
         if excess[0] == excess[1]:
             return None
         estimate = skews[1] + (0.0 - excess[1]) * (skews[0] - skews[1]) / (excess[0] - excess[1])
+    if not low < estimate < high:
+        return None
+    return estimate
+
+
+def metastable(points, limit, steps=200):
+    """Skew at which d = c - tau ln(s - s_m), fitted through three delays, meets the limit.
+
+    Near the boundary the delay of a latch resolving from its metastable point grows with the
+    logarithm of the skew left over it, which neither a line nor a parabola follows. None where
+    the three delays do not fall with the skew faster on its lower side.
+    """
+    if len(points) != 3:
+        return None
+    (x1, t1), (x2, t2), (x3, t3) = sorted((p.skew_ps, p.delay_ps) for p in points)
+    if not (x1 < x2 < x3 and t1 > t2 > t3):
+        return None
+    if (t1 - t2) * (x3 - x2) <= (t2 - t3) * (x2 - x1):
+        return None
+
+    # s_m below the lowest skew, by bisection on the ratio of the two differences
+    def mismatch(m):
+        return ((t1 - t2) * math.log((x3 - m) / (x2 - m))
+                - (t2 - t3) * math.log((x2 - m) / (x1 - m)))
+
+    span = x3 - x1
+    below, above = x1 - 1e4 * span, x1 - 1e-9 * span
+    if mismatch(below) <= 0 or mismatch(above) >= 0:
+        return None
+    for _ in range(steps):
+        middle = (below + above) / 2
+        if mismatch(middle) > 0:
+            below = middle
+        else:
+            above = middle
+    m = (below + above) / 2
+    tau = (t1 - t2) / math.log((x2 - m) / (x1 - m))
+    c = t1 + tau * math.log(x1 - m)
+    exponent = (c - limit) / tau
+    if not tau > 0 or exponent > 700:
+        return None
+    return m + math.exp(exponent)
+
+
+def extrapolate(nearest, next_out, low, high, limit):
+    """Skew at which the delay of the two passing probes nearest the bracket, taken as a line,
+    meets the limit.
+
+    A failing end that was not captured carries no delay. The delay rises faster than linearly
+    toward the boundary, so the line meets the limit on the failing side of it, close enough
+    that the next run is usually late and carries a delay for the steps after it.
+    """
+    rise = next_out.delay_ps - nearest.delay_ps
+    if rise >= 0:
+        return None
+    estimate = nearest.skew_ps + (limit - nearest.delay_ps) * (next_out.skew_ps
+                                                               - nearest.skew_ps) / rise
     if not low < estimate < high:
         return None
     return estimate

@@ -7,6 +7,8 @@ import math
 import re
 from pathlib import Path
 
+from utcorr.measure import constraint_grid
+from utcorr.measure.constraint import MeasureError
 from utcorr.views.liberty import library_name, read_results
 
 SIGNOFF_FIGURES = ("kit_median_error_{corner}_constraints_pct",
@@ -55,6 +57,14 @@ def search_counts(entries, kind="runs"):
     if not counts:
         raise ReportError("results hold no searches")
     return sum(counts) / len(counts), max(counts)
+
+
+def state_key(when):
+    """'!CLK & D & QN' as CLK0.D1.QN1."""
+    terms = [term.strip() for term in when.split("&")]
+    if not all(re.fullmatch(r"!?\w+", term) for term in terms):
+        raise ReportError(f"leakage state {when!r} is not a product of pins")
+    return ".".join(f"{term.lstrip('!')}{0 if term.startswith('!') else 1}" for term in terms)
 
 
 def same_run(run_id, found, what):
@@ -147,6 +157,23 @@ def lines(config, build):
             out.append(f"{key}.s_ind_ps = {entry['s_ind_ps']:.3f}")
             out.append(f"{key}.h_ind_ps = {entry['h_ind_ps']:.3f}")
             out.append(f"{key}.diagonal_point_ps = {point['setup_ps']:.3f}, {point['hold_ps']:.3f}")
+
+    for result in results:
+        prefix = f"{result['cell']}.{result['corner']}"
+        states = result["leakage"]
+        for state in states:
+            closure = state.get("closure_pa")
+            out.append(f"{prefix}.leakage.{state_key(state['when'])} = {state['when']}: "
+                       f"{state['value_pw']:.2f} pW"
+                       + (f", closure {closure:+.3f} pA" if closure is not None else ""))
+        out.append(f"{prefix}.cell_leakage_power = "
+                   f"{sum(s['value_pw'] for s in states) / len(states):.2f} pW over "
+                   f"{len(states)} states")
+        try:
+            grid_lines, _ = constraint_grid.report_lines(result)
+        except MeasureError as error:
+            raise ReportError(str(error)) from None
+        out += grid_lines
 
     path = build / "check" / "crosscheck.json"
     crosscheck = _read_json(path, "crosscheck report")

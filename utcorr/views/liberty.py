@@ -339,10 +339,11 @@ def _constraint_arcs(results, cell, variant, source):
 
         data_slews = sorted({position[0] for position in group})
         clock_slews = sorted({position[1] for position in group})
-        if len(data_slews) != CONSTRAINT_SLEWS or len(clock_slews) != CONSTRAINT_SLEWS:
+        if len(data_slews) < CONSTRAINT_SLEWS or len(clock_slews) < CONSTRAINT_SLEWS:
             raise ResultsError(
                 f"results {source}: {name} has {len(data_slews)} data slews and "
-                f"{len(clock_slews)} clock slews, {CONSTRAINT_SLEWS} of each are needed")
+                f"{len(clock_slews)} clock slews, at least {CONSTRAINT_SLEWS} of each are "
+                "needed")
         for data_slew in data_slews:
             for clock_slew in clock_slews:
                 for contour in CONTOURS:

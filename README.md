@@ -20,9 +20,16 @@ the Python packages at the versions in constraints.txt and run.
 | `make test` | runs the test suite                                                       |
 
 `make run CONFIG=configs/ci.toml` runs the CI sample. With the environment in place,
-`.venv/bin/utcorr --config FILE run | write | crosscheck | report` runs one stage: `write` rewrites
-the libraries from stored results without simulating, `crosscheck` finds the independent setup of
-one slew pair again in a plain ngspice batch deck, and `report` writes the short sample report.
+`.venv/bin/utcorr --config FILE COMMAND` runs one stage. The table below lists the commands.
+
+| command      | does                                                                          |
+|--------------|-------------------------------------------------------------------------------|
+| `run`        | measures every cell and corner of the configuration and writes the libraries  |
+| `write`      | rewrites the libraries from stored results without simulating                 |
+| `crosscheck` | finds the independent setup of one slew pair again in a plain ngspice batch deck |
+| `gate`       | judges the written constraints at the off-grid slew pairs, exit 1 on a miss   |
+| `solver`     | reruns both ends of every final bracket with sparse and KLU, reports/solver.txt |
+| `report`     | writes the short sample report                                                |
 
 Every ngspice result is kept in build/cache.sqlite, keyed by the content of the deck and its
 included files, the loaded libngspice and the version of the measures. A second `make run` reads
