@@ -412,3 +412,94 @@ repaired with a test that fails on the landed code.
      - medium
      - The grid raises before a pass beyond the limit.
      - tests/test_delay.py.
+
+
+6 Review of the changed search step
+===================================
+
+The step of a search was changed to fit the metastable delay curve (Method, section 3). A review
+of the requirements and the changed plan alone, run on synthetic delay curves without ngspice,
+found the cases below. None returned a wrong bracket or passed the 24-run bound, and 2000 searches
+with noise kept every final bracket valid. The table below lists them with the same columns as
+section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - RS-1
+     - With 0.3 ps of solver noise on the delay, 600 seeded searches on a
+       log delay curve took 8.28 runs on average against 8.44 for the old
+       step (review scripts, not kept in the repository).
+     - medium
+     - Open. With the fixes below the same sweep took 8.09 runs, at most 14
+       against 13 for the old step, so the step alone does not reach the
+       budget's 6 runs under that noise. The runs of every search are
+       reported.
+     - runs_per_search_mean in reports/ci-sample.txt.
+   * - RS-2
+     - Three passing delays far from the boundary, where the log law does
+       not hold, put the fit 3 ps on the passing side and the search took
+       15 runs against 7.
+     - medium
+     - The fit is used only when a late delay is among its three points.
+     - tests/test_search.py (passing delays far from the boundary).
+   * - RS-3
+     - The diagonal's failing end carries no delay, so every step
+       extrapolated from passing delays and took more runs than halving.
+     - medium
+     - As RS-2, and the line through passing delays is a lower bound whose
+       midpoint with the passing end is the step.
+     - tests/test_search.py (diagonal from a known failing end).
+   * - RS-4
+     - A run not captured whose output glitched through 50% carried that
+       crossing's delay into the fit.
+     - medium
+     - Only passing and late delays enter a step.
+     - tests/test_search.py (glitch delay of a run not captured).
+   * - RS-5
+     - A late run that crossed 50%, fell back and ended between the rails
+       enters the fit with the delay of that crossing.
+     - low
+     - Open. It costs runs, never a wrong bracket.
+     - None of its own.
+   * - RS-6
+     - The line through two passing delays meets the limit below the
+       boundary, so a run there can only fail.
+     - low
+     - The step is the midpoint above the line.
+     - tests/test_search.py (step after a line).
+   * - RS-7
+     - By rounding, an exact halving counted as a stall in 14.4% of cases
+       and cost a further halving.
+     - low
+     - A halving resets the count whatever the rounding.
+     - None of its own.
+   * - RS-8
+     - After two stalls the search halves even when the fit sits on the
+       boundary and one closing run would end it.
+     - low
+     - Open.
+     - None of its own.
+   * - RS-9
+     - The plan, the code and a comment disagreed on which delays enter a
+       step.
+     - low
+     - Method, section 3 and the code were brought together, and the stale
+       comment was removed.
+     - Reading of doc/method.rst against utcorr/measure/search.py.
+   * - RS-10
+     - Where s_ind + h_ind is at least half the data ramp, the diagonal's
+       known failing end is (s_ind, h_ind) itself, which is taken as
+       failing without a run.
+     - medium
+     - Open. Section 4.4 of the plan holds that this pair fails because
+       every contour point lies above both independent values, and no run
+       checks it.
+     - None yet.
+

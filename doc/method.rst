@@ -62,13 +62,17 @@ stops at 24 runs. The first data slew of a clock slew starts from the bracket -2
 each later one from its neighbour's value plus and minus 3 ps. A point between grid points starts
 from the bilinear value of the written tables plus and minus 3 ps.
 
-Each step aims at the skew where the delay meets (1 + f) t0. Near the boundary the latch resolves
-from close to its metastable point, and the delay grows with the logarithm of the skew left over
-it, d = c - tau ln(s - s_m). Where three measured delays fall with the skew and do so faster on
+Each step aims at the skew where the delay meets (1 + f) t0, using the delays of passing and
+late runs only. Near the boundary the latch resolves from close to its metastable point, and the
+delay grows with the logarithm of the skew left over it, d = c - tau ln(s - s_m). Where the three
+measured delays nearest the bracket include a late one, fall with the skew and do so faster on
 its lower side, the step fits this curve through them. Otherwise it takes inverse interpolation
-through the delays on both sides of the boundary, a line through the two passing delays nearest
-it where the failing end was not captured and carries no delay, and halving where none of these
-applies or two steps in a row have not halved the bracket.
+through the delays on both sides of the boundary. Where the failing end was not captured and
+carries no delay, the line through the two passing delays nearest the boundary meets the limit
+below it, and the step is the midpoint between that bound and the passing end. The step halves
+the bracket where none of these applies or two steps in a row have not halved it. An estimate
+within one resolution of an end is replaced by a run at 0.9 resolution from that end, so that
+the next outcome closes the bracket.
 
 The diagonal point lies at equal margins m over s_ind and h_ind. A pulse whose 50%-to-50% width
 s + h is at most half its ramp never reaches 50% and is decided as not captured without a run, so

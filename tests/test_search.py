@@ -298,12 +298,13 @@ def test_metastable_fit_refuses_delays_that_are_not_convex_and_falling(delays):
     assert metastable(points, LIMIT) is None
 
 
-def test_line_through_two_passing_delays_meets_the_limit():
+def test_line_through_two_passing_delays_bounds_the_step_from_below():
     from utcorr.measure.search import extrapolate
 
-    # 72 ps at 6 ps and 74 ps at 5 ps: the line reaches 77 ps at 3.5 ps
-    assert extrapolate(probe(5.0, 74.0), probe(6.0, 72.0), 0.0, 5.0, LIMIT) == 3.5
-    assert extrapolate(probe(5.0, 74.0), probe(6.0, 72.0), 3.6, 5.0, LIMIT) is None
+    # 72 ps at 6 ps and 74 ps at 5 ps: the line reaches 77 ps at 3.5 ps, and the step is the
+    # midpoint of 3.5 and the passing end at 5 ps, or of the failing end where that lies higher
+    assert extrapolate(probe(5.0, 74.0), probe(6.0, 72.0), 0.0, 5.0, LIMIT) == 4.25
+    assert extrapolate(probe(5.0, 74.0), probe(6.0, 72.0), 3.6, 5.0, LIMIT) == 4.3
     assert extrapolate(probe(5.0, 72.0), probe(6.0, 72.0), 0.0, 5.0, LIMIT) is None
 
 
@@ -315,3 +316,68 @@ def test_search_on_a_metastable_delay(below, above):
     # the fit can land on the boundary itself, where the delay equals the limit to rounding
     assert result.fail_ps < flop.threshold <= result.value_ps + 1e-12
     assert result.value_ps - result.fail_ps <= RESOLUTION_PS
+
+
+class SaturatingFlop(LogFlop):
+    """Delay 70.97 + 3 ln(1 + k/(s - 13.26)) ps, which follows the log law only near s = 13.26 ps
+    and settles to t0 far from it. k is set so that the delay meets 1.1 t0 at 13.76 ps."""
+
+    t0 = 70.97
+    threshold = 13.76
+
+    def __call__(self, skew):
+        self.calls.append(skew)
+        if skew <= 13.28:
+            return Run(NOT_CAPTURED, None, 0.7)
+        k = (math.exp(0.1 * self.t0 / 3.0) - 1.0) * 0.5
+        delay = self.t0 + 3.0 * math.log(1.0 + k / (skew - 13.26))
+        return Run(PASS if delay <= 1.1 * self.t0 else LATE, delay, 0.0)
+
+
+def test_passing_delays_far_from_the_boundary_are_not_fitted():
+    # three passing probes at 17.5, 25 and 40 ps put a log fit 3 ps on the passing side
+    flop = SaturatingFlop()
+    result = least_passing(flop, -20.0, 40.0, 1.1 * flop.t0)
+    assert result.fail_ps < flop.threshold <= result.value_ps + 1e-12
+    assert result.runs <= 8
+
+
+@pytest.mark.parametrize("width, halvings", [(6.0, 8), (12.0, 9)])
+def test_diagonal_from_a_known_failing_end_takes_no_more_runs_than_halving(width, halvings):
+    # runs pass above a runt edge at 2.3 ps with a delay that never reaches the limit
+    calls = []
+
+    def diagonal(margin):
+        calls.append(margin)
+        if margin <= 2.3:
+            return Run(NOT_CAPTURED, None, 0.7)
+        return Run(PASS, 70.0 + 4.0 * math.exp(-(margin - 2.3) / 1.5), 0.0)
+
+    result = least_passing(diagonal, 0.0, width, LIMIT, known_fail=0.0)
+    assert result.fail_ps < 2.3 < result.value_ps
+    assert result.runs <= halvings
+
+
+def test_glitch_delay_of_a_run_not_captured_does_not_steer_the_step():
+    class Glitching(LogFlop):
+        def __call__(self, skew):
+            run = super().__call__(skew)
+            if run.outcome == NOT_CAPTURED:
+                return Run(NOT_CAPTURED, 95.0, 0.7)
+            return run
+
+    plain, glitching = LogFlop(), Glitching()
+    least_passing(plain, 1.5, 12.0, LIMIT)
+    least_passing(glitching, 1.5, 12.0, LIMIT)
+    assert glitching.calls == plain.calls
+
+
+def test_step_after_a_line_lies_above_the_line():
+    # passing probes at 40 and 10 ps of the log curve, failing end not captured at -20 ps
+    flop = LogFlop()
+    result = least_passing(flop, -20.0, 40.0, LIMIT)
+    first, second, third = result.probes[:3]
+    assert (first.skew_ps, second.skew_ps, third.skew_ps) == (40.0, -20.0, 10.0)
+    line = 10.0 + (LIMIT - third.delay_ps) * (40.0 - 10.0) / (first.delay_ps - third.delay_ps)
+    assert -20.0 < line < -18.0
+    assert result.probes[3].skew_ps == pytest.approx((line + 10.0) / 2)

@@ -104,14 +104,15 @@ def least_passing(evaluate, fail_guess, pass_guess, limit_ps, known_fail=None,
         elif high - estimate < resolution:
             candidate = high - 0.9 * resolution
         else:
-            # aim a little past the estimate so that the next step can close the bracket
             candidate = estimate
         result = probe(candidate)
         if result.outcome == "pass":
             high, high_probe = candidate, result
         else:
             low, low_probe = candidate, result
-        stalled = stalled + 1 if high - low > width / 2 else 0
+
+        # a halving resets the count whatever the rounding of the new width
+        stalled = 0 if estimate is None or high - low <= width / 2 else stalled + 1
 
     return SearchResult(high, low, runs, widenings, probes, hits)
 
@@ -120,11 +121,15 @@ def interpolate(probes, low, high, limit):
     """Skew at which the delay meets the limit, by inverse interpolation through the measured
     delays nearest the bracket; None where fewer than two delays straddle the limit."""
     measured = [p for p in probes if p.delay_ps is not None and math.isfinite(p.delay_ps)
-                and (p.simulated or p.cached)]
+                and (p.simulated or p.cached) and p.outcome in ("pass", "late")]
     passing = sorted((p for p in measured if p.outcome == "pass"), key=lambda p: p.skew_ps)
     failing = sorted((p for p in measured if p.outcome != "pass"), key=lambda p: -p.skew_ps)
+
+    # the log fit interpolates across the boundary, so it needs a late delay among its points
     nearest = sorted(measured, key=lambda p: max(low - p.skew_ps, p.skew_ps - high, 0.0))[:3]
-    estimate = metastable(nearest, limit)
+    estimate = None
+    if any(p.outcome == "late" for p in nearest):
+        estimate = metastable(nearest, limit)
     if estimate is not None and low - RESOLUTION_PS < estimate < high + RESOLUTION_PS:
         # just outside the bracket the boundary lies next to that end, so the step closes it
         return min(max(estimate, low), high)
@@ -200,21 +205,21 @@ def metastable(points, limit, steps=200):
 
 
 def extrapolate(nearest, next_out, low, high, limit):
-    """Skew at which the delay of the two passing probes nearest the bracket, taken as a line,
-    meets the limit.
+    """Midpoint between the passing end and the skew at which the line through the two passing
+    delays nearest the bracket meets the limit.
 
     A failing end that was not captured carries no delay. The delay rises faster than linearly
-    toward the boundary, so the line meets the limit on the failing side of it, close enough
-    that the next run is usually late and carries a delay for the steps after it.
+    toward the boundary, so the line meets the limit on the failing side of it and bounds the
+    boundary from below, and the midpoint above that bound is the step.
     """
     rise = next_out.delay_ps - nearest.delay_ps
     if rise >= 0:
         return None
-    estimate = nearest.skew_ps + (limit - nearest.delay_ps) * (next_out.skew_ps
-                                                               - nearest.skew_ps) / rise
-    if not low < estimate < high:
+    line = nearest.skew_ps + (limit - nearest.delay_ps) * (next_out.skew_ps
+                                                           - nearest.skew_ps) / rise
+    if not line < high:
         return None
-    return estimate
+    return (max(line, low) + high) / 2
 
 
 def summary(probes):
