@@ -128,8 +128,13 @@ The gate then measures the fixed slew pairs of the configuration, which are neve
 refinement. Each lies at one third of a grid interval (20, 30, 80 or 120 ps), where no midpoint of
 a refinement can fall. Every written constraint there must lie within the larger of 5% and 2 ps
 of the direct value. A pair on a written index, outside the grid or not measured for both
-contours fails the gate, and `utcorr gate` and the CI step fail with it. The table below gives the
-pairs of the CI sample.
+contours fails the gate, and `utcorr gate` and the CI step fail with it.
+
+In CI run ci-20261220T192814Z the 3 by 3 grid missed at all four centres, the worst by 1.90 ps
+(s_ind of the falling contour at 25 ps data and 100 ps clock slew). One pass gave a 5 by 5 grid,
+whose worst centre missed by 0.99 ps, and the worst written constraint at the gate pairs missed
+by 0.60 ps against its 2 ps bound. Centres, refinement and gate took 1364 runs and 26.5 minutes
+on two cores. The table below gives the pairs of the CI sample.
 
 .. list-table::
    :header-rows: 1

@@ -7,7 +7,7 @@ import time as clock
 from pathlib import Path
 
 from utcorr import kit
-from utcorr.measure import capacitance, constraint, constraint_grid, delay
+from utcorr.measure import capacitance, constraint, constraint_grid, delay, leakage
 from utcorr.spice.executor import run_jobs
 
 RESULTS_FORMAT = 1
@@ -153,7 +153,6 @@ def delay_grid(base, loads, stage, workers, runs):
 def _static_job(job, context):
     if job["kind"] == "capacitance":
         return capacitance.capacitance_job(job, context)
-    from utcorr.measure import leakage
     return leakage.leakage_job(job, context)
 
 

@@ -78,24 +78,38 @@ The table below shows where each part lives.
 ## 4 Results
 
 reports/ci-sample.txt holds the figures of the CI sample, DFFHQNx2_ASAP7_75t_R at tt, and names
-the run that made them. The table below gives its main figures from run ci-20261220T153116Z, a
-clean clone on two cores (taskset -c 0,1).
+the run that made them. The table below gives its main figures from run ci-20261220T192814Z, a
+clean clone on two cores (taskset -c 2,3, beside another CI run for its first 13 minutes).
 
 | figure                                                      | value           |
 |-------------------------------------------------------------|-----------------|
-| kit_median_error_tt_constraints_pct (independent library)   | 16.19%          |
+| kit_median_error_tt_constraints_pct (independent library)   | 14.99%          |
 | kit_median_error_tt_plain_pct (delays and transitions)      | 4.32%           |
-| s_ind, h_ind at 40/40 ps slews, rising data                 | 10.38, 15.70 ps |
-| s_ind, h_ind at 40/40 ps slews, falling data                | -0.59, -4.71 ps |
-| runs per search, mean and most                              | 9.56, 14        |
-| ngspice runs and cache hits                                 | 621, 4          |
-| ngspice seconds per run                                     | 3.12            |
+| s_ind, h_ind at 40/40 ps slews, rising data                 | 10.37, 15.70 ps |
+| s_ind, h_ind at 40/40 ps slews, falling data                | -0.60, -4.71 ps |
+| constraint grid after one refinement                        | 5 by 5 slews    |
+| worst written constraint at the off-grid pairs              | +0.60 ps against 2 ps |
+| leakage of the eight states, mean                           | 181.8 to 228.6 pW, 203.9 pW |
+| runs per search on the written grid, mean and most          | 7.23, 13        |
+| ngspice runs and cache hits                                 | 1936, 104       |
+| ngspice seconds per run                                     | 2.24            |
+| minutes of the whole CI                                     | 42.1            |
 
-The same figures and run counts came from run ci-20261220T120908Z at 1.32 s a run on the machine
-of the first landing. The machine of run ci-20261220T153116Z is slower. In a probe of five
-constraint runs on it (script not kept), the code of the first landing took 3.08 s a run and the
-present code 3.05 s. The rerun of the sample on a copy of the warm cache in the same CI (run
-ci-20261220T154912Z) made no ngspice run and read 625 cache hits.
+The stages of the measurement took the runs and minutes below in the same run.
+
+| stage                                   | runs | minutes |
+|-----------------------------------------|------|---------|
+| capacitance and leakage                 | 12   | 0.16    |
+| delay grid                              | 85   | 2.57    |
+| constraints on the 3 by 3 grid          | 475  | 8.55    |
+| grid centres                            | 162  | 3.43    |
+| grid refinement, one pass               | 467  | 8.10    |
+| centres of the refined grid             | 576  | 11.37   |
+| off-grid gate                           | 159  | 3.60    |
+
+The rerun of the sample on a copy of the warm cache in the same CI (run ci-20261220T200614Z) made
+no ngspice run and read 2040 cache hits. KLU is not used (reports/solver.txt), and the budget
+above is that of ngspice's sparse solver.
 
 doc/method.rst describes the method as built, and doc/design_review.rst the review findings with
 their covering tests.
