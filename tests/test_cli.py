@@ -29,6 +29,10 @@ clock_slew_ps = 40
 [constraint_grid]
 refine_passes = 1
 gate_pairs_ps = [[20, 80], [80, 20], [30, 30], [120, 120]]
+
+[contour]
+corners       = ["tt"]
+slew_pairs_ps = [[40, 40]]
 """
 
 
@@ -60,6 +64,7 @@ def test_shipped_configs_load(name):
     assert config["crosscheck"] == {"contour": "rise", "data_slew_ps": 40, "clock_slew_ps": 40}
     assert config["path"] == str(CONFIGS / name)
     assert len(run["constraint_grid"]["gate_pairs_ps"]) >= 4
+    assert [40, 40] in run["contour"]["slew_pairs_ps"]
 
 
 # ------------------------------------------------------------------
@@ -74,6 +79,7 @@ def test_shipped_configs_load(name):
     (changed("clock_slew_ps = 40\n", ""), r"crosscheck\.clock_slew_ps is missing"),
     (GOOD.split("[crosscheck]")[0], r"table \[crosscheck\] is missing"),
     (GOOD.split("[constraint_grid]")[0], r"table \[constraint_grid\] is missing"),
+    (GOOD.split("[contour]")[0], r"table \[contour\] is missing"),
     (changed("refine_passes = 1", "refine_passes = 1.0"),
      r"constraint_grid\.refine_passes has the wrong type"),
     (changed("pushout_fraction = 0.10", 'pushout_fraction = "0.10"'),
@@ -122,6 +128,27 @@ def test_gate_pairs_are_checked(tmp_path, pairs, message):
     path = write_config(tmp_path, changed(old, f"gate_pairs_ps = {pairs}"))
     with pytest.raises(ConfigError, match=message):
         load_config(path)
+
+@pytest.mark.parametrize("pairs, message", [
+    ("[]", "at least one pair"),
+    ("[[40, 40], [40, 40]]", r"pair \(40, 40\) appears twice"),
+    ("[[40, 25]]", r"pair \(40, 25\) is not a pair of run\.data_slews_ps"),
+    ("[[25, 40]]", r"pair \(25, 40\) is not a pair of run\.data_slews_ps"),
+    ("[[40]]", r"entry \[40\] is not a pair"),
+    ('[[40, "x"]]', "is not a pair"),
+])
+def test_contour_pairs_are_checked(tmp_path, pairs, message):
+    path = write_config(tmp_path, changed("slew_pairs_ps = [[40, 40]]",
+                                          f"slew_pairs_ps = {pairs}"))
+    with pytest.raises(ConfigError, match=message):
+        load_config(path)
+
+
+def test_contour_pairs_on_the_grid_load(tmp_path):
+    path = write_config(tmp_path, changed("slew_pairs_ps = [[40, 40]]",
+                                          "slew_pairs_ps = [[10, 160], [160, 10]]"))
+    assert load_config(path)["run"]["contour"]["slew_pairs_ps"] == [[10, 160], [160, 10]]
+
 
 @pytest.mark.parametrize("value", ["0.0", "0", "1.0", "1", "-0.1"])
 def test_pushout_outside_limits(tmp_path, value):

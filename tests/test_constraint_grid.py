@@ -235,9 +235,9 @@ def test_gate_command_fails_on_a_missed_gate(measured, tmp_path, monkeypatch):
     results["constraint_grid"]["gate"][0]["s_ind_ps"] += 5.0
     monkeypatch.setattr(liberty, "read_results", lambda path: results)
     config = str(Path(__file__).parents[1] / "configs" / "ci.toml")
-    assert main(["--config", config, "--build", str(tmp_path), "gate"]) == 1
+    assert main(["--config", config, "--build", str(tmp_path), "gate", "--only", "grid"]) == 1
     results["constraint_grid"]["gate"][0]["s_ind_ps"] -= 5.0
-    assert main(["--config", config, "--build", str(tmp_path), "gate"]) == 0
+    assert main(["--config", config, "--build", str(tmp_path), "gate", "--only", "grid"]) == 0
 
 
 def test_record_is_plain_json(measured):

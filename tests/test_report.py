@@ -20,9 +20,14 @@ from utcorr.views.lookup import lookup
 TESTS   = Path(__file__).parent
 RESULTS = TESTS / "cases" / "results_dffhqnx2_tt.json"
 SIGNOFF = TESTS / "fixtures" / "signoff_report_min.json"
+ARCS    = TESTS / "fixtures" / "signoff_report_arcs_min.json"
+TABLE   = TESTS / "fixtures" / "signoff_reference_tt_min.csv"
+CONTOURS = [TESTS / "cases" / f"contour_dffhqnx2_tt_{edge}_d40_c40.json" for edge in ("rise", "fall")]
 CELL    = "DFFHQNx2_ASAP7_75t_R"
 
-CONFIG = {"run": {"cells": [CELL], "corners": ["tt"]}, "path": "configs/ci.toml"}
+CONFIG = {"run": {"cells": [CELL], "corners": ["tt"],
+                  "contour": {"corners": ["tt"], "slew_pairs_ps": [[40, 40]]}},
+          "path": "configs/ci.toml"}
 
 RUN_ID  = "case-dffhqnx2-tt"
 STAGES = {
@@ -82,6 +87,7 @@ def build(tmp_path):
     (folder / "signoff" / "utcorr-independent").mkdir(parents=True)
     (folder / "stages.json").write_text(json.dumps(STAGES))
     results = with_grid(json.loads(RESULTS.read_text()))
+    results["contours"] = [json.loads(path.read_text())["contour"] for path in CONTOURS]
     (folder / "results" / "tt" / f"{CELL}.json").write_text(json.dumps(results))
     (folder / "check" / "crosscheck.json").write_text(json.dumps(CROSSCHECK))
     (folder / "lib").mkdir()
@@ -89,8 +95,11 @@ def build(tmp_path):
     library.write_text(LIBRARY.format(RUN_ID))
     report = json.loads(SIGNOFF.read_text())
     report["inputs"] = {}
+    report["checks"]["arcs"] = json.loads(ARCS.read_text())["checks"]["arcs"]
     judged(report, library)
     (folder / "signoff" / "utcorr-independent" / "report.json").write_text(json.dumps(report))
+    (folder / "signoff" / "utcorr-independent" / "models").mkdir()
+    shutil.copy(TABLE, folder / "signoff" / "utcorr-independent" / "models" / "reference.tt.csv")
     return folder
 
 
@@ -251,12 +260,27 @@ def test_lines(build):
     assert values["kit_median_error_tt_constraints_pct"] == "16.19"
     assert values["kit_median_error_tt_plain_pct"] == "4.26"
 
+    # traced contours of the two committed contour cases
+    for edge, points, worst in (("rise", 9, "-0.046 at s* 13.724 ps"),
+                                ("fall", 13, "+0.161 at s* 47.930 ps")):
+        key = f"{CELL}.tt.contour.{edge}.d40.c40"
+        assert values[f"{key}.points"].startswith(f"{points} (setup, hold) ps: (")
+        assert values[f"{key}.replay_worst_error_ps"] == worst
+        assert values[f"{key}.non_monotone_points"] == "0"
+        assert values[f"{key}"] == "pass"
+    assert values[f"{CELL}.tt.contour"] == "pass (monotone, replay within 2 ps)"
+
 
 def test_write(build, tmp_path):
     path = sample.write(CONFIG, build, tmp_path / "reports" / "ci-sample.txt")
     text = path.read_text()
     assert text.endswith("\n")
-    assert text.splitlines() == sample.lines(CONFIG, build)
+    assert text.splitlines() == sample.lines(CONFIG, build, path.parent)
+    values = dict(line.split(" = ", 1) for line in text.splitlines()[1:])
+    assert values["reference.tt.constraints.histogram"] == "reference_tt_constraints.png"
+    for name in ("reference_tt_constraints.png", "reference_tt_delay_slew.png",
+                 f"contour_{CELL}_tt_rise_d40_c40.png", f"contour_{CELL}_tt_fall_d40_c40.png"):
+        assert (path.parent / name).read_bytes().startswith(b"\x89PNG")
 
 
 @pytest.mark.parametrize("name, what", [

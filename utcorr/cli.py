@@ -16,6 +16,7 @@ RUN_KEYS = {"name": str, "kit": str, "cells": list, "corners": list, "pushout_fr
             "point_policy": str, "data_slews_ps": list, "clock_slews_ps": list}
 CROSSCHECK_KEYS = {"contour": str, "data_slew_ps": (int, float), "clock_slew_ps": (int, float)}
 GRID_KEYS       = {"refine_passes": int, "gate_pairs_ps": list}
+CONTOUR_KEYS    = {"corners": list, "slew_pairs_ps": list}
 MAX_REFINE      = 2
 LEAST_GATE      = 4
 
@@ -35,12 +36,13 @@ def load_config(path):
         raise ConfigError(f"{path}: cannot be read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: not valid TOML ({error})") from None
-    unknown = set(data) - {"run", "crosscheck", "constraint_grid"}
+    unknown = set(data) - {"run", "crosscheck", "constraint_grid", "contour"}
     if unknown:
         raise ConfigError(f"{path}: unknown tables {sorted(unknown)}")
     run = _section(path, data, "run", RUN_KEYS)
     crosscheck = _section(path, data, "crosscheck", CROSSCHECK_KEYS)
     grid = _section(path, data, "constraint_grid", GRID_KEYS)
+    contour = _section(path, data, "contour", CONTOUR_KEYS)
     if not 0 < run["pushout_fraction"] < 1:
         raise ConfigError(f"{path}: run.pushout_fraction must lie between 0 and 1")
     if run["point_policy"] != "diagonal":
@@ -62,6 +64,7 @@ def load_config(path):
                               f"run.{slews}")
 
     _check_grid(path, grid, run)
+    _check_contour(path, contour, run)
 
     from utcorr import kit
     try:
@@ -74,6 +77,7 @@ def load_config(path):
     except kit.KitError as error:
         raise ConfigError(f"{path}: {error}") from None
     run["constraint_grid"] = grid
+    run["contour"] = contour
     return {"run": run, "crosscheck": crosscheck, "path": str(path)}
 
 
@@ -102,6 +106,30 @@ def _check_grid(path, grid, run):
         if not (min(run["data_slews_ps"]) < data_slew < max(run["data_slews_ps"])
                 and min(run["clock_slews_ps"]) < clock_slew < max(run["clock_slews_ps"])):
             raise ConfigError(f"{where} lies outside the grid")
+
+
+def _check_contour(path, contour, run):
+    corners = contour["corners"]
+    if not corners or any(corner not in run["corners"] for corner in corners):
+        raise ConfigError(f"{path}: contour.corners must name at least one corner, each of "
+                          f"run.corners")
+    pairs = contour["slew_pairs_ps"]
+    if not pairs:
+        raise ConfigError(f"{path}: contour.slew_pairs_ps must hold at least one pair of data "
+                          f"and clock slew")
+    seen = set()
+    for pair in pairs:
+        if (not isinstance(pair, list) or len(pair) != 2
+                or any(isinstance(s, bool) or not isinstance(s, (int, float)) for s in pair)):
+            raise ConfigError(f"{path}: contour.slew_pairs_ps entry {pair!r} is not a pair of "
+                              f"data and clock slew in ps")
+        where = f"{path}: contour.slew_pairs_ps pair ({pair[0]}, {pair[1]})"
+        if tuple(pair) in seen:
+            raise ConfigError(f"{where} appears twice")
+        seen.add(tuple(pair))
+        if pair[0] not in run["data_slews_ps"] or pair[1] not in run["clock_slews_ps"]:
+            raise ConfigError(f"{where} is not a pair of run.data_slews_ps and "
+                              f"run.clock_slews_ps")
 
 
 def _section(path, data, name, keys):
@@ -276,19 +304,146 @@ def command_solver(args):
 
 
 def command_gate(args):
-    from utcorr.measure import constraint_grid
+    from utcorr.measure import constraint_grid, contour
     from utcorr.views import liberty
 
     config = load_config(args.config)
     build = Path(args.build)
+    gates = {"grid": constraint_grid.report_lines, "contour": contour.report_lines}
+    chosen = [args.only] if args.only else list(gates)
+    traced = config["run"]["contour"]["corners"]
     failed = 0
+    out = []
+    run_ids = set()
     for corner in config["run"]["corners"]:
         for cell in config["run"]["cells"]:
             results = liberty.read_results(results_path(build, corner, cell))
-            lines, passed = constraint_grid.report_lines(results)
-            print("\n".join(lines), flush=True)
-            failed += not passed
+            run_ids.add(results.get("run_id"))
+            for name in chosen:
+                if name == "contour" and corner not in traced:
+                    lines = [f"{cell}.{corner}.contour = not traced at {corner} in this "
+                             f"configuration, left to the full run"]
+                    passed = True
+                else:
+                    lines, passed = gates[name](results)
+                print("\n".join(lines), flush=True)
+                out += lines
+                failed += not passed
+    if args.out:
+        path = Path(args.out)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if len(run_ids) != 1 or None in run_ids:
+            raise ConfigError(f"the gates judged results of runs {sorted(map(str, run_ids))}; "
+                              f"a gate report belongs to one run")
+        head = [f"run {run_ids.pop()} : own gates ({', '.join(chosen)}) of "
+                f"configuration {args.config}; written by utcorr gate"]
+        path.write_text("\n".join(head + out) + "\n")
+        print(f"report {path}", flush=True)
     return 1 if failed else 0
+
+
+def progress_bar(done, total, text, width=24):
+    total = max(total, done, 1)
+    filled = round(width * done / total)
+    print(f"  [{'#' * filled}{'.' * (width - filled)}] {done}/{total} {text}", flush=True)
+
+
+def command_contour(args):
+    from utcorr import kit
+    from utcorr.measure import contour
+    from utcorr.report import contour_plot
+    from utcorr.spice.executor import local_context
+    from utcorr.views import liberty
+
+    config = load_config(args.config)
+    run = config["run"]
+    cell = args.cell or run["cells"][0]
+    catalogue = kit.load_catalogue()
+    found = catalogue.cell(cell)
+    if not found.built:
+        raise ConfigError(f"{cell} is not built yet: {found.reason}")
+    kit.model_file(args.corner)
+    build = Path(args.build)
+    run_id = f"contour-{datetime.now(timezone.utc).strftime('%Y%m%dT%H%M%SZ')}"
+    command = "utcorr " + " ".join(sys.argv[1:]) if sys.argv[1:] else "utcorr contour"
+    job = {"cell": cell, "corner": args.corner, "contour": args.edge,
+           "pin": args.pin or found.arcs[0]["pin"], "data_slew_ps": args.data_slew,
+           "clock_slew_ps": args.clock_slew, "pushout": run["pushout_fraction"],
+           "t0_data_slew_ps": max(run["data_slews_ps"]),
+           "cache": str(build / "cache.sqlite")}
+
+    # anchors from this build's results where they hold the slew pair
+    path = results_path(build, args.corner, cell)
+    source = "measured here"
+    if path.is_file():
+        results = liberty.read_results(path)
+        entries = [e for e in results["constraints"]
+                   if e["contour"] == args.edge and float(e["data_slew_ps"]) == args.data_slew
+                   and float(e["clock_slew_ps"]) == args.clock_slew]
+        if entries:
+            job = contour.jobs_for(job, entries, [(args.data_slew, args.clock_slew)],
+                                   {"data_slews_ps": run["data_slews_ps"],
+                                    "pushout_fraction": run["pushout_fraction"]},
+                                   contours=(args.edge,))[0]
+            job["pin"] = args.pin or job["pin"]
+            source = f"from results {path} of run {results['run_id']}"
+
+    started = clock.perf_counter()
+    print(f"run {run_id}: {command}", flush=True)
+    print(f"contour {cell} {job['pin']} {args.edge} data edge at {args.corner}, data slew "
+          f"{args.data_slew:g} ps, clock slew {args.clock_slew:g} ps: pushout fraction "
+          f"f = {run['pushout_fraction']:.2f}; t0, s_ind, h_ind and the chosen point "
+          f"{source}", flush=True)
+
+    def traced(points, newest):
+        estimate = max(contour.LEAST_STEPS + 1, len(points) + 1)
+        progress_bar(len(points), estimate, f"swept points, newest s {newest['setup_ps']:.3f} ps"
+                     f", h {newest['hold_ps']:.3f} ps ({newest['runs']} runs)")
+
+    context = local_context(str(build / "runs" / "contour"))
+    result = contour.trace_job(job, context, progress=traced)
+    anchors = result["anchors"]
+    replays = []
+    for number, setup in enumerate(result["unseen_ps"], start=1):
+        item = contour.replay_job(dict(job, anchors=anchors, points=result["points"],
+                                       setup_ps=setup), context)["replay"]
+        replays.append(item)
+        progress_bar(number, len(result["unseen_ps"]),
+                     f"unseen points replayed, s* {setup:.3f} ps error "
+                     f"{item['error_ps']:+.3f} ps")
+    record = contour.record_of(job, result, replays)
+
+    print(f"pushout fraction f = {record['pushout_fraction']:.2f}, t0 {record['t0_ps']:.3f} ps, "
+          f"limit {record['limit_ps']:.3f} ps")
+    print(f"independent values: s_ind {record['s_ind_ps']:.3f} ps, h_ind "
+          f"{record['h_ind_ps']:.3f} ps")
+    print(f"contour points (setup, hold) ps, {len(record['points'])}:")
+    for point in record["points"]:
+        print(f"  {point['setup_ps']:9.3f} {point['hold_ps']:9.3f}   {point['runs']:2d} runs "
+              f"{point['hits']:2d} cached  {point['found_by']}")
+    print("replay of unseen points (s*, h*) ps, batch runs at h* + 2 ps and h* - 2 ps, true hold:")
+    for item in record["replay"]:
+        print(f"  {item['setup_ps']:9.3f} {item['hold_ps']:9.3f}   {item['inside']:<12} "
+              f"{item['outside']:<12} {item['true_hold_ps']:9.3f}  error {item['error_ps']:+.3f}")
+    top = contour.worst(record["replay"])
+    print(f"worst replay error {top['error_ps']:+.3f} ps at s* {top['setup_ps']:.3f} ps, bound "
+          f"{contour.REPLAY_BOUND_PS:g} ps")
+    print(f"points that break monotonicity: {len(record['non_monotone'])}")
+    print(f"chosen point ({record['point']['policy']}): setup {record['point']['setup_ps']:.3f} "
+          f"ps, hold {record['point']['hold_ps']:.3f} ps")
+    for reason in record["reasons"]:
+        print(f"  fails: {reason}")
+    print(f"contour {'passes' if record['passed'] else 'FAILS'}: "
+          f"{record['runs_per_point_mean']:.2f} runs a point, "
+          f"{(clock.perf_counter() - started) / 60:.2f} min", flush=True)
+
+    name = (f"{cell}_{job['pin']}_{args.edge}_{args.corner}_d{args.data_slew:g}"
+            f"_c{args.clock_slew:g}")
+    out = Path(args.out_dir or build / "contours")
+    stored = contour.write_record(record, out / f"{name}.json", run_id, command)
+    picture = contour_plot.draw(record, out / f"{name}.png")
+    print(f"contour file {stored}\nplot {picture}", flush=True)
+    return 0 if record["passed"] else 1
 
 
 def command_report(args):
@@ -310,19 +465,30 @@ def main(argv=None):
     run.add_argument("--workers", type=int, default=None, help="worker processes (nproc)")
     commands.add_parser("write", help="write the libraries from stored results")
     commands.add_parser("crosscheck", help="independent setup again in a plain batch deck")
-    commands.add_parser("gate", help="written constraints against direct runs between grid "
-                        "points")
+    gate = commands.add_parser("gate", help="own accuracy gates judged from the stored runs: "
+                               "constraint tables between grid points, contour replay and shape")
+    gate.add_argument("--only", choices=("grid", "contour"), help="one gate")
+    gate.add_argument("--out", help="also write the gate lines to this file")
     check = commands.add_parser("solver", help="final bracket ends rerun with another solver")
     check.add_argument("--against", default="klu", help="solver compared with sparse")
     check.add_argument("--workers", type=int, default=None, help="worker processes (nproc)")
     check.add_argument("--out", default="reports/solver.txt")
+    trace = commands.add_parser("contour", help="trace and replay one contour, with its plot")
+    trace.add_argument("--cell", help="cell (the configuration's first)")
+    trace.add_argument("--pin", help="constrained data pin (the cell's)")
+    trace.add_argument("--edge", choices=("rise", "fall"), default="rise",
+                       help="data edge, named by the value captured")
+    trace.add_argument("--corner", default="tt")
+    trace.add_argument("--data-slew", type=float, default=40.0, help="ps")
+    trace.add_argument("--clock-slew", type=float, default=40.0, help="ps")
+    trace.add_argument("--out-dir", help="folder of the contour file and plot (build/contours)")
     report = commands.add_parser("report", help="write the short sample report")
     report.add_argument("--out", default="reports/ci-sample.txt")
     args = parser.parse_args(argv)
 
     handlers = {"run": command_run, "write": command_write_status,
                 "crosscheck": command_crosscheck, "gate": command_gate,
-                "solver": command_solver,
+                "solver": command_solver, "contour": command_contour,
                 "report": command_report}
     try:
         return handlers[args.command](args)

@@ -7,7 +7,7 @@ import time as clock
 from pathlib import Path
 
 from utcorr import kit
-from utcorr.measure import capacitance, constraint, constraint_grid, delay, leakage
+from utcorr.measure import capacitance, constraint, constraint_grid, contour, delay, leakage
 from utcorr.spice.executor import run_jobs
 
 RESULTS_FORMAT = 1
@@ -103,6 +103,16 @@ def characterise(cell_name, corner, settings, build="build", workers=None):
     entries, grid_record = constraint_grid.refine_and_gate(base, settings, entries, workers,
                                                            runs, Stage)
 
+    # traced contours and their replay
+    contours = []
+    if corner in settings["contour"]["corners"]:
+        pairs = [tuple(pair) for pair in settings["contour"]["slew_pairs_ps"]]
+        print(f"  contours traced and replayed at {len(pairs)} slew pair(s) (data, clock): "
+              f"{', '.join(f'({d:g}, {c:g}) ps' for d, c in pairs)}", flush=True)
+        contours = contour.measure(base, entries, pairs, settings, workers, runs, Stage)
+    else:
+        print(f"  contours are not traced at {corner} in this configuration", flush=True)
+
     output = cell.output
     return {
         "format": RESULTS_FORMAT,
@@ -120,6 +130,7 @@ def characterise(cell_name, corner, settings, build="build", workers=None):
                         "index_1": slews, "index_2": loads}, **tables)],
         "constraints": entries,
         "constraint_grid": grid_record,
+        "contours": contours,
     }
 
 

@@ -17,6 +17,7 @@ from utcorr.spice.stimulus import (Ramp, carries_new_value, data_pulse, full_ram
 TOLERANCE_PS       = 0.5
 LABEL_TOLERANCE_PS = 0.05
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
+BATCH_VALUES = ("v_end", "t_ref", "t_lead", "t_trail", "t_slew")
 
 
 def batch_deck(cell, corner, contour, setup, hold, data_slew, clock_slew, t0, generous,
@@ -87,7 +88,7 @@ def batch_deck(cell, corner, contour, setup, hold, data_slew, clock_slew, t0, ge
     return fill(template("constraint.sp"), fields), reference, limit, lv
 
 
-def batch_run(deck_text, path):
+def batch_run(deck_text, path, required=BATCH_VALUES):
     """Run ngspice -b on a deck; measured values by name."""
     path = Path(path).resolve()
     path.write_text(deck_text)
@@ -101,7 +102,7 @@ def batch_run(deck_text, path):
     if problems:
         raise MeasureError(f"ngspice -b {path}: {problems[0]}")
     values = {name.lower(): float(value) for name, value in MEASURE.findall(output)}
-    for name in ("v_end", "t_ref", "t_lead", "t_trail", "t_slew"):
+    for name in required:
         if name not in values:
             raise MeasureError(f"ngspice -b {path} printed no {name}")
     return values
@@ -109,12 +110,15 @@ def batch_run(deck_text, path):
 
 def check_labels(values, setup, hold, transition, tolerance=LABEL_TOLERANCE_PS):
     """The stimulus as ngspice measured it: skews from the 50% crossings, and the leading edge's
-    10 to 90% time, against the values the deck was written for."""
+    10 to 90% time, against the values the deck was written for. A transition of None is not
+    checked, for a pulse whose ramps overlap never reaches its upper threshold."""
     ps = 1e-12
     measured = {"setup": (values["t_ref"] - values["t_lead"]) / ps,
-                "hold": (values["t_trail"] - values["t_ref"]) / ps,
-                "transition": values["t_slew"] / ps}
-    wanted = {"setup": setup, "hold": hold, "transition": transition}
+                "hold": (values["t_trail"] - values["t_ref"]) / ps}
+    wanted = {"setup": setup, "hold": hold}
+    if transition is not None:
+        measured["transition"] = values["t_slew"] / ps
+        wanted["transition"] = transition
     for name, value in measured.items():
         if abs(value - wanted[name]) > tolerance:
             raise MeasureError(f"batch deck: {name} measured {value:.3f} ps, written for "

@@ -7,7 +7,7 @@ import math
 import re
 from pathlib import Path
 
-from utcorr.measure import constraint_grid
+from utcorr.measure import constraint_grid, contour
 from utcorr.measure.constraint import MeasureError
 from utcorr.views.liberty import library_name, read_results
 
@@ -105,8 +105,8 @@ def signoff_report(build, name, variant, run_id, corners):
     return report
 
 
-def lines(config, build):
-
+def lines(config, build, pictures=None):
+    """Report lines of the sample; plots go into the folder pictures where given."""
     build = Path(build)
     stages = _read_json(build / "stages.json", "stage log")
     run_id = stages["run_id"]
@@ -169,11 +169,24 @@ def lines(config, build):
         out.append(f"{prefix}.cell_leakage_power = "
                    f"{sum(s['value_pw'] for s in states) / len(states):.2f} pW over "
                    f"{len(states)} states")
+        traced = result["corner"] in run["contour"]["corners"]
         try:
             grid_lines, _ = constraint_grid.report_lines(result)
+            contour_lines = (contour.report_lines(result)[0] if traced else
+                             [f"{prefix}.contour = not traced at {result['corner']} in this "
+                              f"configuration, left to the full run"])
         except MeasureError as error:
             raise ReportError(str(error)) from None
-        out += grid_lines
+        out += grid_lines + contour_lines
+        if pictures is not None and traced:
+            from utcorr.report import contour_plot
+
+            for record in result["contours"]:
+                name = (f"contour_{result['cell']}_{result['corner']}_{record['contour']}"
+                        f"_d{record['data_slew_ps']:g}_c{record['clock_slew_ps']:g}.png")
+                contour_plot.draw(record, Path(pictures) / name)
+                out.append(f"{prefix}.contour.{record['contour']}.d{record['data_slew_ps']:g}"
+                           f".c{record['clock_slew_ps']:g}.plot = {name}")
 
     path = build / "check" / "crosscheck.json"
     crosscheck = _read_json(path, "crosscheck report")
@@ -194,12 +207,18 @@ def lines(config, build):
             if not math.isfinite(value):
                 raise ReportError(f"signoff figure {name} is not finite")
             out.append(f"{name} = {value:.2f}")
+        if pictures is not None:
+            from utcorr.report import reference
+
+            table = (build / "signoff" / "utcorr-independent" / "models"
+                     / f"reference.{corner}.csv")
+            out += reference.compare(table, report, corner, pictures).lines
     return out
 
 
 def write(config, build, path):
-    text = "\n".join(lines(config, build)) + "\n"
     path = Path(path)
+    text = "\n".join(lines(config, build, path.parent)) + "\n"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path

@@ -178,6 +178,18 @@ def check_results(data, source):
             count_name, count = check.field(runs, key, name)
             if isinstance(count, bool) or not isinstance(count, int) or count < 0:
                 check.fail(count_name, f"not a run count: {count!r}")
+
+    # Traced contours
+    if "contours" in data:
+        from utcorr.measure.contour import check_record
+        from utcorr.measure.constraint import MeasureError
+
+        _, records = check.items(data, "contours", "", list)
+        for number, record in enumerate(records):
+            try:
+                check_record(record, f"contours[{number}]")
+            except MeasureError as error:
+                raise ResultsError(f"results {source}: {error}") from None
     return data
 
 
@@ -311,7 +323,7 @@ def _constraint_value(entry, variant, kind):
     return entry["s_ind_ps" if kind == "setup" else "h_ind_ps"]
 
 
-def _constraint_arcs(results, cell, variant, source):
+def _constraint_arcs(results, cell, variant, source, left_out=()):
     groups = {}
     for number, entry in enumerate(results["constraints"]):
         arc = (entry["pin"], entry["related_pin"], entry["reference_edge"])
@@ -355,6 +367,8 @@ def _constraint_arcs(results, cell, variant, source):
         # Table positions
         tables = {kind: {} for kind in KINDS}
         for contour in CONTOURS:
+            if contour in left_out:
+                continue
             for kind, position in constraint_positions(contour).items():
                 tables[kind][position] = [
                     [_constraint_value(group[(data_slew, clock_slew, contour)], variant, kind)
@@ -399,6 +413,8 @@ def _shared(results, key):
 
 
 def write_library(results, variant, corner, header, catalogue, out_path, comment_lines):
+    from utcorr.measure.contour import missed as missed_contours
+
     name = library_name(variant, corner)
     if not results:
         raise ValueError(f"library {name} has no cells")
@@ -410,6 +426,7 @@ def write_library(results, variant, corner, header, catalogue, out_path, comment
     # Cells and their results
     cells = []
     seen = set()
+    left = []
     for number, result in enumerate(results):
         source = f"entry {number}"
         check_results(result, source)
@@ -429,9 +446,18 @@ def write_library(results, variant, corner, header, catalogue, out_path, comment
         if found != expected:
             raise ResultsError(f"results {source}: pins {found} differ from the catalogue's "
                                f"{expected}")
-        arcs = _constraint_arcs(result, cell, variant, source)
+        missed = missed_contours(result) if variant == "contour" else []
+        arcs = _constraint_arcs(result, cell, variant, source,
+                                {record["contour"] for record in missed})
         library, area = shipped_area(cell.name, corner)
         cells.append((result, cell, arcs, library, area))
+        for record in missed:
+            positions = constraint_positions(record["contour"])
+            left.append(f"{cell.name}: left out, setup {positions['setup']} and hold "
+                        f"{positions['hold']} of the {record['contour']} contour, which fails "
+                        f"at data {_plain(record['data_slew_ps'])} ps, clock "
+                        f"{_plain(record['clock_slew_ps'])} ps: "
+                        + "; ".join(record["reasons"]))
 
     pushout = _shared(results, "pushout_fraction")
     glitch = _shared(results, "glitch_bound_v")
@@ -465,6 +491,9 @@ def write_library(results, variant, corner, header, catalogue, out_path, comment
             for data_slew in arc["data_slews"]:
                 for clock_slew in arc["clock_slews"]:
                     for contour in CONTOURS:
+                        if not any(position in arc["tables"][kind]
+                                   for kind, position in constraint_positions(contour).items()):
+                            continue
                         entry = arc["group"][(data_slew, clock_slew, contour)]
                         comment.append(
                             f"{cell.name} {arc['pin']} data slew {_plain(data_slew)} ps, clock "
@@ -473,6 +502,7 @@ def write_library(results, variant, corner, header, catalogue, out_path, comment
                             f"{units.time.text(entry['point']['hold_ps'])}, independent setup "
                             f"{units.time.text(entry['s_ind_ps'])} hold "
                             f"{units.time.text(entry['h_ind_ps'])} ({header.time_unit})")
+    comment.extend(left)
     comment.extend(comment_lines)
     for line in comment:
         if not isinstance(line, str) or "*/" in line or "\n" in line:
@@ -612,10 +642,14 @@ def _write_cell(text, result, cell, arcs, library, area, units,
             data_slews = units.time.row(arc["data_slews"])
             clock_slews = units.time.row(arc["clock_slews"])
             for kind in KINDS:
+                if not arc["tables"][kind]:
+                    continue
                 text.open("timing ()")
                 text.line(f'related_pin : "{arc["related_pin"]}";')
                 text.line(f"timing_type : {timing_type(kind, arc['reference_edge'])};")
                 for position in ("rise_constraint", "fall_constraint"):
+                    if position not in arc["tables"][kind]:
+                        continue
                     _table(text, position, template, data_slews, clock_slews,
                            arc["tables"][kind][position], units.time)
                 text.close()

@@ -1,0 +1,675 @@
+# ------------------------------------------------------------------
+# contour.py : traced setup and hold contour and its replay
+# ------------------------------------------------------------------
+import functools
+import json
+import math
+import subprocess
+import time as clock
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from utcorr import kit
+from utcorr.measure import constraint, crosscheck
+from utcorr.measure.bench import MEASURES_VERSION, SOLVER
+from utcorr.measure.constraint import FlopBench, MeasureError
+from utcorr.measure.outcome import NOT_CAPTURED
+from utcorr.measure.search import RESOLUTION_PS, SearchError, least_passing
+from utcorr.spice.cache import Cache
+from utcorr.spice.stimulus import carries_new_value, data_pulse
+
+START_OFFSET_PS   = 0.5      # first setup above s_ind
+END_WITHIN_PS     = 0.5      # the last setup's hold lies within this of h_ind
+END_TARGET_PS     = 0.45     # hold over h_ind at which the last setup is searched
+LEAST_STEPS       = 8
+MOST_POINTS       = 16
+BEND_PS           = 0.5      # sagitta over which an interval is split
+LEAST_INTERVAL_PS = 0.25     # never split an interval narrower than this
+NEAR_HALF_PS      = 0.25     # least half width of a predicted bracket
+UNSEEN_POINTS     = 4
+REPLAY_OFFSET_PS  = 2.0      # replay runs at h* + 2 ps and h* - 2 ps
+REPLAY_BOUND_PS   = 2.0      # worst error over unseen points
+TRUE_HALF_PS      = 0.5      # first half width of the true hold search at s*
+MONOTONE_SLACK_PS = RESOLUTION_PS
+
+
+@dataclass(frozen=True)
+class Pair:
+    data_slew:  float
+    clock_slew: float
+    reference:  float
+    limit:      float
+    generous:   float
+
+
+def pair_of(bench, anchors):
+    """Reference time and limit of a slew pair, as the constraint searches of the grid set them."""
+    data_slew, clock_slew = anchors["data_slew_ps"], anchors["clock_slew_ps"]
+    generous = anchors["generous_ps"]
+    return Pair(data_slew, clock_slew, bench.layout(data_slew, clock_slew, generous),
+                (1 + bench.pushout) * anchors["t0_ps"], generous)
+
+
+# ------------------------------------------------------------------
+# searches at one setup or one hold
+# ------------------------------------------------------------------
+def hold_at(bench, pair, setup, bracket, label):
+    return least_passing(
+        lambda hold: bench.run(setup, hold, pair.data_slew, pair.clock_slew, pair.reference,
+                               pair.limit),
+        *bracket, pair.limit, ceiling=pair.generous, label=f"{label} hold at s = {setup:.3f}")
+
+
+def setup_at(bench, pair, hold, bracket, label):
+    return least_passing(
+        lambda setup: bench.run(setup, hold, pair.data_slew, pair.clock_slew, pair.reference,
+                                pair.limit),
+        *bracket, pair.limit, ceiling=pair.generous, label=f"{label} setup at h = {hold:.3f}")
+
+
+def point_record(setup, found, bracket, how):
+    return {"setup_ps": setup, "hold_ps": found.value_ps, "fail_ps": found.fail_ps,
+            "bracket_ps": list(bracket), "runs": found.runs, "hits": found.hits,
+            "widenings": found.widenings, "found_by": how}
+
+
+# ------------------------------------------------------------------
+# shape of a traced contour
+# ------------------------------------------------------------------
+def curve(points):
+    """Monotone piecewise cubic hold as a function of setup through the swept points."""
+    setups = [p["setup_ps"] for p in points]
+    if len(setups) < 2 or any(b - a <= 0 for a, b in zip(setups, setups[1:])):
+        raise MeasureError(f"a contour needs at least two swept setups in rising order, got "
+                           f"{[round(s, 3) for s in setups]}")
+    return PchipInterpolator(np.array(setups), np.array([p["hold_ps"] for p in points]))
+
+
+def bends(points):
+    """Sagitta of each interval: the cubic's distance from the chord at the interval's middle."""
+    shape = curve(points)
+    out = []
+    for left, right in zip(points, points[1:]):
+        middle = (left["setup_ps"] + right["setup_ps"]) / 2
+        chord = (left["hold_ps"] + right["hold_ps"]) / 2
+        out.append(abs(float(shape(middle)) - chord))
+    return out
+
+
+def predicted(points, setup):
+    """Bracket of the hold at a new setup, from the cubic through the measured neighbours.
+
+    The half width is a quarter of the neighbours' hold span, at least 0.25 ps, and the bracket
+    lies inside the span that a monotone contour allows. The search confirms it before use.
+    """
+    ordered = sorted(points, key=lambda p: p["setup_ps"])
+    left = [p for p in ordered if p["setup_ps"] < setup]
+    right = [p for p in ordered if p["setup_ps"] > setup]
+    if not left or not right:
+        raise MeasureError(f"setup {setup:.3f} ps lies outside the swept span")
+    centre = float(curve(ordered)(setup))
+    high, low = left[-1]["hold_ps"], right[0]["hold_ps"]
+    half = max(NEAR_HALF_PS, (high - low) / 4)
+    fail = max(centre - half, low - RESOLUTION_PS)
+    passing = min(centre + half, high)
+    if not fail < passing:
+        fail, passing = centre - NEAR_HALF_PS, centre + NEAR_HALF_PS
+    return fail, passing
+
+
+def offending(points, slack=MONOTONE_SLACK_PS):
+    """Pairs of swept points whose hold rises with setup by more than the search resolution."""
+    ordered = sorted(points, key=lambda p: p["setup_ps"])
+    found = []
+    for i, lower in enumerate(ordered):
+        for upper in ordered[i + 1:]:
+            # a rise of exactly the resolution reads a few ulp over it in floating point
+            rise = upper["hold_ps"] - lower["hold_ps"]
+            if rise > slack + 1e-9:
+                found.append({"lower": [lower["setup_ps"], lower["hold_ps"]],
+                              "upper": [upper["setup_ps"], upper["hold_ps"]],
+                              "rise_ps": rise})
+    return found
+
+
+def geometric_setups(s_ind, s_end, steps=LEAST_STEPS):
+    """Setups from s_ind + 0.5 ps to s_end, spaced evenly in the logarithm of s - s_ind, so that
+    they lie closer where the hold falls fastest."""
+    first, last = START_OFFSET_PS, s_end - s_ind
+    if not last > first:
+        raise MeasureError(f"the sweep ends at {s_end:.3f} ps, not above its start "
+                           f"{s_ind + first:.3f} ps")
+    return [s_ind + first * (last / first) ** (k / steps) for k in range(steps + 1)]
+
+
+def unseen_setups(points, count=UNSEEN_POINTS):
+    """Middles of the intervals where the contour bends most, one from each of count runs of
+    consecutive intervals, so that the unseen points spread over the whole sweep."""
+    ordered = sorted(points, key=lambda p: p["setup_ps"])
+    intervals = len(ordered) - 1
+    if intervals < count:
+        raise MeasureError(f"a contour of {len(ordered)} points has fewer than {count} intervals "
+                           f"for its unseen points")
+    sagitta = bends(ordered)
+    chosen = []
+    for group in range(count):
+        members = range(group * intervals // count, (group + 1) * intervals // count)
+        best = max(members, key=lambda i: (sagitta[i], ordered[i + 1]["setup_ps"]
+                                           - ordered[i]["setup_ps"]))
+        chosen.append((ordered[best]["setup_ps"] + ordered[best + 1]["setup_ps"]) / 2)
+    check_unseen(ordered, chosen)
+    return chosen
+
+
+def check_unseen(points, setups):
+    swept = sorted(p["setup_ps"] for p in points)
+    for setup in setups:
+        near = min(swept, key=lambda s: abs(s - setup))
+        if abs(near - setup) <= RESOLUTION_PS:
+            raise MeasureError(f"unseen setup {setup:.3f} ps coincides with the swept setup "
+                               f"{near:.3f} ps")
+        if not swept[0] < setup < swept[-1]:
+            raise MeasureError(f"unseen setup {setup:.3f} ps lies outside the swept span "
+                               f"{swept[0]:.3f} to {swept[-1]:.3f} ps")
+
+
+# ------------------------------------------------------------------
+# trace
+# ------------------------------------------------------------------
+def trace(bench, pair, anchors, label, progress=None):
+    """Swept points of one contour, from s_ind + 0.5 ps to the setup whose hold lies within
+    0.5 ps of h_ind.
+
+    The last setup is the least passing setup at hold h_ind + 0.45 ps. Geometric setups between
+    the two ends are swept first, and the interval that bends most is then halved until every
+    sagitta is within 0.5 ps or the contour holds 16 points.
+    """
+    s_ind, h_ind = anchors["s_ind_ps"], anchors["h_ind_ps"]
+    s_point, h_point = anchors["point"]["setup_ps"], anchors["point"]["hold_ps"]
+    margin = max(h_point - h_ind, 0.0)
+    points = []
+
+    def add(setup, bracket, how="hold search"):
+        found = hold_at(bench, pair, setup, bracket, label)
+        newest = point_record(setup, found, bracket, how)
+        points.append(newest)
+        points.sort(key=lambda p: p["setup_ps"])
+        if progress:
+            progress(points, newest)
+        return found
+
+    # first setup, bracketed from the chosen point
+    start = s_ind + START_OFFSET_PS
+    floor = h_point if s_point > start else h_ind
+    add(start, (floor - RESOLUTION_PS, floor + 2 * margin + 2.0))
+
+    # last setup, from one search on setup at a fixed hold
+    end_hold = h_ind + END_TARGET_PS
+    low = s_point if margin > END_TARGET_PS and s_point > start else start
+    bracket = (low, low + 3 * margin + 2.0)
+    last = setup_at(bench, pair, end_hold, bracket, label)
+    end = last.value_ps
+    if end - start < LEAST_INTERVAL_PS * LEAST_STEPS:
+        raise MeasureError(f"{label}: the contour spans only {end - start:.3f} ps of setup, "
+                           f"too short for {LEAST_STEPS} steps")
+    found = add(end, (end_hold - NEAR_HALF_PS, end_hold))
+    points[-1]["end_search"] = {"hold_ps": end_hold, "setup_ps": end, "fail_ps": last.fail_ps,
+                                "bracket_ps": list(bracket), "runs": last.runs,
+                                "hits": last.hits, "widenings": last.widenings}
+    if found.value_ps - h_ind > END_WITHIN_PS:
+        raise MeasureError(f"{label}: the hold at the last setup {end:.3f} ps is "
+                           f"{found.value_ps - h_ind:.3f} ps over h_ind, not within "
+                           f"{END_WITHIN_PS} ps")
+
+    # chosen point and geometric setups
+    wanted = geometric_setups(s_ind, end)[1:-1]
+    if start < s_point < end:
+        wanted.append(s_point)
+    for setup in sorted(wanted):
+        if min(abs(setup - p["setup_ps"]) for p in points) < LEAST_INTERVAL_PS:
+            continue
+        add(setup, (h_point - NEAR_HALF_PS, h_point) if setup == s_point
+            else predicted(points, setup))
+
+    # halve where the contour bends
+    while len(points) < MOST_POINTS:
+        sagitta = bends(points)
+        open_intervals = [i for i in range(len(points) - 1)
+                          if points[i + 1]["setup_ps"] - points[i]["setup_ps"]
+                          >= 2 * LEAST_INTERVAL_PS]
+        if not open_intervals:
+            break
+        worst = max(open_intervals, key=lambda i: sagitta[i])
+        if sagitta[worst] <= BEND_PS and len(points) > LEAST_STEPS:
+            break
+        setup = (points[worst]["setup_ps"] + points[worst + 1]["setup_ps"]) / 2
+        add(setup, predicted(points, setup), "hold search, halving")
+    if len(points) < LEAST_STEPS + 1:
+        raise MeasureError(f"{label}: the contour holds {len(points)} points, fewer than the "
+                           f"{LEAST_STEPS + 1} of {LEAST_STEPS} steps")
+    return points
+
+
+# ------------------------------------------------------------------
+# replay
+# ------------------------------------------------------------------
+@functools.lru_cache(maxsize=1)
+def batch_version():
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    text = (done.stdout + done.stderr).strip()
+    if done.returncode != 0 or not text:
+        raise MeasureError(f"ngspice -v exited {done.returncode} and printed {text[:200]!r}")
+    return text.splitlines()[0]
+
+
+def replay_run(bench, pair, anchors, setup, hold, run_dir, cache, name):
+    """One run of a deck written afresh from the template, in its own ngspice batch process."""
+    cell, corner = bench.cell, bench.corner
+    data_width = bench.widths(pair.data_slew, pair.clock_slew)[0]
+    ps = 1e-12
+    lv = bench.levels
+    pulse = data_pulse(pair.reference * ps, setup * ps, hold * ps, data_width * ps,
+                       data_width * ps, lv.data_old, lv.data_new,
+                       bench.stop_time(pair.reference, hold, data_width, pair.limit) * ps)
+    if not carries_new_value(pulse, lv.data_old, lv.data_new):
+        return {"outcome": NOT_CAPTURED, "setup_ps": setup, "hold_ps": hold,
+                "labels": "none, the pulse never crosses 50%", "simulated": False,
+                "seconds": 0.0}
+    text, _, limit, lv = crosscheck.batch_deck(
+        cell, corner, bench.contour, setup, hold, pair.data_slew, pair.clock_slew,
+        anchors["t0_ps"], pair.generous, bench.pushout, bench.netlist)
+    included = [corner.model, bench.netlist, kit.osdi_library()]
+    key = Cache.key(text, included, batch_version(), "batch " + SOLVER,
+                    measures=str(MEASURES_VERSION))
+    if cache is not None:
+        stored = cache.get(key)
+        if stored is not None:
+            return dict(stored, simulated=False, seconds=0.0)
+    # the leading ramp reaches its upper threshold only where the ramps do not overlap
+    whole = setup + hold >= data_width
+    transition = pair.data_slew * corner.header.slew_derate_from_library if whole else None
+    required = crosscheck.BATCH_VALUES if whole else crosscheck.BATCH_VALUES[:-1]
+    started = clock.perf_counter()
+    values = crosscheck.batch_run(text, Path(run_dir) / f"{name}.sp", required)
+    seconds = clock.perf_counter() - started
+    crosscheck.check_labels(values, setup, hold, transition)
+    outcome = crosscheck.judge(values, limit, lv, bench.glitch)
+    result = {"outcome": outcome, "setup_ps": setup, "hold_ps": hold,
+              "labels": "setup, hold, transition" if whole else "setup, hold"}
+    if cache is not None:
+        cache.put(key, result)
+    return dict(result, simulated=True, seconds=seconds)
+
+
+def replay_point(bench, pair, anchors, points, setup, label, cache):
+    """h* from the cubic, the batch runs at h* + 2 ps and h* - 2 ps, and the true hold at s*."""
+    check_unseen(points, [setup])
+    hold = float(curve(points)(setup))
+    run_dir = bench.context.run_dir
+    tag = f"replay_{bench.contour}_{setup:.3f}".replace("-", "m").replace(".", "p")
+    inside = replay_run(bench, pair, anchors, setup, hold + REPLAY_OFFSET_PS, run_dir, cache,
+                        tag + "_inside")
+    outside = replay_run(bench, pair, anchors, setup, hold - REPLAY_OFFSET_PS, run_dir, cache,
+                         tag + "_outside")
+    bracket = (hold - TRUE_HALF_PS, hold + TRUE_HALF_PS)
+    found = hold_at(bench, pair, setup, bracket, label + " unseen")
+    error = hold - found.value_ps
+    return {"setup_ps": setup, "hold_ps": hold,
+            "inside": inside["outcome"], "outside": outside["outcome"],
+            "true_hold_ps": found.value_ps, "true_fail_ps": found.fail_ps,
+            "error_ps": error, "runs": found.runs, "hits": found.hits,
+            "batch_runs": inside["simulated"] + outside["simulated"],
+            "batch_seconds": inside["seconds"] + outside["seconds"]}
+
+
+# ------------------------------------------------------------------
+# verdict
+# ------------------------------------------------------------------
+def worst(replays):
+    """The replay of greatest error magnitude; the first of equal ones in setup order."""
+    if not replays:
+        raise MeasureError("a contour holds no replayed point")
+    return max(sorted(replays, key=lambda r: r["setup_ps"]), key=lambda r: abs(r["error_ps"]))
+
+
+def verdict(record, bound=REPLAY_BOUND_PS):
+    """Reasons that a contour fails its arc; none when it is monotone and every unseen point
+    replays within the bound, passing inside and failing outside."""
+    reasons = []
+    for item in record["non_monotone"]:
+        reasons.append(f"hold rises by {item['rise_ps']:.3f} ps from ({item['lower'][0]:.3f}, "
+                       f"{item['lower'][1]:.3f}) to ({item['upper'][0]:.3f}, "
+                       f"{item['upper'][1]:.3f}) ps")
+    replays = record["replay"]
+    if len(replays) < UNSEEN_POINTS:
+        reasons.append(f"{len(replays)} unseen points replayed, fewer than {UNSEEN_POINTS}")
+    for item in replays:
+        where = f"s* {item['setup_ps']:.3f} ps, h* {item['hold_ps']:.3f} ps"
+        if item["inside"] != "pass":
+            reasons.append(f"{where}: the run at h* + {REPLAY_OFFSET_PS:g} ps is "
+                           f"{item['inside']}")
+        if item["outside"] == "pass":
+            reasons.append(f"{where}: the run at h* - {REPLAY_OFFSET_PS:g} ps passes")
+        if not abs(item["error_ps"]) <= bound:
+            reasons.append(f"{where}: error {item['error_ps']:+.3f} ps against the true hold "
+                           f"{item['true_hold_ps']:.3f} ps, over {bound:g} ps")
+    return reasons
+
+
+def summary(record):
+    """Runs a swept point, simulated or read from the cache, with the last setup's search, so
+    that a rerun from the cache reports the cost of the first."""
+    runs = sum(p["runs"] + p["hits"] for p in record["points"])
+    runs += sum(p["end_search"]["runs"] + p["end_search"]["hits"]
+                for p in record["points"] if "end_search" in p)
+    return runs / len(record["points"])
+
+
+# ------------------------------------------------------------------
+# jobs
+# ------------------------------------------------------------------
+def _bench(job, context):
+    catalogue = kit.load_catalogue()
+    cell = catalogue.cell(job["cell"])
+    if job.get("pin") not in (None, cell.arcs[0]["pin"]):
+        raise MeasureError(f"{cell.name}: pin {job['pin']} is not its constrained data pin "
+                           f"({cell.arcs[0]['pin']})")
+    cache = Cache(job["cache"]) if job.get("cache") else None
+    bench = FlopBench(cell, job["corner"], job["contour"], context, cache,
+                      pushout=job["pushout"])
+    return bench, cache
+
+
+def anchors_of(bench, job):
+    """t0, G, the independent values and the chosen point of the contour's slew pair: from the
+    grid's results where given, else measured here."""
+    if job.get("anchors"):
+        return job["anchors"]
+    data_slew, clock_slew = job["data_slew_ps"], job["clock_slew_ps"]
+    found = constraint.nominal(bench, clock_slew, job["t0_data_slew_ps"])
+    values = constraint.slew_pair(bench, data_slew, clock_slew, found["t0_ps"],
+                                  found["generous_ps"])
+    return {"data_slew_ps": data_slew, "clock_slew_ps": clock_slew, "t0_ps": found["t0_ps"],
+            "generous_ps": found["generous_ps"], "s_ind_ps": values["s_ind_ps"],
+            "h_ind_ps": values["h_ind_ps"], "point": values["point"]}
+
+
+def label_of(job):
+    return (f"{job['cell']} {job['corner']} {job['contour']} d{job['data_slew_ps']:g} "
+            f"c{job['clock_slew_ps']:g}")
+
+
+def trace_job(job, context, progress=None):
+    """The swept points of one contour and slew pair, and the unseen setups chosen from them."""
+    bench, _ = _bench(job, context)
+    started = clock.perf_counter()
+    anchors = anchors_of(bench, job)
+    pair = pair_of(bench, anchors)
+    try:
+        points = trace(bench, pair, anchors, label_of(job), progress)
+    except SearchError as error:
+        raise MeasureError(str(error)) from None
+    return {"anchors": anchors, "points": points, "unseen_ps": unseen_setups(points),
+            "simulated": bench.runs, "hits": bench.hits, "sim_seconds": bench.seconds,
+            "seconds": clock.perf_counter() - started}
+
+
+def replay_job(job, context):
+    """Replay of one unseen setup of a traced contour."""
+    bench, cache = _bench(job, context)
+    started = clock.perf_counter()
+    anchors = job["anchors"]
+    pair = pair_of(bench, anchors)
+    try:
+        item = replay_point(bench, pair, anchors, job["points"], job["setup_ps"],
+                            label_of(job), cache)
+    except SearchError as error:
+        raise MeasureError(str(error)) from None
+    return {"replay": item, "simulated": bench.runs + item["batch_runs"], "hits": bench.hits,
+            "sim_seconds": bench.seconds + item["batch_seconds"],
+            "seconds": clock.perf_counter() - started}
+
+
+def record_of(job, traced, replays):
+    anchors = traced["anchors"]
+    record = {
+        "cell": job["cell"], "corner": job["corner"], "pin": job["pin"],
+        "contour": job["contour"], "data_slew_ps": anchors["data_slew_ps"],
+        "clock_slew_ps": anchors["clock_slew_ps"], "pushout_fraction": job["pushout"],
+        "t0_ps": anchors["t0_ps"], "generous_ps": anchors["generous_ps"],
+        "limit_ps": (1 + job["pushout"]) * anchors["t0_ps"],
+        "s_ind_ps": anchors["s_ind_ps"], "h_ind_ps": anchors["h_ind_ps"],
+        "point": anchors["point"], "points": traced["points"],
+        "non_monotone": offending(traced["points"]),
+        "replay": sorted(replays, key=lambda r: r["setup_ps"]),
+    }
+    record["replay_worst_error_ps"] = worst(record["replay"])["error_ps"]
+    record["runs_per_point_mean"] = summary(record)
+    record["reasons"] = verdict(record)
+    record["passed"] = not record["reasons"]
+    return record
+
+
+def jobs_for(base, entries, pairs, settings, contours=("rise", "fall")):
+    """One trace job for each contour at each slew pair, anchored on the grid's entries."""
+    t0_slew = max(settings["data_slews_ps"])
+    found = {(e["contour"], float(e["data_slew_ps"]), float(e["clock_slew_ps"])): e
+             for e in entries}
+    jobs = []
+    for data_slew, clock_slew in pairs:
+        for contour in contours:
+            entry = found.get((contour, float(data_slew), float(clock_slew)))
+            if entry is None:
+                raise MeasureError(f"no grid entry of the {contour} contour at data "
+                                   f"{data_slew:g} ps, clock {clock_slew:g} ps to trace from")
+            anchors = {key: entry[key] for key in ("data_slew_ps", "clock_slew_ps", "t0_ps",
+                                                   "generous_ps", "s_ind_ps", "h_ind_ps",
+                                                   "point")}
+            jobs.append(dict(base, contour=contour, pin=entry["pin"],
+                             data_slew_ps=data_slew, clock_slew_ps=clock_slew,
+                             pushout=settings["pushout_fraction"], t0_data_slew_ps=t0_slew,
+                             anchors=anchors))
+    return jobs
+
+
+def measure(base, entries, pairs, settings, workers, runs, stage_class):
+    """Trace and replay every contour of the configured slew pairs; one record each."""
+    from utcorr.measure.characterise import progress_printer
+    from utcorr.spice.executor import run_jobs
+
+    jobs = jobs_for(base, entries, pairs, settings)
+    if not jobs:
+        return []
+    stage = stage_class(f"contours {base['corner']}")
+    traced = run_jobs(trace_job, jobs, workers=workers, root=runs,
+                      progress=progress_printer("contour traces"))
+    for result in traced:
+        stage.add(result)
+    stage.close()
+
+    stage = stage_class(f"contour replay {base['corner']}")
+    replay_jobs = [dict(job, anchors=result["anchors"], points=result["points"], setup_ps=setup)
+                   for job, result in zip(jobs, traced) for setup in result["unseen_ps"]]
+    replayed = run_jobs(replay_job, replay_jobs, workers=workers, root=runs,
+                        progress=progress_printer("replay jobs"))
+    for result in replayed:
+        stage.add(result)
+    stage.close()
+
+    records = []
+    for job, result in zip(jobs, traced):
+        replays = [r["replay"] for j, r in zip(replay_jobs, replayed)
+                   if (j["contour"], j["data_slew_ps"], j["clock_slew_ps"])
+                   == (job["contour"], job["data_slew_ps"], job["clock_slew_ps"])]
+        records.append(record_of(job, result, replays))
+    return records
+
+
+# ------------------------------------------------------------------
+# gate judged from stored results
+# ------------------------------------------------------------------
+RECORD_NUMBERS = ("data_slew_ps", "clock_slew_ps", "t0_ps", "limit_ps", "s_ind_ps", "h_ind_ps")
+REPLAY_NUMBERS = ("setup_ps", "hold_ps", "true_hold_ps", "error_ps")
+
+
+def _finite(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value))
+
+
+def _count(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 0
+
+
+def check_record(record, where):
+    """A stored contour record whose fields the gate reads; garbled ones raise MeasureError."""
+    def fail(text):
+        raise MeasureError(f"{where}: {text}")
+
+    if not isinstance(record, dict):
+        fail("is not an object")
+    if record.get("contour") not in ("rise", "fall"):
+        fail(f"contour {record.get('contour')!r} is not rise or fall")
+    for key in RECORD_NUMBERS:
+        if not _finite(record.get(key)):
+            fail(f"{key} is not a finite number ({record.get(key)!r})")
+    for key in ("cell", "corner", "pin"):
+        if not isinstance(record.get(key), str) or not record[key]:
+            fail(f"{key} is not named")
+    if not _finite(record.get("pushout_fraction")) or not 0 < record["pushout_fraction"] < 1:
+        fail(f"pushout_fraction {record.get('pushout_fraction')!r} does not lie between 0 and 1")
+    point = record.get("point")
+    if (not isinstance(point, dict) or not isinstance(point.get("policy"), str)
+            or not all(_finite(point.get(key)) for key in ("setup_ps", "hold_ps"))):
+        fail(f"chosen point {point!r} is not a policy with a finite setup and hold")
+    points = record.get("points")
+    if not isinstance(points, list) or len(points) < LEAST_STEPS + 1:
+        fail(f"holds {len(points) if isinstance(points, list) else 'no'} swept points, fewer "
+             f"than {LEAST_STEPS + 1}")
+    for number, point in enumerate(points):
+        if not isinstance(point, dict) or not all(_finite(point.get(key))
+                                                  for key in ("setup_ps", "hold_ps")):
+            fail(f"points[{number}] is not a pair of finite setup and hold")
+        searches = [point] + ([point["end_search"]] if "end_search" in point else [])
+        for search in searches:
+            if not isinstance(search, dict) or not all(_count(search.get(key))
+                                                       for key in ("runs", "hits")):
+                fail(f"points[{number}] holds no whole runs and hits of its search")
+    setups = [point["setup_ps"] for point in points]
+    if any(b <= a for a, b in zip(setups, setups[1:])):
+        fail("swept setups are not in rising order")
+    replays = record.get("replay")
+    if not isinstance(replays, list):
+        fail("holds no replay list")
+    for number, item in enumerate(replays):
+        if not isinstance(item, dict) or not all(_finite(item.get(key))
+                                                 for key in REPLAY_NUMBERS):
+            fail(f"replay[{number}] lacks a finite {', '.join(REPLAY_NUMBERS)}")
+        for key in ("inside", "outside"):
+            if item.get(key) not in ("pass", "late", "not captured"):
+                fail(f"replay[{number}].{key} {item.get(key)!r} is not an outcome")
+    return record
+
+
+def records(results):
+    """The stored contour records of one results file, checked; none is an error."""
+    found = results.get("contours")
+    where = f"results of {results.get('cell')} {results.get('corner')}"
+    if not isinstance(found, list) or not found:
+        raise MeasureError(f"{where} hold no traced contour")
+    return [check_record(record, f"{where}: contours[{number}]")
+            for number, record in enumerate(found)]
+
+
+def judge(record, bound=REPLAY_BOUND_PS):
+    """Offending points and reasons recomputed from the stored points and replays, never read
+    from the stored verdict."""
+    judged = dict(record, non_monotone=offending(record["points"]))
+    judged["reasons"] = verdict(judged, bound)
+    return judged
+
+
+def report_lines(results, bound=REPLAY_BOUND_PS):
+    """Each contour's points, replays, worst error and shape, and the verdict of both gates."""
+    prefix = f"{results['cell']}.{results['corner']}"
+    out = []
+    passed = True
+    every = []
+    for record in records(results):
+        judged = judge(record, bound)
+        key = (f"{prefix}.contour.{record['contour']}.d{record['data_slew_ps']:g}"
+               f".c{record['clock_slew_ps']:g}")
+        points = "; ".join(f"({p['setup_ps']:.3f}, {p['hold_ps']:.3f})"
+                           for p in record["points"])
+        out.append(f"{key}.points = {len(record['points'])} (setup, hold) ps: {points}")
+        for item in record["replay"]:
+            out.append(f"{key}.replay.s{item['setup_ps']:.3f} = h* {item['hold_ps']:.3f} ps, "
+                       f"h* + {REPLAY_OFFSET_PS:g} ps {item['inside']}, h* - "
+                       f"{REPLAY_OFFSET_PS:g} ps {item['outside']}, true hold "
+                       f"{item['true_hold_ps']:.3f} ps, error {item['error_ps']:+.3f} ps")
+        if record["replay"]:
+            top = worst(record["replay"])
+            every.append((record, top))
+            out.append(f"{key}.replay_worst_error_ps = {top['error_ps']:+.3f} at s* "
+                       f"{top['setup_ps']:.3f} ps")
+        out.append(f"{key}.non_monotone_points = {len(judged['non_monotone'])}")
+        out.append(f"{key}.runs_per_contour_point_mean = {summary(record):.2f}")
+        out.append(f"{key}.chosen_point_ps = {record['point']['setup_ps']:.3f}, "
+                   f"{record['point']['hold_ps']:.3f}")
+        out += [f"{key}.problem = {text}" for text in judged["reasons"]]
+        out.append(f"{key} = " + ("pass" if not judged["reasons"] else "FAIL"))
+        passed &= not judged["reasons"]
+    if every:
+        record, top = max(every, key=lambda pair: abs(pair[1]["error_ps"]))
+        out.append(f"{prefix}.contour.replay_worst_error_ps = {top['error_ps']:+.3f} "
+                   f"({record['contour']} d{record['data_slew_ps']:g} "
+                   f"c{record['clock_slew_ps']:g} at s* {top['setup_ps']:.3f} ps) against "
+                   f"{bound:g} ps")
+    out.append(f"{prefix}.contour = " + ("pass" if passed else "FAIL")
+               + f" (monotone, replay within {bound:g} ps)")
+    return out, passed
+
+
+def missed(results):
+    """Contours that fail their arc, each with its reasons, from the stored records."""
+    judged = [judge(check_record(record, f"contours[{number}]"))
+              for number, record in enumerate(results.get("contours") or [])]
+    return [record for record in judged if record["reasons"]]
+
+
+# ------------------------------------------------------------------
+# contour files
+# ------------------------------------------------------------------
+CONTOUR_FORMAT = 1
+
+
+def write_record(record, path, run_id, command):
+    check_record(record, f"contour file {path}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    data = {"format": CONTOUR_FORMAT, "run_id": run_id, "command": command, "contour": record}
+    path.write_text(json.dumps(data, indent=1, sort_keys=True, allow_nan=False))
+    return path
+
+
+def read_record(path):
+    """A contour file written by utcorr contour; a missing or garbled one raises MeasureError."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise MeasureError(f"contour file {path} cannot be read ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"contour file {path} is not valid JSON ({error.msg} at line "
+                           f"{error.lineno})") from None
+    found = data.get("format") if isinstance(data, dict) else None
+    if type(found) is not int or found != CONTOUR_FORMAT:
+        raise MeasureError(f"contour file {path} is not of format {CONTOUR_FORMAT}")
+    for key in ("run_id", "command"):
+        if not isinstance(data.get(key), str) or not data[key]:
+            raise MeasureError(f"contour file {path} names no {key}")
+    check_record(data.get("contour"), f"contour file {path}")
+    return data
