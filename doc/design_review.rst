@@ -63,7 +63,10 @@ and runs.
      - The replay, monotonicity and path gates are own CI checks, run at tt
        on the sample and at every corner in the full run. Locked files
        change only at a review.
-     - Comes with the contour replay and the path gates.
+     - The replay and shape gates: tests/test_contour.py (an error of
+       2.001 ps and a rise of 0.0501 ps fail, 2.0 and 0.05 ps pass) and the
+       CI step `utcorr gate --only contour`. The path gate comes with the
+       path correlation.
    * - DR-5
      - The pessimism figure mixed one design-wide failing period with
        per-path STA periods, and its sign was fixed before any run.
@@ -116,8 +119,9 @@ and runs.
      - medium
      - The goal is locked at 25%. A corner that misses it is left out of the
        written library and listed by name with its measured error.
-     - The first figure of kit_median_error_tt_constraints_pct in
-       reports/ci-sample.txt.
+     - kit_median_error_tt_constraints_pct in reports/ci-sample.txt with the
+       median in ps and the histogram reports/reference_tt_constraints.png,
+       from signoff's reference table (tests/test_reference.py).
    * - DR-11
      - Each libngspice session kept every run's vectors and grew by about
        2.1 MB a run, which exhausts 24 GiB on eight workers within about an
@@ -504,3 +508,81 @@ section 1.
        checks it.
      - None yet.
 
+
+7 Review of the traced contours
+===============================
+
+The traced contour and its replay (Method, section 6) were reviewed from the requirements and
+the code alone, with pure-Python probes on the two committed contour records and a model flop,
+and no ngspice. The table below lists the findings with the same columns as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - RC-1
+     - The gate read the stored h* and error of each replay, so a record
+       whose true hold was changed to give a -5.6 ps error still passed,
+       as did a record cut to nine points that never reached h_ind, an
+       inverted bracket and a limit of 500 ps.
+     - high
+     - h* is read again from the cubic and the error recomputed. Every
+       bracket, the first setup, the last hold, the limit and the unseen
+       setups are checked, and a record that disagrees is refused.
+     - tests/test_contour.py (garbled records).
+   * - RC-2
+     - A true hold found at an unseen setup 0.6 ps above a swept point of
+       smaller setup was not counted against monotonicity.
+     - medium
+     - The true holds join the swept points in the monotonicity check.
+     - tests/test_contour.py (rising true hold).
+   * - RC-3
+     - The unseen setups were chosen by quarters of the interval count, so
+       the rise contour had none in 14.8 to 16.7 ps and the fall contour
+       none in 55.4 to 73.9 ps.
+     - medium
+     - One unseen setup in each quarter of the swept setup span, in the
+       interval whose holds differ most. Most replay runs at h* + 2 ps and
+       h* - 2 ps are still decided by the swept neighbours of a dense
+       contour, so the error against the true hold carries the gate.
+     - tests/test_contour.py (one in each quarter of the span).
+   * - RC-4
+     - Results that held one edge only, a record relabelled to another
+       slew pair or one record twice passed the gate.
+     - medium
+     - The gate compares the records with the configured slew pairs and
+       both edges, and a missing, extra or repeated record fails.
+     - tests/test_contour.py (coverage).
+   * - RC-5
+     - Holds are pass ends up to 0.05 ps above the true edge, so true edges
+       0.09 ps apart read as 0.041 ps apart and passed, and 0.04 ps apart
+       read as a 0.089 ps rise and failed.
+     - low
+     - A pair is judged on both bracket ends. Points of an undecided pair
+       are searched again to 0.01 ps, true holds are found to 0.01 ps, and
+       a pair still undecided fails.
+     - tests/test_contour.py (bracket rule and the search again).
+   * - RC-6
+     - A contour left out for its shape or a replay outcome was listed
+       without its measured error.
+     - low
+     - The left-out line gives the worst replay error with its setup.
+     - tests/test_liberty.py (contour left out).
+   * - RC-7
+     - The committed contour records stored derived figures (0.0 runs a
+       point) and came from cached runs only.
+     - low
+     - Records hold measured values only, judged again when read, and the
+       cases were written again from a cold cache.
+     - tests/cases/contour_dffhqnx2_tt_*_d40_c40.json.
+   * - RC-8
+     - The hold search at the last setup repeats what the setup search
+       there has shown, at about 3 runs a contour.
+     - low
+     - Open. Every swept setup keeps its own hold search, as specified.
+     - runs_per_contour_point_mean in reports/ci-sample.txt.

@@ -151,7 +151,65 @@ on two cores. The table below gives the pairs of the CI sample.
    * - 120
      - 120
 
-6 Direct solver
+6 Traced contours and their replay
+==================================
+
+The contour of one data edge and slew pair is traced by sweeping setup and searching the least
+passing hold at each setup, to 0.05 ps, with t0, G and the reference time of that slew pair's grid
+entry. The sweep starts at s_ind + 0.5 ps. Its last setup is the least passing setup at hold
+h_ind + 0.45 ps, found by one search on setup, so the hold there lies within 0.5 ps of h_ind. A
+contour whose margins are under a picosecond reaches that hold within a few tenths of a
+picosecond, so the sweep always runs at least 2 ps, eight intervals of 0.25 ps. Seven setups
+between the two ends give the sweep eight steps. They are spaced evenly in the logarithm of
+s - s_ind, which places them closer where the hold falls fastest, or evenly in s where the first
+logarithmic step would be shorter than 0.25 ps. The diagonal point's setup is swept as well, and a
+setup within 0.25 ps of one already swept is dropped. The interval whose monotone cubic deviates
+most from its chord at its middle is then halved, until every such deviation is within 0.5 ps or
+the contour holds 16 points. Each hold search starts from a bracket centred on the cubic through
+the points measured so far, confirmed by its first two runs before use.
+
+Every hold is the passing end of a bracket whose failing end lies below the true edge. A pair of
+points passes the monotonicity check when the upper point's passing end less the lower point's
+failing end is within 0.05 ps. It fails when the upper failing end lies more than 0.05 ps over the
+lower passing end, and is undecided otherwise. Both points of an undecided pair are searched
+again to 0.01 ps, and a pair still undecided fails. Every pair of swept points is checked, and so
+is every pair with a true hold found at an unseen setup.
+
+One unseen setup lies in each quarter of the swept setup span, at the middle of the interval whose
+holds differ most among those whose middle falls in that quarter, so none is a swept setup or used
+by the trace. At each unseen setup s* the hold h* is read from the monotone piecewise cubic
+(PCHIP). A deck is written afresh from the constraint template and run by a separate ngspice batch
+process at (s*, h* + 2 ps), which must pass, and at (s*, h* - 2 ps), which must fail, both judged
+by ngspice's own .meas. The true hold at s* is then found to 0.01 ps by a search in the session,
+and the error is h* minus the true hold. A contour fails its arc when it is not monotone, when a
+replay run disagrees or when an error exceeds 2 ps. Such a contour's setup and hold tables are
+left out of the written contour library, and the library's comment names them with the reasons
+and the worst error.
+
+The gate judges every stored record again from its measured values. h* is read again from the
+cubic and each error recomputed, and a record whose brackets, ends, limit or unseen setups
+disagree with the trace is refused. The records must also cover the configured slew pairs and both
+edges exactly once.
+
+Contours are traced at the slew pairs and corners of the configuration's [contour] table. CI
+traces both data edges at tt with 40 ps data and clock slews, and `utcorr gate --only contour`
+fails CI when a contour misses. The main job traces all nine slew pairs of the grid at tt. The
+table below gives the figures of the CI sample.
+
+{contour_table}
+
+7 Comparison with the shipped tables
+====================================
+
+signoff compares the independent library with the kit's tables and writes each entry to
+models/reference.CORNER.csv. The report reads that file and signoff's report.json and draws two
+histograms (reports/reference_tt_constraints.png and reports/reference_tt_delay_slew.png). The
+constraint errors are drawn in ps, own value minus the kit's, because the kit's constraints pass
+through zero and a percentage is undefined at some entries. The median in percent is signoff's
+own kit_median_error_tt_constraints_pct. Delay and slew errors are drawn against the kit's tables
+and, from signoff's arc items, against signoff's own ngspice runs. {reference_text}
+
+8 Direct solver
 ===============
 
 Every deck template names its direct solver in an .options line. ngspice's default sparse solver
@@ -161,7 +219,7 @@ of the rising contour that passed with KLU (reports/solver.txt, `utcorr solver` 
 ci-20261220T171808Z). Each of the five is a strict expected failure in tests/test_solver.py and
 a row of signoff/pending. t0 differed by less than 0.0001 ps between the solvers.
 
-7 Result cache
+9 Result cache
 ==============
 
 Every run's result is stored in build/cache.sqlite under a SHA-256 key of the deck text, the
@@ -176,8 +234,8 @@ from ngspice runs, feed a search's interpolation like a run, and count only agai
 48 probes a search, never against its 24 runs. A second run on a warm cache simulates nothing and
 says so.
 
-8 Checks
-========
+10 Checks
+=========
 
 The independent setup of one slew pair is found again by a plain ngspice batch deck, written from
 the same template apart from the search's session and judged by ngspice's own .meas: it must pass

@@ -276,3 +276,27 @@ def test_main_reports_a_missing_config(tmp_path, capsys):
     err = capsys.readouterr().err
     assert status != 0
     assert str(path) in err and "cannot be read" in err
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--pin", "SI"], "pin SI is not its constrained data pin"),
+    (["--cell", "NOCELL_nokit"], "NOCELL_nokit"),
+    (["--corner", "nokit"], "nokit"),
+])
+def test_contour_command_refuses(tmp_path, capsys, arguments, message):
+    status = main(["--config", str(CONFIGS / "ci.toml"), "--build", str(tmp_path / "build"),
+                   "contour", *arguments])
+    err = capsys.readouterr().err
+    assert status == 2
+    assert message in err
+
+
+@pytest.mark.parametrize("corners, accepted", [('["tt"]', True), ("[]", False),
+                                               ('["ss"]', False)])
+def test_contour_corners_are_checked(tmp_path, corners, accepted):
+    path = write_config(tmp_path, changed('corners       = ["tt"]', f"corners       = {corners}"))
+    if accepted:
+        assert load_config(path)["run"]["contour"]["corners"] == ["tt"]
+    else:
+        with pytest.raises(ConfigError, match="contour.corners must name at least one corner"):
+            load_config(path)

@@ -11,7 +11,7 @@ import pytest
 from utcorr.measure.constraint import MeasureError
 from utcorr.measure.contour import (BEND_PS, END_WITHIN_PS, LEAST_STEPS, START_OFFSET_PS,
                                     UNSEEN_POINTS, Pair, bends, check_unseen, curve,
-                                    geometric_setups, judge, offending, predicted,
+                                    sweep_setups, judge, offending, predicted,
                                     read_record, report_lines, trace, unseen_setups, verdict,
                                     worst, write_record)
 from utcorr.measure.outcome import LATE, NOT_CAPTURED, PASS, Run
@@ -258,10 +258,10 @@ def test_predicted_bracket_outside_the_sweep_is_refused(setup):
 # ------------------------------------------------------------------
 # Geometric setups
 # ------------------------------------------------------------------
-def test_geometric_setups_span_the_sweep_at_a_constant_ratio():
+def test_sweep_setups_span_the_sweep_at_a_constant_ratio():
     record = stored("rise")["contour"]
     s_ind, s_end = record["s_ind_ps"], record["points"][-1]["setup_ps"]
-    setups = geometric_setups(s_ind, s_end)
+    setups = sweep_setups(s_ind, s_end)
     ratios = [(b - s_ind) / (a - s_ind) for a, b in zip(setups, setups[1:])]
 
     assert len(setups) == LEAST_STEPS + 1
@@ -272,9 +272,9 @@ def test_geometric_setups_span_the_sweep_at_a_constant_ratio():
 
 
 @pytest.mark.parametrize("above", [START_OFFSET_PS, 0.0, -1.0])
-def test_geometric_setups_refuse_an_end_not_above_the_start(above):
+def test_sweep_setups_refuse_an_end_not_above_the_start(above):
     with pytest.raises(MeasureError, match="not above its start"):
-        geometric_setups(10.0, 10.0 + above)
+        sweep_setups(10.0, 10.0 + above)
 
 
 # ------------------------------------------------------------------

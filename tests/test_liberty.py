@@ -483,3 +483,63 @@ def test_comment_cannot_close_early(tmp_path, results, header):
 def test_shipped_area_of_unknown_cell():
     with pytest.raises(ValueError, match="DFFHQNx9_ASAP7_75t_R"):
         liberty.shipped_area("DFFHQNx9_ASAP7_75t_R", "tt")
+
+
+# ------------------------------------------------------------------
+# Contours that miss their gate
+# ------------------------------------------------------------------
+CONTOUR_CASES = {edge: Path(__file__).parent / "cases" / f"contour_dffhqnx2_tt_{edge}_d40_c40.json"
+                 for edge in ("rise", "fall")}
+
+
+def _with_contours(results, broken=None):
+    records = {edge: json.loads(path.read_text())["contour"]
+               for edge, path in CONTOUR_CASES.items()}
+    if broken:
+        # 2.001 ps of error at one unseen point, just past the replay bound
+        replay = records[broken]["replay"][1]
+        replay["true_hold_ps"] = replay["hold_ps"] - 2.001
+        replay["error_ps"] = 2.001
+    results["contours"] = [records["rise"], records["fall"]]
+    return results
+
+
+def _constraint_tables(path):
+    cell = select_cell(parse_liberty(path.read_text()), "DFFHQNx2_ASAP7_75t_R")
+    found = set()
+    for group in select_pin(cell, "D").get_groups("timing"):
+        for position in ("rise_constraint", "fall_constraint"):
+            if group.get_groups(position):
+                found.add((_text(group["timing_type"]), position))
+    return found
+
+
+@pytest.mark.parametrize("broken, kept", [
+    (None, {("setup_rising", "rise_constraint"), ("hold_rising", "fall_constraint"),
+            ("setup_rising", "fall_constraint"), ("hold_rising", "rise_constraint")}),
+    ("rise", {("setup_rising", "fall_constraint"), ("hold_rising", "rise_constraint")}),
+    ("fall", {("setup_rising", "rise_constraint"), ("hold_rising", "fall_constraint")}),
+])
+def test_contour_that_misses_is_left_out(tmp_path, results, header, broken, kept):
+    path = _write(tmp_path, _with_contours(results, broken), header)
+    assert _constraint_tables(path) == kept
+    text = path.read_text()
+    assert ("left out" in text) == (broken is not None)
+    if broken:
+        assert f"of the {broken} contour, which fails at data 40 ps, clock 40 ps" in text
+        assert "error +2.001 ps" in text
+
+
+def test_independent_variant_keeps_every_table(tmp_path, results, header):
+    path = _write(tmp_path, _with_contours(results, "rise"), header, "independent")
+    assert len(_constraint_tables(path)) == 4
+    assert "left out" not in path.read_text()
+
+
+def test_garbled_contour_in_results_raises(tmp_path, results):
+    results = _with_contours(results)
+    results["contours"][0]["points"][3]["hold_ps"] = "x"
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps(results))
+    with pytest.raises(ResultsError, match=r"contours\[0\]: points\[3\] is not a pair"):
+        liberty.read_results(path)

@@ -309,7 +309,9 @@ def command_gate(args):
 
     config = load_config(args.config)
     build = Path(args.build)
-    gates = {"grid": constraint_grid.report_lines, "contour": contour.report_lines}
+    pairs = config["run"]["contour"]["slew_pairs_ps"]
+    gates = {"grid": constraint_grid.report_lines,
+             "contour": lambda results: contour.report_lines(results, pairs)}
     chosen = [args.only] if args.only else list(gates)
     traced = config["run"]["contour"]["corners"]
     failed = 0
@@ -400,7 +402,7 @@ def command_contour(args):
         progress_bar(len(points), estimate, f"swept points, newest s {newest['setup_ps']:.3f} ps"
                      f", h {newest['hold_ps']:.3f} ps ({newest['runs']} runs)")
 
-    context = local_context(str(build / "runs" / "contour"))
+    context = local_context(str(build / "runs" / run_id))
     result = contour.trace_job(job, context, progress=traced)
     anchors = result["anchors"]
     replays = []
@@ -411,7 +413,8 @@ def command_contour(args):
         progress_bar(number, len(result["unseen_ps"]),
                      f"unseen points replayed, s* {setup:.3f} ps error "
                      f"{item['error_ps']:+.3f} ps")
-    record = contour.record_of(job, result, replays)
+    record = contour.judge(contour.check_record(contour.record_of(job, result, replays),
+                                                "contour just traced"))
 
     print(f"pushout fraction f = {record['pushout_fraction']:.2f}, t0 {record['t0_ps']:.3f} ps, "
           f"limit {record['limit_ps']:.3f} ps")
@@ -425,22 +428,26 @@ def command_contour(args):
     for item in record["replay"]:
         print(f"  {item['setup_ps']:9.3f} {item['hold_ps']:9.3f}   {item['inside']:<12} "
               f"{item['outside']:<12} {item['true_hold_ps']:9.3f}  error {item['error_ps']:+.3f}")
-    top = contour.worst(record["replay"])
+    top = record["worst"]
     print(f"worst replay error {top['error_ps']:+.3f} ps at s* {top['setup_ps']:.3f} ps, bound "
           f"{contour.REPLAY_BOUND_PS:g} ps")
     print(f"points that break monotonicity: {len(record['non_monotone'])}")
+    for item in record["non_monotone"]:
+        print(f"  ({item['lower'][0]:.3f}, {item['lower'][1]:.3f}) to ({item['upper'][0]:.3f}, "
+              f"{item['upper'][1]:.3f}) ps, {'certain' if item['certain'] else 'undecided'}")
     print(f"chosen point ({record['point']['policy']}): setup {record['point']['setup_ps']:.3f} "
           f"ps, hold {record['point']['hold_ps']:.3f} ps")
     for reason in record["reasons"]:
         print(f"  fails: {reason}")
     print(f"contour {'passes' if record['passed'] else 'FAILS'}: "
-          f"{record['runs_per_point_mean']:.2f} runs a point, "
+          f"{record['runs_per_point']:.2f} runs a point, "
           f"{(clock.perf_counter() - started) / 60:.2f} min", flush=True)
 
     name = (f"{cell}_{job['pin']}_{args.edge}_{args.corner}_d{args.data_slew:g}"
             f"_c{args.clock_slew:g}")
     out = Path(args.out_dir or build / "contours")
-    stored = contour.write_record(record, out / f"{name}.json", run_id, command)
+    stored = contour.write_record(contour.record_of(job, result, replays), out / f"{name}.json",
+                                  run_id, command)
     picture = contour_plot.draw(record, out / f"{name}.png")
     print(f"contour file {stored}\nplot {picture}", flush=True)
     return 0 if record["passed"] else 1

@@ -34,6 +34,8 @@ REPLAY_OFFSET_PS  = 2.0      # replay runs at h* + 2 ps and h* - 2 ps
 REPLAY_BOUND_PS   = 2.0      # worst error over unseen points
 TRUE_HALF_PS      = 0.5      # first half width of the true hold search at s*
 MONOTONE_SLACK_PS = RESOLUTION_PS
+FINE_PS           = 0.01     # resolution of true holds and of points searched again
+ULP_PS            = 1e-9     # a rise of exactly the slack reads a few ulp over it
 
 
 @dataclass(frozen=True)
@@ -56,11 +58,12 @@ def pair_of(bench, anchors):
 # ------------------------------------------------------------------
 # searches at one setup or one hold
 # ------------------------------------------------------------------
-def hold_at(bench, pair, setup, bracket, label):
+def hold_at(bench, pair, setup, bracket, label, resolution=RESOLUTION_PS):
     return least_passing(
         lambda hold: bench.run(setup, hold, pair.data_slew, pair.clock_slew, pair.reference,
                                pair.limit),
-        *bracket, pair.limit, ceiling=pair.generous, label=f"{label} hold at s = {setup:.3f}")
+        *bracket, pair.limit, ceiling=pair.generous, resolution=resolution,
+        label=f"{label} hold at s = {setup:.3f}")
 
 
 def setup_at(bench, pair, hold, bracket, label):
@@ -70,10 +73,10 @@ def setup_at(bench, pair, hold, bracket, label):
         *bracket, pair.limit, ceiling=pair.generous, label=f"{label} setup at h = {hold:.3f}")
 
 
-def point_record(setup, found, bracket, how):
+def point_record(setup, found, bracket, how, resolution=RESOLUTION_PS):
     return {"setup_ps": setup, "hold_ps": found.value_ps, "fail_ps": found.fail_ps,
-            "bracket_ps": list(bracket), "runs": found.runs, "hits": found.hits,
-            "widenings": found.widenings, "found_by": how}
+            "resolution_ps": resolution, "bracket_ps": list(bracket), "runs": found.runs,
+            "hits": found.hits, "widenings": found.widenings, "found_by": how}
 
 
 # ------------------------------------------------------------------
@@ -121,52 +124,99 @@ def predicted(points, setup):
 
 
 def offending(points, slack=MONOTONE_SLACK_PS):
-    """Pairs of swept points whose hold rises with setup by more than the search resolution."""
+    """Pairs of points whose hold may rise with setup by more than the resolution.
+
+    Each hold is the pass end of a bracket whose fail end lies below the true edge. A pair is
+    cleared when even the upper point's pass end less the lower point's fail end is within the
+    slack, and certain when the upper fail end lies more than the slack over the lower pass end.
+    Any other pair is undecided and counts as offending.
+    """
     ordered = sorted(points, key=lambda p: p["setup_ps"])
     found = []
     for i, lower in enumerate(ordered):
         for upper in ordered[i + 1:]:
-            # a rise of exactly the resolution reads a few ulp over it in floating point
-            rise = upper["hold_ps"] - lower["hold_ps"]
-            if rise > slack + 1e-9:
-                found.append({"lower": [lower["setup_ps"], lower["hold_ps"]],
-                              "upper": [upper["setup_ps"], upper["hold_ps"]],
-                              "rise_ps": rise})
+            most = upper["hold_ps"] - lower["fail_ps"]
+            least = upper["fail_ps"] - lower["hold_ps"]
+            if most <= slack + ULP_PS:
+                continue
+            found.append({"lower": [lower["setup_ps"], lower["hold_ps"]],
+                          "upper": [upper["setup_ps"], upper["hold_ps"]],
+                          "rise_ps": upper["hold_ps"] - lower["hold_ps"],
+                          "certain": least > slack + ULP_PS})
     return found
 
 
-def geometric_setups(s_ind, s_end, steps=LEAST_STEPS):
-    """Setups from s_ind + 0.5 ps to s_end, spaced evenly in the logarithm of s - s_ind, so that
-    they lie closer where the hold falls fastest."""
+def measured_points(record):
+    """Swept points and the true holds found at unseen setups, as one list of brackets."""
+    replayed = [{"setup_ps": r["setup_ps"], "hold_ps": r["true_hold_ps"],
+                 "fail_ps": r["true_fail_ps"]} for r in record["replay"]]
+    return record["points"] + replayed
+
+
+def sweep_setups(s_ind, s_end, steps=LEAST_STEPS):
+    """Setups from s_ind + 0.5 ps to s_end, spaced evenly in the logarithm of s - s_ind + c so
+    that they lie closer where the hold falls fastest. c is the least offset, found by
+    bisection, that makes the first step at least the least interval; it is zero on a long sweep
+    and large on a short one, whose setups are then nearly evenly spaced. A sweep too short for
+    any offset is spaced evenly in s."""
     first, last = START_OFFSET_PS, s_end - s_ind
     if not last > first:
         raise MeasureError(f"the sweep ends at {s_end:.3f} ps, not above its start "
                            f"{s_ind + first:.3f} ps")
-    return [s_ind + first * (last / first) ** (k / steps) for k in range(steps + 1)]
+
+    def step(offset):
+        return (first + offset) * (((last + offset) / (first + offset)) ** (1 / steps) - 1)
+
+    offset = 0.0
+    if step(1e4) < LEAST_INTERVAL_PS:
+        return [s_ind + first + (last - first) * k / steps for k in range(steps + 1)]
+    if step(0.0) < LEAST_INTERVAL_PS:
+        low, high = 0.0, 1e4
+        for _ in range(100):
+            middle = (low + high) / 2
+            low, high = (low, middle) if step(middle) >= LEAST_INTERVAL_PS else (middle, high)
+        offset = high
+    ratio = (last + offset) / (first + offset)
+    return [s_ind + (first + offset) * ratio ** (k / steps) - offset for k in range(steps + 1)]
 
 
 def unseen_setups(points, count=UNSEEN_POINTS):
-    """Middles of the intervals where the contour bends most, one from each of count runs of
-    consecutive intervals, so that the unseen points spread over the whole sweep."""
+    """One unseen setup in each quarter of the swept span: the middle of the interval, among
+    those whose middle falls in that quarter, whose holds differ most. A quarter that holds no
+    such middle takes the interval across its own middle, at a third of its width."""
     ordered = sorted(points, key=lambda p: p["setup_ps"])
-    intervals = len(ordered) - 1
-    if intervals < count:
+    if len(ordered) - 1 < count:
         raise MeasureError(f"a contour of {len(ordered)} points has fewer than {count} intervals "
                            f"for its unseen points")
-    sagitta = bends(ordered)
+    first, last = ordered[0]["setup_ps"], ordered[-1]["setup_ps"]
+    quarter = (last - first) / count
+    intervals = list(zip(ordered, ordered[1:]))
     chosen = []
     for group in range(count):
-        members = range(group * intervals // count, (group + 1) * intervals // count)
-        best = max(members, key=lambda i: (sagitta[i], ordered[i + 1]["setup_ps"]
-                                           - ordered[i]["setup_ps"]))
-        chosen.append((ordered[best]["setup_ps"] + ordered[best + 1]["setup_ps"]) / 2)
+        low, high = first + group * quarter, first + (group + 1) * quarter
+        inside = [(left, right) for left, right in intervals
+                  if low <= (left["setup_ps"] + right["setup_ps"]) / 2 < high
+                  or (group == count - 1 and (left["setup_ps"] + right["setup_ps"]) / 2 == high)]
+        if inside:
+            left, right = max(inside, key=lambda pair: pair[0]["hold_ps"] - pair[1]["hold_ps"])
+            setup = (left["setup_ps"] + right["setup_ps"]) / 2
+        else:
+            centre = (low + high) / 2
+            left, right = next((l, r) for l, r in intervals
+                               if l["setup_ps"] <= centre <= r["setup_ps"])
+            setup = left["setup_ps"] + (right["setup_ps"] - left["setup_ps"]) / 3
+        if any(abs(setup - other) <= RESOLUTION_PS for other in chosen):
+            setup = left["setup_ps"] + 2 * (right["setup_ps"] - left["setup_ps"]) / 3
+        chosen.append(setup)
     check_unseen(ordered, chosen)
     return chosen
 
 
 def check_unseen(points, setups):
     swept = sorted(p["setup_ps"] for p in points)
-    for setup in setups:
+    for number, setup in enumerate(setups):
+        if any(abs(setup - other) <= RESOLUTION_PS for other in setups[:number]):
+            raise MeasureError(f"unseen setup {setup:.3f} ps is given twice")
         near = min(swept, key=lambda s: abs(s - setup))
         if abs(near - setup) <= RESOLUTION_PS:
             raise MeasureError(f"unseen setup {setup:.3f} ps coincides with the swept setup "
@@ -183,9 +233,10 @@ def trace(bench, pair, anchors, label, progress=None):
     """Swept points of one contour, from s_ind + 0.5 ps to the setup whose hold lies within
     0.5 ps of h_ind.
 
-    The last setup is the least passing setup at hold h_ind + 0.45 ps. Geometric setups between
-    the two ends are swept first, and the interval that bends most is then halved until every
-    sagitta is within 0.5 ps or the contour holds 16 points.
+    The last setup is the least passing setup at hold h_ind + 0.45 ps, or 2 ps past the first
+    where that lies closer. The setups of sweep_setups between the two ends are swept first, and
+    the interval that bends most is then halved until every sagitta is within 0.5 ps or the
+    contour holds 16 points.
     """
     s_ind, h_ind = anchors["s_ind_ps"], anchors["h_ind_ps"]
     s_point, h_point = anchors["point"]["setup_ps"], anchors["point"]["hold_ps"]
@@ -206,30 +257,37 @@ def trace(bench, pair, anchors, label, progress=None):
     floor = h_point if s_point > start else h_ind
     add(start, (floor - RESOLUTION_PS, floor + 2 * margin + 2.0))
 
-    # last setup, from one search on setup at a fixed hold
+    # last setup, from one search on setup at a fixed hold, and never short of eight least
+    # intervals, which a contour whose margins are under a picosecond would otherwise be
     end_hold = h_ind + END_TARGET_PS
-    low = s_point if margin > END_TARGET_PS and s_point > start else start
-    bracket = (low, low + 3 * margin + 2.0)
-    last = setup_at(bench, pair, end_hold, bracket, label)
-    end = last.value_ps
-    if end - start < LEAST_INTERVAL_PS * LEAST_STEPS:
-        raise MeasureError(f"{label}: the contour spans only {end - start:.3f} ps of setup, "
-                           f"too short for {LEAST_STEPS} steps")
-    found = add(end, (end_hold - NEAR_HALF_PS, end_hold))
-    points[-1]["end_search"] = {"hold_ps": end_hold, "setup_ps": end, "fail_ps": last.fail_ps,
-                                "bracket_ps": list(bracket), "runs": last.runs,
-                                "hits": last.hits, "widenings": last.widenings}
+    shortest = start + LEAST_STEPS * LEAST_INTERVAL_PS
+    last = None
+    if points[0]["hold_ps"] > end_hold:
+        low = s_point if margin > END_TARGET_PS and s_point > start else start
+        bracket = (low, low + 3 * margin + 2.0)
+        last = setup_at(bench, pair, end_hold, bracket, label)
+    if last is not None and last.value_ps >= shortest:
+        end = last.value_ps
+        found = add(end, (end_hold - NEAR_HALF_PS, end_hold))
+    else:
+        end = shortest
+        found = add(end, (h_ind - RESOLUTION_PS, min(end_hold, points[0]["hold_ps"])))
+    if last is not None:
+        points[-1]["end_search"] = {"hold_ps": end_hold, "setup_ps": last.value_ps,
+                                    "fail_ps": last.fail_ps, "bracket_ps": list(bracket),
+                                    "runs": last.runs, "hits": last.hits,
+                                    "widenings": last.widenings}
     if found.value_ps - h_ind > END_WITHIN_PS:
         raise MeasureError(f"{label}: the hold at the last setup {end:.3f} ps is "
                            f"{found.value_ps - h_ind:.3f} ps over h_ind, not within "
                            f"{END_WITHIN_PS} ps")
 
-    # chosen point and geometric setups
-    wanted = geometric_setups(s_ind, end)[1:-1]
+    # chosen point and sweep setups
+    wanted = sweep_setups(s_ind, end)[1:-1]
     if start < s_point < end:
         wanted.append(s_point)
     for setup in sorted(wanted):
-        if min(abs(setup - p["setup_ps"]) for p in points) < LEAST_INTERVAL_PS:
+        if min(abs(setup - p["setup_ps"]) for p in points) < LEAST_INTERVAL_PS - ULP_PS:
             continue
         add(setup, (h_point - NEAR_HALF_PS, h_point) if setup == s_point
             else predicted(points, setup))
@@ -239,7 +297,7 @@ def trace(bench, pair, anchors, label, progress=None):
         sagitta = bends(points)
         open_intervals = [i for i in range(len(points) - 1)
                           if points[i + 1]["setup_ps"] - points[i]["setup_ps"]
-                          >= 2 * LEAST_INTERVAL_PS]
+                          >= 2 * LEAST_INTERVAL_PS - ULP_PS]
         if not open_intervals:
             break
         worst = max(open_intervals, key=lambda i: sagitta[i])
@@ -250,6 +308,21 @@ def trace(bench, pair, anchors, label, progress=None):
     if len(points) < LEAST_STEPS + 1:
         raise MeasureError(f"{label}: the contour holds {len(points)} points, fewer than the "
                            f"{LEAST_STEPS + 1} of {LEAST_STEPS} steps")
+
+    # points of an undecided pair are searched again inside their own brackets
+    undecided = {tuple(item[side]) for item in offending(points) if not item["certain"]
+                 for side in ("lower", "upper")}
+    for index, point in enumerate(points):
+        if (point["setup_ps"], point["hold_ps"]) not in undecided:
+            continue
+        bracket = (point["fail_ps"], point["hold_ps"])
+        found = hold_at(bench, pair, point["setup_ps"], bracket, label, FINE_PS)
+        points[index] = dict(point_record(point["setup_ps"], found, bracket,
+                                          point["found_by"] + ", searched again", FINE_PS),
+                             **({"end_search": point["end_search"]}
+                                if "end_search" in point else {}))
+        points[index]["runs"] += point["runs"]
+        points[index]["hits"] += point["hits"]
     return points
 
 
@@ -315,12 +388,17 @@ def replay_point(bench, pair, anchors, points, setup, label, cache):
     outside = replay_run(bench, pair, anchors, setup, hold - REPLAY_OFFSET_PS, run_dir, cache,
                          tag + "_outside")
     bracket = (hold - TRUE_HALF_PS, hold + TRUE_HALF_PS)
-    found = hold_at(bench, pair, setup, bracket, label + " unseen")
+    found = hold_at(bench, pair, setup, bracket, label + " unseen", FINE_PS)
     error = hold - found.value_ps
+    ordered = sorted(points, key=lambda p: p["setup_ps"])
+    left = [p for p in ordered if p["setup_ps"] < setup][-1]
+    right = [p for p in ordered if p["setup_ps"] > setup][0]
     return {"setup_ps": setup, "hold_ps": hold,
             "inside": inside["outcome"], "outside": outside["outcome"],
+            "labels": inside["labels"] + "; " + outside["labels"],
+            "neighbours_ps": [left["hold_ps"], right["hold_ps"]],
             "true_hold_ps": found.value_ps, "true_fail_ps": found.fail_ps,
-            "error_ps": error, "runs": found.runs, "hits": found.hits,
+            "resolution_ps": FINE_PS, "error_ps": error, "runs": found.runs, "hits": found.hits,
             "batch_runs": inside["simulated"] + outside["simulated"],
             "batch_seconds": inside["seconds"] + outside["seconds"]}
 
@@ -340,7 +418,8 @@ def verdict(record, bound=REPLAY_BOUND_PS):
     replays within the bound, passing inside and failing outside."""
     reasons = []
     for item in record["non_monotone"]:
-        reasons.append(f"hold rises by {item['rise_ps']:.3f} ps from ({item['lower'][0]:.3f}, "
+        how = "rises" if item["certain"] else "may rise, undecided at the resolution,"
+        reasons.append(f"hold {how} by {item['rise_ps']:.3f} ps from ({item['lower'][0]:.3f}, "
                        f"{item['lower'][1]:.3f}) to ({item['upper'][0]:.3f}, "
                        f"{item['upper'][1]:.3f}) ps")
     replays = record["replay"]
@@ -434,8 +513,9 @@ def replay_job(job, context):
 
 
 def record_of(job, traced, replays):
+    """The stored record of one contour: measured values only, judged again whenever read."""
     anchors = traced["anchors"]
-    record = {
+    return {
         "cell": job["cell"], "corner": job["corner"], "pin": job["pin"],
         "contour": job["contour"], "data_slew_ps": anchors["data_slew_ps"],
         "clock_slew_ps": anchors["clock_slew_ps"], "pushout_fraction": job["pushout"],
@@ -443,14 +523,8 @@ def record_of(job, traced, replays):
         "limit_ps": (1 + job["pushout"]) * anchors["t0_ps"],
         "s_ind_ps": anchors["s_ind_ps"], "h_ind_ps": anchors["h_ind_ps"],
         "point": anchors["point"], "points": traced["points"],
-        "non_monotone": offending(traced["points"]),
         "replay": sorted(replays, key=lambda r: r["setup_ps"]),
     }
-    record["replay_worst_error_ps"] = worst(record["replay"])["error_ps"]
-    record["runs_per_point_mean"] = summary(record)
-    record["reasons"] = verdict(record)
-    record["passed"] = not record["reasons"]
-    return record
 
 
 def jobs_for(base, entries, pairs, settings, contours=("rise", "fall")):
@@ -512,7 +586,8 @@ def measure(base, entries, pairs, settings, workers, runs, stage_class):
 # gate judged from stored results
 # ------------------------------------------------------------------
 RECORD_NUMBERS = ("data_slew_ps", "clock_slew_ps", "t0_ps", "limit_ps", "s_ind_ps", "h_ind_ps")
-REPLAY_NUMBERS = ("setup_ps", "hold_ps", "true_hold_ps", "error_ps")
+REPLAY_NUMBERS = ("setup_ps", "hold_ps", "true_hold_ps", "true_fail_ps", "resolution_ps",
+                  "error_ps")
 
 
 def _finite(value):
@@ -553,6 +628,12 @@ def check_record(record, where):
         if not isinstance(point, dict) or not all(_finite(point.get(key))
                                                   for key in ("setup_ps", "hold_ps")):
             fail(f"points[{number}] is not a pair of finite setup and hold")
+        if not _finite(point.get("fail_ps")) or not _finite(point.get("resolution_ps")):
+            fail(f"points[{number}] holds no finite fail end and resolution")
+        if not (point["fail_ps"] < point["hold_ps"]
+                <= point["fail_ps"] + point["resolution_ps"] + ULP_PS):
+            fail(f"points[{number}]: bracket {point['fail_ps']:.4f} to {point['hold_ps']:.4f} ps "
+                 f"is not a fail end under a pass end within {point['resolution_ps']:g} ps")
         searches = [point] + ([point["end_search"]] if "end_search" in point else [])
         for search in searches:
             if not isinstance(search, dict) or not all(_count(search.get(key))
@@ -571,6 +652,36 @@ def check_record(record, where):
         for key in ("inside", "outside"):
             if item.get(key) not in ("pass", "late", "not captured"):
                 fail(f"replay[{number}].{key} {item.get(key)!r} is not an outcome")
+        if not (item["true_fail_ps"] < item["true_hold_ps"]
+                <= item["true_fail_ps"] + item["resolution_ps"] + ULP_PS):
+            fail(f"replay[{number}]: true hold bracket {item['true_fail_ps']:.4f} to "
+                 f"{item['true_hold_ps']:.4f} ps is not a fail end under a pass end")
+
+    # the sweep's ends and limit as the trace sets them
+    first = points[0]["setup_ps"] - record["s_ind_ps"]
+    if abs(first - START_OFFSET_PS) > 1e-6:
+        fail(f"the first swept setup lies {first:.4f} ps over s_ind, not {START_OFFSET_PS} ps")
+    last = points[-1]["hold_ps"] - record["h_ind_ps"]
+    if last > END_WITHIN_PS + ULP_PS:
+        fail(f"the last swept hold lies {last:.4f} ps over h_ind, not within {END_WITHIN_PS} ps")
+    limit = (1 + record["pushout_fraction"]) * record["t0_ps"]
+    if not _finite(record.get("limit_ps")) or abs(record["limit_ps"] - limit) > 1e-9 * limit:
+        fail(f"limit {record.get('limit_ps')!r} ps is not (1 + f) t0 = {limit:.4f} ps")
+
+    # interpolated holds and errors as the cubic gives them
+    try:
+        check_unseen(points, [item["setup_ps"] for item in replays])
+    except MeasureError as error:
+        fail(str(error))
+    shape = curve(points)
+    for number, item in enumerate(replays):
+        hold = float(shape(item["setup_ps"]))
+        if abs(item["hold_ps"] - hold) > 1e-6:
+            fail(f"replay[{number}]: h* {item['hold_ps']:.4f} ps is not the cubic's "
+                 f"{hold:.4f} ps at s* {item['setup_ps']:.4f} ps")
+        if abs(item["error_ps"] - (hold - item["true_hold_ps"])) > 1e-6:
+            fail(f"replay[{number}]: error {item['error_ps']:+.4f} ps is not h* less the true "
+                 f"hold, {hold - item['true_hold_ps']:+.4f} ps")
     return record
 
 
@@ -585,20 +696,38 @@ def records(results):
 
 
 def judge(record, bound=REPLAY_BOUND_PS):
-    """Offending points and reasons recomputed from the stored points and replays, never read
-    from the stored verdict."""
-    judged = dict(record, non_monotone=offending(record["points"]))
+    """Offending points, reasons, worst replay and cost recomputed from the stored measured
+    values of a checked record."""
+    judged = dict(record, non_monotone=offending(measured_points(record)))
     judged["reasons"] = verdict(judged, bound)
+    judged["passed"] = not judged["reasons"]
+    judged["worst"] = worst(record["replay"]) if record["replay"] else None
+    judged["runs_per_point"] = summary(record)
     return judged
 
 
-def report_lines(results, bound=REPLAY_BOUND_PS):
-    """Each contour's points, replays, worst error and shape, and the verdict of both gates."""
+def coverage(found, pairs):
+    """Problems of a set of records against the configured slew pairs and both data edges."""
+    wanted = {(edge, float(d), float(c)) for d, c in pairs for edge in ("rise", "fall")}
+    keys = [(r["contour"], float(r["data_slew_ps"]), float(r["clock_slew_ps"])) for r in found]
+    problems = [f"no traced {edge} contour at data {d:g} ps, clock {c:g} ps"
+                for edge, d, c in sorted(wanted - set(keys))]
+    problems += [f"a {edge} contour at data {d:g} ps, clock {c:g} ps is not configured"
+                 for edge, d, c in sorted(set(keys) - wanted)]
+    problems += [f"the {edge} contour at data {d:g} ps, clock {c:g} ps is stored twice"
+                 for edge, d, c in sorted({k for k in keys if keys.count(k) > 1})]
+    return problems
+
+
+def report_lines(results, pairs=None, bound=REPLAY_BOUND_PS):
+    """Each contour's points, replays, worst error and shape, and the verdict of both gates,
+    judged against the configured slew pairs where given."""
     prefix = f"{results['cell']}.{results['corner']}"
+    found = records(results)
     out = []
     passed = True
     every = []
-    for record in records(results):
+    for record in found:
         judged = judge(record, bound)
         key = (f"{prefix}.contour.{record['contour']}.d{record['data_slew_ps']:g}"
                f".c{record['clock_slew_ps']:g}")
@@ -610,18 +739,22 @@ def report_lines(results, bound=REPLAY_BOUND_PS):
                        f"h* + {REPLAY_OFFSET_PS:g} ps {item['inside']}, h* - "
                        f"{REPLAY_OFFSET_PS:g} ps {item['outside']}, true hold "
                        f"{item['true_hold_ps']:.3f} ps, error {item['error_ps']:+.3f} ps")
-        if record["replay"]:
-            top = worst(record["replay"])
+        top = judged["worst"]
+        if top is not None:
             every.append((record, top))
             out.append(f"{key}.replay_worst_error_ps = {top['error_ps']:+.3f} at s* "
                        f"{top['setup_ps']:.3f} ps")
         out.append(f"{key}.non_monotone_points = {len(judged['non_monotone'])}")
-        out.append(f"{key}.runs_per_contour_point_mean = {summary(record):.2f}")
+        out.append(f"{key}.runs_per_contour_point_mean = {judged['runs_per_point']:.2f}")
         out.append(f"{key}.chosen_point_ps = {record['point']['setup_ps']:.3f}, "
                    f"{record['point']['hold_ps']:.3f}")
         out += [f"{key}.problem = {text}" for text in judged["reasons"]]
-        out.append(f"{key} = " + ("pass" if not judged["reasons"] else "FAIL"))
-        passed &= not judged["reasons"]
+        out.append(f"{key} = " + ("pass" if judged["passed"] else "FAIL"))
+        passed &= judged["passed"]
+    if pairs is not None:
+        problems = coverage(found, pairs)
+        out += [f"{prefix}.contour.problem = {text}" for text in problems]
+        passed &= not problems
     if every:
         record, top = max(every, key=lambda pair: abs(pair[1]["error_ps"]))
         out.append(f"{prefix}.contour.replay_worst_error_ps = {top['error_ps']:+.3f} "
@@ -634,7 +767,7 @@ def report_lines(results, bound=REPLAY_BOUND_PS):
 
 
 def missed(results):
-    """Contours that fail their arc, each with its reasons, from the stored records."""
+    """Judged contours that fail their arc, from the stored records."""
     judged = [judge(check_record(record, f"contours[{number}]"))
               for number, record in enumerate(results.get("contours") or [])]
     return [record for record in judged if record["reasons"]]

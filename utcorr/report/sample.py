@@ -172,7 +172,8 @@ def lines(config, build, pictures=None):
         traced = result["corner"] in run["contour"]["corners"]
         try:
             grid_lines, _ = constraint_grid.report_lines(result)
-            contour_lines = (contour.report_lines(result)[0] if traced else
+            contour_lines = (contour.report_lines(result, run["contour"]["slew_pairs_ps"])[0]
+                             if traced else
                              [f"{prefix}.contour = not traced at {result['corner']} in this "
                               f"configuration, left to the full run"])
         except MeasureError as error:

@@ -457,7 +457,10 @@ def write_library(results, variant, corner, header, catalogue, out_path, comment
                         f"{positions['hold']} of the {record['contour']} contour, which fails "
                         f"at data {_plain(record['data_slew_ps'])} ps, clock "
                         f"{_plain(record['clock_slew_ps'])} ps: "
-                        + "; ".join(record["reasons"]))
+                        + "; ".join(record["reasons"])
+                        + ("" if record["worst"] is None else
+                           f"; worst replay error {record['worst']['error_ps']:+.3f} ps at s* "
+                           f"{record['worst']['setup_ps']:.3f} ps"))
 
     pushout = _shared(results, "pushout_fraction")
     glitch = _shared(results, "glitch_bound_v")

@@ -3,7 +3,8 @@
 utcorr measures the interdependent setup and hold of ASAP7 sequential cells in ngspice and writes
 them into Liberty. For each data edge and slew pair it finds the nominal clock-to-output delay t0,
 the independent setup s_ind and hold h_ind, and the diagonal point of the setup and hold contour,
-at which both margins over the independent values are equal. The contour library holds the
+at which both margins over the independent values are equal. It also traces the whole contour
+of chosen slew pairs and replays unseen points of it in ngspice. The contour library holds the
 diagonal point and the independent library holds s_ind and h_ind, with the same delay,
 transition, capacitance and leakage data. A run passes when the output crosses 50% toward the
 captured value within (1 + f) t0 of the clock edge and stays there; the pushout fraction f is 10%
@@ -16,7 +17,7 @@ the Python packages at the versions in constraints.txt and run.
 
 | command     | does                                                                      |
 |-------------|---------------------------------------------------------------------------|
-| `make run`  | measures DFFHQNx2_ASAP7_75t_R at tt (configs/default.toml) and writes build/lib |
+| `make run`  | measures DFFHQNx2_ASAP7_75t_R at tt (configs/default.toml), traces and replays its contours at all nine slew pairs, and writes build/lib |
 | `make test` | runs the test suite                                                       |
 
 `make run CONFIG=configs/ci.toml` runs the CI sample. With the environment in place,
@@ -27,9 +28,10 @@ the Python packages at the versions in constraints.txt and run.
 | `run`        | measures every cell and corner of the configuration and writes the libraries  |
 | `write`      | rewrites the libraries from stored results without simulating                 |
 | `crosscheck` | finds the independent setup of one slew pair again in a plain ngspice batch deck |
-| `gate`       | judges the written constraints at the off-grid slew pairs, exit 1 on a miss   |
+| `gate`       | judges the own gates from stored runs, exit 1 on a miss: the written constraints at the off-grid slew pairs (`--only grid`), the traced contours' shape and replay (`--only contour`); `--out FILE` keeps the lines |
+| `contour`    | traces and replays one contour (`--cell --pin --edge --corner --data-slew --clock-slew`) with a progress bar, prints it and writes its file and plot to build/contours |
 | `solver`     | reruns both ends of every final bracket with sparse and KLU, reports/solver.txt |
-| `report`     | writes the short sample report                                                |
+| `report`     | writes the short sample report, the contour plots and the histograms against the kit's tables |
 
 Every ngspice result is kept in build/cache.sqlite, keyed by the content of the deck and its
 included files, the loaded libngspice and the version of the measures. A second `make run` reads
