@@ -9,11 +9,12 @@ from pathlib import Path
 import pytest
 
 from utcorr.measure.constraint import MeasureError
-from utcorr.measure.contour import (BEND_PS, END_WITHIN_PS, LEAST_STEPS, START_OFFSET_PS,
-                                    UNSEEN_POINTS, Pair, bends, check_unseen, curve,
-                                    sweep_setups, judge, offending, predicted,
-                                    read_record, report_lines, trace, unseen_setups, verdict,
-                                    worst, write_record)
+from utcorr.measure.contour import (BEND_PS, END_TARGET_PS, END_WITHIN_PS, FINE_PS,
+                                    LEAST_INTERVAL_PS, LEAST_STEPS, START_OFFSET_PS,
+                                    UNSEEN_POINTS, Pair, bends, check_record, check_unseen,
+                                    curve, judge, measured_points, offending, predicted,
+                                    read_record, report_lines, sweep_setups, trace,
+                                    unseen_setups, verdict, worst, write_record)
 from utcorr.measure.outcome import LATE, NOT_CAPTURED, PASS, Run
 from utcorr.measure.search import RESOLUTION_PS
 
@@ -27,8 +28,9 @@ def stored(edge):
     return json.loads((RISE_FILE if edge == "rise" else FALL_FILE).read_text())
 
 
-def contour_of(*pairs):
-    return [{"setup_ps": setup, "hold_ps": hold} for setup, hold in pairs]
+def contour_of(*pairs, width=RESOLUTION_PS):
+    return [{"setup_ps": setup, "hold_ps": hold, "fail_ps": hold - width, "resolution_ps": width}
+            for setup, hold in pairs]
 
 
 def replay(setup, error, inside=PASS, outside=LATE):
@@ -43,7 +45,7 @@ def clean_record():
 
 
 # ------------------------------------------------------------------
-# Monotonicity
+# Monotonicity on bracket ends
 # ------------------------------------------------------------------
 def test_hold_rising_with_setup_is_named():
     points = contour_of((11.0, 24.0), (12.0, 22.0), (13.0, 22.6), (14.0, 20.0))
@@ -53,32 +55,59 @@ def test_hold_rising_with_setup_is_named():
     assert found[0]["lower"] == [12.0, 22.0]
     assert found[0]["upper"] == [13.0, 22.6]
     assert found[0]["rise_ps"] == pytest.approx(0.6, abs=1e-12)
+    assert found[0]["certain"] is True
     assert verdict(dict(clean_record(), non_monotone=found)) == [
         "hold rises by 0.600 ps from (12.000, 22.000) to (13.000, 22.600) ps"]
 
 
-def test_rise_of_exactly_the_slack_passes():
-    # Holds about zero are used because 0.05 - 0.0 is exactly the slack, whereas 20.05 - 20.0
-    # is 0.05000000000000071 in binary and would be reported.
-    points = contour_of((30.0, 3.0), (35.0, 0.0), (40.0, 0.05))
-
-    assert offending(points) == []
-
-
-def test_rise_just_past_the_slack_is_reported():
-    points = contour_of((30.0, 3.0), (35.0, 0.0), (40.0, 0.0501))
+# Pass end and fail end of the point at 10 ps, then of the point at 11 ps. Holds about zero keep
+# a difference of exactly 0.05 ps from reading a few ulp over it.
+@pytest.mark.parametrize("lower, upper, expected", [
+    ((0.0, -0.05),  (0.0, -0.05),       "cleared"),
+    ((0.0, -0.05),  (0.0001, -0.0499),  "undecided"),
+    ((0.0, -0.05),  (0.1, 0.05),        "undecided"),
+    ((0.0, -0.05),  (0.1001, 0.0501),   "certain"),
+    ((0.0, -0.05),  (-0.02, -0.07),     "cleared"),
+    ((0.0, -0.01),  (0.04, -0.01),      "cleared"),
+    ((0.0, -0.01),  (0.0401, -0.0099),  "undecided"),
+    ((0.0, -0.05),  (0.0, -0.01),       "cleared"),
+    ((0.0, -0.05),  (0.0001, -0.0099),  "undecided"),
+], ids=["cleared on the limit", "undecided just past it", "undecided on the certain limit",
+        "certain just past it", "falling", "fine under coarse cleared",
+        "fine under coarse undecided", "coarse under fine cleared",
+        "coarse under fine undecided"])
+@pytest.mark.parametrize("reverse", [False, True], ids=["in order", "reversed"])
+def test_pair_is_judged_on_both_bracket_ends(lower, upper, expected, reverse):
+    points = [{"setup_ps": setup, "hold_ps": hold, "fail_ps": fail}
+              for setup, (hold, fail) in ((10.0, lower), (11.0, upper))]
+    if reverse:
+        points.reverse()
     found = offending(points)
 
-    assert [(item["lower"], item["upper"]) for item in found] == [([35.0, 0.0], [40.0, 0.0501])]
-    assert found[0]["rise_ps"] == pytest.approx(0.0501, abs=1e-12)
+    if expected == "cleared":
+        assert found == []
+    else:
+        assert [(item["lower"], item["upper"]) for item in found] == [
+            ([10.0, lower[0]], [11.0, upper[0]])]
+        assert found[0]["certain"] is (expected == "certain")
+
+
+def test_undecided_pair_is_named_as_such():
+    points = [{"setup_ps": 10.0, "hold_ps": 0.0, "fail_ps": -0.05},
+              {"setup_ps": 11.0, "hold_ps": 0.1, "fail_ps": 0.05}]
+
+    assert verdict(dict(clean_record(), non_monotone=offending(points))) == [
+        "hold may rise, undecided at the resolution, by 0.100 ps from (10.000, 0.000) to "
+        "(11.000, 0.100) ps"]
 
 
 def test_rise_between_points_that_are_not_neighbours_is_caught():
-    # each step rises 0.04 ps, inside the slack, but the two steps together rise 0.08 ps
-    points = contour_of((11.0, 22.0), (12.0, 22.04), (13.0, 22.08), (14.0, 20.0))
+    # each step rises 0.04 ps, inside the slack on fine brackets, but the two together 0.08 ps
+    points = contour_of((11.0, 22.0), (12.0, 22.04), (13.0, 22.08), (14.0, 20.0), width=FINE_PS)
     found = offending(points)
 
     assert [(item["lower"], item["upper"]) for item in found] == [([11.0, 22.0], [13.0, 22.08])]
+    assert found[0]["certain"] is True
 
 
 # ------------------------------------------------------------------
@@ -148,6 +177,13 @@ def test_worst_of_no_replay_raises():
 SWEPT = contour_of((11.0, 24.0), (12.0, 21.0), (13.0, 20.0), (14.0, 19.9), (15.0, 19.0))
 
 
+def quarters(points, setups):
+    """Quarter of the swept setup span that holds each setup, the last one closed."""
+    first, last = points[0]["setup_ps"], points[-1]["setup_ps"]
+    width = (last - first) / UNSEEN_POINTS
+    return sorted(min(int((setup - first) // width), UNSEEN_POINTS - 1) for setup in setups)
+
+
 @pytest.mark.parametrize("setup", [12.0, 12.04, 13.96])
 def test_unseen_setup_on_a_swept_one_is_refused(setup):
     with pytest.raises(MeasureError, match="coincides with the swept setup"):
@@ -161,21 +197,26 @@ def test_unseen_setup_outside_the_sweep_is_refused(setup):
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_unseen_setups_spread_one_in_each_quarter(edge):
+def test_unseen_setups_lie_one_in_each_quarter_of_the_span(edge):
     record = stored(edge)["contour"]
-    swept = [p["setup_ps"] for p in record["points"]]
-    intervals = len(swept) - 1
-    setups = unseen_setups(record["points"])
+    points = record["points"]
+    swept = [p["setup_ps"] for p in points]
+    setups = unseen_setups(points)
 
-    assert len(setups) == UNSEEN_POINTS
-    for quarter, setup in enumerate(setups):
+    assert quarters(points, setups) == list(range(UNSEEN_POINTS))
+    for setup in setups:
         index = bisect.bisect(swept, setup) - 1
-        assert swept[index] < setup < swept[index + 1]
-        assert min(abs(setup - s) for s in swept) >= RESOLUTION_PS
-        assert quarter * intervals // 4 <= index < (quarter + 1) * intervals // 4
+        assert setup == pytest.approx((swept[index] + swept[index + 1]) / 2, abs=1e-12)
 
     # the committed replays were run at exactly these setups
-    assert setups == [item["setup_ps"] for item in record["replay"]]
+    assert sorted(setups) == [item["setup_ps"] for item in record["replay"]]
+
+
+def test_unseen_setup_lies_in_a_last_quarter_without_an_interval_middle():
+    # span 0 to 20 ps, the last interval 9 to 20 ps has its middle at 14.5 ps, in the third
+    points = contour_of(*[(float(s), 30.0 - 2 * s) for s in range(10)], (20.0, 11.0))
+
+    assert quarters(points, unseen_setups(points)) == list(range(UNSEEN_POINTS))
 
 
 def test_unseen_setups_need_four_intervals():
@@ -256,19 +297,37 @@ def test_predicted_bracket_outside_the_sweep_is_refused(setup):
 
 
 # ------------------------------------------------------------------
-# Geometric setups
+# Sweep setups
 # ------------------------------------------------------------------
-def test_sweep_setups_span_the_sweep_at_a_constant_ratio():
-    record = stored("rise")["contour"]
-    s_ind, s_end = record["s_ind_ps"], record["points"][-1]["setup_ps"]
-    setups = sweep_setups(s_ind, s_end)
-    ratios = [(b - s_ind) / (a - s_ind) for a, b in zip(setups, setups[1:])]
+def steps_of(setups):
+    return [b - a for a, b in zip(setups, setups[1:])]
+
+
+def test_long_sweep_is_geometric():
+    # 0.5 to 128 ps over s_ind is a ratio of 2 a step, whose first step of 0.5 ps needs no offset
+    setups = sweep_setups(10.0, 138.0)
+
+    assert setups == pytest.approx([10.0 + 0.5 * 2 ** k for k in range(LEAST_STEPS + 1)],
+                                   abs=1e-9)
+
+
+def test_middle_sweep_starts_with_the_least_interval():
+    # with no offset the first step would be 0.5 (12^(1/8) - 1) = 0.182 ps
+    setups = sweep_setups(10.0, 16.0)
+    steps = steps_of(setups)
 
     assert len(setups) == LEAST_STEPS + 1
-    assert setups[0] == pytest.approx(s_ind + START_OFFSET_PS, abs=1e-12)
-    assert setups[-1] == pytest.approx(s_end, abs=1e-12)
-    assert ratios == pytest.approx([ratios[0]] * LEAST_STEPS, rel=1e-12)
-    assert ratios[0] ** LEAST_STEPS == pytest.approx((s_end - s_ind) / START_OFFSET_PS, rel=1e-12)
+    assert setups[0] == pytest.approx(10.0 + START_OFFSET_PS, abs=1e-12)
+    assert setups[-1] == pytest.approx(16.0, abs=1e-9)
+    assert steps[0] == pytest.approx(LEAST_INTERVAL_PS, abs=1e-6)
+    assert all(b > a for a, b in zip(steps, steps[1:]))
+
+
+def test_sweep_of_two_picoseconds_is_evenly_spaced():
+    # a geometric first step is always under the mean step of 0.25 ps here
+    setups = sweep_setups(10.0, 12.5)
+
+    assert setups == pytest.approx([10.5 + 0.25 * k for k in range(LEAST_STEPS + 1)], abs=1e-12)
 
 
 @pytest.mark.parametrize("above", [START_OFFSET_PS, 0.0, -1.0])
@@ -288,6 +347,8 @@ LEAN          = 0.3              # ps
 BUMP_PS       = 1.0
 BUMP_AT       = S_IND + 4.5
 BUMP_WIDTH_PS = 1.5
+TRUE_RISE_PS  = 0.04
+SHORTEST_PS   = START_OFFSET_PS + LEAST_STEPS * LEAST_INTERVAL_PS
 
 # the synthetic flop takes no reference time
 PAIR = Pair(RISE["data_slew_ps"], RISE["clock_slew_ps"], 0.0, RISE["limit_ps"],
@@ -300,6 +361,11 @@ def smooth(setup):
 
 def bumped(setup):
     return smooth(setup) + BUMP_PS * math.exp(-((setup - BUMP_AT) / BUMP_WIDTH_PS) ** 2)
+
+
+def narrow(spread):
+    """Edge of a flop whose margins are under a picosecond."""
+    return lambda setup: H_IND + spread / (setup - S_IND + 0.05)
 
 
 class Flop:
@@ -322,15 +388,21 @@ class Flop:
 
 
 def anchors_on(edge):
-    # diagonal point: s - s_ind = h - h_ind = x, where x (x + 0.3) = 4
-    offset = (-LEAN + math.sqrt(LEAN ** 2 + 4 * SPREAD)) / 2
-    setup = S_IND + offset
+    # diagonal point s - s_ind = h - h_ind, by bisection
+    low, high = 0.0, 100.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if edge(S_IND + middle) - H_IND > middle else (low, middle)
     return {"s_ind_ps": S_IND, "h_ind_ps": H_IND,
-            "point": {"setup_ps": setup, "hold_ps": edge(setup)}}
+            "point": {"setup_ps": S_IND + high, "hold_ps": edge(S_IND + high)}}
+
+
+def traced(edge, label="synthetic"):
+    return trace(Flop(edge), PAIR, anchors_on(edge), label)
 
 
 def test_trace_follows_a_smooth_contour():
-    points = trace(Flop(smooth), PAIR, anchors_on(smooth), "synthetic")
+    points = traced(smooth)
     setups = [p["setup_ps"] for p in points]
 
     assert len(points) >= LEAST_STEPS + 1
@@ -349,7 +421,7 @@ def test_trace_follows_a_smooth_contour():
 
 
 def test_trace_over_a_bump_names_it():
-    points = trace(Flop(bumped), PAIR, anchors_on(bumped), "synthetic bump")
+    points = traced(bumped, "synthetic bump")
     found = offending(points)
 
     assert len(points) >= LEAST_STEPS + 1
@@ -362,17 +434,57 @@ def test_trace_over_a_bump_names_it():
         assert hold - smooth(setup) > BUMP_PS / 2
 
 
+def test_trace_searches_an_undecided_pair_again():
+    # the true edge rises 0.04 ps between two swept setups of the flat part, inside the slack
+    setups = [p["setup_ps"] for p in traced(smooth)]
+    lower, upper = setups[-3], setups[-2]
+    step = smooth(lower) - smooth(upper) + TRUE_RISE_PS
+
+    def stepped(setup):
+        return smooth(setup) + (step if abs(setup - upper) < 0.1 else 0.0)
+
+    points = traced(stepped, "synthetic step")
+
+    assert stepped(upper) - stepped(lower) == pytest.approx(TRUE_RISE_PS, abs=1e-12)
+    assert [p["setup_ps"] for p in points] == setups
+    assert [p["setup_ps"] for p in points if p["resolution_ps"] == FINE_PS] == [lower, upper]
+    for point in points:
+        assert point["fail_ps"] < stepped(point["setup_ps"]) <= point["hold_ps"]
+        assert point["hold_ps"] - point["fail_ps"] <= point["resolution_ps"] + 1e-12
+    assert offending(points) == []
+
+
+@pytest.mark.parametrize("spread, searched", [(0.3, True), (0.2, False)])
+def test_trace_of_margins_under_a_picosecond_runs_two_picoseconds(spread, searched):
+    # the first hold lies 0.3 / 0.55 = 0.545 ps over h_ind, or 0.2 / 0.55 = 0.364 ps, which is
+    # within 0.45 ps and needs no setup search
+    edge = narrow(spread)
+    points = traced(edge)
+    setups = [p["setup_ps"] - S_IND for p in points]
+
+    assert (edge(S_IND + START_OFFSET_PS) - H_IND > END_TARGET_PS) is searched
+    assert setups == pytest.approx([START_OFFSET_PS + LEAST_INTERVAL_PS * k
+                                    for k in range(LEAST_STEPS + 1)], abs=1e-9)
+    assert setups[-1] == pytest.approx(SHORTEST_PS, abs=1e-9)
+    assert ("end_search" in points[-1]) is searched
+    if searched:
+        assert points[-1]["end_search"]["setup_ps"] - S_IND < SHORTEST_PS
+
+
 # ------------------------------------------------------------------
 # Contour files
 # ------------------------------------------------------------------
-@pytest.mark.parametrize("edge, count", [("rise", 9), ("fall", 13)])
+@pytest.mark.parametrize("edge, count", [("rise", 10), ("fall", 13)])
 def test_committed_contour_files_read_back(edge, count):
     data = read_record(RISE_FILE if edge == "rise" else FALL_FILE)
+    record = data["contour"]
 
     assert data["format"] == 1
     assert data["run_id"].startswith("contour-")
-    assert data["contour"]["contour"] == edge
-    assert len(data["contour"]["points"]) == count
+    assert record["contour"] == edge
+    assert len(record["points"]) == count
+    assert not {"non_monotone", "reasons", "passed", "runs_per_point_mean",
+                "replay_worst_error_ps"} & set(record)
 
 
 def test_written_record_reads_back_unchanged(tmp_path):
@@ -432,9 +544,70 @@ def test_contour_file_that_is_not_json_is_refused(tmp_path):
 
 
 # ------------------------------------------------------------------
+# Stored records that disagree with the trace
+# ------------------------------------------------------------------
+def shifted_true_hold(record):
+    for key in ("true_hold_ps", "true_fail_ps"):
+        record["replay"][1][key] -= 5.6
+
+
+def copied_replay(record):
+    record["replay"] = [dict(record["replay"][0]) for _ in range(UNSEEN_POINTS)]
+
+
+def inverted_true_bracket(record):
+    item = record["replay"][2]
+    item["true_fail_ps"] = item["true_hold_ps"] + FINE_PS / 2
+
+
+def first_nine(record):
+    del record["points"][9:]
+
+
+def unseen_near_swept(record):
+    record["replay"][0]["setup_ps"] = record["points"][1]["setup_ps"] + 0.04
+
+
+def unseen_past_the_span(record):
+    record["replay"][3]["setup_ps"] = record["points"][-1]["setup_ps"] + 1.0
+
+
+@pytest.mark.parametrize("edge, garble, message", [
+    ("rise", shifted_true_hold, r"replay\[1\]: error .* is not h\* less the true hold"),
+    ("rise", lambda r: r["replay"][1].update(hold_ps=r["replay"][1]["hold_ps"] + 0.5),
+     r"replay\[1\]: h\* .* is not the cubic's"),
+    ("rise", copied_replay, "is given twice"),
+    ("fall", first_nine, "the last swept hold lies .* not within 0.5 ps"),
+    ("rise", lambda r: r["points"][3].update(fail_ps=r["points"][3]["hold_ps"] + 0.01),
+     r"points\[3\]: bracket .* is not a fail end under a pass end"),
+    ("rise", lambda r: r["points"][3].update(fail_ps=r["points"][3]["hold_ps"] - 0.08),
+     r"points\[3\]: bracket .* within 0.05 ps"),
+    ("rise", inverted_true_bracket, r"replay\[2\]: true hold bracket"),
+    ("rise", lambda r: r.update(limit_ps=500.0), r"limit 500.0 ps is not \(1 \+ f\) t0"),
+    ("rise", lambda r: r.update(s_ind_ps=r["s_ind_ps"] - 0.1),
+     "the first swept setup lies 0.6000 ps over s_ind"),
+    ("rise", lambda r: r.update(h_ind_ps=r["h_ind_ps"] - 0.5),
+     "the last swept hold lies .* over h_ind, not within 0.5 ps"),
+    ("rise", unseen_near_swept, "coincides with the swept setup"),
+    ("rise", unseen_past_the_span, "lies outside the swept span"),
+], ids=["true hold changed with the error left", "h* changed", "four copies of one replay",
+        "points cut to the first nine", "inverted bracket", "bracket over its resolution",
+        "inverted true hold bracket", "limit 500 ps", "first setup", "last hold",
+        "unseen setup on a swept one", "unseen setup past the span"])
+def test_record_that_disagrees_with_the_trace_is_refused(edge, garble, message):
+    record = stored(edge)["contour"]
+    check_record(record, "case")
+    garble(record)
+
+    with pytest.raises(MeasureError, match=message):
+        check_record(record, "case")
+
+
+# ------------------------------------------------------------------
 # Gate from stored records
 # ------------------------------------------------------------------
 PREFIX = "DFFHQNx2_ASAP7_75t_R.tt"
+PAIRS  = [[40, 40]]
 
 
 def results_of(*records):
@@ -442,42 +615,99 @@ def results_of(*records):
             "contours": list(records)}
 
 
+def restamped(record):
+    """The record with h* read again from the cubic and each error recomputed."""
+    shape = curve(record["points"])
+    for item in record["replay"]:
+        item["hold_ps"] = float(shape(item["setup_ps"]))
+        item["error_ps"] = item["hold_ps"] - item["true_hold_ps"]
+    return record
+
+
 def test_gate_recomputes_the_verdict_from_the_points():
     record = stored("rise")["contour"]
-    points = record["points"]
-    points[5]["hold_ps"] = points[4]["hold_ps"] + 0.2
+    lower, upper = record["points"][6], record["points"][7]
+    shift = lower["hold_ps"] + 0.2 - upper["hold_ps"]
+    for key in ("hold_ps", "fail_ps"):
+        upper[key] += shift
+    restamped(record)
+    reason = (f"hold rises by 0.200 ps from ({lower['setup_ps']:.3f}, {lower['hold_ps']:.3f}) "
+              f"to ({upper['setup_ps']:.3f}, {upper['hold_ps']:.3f}) ps")
     key = f"{PREFIX}.contour.rise.d40.c40"
 
-    assert record["passed"] is True and record["reasons"] == []
-    assert judge(record)["reasons"] == [
-        "hold rises by 0.200 ps from (13.268, 20.603) to (14.181, 20.803) ps"]
+    assert judge(check_record(record, "case"))["reasons"] == [reason]
 
     lines, passed = report_lines(results_of(record))
     assert not passed
     assert f"{key}.non_monotone_points = 1" in lines
-    assert (f"{key}.problem = hold rises by 0.200 ps from (13.268, 20.603) to "
-            f"(14.181, 20.803) ps") in lines
+    assert f"{key}.problem = {reason}" in lines
     assert lines[-3] == f"{key} = FAIL"
     assert lines[-1] == f"{PREFIX}.contour = FAIL (monotone, replay within 2 ps)"
 
 
+def test_true_hold_over_a_swept_point_is_not_monotone():
+    record = stored("rise")["contour"]
+    item = record["replay"][1]
+    lower = [p for p in record["points"] if p["setup_ps"] < item["setup_ps"]][-1]
+    item["true_hold_ps"] = lower["hold_ps"] + 0.07
+    item["true_fail_ps"] = item["true_hold_ps"] - FINE_PS
+    item["error_ps"] = item["hold_ps"] - item["true_hold_ps"]
+    judged = judge(check_record(record, "case"))
+
+    assert len(measured_points(record)) == len(record["points"]) + UNSEEN_POINTS
+    assert [(entry["lower"], entry["upper"], entry["certain"])
+            for entry in judged["non_monotone"]] == [
+        ([lower["setup_ps"], lower["hold_ps"]], [item["setup_ps"], item["true_hold_ps"]], True)]
+    assert not judged["passed"]
+    assert not report_lines(results_of(record, stored("fall")["contour"]), PAIRS)[1]
+
+
 def test_gate_passes_the_committed_contours():
     lines, passed = report_lines(results_of(stored("rise")["contour"],
-                                            stored("fall")["contour"]))
+                                            stored("fall")["contour"]), PAIRS)
 
-    # runs and cache hits of every hold search and of the last setup's search: rise 46 + 9 over
-    # 9 points, fall 90 + 6 over 13 points
+    # runs and cache hits of every hold search and of the last setup's search: rise 51 + 9 over
+    # 10 points, fall 90 + 6 over 13 points
     assert passed
-    for edge, top, cost in (("rise", "-0.046 at s* 13.724", "6.11"),
-                            ("fall", "+0.161 at s* 47.930", "7.38")):
+    for edge, top, cost in (("rise", "+0.038 at s* 12.257", "6.00"),
+                            ("fall", "+0.060 at s* 25.361", "7.38")):
         key = f"{PREFIX}.contour.{edge}.d40.c40"
         assert f"{key}.replay_worst_error_ps = {top} ps" in lines
         assert f"{key}.non_monotone_points = 0" in lines
         assert f"{key}.runs_per_contour_point_mean = {cost}" in lines
         assert f"{key} = pass" in lines
-    assert lines[-2] == (f"{PREFIX}.contour.replay_worst_error_ps = +0.161 (fall d40 c40 at s* "
-                         f"47.930 ps) against 2 ps")
+    assert lines[-2] == (f"{PREFIX}.contour.replay_worst_error_ps = +0.060 (fall d40 c40 at s* "
+                         f"25.361 ps) against 2 ps")
     assert lines[-1] == f"{PREFIX}.contour = pass (monotone, replay within 2 ps)"
+
+
+def one_edge(rise, fall):
+    return [rise]
+
+
+def relabelled(rise, fall):
+    fall["data_slew_ps"] = 80.0
+    return [rise, fall]
+
+
+def repeated(rise, fall):
+    return [rise, fall, rise]
+
+
+@pytest.mark.parametrize("cover, problems", [
+    (one_edge, ["no traced fall contour at data 40 ps, clock 40 ps"]),
+    (relabelled, ["no traced fall contour at data 40 ps, clock 40 ps",
+                  "a fall contour at data 80 ps, clock 40 ps is not configured"]),
+    (repeated, ["the rise contour at data 40 ps, clock 40 ps is stored twice"]),
+], ids=["one edge", "relabelled", "repeated"])
+def test_records_that_miss_the_configured_pairs_fail(cover, problems):
+    found = cover(stored("rise")["contour"], stored("fall")["contour"])
+    lines, passed = report_lines(results_of(*found), PAIRS)
+
+    assert not passed
+    assert [line for line in lines if line.startswith(f"{PREFIX}.contour.problem")] == [
+        f"{PREFIX}.contour.problem = {text}" for text in problems]
+    assert lines[-1] == f"{PREFIX}.contour = FAIL (monotone, replay within 2 ps)"
 
 
 @pytest.mark.parametrize("contours", [None, []])
@@ -511,22 +741,23 @@ def test_gate_refuses_a_record_without_the_fields_it_reports(garble):
 # Hand reading of the rise contour
 # ------------------------------------------------------------------
 def test_hand_reading_of_an_unseen_rise_point():
-    # points[0] and points[1] and replay[0] of contour_dffhqnx2_tt_rise_d40_c40.json
-    left_setup,  left_hold  = 10.866306263491365, 25.09803783058388
-    right_setup, right_hold = 11.376610544509438, 23.72927301486591
-    unseen_setup, unseen_hold = 11.121458404000402, 24.36328549767142
+    # points[8] and points[9] and replay[3] of contour_dffhqnx2_tt_rise_d40_c40.json
+    left_setup,  left_hold  = 16.384865296037262, 17.51051109862741
+    right_setup, right_hold = 18.701174911093297, 16.14926581764626
+    unseen_setup, unseen_hold = 17.54302010356528, 16.74646548288422
 
     record = stored("rise")["contour"]
-    assert contour_of((left_setup, left_hold), (right_setup, right_hold)) == [
-        {key: p[key] for key in ("setup_ps", "hold_ps")} for p in record["points"][:2]]
-    assert (unseen_setup, unseen_hold) == (record["replay"][0]["setup_ps"],
-                                           record["replay"][0]["hold_ps"])
+    assert [(left_setup, left_hold), (right_setup, right_hold)] == [
+        (p["setup_ps"], p["hold_ps"]) for p in record["points"][8:10]]
+    assert (unseen_setup, unseen_hold) == (record["replay"][3]["setup_ps"],
+                                           record["replay"][3]["hold_ps"])
 
-    # s* is the middle of the interval, so the chord is the mean of the two holds (24.414 ps).
-    # h* lies 0.050 ps under it because the contour is convex.
+    # s* is the middle of the interval, so the chord is the mean of the two holds (16.830 ps).
+    # h* lies 0.083 ps under it because the contour is convex.
     chord = left_hold + ((unseen_setup - left_setup) / (right_setup - left_setup)
                          * (right_hold - left_hold))
     assert chord == pytest.approx((left_hold + right_hold) / 2, abs=1e-9)
+    assert chord - unseen_hold == pytest.approx(0.083, abs=5e-4)
 
     def plausible(hold):
         return right_hold <= hold <= left_hold and abs(hold - chord) <= 0.5

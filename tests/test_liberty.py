@@ -499,6 +499,7 @@ def _with_contours(results, broken=None):
         # 2.001 ps of error at one unseen point, just past the replay bound
         replay = records[broken]["replay"][1]
         replay["true_hold_ps"] = replay["hold_ps"] - 2.001
+        replay["true_fail_ps"] = replay["true_hold_ps"] - replay["resolution_ps"]
         replay["error_ps"] = 2.001
     results["contours"] = [records["rise"], records["fall"]]
     return results

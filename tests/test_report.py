@@ -261,8 +261,8 @@ def test_lines(build):
     assert values["kit_median_error_tt_plain_pct"] == "4.26"
 
     # traced contours of the two committed contour cases
-    for edge, points, worst in (("rise", 9, "-0.046 at s* 13.724 ps"),
-                                ("fall", 13, "+0.161 at s* 47.930 ps")):
+    for edge, points, worst in (("rise", 10, "+0.038 at s* 12.257 ps"),
+                                ("fall", 13, "+0.060 at s* 25.361 ps")):
         key = f"{CELL}.tt.contour.{edge}.d40.c40"
         assert values[f"{key}.points"].startswith(f"{points} (setup, hold) ps: (")
         assert values[f"{key}.replay_worst_error_ps"] == worst

@@ -183,7 +183,7 @@ def sweep_setups(s_ind, s_end, steps=LEAST_STEPS):
 def unseen_setups(points, count=UNSEEN_POINTS):
     """One unseen setup in each quarter of the swept span: the middle of the interval, among
     those whose middle falls in that quarter, whose holds differ most. A quarter that holds no
-    such middle takes the interval across its own middle, at a third of its width."""
+    such middle lies inside one long interval and takes its own centre."""
     ordered = sorted(points, key=lambda p: p["setup_ps"])
     if len(ordered) - 1 < count:
         raise MeasureError(f"a contour of {len(ordered)} points has fewer than {count} intervals "
@@ -199,15 +199,9 @@ def unseen_setups(points, count=UNSEEN_POINTS):
                   or (group == count - 1 and (left["setup_ps"] + right["setup_ps"]) / 2 == high)]
         if inside:
             left, right = max(inside, key=lambda pair: pair[0]["hold_ps"] - pair[1]["hold_ps"])
-            setup = (left["setup_ps"] + right["setup_ps"]) / 2
+            chosen.append((left["setup_ps"] + right["setup_ps"]) / 2)
         else:
-            centre = (low + high) / 2
-            left, right = next((l, r) for l, r in intervals
-                               if l["setup_ps"] <= centre <= r["setup_ps"])
-            setup = left["setup_ps"] + (right["setup_ps"] - left["setup_ps"]) / 3
-        if any(abs(setup - other) <= RESOLUTION_PS for other in chosen):
-            setup = left["setup_ps"] + 2 * (right["setup_ps"] - left["setup_ps"]) / 3
-        chosen.append(setup)
+            chosen.append((low + high) / 2)
     check_unseen(ordered, chosen)
     return chosen
 
