@@ -264,8 +264,10 @@ def trace(bench, pair, anchors, label, progress=None):
         end = last.value_ps
         found = add(end, (end_hold - NEAR_HALF_PS, end_hold))
     else:
+        # the first hold may already lie under h_ind, which was measured at s = G
         end = shortest
-        found = add(end, (h_ind - RESOLUTION_PS, min(end_hold, points[0]["hold_ps"])))
+        high = min(end_hold, points[0]["hold_ps"])
+        found = add(end, (min(h_ind, high) - NEAR_HALF_PS, high))
     if last is not None:
         points[-1]["end_search"] = {"hold_ps": end_hold, "setup_ps": last.value_ps,
                                     "fail_ps": last.fail_ps, "bracket_ps": list(bracket),
