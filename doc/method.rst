@@ -56,11 +56,12 @@ runs. This cost is counted in every stage's run and minute figures.
 The generous skew G starts at 100 ps plus the largest data ramp plus half the clock ramp and is
 doubled until doubling moves t0 by less than 0.05 ps, at most four times. Every run at s = h = G
 must pass, and a late or not captured run there is an error, so t0 never comes from an output
-that crossed 50% more than once. t0 and G are found once for each contour and clock slew. The independent values are found to 0.05 ps by a bracketed
-search that confirms its bracket first, widens it at most four times by doubling its width, and
-stops at 24 runs. The first data slew of a clock slew starts from the bracket -20 to 40 ps, and
-each later one from its neighbour's value plus and minus 3 ps. A point between grid points starts
-from the bilinear value of the written tables plus and minus 3 ps.
+that crossed 50% more than once. t0 and G are found once for each contour and clock slew. The
+independent values are found to 0.05 ps by a bracketed search that confirms its bracket first,
+widens it at most four times by doubling its width, and stops at 24 runs. The first data slew of
+a clock slew starts from the bracket -20 to 40 ps, and each later one from its neighbour's value
+plus and minus 3 ps. A point between grid points starts from the bilinear value of the written
+tables plus and minus 3 ps.
 
 Each step aims at the skew where the delay meets (1 + f) t0, using the delays of passing and
 late runs only. Near the boundary the latch resolves from close to its metastable point, and the
@@ -194,9 +195,66 @@ edges exactly once.
 Contours are traced at the slew pairs and corners of the configuration's [contour] table. CI
 traces both data edges at tt with 40 ps data and clock slews, and `utcorr gate --only contour`
 fails CI when a contour misses. The main job traces all nine slew pairs of the grid at tt. The
-table below gives the figures of the CI sample.
+table below gives each contour's swept points and worst replay error from run
+default-20261220T222013Z (reports/full-tt.txt). Every contour was monotone, and the worst error
+over all 72 unseen points was +0.473 ps against 2 ps. The runs a swept point, counting cache hits
+and the last setup's search, were 5.44 to 8.17. The ff and ss corners are left to their own
+landing.
 
-{contour_table}
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - slews, data / clock (ps)
+     - rise points
+     - rise worst error (ps)
+     - fall points
+     - fall worst error (ps)
+   * - 10 / 10
+     - 9
+     - +0.037
+     - 11
+     - +0.104
+   * - 10 / 40
+     - 9
+     - +0.030
+     - 12
+     - +0.065
+   * - 10 / 160
+     - 9
+     - +0.076
+     - 12
+     - +0.115
+   * - 40 / 10
+     - 10
+     - -0.022
+     - 12
+     - -0.111
+   * - 40 / 40
+     - 10
+     - +0.038
+     - 13
+     - +0.060
+   * - 40 / 160
+     - 9
+     - +0.034
+     - 14
+     - +0.173
+   * - 160 / 10
+     - 12
+     - -0.040
+     - 15
+     - -0.070
+   * - 160 / 40
+     - 11
+     - +0.473
+     - 15
+     - +0.357
+   * - 160 / 160
+     - 11
+     - +0.192
+     - 16
+     - +0.075
 
 7 Comparison with the shipped tables
 ====================================
@@ -207,7 +265,9 @@ histograms (reports/reference_tt_constraints.png and reports/reference_tt_delay_
 constraint errors are drawn in ps, own value minus the kit's, because the kit's constraints pass
 through zero and a percentage is undefined at some entries. The median in percent is signoff's
 own kit_median_error_tt_constraints_pct. Delay and slew errors are drawn against the kit's tables
-and, from signoff's arc items, against signoff's own ngspice runs. {reference_text}
+and, from signoff's arc items, against signoff's own ngspice runs. In run ci-20261220T221801Z the
+median constraint error was 14.99% and 1.488 ps over 100 entries, and the median delay and slew
+errors against the kit were 5.040 ps and 1.740 ps over 70 entries each.
 
 8 Direct solver
 ===============

@@ -90,22 +90,28 @@ def _check_grid(path, grid, run):
     if len(pairs) < LEAST_GATE:
         raise ConfigError(f"{path}: constraint_grid.gate_pairs_ps must hold at least "
                           f"{LEAST_GATE} pairs of data and clock slew")
-    seen = set()
-    for pair in pairs:
-        if (not isinstance(pair, list) or len(pair) != 2
-                or any(isinstance(s, bool) or not isinstance(s, (int, float)) for s in pair)):
-            raise ConfigError(f"{path}: constraint_grid.gate_pairs_ps entry {pair!r} is not a "
-                              f"pair of data and clock slew in ps")
-        data_slew, clock_slew = pair
-        where = f"{path}: constraint_grid.gate_pairs_ps pair ({data_slew}, {clock_slew})"
-        if tuple(pair) in seen:
-            raise ConfigError(f"{where} appears twice")
-        seen.add(tuple(pair))
+    for (data_slew, clock_slew), where in _pairs(path, "constraint_grid.gate_pairs_ps", pairs):
         if data_slew in run["data_slews_ps"] or clock_slew in run["clock_slews_ps"]:
             raise ConfigError(f"{where} lies on a slew of the grid")
         if not (min(run["data_slews_ps"]) < data_slew < max(run["data_slews_ps"])
                 and min(run["clock_slews_ps"]) < clock_slew < max(run["clock_slews_ps"])):
             raise ConfigError(f"{where} lies outside the grid")
+
+
+def _pairs(path, key, pairs):
+    """Each entry of a list of slew pairs with its place in messages; malformed or repeated
+    pairs raise ConfigError."""
+    seen = set()
+    for pair in pairs:
+        if (not isinstance(pair, list) or len(pair) != 2
+                or any(isinstance(s, bool) or not isinstance(s, (int, float)) for s in pair)):
+            raise ConfigError(f"{path}: {key} entry {pair!r} is not a pair of data and clock "
+                              f"slew in ps")
+        where = f"{path}: {key} pair ({pair[0]}, {pair[1]})"
+        if tuple(pair) in seen:
+            raise ConfigError(f"{where} appears twice")
+        seen.add(tuple(pair))
+        yield pair, where
 
 
 def _check_contour(path, contour, run):
@@ -117,16 +123,7 @@ def _check_contour(path, contour, run):
     if not pairs:
         raise ConfigError(f"{path}: contour.slew_pairs_ps must hold at least one pair of data "
                           f"and clock slew")
-    seen = set()
-    for pair in pairs:
-        if (not isinstance(pair, list) or len(pair) != 2
-                or any(isinstance(s, bool) or not isinstance(s, (int, float)) for s in pair)):
-            raise ConfigError(f"{path}: contour.slew_pairs_ps entry {pair!r} is not a pair of "
-                              f"data and clock slew in ps")
-        where = f"{path}: contour.slew_pairs_ps pair ({pair[0]}, {pair[1]})"
-        if tuple(pair) in seen:
-            raise ConfigError(f"{where} appears twice")
-        seen.add(tuple(pair))
+    for pair, where in _pairs(path, "contour.slew_pairs_ps", pairs):
         if pair[0] not in run["data_slews_ps"] or pair[1] not in run["clock_slews_ps"]:
             raise ConfigError(f"{where} is not a pair of run.data_slews_ps and "
                               f"run.clock_slews_ps")

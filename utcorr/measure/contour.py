@@ -356,7 +356,7 @@ def replay_run(bench, pair, anchors, setup, hold, run_dir, cache, name):
     if cache is not None:
         stored = cache.get(key)
         if stored is not None:
-            return dict(stored, simulated=False, seconds=0.0)
+            return dict(stored, simulated=False, cached=True, seconds=0.0)
     # the leading ramp reaches its upper threshold only where the ramps do not overlap
     whole = setup + hold >= data_width
     transition = pair.data_slew * corner.header.slew_derate_from_library if whole else None
@@ -396,6 +396,7 @@ def replay_point(bench, pair, anchors, points, setup, label, cache):
             "true_hold_ps": found.value_ps, "true_fail_ps": found.fail_ps,
             "resolution_ps": FINE_PS, "error_ps": error, "runs": found.runs, "hits": found.hits,
             "batch_runs": inside["simulated"] + outside["simulated"],
+            "batch_hits": inside.get("cached", False) + outside.get("cached", False),
             "batch_seconds": inside["seconds"] + outside["seconds"]}
 
 
@@ -503,7 +504,8 @@ def replay_job(job, context):
                             label_of(job), cache)
     except SearchError as error:
         raise MeasureError(str(error)) from None
-    return {"replay": item, "simulated": bench.runs + item["batch_runs"], "hits": bench.hits,
+    return {"replay": item, "simulated": bench.runs + item["batch_runs"],
+            "hits": bench.hits + item["batch_hits"],
             "sim_seconds": bench.seconds + item["batch_seconds"],
             "seconds": clock.perf_counter() - started}
 

@@ -17,7 +17,7 @@ the Python packages at the versions in constraints.txt and run.
 
 | command     | does                                                                      |
 |-------------|---------------------------------------------------------------------------|
-| `make run`  | measures DFFHQNx2_ASAP7_75t_R at tt (configs/default.toml), traces and replays its contours at all nine slew pairs, and writes build/lib |
+| `make run`  | measures DFFHQNx2_ASAP7_75t_R at tt (configs/default.toml) with its contours at all nine slew pairs, and writes build/lib |
 | `make test` | runs the test suite                                                       |
 
 `make run CONFIG=configs/ci.toml` runs the CI sample. With the environment in place,
@@ -25,13 +25,19 @@ the Python packages at the versions in constraints.txt and run.
 
 | command      | does                                                                          |
 |--------------|-------------------------------------------------------------------------------|
-| `run`        | measures every cell and corner of the configuration and writes the libraries  |
+| `run`        | measures every cell and corner of the configuration, traces and replays its contours, and writes the libraries |
 | `write`      | rewrites the libraries from stored results without simulating                 |
 | `crosscheck` | finds the independent setup of one slew pair again in a plain ngspice batch deck |
-| `gate`       | judges the own gates from stored runs, exit 1 on a miss: the written constraints at the off-grid slew pairs (`--only grid`), the traced contours' shape and replay (`--only contour`); `--out FILE` keeps the lines |
-| `contour`    | traces and replays one contour (`--cell --pin --edge --corner --data-slew --clock-slew`) with a progress bar, prints it and writes its file and plot to build/contours |
+| `gate`       | judges the own gates from the stored runs, exit 1 on a miss (below)          |
+| `contour`    | traces and replays one contour with a progress bar, prints it, and writes its file and plot to build/contours |
 | `solver`     | reruns both ends of every final bracket with sparse and KLU, reports/solver.txt |
 | `report`     | writes the short sample report, the contour plots and the histograms against the kit's tables |
+
+`gate --only grid` judges the written constraints at the off-grid slew pairs, `gate --only
+contour` the traced contours' shape and replay, and `--out FILE` keeps the lines. `contour` takes
+`--cell`, `--pin`, `--edge` (rise or fall, named by the captured value), `--corner`, `--data-slew`
+and `--clock-slew`, and reads t0, the independent values and the diagonal point from the build's
+results where they hold that slew pair.
 
 Every ngspice result is kept in build/cache.sqlite, keyed by the content of the deck and its
 included files, the loaded libngspice and the version of the measures. A second `make run` reads
@@ -80,38 +86,48 @@ The table below shows where each part lives.
 ## 4 Results
 
 reports/ci-sample.txt holds the figures of the CI sample, DFFHQNx2_ASAP7_75t_R at tt, and names
-the run that made them. The table below gives its main figures from run ci-20261220T192814Z, a
-clean clone on two cores (taskset -c 2,3, beside another CI run for its first 13 minutes).
+the run that made them, with the contour plots and the histograms against the kit's tables beside
+it. The table below gives its main figures from run ci-20261220T221801Z, a clean clone on two
+cores (taskset -c 2,3) that shared the machine with another CI run and the full run for most of
+its 65.2 minutes.
 
 | figure                                                      | value           |
 |-------------------------------------------------------------|-----------------|
-| kit_median_error_tt_constraints_pct (independent library)   | 14.99%          |
+| kit_median_error_tt_constraints_pct (independent library)   | 14.99%, 1.488 ps |
 | kit_median_error_tt_plain_pct (delays and transitions)      | 4.32%           |
 | s_ind, h_ind at 40/40 ps slews, rising data                 | 10.37, 15.70 ps |
 | s_ind, h_ind at 40/40 ps slews, falling data                | -0.60, -4.71 ps |
+| traced contour at 40/40 ps, rising and falling data         | 10 and 13 points, monotone |
+| worst replay error over the 8 unseen points                 | +0.060 ps against 2 ps |
+| runs a swept contour point, rising and falling data         | 6.00, 7.38      |
 | constraint grid after one refinement                        | 5 by 5 slews    |
 | worst written constraint at the off-grid pairs              | +0.60 ps against 2 ps |
 | leakage of the eight states, mean                           | 181.8 to 228.6 pW, 203.9 pW |
 | runs per search on the written grid, mean and most          | 7.23, 13        |
-| ngspice runs and cache hits                                 | 1936, 104       |
-| ngspice seconds per run                                     | 2.24            |
-| minutes of the whole CI                                     | 42.1            |
+| ngspice runs and cache hits                                 | 2148, 108       |
+| ngspice seconds per run                                     | 3.08            |
 
 The stages of the measurement took the runs and minutes below in the same run.
 
 | stage                                   | runs | minutes |
 |-----------------------------------------|------|---------|
-| capacitance and leakage                 | 12   | 0.16    |
-| delay grid                              | 85   | 2.57    |
-| constraints on the 3 by 3 grid          | 475  | 8.55    |
-| grid centres                            | 162  | 3.43    |
-| grid refinement, one pass               | 467  | 8.10    |
-| centres of the refined grid             | 576  | 11.37   |
-| off-grid gate                           | 159  | 3.60    |
+| capacitance and leakage                 | 12   | 0.20    |
+| delay grid                              | 85   | 3.26    |
+| constraints on the 3 by 3 grid          | 475  | 12.98   |
+| grid centres                            | 162  | 4.88    |
+| grid refinement, one pass               | 467  | 12.32   |
+| centres of the refined grid             | 576  | 13.66   |
+| off-grid gate                           | 159  | 4.32    |
+| contour traces, both edges at 40/40 ps  | 152  | 5.64    |
+| contour replay, 8 unseen points         | 60   | 2.06    |
 
-The rerun of the sample on a copy of the warm cache in the same CI (run ci-20261220T200614Z) made
-no ngspice run and read 2040 cache hits. KLU is not used (reports/solver.txt), and the budget
+The rerun of the sample on a copy of the warm cache in the same CI (run ci-20261220T231744Z) made
+no ngspice run and read 2240 cache hits. KLU is not used (reports/solver.txt), and the budget
 above is that of ngspice's sparse solver.
+
+The main job traced all nine slew pairs at tt in run default-20261220T222013Z, whose gate lines
+are reports/full-tt.txt. All 18 contours were monotone, and the worst replay error over their 72
+unseen points was +0.473 ps (rising data, 160 ps data and 40 ps clock slew).
 
 doc/method.rst describes the method as built, and doc/design_review.rst the review findings with
 their covering tests.
