@@ -61,7 +61,8 @@ independent values are found to 0.05 ps by a bracketed search that confirms its 
 widens it at most four times by doubling its width, and stops at 24 runs. The first data slew of
 a clock slew starts from the bracket -20 to 40 ps, and each later one from its neighbour's value
 plus and minus 3 ps. A point between grid points starts from the bilinear value of the written
-tables plus and minus 3 ps.
+tables plus and minus 1.5 ps, because those values miss the direct ones by under 2 ps, and its
+diagonal search from the bilinear margin less 1.5 ps rather than from the known failing end.
 
 Each step aims at the skew where the delay meets (1 + f) t0, using the delays of passing and
 late runs only. Near the boundary the latch resolves from close to its metastable point, and the

@@ -122,6 +122,7 @@ def test_seed_is_the_bilinear_value():
     assert seed["s_ind_ps"] == pytest.approx(1.0)
     assert seed["h_ind_ps"] == pytest.approx(8.6)
     assert seed["margin_ps"] == pytest.approx(2.2)
+    assert seed["half_width_ps"] == constraint_grid.SEED_HALF_PS
 
 
 # ------------------------------------------------------------------
@@ -268,3 +269,52 @@ def test_garbled_gate_record_is_refused(measured, garble):
     garble(results["constraint_grid"])
     with pytest.raises(MeasureError, match="garbled constraint grid record"):
         constraint_grid.judge(results)
+
+
+# ------------------------------------------------------------------
+# seeded brackets
+# ------------------------------------------------------------------
+class SeedBench:
+    """A flop whose setup, hold and diagonal pass above fixed edges, recording each probe."""
+
+    pushout = 0.1
+    contour = "rise"
+    cell = type("Cell", (), {"name": "fake"})
+    corner = type("Corner", (), {"name": "tt"})
+
+    def __init__(self):
+        self.probes = []
+
+    def layout(self, data_slew, clock_slew, generous):
+        return 1000.0
+
+    def widths(self, data_slew, clock_slew):
+        return 50.0, 50.0
+
+    def run(self, setup, hold, data_slew, clock_slew, reference, limit):
+        from utcorr.measure.outcome import Run
+
+        self.probes.append((setup, hold))
+        passed = setup >= 9.3 and hold >= 15.2 and (setup - 9.3) * (hold - 15.2) >= 4.0
+        return Run("pass" if passed else "late", 70.0 if passed else 80.0, 0.0)
+
+
+@pytest.mark.parametrize("half, first_setups", [(None, (12.3, 6.3)), (1.5, (10.8, 7.8))])
+def test_seed_names_its_half_width(half, first_setups):
+    from utcorr.measure.constraint import slew_pair
+
+    seed = {"s_ind_ps": 9.3, "h_ind_ps": 15.2, "margin_ps": 2.0}
+    if half is not None:
+        seed["half_width_ps"] = half
+    bench = SeedBench()
+    found = slew_pair(bench, 40, 40, 70.0, 325.0, seed)
+
+    # the setup search confirms its bracket first, passing end then failing end
+    assert [setup for setup, _ in bench.probes[:2]] == pytest.approx(first_setups)
+    assert found["s_ind_ps"] == pytest.approx(9.3, abs=0.05)
+    assert found["margin_ps"] == pytest.approx(2.0, abs=0.05)
+
+    # the diagonal's failing end is a run only where the seed names its half width
+    diagonal = [p for p in bench.probes if p[0] != 325.0 and p[1] != 325.0]
+    assert diagonal[0][0] - found["s_ind_ps"] == pytest.approx(2.0)
+    assert (diagonal[1][0] - found["s_ind_ps"] == pytest.approx(0.5)) == (half is not None)

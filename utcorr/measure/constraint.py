@@ -258,9 +258,11 @@ def slew_pair(bench, data_slew, clock_slew, t0, generous, seed=None):
     reference = bench.layout(data_slew, clock_slew, generous)
     label = f"{bench.cell.name} {bench.corner.name} {bench.contour} d{data_slew} c{clock_slew}"
 
+    half = seed.get("half_width_ps", SEED_HALF_WIDTH) if seed else SEED_HALF_WIDTH
+
     def bracket(key):
         if seed and key in seed:
-            return seed[key] - SEED_HALF_WIDTH, seed[key] + SEED_HALF_WIDTH
+            return seed[key] - half, seed[key] + half
         return FIRST_BRACKET
 
     setup = least_passing(
@@ -277,9 +279,12 @@ def slew_pair(bench, data_slew, clock_slew, t0, generous, seed=None):
     floor = max(0.0, (data_width / 2 - s_ind - h_ind) / 2)
     guess = seed["margin_ps"] if seed else floor + 2.0
     guess = max(guess, floor + 0.5)
+
+    # a seed that names its own half width is close enough to bracket the margin as well
+    low = max(floor, guess - seed["half_width_ps"]) if seed and "half_width_ps" in seed else floor
     diagonal = least_passing(
         lambda m: bench.run(s_ind + m, h_ind + m, data_slew, clock_slew, reference, limit),
-        floor, guess, limit, known_fail=floor, label=label + " diagonal")
+        low, guess, limit, known_fail=floor, label=label + " diagonal")
     margin = diagonal.value_ps
     return {
         "s_ind_ps":  s_ind,

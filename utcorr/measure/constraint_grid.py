@@ -11,6 +11,7 @@ REFINE_PCT    = 2.5
 REFINE_FLOOR  = 1.0          # ps
 GATE_PCT      = 5.0
 GATE_FLOOR    = 2.0          # ps
+SEED_HALF_PS  = 1.5          # bilinear values miss the direct ones by under 2 ps
 AXES          = ("data {:g} ps", "clock {:g} ps")
 
 
@@ -75,7 +76,7 @@ def seed(written, data_slews, clock_slews, contour, data_slew, clock_slew):
         return lookup(data_slews, clock_slews, written[name(contour, quantity)],
                       data_slew, clock_slew)
     return {"s_ind_ps": at("s_ind"), "h_ind_ps": at("h_ind"),
-            "margin_ps": at("setup") - at("s_ind")}
+            "margin_ps": at("setup") - at("s_ind"), "half_width_ps": SEED_HALF_PS}
 
 
 def cell_text(data_slews, clock_slews, data_slew, clock_slew):
