@@ -5,59 +5,59 @@ library (utcorr_seq_tt) {
     point policy diagonal: equal margins over the independent values (s - s_ind = h - h_ind)
     contour capturing a one: setup to rise_constraint, hold to fall_constraint
     contour capturing a zero: setup to fall_constraint, hold to rise_constraint
-    DFFHQNx2_ASAP7_75t_R: run ci-20261220T221801Z, command utcorr --config configs/ci.toml run
+    DFFHQNx2_ASAP7_75t_R: run ci-20261220T235010Z, command utcorr --config configs/ci.toml --build build run --workers 4
     DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 10 ps, contour rise: point setup 11.1720 hold 12.8905, independent setup 9.6152 hold 11.3337 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 10 ps, contour fall: point setup 12.9871 hold 6.6079, independent setup 2.2107 hold -4.1686 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 25 ps, contour rise: point setup 7.9518 hold 16.8471, independent setup 6.8633 hold 15.7586 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 25 ps, contour fall: point setup 9.1399 hold 10.0308, independent setup -2.5379 hold -1.6470 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 25 ps, contour rise: point setup 7.9753 hold 16.9241, independent setup 6.8450 hold 15.7938 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 25 ps, contour fall: point setup 9.1487 hold 10.0220, independent setup -2.5442 hold -1.6709 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 40 ps, contour rise: point setup 5.8047 hold 20.8827, independent setup 4.9122 hold 19.9902 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 40 ps, contour fall: point setup 5.8067 hold 13.0616, independent setup -7.1259 hold 0.1290 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 100 ps, contour rise: point setup 0.2822 hold 32.0642, independent setup -0.2485 hold 31.5336 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 100 ps, contour fall: point setup -3.5452 hold 21.7298, independent setup -20.2925 hold 4.9826 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 100 ps, contour rise: point setup 0.2871 hold 32.0484, independent setup -0.2485 hold 31.5129 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 100 ps, contour fall: point setup -3.5313 hold 21.7282, independent setup -20.2770 hold 4.9826 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 160 ps, contour rise: point setup -3.4253 hold 39.9469, independent setup -3.7767 hold 39.5954 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 160 ps, contour fall: point setup -9.9375 hold 27.6875, independent setup -29.2889 hold 8.3361 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 10 ps, contour rise: point setup 15.5187 hold 11.1731, independent setup 12.8194 hold 8.4739 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 10 ps, contour fall: point setup 18.9129 hold 6.4985, independent setup 5.3735 hold -7.0409 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 25 ps, contour rise: point setup 12.0099 hold 15.1007, independent setup 9.9441 hold 13.0349 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 25 ps, contour fall: point setup 15.1360 hold 9.9628, independent setup 0.6762 hold -4.4970 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 40 ps, contour rise: point setup 9.5133 hold 18.8659, independent setup 7.9474 hold 17.2999 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 40 ps, contour fall: point setup 11.9048 hold 12.9470, independent setup -3.7685 hold -2.7262 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 100 ps, contour rise: point setup 3.4954 hold 29.6756, independent setup 2.7775 hold 28.9576 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 100 ps, contour fall: point setup 2.5970 hold 21.7656, independent setup -17.0090 hold 2.1596 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 160 ps, contour rise: point setup -0.2500 hold 37.6045, independent setup -0.7612 hold 37.0933 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 160 ps, contour fall: point setup -3.8765 hold 27.8597, independent setup -26.1449 hold 5.5913 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 10 ps, contour rise: point setup 15.5409 hold 11.1752, independent setup 12.8634 hold 8.4976 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 10 ps, contour fall: point setup 18.8817 hold 6.5128, independent setup 5.3330 hold -7.0360 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 25 ps, contour rise: point setup 11.9918 hold 15.1125, independent setup 9.9267 hold 13.0474 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 25 ps, contour fall: point setup 15.1413 hold 9.9065, independent setup 0.7046 hold -4.5301 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 40 ps, contour rise: point setup 9.5086 hold 18.8514, independent setup 7.9587 hold 17.3015 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 40 ps, contour fall: point setup 11.9387 hold 12.9817, independent setup -3.7677 hold -2.7248 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 100 ps, contour rise: point setup 3.5073 hold 29.6550, independent setup 2.8103 hold 28.9580 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 100 ps, contour fall: point setup 2.5771 hold 21.7517, independent setup -17.0080 hold 2.1666 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 160 ps, contour rise: point setup -0.2395 hold 37.5688, independent setup -0.7498 hold 37.0586 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 160 ps, contour fall: point setup -3.8544 hold 27.8811, independent setup -26.1444 hold 5.5911 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 10 ps, contour rise: point setup 21.1665 hold 12.2423, independent setup 15.7052 hold 6.7810 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 10 ps, contour fall: point setup 25.6241 hold 7.9049, independent setup 8.6431 hold -9.0761 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 25 ps, contour rise: point setup 17.2391 hold 16.0995, independent setup 12.5111 hold 11.3716 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 25 ps, contour fall: point setup 21.8576 hold 11.4684, independent setup 3.9101 hold -6.4792 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 25 ps, contour rise: point setup 17.2686 hold 16.1133, independent setup 12.5130 hold 11.3576 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 25 ps, contour fall: point setup 21.8407 hold 11.4673, independent setup 3.9096 hold -6.4638 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 40 ps, contour rise: point setup 14.1808 hold 19.5138, independent setup 10.3663 hold 15.6993 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 40 ps, contour fall: point setup 18.6429 hold 14.5371, independent setup -0.6028 hold -4.7085 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 100 ps, contour rise: point setup 6.8561 hold 29.1741, independent setup 5.0936 hold 27.4116 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 100 ps, contour fall: point setup 9.2664 hold 23.4035, independent setup -13.9953 hold 0.1418 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 100 ps, contour rise: point setup 6.8877 hold 29.2348, independent setup 5.0953 hold 27.4424 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 100 ps, contour fall: point setup 9.3052 hold 23.4139, independent setup -13.9670 hold 0.1418 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 160 ps, contour rise: point setup 2.5860 hold 36.6311, independent setup 1.5410 hold 35.5861 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 160 ps, contour fall: point setup 2.7567 hold 29.6798, independent setup -23.4170 hold 3.5061 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 10 ps, contour rise: point setup 45.8504 hold 24.3927, independent setup 23.5312 hold 2.0735 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 10 ps, contour fall: point setup 51.8554 hold 18.3091, independent setup 18.8580 hold -14.6883 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 25 ps, contour rise: point setup 41.5418 hold 28.5973, independent setup 19.6510 hold 6.7065 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 25 ps, contour fall: point setup 47.8007 hold 22.1685, independent setup 13.8655 hold -11.7666 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 40 ps, contour rise: point setup 37.8322 hold 32.2180, independent setup 17.0066 hold 11.3923 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 40 ps, contour fall: point setup 44.4836 hold 25.3746, independent setup 9.3631 hold -9.7459 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 100 ps, contour rise: point setup 28.5778 hold 41.6375, independent setup 11.0501 hold 24.1099 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 100 ps, contour fall: point setup 34.8531 hold 34.4888, independent setup -4.3385 hold -4.7028 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 160 ps, contour rise: point setup 22.5922 hold 47.9725, independent setup 7.3282 hold 32.7086 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 160 ps, contour fall: point setup 27.9621 hold 41.0052, independent setup -14.4154 hold -1.3723 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 10 ps, contour rise: point setup 45.8416 hold 24.3810, independent setup 23.4942 hold 2.0336 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 10 ps, contour fall: point setup 51.8207 hold 18.2870, independent setup 18.8288 hold -14.7049 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 25 ps, contour rise: point setup 41.5591 hold 28.5792, independent setup 19.6528 hold 6.6729 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 25 ps, contour fall: point setup 47.8306 hold 22.1941, independent setup 13.9021 hold -11.7344 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 40 ps, contour rise: point setup 37.8872 hold 32.2096, independent setup 17.0377 hold 11.3601 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 40 ps, contour fall: point setup 44.4205 hold 25.3540, independent setup 9.3206 hold -9.7459 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 100 ps, contour rise: point setup 28.6029 hold 41.6527, independent setup 11.0280 hold 24.0778 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 100 ps, contour fall: point setup 34.8539 hold 34.4888, independent setup -4.3377 hold -4.7028 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 160 ps, contour rise: point setup 22.6054 hold 47.9775, independent setup 7.3349 hold 32.7069 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 160 ps, contour fall: point setup 27.9561 hold 40.9974, independent setup -14.4135 hold -1.3723 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 10 ps, contour rise: point setup 69.0510 hold 38.3557, independent setup 29.1355 hold -1.5598 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 10 ps, contour fall: point setup 76.3285 hold 31.4005, independent setup 26.3227 hold -18.6053 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 25 ps, contour rise: point setup 64.6539 hold 42.7081, independent setup 24.9232 hold 2.9774 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 25 ps, contour fall: point setup 72.2350 hold 35.4563, independent setup 21.2745 hold -15.5042 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 25 ps, contour rise: point setup 64.6722 hold 42.6772, independent setup 24.9353 hold 2.9402 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 25 ps, contour fall: point setup 72.2090 hold 35.4276, independent setup 21.2878 hold -15.4936 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 40 ps, contour rise: point setup 60.7409 hold 46.6330, independent setup 21.9680 hold 7.8600 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 40 ps, contour fall: point setup 68.7518 hold 38.7482, independent setup 16.6303 hold -13.3733 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 100 ps, contour rise: point setup 50.6081 hold 56.9056, independent setup 15.2194 hold 21.5169 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 100 ps, contour fall: point setup 58.9344 hold 47.9999, independent setup 2.8756 hold -8.0589 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 100 ps, contour rise: point setup 50.5703 hold 56.8890, independent setup 15.2363 hold 21.5550 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 100 ps, contour fall: point setup 58.9290 hold 48.0286, independent setup 2.8805 hold -8.0199 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 160 ps, contour rise: point setup 44.0116 hold 63.5784, independent setup 11.1645 hold 30.7314 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 160 ps, contour fall: point setup 51.8697 hold 54.6303, independent setup -7.3559 hold -4.5953 (1ps)
-    generated by utcorr write from ci-20261220T221801Z
-    measured by: utcorr --config configs/ci.toml run
+    generated by utcorr write from ci-20261220T235010Z
+    measured by: utcorr --config configs/ci.toml --build build run --workers 4
     variant contour
   */
   delay_model : table_lookup;
@@ -180,22 +180,22 @@ library (utcorr_seq_tt) {
           index_1 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
           index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
           values ( \
-            "11.1720, 7.9518, 5.8047, 0.2822, -3.4253", \
-            "15.5187, 12.0099, 9.5133, 3.4954, -0.2500", \
-            "21.1665, 17.2391, 14.1808, 6.8561, 2.5860", \
-            "45.8504, 41.5418, 37.8322, 28.5778, 22.5922", \
-            "69.0510, 64.6539, 60.7409, 50.6081, 44.0116" \
+            "11.1720, 7.9753, 5.8047, 0.2871, -3.4253", \
+            "15.5409, 11.9918, 9.5086, 3.5073, -0.2395", \
+            "21.1665, 17.2686, 14.1808, 6.8877, 2.5860", \
+            "45.8416, 41.5591, 37.8872, 28.6029, 22.6054", \
+            "69.0510, 64.6722, 60.7409, 50.5703, 44.0116" \
           );
         }
         fall_constraint (constraint_template_5x5) {
           index_1 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
           index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
           values ( \
-            "12.9871, 9.1399, 5.8067, -3.5452, -9.9375", \
-            "18.9129, 15.1360, 11.9048, 2.5970, -3.8765", \
-            "25.6241, 21.8576, 18.6429, 9.2664, 2.7567", \
-            "51.8554, 47.8007, 44.4836, 34.8531, 27.9621", \
-            "76.3285, 72.2350, 68.7518, 58.9344, 51.8697" \
+            "12.9871, 9.1487, 5.8067, -3.5313, -9.9375", \
+            "18.8817, 15.1413, 11.9387, 2.5771, -3.8544", \
+            "25.6241, 21.8407, 18.6429, 9.3052, 2.7567", \
+            "51.8207, 47.8306, 44.4205, 34.8539, 27.9561", \
+            "76.3285, 72.2090, 68.7518, 58.9290, 51.8697" \
           );
         }
       }
@@ -206,22 +206,22 @@ library (utcorr_seq_tt) {
           index_1 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
           index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
           values ( \
-            "6.6079, 10.0308, 13.0616, 21.7298, 27.6875", \
-            "6.4985, 9.9628, 12.9470, 21.7656, 27.8597", \
-            "7.9049, 11.4684, 14.5371, 23.4035, 29.6798", \
-            "18.3091, 22.1685, 25.3746, 34.4888, 41.0052", \
-            "31.4005, 35.4563, 38.7482, 47.9999, 54.6303" \
+            "6.6079, 10.0220, 13.0616, 21.7282, 27.6875", \
+            "6.5128, 9.9065, 12.9817, 21.7517, 27.8811", \
+            "7.9049, 11.4673, 14.5371, 23.4139, 29.6798", \
+            "18.2870, 22.1941, 25.3540, 34.4888, 40.9974", \
+            "31.4005, 35.4276, 38.7482, 48.0286, 54.6303" \
           );
         }
         fall_constraint (constraint_template_5x5) {
           index_1 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
           index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
           values ( \
-            "12.8905, 16.8471, 20.8827, 32.0642, 39.9469", \
-            "11.1731, 15.1007, 18.8659, 29.6756, 37.6045", \
-            "12.2423, 16.0995, 19.5138, 29.1741, 36.6311", \
-            "24.3927, 28.5973, 32.2180, 41.6375, 47.9725", \
-            "38.3557, 42.7081, 46.6330, 56.9056, 63.5784" \
+            "12.8905, 16.9241, 20.8827, 32.0484, 39.9469", \
+            "11.1752, 15.1125, 18.8514, 29.6550, 37.5688", \
+            "12.2423, 16.1133, 19.5138, 29.2348, 36.6311", \
+            "24.3810, 28.5792, 32.2096, 41.6527, 47.9775", \
+            "38.3557, 42.6772, 46.6330, 56.8890, 63.5784" \
           );
         }
       }
