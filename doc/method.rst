@@ -132,11 +132,12 @@ a refinement can fall. Every written constraint there must lie within the larger
 of the direct value. A pair on a written index, outside the grid or not measured for both
 contours fails the gate, and `utcorr gate` and the CI step fail with it.
 
-In CI run ci-20261220T192814Z the 3 by 3 grid missed at all four centres, the worst by 1.90 ps
+In CI run ci-20261221T002336Z the 3 by 3 grid missed at all four centres, the worst by 1.90 ps
 (s_ind of the falling contour at 25 ps data and 100 ps clock slew). One pass gave a 5 by 5 grid,
-whose worst centre missed by 0.99 ps, and the worst written constraint at the gate pairs missed
-by 0.60 ps against its 2 ps bound. Centres, refinement and gate took 1364 runs and 26.5 minutes
-on two cores. The table below gives the pairs of the CI sample.
+whose worst centre missed by 1.004 ps against its 1 ps floor, so the cell of data 40 to 100 ps and
+clock 100 to 160 ps would take a second pass. The worst written constraint at the gate pairs
+missed by 0.60 ps against its 2 ps bound. Centres, refinement and gate took 1295 runs and
+29.7 minutes on two cores. The table below gives the pairs of the CI sample.
 
 .. list-table::
    :header-rows: 1
@@ -266,8 +267,8 @@ histograms (reports/reference_tt_constraints.png and reports/reference_tt_delay_
 constraint errors are drawn in ps, own value minus the kit's, because the kit's constraints pass
 through zero and a percentage is undefined at some entries. The median in percent is signoff's
 own kit_median_error_tt_constraints_pct. Delay and slew errors are drawn against the kit's tables
-and, from signoff's arc items, against signoff's own ngspice runs. In run ci-20261220T221801Z the
-median constraint error was 14.99% and 1.488 ps over 100 entries, and the median delay and slew
+and, from signoff's arc items, against signoff's own ngspice runs. In run ci-20261221T002336Z the
+median constraint error was 14.95% and 1.471 ps over 100 entries, and the median delay and slew
 errors against the kit were 5.040 ps and 1.740 ps over 70 entries each.
 
 8 Direct solver

@@ -87,13 +87,12 @@ The table below shows where each part lives.
 
 reports/ci-sample.txt holds the figures of the CI sample, DFFHQNx2_ASAP7_75t_R at tt, and names
 the run that made them, with the contour plots and the histograms against the kit's tables beside
-it. The table below gives its main figures from run ci-20261220T221801Z, a clean clone on two
-cores (taskset -c 2,3) that shared the machine with another CI run and the full run for most of
-its 65.2 minutes.
+it. The table below gives its main figures from run ci-20261221T002336Z, a clean clone on two
+cores (taskset -c 0,1) whose whole CI took 53.6 minutes.
 
 | figure                                                      | value           |
 |-------------------------------------------------------------|-----------------|
-| kit_median_error_tt_constraints_pct (independent library)   | 14.99%, 1.488 ps |
+| kit_median_error_tt_constraints_pct (independent library)   | 14.95%, 1.471 ps |
 | kit_median_error_tt_plain_pct (delays and transitions)      | 4.32%           |
 | s_ind, h_ind at 40/40 ps slews, rising data                 | 10.37, 15.70 ps |
 | s_ind, h_ind at 40/40 ps slews, falling data                | -0.60, -4.71 ps |
@@ -101,33 +100,36 @@ its 65.2 minutes.
 | worst replay error over the 8 unseen points                 | +0.060 ps against 2 ps |
 | runs a swept contour point, rising and falling data         | 6.00, 7.38      |
 | constraint grid after one refinement                        | 5 by 5 slews    |
+| cells that would take a second refinement                   | data 40-100 ps, clock 100-160 ps (1.004 ps against 1 ps) |
 | worst written constraint at the off-grid pairs              | +0.60 ps against 2 ps |
 | leakage of the eight states, mean                           | 181.8 to 228.6 pW, 203.9 pW |
-| runs per search on the written grid, mean and most          | 7.23, 13        |
-| ngspice runs and cache hits                                 | 2148, 108       |
-| ngspice seconds per run                                     | 3.08            |
+| runs per search on the written grid, mean and most          | 6.98, 12        |
+| ngspice runs and cache hits                                 | 2079, 108       |
+| ngspice seconds per run                                     | 2.65            |
 
 The stages of the measurement took the runs and minutes below in the same run.
 
 | stage                                   | runs | minutes |
 |-----------------------------------------|------|---------|
-| capacitance and leakage                 | 12   | 0.20    |
-| delay grid                              | 85   | 3.26    |
-| constraints on the 3 by 3 grid          | 475  | 12.98   |
-| grid centres                            | 162  | 4.88    |
-| grid refinement, one pass               | 467  | 12.32   |
-| centres of the refined grid             | 576  | 13.66   |
-| off-grid gate                           | 159  | 4.32    |
-| contour traces, both edges at 40/40 ps  | 152  | 5.64    |
-| contour replay, 8 unseen points         | 60   | 2.06    |
+| capacitance and leakage                 | 12   | 0.14    |
+| delay grid                              | 85   | 2.72    |
+| constraints on the 3 by 3 grid          | 475  | 11.06   |
+| grid centres                            | 151  | 3.79    |
+| grid refinement, one pass               | 441  | 9.61    |
+| centres of the refined grid             | 555  | 12.84   |
+| off-grid gate                           | 148  | 3.45    |
+| contour traces, both edges at 40/40 ps  | 152  | 4.23    |
+| contour replay, 8 unseen points         | 60   | 1.34    |
 
-The rerun of the sample on a copy of the warm cache in the same CI (run ci-20261220T231744Z) made
-no ngspice run and read 2240 cache hits. KLU is not used (reports/solver.txt), and the budget
+The rerun of the sample on a copy of the warm cache in the same CI (run ci-20261221T011302Z) made
+no ngspice run and read 2187 cache hits. KLU is not used (reports/solver.txt), and the budget
 above is that of ngspice's sparse solver.
 
 The main job traced all nine slew pairs at tt in run default-20261220T222013Z, whose gate lines
 are reports/full-tt.txt. All 18 contours were monotone, and the worst replay error over their 72
-unseen points was +0.473 ps (rising data, 160 ps data and 40 ps clock slew).
+unseen points was +0.473 ps (rising data, 160 ps data and 40 ps clock slew). That run predates
+the 1.5 ps brackets of the searches between grid points, so its grid lines are those of 3 ps
+brackets, while its contours rest on the 3 by 3 grid, which the change left as it was.
 
 doc/method.rst describes the method as built, and doc/design_review.rst the review findings with
 their covering tests.
