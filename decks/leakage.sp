@@ -2,7 +2,7 @@
 .include {model_file}
 .include {cell_netlist}
 .temp {temp}
-.options {solver}
+.options {options}
 
 * supplies
 vdd  VDD 0 {vdd}

@@ -276,7 +276,9 @@ run ci-20261220T120908Z and from the probe runs named there.
      - medium
      - Open. The cause was not found. The longest delay run (320 ps,
        35.456 fF) finished in the CI sample, and a stall would stop the run
-       at its point count as an error, never as a value.
+       at its point count as an error, never as a value. A related abort
+       at the stop time itself, on a last step of 2.5e-24 s, was found and
+       is taken out only where ngspice names the stop (RT-10).
      - The CI sample at tt.
    * - S-8
      - Leakage was written for four of the eight static states.
@@ -320,11 +322,13 @@ not built yet. The table below lists them with the same columns as section 1.
      - Comparing the independent values of a sparse and a KLU search
        measures where each search stopped inside its 0.05 ps bracket.
      - high
-     - Both ends of every final bracket found with the sparse solver are run
-       with KLU (`utcorr solver`). 5 of 108 failing ends passed with KLU, so
-       the sparse solver is kept.
+     - Both ends of every final bracket found with the sparse solver were run
+       with KLU (`utcorr solver`), and 5 of 108 failing ends passed with
+       KLU. The rule is replaced by the tight reference of DR-25, against
+       which KLU passes and is used.
      - reports/solver.txt (run ci-20261220T171808Z), tests/test_solver.py
-       (five strict expected failures), pending rows tests:solver_klu.
+       (five strict expected failures, each with the reference's outcome),
+       pending rows tests:solver_klu.
    * - DR-20
      - A fixed off-grid slew pair at a refinement midpoint becomes a table
        entry, so its error is zero by construction.
@@ -586,3 +590,176 @@ and no ngspice. The table below lists the findings with the same columns as sect
      - low
      - Open. Every swept setup keeps its own hold search, as specified.
      - runs_per_contour_point_mean in reports/ci-sample.txt.
+
+
+8 Review of the changes after the third landing
+================================================
+
+A review of the plan as changed after the traced contours (KLU against a tight reference, shorter
+runs, contours over their whole span, the written point held over it, sample grids in CI) found
+the cases DR-23 to DR-28. DR-24 and DR-28 concern the traced contours and come with their
+repairs. The table below lists them with the same columns as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - DR-23
+     - The budget priced every further cell as a flip-flop with two data
+       edges, while SDFHx1 and ICGx2 bring about 18 constrained edges, so
+       the further cells cost 25 to 27 minutes and the total passed 60.
+     - high
+     - The sample report projects the full CI sample from this run's
+       measured seconds a run and runs a search: ff and ss on the 3 by 3
+       sample grid, 18 further edges on the 2 by 2 grid, the
+       combinational cells and the reference cell.
+     - The projection lines of reports/ci-sample.txt, and
+       tests/test_report.py (a projection by hand to 0.01 minute).
+   * - DR-24
+     - On the hold arm of the rising contour at 40/40 ps a flat tail reads
+       as a rise of 100 ps in hold.
+     - high
+     - Comes with the contour repairs.
+     - Comes with the contour repairs.
+   * - DR-25
+     - Three shortenings, each 0.045 ps from the one before, end 0.205 ps
+       from the reference.
+     - medium
+     - Every setting is judged against one tight reference with fixed
+       limits (t0 0.080 ps, s_ind 0.097 ps, h_ind 0.174 ps), and a study
+       file with other limits is refused.
+     - tests/test_transient.py (0.01 ps past and inside each limit, the
+       cheaper of two in both orders, an aborted run, garbled study
+       files), reports/transient.txt.
+   * - DR-26
+     - A window that ends once the output is judged loses the late delay,
+       and a stop time outside the key lets a run at f = 0.2 reuse one of
+       f = 0.1.
+     - medium
+     - The window ends a fixed 60 ps past the later of the bound and the
+       trailing edge, and the stop time is part of the stimulus and key.
+     - tests/test_cache.py (keys that differ in f alone),
+       tests/test_start.py (a late run keeps its delay),
+       tests/test_timeline.py.
+   * - DR-27
+     - A reference placed after the leading edge fails at a negative setup
+       with a slow clock, whose ramp starts 129 ps before the data.
+     - medium
+     - The earlier of the data and clock ramp starts, computed from the
+       slews, is placed the settle time after the store pulse, and the
+       study set holds the negative setup of data 10 ps and clock 160 ps.
+     - tests/test_timeline.py (the clock leads a negative and a small
+       setup), reports/transient.txt (s_ind/fall/d10/c160).
+   * - DR-28
+     - A re-search at the written point returns a passing end up to
+       0.05 ps above the bound on a safe point.
+     - low
+     - Comes with the contour repairs.
+     - Comes with the contour repairs.
+
+
+9 Review of the settled start
+=============================
+
+The start of every run changed to an operating point with the data at its old value, a shorter
+store pulse and a settle time chosen at ss (Method, section 2). One review, given the
+requirements and the changed plan only, found RT-1 to RT-8. RT-9 and RT-10 were found by probe
+runs of this change. The table below lists them with the same columns as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - RT-1
+     - DFFLQNx1_ASAP7_75t_L and the latch need the clock high before their
+       falling reference edge, and DFFLQN's store time at ss is not known.
+     - high
+     - The operating point is solved with the clock at the level it holds
+       before the reference edge, so the store pulse of a falling-edge cell
+       is low-going and no opening edge is needed. The store and settle
+       checks of the study cover DFFHQNx2_ASAP7_75t_R only.
+     - Comes with DFFLQNx1_ASAP7_75t_L and the latch.
+   * - RT-2
+     - A reference that took the candidates' settle and store pulse could
+       not see their bias.
+     - high
+     - The reference has its own fixed timeline (the first landing's
+       placement from the settled operating point), printed with every
+       candidate's in reports/transient.txt.
+     - reports/transient.txt (the timelines table).
+   * - RT-3
+     - The clock ramp leads the data wherever s < 0.625 (c - d), positive
+       setups included.
+     - medium
+     - The placement anchors the earlier of the two ramp starts, computed
+       from the slews, never a case by setup sign.
+     - tests/test_timeline.py (the clock leads a negative setup and a small
+       setup at a 160 ps clock).
+   * - RT-4
+     - The window of a clock gate can end before the clock falls and miss
+       a late GCLK drop.
+     - medium
+     - Comes with the clock gate, whose pass rule judges GCLK until the
+       clock falls.
+     - Comes with ICGx2_ASAP7_75t_SL.
+   * - RT-5
+     - A strict expected failure of tests:solver_klu would turn into an
+       error if the new start moved its end.
+     - medium
+     - All five ends are of the rising data edge, whose old value is low
+       and whose stimulus the new start leaves as it was, and they run on
+       the first landing's timeline.
+     - tests/test_solver.py (five strict expected failures).
+   * - RT-6
+     - The 5 by 5 grid and any seed came from runs with the first
+       landing's start, whose falling-edge s_ind lay up to 0.3 ps low.
+     - medium
+     - CI seeds no search from committed results. CI measures no centres,
+       and the off-grid gate checks the written tables at four pairs in
+       every CI run. The main job measures the centres again.
+     - The off-grid gate of every CI run.
+   * - RT-7
+     - Side inputs (SE, SI, SETN, RESETN) that ramp in after the operating
+       point would relax as the old data ramp did.
+     - low
+     - Comes with the cells that have side inputs. The data is at its old
+       value at the operating point from now on.
+     - Comes with SDFHx1_ASAP7_75t_R, ICGx2_ASAP7_75t_SL and
+       DFFASRHQNx1_ASAP7_75t_R.
+   * - RT-8
+     - The plan's table of settings has no row for the adopted setting,
+       and the first landing's row misses its own limit against the
+       settled reference.
+     - low
+     - The study report gives every setting's row, the adopted one among
+       them. The limits are the planning figures, fixed.
+     - reports/transient.txt.
+   * - RT-9
+     - A settle of 60 ps passed the study at tt, but at ss it left the
+       falling data edge's s_ind at 40/40 ps 0.49 ps under its value with
+       200 ps.
+     - high
+     - The settle time is 200 ps, and the study checks at every corner
+       that 500 ps more moves s_ind of both edges by at most 0.05 ps.
+     - reports/transient.txt (settle checks and the scan at ss),
+       tests/test_transient.py, tests/test_start.py (the same check at tt).
+   * - RT-10
+     - A run whose stop was printed to six digits against a PWL end of
+       twelve, or whose accumulated time landed one rounding short of the
+       stop, aborted with a step of 2.5e-24 s.
+     - medium
+     - Stop times lie on whole hundredths of a picosecond, and an abort is
+       taken out only where ngspice names the stop time and the time
+       vector reaches it.
+     - tests/test_timeline.py, tests/test_session.py (the abort at ss with
+       G = 2600 ps).

@@ -20,12 +20,46 @@ an error stops a search.
 2 Start of every run
 ====================
 
-Every transient solves its own operating point with the clock and data low, which holds a stored
-zero. The data then ramps to its old value (50% at 40 ps), a store clock pulse (50% at 120 ps and
-300 ps, 50 ps ramps) writes the old value, and no edge of the bench itself starts before 440 ps.
-The reference edge of a constraint run lies at 440 ps + 20 ps + max(G + w_data/2, w_clock/2),
-where w is the 0 to 100% ramp time. The start is the same for every bench and for the batch deck
-of the cross-check, so both see the same clock history.
+Every transient solves its own operating point with the clock at the level it holds before the
+reference edge and the data at its old value. A store clock pulse then writes the old value (20 ps
+ramps, 50% at 45 ps and 185 ps, so the clock is high for 120 ps), and no ramp of the bench starts
+before the store end at 195 ps plus a settle time of 200 ps. Each run places its earliest ramp at
+that time: the data's leading edge, or the reference clock edge where the setup is negative or
+the clock ramp is the longer, so the reference edge lies at 395 ps + max(s + w_data/2,
+w_clock/2), where w is the 0 to 100% ramp time. The window ends 60 ps past the later of the
+pushout bound, (1 + f) t0 after the reference edge, and the end of the trailing data edge. A
+run at the generous hold h = G places its trailing edge past the window, and a run without a
+bound yet (the t0 run) ends 280 ps + 60 ps after the reference edge. Stop times lie on whole
+hundredths of a picosecond. The stop time is part of the stimulus and so of the cache key, and a
+run that crosses late inside the window keeps its delay for the search's steps. The start is the
+same for every bench and for the batch deck of the cross-check and the replay, so every
+simulation sees the same clock history.
+
+The first landing started from the data low and ramped it to its old value 40 ps into the run.
+A node of the master's input stage then relaxed for nanoseconds, and the falling data edge's
+s_ind at 40/40 ps rose by about 0.05 ps with each doubling of the time since that ramp. From the
+operating point with the data high it is settled, and the first landing's falling-edge s_ind lay
+up to 0.30 ps low (reports/transient.txt, data 10 ps and clock 160 ps). The rising data edge,
+whose old value is low, had no such ramp.
+
+The settle time is set by the ss corner. There the falling data edge's s_ind at 40/40 ps was
+0.50 ps with 60 ps between the store end and the first ramp and 0.98 ps from about 200 ps on, and
+at tt and ff the same step moved it by less than 0.03 ps (run transient-20261221T043617Z). The
+store pulse's clock is high for twice the least time that stores the old value at ss. The table
+below gives the checks of the engine's timeline, all in reports/transient.txt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - check
+     - bound
+   * - clock high time of the store pulse
+     - at least twice the least high time that stores the old value, at every corner
+   * - output after the store pulse
+     - within 1% of VDD of its old value at the store end
+   * - s_ind of both data edges at 40/40 ps with the settle time 500 ps longer
+     - within 0.05 ps, at every corner
 
 Runs are not started from saved initial conditions, for the reasons in the table below. Each was
 seen in probe runs on DFFHQNx2_ASAP7_75t_R at tt with 40 ps slews, whose scripts are not kept.
@@ -43,12 +77,10 @@ seen in probe runs on DFFHQNx2_ASAP7_75t_R at tt with 40 ps slews, whose scripts
    * - .nodeset or held .ic on QN
      - The operating point failed with a time step too small, or the hint was ignored. QN is a
        buffered output and not on the latch's loop.
-   * - operating point with data high
-     - Found only by gmin stepping, eight times slower than a start with data low.
 
-A run took 1.32 s on one core on average in CI run ci-20261220T120908Z and 3.12 s in run
-ci-20261220T153116Z on a slower machine, against about 0.2 s from initial conditions in the probe
-runs. This cost is counted in every stage's run and minute figures.
+ngspice can abort a run whose accumulated time lands one rounding short of the stop, on a last
+step of a few yoctoseconds. Such an abort is taken out only where ngspice names the stop time and
+the time vector reaches it (tests/test_session.py holds a case at ss). Any other abort is an error.
 
 3 Searches
 ==========
@@ -132,12 +164,16 @@ a refinement can fall. Every written constraint there must lie within the larger
 of the direct value. A pair on a written index, outside the grid or not measured for both
 contours fails the gate, and `utcorr gate` and the CI step fail with it.
 
-In CI run ci-20261221T002336Z the 3 by 3 grid missed at all four centres, the worst by 1.90 ps
-(s_ind of the falling contour at 25 ps data and 100 ps clock slew). One pass gave a 5 by 5 grid,
-whose worst centre missed by 1.004 ps against its 1 ps floor, so the cell of data 40 to 100 ps and
-clock 100 to 160 ps would take a second pass. The worst written constraint at the gate pairs
-missed by 0.60 ps against its 2 ps bound. Centres, refinement and gate took 1295 runs and
-29.7 minutes on two cores. The table below gives the pairs of the CI sample.
+In the main job's run default-20261220T222013Z the 3 by 3 grid missed at all four centres, the
+worst by 1.90 ps (s_ind of the falling contour at 25 ps data and 100 ps clock slew). One pass gave
+the 5 by 5 grid of 10, 25, 40, 100 and 160 ps on both axes, whose worst centre missed by
+0.992 ps against its 1 ps floor. Both configurations start on that grid and name the run that
+found it (grid_found_by). The main job measures its centres and refines it again where needed.
+The CI sample measures no centres, which would cost about 550 runs, and its log says so. The
+off-grid gate runs in both. In run default-20261221T043659Z, the main job with the engine of
+section 8, the 16 centres of the 5 by 5 grid missed by at most 0.991 ps, so no cell was refined,
+and the worst written constraint at the gate pairs missed by 0.595 ps against its 2 ps bound.
+The table below gives the pairs of the gate.
 
 .. list-table::
    :header-rows: 1
@@ -158,8 +194,7 @@ missed by 0.60 ps against its 2 ps bound. Centres, refinement and gate took 1295
 ==================================
 
 The contour of one data edge and slew pair is traced by sweeping setup and searching the least
-passing hold at each setup, to 0.05 ps, with t0, G and the reference time of that slew pair's grid
-entry. The sweep starts at s_ind + 0.5 ps. Its last setup is the least passing setup at hold
+passing hold at each setup, to 0.05 ps, with t0 and G of that slew pair's grid entry. The sweep starts at s_ind + 0.5 ps. Its last setup is the least passing setup at hold
 h_ind + 0.45 ps, found by one search on setup, so the hold there lies within 0.5 ps of h_ind. A
 contour whose margins are under a picosecond reaches that hold within a few tenths of a
 picosecond, so the sweep always runs at least 2 ps, eight intervals of 0.25 ps. Seven setups
@@ -198,10 +233,11 @@ Contours are traced at the slew pairs and corners of the configuration's [contou
 traces both data edges at tt with 40 ps data and clock slews, and `utcorr gate --only contour`
 fails CI when a contour misses. The main job traces all nine slew pairs of the grid at tt. The
 table below gives each contour's swept points and worst replay error from run
-default-20261220T222013Z (reports/full-tt.txt). Every contour was monotone, and the worst error
-over all 72 unseen points was +0.473 ps against 2 ps. The runs a swept point, counting cache hits
-and the last setup's search, were 5.44 to 8.17. The ff and ss corners are left to their own
-landing.
+default-20261221T043659Z (reports/full-tt.txt). Every contour passed that run's contour gate, whose
+monotone check covers the swept points only, down to the last hold within 0.5 ps above h_ind, so
+it does not see a hold that falls under h_ind nearer the anchor. The worst error over all 72
+unseen points was +0.468 ps against 2 ps. The runs a swept point, counting cache hits and the last
+setup's search, were 5.33 to 8.42. The ff and ss corners are left to their own landing.
 
 .. list-table::
    :header-rows: 1
@@ -214,49 +250,49 @@ landing.
      - fall worst error (ps)
    * - 10 / 10
      - 9
-     - +0.037
+     - +0.033
      - 11
-     - +0.104
+     - +0.101
    * - 10 / 40
      - 9
-     - +0.030
+     - +0.031
      - 12
-     - +0.065
+     - +0.060
    * - 10 / 160
      - 9
-     - +0.076
+     - +0.058
      - 12
-     - +0.115
+     - +0.141
    * - 40 / 10
-     - 10
-     - -0.022
+     - 9
+     - -0.041
      - 12
      - -0.111
    * - 40 / 40
      - 10
      - +0.038
      - 13
-     - +0.060
+     - +0.053
    * - 40 / 160
      - 9
-     - +0.034
-     - 14
-     - +0.173
+     - +0.040
+     - 13
+     - +0.193
    * - 160 / 10
      - 12
-     - -0.040
-     - 15
-     - -0.070
+     - -0.030
+     - 16
+     - -0.029
    * - 160 / 40
      - 11
-     - +0.473
+     - +0.468
      - 15
-     - +0.357
+     - +0.451
    * - 160 / 160
      - 11
      - +0.192
      - 16
-     - +0.075
+     - +0.090
 
 7 Comparison with the shipped tables
 ====================================
@@ -271,15 +307,89 @@ and, from signoff's arc items, against signoff's own ngspice runs. In run ci-202
 median constraint error was 14.95% and 1.471 ps over 100 entries, and the median delay and slew
 errors against the kit were 5.040 ps and 1.740 ps over 70 entries each.
 
-8 Direct solver
-===============
+8 Transient settings
+====================
 
-Every deck template names its direct solver in an .options line. ngspice's default sparse solver
-is used. KLU made a run about three times faster, but it changed the outcome of 5 of the 108
-final bracket ends of the CI sample's searches found with the sparse solver, each a failing end
-of the rising contour that passed with KLU (reports/solver.txt, `utcorr solver` on run
-ci-20261220T171808Z). Each of the five is a strict expected failure in tests/test_solver.py and
-a row of signoff/pending. t0 differed by less than 0.0001 ps between the solvers.
+Every deck template names its direct solver and any tolerance in an .options line, and the tran
+command names the largest step. The settings are chosen against a tight reference: ngspice's
+sparse solver with trtol = 1 and a largest step of 0.25 ps, on the first landing's placement of
+the reference edge and from the operating point with the data at its old value. A largest step of
+0.125 ps moved its t0 by at most 0.0024 ps. `utcorr transient` measures a fixed study set with
+the reference and each candidate: t0 of both data edges at clock slews of 10, 40 and 160 ps, and
+s_ind and h_ind of both edges at the slew pairs 40/40, 10/160, 160/10 and 160/160 ps, each
+searched to 0.01 ps. The set holds the negative setup of the falling edge at data 10 ps and clock
+160 ps (s_ind -29.0 ps). A candidate is adopted when its worst differences from the reference
+lie within t0 0.080 ps, s_ind 0.097 ps and h_ind 0.174 ps, the planning study's figures of the
+sparse solver at 2 ps plus the 0.05 ps resolution, and none of its runs aborts. The cheapest such
+candidate, by CPU seconds a run in the same study, is used. The limits are fixed, so that
+successive changes cannot drift from the reference.
+
+The table below gives the candidates of run transient-20261221T043617Z (reports/transient.txt,
+with every value of every setting).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 24
+
+   * - setting
+     - s a run
+     - worst t0 (ps)
+     - worst s_ind (ps)
+     - worst h_ind (ps)
+     - verdict
+   * - sparse, 2 ps, first landing's timeline
+     - 1.019
+     - 0.030
+     - 0.302
+     - 0.115
+     - refused (s_ind)
+   * - KLU, 2 ps, first landing's timeline
+     - 0.317
+     - 0.030
+     - 0.302
+     - 0.115
+     - refused (s_ind)
+   * - KLU, 2 ps, settled start
+     - 0.313
+     - 0.030
+     - 0.068
+     - 0.115
+     - passes
+   * - KLU, trtol 1, 5 ps, settled start
+     - 0.183
+     - 0.209
+     - 0.314
+     - 0.417
+     - refused, 2 aborted runs
+   * - KLU, trtol 1, 10 ps, settled start
+     - 0.149
+     - 0.852
+     - 1.695
+     - 1.957
+     - refused, 6 aborted runs
+   * - KLU, 2 ps, earliest ramp, first store pulse
+     - 0.247
+     - 0.030
+     - 0.068
+     - 0.115
+     - passes
+   * - KLU, 2 ps, short timeline
+     - 0.234
+     - 0.030
+     - 0.068
+     - 0.115
+     - passes, adopted
+
+KLU with the short timeline is the engine's setting, in every constraint, delay and capacitance
+deck and in the batch deck. The leakage bench keeps the sparse solver, because with KLU one state
+of DFFASRHQNx1_ASAP7_75t_R closed to -2.38 pA against the 2 pA bound.
+
+The first landing's rule took the sparse solver's bracket ends as the truth and refused KLU on 5
+of 108 ends (reports/solver.txt, run ci-20261220T171808Z). Each is a fail end of the rising data
+edge that KLU passes. The reference is late at four of them and passes at the fifth (rise d40
+c40), so the flips are the scatter of any 2 ps setting within 0.07 ps of the boundary. Each
+stays a strict expected failure in tests/test_solver.py and a tests:solver_klu row of
+signoff/pending, with the reference's outcome.
 
 9 Result cache
 ==============

@@ -5,59 +5,59 @@ library (utcorr_seq_tt) {
     point policy diagonal: equal margins over the independent values (s - s_ind = h - h_ind)
     contour capturing a one: setup to rise_constraint, hold to fall_constraint
     contour capturing a zero: setup to fall_constraint, hold to rise_constraint
-    DFFHQNx2_ASAP7_75t_R: run ci-20261221T002336Z, command utcorr --config configs/ci.toml run
-    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 10 ps, contour rise: point setup 11.1720 hold 12.8905, independent setup 9.6152 hold 11.3337 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 10 ps, contour fall: point setup 12.9871 hold 6.6079, independent setup 2.2107 hold -4.1686 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 25 ps, contour rise: point setup 7.9753 hold 16.9241, independent setup 6.8450 hold 15.7938 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 25 ps, contour fall: point setup 9.1487 hold 10.0220, independent setup -2.5442 hold -1.6709 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 40 ps, contour rise: point setup 5.8047 hold 20.8827, independent setup 4.9122 hold 19.9902 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 40 ps, contour fall: point setup 5.8067 hold 13.0616, independent setup -7.1259 hold 0.1290 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 100 ps, contour rise: point setup 0.2871 hold 32.0484, independent setup -0.2485 hold 31.5129 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 100 ps, contour fall: point setup -3.5313 hold 21.7282, independent setup -20.2770 hold 4.9826 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 160 ps, contour rise: point setup -3.4253 hold 39.9469, independent setup -3.7767 hold 39.5954 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 160 ps, contour fall: point setup -9.9375 hold 27.6875, independent setup -29.2889 hold 8.3361 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 10 ps, contour rise: point setup 15.5409 hold 11.1752, independent setup 12.8634 hold 8.4976 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 10 ps, contour fall: point setup 18.8817 hold 6.5128, independent setup 5.3330 hold -7.0360 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 25 ps, contour rise: point setup 11.9918 hold 15.1125, independent setup 9.9267 hold 13.0474 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 25 ps, contour fall: point setup 15.1413 hold 9.9065, independent setup 0.7046 hold -4.5301 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 40 ps, contour rise: point setup 9.5086 hold 18.8514, independent setup 7.9587 hold 17.3015 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 40 ps, contour fall: point setup 11.9387 hold 12.9817, independent setup -3.7677 hold -2.7248 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 100 ps, contour rise: point setup 3.5073 hold 29.6550, independent setup 2.8103 hold 28.9580 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 100 ps, contour fall: point setup 2.5771 hold 21.7517, independent setup -17.0080 hold 2.1666 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 160 ps, contour rise: point setup -0.2395 hold 37.5688, independent setup -0.7498 hold 37.0586 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 160 ps, contour fall: point setup -3.8544 hold 27.8811, independent setup -26.1444 hold 5.5911 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 10 ps, contour rise: point setup 21.1665 hold 12.2423, independent setup 15.7052 hold 6.7810 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 10 ps, contour fall: point setup 25.6241 hold 7.9049, independent setup 8.6431 hold -9.0761 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 25 ps, contour rise: point setup 17.2686 hold 16.1133, independent setup 12.5130 hold 11.3576 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 25 ps, contour fall: point setup 21.8407 hold 11.4673, independent setup 3.9096 hold -6.4638 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 40 ps, contour rise: point setup 14.1808 hold 19.5138, independent setup 10.3663 hold 15.6993 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 40 ps, contour fall: point setup 18.6429 hold 14.5371, independent setup -0.6028 hold -4.7085 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 100 ps, contour rise: point setup 6.8877 hold 29.2348, independent setup 5.0953 hold 27.4424 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 100 ps, contour fall: point setup 9.3052 hold 23.4139, independent setup -13.9670 hold 0.1418 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 160 ps, contour rise: point setup 2.5860 hold 36.6311, independent setup 1.5410 hold 35.5861 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 160 ps, contour fall: point setup 2.7567 hold 29.6798, independent setup -23.4170 hold 3.5061 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 10 ps, contour rise: point setup 45.8416 hold 24.3810, independent setup 23.4942 hold 2.0336 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 10 ps, contour fall: point setup 51.8207 hold 18.2870, independent setup 18.8288 hold -14.7049 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 25 ps, contour rise: point setup 41.5591 hold 28.5792, independent setup 19.6528 hold 6.6729 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 25 ps, contour fall: point setup 47.8306 hold 22.1941, independent setup 13.9021 hold -11.7344 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 40 ps, contour rise: point setup 37.8872 hold 32.2096, independent setup 17.0377 hold 11.3601 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 40 ps, contour fall: point setup 44.4205 hold 25.3540, independent setup 9.3206 hold -9.7459 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 100 ps, contour rise: point setup 28.6029 hold 41.6527, independent setup 11.0280 hold 24.0778 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 100 ps, contour fall: point setup 34.8539 hold 34.4888, independent setup -4.3377 hold -4.7028 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 160 ps, contour rise: point setup 22.6054 hold 47.9775, independent setup 7.3349 hold 32.7069 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 160 ps, contour fall: point setup 27.9561 hold 40.9974, independent setup -14.4135 hold -1.3723 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 10 ps, contour rise: point setup 69.0510 hold 38.3557, independent setup 29.1355 hold -1.5598 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 10 ps, contour fall: point setup 76.3285 hold 31.4005, independent setup 26.3227 hold -18.6053 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 25 ps, contour rise: point setup 64.6722 hold 42.6772, independent setup 24.9353 hold 2.9402 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 25 ps, contour fall: point setup 72.2090 hold 35.4276, independent setup 21.2878 hold -15.4936 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 40 ps, contour rise: point setup 60.7409 hold 46.6330, independent setup 21.9680 hold 7.8600 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 40 ps, contour fall: point setup 68.7518 hold 38.7482, independent setup 16.6303 hold -13.3733 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 100 ps, contour rise: point setup 50.5703 hold 56.8890, independent setup 15.2363 hold 21.5550 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 100 ps, contour fall: point setup 58.9290 hold 48.0286, independent setup 2.8805 hold -8.0199 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 160 ps, contour rise: point setup 44.0116 hold 63.5784, independent setup 11.1645 hold 30.7314 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 160 ps, contour fall: point setup 51.8697 hold 54.6303, independent setup -7.3559 hold -4.5953 (1ps)
-    generated by utcorr write from ci-20261221T002336Z
-    measured by: utcorr --config configs/ci.toml run
+    DFFHQNx2_ASAP7_75t_R: run ci-20261221T042913Z, command utcorr --config configs/ci.toml --build build/sample run --workers 2
+    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 10 ps, contour rise: point setup 11.1610 hold 12.8892, independent setup 9.6055 hold 11.3337 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 10 ps, contour fall: point setup 13.1399 hold 6.6314, independent setup 2.3401 hold -4.1684 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 25 ps, contour rise: point setup 7.9706 hold 16.8480, independent setup 6.8855 hold 15.7628 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 25 ps, contour fall: point setup 9.2859 hold 10.0541, independent setup -2.4256 hold -1.6573 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 40 ps, contour rise: point setup 5.7808 hold 20.8985, independent setup 4.8726 hold 19.9903 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 40 ps, contour fall: point setup 5.9830 hold 13.0331, independent setup -6.9211 hold 0.1291 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 100 ps, contour rise: point setup 0.2325 hold 31.9903, independent setup -0.2675 hold 31.4903 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 100 ps, contour fall: point setup -3.2880 hold 21.7180, independent setup -20.0418 hold 4.9642 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 160 ps, contour rise: point setup -3.4283 hold 39.9624, independent setup -3.7953 hold 39.5955 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 160 ps, contour fall: point setup -9.7047 hold 27.6883, independent setup -29.0568 hold 8.3362 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 10 ps, contour rise: point setup 15.5079 hold 11.1965, independent setup 12.8195 hold 8.5082 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 10 ps, contour fall: point setup 19.0813 hold 6.5627, independent setup 5.4784 hold -7.0401 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 25 ps, contour rise: point setup 11.9960 hold 15.1202, independent setup 9.9305 hold 13.0547 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 25 ps, contour fall: point setup 15.3152 hold 9.9227, independent setup 0.8653 hold -4.5272 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 40 ps, contour rise: point setup 9.4639 hold 18.8508, independent setup 7.9176 hold 17.3045 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 40 ps, contour fall: point setup 12.0682 hold 12.9563, independent setup -3.6138 hold -2.7257 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 100 ps, contour rise: point setup 3.5309 hold 29.6714, independent setup 2.7775 hold 28.9181 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 100 ps, contour fall: point setup 2.7838 hold 21.7766, independent setup -16.8036 hold 2.1891 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 160 ps, contour rise: point setup -0.2503 hold 37.5950, independent setup -0.7503 hold 37.0950 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 160 ps, contour fall: point setup -3.6614 hold 27.8494, independent setup -25.9250 hold 5.5858 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 10 ps, contour rise: point setup 21.1283 hold 12.2841, independent setup 15.6702 hold 6.8260 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 10 ps, contour fall: point setup 25.7545 hold 7.8858, independent setup 8.7915 hold -9.0772 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 25 ps, contour rise: point setup 17.2520 hold 16.1249, independent setup 12.4998 hold 11.3727 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 25 ps, contour fall: point setup 21.9821 hold 11.4225, independent setup 4.0606 hold -6.4990 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 40 ps, contour rise: point setup 14.2113 hold 19.5575, independent setup 10.3519 hold 15.6980 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 40 ps, contour fall: point setup 18.8013 hold 14.5081, independent setup -0.4120 hold -4.7053 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 100 ps, contour rise: point setup 6.8696 hold 29.2131, independent setup 5.0725 hold 27.4161 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 100 ps, contour fall: point setup 9.4500 hold 23.3632, independent setup -13.8036 hold 0.1095 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 160 ps, contour rise: point setup 2.5897 hold 36.6538, independent setup 1.5447 hold 35.6088 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 160 ps, contour fall: point setup 2.9793 hold 29.6107, independent setup -23.1513 hold 3.4802 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 10 ps, contour rise: point setup 45.7917 hold 24.3603, independent setup 23.4867 hold 2.0553 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 10 ps, contour fall: point setup 51.9547 hold 18.2368, independent setup 18.9978 hold -14.7201 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 25 ps, contour rise: point setup 41.4999 hold 28.5798, independent setup 19.6013 hold 6.6811 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 25 ps, contour fall: point setup 47.9099 hold 22.1301, independent setup 14.0289 hold -11.7510 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 40 ps, contour rise: point setup 37.8215 hold 32.2276, independent setup 16.9939 hold 11.4001 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 40 ps, contour fall: point setup 44.5503 hold 25.3021, independent setup 9.4827 hold -9.7655 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 100 ps, contour rise: point setup 28.5762 hold 41.6179, independent setup 11.0324 hold 24.0740 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 100 ps, contour fall: point setup 34.9577 hold 34.4523, independent setup -4.2319 hold -4.7373 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 160 ps, contour rise: point setup 22.6126 hold 47.9774, independent setup 7.2989 hold 32.6638 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 160 ps, contour fall: point setup 28.0355 hold 40.9645, independent setup -14.3239 hold -1.3948 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 10 ps, contour rise: point setup 69.0510 hold 38.3464, independent setup 29.1157 hold -1.5889 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 10 ps, contour fall: point setup 76.4003 hold 31.3703, independent setup 26.4076 hold -18.6224 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 25 ps, contour rise: point setup 64.6309 hold 42.7102, independent setup 24.9047 hold 2.9840 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 25 ps, contour fall: point setup 72.2666 hold 35.4134, independent setup 21.3444 hold -15.5089 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 40 ps, contour rise: point setup 60.7529 hold 46.6097, independent setup 21.9687 hold 7.8254 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 40 ps, contour fall: point setup 68.8001 hold 38.6999, independent setup 16.7330 hold -13.3671 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 100 ps, contour rise: point setup 50.5598 hold 56.8686, independent setup 15.2070 hold 21.5158 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 100 ps, contour fall: point setup 58.9666 hold 48.0334, independent setup 2.9158 hold -8.0175 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 160 ps, contour rise: point setup 44.0119 hold 63.5781, independent setup 11.1769 hold 30.7431 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 160 ps, contour fall: point setup 51.9157 hold 54.6743, independent setup -7.3553 hold -4.5967 (1ps)
+    generated by utcorr write from ci-20261221T042913Z
+    measured by: utcorr --config configs/ci.toml --build build/sample run --workers 2
     variant contour
   */
   delay_model : table_lookup;
@@ -98,7 +98,7 @@ library (utcorr_seq_tt) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5.0000, 10.0000, 20.0000, 40.0000, 80.0000, 160.0000, 320.0000");
-    index_2 ("0.5540, 1.1080, 2.2160, 4.4320, 8.8640, 17.7280, 35.4560");
+    index_2 ("0.5590, 1.1180, 2.2360, 4.4720, 8.9440, 17.8880, 35.7760");
   }
 
   cell (DFFHQNx2_ASAP7_75t_R) {
@@ -170,9 +170,9 @@ library (utcorr_seq_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.5542;
-      rise_capacitance : 0.5620;
-      fall_capacitance : 0.5464;
+      capacitance : 0.5588;
+      rise_capacitance : 0.5617;
+      fall_capacitance : 0.5559;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -180,22 +180,22 @@ library (utcorr_seq_tt) {
           index_1 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
           index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
           values ( \
-            "11.1720, 7.9753, 5.8047, 0.2871, -3.4253", \
-            "15.5409, 11.9918, 9.5086, 3.5073, -0.2395", \
-            "21.1665, 17.2686, 14.1808, 6.8877, 2.5860", \
-            "45.8416, 41.5591, 37.8872, 28.6029, 22.6054", \
-            "69.0510, 64.6722, 60.7409, 50.5703, 44.0116" \
+            "11.1610, 7.9706, 5.7808, 0.2325, -3.4283", \
+            "15.5079, 11.9960, 9.4639, 3.5309, -0.2503", \
+            "21.1283, 17.2520, 14.2113, 6.8696, 2.5897", \
+            "45.7917, 41.4999, 37.8215, 28.5762, 22.6126", \
+            "69.0510, 64.6309, 60.7529, 50.5598, 44.0119" \
           );
         }
         fall_constraint (constraint_template_5x5) {
           index_1 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
           index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
           values ( \
-            "12.9871, 9.1487, 5.8067, -3.5313, -9.9375", \
-            "18.8817, 15.1413, 11.9387, 2.5771, -3.8544", \
-            "25.6241, 21.8407, 18.6429, 9.3052, 2.7567", \
-            "51.8207, 47.8306, 44.4205, 34.8539, 27.9561", \
-            "76.3285, 72.2090, 68.7518, 58.9290, 51.8697" \
+            "13.1399, 9.2859, 5.9830, -3.2880, -9.7047", \
+            "19.0813, 15.3152, 12.0682, 2.7838, -3.6614", \
+            "25.7545, 21.9821, 18.8013, 9.4500, 2.9793", \
+            "51.9547, 47.9099, 44.5503, 34.9577, 28.0355", \
+            "76.4003, 72.2666, 68.8001, 58.9666, 51.9157" \
           );
         }
       }
@@ -206,22 +206,22 @@ library (utcorr_seq_tt) {
           index_1 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
           index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
           values ( \
-            "6.6079, 10.0220, 13.0616, 21.7282, 27.6875", \
-            "6.5128, 9.9065, 12.9817, 21.7517, 27.8811", \
-            "7.9049, 11.4673, 14.5371, 23.4139, 29.6798", \
-            "18.2870, 22.1941, 25.3540, 34.4888, 40.9974", \
-            "31.4005, 35.4276, 38.7482, 48.0286, 54.6303" \
+            "6.6314, 10.0541, 13.0331, 21.7180, 27.6883", \
+            "6.5627, 9.9227, 12.9563, 21.7766, 27.8494", \
+            "7.8858, 11.4225, 14.5081, 23.3632, 29.6107", \
+            "18.2368, 22.1301, 25.3021, 34.4523, 40.9645", \
+            "31.3703, 35.4134, 38.6999, 48.0334, 54.6743" \
           );
         }
         fall_constraint (constraint_template_5x5) {
           index_1 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
           index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
           values ( \
-            "12.8905, 16.9241, 20.8827, 32.0484, 39.9469", \
-            "11.1752, 15.1125, 18.8514, 29.6550, 37.5688", \
-            "12.2423, 16.1133, 19.5138, 29.2348, 36.6311", \
-            "24.3810, 28.5792, 32.2096, 41.6527, 47.9775", \
-            "38.3557, 42.6772, 46.6330, 56.8890, 63.5784" \
+            "12.8892, 16.8480, 20.8985, 31.9903, 39.9624", \
+            "11.1965, 15.1202, 18.8508, 29.6714, 37.5950", \
+            "12.2841, 16.1249, 19.5575, 29.2131, 36.6538", \
+            "24.3603, 28.5798, 32.2276, 41.6179, 47.9774", \
+            "38.3464, 42.7102, 46.6097, 56.8686, 63.5781" \
           );
         }
       }
@@ -237,54 +237,54 @@ library (utcorr_seq_tt) {
         timing_type : rising_edge;
         cell_rise (delay_template_7x7) {
           index_1 ("5.0000, 10.0000, 20.0000, 40.0000, 80.0000, 160.0000, 320.0000");
-          index_2 ("0.5540, 1.1080, 2.2160, 4.4320, 8.8640, 17.7280, 35.4560");
+          index_2 ("0.5590, 1.1180, 2.2360, 4.4720, 8.9440, 17.8880, 35.7760");
           values ( \
-            "51.6914, 54.8192, 59.8302, 67.6321, 79.9980, 100.3044, 137.3768", \
-            "53.2162, 56.3388, 61.3523, 69.1516, 81.5193, 101.8282, 138.8988", \
-            "56.2573, 59.3863, 64.3951, 72.1987, 84.5647, 104.8730, 141.9420", \
-            "61.9286, 65.0520, 70.0662, 77.8662, 90.2340, 110.5441, 147.6149", \
-            "70.7303, 73.8579, 78.8731, 86.6765, 99.0442, 119.3546, 156.4235", \
-            "83.1844, 86.3099, 91.3273, 99.1314, 111.4977, 131.8075, 168.8760", \
-            "100.4659, 103.6000, 108.6195, 116.4282, 128.8012, 149.1102, 186.1852" \
+            "51.7231, 54.8702, 59.9116, 67.7582, 80.1985, 100.6521, 138.0320", \
+            "53.2482, 56.3900, 61.4331, 69.2780, 81.7201, 102.1750, 139.5560", \
+            "56.2886, 59.4380, 64.4760, 72.3251, 84.7650, 105.2182, 142.5999", \
+            "61.9605, 65.1032, 70.1470, 77.9923, 90.4348, 110.8909, 148.2718", \
+            "70.7620, 73.9090, 78.9547, 86.8026, 99.2453, 119.7018, 157.0793", \
+            "83.2157, 86.3613, 91.4082, 99.2581, 111.6983, 132.1538, 169.5346", \
+            "100.4976, 103.6512, 108.7010, 116.5544, 129.0015, 149.4581, 186.8410" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5.0000, 10.0000, 20.0000, 40.0000, 80.0000, 160.0000, 320.0000");
-          index_2 ("0.5540, 1.1080, 2.2160, 4.4320, 8.8640, 17.7280, 35.4560");
+          index_2 ("0.5590, 1.1180, 2.2360, 4.4720, 8.9440, 17.8880, 35.7760");
           values ( \
-            "16.7994, 20.4251, 26.5596, 37.1167, 56.0594, 93.2255, 169.0279", \
-            "16.7718, 20.4433, 26.5503, 37.1132, 56.0739, 93.2288, 169.0299", \
-            "16.8168, 20.3424, 26.5047, 37.0992, 56.0557, 93.2223, 169.0283", \
-            "16.7681, 20.4465, 26.5548, 37.1138, 56.0744, 93.2320, 169.0327", \
-            "16.7865, 20.4528, 26.5723, 37.1158, 56.0757, 93.2371, 169.0326", \
-            "16.8336, 20.4640, 26.5532, 37.1311, 56.0893, 93.2357, 169.0313", \
-            "16.8688, 20.4726, 26.6091, 37.1728, 56.0973, 93.2563, 169.0446" \
+            "16.8266, 20.4891, 26.6620, 37.2910, 56.4044, 93.9066, 170.4068", \
+            "16.8173, 20.5001, 26.6446, 37.2847, 56.4082, 93.8985, 170.4067", \
+            "16.8527, 20.3980, 26.6197, 37.2955, 56.3751, 93.8975, 170.4145", \
+            "16.8145, 20.5039, 26.6498, 37.2861, 56.4096, 93.9026, 170.4093", \
+            "16.8123, 20.5137, 26.6711, 37.2916, 56.4160, 93.9131, 170.4082", \
+            "16.8742, 20.5172, 26.6431, 37.2975, 56.4175, 93.8988, 170.4123", \
+            "16.8968, 20.5382, 26.7131, 37.3489, 56.4440, 93.9390, 170.4258" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5.0000, 10.0000, 20.0000, 40.0000, 80.0000, 160.0000, 320.0000");
-          index_2 ("0.5540, 1.1080, 2.2160, 4.4320, 8.8640, 17.7280, 35.4560");
+          index_2 ("0.5590, 1.1180, 2.2360, 4.4720, 8.9440, 17.8880, 35.7760");
           values ( \
-            "55.4903, 58.8134, 64.1911, 72.5891, 84.9909, 103.9655, 136.7181", \
-            "57.0393, 60.3582, 65.7332, 74.1330, 86.5365, 105.5233, 138.2604", \
-            "60.1101, 63.4361, 68.8039, 77.2078, 89.6113, 108.5996, 141.3338", \
-            "65.9131, 69.2301, 74.6030, 83.0024, 95.4073, 114.3988, 147.1386", \
-            "74.9054, 78.2211, 83.5914, 91.9872, 104.3919, 123.3831, 156.1273", \
-            "87.6481, 90.9749, 96.3410, 104.7463, 117.1563, 136.1511, 168.8981", \
-            "105.3899, 108.7053, 114.0631, 122.4516, 134.8585, 153.8584, 186.6032" \
+            "55.5235, 58.8679, 64.2771, 72.7229, 85.1844, 104.2931, 137.2866", \
+            "57.0728, 60.4131, 65.8195, 74.2674, 86.7305, 105.8373, 138.8283", \
+            "60.1431, 63.4917, 68.8911, 77.3436, 89.8039, 108.9133, 141.9026", \
+            "65.9467, 69.2850, 74.6894, 83.1371, 95.6015, 114.7111, 147.7064", \
+            "74.9390, 78.2760, 83.6778, 92.1218, 104.5861, 123.6979, 156.6950", \
+            "87.6811, 91.0298, 96.4281, 104.8823, 117.3490, 136.4661, 169.4673", \
+            "105.4228, 108.7605, 114.1498, 122.5869, 135.0529, 154.1725, 187.1708" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5.0000, 10.0000, 20.0000, 40.0000, 80.0000, 160.0000, 320.0000");
-          index_2 ("0.5540, 1.1080, 2.2160, 4.4320, 8.8640, 17.7280, 35.4560");
+          index_2 ("0.5590, 1.1180, 2.2360, 4.4720, 8.9440, 17.8880, 35.7760");
           values ( \
-            "20.0495, 23.1862, 28.8297, 37.8503, 53.2021, 82.2968, 140.8126", \
-            "20.0624, 23.1645, 28.7944, 37.8786, 53.1950, 82.2779, 140.8126", \
-            "19.9214, 23.2223, 28.8302, 37.8455, 53.1895, 82.3003, 140.8100", \
-            "20.0706, 23.1667, 28.8241, 37.8935, 53.2036, 82.2803, 140.8193", \
-            "20.0639, 23.1629, 28.8221, 37.8979, 53.2091, 82.2830, 140.8201", \
-            "19.9563, 23.2115, 28.8948, 37.9163, 53.2578, 82.3439, 140.8361", \
-            "19.9783, 23.2312, 28.8651, 37.9334, 53.2537, 82.3475, 140.8328" \
+            "20.0832, 23.2349, 28.9125, 38.0118, 53.4639, 82.8079, 141.8816", \
+            "20.0907, 23.2088, 28.9075, 38.0283, 53.4518, 82.8118, 141.8871", \
+            "19.9428, 23.2769, 28.9276, 37.9750, 53.4738, 82.8223, 141.8841", \
+            "20.0976, 23.2328, 28.9334, 38.0399, 53.4573, 82.8176, 141.8954", \
+            "20.0910, 23.2258, 28.9317, 38.0448, 53.4631, 82.8206, 141.8961", \
+            "19.9775, 23.2694, 28.9912, 38.0448, 53.5404, 82.8648, 141.9080", \
+            "20.0012, 23.2907, 28.9615, 38.0688, 53.5331, 82.8705, 141.9134" \
           );
         }
       }

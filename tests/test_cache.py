@@ -293,8 +293,7 @@ def test_run_in_a_second_worker_is_a_cache_hit(tmp_path):
     first, second = benches
     assert first.deck.text != second.deck.text
 
-    reference = first.layout(40, 40, 325.0)
-    runs = [bench.run(325.0, 325.0, 40, 40, reference, 80.0) for bench in benches]
+    runs = [bench.run(325.0, 325.0, 40, 40, 80.0, 325.0) for bench in benches]
 
     assert (first.runs, first.hits) == (1, 0)
     assert (second.runs, second.hits) == (0, 1)
@@ -321,6 +320,7 @@ MEASURES_FINGERPRINTS = {
     2: "f880c31bb9e013c97bf2b7af695a0e66ce13601fca9d6bf2bfee9f3918d8c589",
     3: "1ea0e2cb8b6e41b590bf0413109d69414d688d4fa0140853f0d52cb7492f5781",
     4: "076fd4e52b21d4537e9bb03e8e980713aa32736e0e2a4472d78a7b27c1b8d6e4",
+    5: "03359b0157e1b77c57ce30ea5c8274f3a5d20e24a9196afb4b46b78676cc2ac9",
 }
 
 
@@ -344,3 +344,38 @@ def test_measures_version_follows_the_measures():
     found = measures_fingerprint()
     assert MEASURES_FINGERPRINTS.get(MEASURES_VERSION) == found, (
         f"the pass rule or a measure changed: raise MEASURES_VERSION and record {found}")
+
+
+# ------------------------------------------------------------------
+# Keys of constraint runs
+# ------------------------------------------------------------------
+class KeyRecorder:
+    """A cache that records the key of each lookup and stops the run before any simulation."""
+
+    class Stop(Exception):
+        pass
+
+    def __init__(self):
+        self.keys = []
+
+    def get(self, key):
+        self.keys.append(key)
+        raise KeyRecorder.Stop
+
+
+def test_runs_that_differ_only_in_the_pushout_fraction_take_different_keys(tmp_path):
+    from utcorr import kit
+    from utcorr.measure.constraint import FlopBench
+    from utcorr.spice.executor import local_context
+
+    cell = kit.load_catalogue().cell("DFFHQNx2_ASAP7_75t_R")
+    recorder = KeyRecorder()
+    for pushout in (0.10, 0.20, 0.10):
+        bench = FlopBench(cell, "tt", "rise", local_context(tmp_path), recorder,
+                          pushout=pushout)
+        with pytest.raises(KeyRecorder.Stop):
+            bench.run(10.0, 325.0, 40, 40, (1 + pushout) * 70.97, 325.0)
+
+    first, second, again = recorder.keys
+    assert first != second
+    assert first == again

@@ -28,6 +28,8 @@ clock_slew_ps = 40
 
 [constraint_grid]
 refine_passes = 1
+centres       = true
+grid_found_by = "case-20261220T000000Z"
 gate_pairs_ps = [[20, 80], [80, 20], [30, 30], [120, 120]]
 
 [contour]
@@ -51,16 +53,20 @@ def changed(old, new):
 # Shipped configurations
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["default.toml", "ci.toml"])
-def test_shipped_configs_load(name):
+@pytest.mark.parametrize("name, centres, passes", [("default.toml", True, 2),
+                                                   ("ci.toml", False, 0)])
+def test_shipped_configs_load(name, centres, passes):
     config = load_config(CONFIGS / name)
     run = config["run"]
     assert run["cells"] == ["DFFHQNx2_ASAP7_75t_R"]
     assert run["corners"] == ["tt"]
     assert run["pushout_fraction"] == 0.10
     assert run["point_policy"] == "diagonal"
-    assert run["data_slews_ps"] == [10, 40, 160]
-    assert run["clock_slews_ps"] == [10, 40, 160]
+    assert run["data_slews_ps"] == [10, 25, 40, 100, 160]
+    assert run["clock_slews_ps"] == [10, 25, 40, 100, 160]
+    grid = run["constraint_grid"]
+    assert (grid["centres"], grid["refine_passes"]) == (centres, passes)
+    assert grid["grid_found_by"] == "default-20261220T222013Z"
     assert config["crosscheck"] == {"contour": "rise", "data_slew_ps": 40, "clock_slew_ps": 40}
     assert config["path"] == str(CONFIGS / name)
     assert len(run["constraint_grid"]["gate_pairs_ps"]) >= 4
@@ -82,6 +88,17 @@ def test_shipped_configs_load(name):
     (GOOD.split("[contour]")[0], r"table \[contour\] is missing"),
     (changed("refine_passes = 1", "refine_passes = 1.0"),
      r"constraint_grid\.refine_passes has the wrong type"),
+    (changed("centres       = true\n", ""), r"constraint_grid\.centres is missing"),
+    (changed("centres       = true", "centres       = 1"),
+     r"constraint_grid\.centres has the wrong type"),
+    (changed('grid_found_by = "case-20261220T000000Z"\n', ""),
+     r"constraint_grid\.grid_found_by is missing"),
+    (changed('grid_found_by = "case-20261220T000000Z"', "grid_found_by = true"),
+     r"constraint_grid\.grid_found_by has the wrong type"),
+    (changed('grid_found_by = "case-20261220T000000Z"', 'grid_found_by = ""'),
+     r"constraint_grid\.grid_found_by must name the run"),
+    (changed("centres       = true", "centres       = true\nrefine = true"),
+     r"unknown keys \['refine'\] in \[constraint_grid\]"),
     (changed("pushout_fraction = 0.10", 'pushout_fraction = "0.10"'),
      r"run\.pushout_fraction has the wrong type"),
     (changed("pushout_fraction = 0.10", "pushout_fraction = true"),
@@ -111,6 +128,18 @@ def test_refine_passes_limits(tmp_path, passes, accepted):
         assert load_config(path)["run"]["constraint_grid"]["refine_passes"] == passes
     else:
         with pytest.raises(ConfigError, match=r"refine_passes must lie between 0 and 2"):
+            load_config(path)
+
+
+@pytest.mark.parametrize("passes, accepted", [(0, True), (1, False), (2, False)])
+def test_grid_without_centres_takes_no_refinement(tmp_path, passes, accepted):
+    path = write_config(tmp_path, changed("refine_passes = 1\ncentres       = true",
+                                          f"refine_passes = {passes}\ncentres       = false"))
+    if accepted:
+        assert load_config(path)["run"]["constraint_grid"]["centres"] is False
+    else:
+        with pytest.raises(ConfigError, match=r"refine_passes must be 0 when "
+                                              r"constraint_grid\.centres is false"):
             load_config(path)
 
 
@@ -166,20 +195,28 @@ def test_pushout_just_inside_limits(tmp_path, value):
 
 
 @pytest.mark.parametrize("key", ["data_slews_ps", "clock_slews_ps"])
-@pytest.mark.parametrize("slews", ["[10, 40]", "[10, 40, 160, 320]", "[10, 0, 160]",
-                                   "[10, -40, 160]", '[10, "40", 160]'])
-def test_slews_must_be_three_positive(tmp_path, key, slews):
+@pytest.mark.parametrize("slews, message", [
+    ("[40]", "must hold at least two positive slews"),
+    ("[10, 0, 160]", "must hold at least two positive slews"),
+    ("[10, -40, 160]", "must hold at least two positive slews"),
+    ('[10, "40", 160]', "must hold at least two positive slews"),
+    ("[10, 40, true]", "must hold at least two positive slews"),
+    ("[10, 160, 40]", r"must rise strictly, got \[10, 160, 40\]"),
+    ("[10, 40, 40, 160]", r"must rise strictly, got \[10, 40, 40, 160\]"),
+])
+def test_bad_slews_are_refused(tmp_path, key, slews, message):
     old = f"{key:<17}= [10, 40, 160]"
     path = write_config(tmp_path, changed(old, f"{key} = {slews}"))
-    with pytest.raises(ConfigError, match=rf"run\.{key} must hold three positive slews"):
+    with pytest.raises(ConfigError, match=rf"run\.{key} {message}"):
         load_config(path)
 
 
-def test_boolean_slew_is_refused(tmp_path):
-    path = write_config(tmp_path, changed("data_slews_ps    = [10, 40, 160]",
-                                          "data_slews_ps = [10, 40, true]"))
-    with pytest.raises(ConfigError, match=r"run\.data_slews_ps"):
-        load_config(path)
+def test_two_slews_load(tmp_path):
+    text = GOOD.replace("[10, 40, 160]", "[40, 160]")
+    text = text.replace("[[20, 80], [80, 20], [30, 30], [120, 120]]",
+                        "[[80, 120], [120, 80], [60, 60], [140, 140]]")
+    run = load_config(write_config(tmp_path, text))["run"]
+    assert run["data_slews_ps"] == run["clock_slews_ps"] == [40, 160]
 
 
 @pytest.mark.parametrize("policy", ["knee", "setup", "Diagonal"])

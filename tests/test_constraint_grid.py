@@ -11,7 +11,9 @@ from utcorr.measure import constraint_grid
 from utcorr.measure.constraint import MeasureError
 
 GRID  = [10.0, 40.0, 160.0]
+FOUND = [10.0, 25.0, 40.0, 100.0, 160.0]
 PAIRS = [[20, 80], [80, 20], [30, 30], [120, 120]]
+RUN   = "default-20261220T222013Z"
 
 
 def entry(contour, data_slew, clock_slew, s_ind, h_ind, margin):
@@ -71,9 +73,10 @@ def measured(monkeypatch):
     return made
 
 
-def settings(passes=1, pairs=PAIRS):
+def settings(passes=1, pairs=PAIRS, centres=True):
     return {"pushout_fraction": 0.1,
-            "constraint_grid": {"refine_passes": passes, "gate_pairs_ps": pairs}}
+            "constraint_grid": {"refine_passes": passes, "centres": centres,
+                                "grid_found_by": RUN, "gate_pairs_ps": pairs}}
 
 
 BASE = {"cell": "DFFHQNx2_ASAP7_75t_R", "corner": "tt", "cache": None}
@@ -164,6 +167,29 @@ def test_curved_values_refine_once_and_name_the_cells_of_a_second_pass(measured)
     assert len(grid) == len(second["data_slews_ps"]) * len(second["clock_slews_ps"])
 
 
+def test_grid_without_centres_measures_only_the_gate_pairs(measured):
+    start = grid_entries(planar, FOUND, FOUND)
+    entries, record = constraint_grid.refine_and_gate(BASE, settings(0, centres=False), start,
+                                                      2, "runs", Stage)
+    assert entries == start
+    assert Stage.log == ["off-grid gate tt"]
+    assert {(job["data_slews_ps"][0], job["clock_slew_ps"]) for job in measured["jobs"]} == {
+        tuple(pair) for pair in PAIRS}
+    assert len(measured["jobs"]) == 2 * len(PAIRS)
+    assert record["passes"] == record["centres"] == record["would_refine"] == []
+    assert record["centres_measured"] is False
+    assert record["grid_found_by"] == RUN
+    assert len(record["gate"]) == 2 * len(PAIRS)
+
+
+def test_grid_with_centres_says_so(measured):
+    _, record = constraint_grid.refine_and_gate(BASE, settings(), grid_entries(planar), 2,
+                                                "runs", Stage)
+    assert record["centres_measured"] is True
+    assert record["grid_found_by"] == RUN
+    assert len(record["centres"]) == 2 * 4
+
+
 def test_no_pass_allowed_names_the_cells_at_once(measured):
     measured["values"] = curved
     _, record = constraint_grid.refine_and_gate(BASE, settings(passes=0), grid_entries(curved),
@@ -175,8 +201,9 @@ def test_no_pass_allowed_names_the_cells_at_once(measured):
 # ------------------------------------------------------------------
 # gate from stored results
 # ------------------------------------------------------------------
-def results_of(values, passes=1):
-    entries, record = constraint_grid.refine_and_gate(BASE, settings(passes), grid_entries(values),
+def results_of(values, passes=1, centres=True, slews=GRID):
+    entries, record = constraint_grid.refine_and_gate(BASE, settings(passes, centres=centres),
+                                                      grid_entries(values, slews, slews),
                                                       2, "runs", Stage)
     return {"cell": BASE["cell"], "corner": "tt", "constraints": entries,
             "constraint_grid": record}
@@ -187,6 +214,37 @@ def test_gate_of_bilinear_values_passes(measured):
     assert passed
     assert lines[-1] == f"{BASE['cell']}.tt.gate = pass (larger of 5% and 2 ps)"
     assert sum(".gate.d" in line for line in lines) == 4 * 8
+
+
+def test_report_without_centres_names_the_grid_in_one_line(measured):
+    lines, passed = constraint_grid.report_lines(results_of(planar, 0, False, FOUND))
+    assert passed
+    assert lines[0] == (f"{BASE['cell']}.tt.grid = 5x5 from run {RUN}, centres not measured "
+                        f"in this configuration")
+    assert not any(".grid_" in line for line in lines)
+    assert sum(".gate.d" in line for line in lines) == 4 * 8
+
+
+def test_report_with_centres_names_the_grid_before_its_passes(measured):
+    lines, passed = constraint_grid.report_lines(results_of(planar))
+    assert passed
+    assert lines[0] == f"{BASE['cell']}.tt.grid = 3x3 from run {RUN}"
+    assert lines[1].startswith(f"{BASE['cell']}.tt.grid_pass0 = 3x3, worst centre ")
+    assert lines[2] == f"{BASE['cell']}.tt.grid_would_refine = none"
+
+
+@pytest.mark.parametrize("centres", [True, False])
+@pytest.mark.parametrize("garble", [
+    lambda record: record.pop("centres_measured"),
+    lambda record: record.pop("grid_found_by"),
+    lambda record: record.update(centres_measured="yes"),
+    lambda record: record.update(centres_measured=not record["centres_measured"]),
+])
+def test_record_without_the_origin_of_its_grid_is_refused(measured, centres, garble):
+    results = results_of(planar, 0, centres, FOUND)
+    garble(results["constraint_grid"])
+    with pytest.raises(MeasureError, match="garbled constraint grid record"):
+        constraint_grid.report_lines(results)
 
 
 def test_gate_pair_just_past_its_bound_fails(measured):
@@ -285,13 +343,10 @@ class SeedBench:
     def __init__(self):
         self.probes = []
 
-    def layout(self, data_slew, clock_slew, generous):
-        return 1000.0
-
     def widths(self, data_slew, clock_slew):
         return 50.0, 50.0
 
-    def run(self, setup, hold, data_slew, clock_slew, reference, limit):
+    def run(self, setup, hold, data_slew, clock_slew, limit, generous):
         from utcorr.measure.outcome import Run
 
         self.probes.append((setup, hold))

@@ -350,9 +350,7 @@ BUMP_WIDTH_PS = 1.5
 TRUE_RISE_PS  = 0.04
 SHORTEST_PS   = START_OFFSET_PS + LEAST_STEPS * LEAST_INTERVAL_PS
 
-# the synthetic flop takes no reference time
-PAIR = Pair(RISE["data_slew_ps"], RISE["clock_slew_ps"], 0.0, RISE["limit_ps"],
-            RISE["generous_ps"])
+PAIR = Pair(RISE["data_slew_ps"], RISE["clock_slew_ps"], RISE["limit_ps"], RISE["generous_ps"])
 
 
 def smooth(setup):
@@ -379,7 +377,7 @@ class Flop:
     def __init__(self, edge):
         self.edge = edge
 
-    def run(self, setup, hold, data_slew, clock_slew, reference, limit):
+    def run(self, setup, hold, data_slew, clock_slew, limit, generous):
         edge = self.edge(setup)
         excess = hold - edge + 5 / 7
         if excess <= 0:

@@ -25,13 +25,15 @@ REFERENCE = 685.0
 LIMIT     = 73.271        # (1 + 0.1) * 66.61 ps
 T_REF     = REFERENCE * PS
 
-# rise contour, 40 ps data and clock slews, s = 12 ps, h = G = 200 ps, t0 = 66.61 ps
+# rise contour, 40 ps data and clock slews, s = 12 ps, h = 100 ps, G = 200 ps, t0 = 66.61 ps
 # ASAP7 slews run from 10% to 90% with a derate of 1, so both ramps are 40 / 0.8 = 50 ps
-DECK_SETUP  = 12.0
-DECK_HOLD   = 200.0
-DECK_REF    = 685.0       # 440 + 20 + max(200 + 50 / 2, 50 / 2)
-DECK_STOP   = 1003.271    # 685 + max(200 + 25, 73.271) + 73.271 + 20
-DATA_WIDTH  = 50.0
+DECK_SETUP    = 12.0
+DECK_HOLD     = 100.0
+DECK_GENEROUS = 200.0
+DECK_REF      = 432.0     # 195 + 200 + max(12 + 50 / 2, 50 / 2)
+DECK_STOP     = 617.0     # 432 + max(73.271, 100 + 25) + 60
+DECK_STOP_G   = 565.28    # 432 + 73.271 + 60, up to whole hundredths, at h = G
+DATA_WIDTH    = 50.0
 
 
 def measures(lv, delay_ps=None, last_ps=None, end=None):
@@ -117,8 +119,8 @@ def bench(tmp_path_factory):
 
 def deck(bench, contour="rise", setup=DECK_SETUP, hold=DECK_HOLD):
     cell, corner, netlist = bench
-    return crosscheck.batch_deck(cell, corner, contour, setup, hold, 40.0, 40.0, 66.61, 200.0,
-                                 0.1, netlist)
+    return crosscheck.batch_deck(cell, corner, contour, setup, hold, 40.0, 40.0, 66.61,
+                                 DECK_GENEROUS, 0.1, netlist)
 
 
 def pwl(text, source):
@@ -130,13 +132,15 @@ def pwl(text, source):
 
 @pytest.mark.parametrize("contour", ["rise", "fall"])
 def test_deck_title_and_sources(bench, contour):
-    text, reference, limit, lv = deck(bench, contour)
+    found = deck(bench, contour)
+    text = found.text
     lines = text.splitlines()
     assert lines[0] == template("constraint.sp").splitlines()[0]
     assert lines[0].startswith("* ")
     assert lines[-1] == ".end"
-    assert reference == pytest.approx(DECK_REF)
-    assert limit == pytest.approx(LIMIT)
+    assert found.reference == pytest.approx(DECK_REF)
+    assert found.limit == pytest.approx(LIMIT)
+    assert found.trailing
     for source in ("vclk", "vdat"):
         times = [time for time, _ in pwl(text, source)]
         assert times[0] == 0.0
@@ -146,29 +150,44 @@ def test_deck_title_and_sources(bench, contour):
 
 @pytest.mark.parametrize("contour, sense", [("rise", "fall"), ("fall", "rise")])
 def test_deck_measures(bench, contour, sense):
-    text = deck(bench, contour)[0]
-    assert f".meas tran t_first when v(QN)=0.35 {sense}=1 td=685.000p" in text
-    assert f".meas tran t_last when v(QN)=0.35 {sense}=last td=685.000p" in text
-    assert ".meas tran v_end find v(QN) at=1002.271p" in text
+    text = deck(bench, contour).text
+    assert f".meas tran t_first when v(QN)=0.35 {sense}=1 td=432.000p" in text
+    assert f".meas tran t_last when v(QN)=0.35 {sense}=last td=432.000p" in text
+    assert ".meas tran v_end find v(QN) at=616.000p" in text
     assert ".meas tran t_ref when v(CLK)=0.35 cross=3" in text
-    assert ".tran 2p 1003.271p" in text
+    assert ".tran 2p 617.000p 0 2p" in text
+    assert ".options klu" in text
     assert text.index(".tran") < text.index(".meas") < text.index(".control")
 
 
 @pytest.mark.parametrize("contour", ["rise", "fall"])
+def test_deck_at_the_generous_hold_has_no_trailing_edge(bench, contour):
+    found = deck(bench, contour, hold=DECK_GENEROUS)
+    data = crossings(pwl(found.text, "vdat"), VDD / 2)
+
+    assert not found.trailing
+    assert f".tran 2p {DECK_STOP_G:.3f}p 0 2p" in found.text
+    assert len(data) == 1
+    assert crosscheck.required_values(found, whole=True) == ("v_end", "t_ref", "t_lead",
+                                                             "t_slew")
+
+
+@pytest.mark.parametrize("contour", ["rise", "fall"])
 def test_deck_reference_and_data_edges(bench, contour):
-    text, _, _, lv = deck(bench, contour)
+    found = deck(bench, contour)
+    text, lv = found.text, found.levels
     clock = crossings(pwl(text, "vclk"), VDD / 2)
     assert [direction for _, direction in clock] == [1, -1, 1]
     assert clock[2][0] == pytest.approx(DECK_REF * PS, abs=1e-16)
 
-    # the preset edge of a falling contour raises data to its old value first
+    # the data starts at its old value at the operating point, so only the pulse crosses 50%
     data = crossings(pwl(text, "vdat"), VDD / 2)
     leading, trailing = data[-2:]
     new_direction = 1 if lv.data_new > lv.data_old else -1
     assert leading == (pytest.approx((DECK_REF - DECK_SETUP) * PS, abs=1e-16), new_direction)
     assert trailing == (pytest.approx((DECK_REF + DECK_HOLD) * PS, abs=1e-16), -new_direction)
-    assert len(data) == (2 if contour == "rise" else 3)
+    assert len(data) == 2
+    assert pwl(text, "vdat")[0] == (0.0, pytest.approx(lv.data_old))
 
 
 @pytest.mark.parametrize("setup, hold", [(5.0, -5.0), (-5.0, 5.0), (12.0, 12.0)])
@@ -180,7 +199,7 @@ def test_pulse_without_new_value(bench, setup, hold):
 
 def test_pulse_just_past_half(bench):
     # s + h = 26 ps reaches 26 / 50 = 52% of the swing
-    text = deck(bench, setup=13.0, hold=13.0)[0]
+    text = deck(bench, setup=13.0, hold=13.0).text
     assert ".meas tran t_first" in text
 
 
@@ -190,8 +209,10 @@ def test_pulse_just_past_half(bench):
 
 def test_batch_run_at_generous_skews(bench, tmp_path):
     cell, corner, _ = bench
-    text, reference, limit, lv = deck(bench, setup=DECK_HOLD, hold=DECK_HOLD)
-    values = crosscheck.batch_run(text, tmp_path / "generous.sp")
+    found = deck(bench, setup=DECK_GENEROUS, hold=DECK_GENEROUS)
+    reference, limit, lv = found.reference, found.limit, found.levels
+    values = crosscheck.batch_run(found.text, tmp_path / "generous.sp",
+                                  crosscheck.required_values(found, whole=True))
     glitch = GLITCH_FRACTION * corner.vdd
     delay = (values["t_first"] - values["t_ref"]) / PS
 
@@ -232,3 +253,11 @@ def test_labels_just_past_the_tolerance_fail(name, values):
 
 def test_labels_just_inside_the_tolerance_pass():
     crosscheck.check_labels(labelled(setup=10.04, hold=324.96), 10.0, 325.0, 40.0)
+
+
+def test_hold_of_a_trailing_edge_past_the_window_is_not_read():
+    values = labelled()
+    del values["t_trail"]
+    measured = crosscheck.check_labels(values, 10.0, None, 40.0)
+
+    assert measured == pytest.approx({"setup": 10.0, "transition": 40.0})

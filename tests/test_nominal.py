@@ -7,8 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from utcorr.measure.constraint import (GENEROUS_CHANGE, GENEROUS_DOUBLINGS, MARGIN_PS,
-                                       STORE_END_PS, MeasureError, nominal)
+from utcorr.measure.constraint import GENEROUS_CHANGE, GENEROUS_DOUBLINGS, MeasureError, nominal
 from utcorr.measure.outcome import NOT_CAPTURED, Run, judge_capture
 
 PS     = 1e-12
@@ -19,6 +18,7 @@ FIRST  = 175.0           # G = 100 + 50 + 50 / 2 ps, from 50 ps ramps of 40 ps s
 WINDOW = 400.0           # ps after the reference
 STEP   = 0.5             # ps
 T0     = 66.61           # ps
+REFERENCE = 500.0        # ps
 
 
 class Bench:
@@ -37,12 +37,9 @@ class Bench:
     def widths(self, data_slew, clock_slew):
         return data_slew / 0.8, clock_slew / 0.8
 
-    def layout(self, data_slew, clock_slew, generous):
-        data_width, clock_width = self.widths(data_slew, clock_slew)
-        return STORE_END_PS + MARGIN_PS + max(generous + data_width / 2, clock_width / 2)
-
-    def run(self, setup, hold, data_slew, clock_slew, reference, limit):
+    def run(self, setup, hold, data_slew, clock_slew, limit, generous):
         self.skews.append((setup, hold, limit))
+        reference = REFERENCE
         corners = self.outputs[len(self.skews) - 1]
         if corners is None:
             return Run(NOT_CAPTURED, None, None, simulated=False)
@@ -76,7 +73,7 @@ def generous_skews(count):
 @pytest.mark.parametrize("rising", [False, True], ids=["falling", "rising"])
 def test_late_run_with_three_crossings_fails(rising):
     bench = Bench([THREE_CROSSINGS, clean(70.0)], rising)
-    run = bench.run(FIRST, FIRST, SLEW, SLEW, bench.layout(SLEW, SLEW, FIRST), math.inf)
+    run = bench.run(FIRST, FIRST, SLEW, SLEW, math.inf, FIRST)
     assert run.outcome == "late"
     assert run.delay_ps == pytest.approx(70.0, abs=1e-6)
 

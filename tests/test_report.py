@@ -70,7 +70,8 @@ def with_grid(results, offsets=GATE_OFFSET_PS):
     results["constraint_grid"] = {
         "passes": [{"data_slews_ps": slews[0], "clock_slews_ps": slews[1], "worst": None,
                     "cells_missed": [], "added_data_slews_ps": [], "added_clock_slews_ps": []}],
-        "would_refine": [], "centres": [], "gate": gate, "gate_pairs_ps": GATE_PAIRS}
+        "would_refine": [], "centres": [], "gate": gate, "gate_pairs_ps": GATE_PAIRS,
+        "centres_measured": True, "grid_found_by": "case-dffhqnx2-tt"}
     return results
 
 
@@ -317,6 +318,126 @@ def test_run_from_the_cache_alone(build):
     assert values["ngspice_runs"] == "0"
     assert values["cache_hits"] == "63"
     assert values["seconds_per_run_mean"] == "none, no ngspice run"
+
+
+# ------------------------------------------------------------------
+# Stage rates and projection
+# ------------------------------------------------------------------
+BUDGET_STAGES = [
+    {"stage": "capacitance tt",   "runs": 10,  "hits": 0, "minutes": 0.1, "sim_seconds": 5.0},
+    {"stage": "delay tt",         "runs": 40,  "hits": 0, "minutes": 1.0, "sim_seconds": 80.0},
+    {"stage": "constraints tt",   "runs": 300, "hits": 2, "minutes": 5.0, "sim_seconds": 600.0},
+    {"stage": "grid centres tt",  "runs": 100, "hits": 0, "minutes": 2.0, "sim_seconds": 200.0},
+    {"stage": "off-grid gate tt", "runs": 100, "hits": 0, "minutes": 3.0, "sim_seconds": 400.0},
+    {"stage": "contours tt",      "runs": 50,  "hits": 1, "minutes": 1.0, "sim_seconds": 150.0},
+]
+
+
+def test_stage_seconds_per_run(build):
+    values = dict(line.split(" = ", 1) for line in sample.lines(CONFIG, build)[1:])
+    # 7.2 s / 12 runs and 84.0 s / 48 runs
+    assert values["stage_capacitance_tt_seconds_per_run"] == "0.600"
+    assert values["stage_constraints_tt_seconds_per_run"] == "1.750"
+
+
+def test_stage_seconds_per_run_without_a_run(build):
+    stages = copy.deepcopy(STAGES)
+    stages["stages"][0].update(runs=0, hits=15, sim_seconds=0.0)
+    (build / "stages.json").write_text(json.dumps(stages))
+    values = dict(line.split(" = ", 1) for line in sample.lines(CONFIG, build)[1:])
+    assert values["stage_capacitance_tt_seconds_per_run"] == "none, no ngspice run"
+    assert values["stage_constraints_tt_seconds_per_run"] == "1.750"
+
+
+def test_projection():
+    values = dict(line.split(" = ", 1) for line in sample.projection(BUDGET_STAGES, 7.0))
+    assert len(values) == 10
+
+    # constraint stages: (600 + 200 + 400) s / (300 + 100 + 100) runs = 2.4 s a run
+    # ff and ss: 4 edges x (11 pairs x 3 searches x 7 runs + 3 clock slews x 3 runs) = 960 runs,
+    # 960 x 2.4 s / 2 workers x 1.07 / 60 = 20.544 min
+    assert values["projection_corners_ff_ss_runs"] == "960"
+    assert float(values["projection_corners_ff_ss_minutes"]) == pytest.approx(20.544, abs=0.01)
+
+    # further cells: 18 x (5 x 3 x 7 + 2 x 3) = 1998 runs, 1998 x 2.4 / 2 x 1.07 / 60 = 42.757 min
+    assert values["projection_further_cells_runs"] == "1998"
+    assert values["projection_further_cells_minutes"] == "42.76"
+
+    # combinational cells: 500 x (80 s / 40 runs) / 2 x 1.07 / 60 = 8.917 min
+    assert values["projection_combinational_cells_runs"] == "500"
+    assert values["projection_combinational_cells_minutes"] == "8.92"
+
+    # reference cell: 600 runs of 1435 s, 1435 / 2 x 1.07 / 60 = 12.795 min
+    assert values["projection_reference_cell_tt_runs"] == "600"
+    assert values["projection_reference_cell_tt_minutes"] == "12.80"
+
+    # 20.544 + 42.757 + 8.917 + 12.795 = 85.013 min
+    assert values["projection_total_minutes"] == "85.01"
+    assert values["projection_basis"] == ("2.400 s a constraint run and 7.00 runs a search as "
+                                          "measured in this run, 2 workers, wall time 7% over "
+                                          "the runs' time")
+
+
+def test_projection_rounds_runs():
+    # 4 x (33 x 6.98 + 9) = 957.36 runs
+    values = dict(line.split(" = ", 1) for line in sample.projection(BUDGET_STAGES, 6.98))
+    assert values["projection_corners_ff_ss_runs"] == "957"
+
+
+def test_projection_in_the_report(build):
+    values = dict(line.split(" = ", 1) for line in sample.lines(CONFIG, build)[1:])
+    # 84.0 s / 48 runs = 1.75 s a constraint run, 351 / 54 = 6.5 runs a search
+    # ff and ss: 4 x (33 x 6.5 + 9) = 894 runs, 894 x 1.75 / 2 x 1.07 / 60 = 13.950 min
+    assert values["projection_corners_ff_ss_runs"] == "894"
+    assert values["projection_corners_ff_ss_minutes"] == "13.95"
+
+    # no delay stage in the case's log
+    assert values["projection_combinational_cells_minutes"] == ("none, no ngspice run in a "
+                                                               "delay stage")
+    assert values["projection_total_minutes"] == "none, no ngspice run in a delay stage"
+
+    # (7.2 + 84.0) s / 2 x 1.07 / 60 = 0.813 min
+    assert values["projection_reference_cell_tt_runs"] == "60"
+    assert values["projection_reference_cell_tt_minutes"] == "0.81"
+
+
+def test_projection_of_a_run_from_the_cache_alone():
+    stages = [dict(stage, hits=stage["hits"] + stage["runs"], runs=0, sim_seconds=0.0)
+              for stage in BUDGET_STAGES]
+    assert sample.projection(stages, 7.0) == [
+        "projection = none, no ngspice run in the constraint stages"]
+
+
+def test_projection_without_a_constraint_stage():
+    with pytest.raises(ReportError, match="no constraint stage"):
+        sample.projection(BUDGET_STAGES[:2] + BUDGET_STAGES[-1:], 7.0)
+
+
+@pytest.mark.parametrize("field", ["stage", "runs", "hits", "minutes", "sim_seconds"])
+def test_projection_of_an_entry_without_a_field(field):
+    stages = copy.deepcopy(BUDGET_STAGES)
+    del stages[2][field]
+    message = "names no stage" if field == "stage" else f"constraints tt holds no number {field}"
+    with pytest.raises(ReportError, match=message):
+        sample.projection(stages, 7.0)
+
+
+@pytest.mark.parametrize("field, value", [("runs", "300"), ("runs", 2.5), ("hits", True),
+                                          ("minutes", None), ("sim_seconds", float("nan")),
+                                          ("sim_seconds", -1.0)])
+def test_projection_of_a_garbled_entry(field, value):
+    stages = copy.deepcopy(BUDGET_STAGES)
+    stages[2][field] = value
+    with pytest.raises(ReportError, match=f"constraints tt holds no number {field}"):
+        sample.projection(stages, 7.0)
+
+
+def test_garbled_stage_entry_in_the_report(build):
+    stages = copy.deepcopy(STAGES)
+    stages["stages"][1]["runs"] = "48"
+    (build / "stages.json").write_text(json.dumps(stages))
+    with pytest.raises(ReportError, match="holds no number runs"):
+        sample.lines(CONFIG, build)
 
 
 # ------------------------------------------------------------------

@@ -83,10 +83,9 @@ def flop_bench(tmp_path_factory):
 def test_search_on_the_flop_runs_through_a_skew_that_never_captures(flop_bench):
     # data that rises 40 ps after the clock edge never moves QN, so the fail end is a
     # simulated run with no output crossing, and the search must go on from it
-    reference = flop_bench.layout(SLEW_PS, SLEW_PS, GENEROUS)
     limit = (1 + flop_bench.pushout) * T0_RISE
     result = least_passing(
-        lambda s: flop_bench.run(s, GENEROUS, SLEW_PS, SLEW_PS, reference, limit),
+        lambda s: flop_bench.run(s, GENEROUS, SLEW_PS, SLEW_PS, limit, GENEROUS),
         -40.0, 40.0, limit, resolution=0.5)
 
     fail_end = result.probes[1]

@@ -243,3 +243,60 @@ def test_one_session_per_process():
     assert session() is first
     with pytest.raises(RuntimeError, match="one libngspice session"):
         Session()
+
+
+# ------------------------------------------------------------------
+# a last step that ngspice cannot take at the stop time
+# ------------------------------------------------------------------
+FINAL = ('doAnalyses: TRAN:  Timestep too small; time = 6.16e-09, timestep = 2.5e-24: '
+         'trouble with node "xdut.n_4_7"')
+ABORTED = "tran simulation(s) aborted"
+
+
+def test_an_abort_at_the_stop_time_is_taken_out():
+    from utcorr.spice.session import last_step_at_stop
+
+    kept, taken = last_step_at_stop(["No. of Data Rows : 3111", FINAL, ABORTED], 6.16e-9)
+
+    assert kept == ["No. of Data Rows : 3111"]
+    assert taken == [FINAL, ABORTED]
+
+
+@pytest.mark.parametrize("stop", [6.161e-9, 6.159e-9, 1.0e-9])
+def test_an_abort_before_or_after_the_stop_time_stays(stop):
+    from utcorr.spice.session import check_run, last_step_at_stop
+
+    kept, taken = last_step_at_stop([FINAL, ABORTED], stop)
+
+    assert taken == []
+    with pytest.raises(NgspiceError, match="aborted") as raised:
+        check_run(kept, "deck", {})
+    assert FINAL in raised.value.messages
+
+
+def test_two_aborts_stay():
+    from utcorr.spice.session import last_step_at_stop
+
+    kept, taken = last_step_at_stop([FINAL, FINAL, ABORTED], 6.16e-9)
+
+    assert taken == [] and len(kept) == 3
+
+
+def test_a_run_whose_last_step_fails_at_its_stop_keeps_its_waveform(tmp_path):
+    # the rising data edge at ss with G = 2600 ps on the first landing's placement ends at
+    # 6160 ps, where ngspice's last step shrank to 2.5e-24 s and it aborted the run
+    import math
+
+    from utcorr.measure.bench import SETTINGS
+    from utcorr.measure.constraint import FlopBench
+    from utcorr.spice.executor import local_context
+
+    cell = kit.load_catalogue().cell("DFFHQNx2_ASAP7_75t_R")
+    flop = FlopBench(cell, "ss", "rise", local_context(tmp_path), None,
+                     setting=SETTINGS["klu_2ps_dc"])
+    before = session().final_steps
+    run = flop.run(2600.0, 2600.0, 160, 40, math.inf, 2600.0)
+
+    assert session().final_steps == before + 1
+    assert run.outcome == "pass"
+    assert run.delay_ps == pytest.approx(105.98, abs=0.05)

@@ -122,14 +122,17 @@ def test_report_gives_seconds_per_run_of_both_solvers():
 SPARSE_RESULTS = Path(__file__).parent / "cases" / "results_dffhqnx2_tt_sparse.json"
 
 # Fail ends of the sparse searches of run ci-20261220T171808Z that pass with .options klu
-# (reports/solver.txt); each stands on signoff/pending under tests:solver_klu
-KLU_CHANGED = [("rise", 160, 10, "s_ind"), ("rise", 40, 40, "s_ind"), ("rise", 10, 160, "s_ind"),
-               ("rise", 10, 160, "point"), ("rise", 40, 160, "s_ind")]
+# (reports/solver.txt), each with the tight reference's outcome there (reports/transient.txt);
+# each stands on signoff/pending under tests:solver_klu
+KLU_CHANGED = [("rise", 160, 10, "s_ind", "late"), ("rise", 40, 40, "s_ind", "pass"),
+               ("rise", 10, 160, "s_ind", "late"), ("rise", 10, 160, "point", "late"),
+               ("rise", 40, 160, "s_ind", "late")]
 
 
 @pytest.mark.parametrize("contour, data_slew, clock_slew, search", [
-    pytest.param(*case, marks=pytest.mark.xfail(
-        strict=True, reason="tests:solver_klu: KLU passes this fail end of the sparse search"))
+    pytest.param(*case[:4], marks=pytest.mark.xfail(
+        strict=True, reason=f"tests:solver_klu: KLU passes this fail end of the first landing's "
+                            f"sparse search, where the reference is {case[4]}"))
     for case in KLU_CHANGED])
 def test_klu_keeps_the_fail_end_of_the_sparse_search(contour, data_slew, clock_slew, search,
                                                     tmp_path):
@@ -142,10 +145,10 @@ def test_klu_keeps_the_fail_end_of_the_sparse_search(contour, data_slew, clock_s
                  and e["data_slew_ps"] == data_slew and e["clock_slew_ps"] == clock_slew)
     cell = kit.load_catalogue().cell(results["cell"])
     bench = FlopBench(cell, results["corner"], contour, local_context(tmp_path), None,
-                      pushout=results["pushout_fraction"], solver="klu")
-    reference = bench.layout(data_slew, clock_slew, found["generous_ps"])
+                      pushout=results["pushout_fraction"],
+                      setting=solver.SOLVER_SETTINGS["klu"])
     limit = (1 + results["pushout_fraction"]) * found["t0_ps"]
     setup, hold = solver.skews(found, search, found["brackets"][search][0])
 
-    run = bench.run(setup, hold, data_slew, clock_slew, reference, limit)
+    run = bench.run(setup, hold, data_slew, clock_slew, limit, found["generous_ps"])
     assert run.simulated and run.outcome != "pass"

@@ -13,7 +13,7 @@ from utcorr.spice.executor import local_context
 
 PS        = 1e-12
 VDD       = 0.70
-REFERENCE = 635.0           # ps; FlopBench.layout for 40 ps slews and G = 150 ps
+REFERENCE = 635.0           # ps
 STOP      = 2000.0          # ps
 WIDTH     = 50.0            # ps; full ramp of a 40 ps transition at 10/90
 ATTOSECOND = 1e-18
@@ -196,9 +196,7 @@ def no_simulation(bench, monkeypatch):
 
 
 def bench_run(bench, setup, hold):
-    reference = bench.layout(40.0, 40.0, 150.0)
-    assert reference == pytest.approx(REFERENCE)
-    return bench.run(setup, hold, 40.0, 40.0, reference, 60.0)
+    return bench.run(setup, hold, 40.0, 40.0, 60.0, 150.0)
 
 
 @pytest.mark.parametrize("setup, hold", [

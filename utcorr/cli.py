@@ -15,7 +15,8 @@ DEFAULT_CONFIG = ROOT / "configs" / "default.toml"
 RUN_KEYS = {"name": str, "kit": str, "cells": list, "corners": list, "pushout_fraction": float,
             "point_policy": str, "data_slews_ps": list, "clock_slews_ps": list}
 CROSSCHECK_KEYS = {"contour": str, "data_slew_ps": (int, float), "clock_slew_ps": (int, float)}
-GRID_KEYS       = {"refine_passes": int, "gate_pairs_ps": list}
+GRID_KEYS       = {"refine_passes": int, "gate_pairs_ps": list, "grid_found_by": str,
+                   "centres": bool}
 CONTOUR_KEYS    = {"corners": list, "slew_pairs_ps": list}
 MAX_REFINE      = 2
 LEAST_GATE      = 4
@@ -50,9 +51,11 @@ def load_config(path):
                           f"only 'diagonal' is")
     for key in ("data_slews_ps", "clock_slews_ps"):
         slews = run[key]
-        if len(slews) != 3 or any(isinstance(s, bool) or not isinstance(s, (int, float))
-                                  or s <= 0 for s in slews):
-            raise ConfigError(f"{path}: run.{key} must hold three positive slews")
+        if len(slews) < 2 or any(isinstance(s, bool) or not isinstance(s, (int, float))
+                                 or s <= 0 for s in slews):
+            raise ConfigError(f"{path}: run.{key} must hold at least two positive slews")
+        if any(lower >= upper for lower, upper in zip(slews, slews[1:])):
+            raise ConfigError(f"{path}: run.{key} must rise strictly, got {slews}")
     for key in ("cells", "corners"):
         if not run[key] or not all(isinstance(name, str) for name in run[key]):
             raise ConfigError(f"{path}: run.{key} must name at least one {key[:-1]}")
@@ -86,6 +89,17 @@ def _check_grid(path, grid, run):
     if not 0 <= passes <= MAX_REFINE:
         raise ConfigError(f"{path}: constraint_grid.refine_passes must lie between 0 and "
                           f"{MAX_REFINE}, got {passes}")
+
+    # centres and origin of the grid
+    if not grid["centres"] and passes:
+        raise ConfigError(f"{path}: constraint_grid.refine_passes must be 0 when "
+                          f"constraint_grid.centres is false, because refinement is judged at "
+                          f"the centres")
+    if not grid["grid_found_by"].strip():
+        raise ConfigError(f"{path}: constraint_grid.grid_found_by must name the run that "
+                          f"found the grid")
+
+    # gate pairs
     pairs = grid["gate_pairs_ps"]
     if len(pairs) < LEAST_GATE:
         raise ConfigError(f"{path}: constraint_grid.gate_pairs_ps must hold at least "
@@ -142,7 +156,7 @@ def _section(path, data, name, keys):
         value = section[key]
         if kind is float and isinstance(value, int) and not isinstance(value, bool):
             value = section[key] = float(value)
-        if not isinstance(value, kind) or isinstance(value, bool):
+        if not isinstance(value, kind) or (isinstance(value, bool) and kind is not bool):
             raise ConfigError(f"{path}: {name}.{key} has the wrong type ({value!r})")
     return section
 
@@ -298,6 +312,42 @@ def command_solver(args):
     path = solver.write_report(lines, args.out)
     print(f"report {path}", flush=True)
     return 1 if rows["changed"] else 0
+
+
+def command_transient(args):
+    import platform
+
+    from utcorr.measure import bench, characterise, transient
+    from utcorr.spice.executor import run_jobs
+
+    if args.judge:
+        study = transient.read_study(args.study)
+        lines = transient.report_lines(study)
+    else:
+        run_id = f"transient-{datetime.now(timezone.utc).strftime('%Y%m%dT%H%M%SZ')}"
+        command = "utcorr " + " ".join(sys.argv[1:]) if sys.argv[1:] else "utcorr transient"
+        print(f"run {run_id}: {command}", flush=True)
+        started = clock.perf_counter()
+        study = transient.run_study(run_jobs, args.workers, str(Path(args.build) / "runs"),
+                                    characterise.progress_printer)
+        study["machine"] = f"{platform.node()}, {args.workers or 'nproc'} workers"
+        study["minutes"] = (clock.perf_counter() - started) / 60
+        path = transient.write_study(study, args.study, run_id, command)
+        print(f"study {path}", flush=True)
+        study = transient.read_study(path)
+        lines = transient.report_lines(study)
+        out = Path(args.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text("\n".join(lines) + "\n")
+        print(f"report {out}", flush=True)
+    print("\n".join(lines), flush=True)
+    adopted = transient.adopt(study)
+    failed = transient.store_verdict(study)
+    if adopted != bench.SETTING.name:
+        failed.append(f"the rule adopts {adopted}, but the engine runs {bench.SETTING.name}")
+    for reason in failed:
+        print(f"utcorr transient: {reason}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 def command_gate(args):
@@ -486,6 +536,13 @@ def main(argv=None):
     trace.add_argument("--data-slew", type=float, default=40.0, help="ps")
     trace.add_argument("--clock-slew", type=float, default=40.0, help="ps")
     trace.add_argument("--out-dir", help="folder of the contour file and plot (build/contours)")
+    study = commands.add_parser("transient", help="transient settings measured against a tight "
+                                "reference, and the rule that adopts one")
+    study.add_argument("--workers", type=int, default=None, help="worker processes (nproc)")
+    study.add_argument("--study", default="reports/transient.json", help="study file")
+    study.add_argument("--out", default="reports/transient.txt")
+    study.add_argument("--judge", action="store_true",
+                       help="judge the stored study file again without simulating")
     report = commands.add_parser("report", help="write the short sample report")
     report.add_argument("--out", default="reports/ci-sample.txt")
     args = parser.parse_args(argv)
@@ -493,6 +550,7 @@ def main(argv=None):
     handlers = {"run": command_run, "write": command_write_status,
                 "crosscheck": command_crosscheck, "gate": command_gate,
                 "solver": command_solver, "contour": command_contour,
+                "transient": command_transient,
                 "report": command_report}
     try:
         return handlers[args.command](args)

@@ -3,23 +3,74 @@
 # ------------------------------------------------------------------
 import hashlib
 import json
+from dataclasses import dataclass
 from pathlib import Path
 
 from utcorr import kit
+from utcorr.measure.timeline import TIMELINES
 from utcorr.spice.cache import Cache
 from utcorr.spice.session import session
 from utcorr.spice.stimulus import pwl_text
 
 DECK_DIR    = Path(__file__).resolve().parents[2] / "decks"
-TRAN_STEP   = "2p"          # also the largest step; a 5 ps step moved a crossing by 0.14 ps
-MAX_POINTS  = 20000         # accepted time points a run; a normal run takes about 500
+MAX_POINTS  = 20000         # accepted time points a run at a 2 ps step; a normal run takes 300
 OPTIONS     = "default"     # ngspice's own tolerances; reltol=1e-4 broke the DFF operating point
-SOLVER      = "sparse"      # ngspice's default direct solver; .options klu is the other
 SOLVERS     = ("sparse", "klu")
+
+
+@dataclass(frozen=True)
+class Setting:
+    """Direct solver, largest step, truncation tolerance and timeline of a transient."""
+    name:     str
+    solver:   str
+    step_ps:  float
+    trtol:    float | None    # None keeps ngspice's own (7)
+    timeline: str
+
+    def __post_init__(self):
+        if self.solver not in SOLVERS:
+            raise ValueError(f"solver {self.solver!r} is not one of {', '.join(SOLVERS)}")
+        if not self.step_ps > 0:
+            raise ValueError(f"largest step must be positive, got {self.step_ps}")
+        if self.trtol is not None and not self.trtol > 0:
+            raise ValueError(f"trtol must be positive, got {self.trtol}")
+        if self.timeline not in TIMELINES:
+            raise ValueError(f"timeline {self.timeline!r} is not one of {', '.join(TIMELINES)}")
+
+    @property
+    def options(self):
+        """The words of the decks' .options line."""
+        return self.solver + (f" trtol={self.trtol:g}" if self.trtol is not None else "")
+
+    @property
+    def step(self):
+        return f"{self.step_ps:g}p"
+
+    @property
+    def layout(self):
+        return TIMELINES[self.timeline]
+
+
+# The reference of the transient study (reports/transient.txt), and its candidates
+REFERENCE  = Setting("reference", "sparse", 0.25, 1.0, "first_dc")
+FINE       = Setting("reference_0.125", "sparse", 0.125, 1.0, "first_dc")
+CANDIDATES = (
+    Setting("sparse_2ps",        "sparse", 2.0,  None, "first"),
+    Setting("klu_2ps",           "klu",    2.0,  None, "first"),
+    Setting("klu_2ps_dc",        "klu",    2.0,  None, "first_dc"),
+    Setting("klu_trtol1_5ps",    "klu",    5.0,  1.0,  "first_dc"),
+    Setting("klu_trtol1_10ps",   "klu",    10.0, 1.0,  "first_dc"),
+    Setting("klu_2ps_window",    "klu",    2.0,  None, "window"),
+    Setting("klu_2ps_short",     "klu",    2.0,  None, "short"),
+)
+SETTINGS = {setting.name: setting for setting in (REFERENCE, FINE) + CANDIDATES}
+
+# The engine's setting, the candidate that the study's rule adopted
+SETTING = SETTINGS["klu_2ps_short"]
 
 # Raise whenever the pass rule or a measure changes, so that no stored result of the old rule
 # is read back. tests/test_cache.py keeps the fingerprint of the code that this number names.
-MEASURES_VERSION = 4
+MEASURES_VERSION = 5
 
 
 def template(name):
@@ -34,12 +85,6 @@ def fill(text, fields):
         return text.format(**fields)
     except KeyError as missing:
         raise KeyError(f"deck template needs the field {missing}") from None
-
-
-def solver_option(solver):
-    if solver not in SOLVERS:
-        raise ValueError(f"solver {solver!r} is not one of {', '.join(SOLVERS)}")
-    return solver
 
 
 def ngspice_version():
@@ -70,11 +115,12 @@ class CornerModels:
 class Deck:
     """One filled template of one cell, loaded into this process's session on first use."""
 
-    def __init__(self, name, text, included, run_dir):
+    def __init__(self, name, text, included, run_dir, setting=None):
         self.name     = name
         self.text     = text
         self.included = [Path(p) for p in included]
         self.run_dir  = Path(run_dir)
+        self.setting  = setting or SETTING
         self.key_base = Cache.key(text, self.included, ngspice_version(), OPTIONS,
                                   measures=str(MEASURES_VERSION))
         self.loaded   = False
@@ -86,6 +132,11 @@ class Deck:
         ngspice = session()
         ngspice.load_osdi(kit.osdi_library())
         if ngspice.loaded_key == self.key_base:
+            # decks of settings that differ in step alone share one circuit
+            if not self.path().is_file():
+                self.run_dir.mkdir(parents=True, exist_ok=True)
+                self.path().write_text(self.text)
+            ngspice.deck_name = str(self.path())
             return ngspice
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.path().write_text(self.text)
@@ -98,16 +149,24 @@ class Deck:
     def op(self):
         return self.load().op()
 
-    def tran(self, sources, stop, probes, params=None, max_points=MAX_POINTS):
-        """Alter the PWL sources, run a transient from its own operating point."""
+    def tran(self, sources, stop, probes, params=None, max_points=None, profile=None):
+        """Alter the PWL sources, run a transient from its own operating point.
+
+        The point count allowed grows as the largest step shrinks below 2 ps, so that a study
+        run at 0.125 ps is cut where a run at 2 ps would be.
+        """
         ngspice = self.load()
         for source, points in sources.items():
             ngspice.alter_pwl(source, points)
-        return ngspice.tran(TRAN_STEP, f"{stop:.6e}", probes, params=params,
-                            max_points=max_points, uic=False)
+        allowed = max_points or max(MAX_POINTS, round(MAX_POINTS * 2.0 / self.setting.step_ps))
+        return ngspice.tran(self.setting.step, f"{stop:.6e}", probes, params=params,
+                            max_points=allowed, uic=False, profile=profile)
+
+    def stimulus(self, sources, stop, extra=""):
+        return stimulus_text(sources, stop, self.setting.step, extra)
 
 
-def stimulus_text(sources, stop, extra=""):
+def stimulus_text(sources, stop, step, extra=""):
     parts = [f"{name}: {pwl_text(points)}" for name, points in sorted(sources.items())]
-    return json.dumps({"sources": parts, "stop": f"{stop:.6e}", "step": TRAN_STEP,
+    return json.dumps({"sources": parts, "stop": f"{stop:.6e}", "step": step,
                        "extra": extra}, sort_keys=True)

@@ -6,8 +6,7 @@ import time as clock
 import numpy as np
 
 from utcorr import kit
-from utcorr.measure.bench import stimulus_text
-from utcorr.measure.constraint import MARGIN_PS, STORE_END_PS, FlopBench, MeasureError
+from utcorr.measure.constraint import FlopBench, MeasureError
 from utcorr.spice.stimulus import full_ramp
 
 PIN_SLEW_PS  = 40.0
@@ -24,7 +23,7 @@ def pin_charge(bench, pin, rising):
     lv = bench.levels
     ps = 1e-12
     width = full_ramp(PIN_SLEW_PS, bench.header)
-    first = STORE_END_PS + MARGIN_PS + width / 2
+    first = bench.timeline.first_ramp_ps + width / 2
     if pin == bench.clock_pin:
         source = "vclk"
         ramps = [(first, width, 1.0)]
@@ -45,7 +44,7 @@ def pin_charge(bench, pin, rising):
     else:
         raise MeasureError(f"{bench.cell.name}: no source drives pin {pin}")
 
-    key = bench.deck.key(stimulus_text(sources, stop * ps, f"charge {source}"))
+    key = bench.deck.key(bench.deck.stimulus(sources, stop * ps, f"charge {source}"))
     if bench.cache is not None:
         cached = bench.cache.get(key)
         if cached is not None:

@@ -7,25 +7,20 @@ from dataclasses import dataclass
 
 from utcorr import kit
 from utcorr.measure import outcome
-from utcorr.measure.bench import (SOLVER, CornerModels, Deck, fill, solver_option, stimulus_text,
-                                  template)
+from utcorr.measure.bench import SETTING, CornerModels, Deck, fill, template
 from utcorr.measure.outcome import NOT_CAPTURED, Run, judge_capture
 from utcorr.measure.search import least_passing
+from utcorr.measure.timeline import place
 from utcorr.spice.stimulus import Ramp, carries_new_value, data_pulse, full_ramp, pulse_points
 
 PUSHOUT_DEFAULT    = 0.10
 GLITCH_FRACTION    = 0.10
 LOAD_FF            = 1.44
-MARGIN_PS          = 20.0
 GENEROUS_START_PS  = 100.0
 GENEROUS_CHANGE    = 0.05            # ps; doubling G may move t0 by less than this
 GENEROUS_DOUBLINGS = 4
 SEED_HALF_WIDTH    = 3.0             # ps around a neighbour's value
 FIRST_BRACKET      = (-20.0, 40.0)
-STORE_EDGES_PS     = (120.0, 300.0)  # clock pulse that writes the old value
-STORE_RAMP_PS      = 50.0
-STORE_END_PS       = 440.0           # no bench edge starts before this
-PRESET_PS          = 40.0            # data moves from 0 to its old value here
 
 
 class MeasureError(RuntimeError):
@@ -64,11 +59,65 @@ def levels(cell, contour, vdd):
                   clock_from, clock_to)
 
 
+def data_wave(timeline, lv, ramps, stop_ps):
+    """Data at its old value, then the bench's own ramps, each given as (middle, width, volts)
+    in ps.
+
+    The operating point is solved with the data at its old value, unless the timeline ramps it
+    there from 0 V as the first landing did.
+    """
+    ps = 1e-12
+    start = lv.data_old
+    terms = []
+    if timeline.preset_ps is not None:
+        start = 0.0
+        if lv.data_old:
+            terms.append((Ramp(timeline.preset_ps * ps, timeline.store_ramp_ps * ps),
+                          lv.data_old))
+    for middle, width, volts in ramps:
+        if (middle - width / 2) < timeline.store_end_ps:
+            raise MeasureError(f"a data edge at {middle:.1f} ps overlaps the store pulse, "
+                               f"which ends at {timeline.store_end_ps} ps")
+        terms.append((Ramp(middle * ps, width * ps), volts))
+    return [(time, start + volts) for time, volts in pulse_points(terms, 0.0, 1.0, stop_ps * ps)]
+
+
+def clock_wave(timeline, lv, ramps, stop_ps):
+    """The store pulse that writes the old value, then the bench's own clock edges (ps)."""
+    ps = 1e-12
+    store = [(Ramp(timeline.store_rise_ps * ps, timeline.store_ramp_ps * ps), 1.0),
+             (Ramp(timeline.store_fall_ps * ps, timeline.store_ramp_ps * ps), -1.0)]
+    edges = [(Ramp(middle * ps, width * ps), sign) for middle, width, sign in ramps]
+    for ramp, _ in edges:
+        if ramp.start < timeline.store_end_ps * ps:
+            raise MeasureError(f"a clock edge at {ramp.middle / ps:.1f} ps overlaps the "
+                               f"store pulse, which ends at {timeline.store_end_ps} ps")
+    return pulse_points(store + edges, lv.clock_from, lv.clock_to, stop_ps * ps)
+
+
+def constraint_sources(timeline, lv, setup, hold, data_width, clock_width, limit, generous):
+    """Clock and data PWL points of one constraint run and its placement; None for a pulse that
+    never crosses 50% and so carries no new value."""
+    ps = 1e-12
+    at = place(timeline, setup, hold, data_width, clock_width, limit, generous)
+    pulse = data_pulse(at.reference * ps, setup * ps, hold * ps, data_width * ps,
+                       data_width * ps, lv.data_old, lv.data_new, at.stop * ps)
+    if not carries_new_value(pulse, lv.data_old, lv.data_new):
+        return None, at
+    swing = lv.data_new - lv.data_old
+    ramps = [(at.reference - setup, data_width, swing)]
+    if at.trailing:
+        ramps.append((at.reference + hold, data_width, -swing))
+    sources = {"vclk": clock_wave(timeline, lv, [(at.reference, clock_width, 1.0)], at.stop),
+               "vdat": data_wave(timeline, lv, ramps, at.stop)}
+    return sources, at
+
+
 class FlopBench:
     """Constraint and delay runs of one flip-flop, corner and contour in this worker."""
 
     def __init__(self, cell, corner_name, contour, context, cache=None, load_ff=LOAD_FF,
-                 pushout=PUSHOUT_DEFAULT, deck="constraint.sp", solver=SOLVER):
+                 pushout=PUSHOUT_DEFAULT, deck="constraint.sp", setting=None):
         if cell.klass not in ("flip-flop",):
             raise MeasureError(f"{cell.name}: class {cell.klass!r} has no flip-flop bench yet")
         if not 0 < pushout < 1:
@@ -86,7 +135,8 @@ class FlopBench:
         self.data_pin  = next(arc["pin"] for arc in cell.arcs)
         self.clock_pin = cell.reference_pin
         self.template = deck
-        self.solver  = solver_option(solver)
+        self.setting  = setting or SETTING
+        self.timeline = self.setting.layout
         self.runs    = 0
         self.hits    = 0
         self.seconds = 0.0
@@ -100,7 +150,7 @@ class FlopBench:
             "model_file":   self.corner.model,
             "cell_netlist": self.netlist,
             "temp":         self.corner.temp,
-            "solver":       self.solver,
+            "options":      self.setting.options,
             "vdd":          self.corner.vdd,
             "clock_pin":    self.clock_pin,
             "data_pin":     self.data_pin,
@@ -132,69 +182,34 @@ class FlopBench:
         stem = self.template.removesuffix(".sp")
         clock_pwl, data_pwl = self._static_pwl()
         text = fill(template(self.template), self._fields("", clock_pwl, data_pwl))
-        return Deck(f"{stem}_{self.contour}_{self.solver}", text, included, self.context.run_dir)
+        return Deck(f"{stem}_{self.contour}_{self.setting.name}", text, included,
+                    self.context.run_dir, self.setting)
 
     def data_wave(self, ramps, stop_ps):
-        """Data from 0 V at the operating point to its old value, then the bench's own ramps,
-        each given as (middle, width, volts) in ps.
-
-        Every run starts from the operating point with clock and data low, whose solution holds
-        a zero and is found in a quarter of a second. A start with data high needed gmin stepping
-        and ran eight times slower.
-        """
-        lv = self.levels
-        ps = 1e-12
-        terms = [(Ramp(PRESET_PS * ps, STORE_RAMP_PS * ps), lv.data_old)] if lv.data_old else []
-        for middle, width, volts in ramps:
-            if (middle - width / 2) < STORE_END_PS:
-                raise MeasureError(f"a data edge at {middle:.1f} ps overlaps the store pulse, "
-                                   f"which ends at {STORE_END_PS} ps")
-            terms.append((Ramp(middle * ps, width * ps), volts))
-        return pulse_points(terms, 0.0, 1.0, stop_ps * ps)
+        return data_wave(self.timeline, self.levels, ramps, stop_ps)
 
     def clock_wave(self, ramps, stop_ps):
-        """The store pulse that writes the old value, then the bench's own clock edges (ps)."""
-        lv = self.levels
-        ps = 1e-12
-        store = [(Ramp(STORE_EDGES_PS[0] * ps, STORE_RAMP_PS * ps), 1.0),
-                 (Ramp(STORE_EDGES_PS[1] * ps, STORE_RAMP_PS * ps), -1.0)]
-        edges = [(Ramp(middle * ps, width * ps), sign) for middle, width, sign in ramps]
-        for ramp, _ in edges:
-            if ramp.start < STORE_END_PS * ps:
-                raise MeasureError(f"a clock edge at {ramp.middle / ps:.1f} ps overlaps the "
-                                   f"store pulse, which ends at {STORE_END_PS} ps")
-        return pulse_points(store + edges, lv.clock_from, lv.clock_to, stop_ps * ps)
+        return clock_wave(self.timeline, self.levels, ramps, stop_ps)
 
     # timing of one run
     def widths(self, data_slew, clock_slew):
         return full_ramp(data_slew, self.header), full_ramp(clock_slew, self.header)
 
-    def layout(self, data_slew, clock_slew, generous):
-        """Reference time for a slew pair, fixed for every run of its searches."""
-        data_width, clock_width = self.widths(data_slew, clock_slew)
-        return STORE_END_PS + MARGIN_PS + max(generous + data_width / 2, clock_width / 2)
+    def run(self, setup, hold, data_slew, clock_slew, limit, generous, profile=None):
+        """One constraint run; skews, slews and times in ps.
 
-    def stop_time(self, reference, hold, data_width, limit):
-        return reference + max(hold + data_width / 2, limit) + limit + MARGIN_PS
-
-    def run(self, setup, hold, data_slew, clock_slew, reference, limit):
-        """One constraint run; skews, slews and times in ps."""
+        A profile dictionary, where given, receives the run's placement, its time vector and
+        the wall time of each accepted point.
+        """
         lv = self.levels
         data_width, clock_width = self.widths(data_slew, clock_slew)
-        window = limit if math.isfinite(limit) else 4 * MARGIN_PS + 200.0
-        stop = self.stop_time(reference, hold, data_width, window)
-        ps = 1e-12
-        pulse = data_pulse(reference * ps, setup * ps, hold * ps, data_width * ps,
-                           data_width * ps, lv.data_old, lv.data_new, stop * ps)
-        if not carries_new_value(pulse, lv.data_old, lv.data_new):
+        sources, at = constraint_sources(self.timeline, lv, setup, hold, data_width,
+                                         clock_width, limit, generous)
+        if sources is None:
             return Run(NOT_CAPTURED, None, None, simulated=False)
-        swing = lv.data_new - lv.data_old
-        data = self.data_wave([(reference - setup, data_width, swing),
-                               (reference + hold, data_width, -swing)], stop)
-        clock_wave = self.clock_wave([(reference, clock_width, 1.0)], stop)
-        sources = {"vclk": clock_wave, "vdat": data}
-        judge = f"limit={limit:.6f} glitch={self.glitch:.6f} reference={reference:.6f}"
-        key = self.deck.key(stimulus_text(sources, stop * ps, judge))
+        ps = 1e-12
+        judge = f"limit={limit:.6f} glitch={self.glitch:.6f} reference={at.reference:.6f}"
+        key = self.deck.key(self.deck.stimulus(sources, at.stop * ps, judge))
         if self.cache is not None:
             cached = self.cache.get(key)
             if cached is not None:
@@ -203,14 +218,18 @@ class FlopBench:
 
         params = {"setup_ps": setup, "hold_ps": hold, "data_slew_ps": data_slew,
                   "clock_slew_ps": clock_slew}
+        stamps = [] if profile is not None else None
         started = clock.perf_counter()
-        waves, halted = self.deck.tran(sources, stop * ps, [self.cell.output.lower()], params)
+        waves, halted = self.deck.tran(sources, at.stop * ps, [self.cell.output.lower()], params,
+                                       profile=stamps)
         self.seconds += clock.perf_counter() - started
         self.runs += 1
+        if profile is not None:
+            profile.update(placement=at, time=waves["time"], stamps=stamps)
         try:
             result = judge_capture(waves["time"], waves[self.cell.output.lower()],
-                                   reference * ps, limit * ps, lv.out_old, lv.out_new,
-                                   self.glitch, stop * ps, halted)
+                                   at.reference * ps, limit * ps, lv.out_old, lv.out_new,
+                                   self.glitch, at.stop * ps, halted)
         except outcome.UndecidedRun as error:
             raise MeasureError(f"{self.cell.name} {params}: {error}") from None
         if self.cache is not None:
@@ -230,8 +249,7 @@ def nominal(bench, clock_slew, data_slew):
 
     def delay_at(g):
         nonlocal runs, hits
-        reference = bench.layout(data_slew, clock_slew, g)
-        run = bench.run(g, g, data_slew, clock_slew, reference, math.inf)
+        run = bench.run(g, g, data_slew, clock_slew, math.inf, g)
         runs += run.simulated
         hits += run.cached
         if not run.passed:
@@ -242,11 +260,12 @@ def nominal(bench, clock_slew, data_slew):
     delay = delay_at(generous)
     for _ in range(GENEROUS_DOUBLINGS):
         doubled = delay_at(2 * generous)
-        if abs(doubled - delay) < GENEROUS_CHANGE:
+        moved = abs(doubled - delay)
+        if moved < GENEROUS_CHANGE:
             return {"t0_ps": delay, "generous_ps": generous, "runs": runs, "hits": hits}
         generous, delay = 2 * generous, doubled
-    raise MeasureError(f"{bench.cell.name}: t0 still moved by {abs(doubled - delay):.3f} ps "
-                       f"after {GENEROUS_DOUBLINGS} doublings of G")
+    raise MeasureError(f"{bench.cell.name}: t0 still moved by {moved:.3f} ps at the last "
+                       f"doubling, to G = {generous:.1f} ps, after {GENEROUS_DOUBLINGS} doublings")
 
 
 # ------------------------------------------------------------------
@@ -255,7 +274,6 @@ def nominal(bench, clock_slew, data_slew):
 def slew_pair(bench, data_slew, clock_slew, t0, generous, seed=None):
     """Independent setup and hold and the diagonal point of one slew pair."""
     limit = (1 + bench.pushout) * t0
-    reference = bench.layout(data_slew, clock_slew, generous)
     label = f"{bench.cell.name} {bench.corner.name} {bench.contour} d{data_slew} c{clock_slew}"
 
     half = seed.get("half_width_ps", SEED_HALF_WIDTH) if seed else SEED_HALF_WIDTH
@@ -266,10 +284,10 @@ def slew_pair(bench, data_slew, clock_slew, t0, generous, seed=None):
         return FIRST_BRACKET
 
     setup = least_passing(
-        lambda s: bench.run(s, generous, data_slew, clock_slew, reference, limit),
+        lambda s: bench.run(s, generous, data_slew, clock_slew, limit, generous),
         *bracket("s_ind_ps"), limit, ceiling=generous, label=label + " setup")
     hold = least_passing(
-        lambda h: bench.run(generous, h, data_slew, clock_slew, reference, limit),
+        lambda h: bench.run(generous, h, data_slew, clock_slew, limit, generous),
         *bracket("h_ind_ps"), limit, ceiling=generous, label=label + " hold")
 
     s_ind, h_ind = setup.value_ps, hold.value_ps
@@ -283,7 +301,7 @@ def slew_pair(bench, data_slew, clock_slew, t0, generous, seed=None):
     # a seed that names its own half width is close enough to bracket the margin as well
     low = max(floor, guess - seed["half_width_ps"]) if seed and "half_width_ps" in seed else floor
     diagonal = least_passing(
-        lambda m: bench.run(s_ind + m, h_ind + m, data_slew, clock_slew, reference, limit),
+        lambda m: bench.run(s_ind + m, h_ind + m, data_slew, clock_slew, limit, generous),
         low, guess, limit, known_fail=floor, label=label + " diagonal")
     margin = diagonal.value_ps
     return {

@@ -139,15 +139,48 @@ def refine_and_gate(base, settings, entries, workers, runs, stage_class):
     Returns the grid entries, now on the refined grid, and the record of the stage.
     """
     grid = settings["constraint_grid"]
-    passes = grid["refine_passes"]
+    data_slews = sorted({float(e["data_slew_ps"]) for e in entries})
+    clock_slews = sorted({float(e["clock_slew_ps"]) for e in entries})
+    t0_slew = max(data_slews)
+    entries = list(entries)
+    record = {"refine_pct": REFINE_PCT, "refine_floor_ps": REFINE_FLOOR,
+              "gate_pct": GATE_PCT, "gate_floor_ps": GATE_FLOOR,
+              "refine_passes": grid["refine_passes"], "centres_measured": grid["centres"],
+              "grid_found_by": grid["grid_found_by"], "passes": [], "centres": [],
+              "would_refine": []}
+    if grid["centres"]:
+        entries, data_slews, clock_slews = refine_grid(base, settings, entries, record,
+                                                       workers, runs, stage_class)
+    else:
+        print(f"  constraint grid {len(data_slews)}x{len(clock_slews)} from run "
+              f"{grid['grid_found_by']}: centres not measured in this configuration",
+              flush=True)
+
+    # off-grid gate
+    stage = stage_class(f"off-grid gate {base['corner']}")
+    pairs = [tuple(float(x) for x in pair) for pair in grid["gate_pairs_ps"]]
+    written = tables(entries, data_slews, clock_slews)
+    inside = [(d, c) for d, c in pairs
+              if data_slews[0] <= d <= data_slews[-1] and clock_slews[0] <= c <= clock_slews[-1]]
+    record["gate"] = measure(pair_jobs(base, inside, (data_slews, clock_slews, written),
+                                       settings, t0_slew),
+                             stage, workers, runs, "gate jobs")
+    record["gate_pairs_ps"] = [list(pair) for pair in pairs]
+    stage.close()
+    return entries, record
+
+
+def refine_grid(base, settings, entries, record, workers, runs, stage_class):
+    """Centres and refinement passes, which fill the record's passes, centres and would_refine.
+
+    Returns the entries and the data and clock slews of the refined grid.
+    """
+    passes = settings["constraint_grid"]["refine_passes"]
     data_slews = sorted({float(e["data_slew_ps"]) for e in entries})
     clock_slews = sorted({float(e["clock_slew_ps"]) for e in entries})
     t0_slew = max(data_slews)
     entries = list(entries)
     centre_entries = []
-    record = {"refine_pct": REFINE_PCT, "refine_floor_ps": REFINE_FLOOR,
-              "gate_pct": GATE_PCT, "gate_floor_ps": GATE_FLOOR, "refine_passes": passes,
-              "passes": [], "would_refine": []}
 
     stage = stage_class(f"grid centres {base['corner']}")
     for refined in range(passes + 1):
@@ -204,19 +237,7 @@ def refine_and_gate(base, settings, entries, workers, runs, stage_class):
         stage = stage_class(f"grid centres {base['corner']} pass {refined + 1}")
     stage.close()
     record["centres"] = centre_entries
-
-    # off-grid gate
-    stage = stage_class(f"off-grid gate {base['corner']}")
-    pairs = [tuple(float(x) for x in pair) for pair in grid["gate_pairs_ps"]]
-    written = tables(entries, data_slews, clock_slews)
-    inside = [(d, c) for d, c in pairs
-              if data_slews[0] <= d <= data_slews[-1] and clock_slews[0] <= c <= clock_slews[-1]]
-    record["gate"] = measure(pair_jobs(base, inside, (data_slews, clock_slews, written),
-                                       settings, t0_slew),
-                             stage, workers, runs, "gate jobs")
-    record["gate_pairs_ps"] = [list(pair) for pair in pairs]
-    stage.close()
-    return entries, record
+    return entries, data_slews, clock_slews
 
 
 def _row(row):
@@ -279,15 +300,15 @@ def _judge(results):
 
 
 def report_lines(results):
-    """Refinement passes, and each gate pair and written constraint with its error, the worst
-    last."""
+    """Origin of the grid, refinement passes, and each gate pair and written constraint with its
+    error, the worst last."""
     record = results.get("constraint_grid")
     if not isinstance(record, dict) or not isinstance(record.get("passes"), list):
         raise MeasureError(f"results of {results.get('cell')} {results.get('corner')} hold no "
                            f"constraint grid record")
     prefix = f"{results['cell']}.{results['corner']}"
     reference_edge = results["constraints"][0]["reference_edge"]
-    out = []
+    out = [f"{prefix}.grid = {_origin(results, record)}"]
     for number, found in enumerate(record["passes"]):
         out.append(f"{prefix}.grid_pass{number} = {len(found['data_slews_ps'])}x"
                    f"{len(found['clock_slews_ps'])}, worst centre "
@@ -297,9 +318,10 @@ def report_lines(results):
             out.append(f"{prefix}.grid_pass{number}.added = data slews "
                        f"{_slews(found['added_data_slews_ps'])}, clock slews "
                        f"{_slews(found['added_clock_slews_ps'])}")
-    would = record.get("would_refine") or []
-    out.append(f"{prefix}.grid_would_refine = "
-               + ("; ".join(would) if would else "none"))
+    if record["centres_measured"]:
+        would = record.get("would_refine") or []
+        out.append(f"{prefix}.grid_would_refine = "
+                   + ("; ".join(would) if would else "none"))
 
     rows, worst, problems, passed = judge(results)
     for row in rows:
@@ -315,6 +337,29 @@ def report_lines(results):
     out.append(f"{prefix}.gate = " + ("pass" if passed else "FAIL") +
                f" (larger of {GATE_PCT:g}% and {GATE_FLOOR:g} ps)")
     return out, passed
+
+
+def _origin(results, record):
+    """Size of the starting grid and the run that found it."""
+    where = f"results of {results.get('cell')} {results.get('corner')}"
+    for key, kind in (("centres_measured", bool), ("grid_found_by", str)):
+        if not isinstance(record.get(key), kind):
+            raise MeasureError(f"{where}: garbled constraint grid record ({key} missing or not "
+                               f"a {kind.__name__})")
+    if record["centres_measured"] != bool(record["passes"]):
+        raise MeasureError(f"{where}: garbled constraint grid record (centres_measured is "
+                           f"{record['centres_measured']}, with {len(record['passes'])} passes)")
+
+    if record["centres_measured"]:
+        first = record["passes"][0]
+        data_slews, clock_slews = first["data_slews_ps"], first["clock_slews_ps"]
+    else:
+        data_slews = {float(e["data_slew_ps"]) for e in results["constraints"]}
+        clock_slews = {float(e["clock_slew_ps"]) for e in results["constraints"]}
+    text = f"{len(data_slews)}x{len(clock_slews)} from run {record['grid_found_by']}"
+    if not record["centres_measured"]:
+        text += ", centres not measured in this configuration"
+    return text
 
 
 def _slews(values):

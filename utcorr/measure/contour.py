@@ -14,12 +14,11 @@ from scipy.interpolate import PchipInterpolator
 
 from utcorr import kit
 from utcorr.measure import constraint, crosscheck
-from utcorr.measure.bench import MEASURES_VERSION, SOLVER
-from utcorr.measure.constraint import FlopBench, MeasureError
+from utcorr.measure.bench import MEASURES_VERSION
+from utcorr.measure.constraint import FlopBench, MeasureError, constraint_sources
 from utcorr.measure.outcome import NOT_CAPTURED
 from utcorr.measure.search import RESOLUTION_PS, SearchError, least_passing
 from utcorr.spice.cache import Cache
-from utcorr.spice.stimulus import carries_new_value, data_pulse
 
 START_OFFSET_PS   = 0.5      # first setup above s_ind
 END_WITHIN_PS     = 0.5      # the last setup's hold lies within this of h_ind
@@ -42,17 +41,14 @@ ULP_PS            = 1e-9     # a rise of exactly the slack reads a few ulp over 
 class Pair:
     data_slew:  float
     clock_slew: float
-    reference:  float
     limit:      float
     generous:   float
 
 
 def pair_of(bench, anchors):
-    """Reference time and limit of a slew pair, as the constraint searches of the grid set them."""
-    data_slew, clock_slew = anchors["data_slew_ps"], anchors["clock_slew_ps"]
-    generous = anchors["generous_ps"]
-    return Pair(data_slew, clock_slew, bench.layout(data_slew, clock_slew, generous),
-                (1 + bench.pushout) * anchors["t0_ps"], generous)
+    """Limit and generous skew of a slew pair, as the constraint searches of the grid set them."""
+    return Pair(anchors["data_slew_ps"], anchors["clock_slew_ps"],
+                (1 + bench.pushout) * anchors["t0_ps"], anchors["generous_ps"])
 
 
 # ------------------------------------------------------------------
@@ -60,16 +56,16 @@ def pair_of(bench, anchors):
 # ------------------------------------------------------------------
 def hold_at(bench, pair, setup, bracket, label, resolution=RESOLUTION_PS):
     return least_passing(
-        lambda hold: bench.run(setup, hold, pair.data_slew, pair.clock_slew, pair.reference,
-                               pair.limit),
+        lambda hold: bench.run(setup, hold, pair.data_slew, pair.clock_slew, pair.limit,
+                               pair.generous),
         *bracket, pair.limit, ceiling=pair.generous, resolution=resolution,
         label=f"{label} hold at s = {setup:.3f}")
 
 
 def setup_at(bench, pair, hold, bracket, label):
     return least_passing(
-        lambda setup: bench.run(setup, hold, pair.data_slew, pair.clock_slew, pair.reference,
-                                pair.limit),
+        lambda setup: bench.run(setup, hold, pair.data_slew, pair.clock_slew, pair.limit,
+                                pair.generous),
         *bracket, pair.limit, ceiling=pair.generous, label=f"{label} setup at h = {hold:.3f}")
 
 
@@ -337,21 +333,18 @@ def batch_version():
 def replay_run(bench, pair, anchors, setup, hold, run_dir, cache, name):
     """One run of a deck written afresh from the template, in its own ngspice batch process."""
     cell, corner = bench.cell, bench.corner
-    data_width = bench.widths(pair.data_slew, pair.clock_slew)[0]
-    ps = 1e-12
-    lv = bench.levels
-    pulse = data_pulse(pair.reference * ps, setup * ps, hold * ps, data_width * ps,
-                       data_width * ps, lv.data_old, lv.data_new,
-                       bench.stop_time(pair.reference, hold, data_width, pair.limit) * ps)
-    if not carries_new_value(pulse, lv.data_old, lv.data_new):
+    data_width, clock_width = bench.widths(pair.data_slew, pair.clock_slew)
+    sources, _ = constraint_sources(bench.timeline, bench.levels, setup, hold, data_width,
+                                    clock_width, pair.limit, pair.generous)
+    if sources is None:
         return {"outcome": NOT_CAPTURED, "setup_ps": setup, "hold_ps": hold,
                 "labels": "none, the pulse never crosses 50%", "simulated": False,
                 "seconds": 0.0}
-    text, _, limit, lv = crosscheck.batch_deck(
+    deck = crosscheck.batch_deck(
         cell, corner, bench.contour, setup, hold, pair.data_slew, pair.clock_slew,
-        anchors["t0_ps"], pair.generous, bench.pushout, bench.netlist)
+        anchors["t0_ps"], pair.generous, bench.pushout, bench.netlist, bench.setting)
     included = [corner.model, bench.netlist, kit.osdi_library()]
-    key = Cache.key(text, included, batch_version(), "batch " + SOLVER,
+    key = Cache.key(deck.text, included, batch_version(), "batch " + bench.setting.options,
                     measures=str(MEASURES_VERSION))
     if cache is not None:
         stored = cache.get(key)
@@ -360,12 +353,12 @@ def replay_run(bench, pair, anchors, setup, hold, run_dir, cache, name):
     # the leading ramp reaches its upper threshold only where the ramps do not overlap
     whole = setup + hold >= data_width
     transition = pair.data_slew * corner.header.slew_derate_from_library if whole else None
-    required = crosscheck.BATCH_VALUES if whole else crosscheck.BATCH_VALUES[:-1]
     started = clock.perf_counter()
-    values = crosscheck.batch_run(text, Path(run_dir) / f"{name}.sp", required)
+    values = crosscheck.batch_run(deck.text, Path(run_dir) / f"{name}.sp",
+                                  crosscheck.required_values(deck, whole))
     seconds = clock.perf_counter() - started
-    crosscheck.check_labels(values, setup, hold, transition)
-    outcome = crosscheck.judge(values, limit, lv, bench.glitch)
+    crosscheck.check_labels(values, setup, hold if deck.trailing else None, transition)
+    outcome = crosscheck.judge(values, deck.limit, deck.levels, bench.glitch)
     result = {"outcome": outcome, "setup_ps": setup, "hold_ps": hold,
               "labels": "setup, hold, transition" if whole else "setup, hold"}
     if cache is not None:

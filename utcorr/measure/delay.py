@@ -5,8 +5,7 @@ import time as clock
 
 from utcorr import kit
 from utcorr.measure import refine
-from utcorr.measure.bench import stimulus_text
-from utcorr.measure.constraint import MARGIN_PS, STORE_END_PS, FlopBench, MeasureError
+from utcorr.measure.constraint import FlopBench, MeasureError
 from utcorr.measure.outcome import crossing_times
 from utcorr.spice.stimulus import full_ramp
 
@@ -44,7 +43,7 @@ def delay_stimulus(bench, slew_ps, load_ff):
     data_width = full_ramp(DATA_SLEW_PS, header)
     settle = settle_ps(load_ff, slew_ps)
     lead = SETUP_PS + clock_width / 2
-    first = STORE_END_PS + MARGIN_PS + data_width + lead
+    first = bench.timeline.first_ramp_ps + data_width + lead
     falling = first + settle
     second = falling + lead
     stop = second + settle
@@ -69,7 +68,7 @@ def delay_point(bench, slew_ps, load_ff):
     sources, times = delay_stimulus(bench, slew_ps, load_ff)
     first, second, stop, settle = times["first"], times["second"], times["stop"], times["settle"]
 
-    key = bench.deck.key(stimulus_text(sources, stop * ps, f"load={load_ff:.6f}"))
+    key = bench.deck.key(bench.deck.stimulus(sources, stop * ps, f"load={load_ff:.6f}"))
     if bench.cache is not None:
         cached = bench.cache.get(key)
         if cached is not None:

@@ -7,7 +7,7 @@ import math
 import time as clock
 
 from utcorr import kit
-from utcorr.measure.bench import SOLVER, CornerModels, Deck, fill, template
+from utcorr.measure.bench import CornerModels, Deck, fill, template
 from utcorr.measure.constraint import GLITCH_FRACTION, MeasureError
 from utcorr.spice.session import check_run
 
@@ -15,6 +15,10 @@ CLOSURE_PA      = 2.0
 RELEASE_DECADES = (0.0, 15.0)     # forcing resistance from 1 ohm to 1e15 ohm
 RELEASE_STEP    = 0.1             # decades a sweep point
 LEVEL_NAMES     = ("low", "high")
+
+# The DC solves keep ngspice's sparse solver. With KLU the state CLK & !D & RESETN & SETN & QN
+# of DFFASRHQNx1_ASAP7_75t_R closed to -2.38 pA, outside the 2 pA bound.
+DC_SOLVER = "sparse"
 
 
 # ------------------------------------------------------------------
@@ -75,7 +79,7 @@ def leakage_deck(cell, corner, data_pin, sides, clock_level, netlist, run_dir):
                              for pin, level in sides.items())
     text = fill(template("leakage.sp"), {
         "model_file": corner.model, "cell_netlist": netlist, "temp": corner.temp,
-        "solver": SOLVER, "vdd": vdd, "clock_pin": cell.reference_pin, "data_pin": data_pin,
+        "options": DC_SOLVER, "vdd": vdd, "clock_pin": cell.reference_pin, "data_pin": data_pin,
         "clock_level": clock_level * vdd, "data_level": 0.0, "side_sources": side_sources,
         "ports": " ".join(kit.merged_cell(cell.name).ports), "cell": cell.name,
         "forced_node": forced["node"], "forced_level": 0.0,

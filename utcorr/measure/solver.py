@@ -6,12 +6,15 @@ import time as clock
 from pathlib import Path
 
 from utcorr import kit
-from utcorr.measure.bench import SOLVERS
+from utcorr.measure.bench import SETTINGS, SOLVERS
 from utcorr.measure.constraint import FlopBench, MeasureError
 from utcorr.measure.search import RESOLUTION_PS
 
 SEARCH_ORDER = ("s_ind", "h_ind", "point")
 REFERENCE    = "sparse"
+
+# The bracket ends of the first landing's searches, rerun on its timeline with each solver
+SOLVER_SETTINGS = {"sparse": SETTINGS["sparse_2ps"], "klu": SETTINGS["klu_2ps"]}
 
 
 def skews(entry, search, value):
@@ -63,12 +66,11 @@ def solver_job(job, context):
     found = {}
     for solver in job["solvers"]:
         bench = FlopBench(cell, job["corner"], job["contour"], context, None,
-                          pushout=job["pushout"], solver=solver)
+                          pushout=job["pushout"], setting=SOLVER_SETTINGS[solver])
 
         # t0 at the recorded G
-        reference = bench.layout(t0_slew, clock_slew, generous)
         started = clock.perf_counter()
-        run = bench.run(generous, generous, t0_slew, clock_slew, reference, math.inf)
+        run = bench.run(generous, generous, t0_slew, clock_slew, math.inf, generous)
         seconds = clock.perf_counter() - started
         if not run.passed:
             raise MeasureError(f"{cell.name} {job['contour']} c{clock_slew} {solver}: the run at "
@@ -77,11 +79,10 @@ def solver_job(job, context):
         limit = (1 + job["pushout"]) * t0
         ends = []
         for entry in entries:
-            reference = bench.layout(entry["data_slew_ps"], clock_slew, generous)
             for search, end, value in bracket_ends(entry):
                 setup, hold = skews(entry, search, value)
                 started = clock.perf_counter()
-                run = bench.run(setup, hold, entry["data_slew_ps"], clock_slew, reference, limit)
+                run = bench.run(setup, hold, entry["data_slew_ps"], clock_slew, limit, generous)
                 ends.append({"data_slew_ps": entry["data_slew_ps"], "search": search, "end": end,
                              "value_ps": value, "outcome": run.outcome,
                              "delay_ps": run.delay_ps, "simulated": run.simulated,

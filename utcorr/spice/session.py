@@ -5,6 +5,7 @@ import ctypes
 import ctypes.util
 import re
 import threading
+import time
 
 import numpy as np
 
@@ -21,6 +22,10 @@ ERROR_WORDS = re.compile(
     re.IGNORECASE)
 WARNING_WORD = re.compile(r"warning", re.IGNORECASE)
 UNRECOGNIZED = re.compile(r"unrecognized parameter \((\w+)\) - ignored")
+FINAL_STEP   = re.compile(r"Timestep too small; time = ([-+0-9.eE]+), timestep = ([-+0-9.eE]+)")
+STOP_TOLERANCE_S = 1e-15
+SPICE_TIME   = re.compile(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(f|p|n|u|m|s)?")
+SCALE        = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 BENIGN = re.compile(
     r"^\s*$|^Circuit:|^Note:|^Doing analysis|^No. of Data Rows|"
     r"^Reference value|^\s*Model issue on line|^\s*\.model |"
@@ -98,11 +103,13 @@ class Session:
         self.deck_name  = ""
         self.osdi       = set()
         self.runs       = 0
+        self.final_steps = 0
         self.loaded_key = None
         self._version   = None
         self._state     = threading.Condition()
         self._running   = False
         self._over      = False
+        self._stamps    = None
 
         # callbacks kept on self so they are not collected
         self._cb = (SEND_CHAR(self._on_char), SEND_STAT(self._on_stat), EXIT(self._on_exit),
@@ -130,6 +137,8 @@ class Session:
 
     def _on_data(self, values, count, ident, user):
         self.points += 1
+        if self._stamps is not None:
+            self._stamps.append(time.perf_counter())
         if self.points > self.max_points and not self._over:
             with self._state:
                 self._over = True
@@ -230,13 +239,20 @@ class Session:
         self.command("destroy all")
         return values
 
-    def tran(self, step, stop, probes, params=None, max_points=None, uic=True):
-        """Transient; returns time and probed waveforms, and whether the count limit cut it."""
+    def tran(self, step, stop, probes, params=None, max_points=None, uic=True, profile=None):
+        """Transient; returns time and probed waveforms, and whether the count limit cut it.
+
+        step is also the largest step. A profile list, where given, receives the wall time of
+        the command and of every accepted time point, in the order of the time vector.
+        """
         self.max_points = max_points or MAX_POINTS_DEFAULT
         self.points = 0
         self._over = False
         self._running = True
-        command = f"tran {step} {stop}" + (" uic" if uic else "")
+        self._stamps = profile
+        if profile is not None:
+            profile.append(time.perf_counter())
+        command = f"tran {step} {stop} 0 {step}" + (" uic" if uic else "")
 
         # Replace the list only here, before the background thread starts,
         # because _on_char appends to it from that thread during the run.
@@ -252,7 +268,8 @@ class Session:
             with self._state:
                 while self._running:
                     self._state.wait()
-        new = self.messages
+        self._stamps = None
+        new, ended = last_step_at_stop(self.messages, seconds(stop))
         try:
             check_run(new, self.deck_name, params)
         except NgspiceError:
@@ -267,7 +284,11 @@ class Session:
         self.command("destroy all")
         if halted:
             self.command("reset")
+        if ended and not result["time"][-1] >= seconds(stop) - STOP_TOLERANCE_S:
+            raise NgspiceError(f"run aborted at {result['time'][-1]:.6e} s, before its stop "
+                               f"{stop}", self.deck_name, params, ended)
         self.runs += 1
+        self.final_steps += bool(ended)
         return result, halted
 
     def _start_bg(self, command):
@@ -314,6 +335,31 @@ def load_problems(messages):
         if WARNING_WORD.search(stripped) or ERROR_WORDS.search(stripped):
             problems.append(stripped)
     return problems
+
+
+def seconds(text):
+    """A time given to ngspice, such as 4.9174e-10 or 400p, in seconds."""
+    match = SPICE_TIME.fullmatch(str(text).strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a time ngspice reads")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def last_step_at_stop(messages, stop):
+    """Messages without a step-too-small abort that ngspice raised at the stop time itself, and
+    the lines taken out.
+
+    The last step of a transient can shrink to a few yoctoseconds where the accumulated time
+    lands one rounding short of the stop, and ngspice then aborts a run whose window is
+    complete. Such an abort is taken out only where it names the stop time; tran then checks
+    that the time vector reaches the stop.
+    """
+    found = [line for line in messages if FINAL_STEP.search(line)]
+    if len(found) != 1 or abs(float(FINAL_STEP.search(found[0]).group(1)) - stop) > STOP_TOLERANCE_S:
+        return messages, []
+    aborted = [line for line in messages if line.strip() == "tran simulation(s) aborted"]
+    taken = found + aborted
+    return [line for line in messages if line not in taken], taken
 
 
 def check_run(messages, deck, params):

@@ -30,7 +30,8 @@ the Python packages at the versions in constraints.txt and run.
 | `crosscheck` | finds the independent setup of one slew pair again in a plain ngspice batch deck |
 | `gate`       | judges the own gates from the stored runs, exit 1 on a miss (below)          |
 | `contour`    | traces and replays one contour with a progress bar, prints it, and writes its file and plot to build/contours |
-| `solver`     | reruns both ends of every final bracket with sparse and KLU, reports/solver.txt |
+| `solver`     | reruns both ends of every final bracket of the first landing with sparse and KLU, reports/solver.txt |
+| `transient`  | measures every transient setting against a tight reference and applies the adoption rule, reports/transient.txt (`--judge` judges the stored study again) |
 | `report`     | writes the short sample report, the contour plots and the histograms against the kit's tables |
 
 `gate --only grid` judges the written constraints at the off-grid slew pairs, `gate --only
@@ -51,7 +52,7 @@ repository.
 
 | tool                  | used for                                                        |
 |-----------------------|-----------------------------------------------------------------|
-| ngspice 45, libngspice | every simulation, with the kit's BSIM-CMG OSDI model           |
+| ngspice 45, libngspice | every simulation, with the kit's BSIM-CMG OSDI model and KLU   |
 | ASAP7 ($PDK_ROOT/asap7) | extracted cell netlists, device models                        |
 | shipped ASAP7 Liberty ($FLOW_HOME/platforms/asap7/lib/NLDM) | header values, cell area    |
 | Yosys                 | mapping a two-flop design with each written library             |
@@ -125,11 +126,12 @@ The rerun of the sample on a copy of the warm cache in the same CI (run ci-20261
 no ngspice run and read 2187 cache hits. KLU is not used (reports/solver.txt), and the budget
 above is that of ngspice's sparse solver.
 
-The main job traced all nine slew pairs at tt in run default-20261220T222013Z, whose gate lines
-are reports/full-tt.txt. All 18 contours were monotone, and the worst replay error over their 72
-unseen points was +0.473 ps (rising data, 160 ps data and 40 ps clock slew). That run predates
-the 1.5 ps brackets of the searches between grid points, so its grid lines are those of 3 ps
-brackets, while its contours rest on the 3 by 3 grid, which the change left as it was.
+The main job traced all nine slew pairs at tt in run default-20261221T043659Z, on the engine of
+reports/transient.txt, whose gate lines are reports/full-tt.txt. It measured the 16 centres of
+the 5 by 5 grid again (worst 0.991 ps against 1 ps, no cell refined), and the worst replay error
+over the 72 unseen points of its 18 contours was +0.468 ps (rising data, 160 ps data and 40 ps
+clock slew). Every contour passed that run's contour gate, whose monotone check stops at the last
+hold within 0.5 ps above h_ind and so does not see a hold that falls under h_ind.
 
 doc/method.rst describes the method as built, and doc/design_review.rst the review findings with
 their covering tests.
