@@ -303,9 +303,9 @@ histograms (reports/reference_tt_constraints.png and reports/reference_tt_delay_
 constraint errors are drawn in ps, own value minus the kit's, because the kit's constraints pass
 through zero and a percentage is undefined at some entries. The median in percent is signoff's
 own kit_median_error_tt_constraints_pct. Delay and slew errors are drawn against the kit's tables
-and, from signoff's arc items, against signoff's own ngspice runs. In run ci-20261221T002336Z the
-median constraint error was 14.95% and 1.471 ps over 100 entries, and the median delay and slew
-errors against the kit were 5.040 ps and 1.740 ps over 70 entries each.
+and, from signoff's arc items, against signoff's own ngspice runs. In run ci-20261221T045026Z the
+median constraint error was 15.19% and 1.522 ps over 100 entries, and the median delay and slew
+errors against the kit were 5.044 ps and 1.742 ps over 70 entries each.
 
 8 Transient settings
 ====================

@@ -13,13 +13,13 @@ class Timeline:
     name:           str
     preset_ps:      float | None    # middle of the data ramp to its old value; None where the
                                     # operating point is solved with the data at its old value
-    store_ramp_ps:  float    # width of the preset and store ramps
-    store_rise_ps:  float    # middle of the store pulse's leading clock ramp
-    store_fall_ps:  float    # middle of its trailing clock ramp
-    store_end_ps:   float    # no bench ramp starts before this
-    settle_ps:      float    # from the store end to the earliest ramp of a run
-    after_ps:       float    # window past the later of the bound and the trailing edge
-    earliest:       bool     # each run's earliest ramp starts at store end plus settle
+    store_ramp_ps:  float           # width of the preset and store ramps
+    store_rise_ps:  float           # middle of the store pulse's leading clock ramp
+    store_fall_ps:  float           # middle of its trailing clock ramp
+    store_end_ps:   float           # no bench ramp starts before this
+    settle_ps:      float           # from the store end to the earliest ramp of a run
+    after_ps:       float           # window past the later of the bound and the trailing edge
+    earliest:       bool            # each run's earliest ramp starts at store end plus settle
 
     def __post_init__(self):
         ramp = self.store_ramp_ps / 2

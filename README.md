@@ -86,45 +86,62 @@ The table below shows where each part lives.
 
 ## 4 Results
 
+Every transient uses ngspice's KLU solver with a largest step of 2 ps, from an operating point
+with the data at its old value, a 120 ps store pulse, and each run's earliest ramp 200 ps after
+it. `utcorr transient` chose that setting against a tight reference (sparse, trtol = 1, 0.25 ps)
+by the fixed limits of doc/method.rst section 8. The DC solves of the leakage bench keep the
+sparse solver. In run transient-20261221T043617Z (reports/transient.txt) its
+worst differences from the reference were t0 0.030 ps, s_ind 0.068 ps and h_ind 0.115 ps, at
+0.234 s of CPU a run against 1.019 s for the first landing's sparse setting.
+
 reports/ci-sample.txt holds the figures of the CI sample, DFFHQNx2_ASAP7_75t_R at tt, and names
 the run that made them, with the contour plots and the histograms against the kit's tables beside
-it. The table below gives its main figures from run ci-20261221T002336Z, a clean clone on two
-cores (taskset -c 0,1) whose whole CI took 53.6 minutes.
+it. The table below gives its main figures from run ci-20261221T045026Z, a clean clone on two
+cores (taskset -c 0,1) whose whole CI took 5.4 minutes.
 
 | figure                                                      | value           |
 |-------------------------------------------------------------|-----------------|
-| kit_median_error_tt_constraints_pct (independent library)   | 14.95%, 1.471 ps |
-| kit_median_error_tt_plain_pct (delays and transitions)      | 4.32%           |
-| s_ind, h_ind at 40/40 ps slews, rising data                 | 10.37, 15.70 ps |
-| s_ind, h_ind at 40/40 ps slews, falling data                | -0.60, -4.71 ps |
-| traced contour at 40/40 ps, rising and falling data         | 10 and 13 points, monotone |
-| worst replay error over the 8 unseen points                 | +0.060 ps against 2 ps |
-| runs a swept contour point, rising and falling data         | 6.00, 7.38      |
-| constraint grid after one refinement                        | 5 by 5 slews    |
-| cells that would take a second refinement                   | data 40-100 ps, clock 100-160 ps (1.004 ps against 1 ps) |
-| worst written constraint at the off-grid pairs              | +0.60 ps against 2 ps |
+| kit_median_error_tt_constraints_pct (independent library)   | 15.19%, 1.522 ps |
+| kit_median_error_tt_plain_pct (delays and transitions)      | 4.30%           |
+| s_ind, h_ind at 40/40 ps slews, rising data                 | 10.35, 15.70 ps |
+| s_ind, h_ind at 40/40 ps slews, falling data                | -0.41, -4.71 ps |
+| traced contour at 40/40 ps, rising and falling data         | 10 and 13 points |
+| worst replay error over the 8 unseen points                 | +0.053 ps against 2 ps |
+| runs a swept contour point, rising and falling data         | 6.10, 7.54      |
+| constraint grid                                             | 5 by 5 slews of run default-20261220T222013Z, no centres measured |
+| worst written constraint at the off-grid pairs              | +0.595 ps against 2 ps |
 | leakage of the eight states, mean                           | 181.8 to 228.6 pW, 203.9 pW |
-| runs per search on the written grid, mean and most          | 6.98, 12        |
-| ngspice runs and cache hits                                 | 2079, 108       |
-| ngspice seconds per run                                     | 2.65            |
+| runs per search on the grid, mean and most                  | 7.69, 13        |
+| ngspice runs and cache hits                                 | 1634, 4         |
+| ngspice seconds per run                                     | 0.255           |
 
-The stages of the measurement took the runs and minutes below in the same run.
+The stages of the measurement took the runs and minutes below in the same run. The unit tests
+took 0.7 minutes, the measurement and its cross-check 3.8 minutes, and each signoff run
+0.1 minutes.
 
-| stage                                   | runs | minutes |
-|-----------------------------------------|------|---------|
-| capacitance and leakage                 | 12   | 0.14    |
-| delay grid                              | 85   | 2.72    |
-| constraints on the 3 by 3 grid          | 475  | 11.06   |
-| grid centres                            | 151  | 3.79    |
-| grid refinement, one pass               | 441  | 9.61    |
-| centres of the refined grid             | 555  | 12.84   |
-| off-grid gate                           | 148  | 3.45    |
-| contour traces, both edges at 40/40 ps  | 152  | 4.23    |
-| contour replay, 8 unseen points         | 60   | 1.34    |
+| stage                                   | runs | s a run | minutes |
+|-----------------------------------------|------|---------|---------|
+| capacitance and leakage                 | 12   | 0.110   | 0.03    |
+| delay grid                              | 85   | 0.480   | 0.41    |
+| constraints on the 5 by 5 grid          | 1173 | 0.244   | 2.44    |
+| off-grid gate                           | 149  | 0.239   | 0.33    |
+| contour traces, both edges at 40/40 ps  | 155  | 0.231   | 0.41    |
+| contour replay, 8 unseen points         | 60   | 0.272   | 0.17    |
 
-The rerun of the sample on a copy of the warm cache in the same CI (run ci-20261221T011302Z) made
-no ngspice run and read 2187 cache hits. KLU is not used (reports/solver.txt), and the budget
-above is that of ngspice's sparse solver.
+From these rates the report projects the full CI sample of the plan's section 11. The table below
+gives the projection of the same run, at 0.244 s a constraint run, 7.69 runs a search, two workers
+and 7% overhead.
+
+| part                                                         | runs | minutes |
+|--------------------------------------------------------------|------|---------|
+| DFFHQNx2_ASAP7_75t_R at ff and ss on the 3 by 3 sample grid  | 1051 | 2.29    |
+| further sequential cells, 18 edges on the 2 by 2 sample grid | 2183 | 4.75    |
+| combinational cells, 3 corners                               | 500  | 2.14    |
+| reference cell at tt, as measured                            | 1634 | 3.71    |
+| total                                                        |      | 12.88   |
+
+The rerun of the sample on a copy of the warm cache in the same CI (run ci-20261221T045419Z) made
+no ngspice run and read 1638 cache hits.
 
 The main job traced all nine slew pairs at tt in run default-20261221T043659Z, on the engine of
 reports/transient.txt, whose gate lines are reports/full-tt.txt. It measured the 16 centres of
