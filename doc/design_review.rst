@@ -536,9 +536,11 @@ and no ngspice. The table below lists the findings with the same columns as sect
        inverted bracket and a limit of 500 ps.
      - high
      - h* is read again from the cubic and the error recomputed. Every
-       bracket, the first setup, the last hold, the limit and the unseen
-       setups are checked, and a record that disagrees is refused.
-     - tests/test_contour.py (garbled records).
+       bracket, the first setup, the limit and the unseen setups are
+       checked, and a record that disagrees is refused. The last-hold
+       check of this fix was one-sided and passed a contour ending 3.83 ps
+       under h_ind (CR-1), and it was replaced by the two arms.
+     - tests/test_contour_record.py (garbled records).
    * - RC-2
      - A true hold found at an unseen setup 0.6 ps above a swept point of
        smaller setup was not counted against monotonicity.
@@ -567,10 +569,10 @@ and no ngspice. The table below lists the findings with the same columns as sect
        0.09 ps apart read as 0.041 ps apart and passed, and 0.04 ps apart
        read as a 0.089 ps rise and failed.
      - low
-     - A pair is judged on both bracket ends. Points of an undecided pair
-       are searched again to 0.01 ps, true holds are found to 0.01 ps, and
-       a pair still undecided fails.
-     - tests/test_contour.py (bracket rule and the search again).
+     - Replaced by the rise rule of CR-2, which needs both skews to exceed
+       by more than 0.05 ps. Points of a rise within 0.05 ps of that slack
+       are searched again to 0.01 ps.
+     - tests/test_contour.py (close call searched again).
    * - RC-6
      - A contour left out for its shape or a replay outcome was listed
        without its measured error.
@@ -588,7 +590,8 @@ and no ngspice. The table below lists the findings with the same columns as sect
      - The hold search at the last setup repeats what the setup search
        there has shown, at about 3 runs a contour.
      - low
-     - Open. Every swept setup keeps its own hold search, as specified.
+     - Closed with the two arms, which end on the anchors and need no
+       search on setup at a fixed hold.
      - runs_per_contour_point_mean in reports/ci-sample.txt.
 
 
@@ -624,8 +627,10 @@ repairs. The table below lists them with the same columns as section 1.
      - On the hold arm of the rising contour at 40/40 ps a flat tail reads
        as a rise of 100 ps in hold.
      - high
-     - Comes with the contour repairs.
-     - Comes with the contour repairs.
+     - A rise counts only where both skews exceed another point's by more
+       than 0.05 ps, and its size is the lesser excess.
+     - tests/test_contour_record.py (flat tails in either skew, a rise of
+       0.06 ps in both, in either order).
    * - DR-25
      - Three shortenings, each 0.045 ps from the one before, end 0.205 ps
        from the reference.
@@ -659,8 +664,10 @@ repairs. The table below lists them with the same columns as section 1.
      - A re-search at the written point returns a passing end up to
        0.05 ps above the bound on a safe point.
      - low
-     - Comes with the contour repairs.
-     - Comes with the contour repairs.
+     - A traced value within 0.05 ps over its bound is decided by a batch
+       run at the bound, and one further over fails without a run.
+     - tests/test_contour_record.py (0.06 ps over, 0.04 ps over with each
+       outcome of its run, and under).
 
 
 9 Review of the settled start
@@ -763,3 +770,91 @@ runs of this change. The table below lists them with the same columns as section
        vector reaches it.
      - tests/test_timeline.py, tests/test_session.py (the abort at ss with
        G = 2600 ps).
+
+
+10 Review of the contour repairs
+================================
+
+A review of the landed contours, gates and reports found the cases CR-1 to CR-8, each shown by a
+run or a probe. The contours are now traced in two arms over their whole span (Method, section
+6). The table below lists the findings with the same columns as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - CR-1
+     - The trace stopped once the hold came within 0.5 ps of h_ind, a
+       one-sided test, so the rising contour at 10/160 ps ended 3.83 ps
+       under h_ind, still falling, and passed as monotone.
+     - high
+     - Both arms run to G and end on the anchors, which join the monotone
+       check. A contour that is not monotone stands on the pending list
+       by name with its greatest rise, and its deepest dip is confirmed by
+       a batch run at half its depth under the anchor's value.
+     - tests/test_contour_record.py (a contour ending 0.6 ps under h_ind),
+       tests/test_contour.py (a dip under h_ind, the listed and unlisted
+       shape), reports/full-tt.txt.
+   * - CR-2
+     - A flat tail read as a rise, and the bracket rule counted a rise in
+       one skew alone (DR-24).
+     - high
+     - A rise needs both skews to exceed by more than 0.05 ps.
+     - tests/test_contour_record.py (flat tails, a 0.06 ps rise).
+   * - CR-3
+     - No check held the written point over the span, and an anchor's
+       overshoot was not reported.
+     - high
+     - The written-point gate takes the greatest hold needed at s >= S and
+       the greatest setup needed at h >= H, with a batch run at each arm's
+       worst point. An arc that misses is left out of the contour library.
+       The report gives both overshoots over the anchors.
+     - tests/test_contour_record.py, tests/test_liberty.py (a written
+       point 0.06 ps over is left out).
+   * - CR-4
+     - The off-grid gate judged the results file's own pair list, so a
+       file trimmed to one pair passed.
+     - high
+     - The gate takes the configured pairs and fails on a missing, extra or
+       repeated pair.
+     - tests/test_constraint_grid.py (missing, extra and repeated pairs,
+       and the command on a file cut to one pair).
+   * - CR-5
+     - The replay error came from the session that traced the contour, and
+       the batch runs at h* +- 2 ps only bracket the bound.
+     - medium
+     - At one unseen point a contour, the true hold is searched again in
+       the batch deck to 0.1 ps and must lie within 0.2 ps of the
+       session's.
+     - tests/test_contour_record.py (0.21 ps apart fails, 0.19 ps passes,
+       in both signs), reports/full-tt.txt.
+   * - CR-6
+     - The pushout fraction f was missing from the gate report, the verdict
+       lines and the plot titles.
+     - low
+     - f is printed in the head of every report, in every contour verdict
+       line and in every plot title.
+     - tests/test_contour.py, tests/test_report.py (verdict and head
+       lines).
+   * - CR-7
+     - Worker processes outlived a parent killed with SIGKILL.
+     - medium
+     - Each worker watches its parent process and ends once it is gone.
+     - tests/test_executor.py (a parent killed with SIGKILL during a job
+       leaves no worker after a bounded number of polls).
+   * - CR-8
+     - The measurement modules imported each other through the progress
+       printer, the report modules imported each other, and the Liberty
+       writer reached up into the measurement code.
+     - low
+     - The progress printer lives beside the executor, the report inputs in
+       a module of their own, and the contour record checks on the views
+       floor, where the writer and the gates read them.
+     - tests/test_imports.py (no circle and no upward import, with a
+       planted circle and a planted upward import).
+

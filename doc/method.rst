@@ -193,106 +193,174 @@ The table below gives the pairs of the gate.
 6 Traced contours and their replay
 ==================================
 
-The contour of one data edge and slew pair is traced by sweeping setup and searching the least
-passing hold at each setup, to 0.05 ps, with t0 and G of that slew pair's grid entry. The sweep starts at s_ind + 0.5 ps. Its last setup is the least passing setup at hold
-h_ind + 0.45 ps, found by one search on setup, so the hold there lies within 0.5 ps of h_ind. A
-contour whose margins are under a picosecond reaches that hold within a few tenths of a
-picosecond, so the sweep always runs at least 2 ps, eight intervals of 0.25 ps. Seven setups
-between the two ends give the sweep eight steps. They are spaced evenly in the logarithm of
-s - s_ind, which places them closer where the hold falls fastest, or evenly in s where the first
-logarithmic step would be shorter than 0.25 ps. The diagonal point's setup is swept as well, and a
-setup within 0.25 ps of one already swept is dropped. The interval whose monotone cubic deviates
+6.1 Trace
+---------
+
+The contour of one data edge and slew pair is traced in two arms, with t0, G, s_ind, h_ind and
+the diagonal point of that slew pair's grid entry. The arms meet at the first point, whose setup
+is s_ind + 0.5 ps and whose hold is searched. The setup arm sweeps the setup from there to G and
+searches the least passing hold at each setup. The hold arm sweeps the hold from the first point's
+hold to G and searches the least passing setup at each hold. Each search runs to 0.05 ps. The
+anchors (G, h_ind) and (s_ind, G) end the two arms and are not searched again.
+
+Each arm takes eight steps, spaced evenly in the logarithm of the distance from its start, so that
+the points lie close where the contour bends and spread toward G, where it flattens. The diagonal
+point's setup is swept on the setup arm as well. The interval whose monotone cubic (PCHIP) deviates
 most from its chord at its middle is then halved, until every such deviation is within 0.5 ps or
-the contour holds 16 points. Each hold search starts from a bracket centred on the cubic through
-the points measured so far, confirmed by its first two runs before use.
+the arm holds 16 points. Each search starts from a bracket centred on the cubic through the
+points measured so far, confirmed by its first two runs before use.
 
-Every hold is the passing end of a bracket whose failing end lies below the true edge. A pair of
-points passes the monotonicity check when the upper point's passing end less the lower point's
-failing end is within 0.05 ps. It fails when the upper failing end lies more than 0.05 ps over the
-lower passing end, and is undecided otherwise. Both points of an undecided pair are searched
-again to 0.01 ps, and a pair still undecided fails. Every pair of swept points is checked, and so
-is every pair with a true hold found at an unseen setup.
+6.2 Shape
+---------
 
-One unseen setup lies in each quarter of the swept setup span, at the middle of the interval whose
-holds differ most among those whose middle falls in that quarter, so none is a swept setup or used
-by the trace. At each unseen setup s* the hold h* is read from the monotone piecewise cubic
-(PCHIP). A deck is written afresh from the constraint template and run by a separate ngspice batch
-process at (s*, h* + 2 ps), which must pass, and at (s*, h* - 2 ps), which must fail, both judged
-by ngspice's own .meas. The true hold at s* is then found to 0.01 ps by a search in the session,
-and the error is h* minus the true hold. A contour fails its arc when it is not monotone, when a
-replay run disagrees or when an error exceeds 2 ps. Such a contour's setup and hold tables are
-left out of the written contour library, and the library's comment names them with the reasons
-and the worst error.
+A contour is monotone when no two of its measured points show a rise, a point whose setup and
+hold both exceed another point's by more than 0.05 ps. The measured points are both arms, both
+anchors and the true holds found at the unseen setups. A rise in one skew alone, as on a flat
+tail where a search returns the passing end of its bracket, is not counted, and the size of a
+rise is the lesser of its two excesses. Points of a rise within 0.05 ps of that slack (0.05 to
+0.10 ps) are searched again to 0.01 ps inside their own brackets before the shape is judged.
 
-The gate judges every stored record again from its measured values. h* is read again from the
-cubic and each error recomputed, and a record whose brackets, ends, limit or unseen setups
-disagree with the trace is refused. The records must also cover the configured slew pairs and both
-edges exactly once.
+The report gives every contour's greatest rise with its two points, its deepest dip under an
+anchor and its overshoot over each anchor. The overshoot of the hold over h_ind is the greatest
+hold above h_ind on the setup arm past the first setup at which the arm comes within 0.05 ps of
+h_ind, and zero where the arm reaches h_ind only at its anchor. Before that setup the excess is the
+contour's own margin. The overshoot of the setup over s_ind is taken the same way on the hold arm.
+It measures by how much the independent value is optimistic with the other skew relaxed.
 
-Contours are traced at the slew pairs and corners of the configuration's [contour] table. CI
-traces both data edges at tt with 40 ps data and clock slews, and `utcorr gate --only contour`
-fails CI when a contour misses. The main job traces all nine slew pairs of the grid at tt. The
-table below gives each contour's swept points and worst replay error from run
-default-20261221T043659Z (reports/full-tt.txt). Every contour passed that run's contour gate, whose
-monotone check covers the swept points only, down to the last hold within 0.5 ps above h_ind, so
-it does not see a hold that falls under h_ind nearer the anchor. The worst error over all 72
-unseen points was +0.468 ps against 2 ps. The runs a swept point, counting cache hits and the last
-setup's search, were 5.33 to 8.42. The ff and ss corners are left to their own landing.
+A contour that is not monotone is a property of the cell. It stands on signoff/pending by name
+(contour:CELL/CORNER/EDGE/dD/cC) with its greatest rise, and the contour gate fails when such a
+contour is not listed, or a listed one is monotone. Where a dip under an anchor is deeper than
+0.05 ps, one batch run at the dip's setup and half its depth under h_ind (or at the dip's hold
+and half its depth under s_ind) must pass.
+
+6.3 Replay and the written point
+--------------------------------
+
+The setup arm's intervals, its anchor included, are cut into four groups in sweep order, and each
+group gives one unseen setup at the middle of its interval whose holds differ most. At each
+unseen setup s* the hold h* is read from the cubic. A deck is written afresh from the constraint
+template and run by a separate ngspice batch process at (s*, h* + 2 ps), which must pass, and at
+(s*, h* - 2 ps), which must fail, both judged by ngspice's own .meas. The true hold at s* is then
+found to 0.01 ps by a search in the session, and the error is h* minus the true hold, at most
+2 ps. At the unseen setup between the swept holds that differ most, the true hold is searched
+again in the batch deck to 0.1 ps, from a bracket about h*, and must lie within 0.2 ps of the
+session's.
+
+A written setup S and hold H promise that every pair with s >= S and h >= H passes. On the setup
+arm, the greatest hold needed at a setup s >= S is compared with H, and on the hold arm the
+greatest setup needed at a hold h >= H with S. A value more than 0.05 ps over its bound fails,
+and otherwise one batch run at the bound, at (s, H) or (S, h), must pass.
+
+A contour whose replay, batch true hold, dip run or written point misses fails its arc. Its setup
+and hold tables are left out of the written contour library, and the library's comment names
+them with the reasons and the worst replay error. The results file refuses a contour whose
+anchors or point differ from the constraint entry that the library writes.
+
+6.4 Gate and results at tt
+--------------------------
+
+The gate judges every stored record again from its measured values: the shape, h*, each error,
+the overshoots, the place of every batch run and the batch deck's true hold. A record whose
+brackets, arms, limit, unseen setups or batch runs disagree with its own values is refused. The
+records must also cover the configured slew pairs and both edges exactly once.
+
+CI traces both data edges at tt with 40 ps data and clock slews, and `utcorr gate --only contour`
+fails CI when a contour misses. The main job traces all nine slew pairs at tt. The table below
+gives each contour's setup arm points, greatest rise and worst replay error from run
+default-20261221T053049Z (reports/full-tt.txt). Its hold arms held 7 points each. The worst
+replay error over the 72 unseen points was +1.542 ps (rising data, 160/160 ps), where the true
+hold at s* = 79.7 ps lies 1.45 ps under h_ind between two swept setups 10 ps apart, a dip that
+the cubic of the swept points cannot show. The batch deck's true holds lay -0.003 to +0.055 ps
+from the session's. Every written point held over its span, the greatest excess being 0.000 ps
+at the written point itself, each confirmed by its batch run. The greatest overshoot of the hold
+over h_ind was +0.331 ps (rising data, 40/40 ps, at s_ind + 28 ps), and of the setup over s_ind
++0.040 ps. The runs a searched point, counting cache hits, were 4.00 to 6.83.
+
+Fifteen of the 18 contours were not monotone, and each stands on signoff/pending. The falling
+contours rise on the hold arm, where a hold of 20 to 140 ps needs 0.05 to 0.66 ps less setup than
+s_ind, which is measured at h = G. The rising contours at a 10 or 40 ps data slew fall under h_ind
+after the knee and rise back to it, by up to 5.607 ps at 10/160 ps. At 40/40 ps falling, the hold
+arm's rise of 0.111 ps was also seen with the tight reference of section 8. In a probe at holds of
+67 ps, 99 ps and G, with the anchors of a contour traced in a cold build, the reference's setup at
+67 ps lay 0.077 ps under its setup at the other two, against 0.074 ps with the adopted setting, so
+the rise is not an artefact of the adopted setting. Rises under about 0.1 ps are within the
+transient setting's own limit on s_ind against that reference (0.097 ps). The ff and ss corners
+are left to their own landing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 14 14 14 14 14 14
 
    * - slews, data / clock (ps)
-     - rise points
+     - rise setup arm points
+     - rise greatest rise (ps)
      - rise worst error (ps)
-     - fall points
+     - fall setup arm points
+     - fall greatest rise (ps)
      - fall worst error (ps)
    * - 10 / 10
      - 9
-     - +0.033
+     - 0.051
+     - +0.094
      - 11
-     - +0.101
+     - 0.661
+     - +0.184
    * - 10 / 40
-     - 9
-     - +0.031
-     - 12
-     - +0.060
+     - 8
+     - 1.642
+     - -0.139
+     - 10
+     - 0.584
+     - -0.076
    * - 10 / 160
-     - 9
-     - +0.058
-     - 12
-     - +0.141
+     - 8
+     - 5.607
+     - +0.055
+     - 11
+     - 0.433
+     - +0.088
    * - 40 / 10
      - 9
-     - -0.041
-     - 12
-     - -0.111
+     - 0.185
+     - +0.042
+     - 11
+     - 0.128
+     - +0.074
    * - 40 / 40
-     - 10
-     - +0.038
-     - 13
-     - +0.053
-   * - 40 / 160
      - 9
-     - +0.040
-     - 13
-     - +0.193
-   * - 160 / 10
+     - 0.491
+     - +0.318
      - 12
-     - -0.030
-     - 16
-     - -0.029
-   * - 160 / 40
-     - 11
-     - +0.468
+     - 0.111
+     - +0.094
+   * - 40 / 160
+     - 8
+     - 4.839
+     - +0.019
+     - 12
+     - 0.092
+     - -0.082
+   * - 160 / 10
+     - 14
+     - none
+     - +0.154
      - 15
-     - +0.451
-   * - 160 / 160
-     - 11
-     - +0.192
+     - none
+     - +0.070
+   * - 160 / 40
+     - 13
+     - 0.178
+     - +0.248
      - 16
-     - +0.090
+     - 0.053
+     - +0.092
+   * - 160 / 160
+     - 12
+     - 1.568
+     - +1.542
+     - 14
+     - none
+     - -0.114
 
 7 Comparison with the shipped tables
 ====================================

@@ -210,14 +210,15 @@ def results_of(values, passes=1, centres=True, slews=GRID):
 
 
 def test_gate_of_bilinear_values_passes(measured):
-    lines, passed = constraint_grid.report_lines(results_of(planar))
+    lines, passed = constraint_grid.report_lines(results_of(planar), PAIRS)
     assert passed
     assert lines[-1] == f"{BASE['cell']}.tt.gate = pass (larger of 5% and 2 ps)"
     assert sum(".gate.d" in line for line in lines) == 4 * 8
 
 
 def test_report_without_centres_names_the_grid_in_one_line(measured):
-    lines, passed = constraint_grid.report_lines(results_of(planar, 0, False, FOUND))
+    lines, passed = constraint_grid.report_lines(results_of(planar, 0, False, FOUND),
+                                                PAIRS)
     assert passed
     assert lines[0] == (f"{BASE['cell']}.tt.grid = 5x5 from run {RUN}, centres not measured "
                         f"in this configuration")
@@ -226,7 +227,7 @@ def test_report_without_centres_names_the_grid_in_one_line(measured):
 
 
 def test_report_with_centres_names_the_grid_before_its_passes(measured):
-    lines, passed = constraint_grid.report_lines(results_of(planar))
+    lines, passed = constraint_grid.report_lines(results_of(planar), PAIRS)
     assert passed
     assert lines[0] == f"{BASE['cell']}.tt.grid = 3x3 from run {RUN}"
     assert lines[1].startswith(f"{BASE['cell']}.tt.grid_pass0 = 3x3, worst centre ")
@@ -244,7 +245,7 @@ def test_record_without_the_origin_of_its_grid_is_refused(measured, centres, gar
     results = results_of(planar, 0, centres, FOUND)
     garble(results["constraint_grid"])
     with pytest.raises(MeasureError, match="garbled constraint grid record"):
-        constraint_grid.report_lines(results)
+        constraint_grid.report_lines(results, PAIRS)
 
 
 def test_gate_pair_just_past_its_bound_fails(measured):
@@ -254,17 +255,17 @@ def test_gate_pair_just_past_its_bound_fails(measured):
                 if e["contour"] == "fall" and e["data_slew_ps"] == 120.0)
     assert gate["h_ind_ps"] == pytest.approx(17.4)
     gate["h_ind_ps"] += 2.01
-    rows, worst, problems, passed = constraint_grid.judge(results)
+    rows, worst, problems, passed = constraint_grid.judge(results, PAIRS)
     assert not passed and worst.name == "fall/h_ind" and worst.misses
     gate["h_ind_ps"] -= 0.02
-    assert constraint_grid.judge(results)[3]
+    assert constraint_grid.judge(results, PAIRS)[3]
 
 
 def test_gate_pair_left_unmeasured_fails(measured):
     results = results_of(planar)
     results["constraint_grid"]["gate"] = [e for e in results["constraint_grid"]["gate"]
                                           if e["data_slew_ps"] != 30.0]
-    _, _, problems, passed = constraint_grid.judge(results)
+    _, _, problems, passed = constraint_grid.judge(results, PAIRS)
     assert not passed
     assert problems == ["gate pair data 30 ps, clock 30 ps was not measured for both contours"]
 
@@ -277,14 +278,59 @@ def test_gate_pair_on_a_written_index_fails(measured):
     for found in results["constraint_grid"]["gate"]:
         if found["data_slew_ps"] == 20.0 and found["clock_slew_ps"] == 80.0:
             found["data_slew_ps"] = added
-    _, _, problems, passed = constraint_grid.judge(results)
+    pairs = results["constraint_grid"]["gate_pairs_ps"]
+    _, _, problems, passed = constraint_grid.judge(results, pairs)
     assert not passed
     assert any("lies on a written index" in text for text in problems)
 
 
+def trimmed(results, kept):
+    """Results whose gate holds only the kept pairs, as if the file had been cut down."""
+    record = results["constraint_grid"]
+    record["gate_pairs_ps"] = [list(pair) for pair in kept]
+    record["gate"] = [e for e in record["gate"]
+                      if [e["data_slew_ps"], e["clock_slew_ps"]] in record["gate_pairs_ps"]]
+    return results
+
+
+def test_gate_passes_on_exactly_the_configured_pairs(measured):
+    results = results_of(planar)
+    assert constraint_grid.judge(results, PAIRS)[2:] == ([], True)
+    lines, passed = constraint_grid.report_lines(results, [[float(d), float(c)]
+                                                           for d, c in reversed(PAIRS)])
+    assert passed
+    assert not any(".gate.problem" in line for line in lines)
+
+
+def test_gate_fails_on_a_configured_pair_missing_from_the_results(measured):
+    results = trimmed(results_of(planar), PAIRS[:-1])
+    lines, passed = constraint_grid.report_lines(results, PAIRS)
+    assert not passed
+    assert f"{BASE['cell']}.tt.gate.problem = gate pair data 120 ps, clock 120 ps is " \
+           f"configured but not in the results" in lines
+    assert lines[-1] == f"{BASE['cell']}.tt.gate = FAIL (larger of 5% and 2 ps)"
+
+
+def test_gate_fails_on_a_pair_in_the_results_that_is_not_configured(measured):
+    lines, passed = constraint_grid.report_lines(results_of(planar), PAIRS[:-1])
+    assert not passed
+    assert f"{BASE['cell']}.tt.gate.problem = gate pair data 120 ps, clock 120 ps in the " \
+           f"results is not configured" in lines
+    assert lines[-1] == f"{BASE['cell']}.tt.gate = FAIL (larger of 5% and 2 ps)"
+
+
+def test_gate_fails_on_a_pair_stored_twice(measured):
+    results = results_of(planar)
+    results["constraint_grid"]["gate_pairs_ps"].append([30.0, 30.0])
+    rows, _, problems, passed = constraint_grid.judge(results, PAIRS)
+    assert not passed
+    assert problems == ["gate pair data 30 ps, clock 30 ps is stored twice"]
+    assert len(rows) == len(constraint_grid.judge(results_of(planar), PAIRS)[0])
+
+
 def test_results_without_a_gate_are_refused():
     with pytest.raises(MeasureError, match="hold no off-grid gate"):
-        constraint_grid.judge({"cell": "c", "corner": "tt", "constraints": []})
+        constraint_grid.judge({"cell": "c", "corner": "tt", "constraints": []}, PAIRS)
 
 
 def test_gate_command_fails_on_a_missed_gate(measured, tmp_path, monkeypatch):
@@ -297,6 +343,15 @@ def test_gate_command_fails_on_a_missed_gate(measured, tmp_path, monkeypatch):
     assert main(["--config", config, "--build", str(tmp_path), "gate", "--only", "grid"]) == 1
     results["constraint_grid"]["gate"][0]["s_ind_ps"] -= 5.0
     assert main(["--config", config, "--build", str(tmp_path), "gate", "--only", "grid"]) == 0
+
+
+def test_gate_command_fails_on_results_cut_to_one_pair(measured, tmp_path, monkeypatch):
+    from utcorr.views import liberty
+
+    results = trimmed(results_of(planar), PAIRS[:1])
+    monkeypatch.setattr(liberty, "read_results", lambda path: results)
+    config = str(Path(__file__).parents[1] / "configs" / "ci.toml")
+    assert main(["--config", config, "--build", str(tmp_path), "gate", "--only", "grid"]) == 1
 
 
 def test_record_is_plain_json(measured):
@@ -326,7 +381,7 @@ def test_garbled_gate_record_is_refused(measured, garble):
     results = results_of(planar)
     garble(results["constraint_grid"])
     with pytest.raises(MeasureError, match="garbled constraint grid record"):
-        constraint_grid.judge(results)
+        constraint_grid.judge(results, PAIRS)
 
 
 # ------------------------------------------------------------------

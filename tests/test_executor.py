@@ -2,12 +2,14 @@
 # test_executor.py : job order, run folders and failures of the pool
 # ------------------------------------------------------------------
 import os
+import signal
 import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import psutil
 import pytest
 
 from utcorr.spice import executor
@@ -26,6 +28,12 @@ def square_late_first(job, context):
 def record(job, context):
     (context.run_dir / f"{job}.txt").write_text(f"{os.getpid()}\n")
     return os.getpid(), context.worker, str(context.run_dir)
+
+
+def write_pid_and_wait(folder, context):
+    (Path(folder) / f"{os.getpid()}.pid").touch()
+    while True:
+        time.sleep(0.05)
 
 
 def fail_on_bad(job, context):
@@ -223,3 +231,72 @@ def test_modules_do_not_load_ngspice():
               "assert 'utcorr.spice.session' not in sys.modules\n"
               "assert 'ctypes' not in sys.modules\n")
     subprocess.run([sys.executable, "-c", script], check=True, cwd=Path(__file__).parents[1])
+
+
+# ------------------------------------------------------------------
+# Killed parent
+# ------------------------------------------------------------------
+POLLS   = 400
+POLL_S  = 0.05
+ORPHANS = 2
+
+
+def running(process):
+    # A zombie counts as ended, because a reparented worker stays one where
+    # init does not reap it.
+    try:
+        return process.is_running() and process.status() != psutil.STATUS_ZOMBIE
+    except psutil.NoSuchProcess:
+        return False
+
+
+def descendants(pid):
+    try:
+        return psutil.Process(pid).children(recursive=True)
+    except psutil.NoSuchProcess:
+        return []
+
+
+def test_workers_end_when_the_parent_is_killed(tmp_path):
+    folder = tmp_path / "pids"
+    folder.mkdir()
+    script = (f"import sys\n"
+              f"sys.path.insert(0, {str(Path(__file__).parent)!r})\n"
+              f"from test_executor import write_pid_and_wait\n"
+              f"from utcorr.spice.executor import run_jobs\n"
+              f"run_jobs(write_pid_and_wait, [{str(folder)!r}] * {ORPHANS}, workers={ORPHANS},\n"
+              f"         root={str(tmp_path / 'runs')!r})\n")
+    parent = subprocess.Popen([sys.executable, "-c", script], cwd=Path(__file__).parents[1],
+                              stderr=subprocess.PIPE)
+    family = []
+    try:
+        # every worker in its job
+        for _ in range(POLLS):
+            if len(list(folder.glob("*.pid"))) == ORPHANS or parent.poll() is not None:
+                break
+            time.sleep(POLL_S)
+        family = descendants(parent.pid)
+        workers = [process for process in family
+                   if (folder / f"{process.pid}.pid").exists()]
+        assert parent.poll() is None, parent.stderr.read().decode()
+        assert len(workers) == ORPHANS
+
+        parent.send_signal(signal.SIGKILL)
+        parent.wait()
+
+        # workers gone
+        for _ in range(POLLS):
+            alive = [process.pid for process in workers if running(process)]
+            if not alive:
+                break
+            time.sleep(POLL_S)
+        assert alive == [], f"workers {alive} outlived their killed parent"
+    finally:
+        if parent.poll() is None:
+            family += descendants(parent.pid)
+            parent.kill()
+            parent.wait()
+        for process in family:
+            if running(process):
+                process.kill()
+        parent.stderr.close()

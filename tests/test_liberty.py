@@ -9,6 +9,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from contour_cases import anchored, restamped
 from liberty.parser import LibertyParser, parse_liberty
 from liberty.types import select_cell, select_pin
 
@@ -502,7 +503,8 @@ def _with_contours(results, broken=None):
         replay["true_fail_ps"] = replay["true_hold_ps"] - replay["resolution_ps"]
         replay["error_ps"] = 2.001
     results["contours"] = [records["rise"], records["fall"]]
-    return results
+    return anchored(results)
+
 
 
 def _constraint_tables(path):
@@ -539,8 +541,35 @@ def test_independent_variant_keeps_every_table(tmp_path, results, header):
 
 def test_garbled_contour_in_results_raises(tmp_path, results):
     results = _with_contours(results)
-    results["contours"][0]["points"][3]["hold_ps"] = "x"
+    results["contours"][0]["setup_arm"][3]["hold_ps"] = "x"
     path = tmp_path / "results.json"
     path.write_text(json.dumps(results))
-    with pytest.raises(ResultsError, match=r"contours\[0\]: points\[3\] is not a pair"):
+    with pytest.raises(ResultsError, match=r"contours\[0\]: setup_arm\[3\] lacks a finite"):
         liberty.read_results(path)
+
+
+@pytest.mark.parametrize("key", ["s_ind_ps", "h_ind_ps"])
+def test_contour_of_another_anchor_than_the_written_one_is_refused(tmp_path, results, key):
+    results = _with_contours(results)
+    entry = [e for e in results["constraints"] if (e["contour"], e["data_slew_ps"],
+                                                    e["clock_slew_ps"]) == ("rise", 40, 40)][0]
+    entry[key] += 0.1
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps(results))
+    with pytest.raises(ResultsError, match=rf"contours\[0\]: {key} .* is not the constraint"):
+        liberty.read_results(path)
+
+
+def test_contour_whose_written_point_misses_is_left_out(tmp_path, results, header):
+    # the written hold lies 0.06 ps under the greatest hold that the setup arm needs at s >= S
+    results = _with_contours(results)
+    record = results["contours"][0]
+    setup = record["point"]["setup_ps"]
+    record["point"]["hold_ps"] = max(p["hold_ps"] for p in record["setup_arm"]
+                                     if p["setup_ps"] >= setup) - 0.06
+    restamped(record)
+    path = _write(tmp_path, anchored(results), header)
+
+    assert _constraint_tables(path) == {("setup_rising", "fall_constraint"),
+                                        ("hold_rising", "rise_constraint")}
+    assert "needs hold +0.060 ps over H" in path.read_text()

@@ -12,7 +12,7 @@ import pytest
 from matplotlib import image
 
 from utcorr.report import reference
-from utcorr.report.sample import ReportError
+from utcorr.report.inputs import ReportError
 
 TESTS   = Path(__file__).parent
 SMALL   = TESTS / "cases" / "reference_small.csv"

@@ -286,8 +286,8 @@ def command_crosscheck(args):
 def command_solver(args):
     import platform
 
-    from utcorr.measure import characterise, solver
-    from utcorr.spice.executor import run_jobs
+    from utcorr.measure import solver
+    from utcorr.spice.executor import progress_printer, run_jobs
     from utcorr.views import liberty
 
     config = load_config(args.config)
@@ -302,7 +302,7 @@ def command_solver(args):
                   f"{args.against} in each", flush=True)
             outcomes += run_jobs(solver.solver_job, jobs, workers=args.workers,
                                  root=str(build / "runs"),
-                                 progress=characterise.progress_printer("solver jobs"))
+                                 progress=progress_printer("solver jobs"))
     if len(run_ids) != 1:
         raise ConfigError(f"the results come from {len(run_ids)} runs; one run is compared")
     rows = solver.compare(outcomes, args.against)
@@ -317,8 +317,8 @@ def command_solver(args):
 def command_transient(args):
     import platform
 
-    from utcorr.measure import bench, characterise, transient
-    from utcorr.spice.executor import run_jobs
+    from utcorr.measure import bench, transient
+    from utcorr.spice.executor import progress_printer, run_jobs
 
     if args.judge:
         study = transient.read_study(args.study)
@@ -329,7 +329,7 @@ def command_transient(args):
         print(f"run {run_id}: {command}", flush=True)
         started = clock.perf_counter()
         study = transient.run_study(run_jobs, args.workers, str(Path(args.build) / "runs"),
-                                    characterise.progress_printer)
+                                    progress_printer)
         study["machine"] = f"{platform.node()}, {args.workers or 'nproc'} workers"
         study["minutes"] = (clock.perf_counter() - started) / 60
         path = transient.write_study(study, args.study, run_id, command)
@@ -357,9 +357,11 @@ def command_gate(args):
     config = load_config(args.config)
     build = Path(args.build)
     pairs = config["run"]["contour"]["slew_pairs_ps"]
-    gates = {"grid": constraint_grid.report_lines,
-             "contour": lambda results: contour.report_lines(results, pairs)}
-    chosen = [args.only] if args.only else list(gates)
+    chosen = [args.only] if args.only else ["grid", "contour"]
+    listed = contour.listed_contours(args.pending) if "contour" in chosen else {}
+    gates = {"grid": lambda results: constraint_grid.report_lines(
+                 results, config["run"]["constraint_grid"]["gate_pairs_ps"]),
+             "contour": lambda results: contour.report_lines(results, pairs, listed)}
     traced = config["run"]["contour"]["corners"]
     failed = 0
     out = []
@@ -384,8 +386,10 @@ def command_gate(args):
         if len(run_ids) != 1 or None in run_ids:
             raise ConfigError(f"the gates judged results of runs {sorted(map(str, run_ids))}; "
                               f"a gate report belongs to one run")
-        head = [f"run {run_ids.pop()} : own gates ({', '.join(chosen)}) of "
-                f"configuration {args.config}; written by utcorr gate"]
+        head = [f"run {run_ids.pop()} : own gates ({', '.join(chosen)}) of configuration "
+                f"{args.config}, pushout fraction f = "
+                f"{config['run']['pushout_fraction']:.2f}, pending list {args.pending}; "
+                f"written by utcorr gate"]
         path.write_text("\n".join(head + out) + "\n")
         print(f"report {path}", flush=True)
     return 1 if failed else 0
@@ -402,9 +406,10 @@ def command_contour(args):
     from utcorr.measure import contour
     from utcorr.report import contour_plot
     from utcorr.spice.executor import local_context
-    from utcorr.views import liberty
+    from utcorr.views import contour_record, liberty
 
     config = load_config(args.config)
+    listed = contour.listed_contours(args.pending)
     run = config["run"]
     cell = args.cell or run["cells"][0]
     catalogue = kit.load_catalogue()
@@ -444,59 +449,67 @@ def command_contour(args):
           f"f = {run['pushout_fraction']:.2f}; t0, s_ind, h_ind and the chosen point "
           f"{source}", flush=True)
 
-    def traced(points, newest):
-        estimate = max(contour.LEAST_STEPS + 1, len(points) + 1)
-        progress_bar(len(points), estimate, f"swept points, newest s {newest['setup_ps']:.3f} ps"
-                     f", h {newest['hold_ps']:.3f} ps ({newest['runs']} runs)")
+    counts = {"setup_arm": 0, "hold_arm": 0}
+
+    def traced(arm, newest):
+        counts[arm] += 1
+        done = sum(counts.values())
+        estimate = max(2 * contour.LEAST_STEPS, done + 1)
+        progress_bar(done, estimate, f"{arm.replace('_', ' ')}, newest s "
+                     f"{newest['setup_ps']:.3f} ps, h {newest['hold_ps']:.3f} ps "
+                     f"({newest['runs']} runs)")
 
     context = local_context(str(build / "runs" / run_id))
     result = contour.trace_job(job, context, progress=traced)
-    anchors = result["anchors"]
     replays = []
-    for number, setup in enumerate(result["unseen_ps"], start=1):
-        item = contour.replay_job(dict(job, anchors=anchors, points=result["points"],
-                                       setup_ps=setup), context)["replay"]
+    for number, replay in enumerate(contour.replay_jobs(job, result), start=1):
+        item = contour.replay_job(replay, context)["replay"]
         replays.append(item)
         progress_bar(number, len(result["unseen_ps"]),
-                     f"unseen points replayed, s* {setup:.3f} ps error "
+                     f"unseen points replayed, s* {item['setup_ps']:.3f} ps error "
                      f"{item['error_ps']:+.3f} ps")
-    record = contour.judge(contour.check_record(contour.record_of(job, result, replays),
-                                                "contour just traced"))
+    stored = contour.record_of(job, result, replays)
+    record = contour_record.judge(contour_record.check_record(stored, "contour just traced"))
 
     print(f"pushout fraction f = {record['pushout_fraction']:.2f}, t0 {record['t0_ps']:.3f} ps, "
-          f"limit {record['limit_ps']:.3f} ps")
+          f"limit {record['limit_ps']:.3f} ps, G {record['generous_ps']:g} ps")
     print(f"independent values: s_ind {record['s_ind_ps']:.3f} ps, h_ind "
           f"{record['h_ind_ps']:.3f} ps")
-    print(f"contour points (setup, hold) ps, {len(record['points'])}:")
-    for point in record["points"]:
-        print(f"  {point['setup_ps']:9.3f} {point['hold_ps']:9.3f}   {point['runs']:2d} runs "
-              f"{point['hits']:2d} cached  {point['found_by']}")
+    for arm in ("setup_arm", "hold_arm"):
+        print(f"{arm.replace('_', ' ')} (setup, hold) ps, {len(record[arm])} points:")
+        for point in record[arm]:
+            print(f"  {point['setup_ps']:9.3f} {point['hold_ps']:9.3f}   {point['runs']:2d} runs "
+                  f"{point['hits']:2d} cached  {point['found_by']}")
     print("replay of unseen points (s*, h*) ps, batch runs at h* + 2 ps and h* - 2 ps, true hold:")
     for item in record["replay"]:
         print(f"  {item['setup_ps']:9.3f} {item['hold_ps']:9.3f}   {item['inside']:<12} "
-              f"{item['outside']:<12} {item['true_hold_ps']:9.3f}  error {item['error_ps']:+.3f}")
-    top = record["worst"]
-    print(f"worst replay error {top['error_ps']:+.3f} ps at s* {top['setup_ps']:.3f} ps, bound "
-          f"{contour.REPLAY_BOUND_PS:g} ps")
-    print(f"points that break monotonicity: {len(record['non_monotone'])}")
-    for item in record["non_monotone"]:
-        print(f"  ({item['lower'][0]:.3f}, {item['lower'][1]:.3f}) to ({item['upper'][0]:.3f}, "
-              f"{item['upper'][1]:.3f}) ps, {'certain' if item['certain'] else 'undecided'}")
-    print(f"chosen point ({record['point']['policy']}): setup {record['point']['setup_ps']:.3f} "
-          f"ps, hold {record['point']['hold_ps']:.3f} ps")
+              f"{item['outside']:<12} {item['true_hold_ps']:9.3f}  error {item['error_ps']:+.3f}"
+              + (f"  batch deck {item['batch_true']['hold_ps']:.3f}" if "batch_true" in item
+                 else ""))
+    key = (f"{cell}.{args.corner}.contour.{args.edge}.d{args.data_slew:g}"
+           f".c{args.clock_slew:g}")
+    for line in contour.shape_lines(key, record):
+        print(line)
+    name = contour_record.contour_key(record)
+    if record["monotone"]:
+        print("monotone" + (f", but {name} is listed on the pending list" if name in listed
+                             else ""))
+    else:
+        print(f"not monotone, greatest rise {record['greatest_rise']['rise_ps']:.3f} ps, "
+              + ("listed on the pending list" if name in listed
+                 else f"not listed as {name} on the pending list"))
     for reason in record["reasons"]:
         print(f"  fails: {reason}")
-    print(f"contour {'passes' if record['passed'] else 'FAILS'}: "
-          f"{record['runs_per_point']:.2f} runs a point, "
+    print(f"contour {'passes' if record['passed'] else 'FAILS'} its accuracy gates (f = "
+          f"{record['pushout_fraction']:.2f}): {record['runs_per_point']:.2f} runs a point, "
           f"{(clock.perf_counter() - started) / 60:.2f} min", flush=True)
 
     name = (f"{cell}_{job['pin']}_{args.edge}_{args.corner}_d{args.data_slew:g}"
             f"_c{args.clock_slew:g}")
     out = Path(args.out_dir or build / "contours")
-    stored = contour.write_record(contour.record_of(job, result, replays), out / f"{name}.json",
-                                  run_id, command)
-    picture = contour_plot.draw(record, out / f"{name}.png")
-    print(f"contour file {stored}\nplot {picture}", flush=True)
+    written = contour.write_record(stored, out / f"{name}.json", run_id, command)
+    picture = contour_plot.draw(stored, out / f"{name}.png")
+    print(f"contour file {written}\nplot {picture}", flush=True)
     return 0 if record["passed"] else 1
 
 
@@ -504,7 +517,7 @@ def command_report(args):
     from utcorr.report import sample
 
     config = load_config(args.config)
-    path = sample.write(config, Path(args.build), Path(args.out))
+    path = sample.write(config, Path(args.build), Path(args.out), Path(args.pending))
     print(f"report {path}")
     return 0
 
@@ -523,6 +536,8 @@ def main(argv=None):
                                "constraint tables between grid points, contour replay and shape")
     gate.add_argument("--only", choices=("grid", "contour"), help="one gate")
     gate.add_argument("--out", help="also write the gate lines to this file")
+    gate.add_argument("--pending", default="signoff/pending",
+                      help="pending list that names the contours that are not monotone")
     check = commands.add_parser("solver", help="final bracket ends rerun with another solver")
     check.add_argument("--against", default="klu", help="solver compared with sparse")
     check.add_argument("--workers", type=int, default=None, help="worker processes (nproc)")
@@ -536,6 +551,8 @@ def main(argv=None):
     trace.add_argument("--data-slew", type=float, default=40.0, help="ps")
     trace.add_argument("--clock-slew", type=float, default=40.0, help="ps")
     trace.add_argument("--out-dir", help="folder of the contour file and plot (build/contours)")
+    trace.add_argument("--pending", default="signoff/pending",
+                       help="pending list that names the contours that are not monotone")
     study = commands.add_parser("transient", help="transient settings measured against a tight "
                                 "reference, and the rule that adopts one")
     study.add_argument("--workers", type=int, default=None, help="worker processes (nproc)")
@@ -545,6 +562,8 @@ def main(argv=None):
                        help="judge the stored study file again without simulating")
     report = commands.add_parser("report", help="write the short sample report")
     report.add_argument("--out", default="reports/ci-sample.txt")
+    report.add_argument("--pending", default="signoff/pending",
+                        help="pending list that names the contours that are not monotone")
     args = parser.parse_args(argv)
 
     handlers = {"run": command_run, "write": command_write_status,

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from utcorr import kit
 from utcorr.measure import capacitance, constraint, constraint_grid, contour, delay, leakage
-from utcorr.spice.executor import run_jobs
+from utcorr.spice.executor import progress_printer, run_jobs
 
 RESULTS_FORMAT = 1
 EDGE_TIMING    = {"rise": "rising_edge", "fall": "falling_edge"}
@@ -45,12 +45,6 @@ class Stage:
     def totals(cls):
         return (sum(entry["runs"] for entry in cls.log),
                 sum(entry["hits"] for entry in cls.log))
-
-
-def progress_printer(label):
-    def report(done, total):
-        print(f"  {label}: {done}/{total} jobs", flush=True)
-    return report
 
 
 def characterise(cell_name, corner, settings, build="build", workers=None):

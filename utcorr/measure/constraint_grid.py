@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 from utcorr.measure import constraint, refine
 from utcorr.measure.constraint import MeasureError
+from utcorr.spice.executor import progress_printer, run_jobs
 from utcorr.views.lookup import lookup
 from utcorr.views.mapping import CONTOURS, constraint_positions, timing_type
 
@@ -117,9 +118,6 @@ def pair_jobs(base, pairs, grid, settings, t0_slew):
 
 
 def measure(jobs, stage, workers, runs, label):
-    from utcorr.measure.characterise import progress_printer
-    from utcorr.spice.executor import run_jobs
-
     if not jobs:
         return []
     entries = []
@@ -259,16 +257,30 @@ def _row_text(row):
 # ------------------------------------------------------------------
 # gate judged from stored results
 # ------------------------------------------------------------------
-def judge(results):
-    """Rows, worst row, problems and verdict of the off-grid gate of one results file."""
+def coverage(stored, pairs):
+    """Problems of the gate pairs stored in a results file against the configured pairs."""
+    wanted = {(float(d), float(c)) for d, c in pairs}
+    problems = [f"gate pair data {d:g} ps, clock {c:g} ps is configured but not in the results"
+                for d, c in sorted(wanted - set(stored))]
+    problems += [f"gate pair data {d:g} ps, clock {c:g} ps in the results is not configured"
+                 for d, c in sorted(set(stored) - wanted)]
+    problems += [f"gate pair data {d:g} ps, clock {c:g} ps is stored twice"
+                 for d, c in sorted({pair for pair in stored if stored.count(pair) > 1})]
+    return problems
+
+
+def judge(results, pairs):
+    """Rows, worst row, problems and verdict of the off-grid gate of one results file, whose
+    gate pairs must be exactly the configured pairs."""
+    pairs = [(float(d), float(c)) for d, c in pairs]
     try:
-        return _judge(results)
+        return _judge(results, pairs)
     except (KeyError, TypeError, ValueError) as error:
         raise MeasureError(f"results of {results.get('cell')} {results.get('corner')}: garbled "
                            f"constraint grid record ({type(error).__name__}: {error})") from None
 
 
-def _judge(results):
+def _judge(results, pairs):
     record = results.get("constraint_grid")
     if not isinstance(record, dict) or "gate" not in record or "gate_pairs_ps" not in record:
         raise MeasureError(f"results of {results.get('cell')} {results.get('corner')} hold no "
@@ -278,9 +290,10 @@ def _judge(results):
     clock_slews = sorted({float(e["clock_slew_ps"]) for e in entries})
     written = tables(entries, data_slews, clock_slews)
     measured = keyed(record["gate"])
+    stored = [(float(d), float(c)) for d, c in record["gate_pairs_ps"]]
     points = []
-    problems = []
-    for data_slew, clock_slew in record["gate_pairs_ps"]:
+    problems = coverage(stored, pairs)
+    for data_slew, clock_slew in dict.fromkeys(stored):
         values = {}
         for contour in CONTOURS:
             entry = measured.get((contour, float(data_slew), float(clock_slew)))
@@ -299,9 +312,9 @@ def _judge(results):
     return rows, worst, problems, not problems
 
 
-def report_lines(results):
+def report_lines(results, pairs):
     """Origin of the grid, refinement passes, and each gate pair and written constraint with its
-    error, the worst last."""
+    error, the worst last, judged against the configured gate pairs."""
     record = results.get("constraint_grid")
     if not isinstance(record, dict) or not isinstance(record.get("passes"), list):
         raise MeasureError(f"results of {results.get('cell')} {results.get('corner')} hold no "
@@ -323,7 +336,7 @@ def report_lines(results):
         out.append(f"{prefix}.grid_would_refine = "
                    + ("; ".join(would) if would else "none"))
 
-    rows, worst, problems, passed = judge(results)
+    rows, worst, problems, passed = judge(results, pairs)
     for row in rows:
         out.append(f"{prefix}.gate.d{row.x1:g}.c{row.x2:g}.{row.name.replace('/', '.')} = "
                    f"{liberty_label(row.name, reference_edge)}: direct {row.direct:.3f} ps, "

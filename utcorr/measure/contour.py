@@ -1,40 +1,36 @@
 # ------------------------------------------------------------------
-# contour.py : traced setup and hold contour and its replay
+# contour.py : setup and hold contour traced in two arms
 # ------------------------------------------------------------------
 import functools
 import json
-import math
+import re
 import subprocess
 import time as clock
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-from scipy.interpolate import PchipInterpolator
-
 from utcorr import kit
 from utcorr.measure import constraint, crosscheck
 from utcorr.measure.bench import MEASURES_VERSION
 from utcorr.measure.constraint import FlopBench, MeasureError, constraint_sources
-from utcorr.measure.outcome import NOT_CAPTURED
-from utcorr.measure.search import RESOLUTION_PS, SearchError, least_passing
+from utcorr.measure.outcome import NOT_CAPTURED, Run
+from utcorr.measure.search import SearchError, least_passing
 from utcorr.spice.cache import Cache
+from utcorr.spice.executor import progress_printer, run_jobs
+from utcorr.views.contour_record import (BATCH_BOUND_PS, BATCH_RESOLUTION_PS, FINE_PS,
+                                         LEAST_STEPS, REPLAY_BOUND_PS, REPLAY_OFFSET_PS,
+                                         RESOLUTION_PS, START_OFFSET_PS, ULP_PS, UNSEEN_POINTS,
+                                         RecordError, batch_setup, check_record, check_unseen,
+                                         contour_key, curve, deepest_dip, judge, measured,
+                                         neighbours, point_excess, rises, setup_arm)
 
-START_OFFSET_PS   = 0.5      # first setup above s_ind
-END_WITHIN_PS     = 0.5      # the last setup's hold lies within this of h_ind
-END_TARGET_PS     = 0.45     # hold over h_ind at which the last setup is searched
-LEAST_STEPS       = 8
-MOST_POINTS       = 16
+MOST_POINTS       = 16       # searched points of one arm
 BEND_PS           = 0.5      # sagitta over which an interval is split
 LEAST_INTERVAL_PS = 0.25     # never split an interval narrower than this
 NEAR_HALF_PS      = 0.25     # least half width of a predicted bracket
-UNSEEN_POINTS     = 4
-REPLAY_OFFSET_PS  = 2.0      # replay runs at h* + 2 ps and h* - 2 ps
-REPLAY_BOUND_PS   = 2.0      # worst error over unseen points
 TRUE_HALF_PS      = 0.5      # first half width of the true hold search at s*
-MONOTONE_SLACK_PS = RESOLUTION_PS
-FINE_PS           = 0.01     # resolution of true holds and of points searched again
-ULP_PS            = 1e-9     # a rise of exactly the slack reads a few ulp over it
+BATCH_HALF_PS     = 0.5      # first half width of the batch deck's true hold search
+CLOSE_CALL_PS     = RESOLUTION_PS   # a rise within this over the slack is searched again
 
 
 @dataclass(frozen=True)
@@ -62,55 +58,43 @@ def hold_at(bench, pair, setup, bracket, label, resolution=RESOLUTION_PS):
         label=f"{label} hold at s = {setup:.3f}")
 
 
-def setup_at(bench, pair, hold, bracket, label):
+def setup_at(bench, pair, hold, bracket, label, resolution=RESOLUTION_PS):
     return least_passing(
         lambda setup: bench.run(setup, hold, pair.data_slew, pair.clock_slew, pair.limit,
                                 pair.generous),
-        *bracket, pair.limit, ceiling=pair.generous, label=f"{label} setup at h = {hold:.3f}")
+        *bracket, pair.limit, ceiling=pair.generous, resolution=resolution,
+        label=f"{label} setup at h = {hold:.3f}")
 
 
-def point_record(setup, found, bracket, how, resolution=RESOLUTION_PS):
-    return {"setup_ps": setup, "hold_ps": found.value_ps, "fail_ps": found.fail_ps,
+def arm_point(swept_key, swept, searched_key, found, bracket, how, resolution=RESOLUTION_PS):
+    return {swept_key: swept, searched_key: found.value_ps, "fail_ps": found.fail_ps,
             "resolution_ps": resolution, "bracket_ps": list(bracket), "runs": found.runs,
             "hits": found.hits, "widenings": found.widenings, "found_by": how}
 
 
 # ------------------------------------------------------------------
-# shape of a traced contour
+# shape of one arm, as the searched skew y over the swept skew x
 # ------------------------------------------------------------------
-def curve(points):
-    """Monotone piecewise cubic hold as a function of setup through the swept points."""
-    setups = [p["setup_ps"] for p in points]
-    if len(setups) < 2 or any(b - a <= 0 for a, b in zip(setups, setups[1:])):
-        raise MeasureError(f"a contour needs at least two swept setups in rising order, got "
-                           f"{[round(s, 3) for s in setups]}")
-    return PchipInterpolator(np.array(setups), np.array([p["hold_ps"] for p in points]))
-
-
-def bends(points):
+def bends(xs, ys):
     """Sagitta of each interval: the cubic's distance from the chord at the interval's middle."""
-    shape = curve(points)
-    out = []
-    for left, right in zip(points, points[1:]):
-        middle = (left["setup_ps"] + right["setup_ps"]) / 2
-        chord = (left["hold_ps"] + right["hold_ps"]) / 2
-        out.append(abs(float(shape(middle)) - chord))
-    return out
+    shape = curve(xs, ys)
+    return [abs(float(shape((x0 + x1) / 2)) - (y0 + y1) / 2)
+            for x0, x1, y0, y1 in zip(xs, xs[1:], ys, ys[1:])]
 
 
-def predicted(points, setup):
-    """Bracket of the hold at a new setup, from the cubic through the measured neighbours.
+def predicted(xs, ys, x):
+    """Bracket of y at a new x, from the cubic through the measured neighbours.
 
-    The half width is a quarter of the neighbours' hold span, at least 0.25 ps, and the bracket
-    lies inside the span that a monotone contour allows. The search confirms it before use.
+    The half width is a quarter of the neighbours' span, at least 0.25 ps, and the bracket lies
+    inside the span that a falling arm allows. The search confirms it before use and widens it
+    where the arm does not fall.
     """
-    ordered = sorted(points, key=lambda p: p["setup_ps"])
-    left = [p for p in ordered if p["setup_ps"] < setup]
-    right = [p for p in ordered if p["setup_ps"] > setup]
+    left = [i for i, value in enumerate(xs) if value < x]
+    right = [i for i, value in enumerate(xs) if value > x]
     if not left or not right:
-        raise MeasureError(f"setup {setup:.3f} ps lies outside the swept span")
-    centre = float(curve(ordered)(setup))
-    high, low = left[-1]["hold_ps"], right[0]["hold_ps"]
+        raise MeasureError(f"skew {x:.3f} ps lies outside the swept span")
+    centre = float(curve(xs, ys)(x))
+    high, low = ys[left[-1]], ys[right[0]]
     half = max(NEAR_HALF_PS, (high - low) / 4)
     fail = max(centre - half, low - RESOLUTION_PS)
     passing = min(centre + half, high)
@@ -119,53 +103,22 @@ def predicted(points, setup):
     return fail, passing
 
 
-def offending(points, slack=MONOTONE_SLACK_PS):
-    """Pairs of points whose hold may rise with setup by more than the resolution.
-
-    Each hold is the pass end of a bracket whose fail end lies below the true edge. A pair is
-    cleared when even the upper point's pass end less the lower point's fail end is within the
-    slack, and certain when the upper fail end lies more than the slack over the lower pass end.
-    Any other pair is undecided and counts as offending.
-    """
-    ordered = sorted(points, key=lambda p: p["setup_ps"])
-    found = []
-    for i, lower in enumerate(ordered):
-        for upper in ordered[i + 1:]:
-            most = upper["hold_ps"] - lower["fail_ps"]
-            least = upper["fail_ps"] - lower["hold_ps"]
-            if most <= slack + ULP_PS:
-                continue
-            found.append({"lower": [lower["setup_ps"], lower["hold_ps"]],
-                          "upper": [upper["setup_ps"], upper["hold_ps"]],
-                          "rise_ps": upper["hold_ps"] - lower["hold_ps"],
-                          "certain": least > slack + ULP_PS})
-    return found
-
-
-def measured_points(record):
-    """Swept points and the true holds found at unseen setups, as one list of brackets."""
-    replayed = [{"setup_ps": r["setup_ps"], "hold_ps": r["true_hold_ps"],
-                 "fail_ps": r["true_fail_ps"]} for r in record["replay"]]
-    return record["points"] + replayed
-
-
-def sweep_setups(s_ind, s_end, steps=LEAST_STEPS):
-    """Setups from s_ind + 0.5 ps to s_end, spaced evenly in the logarithm of s - s_ind + c so
-    that they lie closer where the hold falls fastest. c is the least offset, found by
-    bisection, that makes the first step at least the least interval; it is zero on a long sweep
-    and large on a short one, whose setups are then nearly evenly spaced. A sweep too short for
-    any offset is spaced evenly in s."""
-    first, last = START_OFFSET_PS, s_end - s_ind
+def sweep(base, end, steps=LEAST_STEPS):
+    """Skews from base + 0.5 ps to end, spaced evenly in the logarithm of x - base + c so that
+    they lie closer where the arm bends and spread toward G, where it flattens. c is the least
+    offset, found by bisection, that makes the first step at least the least interval; it is
+    zero on a long sweep. A sweep too short for any offset is spaced evenly."""
+    first, last = START_OFFSET_PS, end - base
     if not last > first:
-        raise MeasureError(f"the sweep ends at {s_end:.3f} ps, not above its start "
-                           f"{s_ind + first:.3f} ps")
+        raise MeasureError(f"the sweep ends at {end:.3f} ps, not above its start "
+                           f"{base + first:.3f} ps")
 
     def step(offset):
         return (first + offset) * (((last + offset) / (first + offset)) ** (1 / steps) - 1)
 
     offset = 0.0
     if step(1e4) < LEAST_INTERVAL_PS:
-        return [s_ind + first + (last - first) * k / steps for k in range(steps + 1)]
+        return [base + first + (last - first) * k / steps for k in range(steps + 1)]
     if step(0.0) < LEAST_INTERVAL_PS:
         low, high = 0.0, 1e4
         for _ in range(100):
@@ -173,153 +126,173 @@ def sweep_setups(s_ind, s_end, steps=LEAST_STEPS):
             low, high = (low, middle) if step(middle) >= LEAST_INTERVAL_PS else (middle, high)
         offset = high
     ratio = (last + offset) / (first + offset)
-    return [s_ind + (first + offset) * ratio ** (k / steps) - offset for k in range(steps + 1)]
+    values = [base + (first + offset) * ratio ** (k / steps) - offset for k in range(steps + 1)]
+    values[-1] = end
+    return values
 
 
 def unseen_setups(points, count=UNSEEN_POINTS):
-    """One unseen setup in each quarter of the swept span: the middle of the interval, among
-    those whose middle falls in that quarter, whose holds differ most. A quarter that holds no
-    such middle lies inside one long interval and takes its own centre."""
-    ordered = sorted(points, key=lambda p: p["setup_ps"])
-    if len(ordered) - 1 < count:
-        raise MeasureError(f"a contour of {len(ordered)} points has fewer than {count} intervals "
-                           f"for its unseen points")
-    first, last = ordered[0]["setup_ps"], ordered[-1]["setup_ps"]
-    quarter = (last - first) / count
-    intervals = list(zip(ordered, ordered[1:]))
+    """Unseen setups of the setup arm, its anchor included: the intervals are cut into four
+    groups in sweep order, and each group gives the middle of its interval whose holds differ
+    most."""
+    intervals = list(zip(points, points[1:]))
+    if len(intervals) < count:
+        raise MeasureError(f"a setup arm of {len(points)} points has fewer than {count} "
+                           f"intervals for its unseen points")
     chosen = []
     for group in range(count):
-        low, high = first + group * quarter, first + (group + 1) * quarter
-        inside = [(left, right) for left, right in intervals
-                  if low <= (left["setup_ps"] + right["setup_ps"]) / 2 < high
-                  or (group == count - 1 and (left["setup_ps"] + right["setup_ps"]) / 2 == high)]
-        if inside:
-            left, right = max(inside, key=lambda pair: pair[0]["hold_ps"] - pair[1]["hold_ps"])
-            chosen.append((left["setup_ps"] + right["setup_ps"]) / 2)
-        else:
-            chosen.append((low + high) / 2)
-    check_unseen(ordered, chosen)
+        inside = intervals[group * len(intervals) // count:(group + 1) * len(intervals) // count]
+        left, right = max(inside, key=lambda pair: abs(pair[0][1] - pair[1][1]))
+        chosen.append((left[0] + right[0]) / 2)
+    try:
+        check_unseen(points, chosen)
+    except RecordError as error:
+        raise MeasureError(str(error)) from None
     return chosen
-
-
-def check_unseen(points, setups):
-    swept = sorted(p["setup_ps"] for p in points)
-    for number, setup in enumerate(setups):
-        if any(abs(setup - other) <= RESOLUTION_PS for other in setups[:number]):
-            raise MeasureError(f"unseen setup {setup:.3f} ps is given twice")
-        near = min(swept, key=lambda s: abs(s - setup))
-        if abs(near - setup) <= RESOLUTION_PS:
-            raise MeasureError(f"unseen setup {setup:.3f} ps coincides with the swept setup "
-                               f"{near:.3f} ps")
-        if not swept[0] < setup < swept[-1]:
-            raise MeasureError(f"unseen setup {setup:.3f} ps lies outside the swept span "
-                               f"{swept[0]:.3f} to {swept[-1]:.3f} ps")
 
 
 # ------------------------------------------------------------------
 # trace
 # ------------------------------------------------------------------
-def trace(bench, pair, anchors, label, progress=None):
-    """Swept points of one contour, from s_ind + 0.5 ps to the setup whose hold lies within
-    0.5 ps of h_ind.
+class Arm:
+    """Searched points of one arm between its fixed ends, as x swept and y searched."""
 
-    The last setup is the least passing setup at hold h_ind + 0.45 ps, or 2 ps past the first
-    where that lies closer. The setups of sweep_setups between the two ends are swept first, and
-    the interval that bends most is then halved until every sagitta is within 0.5 ps or the
-    contour holds 16 points.
+    def __init__(self, name, swept_key, searched_key, start, end, search):
+        self.name = name
+        self.swept_key, self.searched_key = swept_key, searched_key
+        self.start, self.end = start, end          # (x, y) ends, not searched here
+        self.search = search
+        self.points = []
+
+    def xy(self):
+        ordered = sorted(self.points, key=lambda p: p[self.swept_key])
+        xs = [self.start[0]] + [p[self.swept_key] for p in ordered] + [self.end[0]]
+        ys = [self.start[1]] + [p[self.searched_key] for p in ordered] + [self.end[1]]
+        return xs, ys
+
+    def crowded(self, x):
+        xs, _ = self.xy()
+        return min(abs(x - other) for other in xs) < LEAST_INTERVAL_PS - ULP_PS
+
+    def add(self, x, bracket, how):
+        found = self.search(x, bracket, RESOLUTION_PS)
+        point = arm_point(self.swept_key, x, self.searched_key, found, bracket, how)
+        self.points.append(point)
+        self.points.sort(key=lambda p: p[self.swept_key])
+        return point
+
+    def sweep_and_halve(self, wanted, progress, fixed=None):
+        fixed = fixed or {}
+        for x in sorted(wanted):
+            if self.crowded(x):
+                continue
+            xs, ys = self.xy()
+            bracket = fixed.get(x) or predicted(xs, ys, x)
+            newest = self.add(x, bracket, f"{self.name.replace('_', ' ')}, sweep")
+            if progress:
+                progress(self.name, newest)
+
+        # halve where the arm bends
+        while len(self.points) < MOST_POINTS:
+            xs, ys = self.xy()
+            sagitta = bends(xs, ys)
+            open_intervals = [i for i in range(len(xs) - 1)
+                              if xs[i + 1] - xs[i] >= 2 * LEAST_INTERVAL_PS - ULP_PS]
+            if not open_intervals:
+                break
+            worst = max(open_intervals, key=lambda i: sagitta[i])
+            if sagitta[worst] <= BEND_PS:
+                break
+            x = (xs[worst] + xs[worst + 1]) / 2
+            newest = self.add(x, predicted(xs, ys, x), f"{self.name.replace('_', ' ')}, halving")
+            if progress:
+                progress(self.name, newest)
+
+    def search_again(self, point):
+        """One point searched again to 0.01 ps inside its own bracket."""
+        bracket = (point["fail_ps"], point[self.searched_key])
+        found = self.search(point[self.swept_key], bracket, FINE_PS)
+        again = arm_point(self.swept_key, point[self.swept_key], self.searched_key, found,
+                          bracket, point["found_by"] + ", searched again", FINE_PS)
+        again["runs"] += point["runs"]
+        again["hits"] += point["hits"]
+        self.points[self.points.index(point)] = again
+
+
+def trace(bench, pair, anchors, label, progress=None):
+    """Both arms of one contour, meeting at s_ind + 0.5 ps.
+
+    The setup arm sweeps the setup from s_ind + 0.5 ps to G and searches the hold; the hold arm
+    sweeps the hold from the first point's hold to G and searches the setup. Each arm takes eight
+    geometric steps toward G, and then halves the interval that bends most until every sagitta
+    is within 0.5 ps or it holds 16 points. Points of a rise within 0.05 ps over the slack are
+    searched again to 0.01 ps.
     """
     s_ind, h_ind = anchors["s_ind_ps"], anchors["h_ind_ps"]
+    generous = pair.generous
     s_point, h_point = anchors["point"]["setup_ps"], anchors["point"]["hold_ps"]
     margin = max(h_point - h_ind, 0.0)
-    points = []
 
-    def add(setup, bracket, how="hold search"):
-        found = hold_at(bench, pair, setup, bracket, label)
-        newest = point_record(setup, found, bracket, how)
-        points.append(newest)
-        points.sort(key=lambda p: p["setup_ps"])
-        if progress:
-            progress(points, newest)
-        return found
+    def search_hold(setup, bracket, resolution):
+        return hold_at(bench, pair, setup, bracket, label, resolution)
 
-    # first setup, bracketed from the chosen point
+    def search_setup(hold, bracket, resolution):
+        return setup_at(bench, pair, hold, bracket, label, resolution)
+
+    # first point, where the arms meet, bracketed from the chosen point
     start = s_ind + START_OFFSET_PS
     floor = h_point if s_point > start else h_ind
-    add(start, (floor - RESOLUTION_PS, floor + 2 * margin + 2.0))
+    bracket = (floor - RESOLUTION_PS, floor + 2 * margin + 2.0)
+    found = search_hold(start, bracket, RESOLUTION_PS)
+    first = arm_point("setup_ps", start, "hold_ps", found, bracket, "setup arm, first point")
+    if progress:
+        progress("setup_arm", first)
 
-    # last setup, from one search on setup at a fixed hold, and never short of eight least
-    # intervals, which a contour whose margins are under a picosecond would otherwise be
-    end_hold = h_ind + END_TARGET_PS
-    shortest = start + LEAST_STEPS * LEAST_INTERVAL_PS
-    last = None
-    if points[0]["hold_ps"] > end_hold:
-        low = s_point if margin > END_TARGET_PS and s_point > start else start
-        bracket = (low, low + 3 * margin + 2.0)
-        last = setup_at(bench, pair, end_hold, bracket, label)
-    if last is not None and last.value_ps >= shortest:
-        end = last.value_ps
-        found = add(end, (end_hold - NEAR_HALF_PS, end_hold))
-    else:
-        # the first hold may already lie under h_ind, which was measured at s = G
-        end = shortest
-        high = min(end_hold, points[0]["hold_ps"])
-        found = add(end, (min(h_ind, high) - NEAR_HALF_PS, high))
-    if last is not None:
-        points[-1]["end_search"] = {"hold_ps": end_hold, "setup_ps": last.value_ps,
-                                    "fail_ps": last.fail_ps, "bracket_ps": list(bracket),
-                                    "runs": last.runs, "hits": last.hits,
-                                    "widenings": last.widenings}
-    if found.value_ps - h_ind > END_WITHIN_PS:
-        raise MeasureError(f"{label}: the hold at the last setup {end:.3f} ps is "
-                           f"{found.value_ps - h_ind:.3f} ps over h_ind, not within "
-                           f"{END_WITHIN_PS} ps")
-
-    # chosen point and sweep setups
-    wanted = sweep_setups(s_ind, end)[1:-1]
-    if start < s_point < end:
+    # setup arm: chosen point and sweep to G
+    setups = Arm("setup_arm", "setup_ps", "hold_ps", (start, first["hold_ps"]),
+                 (generous, h_ind), search_hold)
+    wanted = sweep(s_ind, generous)[1:-1]
+    fixed = {}
+    if start < s_point < generous and not any(abs(s_point - x) < LEAST_INTERVAL_PS - ULP_PS
+                                              for x in [start, generous]):
+        wanted = [x for x in wanted if abs(x - s_point) >= LEAST_INTERVAL_PS - ULP_PS]
         wanted.append(s_point)
-    for setup in sorted(wanted):
-        if min(abs(setup - p["setup_ps"]) for p in points) < LEAST_INTERVAL_PS - ULP_PS:
-            continue
-        add(setup, (h_point - NEAR_HALF_PS, h_point) if setup == s_point
-            else predicted(points, setup))
+        fixed[s_point] = (h_point - NEAR_HALF_PS, h_point)
+    setups.sweep_and_halve(wanted, progress, fixed)
 
-    # halve where the contour bends
-    while len(points) < MOST_POINTS:
-        sagitta = bends(points)
-        open_intervals = [i for i in range(len(points) - 1)
-                          if points[i + 1]["setup_ps"] - points[i]["setup_ps"]
-                          >= 2 * LEAST_INTERVAL_PS - ULP_PS]
-        if not open_intervals:
-            break
-        worst = max(open_intervals, key=lambda i: sagitta[i])
-        if sagitta[worst] <= BEND_PS and len(points) > LEAST_STEPS:
-            break
-        setup = (points[worst]["setup_ps"] + points[worst + 1]["setup_ps"]) / 2
-        add(setup, predicted(points, setup), "hold search, halving")
-    if len(points) < LEAST_STEPS + 1:
-        raise MeasureError(f"{label}: the contour holds {len(points)} points, fewer than the "
-                           f"{LEAST_STEPS + 1} of {LEAST_STEPS} steps")
+    # hold arm: sweep from the first point's hold to G
+    holds = Arm("hold_arm", "hold_ps", "setup_ps", (first["hold_ps"], start),
+                (generous, s_ind), search_setup)
+    holds.sweep_and_halve(sweep(first["hold_ps"] - START_OFFSET_PS, generous)[1:-1], progress)
 
-    # points of an undecided pair are searched again inside their own brackets
-    undecided = {tuple(item[side]) for item in offending(points) if not item["certain"]
-                 for side in ("lower", "upper")}
-    for index, point in enumerate(points):
-        if (point["setup_ps"], point["hold_ps"]) not in undecided:
-            continue
-        bracket = (point["fail_ps"], point["hold_ps"])
-        found = hold_at(bench, pair, point["setup_ps"], bracket, label, FINE_PS)
-        points[index] = dict(point_record(point["setup_ps"], found, bracket,
-                                          point["found_by"] + ", searched again", FINE_PS),
-                             **({"end_search": point["end_search"]}
-                                if "end_search" in point else {}))
-        points[index]["runs"] += point["runs"]
-        points[index]["hits"] += point["hits"]
-    return points
+    # close calls searched again inside their own brackets
+    partial = {"s_ind_ps": s_ind, "h_ind_ps": h_ind, "generous_ps": generous,
+               "setup_arm": [first] + setups.points, "hold_arm": holds.points, "replay": []}
+    close = [item for item in rises(measured(partial))
+             if item["rise_ps"] <= RESOLUTION_PS + CLOSE_CALL_PS + ULP_PS]
+    for arm in (setups, holds):
+        for point in list(arm.points):
+            at = (point["setup_ps"], point["hold_ps"])
+            if any(at in (tuple(item["lower"]), tuple(item["upper"])) for item in close):
+                arm.search_again(point)
+    if any(tuple(item[side]) == (first["setup_ps"], first["hold_ps"])
+           for item in close for side in ("lower", "upper")):
+        bracket = (first["fail_ps"], first["hold_ps"])
+        found = search_hold(start, bracket, FINE_PS)
+        first = dict(arm_point("setup_ps", start, "hold_ps", found, bracket,
+                               "setup arm, first point, searched again", FINE_PS),
+                     runs=first["runs"] + found.runs, hits=first["hits"] + found.hits)
+
+    traced = {"setup_arm": [first] + setups.points, "hold_arm": holds.points}
+    if len(traced["setup_arm"]) < LEAST_STEPS or len(traced["hold_arm"]) < LEAST_STEPS - 1:
+        raise MeasureError(f"{label}: the arms hold {len(traced['setup_arm'])} and "
+                           f"{len(traced['hold_arm'])} points, fewer than {LEAST_STEPS} and "
+                           f"{LEAST_STEPS - 1}")
+    return traced
 
 
 # ------------------------------------------------------------------
-# replay
+# batch runs
 # ------------------------------------------------------------------
 @functools.lru_cache(maxsize=1)
 def batch_version():
@@ -350,6 +323,7 @@ def replay_run(bench, pair, anchors, setup, hold, run_dir, cache, name):
         stored = cache.get(key)
         if stored is not None:
             return dict(stored, simulated=False, cached=True, seconds=0.0)
+
     # the leading ramp reaches its upper threshold only where the ramps do not overlap
     whole = setup + hold >= data_width
     transition = pair.data_slew * corner.header.slew_derate_from_library if whole else None
@@ -366,75 +340,96 @@ def replay_run(bench, pair, anchors, setup, hold, run_dir, cache, name):
     return dict(result, simulated=True, seconds=seconds)
 
 
-def replay_point(bench, pair, anchors, points, setup, label, cache):
-    """h* from the cubic, the batch runs at h* + 2 ps and h* - 2 ps, and the true hold at s*."""
-    check_unseen(points, [setup])
-    hold = float(curve(points)(setup))
+def tag_of(bench, kind, setup, hold):
+    text = f"{kind}_{bench.contour}_{setup:.3f}_{hold:.3f}"
+    return text.replace("-", "m").replace(".", "p")
+
+
+class BatchCount:
+    """Batch runs of one job: simulated, read from the cache, and their seconds."""
+
+    def __init__(self):
+        self.runs, self.hits, self.seconds = 0, 0, 0.0
+
+    def add(self, result):
+        self.runs += result["simulated"]
+        self.hits += result.get("cached", False)
+        self.seconds += result["seconds"]
+        return result
+
+
+def stored_run(result):
+    return {key: result[key] for key in ("setup_ps", "hold_ps", "outcome", "labels")}
+
+
+def point_checks(bench, pair, anchors, traced, cache, count):
+    """Batch runs of the written point at each arm's worst traced value, and at the deepest
+    dip, where the traced values call for them."""
+    partial = {"s_ind_ps": anchors["s_ind_ps"], "h_ind_ps": anchors["h_ind_ps"],
+               "generous_ps": pair.generous, "point": anchors["point"], **traced}
     run_dir = bench.context.run_dir
-    tag = f"replay_{bench.contour}_{setup:.3f}".replace("-", "m").replace(".", "p")
-    inside = replay_run(bench, pair, anchors, setup, hold + REPLAY_OFFSET_PS, run_dir, cache,
-                        tag + "_inside")
-    outside = replay_run(bench, pair, anchors, setup, hold - REPLAY_OFFSET_PS, run_dir, cache,
-                         tag + "_outside")
+    runs = {}
+    for arm, item in point_excess(partial).items():
+        runs[arm] = None
+        if item["run_at"] is not None:
+            setup, hold = item["run_at"]
+            runs[arm] = stored_run(count.add(replay_run(
+                bench, pair, anchors, setup, hold, run_dir, cache,
+                tag_of(bench, "point", setup, hold))))
+    dip = deepest_dip(partial)
+    dip_run = None
+    if dip is not None:
+        setup, hold = dip["run_at"]
+        dip_run = stored_run(count.add(replay_run(bench, pair, anchors, setup, hold, run_dir,
+                                                  cache, tag_of(bench, "dip", setup, hold))))
+    return runs, dip_run
+
+
+def batch_true_hold(bench, pair, anchors, setup, centre, cache, count):
+    """True hold at one unseen setup searched in the batch deck to 0.1 ps, from a bracket about
+    h*, so that the session's true hold does not seed it."""
+    def evaluate(hold):
+        result = count.add(replay_run(bench, pair, anchors, setup, hold, bench.context.run_dir,
+                                      cache, tag_of(bench, "true", setup, hold)))
+        return Run(result["outcome"], None, None, simulated=result["simulated"],
+                   cached=result.get("cached", False))
+
+    bracket = (centre - BATCH_HALF_PS, centre + BATCH_HALF_PS)
+    found = least_passing(evaluate, *bracket, pair.limit, ceiling=pair.generous,
+                          resolution=BATCH_RESOLUTION_PS,
+                          label=f"batch true hold at s* = {setup:.3f}")
+    return {"hold_ps": found.value_ps, "fail_ps": found.fail_ps,
+            "resolution_ps": BATCH_RESOLUTION_PS, "bracket_ps": list(bracket),
+            "runs": found.runs, "hits": found.hits}
+
+
+def replay_point(bench, pair, anchors, traced, setup, label, cache, batch_search=False):
+    """h* from the cubic, the batch runs at h* + 2 ps and h* - 2 ps, the true hold at s*, and
+    where asked the true hold searched again in the batch deck."""
+    record = {"generous_ps": pair.generous, "h_ind_ps": anchors["h_ind_ps"], **traced}
+    points = setup_arm(record)
+    check_unseen(points, [setup])
+    hold = float(curve([s for s, _ in points], [h for _, h in points])(setup))
+    run_dir = bench.context.run_dir
+    count = BatchCount()
+    inside = count.add(replay_run(bench, pair, anchors, setup, hold + REPLAY_OFFSET_PS, run_dir,
+                                  cache, tag_of(bench, "replay", setup, hold + REPLAY_OFFSET_PS)))
+    outside = count.add(replay_run(bench, pair, anchors, setup, hold - REPLAY_OFFSET_PS,
+                                   run_dir, cache,
+                                   tag_of(bench, "replay", setup, hold - REPLAY_OFFSET_PS)))
     bracket = (hold - TRUE_HALF_PS, hold + TRUE_HALF_PS)
     found = hold_at(bench, pair, setup, bracket, label + " unseen", FINE_PS)
-    error = hold - found.value_ps
-    ordered = sorted(points, key=lambda p: p["setup_ps"])
-    left = [p for p in ordered if p["setup_ps"] < setup][-1]
-    right = [p for p in ordered if p["setup_ps"] > setup][0]
-    return {"setup_ps": setup, "hold_ps": hold,
+    item = {"setup_ps": setup, "hold_ps": hold,
             "inside": inside["outcome"], "outside": outside["outcome"],
             "labels": inside["labels"] + "; " + outside["labels"],
-            "neighbours_ps": [left["hold_ps"], right["hold_ps"]],
+            "neighbours_ps": neighbours(points, setup),
             "true_hold_ps": found.value_ps, "true_fail_ps": found.fail_ps,
-            "resolution_ps": FINE_PS, "error_ps": error, "runs": found.runs, "hits": found.hits,
-            "batch_runs": inside["simulated"] + outside["simulated"],
-            "batch_hits": inside.get("cached", False) + outside.get("cached", False),
-            "batch_seconds": inside["seconds"] + outside["seconds"]}
-
-
-# ------------------------------------------------------------------
-# verdict
-# ------------------------------------------------------------------
-def worst(replays):
-    """The replay of greatest error magnitude; the first of equal ones in setup order."""
-    if not replays:
-        raise MeasureError("a contour holds no replayed point")
-    return max(sorted(replays, key=lambda r: r["setup_ps"]), key=lambda r: abs(r["error_ps"]))
-
-
-def verdict(record, bound=REPLAY_BOUND_PS):
-    """Reasons that a contour fails its arc; none when it is monotone and every unseen point
-    replays within the bound, passing inside and failing outside."""
-    reasons = []
-    for item in record["non_monotone"]:
-        how = "rises" if item["certain"] else "may rise, undecided at the resolution,"
-        reasons.append(f"hold {how} by {item['rise_ps']:.3f} ps from ({item['lower'][0]:.3f}, "
-                       f"{item['lower'][1]:.3f}) to ({item['upper'][0]:.3f}, "
-                       f"{item['upper'][1]:.3f}) ps")
-    replays = record["replay"]
-    if len(replays) < UNSEEN_POINTS:
-        reasons.append(f"{len(replays)} unseen points replayed, fewer than {UNSEEN_POINTS}")
-    for item in replays:
-        where = f"s* {item['setup_ps']:.3f} ps, h* {item['hold_ps']:.3f} ps"
-        if item["inside"] != "pass":
-            reasons.append(f"{where}: the run at h* + {REPLAY_OFFSET_PS:g} ps is "
-                           f"{item['inside']}")
-        if item["outside"] == "pass":
-            reasons.append(f"{where}: the run at h* - {REPLAY_OFFSET_PS:g} ps passes")
-        if not abs(item["error_ps"]) <= bound:
-            reasons.append(f"{where}: error {item['error_ps']:+.3f} ps against the true hold "
-                           f"{item['true_hold_ps']:.3f} ps, over {bound:g} ps")
-    return reasons
-
-
-def summary(record):
-    """Runs a swept point, simulated or read from the cache, with the last setup's search, so
-    that a rerun from the cache reports the cost of the first."""
-    runs = sum(p["runs"] + p["hits"] for p in record["points"])
-    runs += sum(p["end_search"]["runs"] + p["end_search"]["hits"]
-                for p in record["points"] if "end_search" in p)
-    return runs / len(record["points"])
+            "resolution_ps": FINE_PS, "error_ps": hold - found.value_ps, "runs": found.runs,
+            "hits": found.hits}
+    if batch_search:
+        item["batch_true"] = batch_true_hold(bench, pair, anchors, setup, hold, cache, count)
+    item.update(batch_runs=count.runs, batch_hits=count.hits, batch_seconds=count.seconds)
+    return item
 
 
 # ------------------------------------------------------------------
@@ -472,17 +467,25 @@ def label_of(job):
 
 
 def trace_job(job, context, progress=None):
-    """The swept points of one contour and slew pair, and the unseen setups chosen from them."""
-    bench, _ = _bench(job, context)
+    """Both arms of one contour, the batch runs of its written point and dip, and the unseen
+    setups chosen from the setup arm."""
+    bench, cache = _bench(job, context)
     started = clock.perf_counter()
     anchors = anchors_of(bench, job)
     pair = pair_of(bench, anchors)
+    count = BatchCount()
     try:
-        points = trace(bench, pair, anchors, label_of(job), progress)
+        traced = trace(bench, pair, anchors, label_of(job), progress)
+        point_runs, dip_run = point_checks(bench, pair, anchors, traced, cache, count)
     except SearchError as error:
         raise MeasureError(str(error)) from None
-    return {"anchors": anchors, "points": points, "unseen_ps": unseen_setups(points),
-            "simulated": bench.runs, "hits": bench.hits, "sim_seconds": bench.seconds,
+    points = setup_arm({"generous_ps": pair.generous, "h_ind_ps": anchors["h_ind_ps"], **traced})
+    unseen = unseen_setups(points)
+    batch = batch_setup(points, unseen)
+    return {"anchors": anchors, **traced, "point_runs": point_runs, "dip_run": dip_run,
+            "unseen_ps": unseen, "batch_ps": batch,
+            "simulated": bench.runs + count.runs, "hits": bench.hits + count.hits,
+            "sim_seconds": bench.seconds + count.seconds,
             "seconds": clock.perf_counter() - started}
 
 
@@ -493,14 +496,22 @@ def replay_job(job, context):
     anchors = job["anchors"]
     pair = pair_of(bench, anchors)
     try:
-        item = replay_point(bench, pair, anchors, job["points"], job["setup_ps"],
-                            label_of(job), cache)
+        item = replay_point(bench, pair, anchors, job["traced"], job["setup_ps"],
+                            label_of(job), cache, job["batch_search"])
     except SearchError as error:
         raise MeasureError(str(error)) from None
     return {"replay": item, "simulated": bench.runs + item["batch_runs"],
             "hits": bench.hits + item["batch_hits"],
             "sim_seconds": bench.seconds + item["batch_seconds"],
             "seconds": clock.perf_counter() - started}
+
+
+def replay_jobs(job, traced):
+    """One replay job for each unseen setup of a traced contour."""
+    arms = {arm: traced[arm] for arm in ("setup_arm", "hold_arm")}
+    return [dict(job, anchors=traced["anchors"], traced=arms, setup_ps=setup,
+                 batch_search=setup == traced["batch_ps"])
+            for setup in traced["unseen_ps"]]
 
 
 def record_of(job, traced, replays):
@@ -513,7 +524,9 @@ def record_of(job, traced, replays):
         "t0_ps": anchors["t0_ps"], "generous_ps": anchors["generous_ps"],
         "limit_ps": (1 + job["pushout"]) * anchors["t0_ps"],
         "s_ind_ps": anchors["s_ind_ps"], "h_ind_ps": anchors["h_ind_ps"],
-        "point": anchors["point"], "points": traced["points"],
+        "point": anchors["point"], "setup_arm": traced["setup_arm"],
+        "hold_arm": traced["hold_arm"], "point_runs": traced["point_runs"],
+        "dip_run": traced["dip_run"],
         "replay": sorted(replays, key=lambda r: r["setup_ps"]),
     }
 
@@ -525,15 +538,15 @@ def jobs_for(base, entries, pairs, settings, contours=("rise", "fall")):
              for e in entries}
     jobs = []
     for data_slew, clock_slew in pairs:
-        for contour in contours:
-            entry = found.get((contour, float(data_slew), float(clock_slew)))
+        for edge in contours:
+            entry = found.get((edge, float(data_slew), float(clock_slew)))
             if entry is None:
-                raise MeasureError(f"no grid entry of the {contour} contour at data "
+                raise MeasureError(f"no grid entry of the {edge} contour at data "
                                    f"{data_slew:g} ps, clock {clock_slew:g} ps to trace from")
             anchors = {key: entry[key] for key in ("data_slew_ps", "clock_slew_ps", "t0_ps",
                                                    "generous_ps", "s_ind_ps", "h_ind_ps",
                                                    "point")}
-            jobs.append(dict(base, contour=contour, pin=entry["pin"],
+            jobs.append(dict(base, contour=edge, pin=entry["pin"],
                              data_slew_ps=data_slew, clock_slew_ps=clock_slew,
                              pushout=settings["pushout_fraction"], t0_data_slew_ps=t0_slew,
                              anchors=anchors))
@@ -542,9 +555,6 @@ def jobs_for(base, entries, pairs, settings, contours=("rise", "fall")):
 
 def measure(base, entries, pairs, settings, workers, runs, stage_class):
     """Trace and replay every contour of the configured slew pairs; one record each."""
-    from utcorr.measure.characterise import progress_printer
-    from utcorr.spice.executor import run_jobs
-
     jobs = jobs_for(base, entries, pairs, settings)
     if not jobs:
         return []
@@ -556,145 +566,69 @@ def measure(base, entries, pairs, settings, workers, runs, stage_class):
     stage.close()
 
     stage = stage_class(f"contour replay {base['corner']}")
-    replay_jobs = [dict(job, anchors=result["anchors"], points=result["points"], setup_ps=setup)
-                   for job, result in zip(jobs, traced) for setup in result["unseen_ps"]]
-    replayed = run_jobs(replay_job, replay_jobs, workers=workers, root=runs,
-                        progress=progress_printer("replay jobs"))
-    for result in replayed:
-        stage.add(result)
-    stage.close()
-
+    replays = [replay_jobs(job, result) for job, result in zip(jobs, traced)]
+    flat = [item for group in replays for item in group]
+    replayed = iter(run_jobs(replay_job, flat, workers=workers, root=runs,
+                             progress=progress_printer("replay jobs")))
     records = []
-    for job, result in zip(jobs, traced):
-        replays = [r["replay"] for j, r in zip(replay_jobs, replayed)
-                   if (j["contour"], j["data_slew_ps"], j["clock_slew_ps"])
-                   == (job["contour"], job["data_slew_ps"], job["clock_slew_ps"])]
-        records.append(record_of(job, result, replays))
+    for job, result, group in zip(jobs, traced, replays):
+        done = [next(replayed) for _ in group]
+        for item in done:
+            stage.add(item)
+        records.append(record_of(job, result, [item["replay"] for item in done]))
+    stage.close()
     return records
+
+
+# ------------------------------------------------------------------
+# pending list
+# ------------------------------------------------------------------
+PENDING_CONTOUR = re.compile(r"contour:([^/\s]+)/([^/\s]+)/(rise|fall)/d(\d+(?:\.\d+)?)"
+                             r"/c(\d+(?:\.\d+)?)")
+LISTED_RISE = re.compile(r"greatest rise (\d+\.\d+) ps")
+
+
+def listed_contours(path):
+    """Contours that signoff/pending lists as not monotone, by key, with the greatest rise each
+    row gives. A contour row that cannot be read is an error."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"pending list {path} cannot be read ({error.strerror})") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not key.startswith("contour:") or "/" not in key:
+            continue
+        match = PENDING_CONTOUR.fullmatch(key)
+        rise = LISTED_RISE.search(reason)
+        if match is None or rise is None:
+            raise MeasureError(f"pending list {path} line {number}: {key} is not "
+                               f"contour:CELL/CORNER/EDGE/dD/cC with 'greatest rise X ps' in "
+                               f"its reason")
+        if key in found:
+            raise MeasureError(f"pending list {path} line {number}: {key} is listed twice")
+        found[key] = float(rise.group(1))
+    return found
 
 
 # ------------------------------------------------------------------
 # gate judged from stored results
 # ------------------------------------------------------------------
-RECORD_NUMBERS = ("data_slew_ps", "clock_slew_ps", "t0_ps", "limit_ps", "s_ind_ps", "h_ind_ps")
-REPLAY_NUMBERS = ("setup_ps", "hold_ps", "true_hold_ps", "true_fail_ps", "resolution_ps",
-                  "error_ps")
-
-
-def _finite(value):
-    return (isinstance(value, (int, float)) and not isinstance(value, bool)
-            and math.isfinite(value))
-
-
-def _count(value):
-    return isinstance(value, int) and not isinstance(value, bool) and value >= 0
-
-
-def check_record(record, where):
-    """A stored contour record whose fields the gate reads; garbled ones raise MeasureError."""
-    def fail(text):
-        raise MeasureError(f"{where}: {text}")
-
-    if not isinstance(record, dict):
-        fail("is not an object")
-    if record.get("contour") not in ("rise", "fall"):
-        fail(f"contour {record.get('contour')!r} is not rise or fall")
-    for key in RECORD_NUMBERS:
-        if not _finite(record.get(key)):
-            fail(f"{key} is not a finite number ({record.get(key)!r})")
-    for key in ("cell", "corner", "pin"):
-        if not isinstance(record.get(key), str) or not record[key]:
-            fail(f"{key} is not named")
-    if not _finite(record.get("pushout_fraction")) or not 0 < record["pushout_fraction"] < 1:
-        fail(f"pushout_fraction {record.get('pushout_fraction')!r} does not lie between 0 and 1")
-    point = record.get("point")
-    if (not isinstance(point, dict) or not isinstance(point.get("policy"), str)
-            or not all(_finite(point.get(key)) for key in ("setup_ps", "hold_ps"))):
-        fail(f"chosen point {point!r} is not a policy with a finite setup and hold")
-    points = record.get("points")
-    if not isinstance(points, list) or len(points) < LEAST_STEPS + 1:
-        fail(f"holds {len(points) if isinstance(points, list) else 'no'} swept points, fewer "
-             f"than {LEAST_STEPS + 1}")
-    for number, point in enumerate(points):
-        if not isinstance(point, dict) or not all(_finite(point.get(key))
-                                                  for key in ("setup_ps", "hold_ps")):
-            fail(f"points[{number}] is not a pair of finite setup and hold")
-        if not _finite(point.get("fail_ps")) or not _finite(point.get("resolution_ps")):
-            fail(f"points[{number}] holds no finite fail end and resolution")
-        if not (point["fail_ps"] < point["hold_ps"]
-                <= point["fail_ps"] + point["resolution_ps"] + ULP_PS):
-            fail(f"points[{number}]: bracket {point['fail_ps']:.4f} to {point['hold_ps']:.4f} ps "
-                 f"is not a fail end under a pass end within {point['resolution_ps']:g} ps")
-        searches = [point] + ([point["end_search"]] if "end_search" in point else [])
-        for search in searches:
-            if not isinstance(search, dict) or not all(_count(search.get(key))
-                                                       for key in ("runs", "hits")):
-                fail(f"points[{number}] holds no whole runs and hits of its search")
-    setups = [point["setup_ps"] for point in points]
-    if any(b <= a for a, b in zip(setups, setups[1:])):
-        fail("swept setups are not in rising order")
-    replays = record.get("replay")
-    if not isinstance(replays, list):
-        fail("holds no replay list")
-    for number, item in enumerate(replays):
-        if not isinstance(item, dict) or not all(_finite(item.get(key))
-                                                 for key in REPLAY_NUMBERS):
-            fail(f"replay[{number}] lacks a finite {', '.join(REPLAY_NUMBERS)}")
-        for key in ("inside", "outside"):
-            if item.get(key) not in ("pass", "late", "not captured"):
-                fail(f"replay[{number}].{key} {item.get(key)!r} is not an outcome")
-        if not (item["true_fail_ps"] < item["true_hold_ps"]
-                <= item["true_fail_ps"] + item["resolution_ps"] + ULP_PS):
-            fail(f"replay[{number}]: true hold bracket {item['true_fail_ps']:.4f} to "
-                 f"{item['true_hold_ps']:.4f} ps is not a fail end under a pass end")
-
-    # the sweep's ends and limit as the trace sets them
-    first = points[0]["setup_ps"] - record["s_ind_ps"]
-    if abs(first - START_OFFSET_PS) > 1e-6:
-        fail(f"the first swept setup lies {first:.4f} ps over s_ind, not {START_OFFSET_PS} ps")
-    last = points[-1]["hold_ps"] - record["h_ind_ps"]
-    if last > END_WITHIN_PS + ULP_PS:
-        fail(f"the last swept hold lies {last:.4f} ps over h_ind, not within {END_WITHIN_PS} ps")
-    limit = (1 + record["pushout_fraction"]) * record["t0_ps"]
-    if not _finite(record.get("limit_ps")) or abs(record["limit_ps"] - limit) > 1e-9 * limit:
-        fail(f"limit {record.get('limit_ps')!r} ps is not (1 + f) t0 = {limit:.4f} ps")
-
-    # interpolated holds and errors as the cubic gives them
-    try:
-        check_unseen(points, [item["setup_ps"] for item in replays])
-    except MeasureError as error:
-        fail(str(error))
-    shape = curve(points)
-    for number, item in enumerate(replays):
-        hold = float(shape(item["setup_ps"]))
-        if abs(item["hold_ps"] - hold) > 1e-6:
-            fail(f"replay[{number}]: h* {item['hold_ps']:.4f} ps is not the cubic's "
-                 f"{hold:.4f} ps at s* {item['setup_ps']:.4f} ps")
-        if abs(item["error_ps"] - (hold - item["true_hold_ps"])) > 1e-6:
-            fail(f"replay[{number}]: error {item['error_ps']:+.4f} ps is not h* less the true "
-                 f"hold, {hold - item['true_hold_ps']:+.4f} ps")
-    return record
-
-
 def records(results):
     """The stored contour records of one results file, checked; none is an error."""
     found = results.get("contours")
     where = f"results of {results.get('cell')} {results.get('corner')}"
     if not isinstance(found, list) or not found:
         raise MeasureError(f"{where} hold no traced contour")
-    return [check_record(record, f"{where}: contours[{number}]")
-            for number, record in enumerate(found)]
-
-
-def judge(record, bound=REPLAY_BOUND_PS):
-    """Offending points, reasons, worst replay and cost recomputed from the stored measured
-    values of a checked record."""
-    judged = dict(record, non_monotone=offending(measured_points(record)))
-    judged["reasons"] = verdict(judged, bound)
-    judged["passed"] = not judged["reasons"]
-    judged["worst"] = worst(record["replay"]) if record["replay"] else None
-    judged["runs_per_point"] = summary(record)
-    return judged
+    try:
+        return [check_record(record, f"{where}: contours[{number}]")
+                for number, record in enumerate(found)]
+    except RecordError as error:
+        raise MeasureError(str(error)) from None
 
 
 def coverage(found, pairs):
@@ -710,68 +644,135 @@ def coverage(found, pairs):
     return problems
 
 
-def report_lines(results, pairs=None, bound=REPLAY_BOUND_PS):
-    """Each contour's points, replays, worst error and shape, and the verdict of both gates,
-    judged against the configured slew pairs where given."""
+def _at(pair):
+    return f"({pair[0]:.3f}, {pair[1]:.3f}) ps"
+
+
+def shape_lines(key, judged):
+    """Greatest rise, overshoots over the anchors, deepest dip and the written point's excess."""
+    out = []
+    top = judged["greatest_rise"]
+    out.append(f"{key}.greatest_rise_ps = " + (
+        "none, monotone" if top is None else
+        f"{top['rise_ps']:.3f} from {_at(top['lower'])} ({top['where'][0]}) to "
+        f"{_at(top['upper'])} ({top['where'][1]}), setup {top['setup_rise_ps']:+.3f} ps, hold "
+        f"{top['hold_rise_ps']:+.3f} ps; {len(judged['rises'])} pairs rise"))
+    for name, item in judged["overshoots"].items():
+        out.append(f"{key}.overshoot_{name}_ps = {item['excess_ps']:+.3f} at "
+                   f"{_at((item['setup_ps'], item['hold_ps']))}")
+    dip = judged["dip_found"]
+    if dip is None:
+        out.append(f"{key}.deepest_dip = none deeper than {RESOLUTION_PS:g} ps under an anchor")
+    else:
+        run = judged["dip_run"]
+        out.append(f"{key}.deepest_dip = {dip['depth_ps']:.3f} ps on the "
+                   f"{dip['arm'].replace('_', ' ')} at {_at((dip['setup_ps'], dip['hold_ps']))},"
+                   f" batch run at {_at(dip['run_at'])} {run['outcome']}")
+    point = judged["point"]
+    for arm, item in judged["excess"].items():
+        needed, bound = ("hold", "H") if arm == "setup_arm" else ("setup", "S")
+        run = judged["point_runs"][arm]
+        out.append(f"{key}.written_point.{arm} = greatest {needed} needed inside the promise of "
+                   f"{_at((point['setup_ps'], point['hold_ps']))} at "
+                   f"{_at((item['setup_ps'], item['hold_ps']))}, {item['excess_ps']:+.3f} ps "
+                   f"over {bound}, " + ("no run, over by more than the resolution"
+                                        if run is None else
+                                        f"batch run at {_at(item['run_at'])} {run['outcome']}"))
+    return out
+
+
+def report_lines(results, pairs, listed, bound=REPLAY_BOUND_PS):
+    """Each contour's arms, replays, shape and written point, and the verdict of the contour
+    gate: replay, batch true hold and written point within their bounds, every contour that is
+    not monotone listed on the pending list and every listed one still not monotone."""
     prefix = f"{results['cell']}.{results['corner']}"
     found = records(results)
     out = []
     passed = True
     every = []
+    traced = set()
     for record in found:
         judged = judge(record, bound)
+        f = record["pushout_fraction"]
         key = (f"{prefix}.contour.{record['contour']}.d{record['data_slew_ps']:g}"
                f".c{record['clock_slew_ps']:g}")
-        points = "; ".join(f"({p['setup_ps']:.3f}, {p['hold_ps']:.3f})"
-                           for p in record["points"])
-        out.append(f"{key}.points = {len(record['points'])} (setup, hold) ps: {points}")
+        name = contour_key(record)
+        traced.add(name)
+        for arm in ("setup_arm", "hold_arm"):
+            points = "; ".join(f"({p['setup_ps']:.3f}, {p['hold_ps']:.3f})" for p in record[arm])
+            out.append(f"{key}.{arm} = {len(record[arm])} (setup, hold) ps: {points}")
+        out.append(f"{key}.anchors_ps = ({record['s_ind_ps']:.3f}, {record['generous_ps']:g}), "
+                   f"({record['generous_ps']:g}, {record['h_ind_ps']:.3f})")
         for item in record["replay"]:
             out.append(f"{key}.replay.s{item['setup_ps']:.3f} = h* {item['hold_ps']:.3f} ps, "
                        f"h* + {REPLAY_OFFSET_PS:g} ps {item['inside']}, h* - "
                        f"{REPLAY_OFFSET_PS:g} ps {item['outside']}, true hold "
                        f"{item['true_hold_ps']:.3f} ps, error {item['error_ps']:+.3f} ps")
+            if "batch_true" in item:
+                batch = item["batch_true"]
+                out.append(f"{key}.replay.s{item['setup_ps']:.3f}.batch_true_hold = "
+                           f"{batch['hold_ps']:.3f} ps to {batch['resolution_ps']:g} ps in the "
+                           f"batch deck, {batch['hold_ps'] - item['true_hold_ps']:+.3f} ps from "
+                           f"the session's, bound {BATCH_BOUND_PS:g} ps")
         top = judged["worst"]
         if top is not None:
             every.append((record, top))
             out.append(f"{key}.replay_worst_error_ps = {top['error_ps']:+.3f} at s* "
                        f"{top['setup_ps']:.3f} ps")
-        out.append(f"{key}.non_monotone_points = {len(judged['non_monotone'])}")
+        out += shape_lines(key, judged)
         out.append(f"{key}.runs_per_contour_point_mean = {judged['runs_per_point']:.2f}")
-        out.append(f"{key}.chosen_point_ps = {record['point']['setup_ps']:.3f}, "
-                   f"{record['point']['hold_ps']:.3f}")
-        out += [f"{key}.problem = {text}" for text in judged["reasons"]]
-        out.append(f"{key} = " + ("pass" if judged["passed"] else "FAIL"))
-        passed &= judged["passed"]
-    if pairs is not None:
-        problems = coverage(found, pairs)
-        out += [f"{prefix}.contour.problem = {text}" for text in problems]
+
+        # monotone against the pending list
+        problems = list(judged["reasons"])
+        if judged["monotone"]:
+            status = "monotone"
+            if name in listed:
+                problems.append(f"{name} is listed on the pending list but is monotone")
+        else:
+            status = f"not monotone, greatest rise {judged['greatest_rise']['rise_ps']:.3f} ps"
+            if name in listed:
+                status += f", listed ({listed[name]:.3f} ps on the list)"
+            else:
+                problems.append(f"not monotone and not listed as {name} on the pending list")
+        out.append(f"{key}.shape = {status}")
+        out += [f"{key}.problem = {text}" for text in problems]
+        out.append(f"{key} = " + ("pass" if not problems else "FAIL") + f" (f = {f:.2f})")
         passed &= not problems
+
+    for name in sorted(listed):
+        match = PENDING_CONTOUR.fullmatch(name)
+        if (match.group(1), match.group(2)) == (results["cell"], results["corner"]) \
+                and name not in traced:
+            out.append(f"{prefix}.contour.listed = {name} is not traced in this configuration "
+                       f"and is judged by the full run")
+    problems = coverage(found, pairs)
+    out += [f"{prefix}.contour.problem = {text}" for text in problems]
+    passed &= not problems
     if every:
         record, top = max(every, key=lambda pair: abs(pair[1]["error_ps"]))
         out.append(f"{prefix}.contour.replay_worst_error_ps = {top['error_ps']:+.3f} "
                    f"({record['contour']} d{record['data_slew_ps']:g} "
                    f"c{record['clock_slew_ps']:g} at s* {top['setup_ps']:.3f} ps) against "
                    f"{bound:g} ps")
+    fractions = sorted({record["pushout_fraction"] for record in found})
     out.append(f"{prefix}.contour = " + ("pass" if passed else "FAIL")
-               + f" (monotone, replay within {bound:g} ps)")
+               + f" (f = {', '.join(f'{f:.2f}' for f in fractions)}; replay within {bound:g} ps,"
+               f" batch true hold within {BATCH_BOUND_PS:g} ps, written point held over the "
+               f"span, shape against the pending list)")
     return out, passed
-
-
-def missed(results):
-    """Judged contours that fail their arc, from the stored records."""
-    judged = [judge(check_record(record, f"contours[{number}]"))
-              for number, record in enumerate(results.get("contours") or [])]
-    return [record for record in judged if record["reasons"]]
 
 
 # ------------------------------------------------------------------
 # contour files
 # ------------------------------------------------------------------
-CONTOUR_FORMAT = 1
+CONTOUR_FORMAT = 2
 
 
 def write_record(record, path, run_id, command):
-    check_record(record, f"contour file {path}")
+    try:
+        check_record(record, f"contour file {path}")
+    except RecordError as error:
+        raise MeasureError(str(error)) from None
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     data = {"format": CONTOUR_FORMAT, "run_id": run_id, "command": command, "contour": record}
@@ -795,5 +796,8 @@ def read_record(path):
     for key in ("run_id", "command"):
         if not isinstance(data.get(key), str) or not data[key]:
             raise MeasureError(f"contour file {path} names no {key}")
-    check_record(data.get("contour"), f"contour file {path}")
+    try:
+        check_record(data.get("contour"), f"contour file {path}")
+    except RecordError as error:
+        raise MeasureError(str(error)) from None
     return data

@@ -12,7 +12,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
-from utcorr.report.sample import ReportError, signoff_figure
+from utcorr.report.inputs import ReportError, signoff_figure
 
 HEADER      = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 CONSTRAINTS = ("rise_constraint", "fall_constraint")

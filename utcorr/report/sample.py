@@ -9,6 +9,7 @@ from pathlib import Path
 
 from utcorr.measure import constraint_grid, contour
 from utcorr.measure.constraint import MeasureError
+from utcorr.report.inputs import ReportError, signoff_figure
 from utcorr.views.liberty import library_name, read_results
 
 SIGNOFF_FIGURES = ("kit_median_error_{corner}_constraints_pct",
@@ -42,9 +43,7 @@ STAGE_COUNTS       = ("runs", "hits")
 STAGE_FIGURES      = ("minutes", "sim_seconds")
 NO_DELAY_RUN       = "none, no ngspice run in a delay stage"
 
-
-class ReportError(RuntimeError):
-    """A report input that is missing or cannot be read."""
+PENDING = Path(__file__).resolve().parents[2] / "signoff" / "pending"
 
 
 def _read_json(path, what):
@@ -55,18 +54,6 @@ def _read_json(path, what):
         raise ReportError(f"{what} {path} cannot be read ({error.strerror})") from None
     except json.JSONDecodeError as error:
         raise ReportError(f"{what} {path} is not valid JSON ({error.msg})") from None
-
-
-def signoff_figure(report, name):
-    """A figure of signoff's report.json, wherever signoff puts its figures."""
-    figures = report.get("figures")
-    if isinstance(figures, dict) and name in figures:
-        value = figures[name]
-        if isinstance(value, dict):
-            value = value.get("value")
-        if isinstance(value, (int, float)) and not isinstance(value, bool):
-            return float(value)
-    raise ReportError(f"signoff report holds no figure {name}")
 
 
 def search_counts(entries, kind="runs"):
@@ -211,8 +198,9 @@ def projection(stages, runs_per_search):
     return out
 
 
-def lines(config, build, pictures=None):
-    """Report lines of the sample; plots go into the folder pictures where given."""
+def lines(config, build, pictures=None, pending=None):
+    """Report lines of the sample; plots go into the folder pictures where given. The contour
+    gate reads the pending list, signoff/pending unless given."""
     build = Path(build)
     stages = _read_json(build / "stages.json", "stage log")
     run_id = stages["run_id"]
@@ -221,8 +209,7 @@ def lines(config, build, pictures=None):
     root = Path(__file__).resolve().parents[2]
     if config_path.is_relative_to(root):
         config_path = config_path.relative_to(root)
-    out = [f"run {run_id} : {stages['command']} (configuration {config_path}); "
-           f"written by utcorr report"]
+    listed = contour.listed_contours(pending or PENDING)
 
     results = []
     for corner in run["corners"]:
@@ -238,6 +225,9 @@ def lines(config, build, pictures=None):
     simulated = sum(stage["runs"] for stage in stages["stages"])
     hits = sum(stage["hits"] for stage in stages["stages"])
     seconds = sum(stage["sim_seconds"] for stage in stages["stages"])
+    fractions = ", ".join(sorted({f"{result['pushout_fraction']:.2f}" for result in results}))
+    out = [f"run {run_id} : {stages['command']} (configuration {config_path}), pushout "
+           f"fraction f = {fractions}; written by utcorr report"]
     out.append(f"pushout_fraction = {results[0]['pushout_fraction']:.2f}")
     out.append(f"ngspice_runs = {simulated}")
     out.append(f"cache_hits = {hits}")
@@ -284,8 +274,10 @@ def lines(config, build, pictures=None):
                    f"{len(states)} states")
         traced = result["corner"] in run["contour"]["corners"]
         try:
-            grid_lines, _ = constraint_grid.report_lines(result)
-            contour_lines = (contour.report_lines(result, run["contour"]["slew_pairs_ps"])[0]
+            grid_lines, _ = constraint_grid.report_lines(result,
+                                                         run["constraint_grid"]["gate_pairs_ps"])
+            contour_lines = (contour.report_lines(result, run["contour"]["slew_pairs_ps"],
+                                                  listed)[0]
                              if traced else
                              [f"{prefix}.contour = not traced at {result['corner']} in this "
                               f"configuration, left to the full run"])
@@ -330,9 +322,9 @@ def lines(config, build, pictures=None):
     return out
 
 
-def write(config, build, path):
+def write(config, build, path, pending=None):
     path = Path(path)
-    text = "\n".join(lines(config, build, path.parent)) + "\n"
+    text = "\n".join(lines(config, build, path.parent, pending)) + "\n"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path

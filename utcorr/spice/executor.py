@@ -4,6 +4,8 @@
 import multiprocessing
 import os
 import pickle
+import threading
+import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from itertools import islice
@@ -13,6 +15,9 @@ from pathlib import Path
 # finds its next job queued, and after a failure no job past the window has
 # been handed to the pool.
 JOBS_AHEAD = 2
+
+# interval of the parent check in a worker
+PARENT_POLL_S = 0.2
 
 
 @dataclass(frozen=True)
@@ -43,8 +48,18 @@ def _make_context(root, worker):
     return WorkerContext(run_dir=run_dir, worker=worker)
 
 
-def _start_worker(root, numbers):
+def _watch_parent(parent):
+    # Poll the parent pid rather than set PR_SET_PDEATHSIG, because that signal
+    # follows the thread that spawned the worker, not the parent process.
+    while os.getppid() == parent:
+        time.sleep(PARENT_POLL_S)
+    os._exit(1)
+
+
+def _start_worker(root, numbers, parent):
     global _context
+    threading.Thread(target=_watch_parent, args=(parent,), name="parent watch",
+                     daemon=True).start()
     _context = _make_context(root, numbers.get())
 
 
@@ -59,6 +74,12 @@ def local_context(root):
 # ------------------------------------------------------------------
 # Parent side
 # ------------------------------------------------------------------
+def progress_printer(label):
+    def report(done, total):
+        print(f"  {label}: {done}/{total} jobs", flush=True)
+    return report
+
+
 def run_jobs(function, jobs, workers=None, root="build/runs", progress=None):
     jobs = list(jobs)
     if workers is None:
@@ -88,8 +109,8 @@ def run_jobs(function, jobs, workers=None, root="build/runs", progress=None):
     window  = workers + JOBS_AHEAD
     waiting = iter(enumerate(jobs))
     pending = {}
-    pool = ProcessPoolExecutor(max_workers=workers, mp_context=spawn,
-                               initializer=_start_worker, initargs=(str(root), numbers))
+    pool = ProcessPoolExecutor(max_workers=workers, mp_context=spawn, initializer=_start_worker,
+                               initargs=(str(root), numbers, os.getpid()))
     try:
         done = 0
         while True:

@@ -8,6 +8,8 @@ import re
 from pathlib import Path
 
 from utcorr import kit
+from utcorr.views.contour_record import RecordError, check_record
+from utcorr.views.contour_record import missed as missed_contours
 from utcorr.views.mapping import CONTOURS, KINDS, constraint_positions, timing_type
 
 RESULTS_FORMAT = 1
@@ -181,15 +183,27 @@ def check_results(data, source):
 
     # Traced contours
     if "contours" in data:
-        from utcorr.measure.contour import check_record
-        from utcorr.measure.constraint import MeasureError
-
         _, records = check.items(data, "contours", "", list)
         for number, record in enumerate(records):
             try:
                 check_record(record, f"contours[{number}]")
-            except MeasureError as error:
+            except RecordError as error:
                 raise ResultsError(f"results {source}: {error}") from None
+
+            # the gates judge the point that the library writes
+            where = f"contours[{number}]"
+            entry = [e for e in entries if e["contour"] == record["contour"]
+                     and float(e["data_slew_ps"]) == float(record["data_slew_ps"])
+                     and float(e["clock_slew_ps"]) == float(record["clock_slew_ps"])]
+            if len(entry) != 1:
+                check.fail(where, f"has {len(entry)} constraint entries of its slew pair, not 1")
+            for key in ("s_ind_ps", "h_ind_ps", "generous_ps", "t0_ps"):
+                if entry and entry[0][key] != record[key]:
+                    check.fail(where, f"{key} {record[key]!r} is not the constraint entry's "
+                                      f"{entry[0][key]!r}")
+            if entry and entry[0]["point"] != record["point"]:
+                check.fail(where, f"point {record['point']!r} is not the written point "
+                                  f"{entry[0]['point']!r}")
     return data
 
 
@@ -413,8 +427,6 @@ def _shared(results, key):
 
 
 def write_library(results, variant, corner, header, catalogue, out_path, comment_lines):
-    from utcorr.measure.contour import missed as missed_contours
-
     name = library_name(variant, corner)
     if not results:
         raise ValueError(f"library {name} has no cells")

@@ -143,12 +143,24 @@ and 7% overhead.
 The rerun of the sample on a copy of the warm cache in the same CI (run ci-20261221T045419Z) made
 no ngspice run and read 1638 cache hits.
 
-The main job traced all nine slew pairs at tt in run default-20261221T043659Z, on the engine of
-reports/transient.txt, whose gate lines are reports/full-tt.txt. It measured the 16 centres of
-the 5 by 5 grid again (worst 0.991 ps against 1 ps, no cell refined), and the worst replay error
-over the 72 unseen points of its 18 contours was +0.468 ps (rising data, 160 ps data and 40 ps
-clock slew). Every contour passed that run's contour gate, whose monotone check stops at the last
-hold within 0.5 ps above h_ind and so does not see a hold that falls under h_ind.
+The main job traced both arms of all 18 contours at tt in run default-20261221T053049Z, whose gate
+lines are reports/full-tt.txt. Its grid, constraint and delay stages ran in run
+default-20261221T052515Z, and the second run read them back from the cache and searched the batch
+deck's true holds again from brackets about h*. The table below gives its contour figures.
+
+| figure                                                    | value                          |
+|-----------------------------------------------------------|--------------------------------|
+| worst replay error over the 72 unseen points              | +1.542 ps against 2 ps (rising data, 160/160 ps) |
+| batch deck's true hold against the session's, 18 points   | -0.003 to +0.055 ps against 0.2 ps |
+| greatest excess of a written point over its contour       | 0.000 ps, each confirmed by a batch run |
+| greatest overshoot of the hold over h_ind                 | +0.331 ps (rising data, 40/40 ps) |
+| contours that are not monotone                            | 15 of 18, each on signoff/pending |
+| greatest rise                                             | 5.607 ps (rising data, 10/160 ps) |
+
+Monotonicity is the first use case's acceptance figure, and most contours of DFFHQNx2_ASAP7_75t_R
+at tt miss it. The falling contours need up to 0.66 ps less setup than s_ind at holds of 20 to
+140 ps, and the rising contours at a 10 or 40 ps data slew fall under h_ind after the knee and rise
+back to it. doc/method.rst section 6 gives each contour's figures.
 
 doc/method.rst describes the method as built, and doc/design_review.rst the review findings with
 their covering tests.
