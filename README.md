@@ -34,11 +34,13 @@ the Python packages at the versions in constraints.txt and run.
 | `transient`  | measures every transient setting against a tight reference and applies the adoption rule, reports/transient.txt (`--judge` judges the stored study again) |
 | `report`     | writes the short sample report, the contour plots and the histograms against the kit's tables |
 
-`gate --only grid` judges the written constraints at the off-grid slew pairs, `gate --only
-contour` the traced contours' shape and replay, and `--out FILE` keeps the lines. `contour` takes
-`--cell`, `--pin`, `--edge` (rise or fall, named by the captured value), `--corner`, `--data-slew`
-and `--clock-slew`, and reads t0, the independent values and the diagonal point from the build's
-results where they hold that slew pair.
+`gate --only grid` judges the written constraints at the configured off-grid slew pairs. `gate
+--only contour` judges the traced contours' replay, the batch deck's true hold, the written point
+over each contour's span, and each contour's shape against the contours that signoff/pending lists
+as not monotone (`--pending FILE` names another list). `--out FILE` keeps the lines. `contour`
+takes `--cell`, `--pin`, `--edge` (rise or fall, named by the captured value), `--corner`,
+`--data-slew` and `--clock-slew`, and reads t0, the independent values and the diagonal point from
+the build's results where they hold that slew pair.
 
 Every ngspice result is kept in build/cache.sqlite, keyed by the content of the deck and its
 included files, the loaded libngspice and the version of the measures. A second `make run` reads
@@ -96,8 +98,8 @@ worst differences from the reference were t0 0.030 ps, s_ind 0.068 ps and h_ind 
 
 reports/ci-sample.txt holds the figures of the CI sample, DFFHQNx2_ASAP7_75t_R at tt, and names
 the run that made them, with the contour plots and the histograms against the kit's tables beside
-it. The table below gives its main figures from run ci-20261221T045026Z, a clean clone on two
-cores (taskset -c 0,1) whose whole CI took 5.4 minutes.
+it. The table below gives its main figures from run ci-20261221T053624Z, a clean clone on two
+cores (taskset -c 0,1) whose whole CI took 5.7 minutes.
 
 | figure                                                      | value           |
 |-------------------------------------------------------------|-----------------|
@@ -105,43 +107,48 @@ cores (taskset -c 0,1) whose whole CI took 5.4 minutes.
 | kit_median_error_tt_plain_pct (delays and transitions)      | 4.30%           |
 | s_ind, h_ind at 40/40 ps slews, rising data                 | 10.35, 15.70 ps |
 | s_ind, h_ind at 40/40 ps slews, falling data                | -0.41, -4.71 ps |
-| traced contour at 40/40 ps, rising and falling data         | 10 and 13 points |
-| worst replay error over the 8 unseen points                 | +0.053 ps against 2 ps |
-| runs a swept contour point, rising and falling data         | 6.10, 7.54      |
+| setup arm and hold arm points at 40/40 ps, rising data      | 9 and 7         |
+| setup arm and hold arm points at 40/40 ps, falling data     | 12 and 7        |
+| worst replay error over the 8 unseen points                 | +0.318 ps against 2 ps |
+| batch deck's true hold against the session's, rise and fall | +0.041, +0.031 ps against 0.2 ps |
+| written point over its contour, greatest excess             | -0.063 ps (falling data, setup arm) |
+| greatest rise at 40/40 ps, rising and falling data          | 0.491, 0.111 ps, both on signoff/pending |
+| overshoot of the hold over h_ind at 40/40 ps, rising data   | +0.331 ps       |
+| runs a searched contour point, rising and falling data      | 5.62, 6.32      |
 | constraint grid                                             | 5 by 5 slews of run default-20261220T222013Z, no centres measured |
 | worst written constraint at the off-grid pairs              | +0.595 ps against 2 ps |
 | leakage of the eight states, mean                           | 181.8 to 228.6 pW, 203.9 pW |
 | runs per search on the grid, mean and most                  | 7.69, 13        |
-| ngspice runs and cache hits                                 | 1634, 4         |
-| ngspice seconds per run                                     | 0.255           |
+| ngspice runs and cache hits                                 | 1692, 16        |
+| ngspice seconds per run                                     | 0.243           |
 
 The stages of the measurement took the runs and minutes below in the same run. The unit tests
-took 0.7 minutes, the measurement and its cross-check 3.8 minutes, and each signoff run
+took 0.9 minutes, the measurement and its cross-check 3.8 minutes, and each signoff run
 0.1 minutes.
 
 | stage                                   | runs | s a run | minutes |
 |-----------------------------------------|------|---------|---------|
-| capacitance and leakage                 | 12   | 0.110   | 0.03    |
-| delay grid                              | 85   | 0.480   | 0.41    |
-| constraints on the 5 by 5 grid          | 1173 | 0.244   | 2.44    |
-| off-grid gate                           | 149  | 0.239   | 0.33    |
-| contour traces, both edges at 40/40 ps  | 155  | 0.231   | 0.41    |
-| contour replay, 8 unseen points         | 60   | 0.272   | 0.17    |
+| capacitance and leakage                 | 12   | 0.156   | 0.04    |
+| delay grid                              | 85   | 0.532   | 0.47    |
+| constraints on the 5 by 5 grid          | 1173 | 0.232   | 2.33    |
+| off-grid gate                           | 149  | 0.225   | 0.30    |
+| contour traces, both arms of both edges at 40/40 ps, with the written-point and dip runs | 200 | 0.198 | 0.41 |
+| contour replay, 8 unseen points and 2 batch true holds | 73 | 0.266 | 0.19 |
 
 From these rates the report projects the full CI sample of the plan's section 11. The table below
-gives the projection of the same run, at 0.244 s a constraint run, 7.69 runs a search, two workers
+gives the projection of the same run, at 0.231 s a constraint run, 7.69 runs a search, two workers
 and 7% overhead.
 
 | part                                                         | runs | minutes |
 |--------------------------------------------------------------|------|---------|
-| DFFHQNx2_ASAP7_75t_R at ff and ss on the 3 by 3 sample grid  | 1051 | 2.29    |
-| further sequential cells, 18 edges on the 2 by 2 sample grid | 2183 | 4.75    |
-| combinational cells, 3 corners                               | 500  | 2.14    |
-| reference cell at tt, as measured                            | 1634 | 3.71    |
-| total                                                        |      | 12.88   |
+| DFFHQNx2_ASAP7_75t_R at ff and ss on the 3 by 3 sample grid  | 1051 | 2.16    |
+| further sequential cells, 18 edges on the 2 by 2 sample grid | 2183 | 4.49    |
+| combinational cells, 3 corners                               | 500  | 2.37    |
+| reference cell at tt, as measured                            | 1692 | 3.67    |
+| total                                                        |      | 12.70   |
 
-The rerun of the sample on a copy of the warm cache in the same CI (run ci-20261221T045419Z) made
-no ngspice run and read 1638 cache hits.
+The rerun of the sample on a copy of the warm cache in the same CI (run ci-20261221T054013Z) made
+no ngspice run and read 1708 cache hits.
 
 The main job traced both arms of all 18 contours at tt in run default-20261221T053049Z, whose gate
 lines are reports/full-tt.txt. Its grid, constraint and delay stages ran in run
