@@ -372,25 +372,22 @@ def test_contour_that_is_not_monotone_but_not_listed_fails():
     assert f"{PREFIX}.contour.rise.d40.c40 = FAIL (f = 0.10)" in lines
 
 
-def test_listed_contour_that_has_become_monotone_fails():
+@pytest.mark.parametrize("listed, passed", [(True, False), (False, True)],
+                         ids=["listed fails", "not listed passes"])
+def test_monotone_contour_against_the_pending_list(listed, passed):
     rise = made_monotone(stored("rise")["contour"])
     fall = stored("fall")["contour"]
-    lines, passed = report_lines(results_of(rise, fall), PAIRS, dict(listing(), **{RISE_KEY: 0.5}))
+    rows = {key: value for key, value in listing().items() if key != RISE_KEY}
+    if listed:
+        rows[RISE_KEY] = 0.5
+    lines, result = report_lines(results_of(rise, fall), PAIRS, rows)
+    key = f"{PREFIX}.contour.rise.d40.c40"
 
-    assert not passed
-    assert (f"{PREFIX}.contour.rise.d40.c40.problem = {RISE_KEY} is listed on the pending list "
-            f"but is monotone") in lines
-    assert f"{PREFIX}.contour.rise.d40.c40 = FAIL (f = 0.10)" in lines
-
-
-def test_monotone_contour_not_listed_passes():
-    rise = made_monotone(stored("rise")["contour"])
-    fall = stored("fall")["contour"]
-    listed = {key: value for key, value in listing().items() if key != RISE_KEY}
-    lines, passed = report_lines(results_of(rise, fall), PAIRS, listed)
-
-    assert passed
-    assert f"{PREFIX}.contour.rise.d40.c40.shape = monotone" in lines
+    assert result is passed
+    assert f"{key}.shape = monotone" in lines
+    assert ((f"{key}.problem = {RISE_KEY} is listed on the pending list but is monotone")
+            in lines) is listed
+    assert f"{key} = {'pass' if passed else 'FAIL'} (f = 0.10)" in lines
 
 
 def test_listed_contour_at_a_pair_not_traced_is_named():

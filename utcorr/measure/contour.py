@@ -209,14 +209,19 @@ class Arm:
                 progress(self.name, newest)
 
     def search_again(self, point):
-        """One point searched again to 0.01 ps inside its own bracket."""
-        bracket = (point["fail_ps"], point[self.searched_key])
-        found = self.search(point[self.swept_key], bracket, FINE_PS)
-        again = arm_point(self.swept_key, point[self.swept_key], self.searched_key, found,
-                          bracket, point["found_by"] + ", searched again", FINE_PS)
-        again["runs"] += point["runs"]
-        again["hits"] += point["hits"]
-        self.points[self.points.index(point)] = again
+        self.points[self.points.index(point)] = searched_again(
+            point, self.swept_key, self.searched_key, self.search)
+
+
+def searched_again(point, swept_key, searched_key, search):
+    """One point searched again to 0.01 ps inside its own bracket, its runs added up."""
+    bracket = (point["fail_ps"], point[searched_key])
+    found = search(point[swept_key], bracket, FINE_PS)
+    again = arm_point(swept_key, point[swept_key], searched_key, found, bracket,
+                      point["found_by"] + ", searched again", FINE_PS)
+    again["runs"] += point["runs"]
+    again["hits"] += point["hits"]
+    return again
 
 
 def trace(bench, pair, anchors, label, progress=None):
@@ -277,11 +282,7 @@ def trace(bench, pair, anchors, label, progress=None):
                 arm.search_again(point)
     if any(tuple(item[side]) == (first["setup_ps"], first["hold_ps"])
            for item in close for side in ("lower", "upper")):
-        bracket = (first["fail_ps"], first["hold_ps"])
-        found = search_hold(start, bracket, FINE_PS)
-        first = dict(arm_point("setup_ps", start, "hold_ps", found, bracket,
-                               "setup arm, first point, searched again", FINE_PS),
-                     runs=first["runs"] + found.runs, hits=first["hits"] + found.hits)
+        first = searched_again(first, "setup_ps", "hold_ps", search_hold)
 
     traced = {"setup_arm": [first] + setups.points, "hold_arm": holds.points}
     if len(traced["setup_arm"]) < LEAST_STEPS or len(traced["hold_arm"]) < LEAST_STEPS - 1:

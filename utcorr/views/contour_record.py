@@ -93,12 +93,8 @@ def rises(points, slack=RESOLUTION_PS):
 
 
 def greatest(found, key):
-    """The item of greatest key; the first of equal ones."""
-    best = None
-    for item in found:
-        if best is None or item[key] > best[key]:
-            best = item
-    return best
+    """The item of greatest key; the first of equal ones, None of none."""
+    return max(found, key=lambda item: item[key], default=None)
 
 
 def overshoot(points, anchor_value, along, across):
@@ -177,10 +173,8 @@ def batch_setup(points, setups):
     swept holds that differ most, the first of equal ones."""
     if not setups:
         raise RecordError("a contour holds no unseen setup")
-    spread = {setup: abs(a - b) for setup in sorted(setups)
-              for a, b in [neighbours(points, setup)]}
-    return greatest([{"setup_ps": setup, "spread_ps": value} for setup, value in spread.items()],
-                    "spread_ps")["setup_ps"]
+    return max(sorted(setups), key=lambda setup: abs(neighbours(points, setup)[0]
+                                                      - neighbours(points, setup)[1]))
 
 
 def check_unseen(points, setups):
@@ -363,8 +357,7 @@ def worst(replays):
     """The replay of greatest error magnitude; the first of equal ones in setup order."""
     if not replays:
         raise RecordError("a contour holds no replayed point")
-    return greatest([dict(r, magnitude_ps=abs(r["error_ps"]))
-                     for r in sorted(replays, key=lambda r: r["setup_ps"])], "magnitude_ps")
+    return max(sorted(replays, key=lambda r: r["setup_ps"]), key=lambda r: abs(r["error_ps"]))
 
 
 def runs_per_point(record):
