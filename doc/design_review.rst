@@ -858,3 +858,127 @@ run or a probe. The contours are now traced in two arms over their whole span (M
      - tests/test_imports.py (no circle and no upward import, with a
        planted circle and a planted upward import).
 
+
+
+11 Review of the corners and the seeded searches
+================================================
+
+The ff and ss corners, the combinational cells and the seeded searches changed the plan in five
+places: G where t0 does not settle, the priors of each search, one grid a corner, the
+combinational bench and the leakage solve at ss. A fresh review of the changed plan against the
+requirements found the cases CS-1 to CS-11 before the full run. The table below lists them with
+the same columns as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - CS-1
+     - At ss the rising data edge's t0 never settles (0.09 to 0.11 ps a
+       doubling out to 10.4 ns, with the tight reference too). Writing the
+       values at the last G wrote the least hold of the trail, 0.80 ps
+       under the hold at the first G at 40/40 ps.
+     - high
+     - Where G is not found, every slew pair is measured at the first and
+       at the last G and the greater setup and hold of each are written,
+       which hold for data stable anywhere between the two. The spread is
+       reported for every pair.
+     - tests/test_searches_gate.py (the greater of each in both orders, a
+       file that writes the last G alone fails), the gate lines of
+       reports/full-ss.txt.
+   * - CS-2
+     - An arc that misses the G rule was to stand under tests:*, a category
+       for failing test cases, with an expected failure that judged a
+       committed trail.
+     - medium
+     - With CS-1 the arc meets a defined rule and no row is needed. The CI
+       gate fails an entry whose recorded rule disagrees with its trail or
+       which writes less than its G range.
+     - tests/test_nominal.py and tests/test_searches_gate.py (a last move
+       of 0.049 ps meets the rule and 0.051 ps does not).
+   * - CS-3
+     - G started from the grid's slowest data slew, so the CI sample grid
+       of ff and ss (40 ps at most) started G at about 175 ps against
+       325 ps in the full run, and the ss values depended on the grid.
+     - medium
+     - t0 and G come from a data slew of 160 ps or the grid's slowest,
+       whichever is slower, at every corner and in every configuration.
+     - tests/test_nominal.py, the G lines of reports/ci-sample.txt.
+   * - CS-4
+     - The side-by-side run counted runs but never compared the values,
+       so a second pass or fail crossing found by one method only went
+       unseen.
+     - high
+     - Every seeded value at ff must lie within 0.05 ps of its plain
+       bisection, whose diagonal is placed on the seeded s_ind and h_ind,
+       or the CI gate fails. A confirming run inside the passing side of
+       every search is not built, because it costs a run a search.
+     - tests/test_searches_gate.py (0.049 ps apart passes and 0.05 ps
+       fails, in both orders), the CI step `utcorr gate --only searches`.
+   * - CS-5
+     - A seeded bracket of 0.15 ps half width reaches 2.4 ps after its four
+       widenings, so a seed far off ended in an error that a plain search
+       would have avoided.
+     - medium
+     - A seeded bracket that does not hold is searched again from the
+       fixed bracket within the same bound of 24 runs.
+     - tests/test_searches_gate.py (a seed 25 ps off still finds the
+       value), the ss full run (one diagonal fell back).
+   * - CS-6
+     - The runs a search in CI rest on the committed seeds of the last
+       full run, and the edge prior of the requirements is missing.
+     - medium
+     - The report gives the mean of each seed source and of each corner,
+       so ff and ss, which start from tt of the same run, stand apart.
+       No edge prior is used, because the two data edges of one slew pair
+       share no value to seed from (at tt their s_ind differ by 7 to 18 ps
+       with no common trend). A missing or garbled seeds file stops the run.
+     - tests/test_seeds.py, tests/test_report.py (means by source).
+   * - CS-7
+     - The ratio against plain bisection could mix searches of other
+       corners and count shared t0 runs unevenly.
+     - medium
+     - Both means are taken over the same ff searches, t0 and G runs are
+       counted in neither, and each method counts its runs and cache hits
+       together.
+     - tests/test_report.py (a stored mean that differs from its searches
+       fails).
+   * - CS-8
+     - CI judges the ff and ss goals on the sample grid, not on the full
+       run's library.
+     - medium
+     - The sample grid is fixed by the plan's CI section. The full run's
+       libraries were judged by signoff as well, and its figures are kept
+       beside the CI figures.
+     - reports/full-signoff.txt.
+   * - CS-9
+     - One combinational file cannot carry the headers of two shipped
+       libraries, whose ff conditions are named differently.
+     - low
+     - Every header value that the file carries must agree between the
+       two shipped libraries, or the writer stops. The operating conditions
+       take the corner's own name (PVT_0P77V_0C at ff).
+     - tests/test_liberty.py (a voltage that differs stops the writer, the
+       ff file names PVT_0P77V_0C).
+   * - CS-10
+     - The singular-matrix exemption of the leakage solve was not limited
+       to its case.
+     - low
+     - It is limited to an OSDI thermal node (a node name ending in #t)
+       and to a solve whose gmin stepping completed. A singular matrix at a
+       circuit node still stops the run. Each state is still judged by its
+       2 pA closure and its output level.
+     - tests/test_leakage.py.
+   * - CS-11
+     - The budget total left out the stages not built and read runs over
+       two cores as if nothing waited.
+     - medium
+     - The report gives the total of what ran and a second total with the
+       labelled estimate of the further cells. The whole CI's wall time
+       is printed beside it by .ci/run.
+     - tests/test_report.py (the projection checked by hand).

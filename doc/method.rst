@@ -85,18 +85,42 @@ the time vector reaches it (tests/test_session.py holds a case at ss). Any other
 3 Searches
 ==========
 
-The generous skew G starts at 100 ps plus the largest data ramp plus half the clock ramp and is
-doubled until doubling moves t0 by less than 0.05 ps, at most four times. Every run at s = h = G
-must pass, and a late or not captured run there is an error, so t0 never comes from an output
-that crossed 50% more than once. t0 and G are found once for each contour and clock slew. The
-independent values are found to 0.05 ps by a bracketed search that confirms its bracket first,
-widens it at most four times by doubling its width, and stops at 24 runs. The first data slew of
-a clock slew starts from the bracket -20 to 40 ps, and each later one from its neighbour's value
-plus and minus 3 ps. A point between grid points starts from the bilinear value of the written
-tables plus and minus 1.5 ps, because those values miss the direct ones by under 2 ps, and its
-diagonal search from the bilinear margin less 1.5 ps rather than from the known failing end.
+3.1 Nominal delay and G
+-----------------------
 
-Each step aims at the skew where the delay meets (1 + f) t0, using the delays of passing and
+The generous skew G starts at 100 ps plus the data ramp of a 160 ps slew (or the grid's slowest,
+where slower) plus half the clock ramp, and is doubled until doubling moves t0 by less than
+0.05 ps, at most four times. The start does not follow the grid, so the CI sample grid of ff and
+ss, which stops at 40 ps, finds the same G as the full run. Every run at s = h = G must pass, and
+a late or not captured run there is an error, so t0 never comes from an output that crossed 50%
+more than once. t0 and G are found once for each contour and clock slew and shared by its
+searches.
+
+The rising data edge of DFFHQNx2_ASAP7_75t_R at ss never meets that rule. Its t0 falls by 0.09 to
+0.11 ps at every doubling from 325 ps to 10.4 ns (data 40 or 160 ps, clock 40 ps), and the tight
+reference of section 8 shows the same fall (0.098 ps and 0.108 ps over the first two doublings).
+The fall follows the time for which the data has been stable before the clock edge, because
+moving the whole bench 3 ns later left t0 unchanged to 0.001 ps, so the master latch keeps
+relaxing long after the data edge. The independent hold moves further than t0. At 40/40 ps it
+was 21.868 ps at G = 325 ps, 21.373 ps at 1300 ps and 21.064 ps at 5200 ps, while s_ind rose from
+16.382 to 16.521 ps. These probes ran on single cores, and their scripts are not kept.
+
+Where G is not found after the fourth doubling, every slew pair of that contour and clock slew is
+measured twice, at the first G and at the last, each with its own t0, and the greater setup and
+the greater hold of the two are written. The written values then hold for data stable anywhere
+between the two skews. The results keep both measurements with the trail of (G, t0), and the gate
+of section 10 checks that each entry follows its trail and writes the greater values. No contour
+is traced from such an entry. In the full run default-20261221T063229Z the rule failed for the
+rising edge at ss at every clock slew, with a last move of 0.085 to 0.108 ps. Over its range the
+hold fell by up to 1.45 ps (data 160 ps, clock 40 ps) and s_ind rose by at most 0.29 ps, so the
+written hold is the one at the first G and the written setup the one at the last.
+
+3.2 Bracketed search
+--------------------
+
+The independent values and the diagonal margin are found to 0.05 ps by a bracketed search that
+confirms its bracket first, widens it at most four times by doubling its width, and stops at 24
+runs. Each step aims at the skew where the delay meets (1 + f) t0, using the delays of passing and
 late runs only. Near the boundary the latch resolves from close to its metastable point, and the
 delay grows with the logarithm of the skew left over it, d = c - tau ln(s - s_m). Where the three
 measured delays nearest the bracket include a late one, fall with the skew and do so faster on
@@ -111,12 +135,84 @@ the next outcome closes the bracket.
 The diagonal point lies at equal margins m over s_ind and h_ind. A pulse whose 50%-to-50% width
 s + h is at most half its ramp never reaches 50% and is decided as not captured without a run, so
 the search on m starts at max(0, (w_data/2 - s_ind - h_ind)/2) as its known failing end. At 160 ps
-data slew this width floor put the diagonal point 33 to 40 ps above both independent values for
-the rising contour and 50 to 59 ps above them for the falling contour (CI sample runs
-ci-20261220T120908Z and ci-20261220T153116Z, reports/ci-sample.txt).
+data slew this width floor puts the diagonal point 33 to 40 ps above both independent values for
+the rising contour and 50 to 59 ps above them for the falling contour at tt.
+
+3.3 Seeds
+---------
+
+Each search starts from a predicted value, which it runs first. The end on the other side of that
+run's outcome is run next, the lower end after a pass and the upper end after a failure, so a good
+prediction starts from half its bracket. The prediction comes from a prior, in the order of the
+table below. A seeded bracket that still does not hold after its widenings is searched again from
+the unseeded bracket (-20 to 40 ps, or 2 ps of margin above the known failing end) within the same
+24 runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 56 28
+
+   * - source
+     - prior
+     - half width
+   * - committed
+     - the same slew pair in configs/seeds.json, which `utcorr seeds` writes from a full run
+     - 0.15 ps
+   * - corner
+     - the same slew pair at a corner measured earlier in the same run, scaled by the ratio of
+       the two t0
+     - 2 ps
+   * - grid
+     - the bilinear value of the written tables, for centres and gate pairs
+     - 1.5 ps
+   * - neighbour
+     - the values found at the lower data slews of the same contour and clock slew, extrapolated
+       linearly in data slew
+     - 3 ps
+
+After the first data slew of a clock slew, a prior is moved by the offset that the latest found
+value showed against its own prior, and a diagonal margin by their ratio where both exceed 1 ps,
+because the margins of two corners differ by a share of the margin. The half width then becomes
+twice the error of the latest prediction, at least 0.15 ps and at most the source's width. The
+CI sample seeds tt from the last full run and ff and ss from tt of the same run. No prior is
+taken from the other data edge, because the two edges of one slew pair share no value to seed
+from (at tt their s_ind differ by 7 to 18 ps with no common trend).
+
+A seed only chooses where to look. Every bracket is confirmed by simulation, and a value lies
+within 0.05 ps of the boundary whatever the seed. To show that on the sample, the CI run searches
+every slew pair at ff again by plain bisection in a bench of its own, from -20 to 40 ps (0 to
+60 ps of margin on the diagonal, which is placed on the seeded s_ind and h_ind), halving every
+bracket with no seed and no secant step. Both methods count runs and cache hits together, t0 and
+G runs are counted in neither, and every pair of values must lie within 0.05 ps or the gate of
+section 10 fails. The table below gives the figures of CI run ci-20261221T063822Z, two workers on
+two cores, where tt took the seeds of run default-20261221T063229Z.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - figure
+     - value
+   * - runs a search at tt, committed seeds (216 searches)
+     - 3.03
+   * - runs a search at ff and ss, seeded from tt (108 searches)
+     - 5.32
+   * - runs a search over the whole sample, with the 27 searches at the first G of ss
+     - 3.87, at most 8
+   * - runs a search at ff, seeded and plain bisection (54 searches each)
+     - 5.33 and 12.67, ratio 0.421
+   * - greatest difference between a seeded and a plain value at ff
+     - 0.041 ps (falling data, 40/40 ps, h_ind)
+
+The first landing's searches, seeded from the neighbouring slew pair with a 3 ps half width and
+started from -20 to 40 ps at the first data slew of every clock slew, took 7.69 runs a search at
+tt (run ci-20261221T053624Z).
 
 4 Delay, capacitance and leakage
 ================================
+
+4.1 Flip-flops
+--------------
 
 Delay tables use the seven transitions 5 to 320 ps and seven loads doubling from the D pin's own
 capacitance. The centre of every grid cell is run directly, and where it differs from the bilinear
@@ -137,6 +233,14 @@ accepted only when the sum of all source currents at the last step is within 2 p
 holds its value within the glitch bound, and an error names any other state. The cell's
 cell_leakage_power is the mean of the eight states.
 
+At ss Newton fails on the first point of state !CLK & D & !QN, and ngspice falls back to dynamic
+gmin stepping. It then warns of a singular matrix at the thermal node of a BSIM-CMG device
+(self-heating is off in every model card of the kit) and completes. That warning is dropped only
+for a node whose name ends in #t and only when the completion note follows, and every other
+warning still stops the run. The state then closes to -0.25 pA. Source stepping instead of gmin
+stepping converged without the warning but left a closure error of -21 pA in another state, so
+it was not taken.
+
 The extracted netlist's own operating point, used before, missed that sum by 15 to 19 pA with the
 clock low and read about 5% high. The sum scatters by about 2 pA from one solve to the next, so
 the bound sits close to ngspice's own noise. With KLU one state of DFFASRHQNx1_ASAP7_75t_R at tt
@@ -145,6 +249,28 @@ the CI sample runs. One state (!CLK & !D & QN of DFFHQNx2_ASAP7_75t_R at tt) is 
 6 ns transient of the extracted netlist whose store pulse writes it (tests/test_leakage.py). The
 supply charge over 3 to 6 ns gives 203.3 pW against 198.0 pW at DC. Its mean settles by about
 4 ns, while the current at a single time point still rings on the parasitic network.
+
+4.2 Combinational cells
+-----------------------
+
+INVx1_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R are measured at every corner with the same ramps and
+thresholds. Each input pin has one combinational timing arc to Y, with the other inputs at the
+level that lets Y follow the pin (B high for A of NAND2xp5_ASAP7_75t_R). Where several side states
+do so, each is run and the slowest is kept at every table point. One run ramps the input, lets Y
+settle to within 0.2% of VDD of its rail and ramps it back, and gives all four tables. The grid
+starts on the same seven transitions and seven loads doubling from the pin's own capacitance, and
+the 2.5% centre rule refines it. Every start grid missed that rule, by about 3% at the 240 ps
+centre, and one pass met it (INVx1_ASAP7_75t_R at tt 7 by 7 to 10 by 11). Pin capacitance is the
+charge over swing at a 40 ps ramp, and leakage the supply power of every input state from a DC
+solve, within 0.5 pA of closure. The three corners took 1837 runs and 2.70 minutes in CI run
+ci-20261221T063822Z.
+
+The cells go into utcorr_comb_CORNER.lib with the header of their own shipped libraries
+(asap7sc7p5t_INVBUF_RVT and asap7sc7p5t_SIMPLE_RVT of the corner), which must agree in every value
+that the file carries. The operating conditions take the corner's own name, because the SIMPLE
+library at ff names the same process, voltage and temperature FF_0.77_0 where the others say
+PVT_0P77V_0C. signoff/utcorr.toml judges them with the flip-flop at every corner, and the
+independent configuration holds the flip-flop alone.
 
 5 Constraint tables between grid points
 =======================================
@@ -164,16 +290,39 @@ a refinement can fall. Every written constraint there must lie within the larger
 of the direct value. A pair on a written index, outside the grid or not measured for both
 contours fails the gate, and `utcorr gate` and the CI step fail with it.
 
-In the main job's run default-20261220T222013Z the 3 by 3 grid missed at all four centres, the
-worst by 1.90 ps (s_ind of the falling contour at 25 ps data and 100 ps clock slew). One pass gave
-the 5 by 5 grid of 10, 25, 40, 100 and 160 ps on both axes, whose worst centre missed by
-0.992 ps against its 1 ps floor. Both configurations start on that grid and name the run that
-found it (grid_found_by). The main job measures its centres and refines it again where needed.
-The CI sample measures no centres, which would cost about 550 runs, and its log says so. The
-off-grid gate runs in both. In run default-20261221T043659Z, the main job with the engine of
-section 8, the 16 centres of the 5 by 5 grid missed by at most 0.991 ps, so no cell was refined,
-and the worst written constraint at the gate pairs missed by 0.595 ps against its 2 ps bound.
-The table below gives the pairs of the gate.
+Every corner has its own grid in the configuration ([constraint_grid.CORNER]), with the run that
+found it. The main job refines each from its start grid, and its refined grids are written back
+into both configurations. The table below gives the grids of run default-20261221T063229Z.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - corner
+     - start grid and worst centre (ps)
+     - after the first pass
+     - after the second pass
+   * - tt
+     - 5 by 5 of 10, 25, 40, 100 and 160 ps (run default-20261220T222013Z), 1.018
+     - data 70 and clock 130 ps added, 0.832
+     - not needed
+   * - ff
+     - 3 by 3 of 10, 40 and 160 ps, 1.652
+     - 5 by 5 of 10, 25, 40, 100 and 160 ps, 0.768
+     - not needed
+   * - ss
+     - 3 by 3 of 10, 40 and 160 ps, 3.513
+     - 5 by 5 as at ff, 2.157
+     - data 70 ps and clock 17.5, 32.5, 70 and 130 ps added, 0.725
+
+The tt grid moved from the 0.992 ps of an earlier run to 1.018 ps because the seeded searches
+end their brackets elsewhere within 0.05 ps. The CI sample measures no centres, which would cost
+about 700 runs at tt, and its log says so. It uses the main job's tt grid, and at ff and ss the
+fixed sample grid of 10, 25 and 40 ps on both axes with the gate pairs (20, 30) and (30, 20) ps.
+Its log states that their 100 and 160 ps slews are left to the main job. The off-grid gate runs
+at every corner in both. In the main job the worst written constraint at the gate pairs missed
+by 0.595 ps at tt (run default-20261221T043659Z).
+The table below gives the gate pairs of the main job at every corner and of the CI sample at tt.
 
 .. list-table::
    :header-rows: 1
@@ -267,25 +416,29 @@ records must also cover the configured slew pairs and both edges exactly once.
 CI traces both data edges at tt with 40 ps data and clock slews, and `utcorr gate --only contour`
 fails CI when a contour misses. The main job traces all nine slew pairs at tt. The table below
 gives each contour's setup arm points, greatest rise and worst replay error from run
-default-20261221T053049Z (reports/full-tt.txt). Its hold arms held 7 points each. The worst
-replay error over the 72 unseen points was +1.542 ps (rising data, 160/160 ps), where the true
-hold at s* = 79.7 ps lies 1.45 ps under h_ind between two swept setups 10 ps apart, a dip that
-the cubic of the swept points cannot show. The batch deck's true holds lay -0.003 to +0.055 ps
-from the session's. Every written point held over its span, the greatest excess being 0.000 ps
-at the written point itself, each confirmed by its batch run. The greatest overshoot of the hold
-over h_ind was +0.331 ps (rising data, 40/40 ps, at s_ind + 28 ps), and of the setup over s_ind
-+0.040 ps. The runs a searched point, counting cache hits, were 4.00 to 6.83.
+default-20261221T063229Z (reports/full-tt.txt), which read its traces from the cache of run
+default-20261221T061904Z. Its hold arms held 7 points each. The worst replay error over the 72
+unseen points was +1.542 ps (rising data, 160/160 ps), where the true hold at s* = 79.7 ps lies
+1.45 ps under h_ind between two swept setups 10 ps apart, a dip that the cubic of the swept points
+cannot show. The batch deck's true holds lay -0.007 to +0.055 ps from the session's. Every written
+point held over its span, the greatest excess being 0.000 ps at the written point itself, each
+confirmed by its batch run. The greatest overshoot of the hold over h_ind was +0.337 ps (rising
+data, 40/40 ps, at s_ind + 28 ps), and of the setup over s_ind +0.040 ps. The runs a searched
+point, counting cache hits, were 4.00 to 6.83.
 
 Fifteen of the 18 contours were not monotone, and each stands on signoff/pending. The falling
 contours rise on the hold arm, where a hold of 20 to 140 ps needs 0.05 to 0.66 ps less setup than
 s_ind, which is measured at h = G. The rising contours at a 10 or 40 ps data slew fall under h_ind
-after the knee and rise back to it, by up to 5.607 ps at 10/160 ps. At 40/40 ps falling, the hold
-arm's rise of 0.111 ps was also seen with the tight reference of section 8. In a probe at holds of
-67 ps, 99 ps and G, with the anchors of a contour traced in a cold build, the reference's setup at
-67 ps lay 0.077 ps under its setup at the other two, against 0.074 ps with the adopted setting, so
-the rise is not an artefact of the adopted setting. Rises under about 0.1 ps are within the
-transient setting's own limit on s_ind against that reference (0.097 ps). The ff and ss corners
-are left to their own landing.
+after the knee and rise back to it, by up to 5.607 ps at 10/160 ps. Against the earlier run
+default-20261221T053049Z, whose anchors lay up to 0.05 ps elsewhere, the rising contour at
+160/10 ps now rises by 0.064 ps from its hold arm to the anchor and the falling contour at
+160/40 ps, which rose by 0.053 ps, is monotone. Both figures are within a resolution of the
+monotone bound. At 40/40 ps falling, the hold arm's rise was also seen with the tight reference of
+section 8. In a probe at holds of 67 ps, 99 ps and G, with the anchors of a contour traced in a
+cold build, the reference's setup at 67 ps lay 0.077 ps under its setup at the other two, against
+0.074 ps with the adopted setting, so the rise is not an artefact of the adopted setting. Rises
+under about 0.1 ps are within the transient setting's own limit on s_ind against that reference
+(0.097 ps). Contours at ff and ss are not traced yet and stand on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -321,59 +474,85 @@ are left to their own landing.
      - +0.088
    * - 40 / 10
      - 9
-     - 0.185
-     - +0.042
+     - 0.221
+     - +0.036
      - 11
-     - 0.128
-     - +0.074
+     - 0.101
+     - +0.060
    * - 40 / 40
      - 9
-     - 0.491
+     - 0.492
      - +0.318
-     - 12
-     - 0.111
-     - +0.094
+     - 11
+     - 0.115
+     - -0.068
    * - 40 / 160
      - 8
      - 4.839
-     - +0.019
+     - +0.021
      - 12
-     - 0.092
-     - -0.082
+     - 0.091
+     - -0.076
    * - 160 / 10
      - 14
-     - none
+     - 0.064
      - +0.154
      - 15
      - none
-     - +0.070
+     - +0.085
    * - 160 / 40
      - 13
-     - 0.178
-     - +0.248
+     - 0.204
+     - +0.231
      - 16
-     - 0.053
-     - +0.092
+     - none
+     - +0.104
    * - 160 / 160
      - 12
-     - 1.568
+     - 1.569
      - +1.542
      - 14
      - none
-     - -0.114
+     - -0.125
 
 7 Comparison with the shipped tables
 ====================================
 
 signoff compares the independent library with the kit's tables and writes each entry to
 models/reference.CORNER.csv. The report reads that file and signoff's report.json and draws two
-histograms (reports/reference_tt_constraints.png and reports/reference_tt_delay_slew.png). The
-constraint errors are drawn in ps, own value minus the kit's, because the kit's constraints pass
-through zero and a percentage is undefined at some entries. The median in percent is signoff's
-own kit_median_error_tt_constraints_pct. Delay and slew errors are drawn against the kit's tables
-and, from signoff's arc items, against signoff's own ngspice runs. In run ci-20261221T045026Z the
-median constraint error was 15.19% and 1.522 ps over 100 entries, and the median delay and slew
-errors against the kit were 5.044 ps and 1.742 ps over 70 entries each.
+histograms a corner (reports/reference_CORNER_constraints.png and
+reports/reference_CORNER_delay_slew.png). The constraint errors are drawn in ps, own value minus
+the kit's, because the kit's constraints pass through zero and a percentage is undefined at some
+entries. The median in percent is signoff's own kit_median_error_CORNER_constraints_pct, held to
+25% by a goal at every corner. Delay and slew errors are drawn against the kit's tables and, from
+signoff's arc items, against signoff's own ngspice runs. The table below gives the figures of CI
+run ci-20261221T063822Z and, from reports/full-signoff.txt, of the main job's libraries (run
+default-20261221T063229Z), which hold the refined grids.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - corner
+     - constraint median, CI sample
+     - constraint median, main job
+     - delay and slew median, CI sample
+   * - tt
+     - 14.73%, 1.457 ps over 144 entries
+     - 14.73%
+     - 4.30%
+   * - ff
+     - 23.33%, 0.856 ps over 36 entries
+     - 24.61%
+     - 3.06%
+   * - ss
+     - 8.92%, 0.955 ps over 36 entries
+     - 9.07%
+     - 6.36%
+
+At ff the kit's constraints are the smallest of the three corners, so the median lies within
+1.7 percentage points of its 25% bound although the median error is under 1 ps. A uniform shift
+of a few tenths of a picosecond would carry it over, and signoff would then fail the goal.
 
 8 Transient settings
 ====================
@@ -477,7 +656,14 @@ says so.
 10 Checks
 =========
 
-The independent setup of one slew pair is found again by a plain ngspice batch deck, written from
-the same template apart from the search's session and judged by ngspice's own .meas: it must pass
-at s_ind + 0.5 ps and fail at s_ind - 0.5 ps. signoff judges both written libraries, and its
-reference check gives kit_median_error_tt_constraints_pct for the independent library.
+The independent setup of one slew pair is found again at every corner by a plain ngspice batch
+deck, written from the same template apart from the search's session and judged by ngspice's own
+.meas: it must pass at s_ind + 0.5 ps and fail at s_ind - 0.5 ps. signoff judges both written
+libraries at every corner, and its reference check gives kit_median_error_CORNER_constraints_pct
+for the independent library.
+
+`utcorr gate --only searches` judges every constraint entry against its own trail of G and t0.
+An entry must record the rule as its trail gives it and sit at the G that the rule picks, and
+where G is not found it must hold both measurements of its range and write the greater values.
+It also fails any seeded value at the comparison corner that lies 0.05 ps or more from its plain
+bisection. Both failures name the entry, and CI fails with them.

@@ -5,7 +5,7 @@ library (utcorr_seq_tt) {
     point policy diagonal: equal margins over the independent values (s - s_ind = h - h_ind)
     contour capturing a one: setup to rise_constraint, hold to fall_constraint
     contour capturing a zero: setup to fall_constraint, hold to rise_constraint
-    DFFHQNx2_ASAP7_75t_R: run ci-20261221T042913Z, command utcorr --config configs/ci.toml --build build/sample run --workers 2
+    DFFHQNx2_ASAP7_75t_R: run ci-20261221T063822Z, command utcorr --config configs/ci.toml run
     DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 10 ps, contour rise: point setup 11.1610 hold 12.8892, independent setup 9.6055 hold 11.3337 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 10 ps, contour fall: point setup 13.1399 hold 6.6314, independent setup 2.3401 hold -4.1684 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 25 ps, contour rise: point setup 7.9706 hold 16.8480, independent setup 6.8855 hold 15.7628 (1ps)
@@ -14,50 +14,72 @@ library (utcorr_seq_tt) {
     DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 40 ps, contour fall: point setup 5.9830 hold 13.0331, independent setup -6.9211 hold 0.1291 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 100 ps, contour rise: point setup 0.2325 hold 31.9903, independent setup -0.2675 hold 31.4903 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 100 ps, contour fall: point setup -3.2880 hold 21.7180, independent setup -20.0418 hold 4.9642 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 130 ps, contour rise: point setup -1.7495 hold 36.2243, independent setup -2.1364 hold 35.8374 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 130 ps, contour fall: point setup -6.7486 hold 24.8674, independent setup -24.8466 hold 6.7695 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 160 ps, contour rise: point setup -3.4283 hold 39.9624, independent setup -3.7953 hold 39.5955 (1ps)
     DFFHQNx2_ASAP7_75t_R D data slew 10 ps, clock slew 160 ps, contour fall: point setup -9.7047 hold 27.6883, independent setup -29.0568 hold 8.3362 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 10 ps, contour rise: point setup 15.5079 hold 11.1965, independent setup 12.8195 hold 8.5082 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 10 ps, contour fall: point setup 19.0813 hold 6.5627, independent setup 5.4784 hold -7.0401 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 25 ps, contour rise: point setup 11.9960 hold 15.1202, independent setup 9.9305 hold 13.0547 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 25 ps, contour fall: point setup 15.3152 hold 9.9227, independent setup 0.8653 hold -4.5272 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 40 ps, contour rise: point setup 9.4639 hold 18.8508, independent setup 7.9176 hold 17.3045 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 40 ps, contour fall: point setup 12.0682 hold 12.9563, independent setup -3.6138 hold -2.7257 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 100 ps, contour rise: point setup 3.5309 hold 29.6714, independent setup 2.7775 hold 28.9181 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 100 ps, contour fall: point setup 2.7838 hold 21.7766, independent setup -16.8036 hold 2.1891 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 160 ps, contour rise: point setup -0.2503 hold 37.5950, independent setup -0.7503 hold 37.0950 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 160 ps, contour fall: point setup -3.6614 hold 27.8494, independent setup -25.9250 hold 5.5858 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 10 ps, contour rise: point setup 21.1283 hold 12.2841, independent setup 15.6702 hold 6.8260 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 10 ps, contour fall: point setup 25.7545 hold 7.8858, independent setup 8.7915 hold -9.0772 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 25 ps, contour rise: point setup 17.2520 hold 16.1249, independent setup 12.4998 hold 11.3727 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 25 ps, contour fall: point setup 21.9821 hold 11.4225, independent setup 4.0606 hold -6.4990 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 40 ps, contour rise: point setup 14.2113 hold 19.5575, independent setup 10.3519 hold 15.6980 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 40 ps, contour fall: point setup 18.8013 hold 14.5081, independent setup -0.4120 hold -4.7053 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 100 ps, contour rise: point setup 6.8696 hold 29.2131, independent setup 5.0725 hold 27.4161 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 100 ps, contour fall: point setup 9.4500 hold 23.3632, independent setup -13.8036 hold 0.1095 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 160 ps, contour rise: point setup 2.5897 hold 36.6538, independent setup 1.5447 hold 35.6088 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 160 ps, contour fall: point setup 2.9793 hold 29.6107, independent setup -23.1513 hold 3.4802 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 10 ps, contour rise: point setup 45.7917 hold 24.3603, independent setup 23.4867 hold 2.0553 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 10 ps, contour fall: point setup 51.9547 hold 18.2368, independent setup 18.9978 hold -14.7201 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 25 ps, contour rise: point setup 41.4999 hold 28.5798, independent setup 19.6013 hold 6.6811 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 25 ps, contour fall: point setup 47.9099 hold 22.1301, independent setup 14.0289 hold -11.7510 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 40 ps, contour rise: point setup 37.8215 hold 32.2276, independent setup 16.9939 hold 11.4001 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 40 ps, contour fall: point setup 44.5503 hold 25.3021, independent setup 9.4827 hold -9.7655 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 100 ps, contour rise: point setup 28.5762 hold 41.6179, independent setup 11.0324 hold 24.0740 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 100 ps, contour fall: point setup 34.9577 hold 34.4523, independent setup -4.2319 hold -4.7373 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 160 ps, contour rise: point setup 22.6126 hold 47.9774, independent setup 7.2989 hold 32.6638 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 160 ps, contour fall: point setup 28.0355 hold 40.9645, independent setup -14.3239 hold -1.3948 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 10 ps, contour rise: point setup 69.0510 hold 38.3464, independent setup 29.1157 hold -1.5889 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 10 ps, contour fall: point setup 76.4003 hold 31.3703, independent setup 26.4076 hold -18.6224 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 25 ps, contour rise: point setup 64.6309 hold 42.7102, independent setup 24.9047 hold 2.9840 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 25 ps, contour fall: point setup 72.2666 hold 35.4134, independent setup 21.3444 hold -15.5089 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 40 ps, contour rise: point setup 60.7529 hold 46.6097, independent setup 21.9687 hold 7.8254 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 40 ps, contour fall: point setup 68.8001 hold 38.6999, independent setup 16.7330 hold -13.3671 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 100 ps, contour rise: point setup 50.5598 hold 56.8686, independent setup 15.2070 hold 21.5158 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 100 ps, contour fall: point setup 58.9666 hold 48.0334, independent setup 2.9158 hold -8.0175 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 160 ps, contour rise: point setup 44.0119 hold 63.5781, independent setup 11.1769 hold 30.7431 (1ps)
-    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 160 ps, contour fall: point setup 51.9157 hold 54.6743, independent setup -7.3553 hold -4.5967 (1ps)
-    generated by utcorr write from ci-20261221T042913Z
-    measured by: utcorr --config configs/ci.toml --build build/sample run --workers 2
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 10 ps, contour rise: point setup 15.5220 hold 11.1875, independent setup 12.8460 hold 8.5115 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 10 ps, contour fall: point setup 19.0724 hold 6.5842, independent setup 5.4872 hold -7.0010 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 25 ps, contour rise: point setup 11.9572 hold 15.0942, independent setup 9.9305 hold 13.0674 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 25 ps, contour fall: point setup 15.3359 hold 9.9704, independent setup 0.8758 hold -4.4898 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 40 ps, contour rise: point setup 9.4505 hold 18.8444, independent setup 7.9176 hold 17.3115 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 40 ps, contour fall: point setup 12.1151 hold 12.9783, independent setup -3.5938 hold -2.7306 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 100 ps, contour rise: point setup 3.4978 hold 29.6714, independent setup 2.7775 hold 28.9511 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 100 ps, contour fall: point setup 2.8133 hold 21.7558, independent setup -16.7698 hold 2.1726 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 130 ps, contour rise: point setup 1.4797 hold 33.8650, independent setup 0.8749 hold 33.2602 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 130 ps, contour fall: point setup -0.6310 hold 25.0100, independent setup -21.6433 hold 3.9977 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 160 ps, contour rise: point setup -0.2335 hold 37.6042, independent setup -0.7503 hold 37.0874 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 25 ps, clock slew 160 ps, contour fall: point setup -3.6346 hold 27.8555, independent setup -25.8960 hold 5.5941 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 10 ps, contour rise: point setup 21.1238 hold 12.2350, independent setup 15.7124 hold 6.8236 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 10 ps, contour fall: point setup 25.7082 hold 7.9175, independent setup 8.7520 hold -9.0387 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 25 ps, contour rise: point setup 17.2632 hold 16.1284, independent setup 12.4994 hold 11.3645 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 25 ps, contour fall: point setup 21.9958 hold 11.4497, independent setup 4.0639 hold -6.4822 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 40 ps, contour rise: point setup 14.1925 hold 19.5293, independent setup 10.3551 hold 15.6919 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 40 ps, contour fall: point setup 18.7676 hold 14.4665, independent setup -0.4081 hold -4.7091 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 100 ps, contour rise: point setup 6.8421 hold 29.2036, independent setup 5.0725 hold 27.4340 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 100 ps, contour fall: point setup 9.4850 hold 23.3836, independent setup -13.7675 hold 0.1311 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 130 ps, contour rise: point setup 4.4824 hold 33.1004, independent setup 3.1608 hold 31.7788 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 130 ps, contour fall: point setup 5.9848 hold 26.6976, independent setup -18.7825 hold 1.9303 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 160 ps, contour rise: point setup 2.5561 hold 36.6195, independent setup 1.5447 hold 35.6082 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 40 ps, clock slew 160 ps, contour fall: point setup 2.9497 hold 29.6166, independent setup -23.1524 hold 3.5145 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 70 ps, clock slew 10 ps, contour rise: point setup 33.6360 hold 17.8522, independent setup 19.9956 hold 4.2117 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 70 ps, clock slew 10 ps, contour fall: point setup 39.1653 hold 12.5555, independent setup 14.4216 hold -12.1882 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 70 ps, clock slew 25 ps, contour rise: point setup 29.4652 hold 21.8885, independent setup 16.3861 hold 8.8094 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 70 ps, clock slew 25 ps, contour fall: point setup 35.2514 hold 16.2984, independent setup 9.5602 hold -9.3928 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 70 ps, clock slew 40 ps, contour rise: point setup 26.0431 hold 25.3838, independent setup 14.0183 hold 13.3590 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 70 ps, clock slew 40 ps, contour fall: point setup 31.9653 hold 19.4163, independent setup 5.0495 hold -7.4994 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 70 ps, clock slew 100 ps, contour rise: point setup 17.3942 hold 34.4901, independent setup 8.4327 hold 25.5286 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 70 ps, clock slew 100 ps, contour fall: point setup 22.5054 hold 28.4396, independent setup -8.5733 hold -2.6391 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 70 ps, clock slew 130 ps, contour rise: point setup 14.3813 hold 37.8577, independent setup 6.4792 hold 29.9556 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 70 ps, clock slew 130 ps, contour fall: point setup 18.8959 hold 31.8640, independent setup -13.8188 hold -0.8507 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 70 ps, clock slew 160 ps, contour rise: point setup 11.8043 hold 40.8418, independent setup 4.8286 hold 33.8662 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 70 ps, clock slew 160 ps, contour fall: point setup 15.7660 hold 34.8164, independent setup -18.3972 hold 0.6532 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 10 ps, contour rise: point setup 45.7882 hold 24.3842, independent setup 23.4799 hold 2.0758 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 10 ps, contour fall: point setup 51.9626 hold 18.2922, independent setup 18.9547 hold -14.7157 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 25 ps, contour rise: point setup 41.5267 hold 28.6070, independent setup 19.5952 hold 6.6755 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 25 ps, contour fall: point setup 47.9070 hold 22.1575, independent setup 13.9875 hold -11.7620 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 40 ps, contour rise: point setup 37.8576 hold 32.2493, independent setup 16.9853 hold 11.3771 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 40 ps, contour fall: point setup 44.5571 hold 25.3077, independent setup 9.4838 hold -9.7656 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 100 ps, contour rise: point setup 28.5673 hold 41.6721, independent setup 11.0039 hold 24.1087 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 100 ps, contour fall: point setup 34.9541 hold 34.4513, independent setup -4.2357 hold -4.7385 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 130 ps, contour rise: point setup 25.3017 hold 45.0392, independent setup 8.9945 hold 28.7320 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 130 ps, contour fall: point setup 31.2816 hold 37.9273, independent setup -9.5604 hold -2.9148 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 160 ps, contour rise: point setup 22.6100 hold 47.9765, independent setup 7.3050 hold 32.6715 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 100 ps, clock slew 160 ps, contour fall: point setup 28.0150 hold 40.9608, independent setup -14.2994 hold -1.3536 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 10 ps, contour rise: point setup 69.0569 hold 38.3907, independent setup 29.1183 hold -1.5480 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 10 ps, contour fall: point setup 76.3796 hold 31.4051, independent setup 26.3805 hold -18.5940 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 25 ps, contour rise: point setup 64.6739 hold 42.7023, independent setup 24.9117 hold 2.9401 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 25 ps, contour fall: point setup 72.2829 hold 35.4377, independent setup 21.3484 hold -15.4968 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 40 ps, contour rise: point setup 60.7032 hold 46.6387, independent setup 21.9322 hold 7.8677 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 40 ps, contour fall: point setup 68.7847 hold 38.7592, independent setup 16.6887 hold -13.3368 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 100 ps, contour rise: point setup 50.5860 hold 56.8881, independent setup 15.2141 hold 21.5162 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 100 ps, contour fall: point setup 58.9641 hold 47.9989, independent setup 2.9471 hold -8.0181 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 130 ps, contour rise: point setup 47.0436 hold 60.5198, independent setup 12.9916 hold 26.4678 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 130 ps, contour fall: point setup 55.2403 hold 51.5442, independent setup -2.4625 hold -6.1585 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 160 ps, contour rise: point setup 44.0072 hold 63.5752, independent setup 11.1778 hold 30.7459 (1ps)
+    DFFHQNx2_ASAP7_75t_R D data slew 160 ps, clock slew 160 ps, contour fall: point setup 51.8917 hold 54.6368, independent setup -7.3169 hold -4.5718 (1ps)
+    generated by utcorr write from ci-20261221T063822Z
+    measured by: utcorr --config configs/ci.toml run
     variant contour
   */
   delay_model : table_lookup;
@@ -88,11 +110,11 @@ library (utcorr_seq_tt) {
     voltage : 0.7;
   }
   default_operating_conditions : PVT_0P7V_25C;
-  lu_table_template (constraint_template_5x5) {
+  lu_table_template (constraint_template_6x6) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
-    index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
+    index_1 ("10.0000, 25.0000, 40.0000, 70.0000, 100.0000, 160.0000");
+    index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 130.0000, 160.0000");
   }
   lu_table_template (delay_template_7x7) {
     variable_1 : input_net_transition;
@@ -176,52 +198,56 @@ library (utcorr_seq_tt) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_5x5) {
-          index_1 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
-          index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
+        rise_constraint (constraint_template_6x6) {
+          index_1 ("10.0000, 25.0000, 40.0000, 70.0000, 100.0000, 160.0000");
+          index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 130.0000, 160.0000");
           values ( \
-            "11.1610, 7.9706, 5.7808, 0.2325, -3.4283", \
-            "15.5079, 11.9960, 9.4639, 3.5309, -0.2503", \
-            "21.1283, 17.2520, 14.2113, 6.8696, 2.5897", \
-            "45.7917, 41.4999, 37.8215, 28.5762, 22.6126", \
-            "69.0510, 64.6309, 60.7529, 50.5598, 44.0119" \
+            "11.1610, 7.9706, 5.7808, 0.2325, -1.7495, -3.4283", \
+            "15.5220, 11.9572, 9.4505, 3.4978, 1.4797, -0.2335", \
+            "21.1238, 17.2632, 14.1925, 6.8421, 4.4824, 2.5561", \
+            "33.6360, 29.4652, 26.0431, 17.3942, 14.3813, 11.8043", \
+            "45.7882, 41.5267, 37.8576, 28.5673, 25.3017, 22.6100", \
+            "69.0569, 64.6739, 60.7032, 50.5860, 47.0436, 44.0072" \
           );
         }
-        fall_constraint (constraint_template_5x5) {
-          index_1 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
-          index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
+        fall_constraint (constraint_template_6x6) {
+          index_1 ("10.0000, 25.0000, 40.0000, 70.0000, 100.0000, 160.0000");
+          index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 130.0000, 160.0000");
           values ( \
-            "13.1399, 9.2859, 5.9830, -3.2880, -9.7047", \
-            "19.0813, 15.3152, 12.0682, 2.7838, -3.6614", \
-            "25.7545, 21.9821, 18.8013, 9.4500, 2.9793", \
-            "51.9547, 47.9099, 44.5503, 34.9577, 28.0355", \
-            "76.4003, 72.2666, 68.8001, 58.9666, 51.9157" \
+            "13.1399, 9.2859, 5.9830, -3.2880, -6.7486, -9.7047", \
+            "19.0724, 15.3359, 12.1151, 2.8133, -0.6310, -3.6346", \
+            "25.7082, 21.9958, 18.7676, 9.4850, 5.9848, 2.9497", \
+            "39.1653, 35.2514, 31.9653, 22.5054, 18.8959, 15.7660", \
+            "51.9626, 47.9070, 44.5571, 34.9541, 31.2816, 28.0150", \
+            "76.3796, 72.2829, 68.7847, 58.9641, 55.2403, 51.8917" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_template_5x5) {
-          index_1 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
-          index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
+        rise_constraint (constraint_template_6x6) {
+          index_1 ("10.0000, 25.0000, 40.0000, 70.0000, 100.0000, 160.0000");
+          index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 130.0000, 160.0000");
           values ( \
-            "6.6314, 10.0541, 13.0331, 21.7180, 27.6883", \
-            "6.5627, 9.9227, 12.9563, 21.7766, 27.8494", \
-            "7.8858, 11.4225, 14.5081, 23.3632, 29.6107", \
-            "18.2368, 22.1301, 25.3021, 34.4523, 40.9645", \
-            "31.3703, 35.4134, 38.6999, 48.0334, 54.6743" \
+            "6.6314, 10.0541, 13.0331, 21.7180, 24.8674, 27.6883", \
+            "6.5842, 9.9704, 12.9783, 21.7558, 25.0100, 27.8555", \
+            "7.9175, 11.4497, 14.4665, 23.3836, 26.6976, 29.6166", \
+            "12.5555, 16.2984, 19.4163, 28.4396, 31.8640, 34.8164", \
+            "18.2922, 22.1575, 25.3077, 34.4513, 37.9273, 40.9608", \
+            "31.4051, 35.4377, 38.7592, 47.9989, 51.5442, 54.6368" \
           );
         }
-        fall_constraint (constraint_template_5x5) {
-          index_1 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
-          index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 160.0000");
+        fall_constraint (constraint_template_6x6) {
+          index_1 ("10.0000, 25.0000, 40.0000, 70.0000, 100.0000, 160.0000");
+          index_2 ("10.0000, 25.0000, 40.0000, 100.0000, 130.0000, 160.0000");
           values ( \
-            "12.8892, 16.8480, 20.8985, 31.9903, 39.9624", \
-            "11.1965, 15.1202, 18.8508, 29.6714, 37.5950", \
-            "12.2841, 16.1249, 19.5575, 29.2131, 36.6538", \
-            "24.3603, 28.5798, 32.2276, 41.6179, 47.9774", \
-            "38.3464, 42.7102, 46.6097, 56.8686, 63.5781" \
+            "12.8892, 16.8480, 20.8985, 31.9903, 36.2243, 39.9624", \
+            "11.1875, 15.0942, 18.8444, 29.6714, 33.8650, 37.6042", \
+            "12.2350, 16.1284, 19.5293, 29.2036, 33.1004, 36.6195", \
+            "17.8522, 21.8885, 25.3838, 34.4901, 37.8577, 40.8418", \
+            "24.3842, 28.6070, 32.2493, 41.6721, 45.0392, 47.9765", \
+            "38.3907, 42.7023, 46.6387, 56.8881, 60.5198, 63.5752" \
           );
         }
       }

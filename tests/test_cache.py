@@ -321,6 +321,7 @@ MEASURES_FINGERPRINTS = {
     3: "1ea0e2cb8b6e41b590bf0413109d69414d688d4fa0140853f0d52cb7492f5781",
     4: "076fd4e52b21d4537e9bb03e8e980713aa32736e0e2a4472d78a7b27c1b8d6e4",
     5: "03359b0157e1b77c57ce30ea5c8274f3a5d20e24a9196afb4b46b78676cc2ac9",
+    6: "f3eb5b3f134bbad74509788ff162fe93ca4c80b89a5ae89e760f294db7eefcf0",
 }
 
 
@@ -328,12 +329,13 @@ def measures_fingerprint():
     import hashlib
     import inspect
 
-    from utcorr.measure import capacitance, constraint, delay, leakage, outcome
+    from utcorr.measure import capacitance, combinational, constraint, delay, leakage, outcome
 
     parts = [outcome.crossing_times, outcome.judge_capture, constraint.FlopBench.run,
              delay.delay_point, capacitance.pin_charge, leakage.stored_bit, leakage.side_levels,
              leakage.when_text, leakage.judge_state, leakage.leakage_deck, leakage.release,
-             leakage.leakage_job]
+             leakage.leakage_job, combinational.input_pulse, combinational.settled_at,
+             combinational.delay_point, combinational.pin_charge, combinational.leakage_job]
     text = "\n".join(inspect.getsource(part) for part in parts)
     return hashlib.sha256(text.encode()).hexdigest()
 

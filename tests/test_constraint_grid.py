@@ -126,6 +126,7 @@ def test_seed_is_the_bilinear_value():
     assert seed["h_ind_ps"] == pytest.approx(8.6)
     assert seed["margin_ps"] == pytest.approx(2.2)
     assert seed["half_width_ps"] == constraint_grid.SEED_HALF_PS
+    assert seed["source"] == "grid"
 
 
 # ------------------------------------------------------------------
@@ -409,22 +410,44 @@ class SeedBench:
         return Run("pass" if passed else "late", 70.0 if passed else 80.0, 0.0)
 
 
-@pytest.mark.parametrize("half, first_setups", [(None, (12.3, 6.3)), (1.5, (10.8, 7.8))])
-def test_seed_names_its_half_width(half, first_setups):
-    from utcorr.measure.constraint import slew_pair
+@pytest.mark.parametrize("half, low_run", [(1.5, True), (3.0, False)])
+def test_grid_seed_centres_each_search(half, low_run):
+    from utcorr.measure.constraint import Predictor, slew_pair
 
-    seed = {"s_ind_ps": 9.3, "h_ind_ps": 15.2, "margin_ps": 2.0}
-    if half is not None:
-        seed["half_width_ps"] = half
+    prior = {"s_ind_ps": 9.3, "h_ind_ps": 15.2, "margin_ps": 2.0, "half_width_ps": half,
+             "source": "grid"}
+    predicted = Predictor({40.0: prior}, 70.0).predict(40.0)
+    assert predicted["s_ind_ps"] == (9.3, half, "grid")
     bench = SeedBench()
-    found = slew_pair(bench, 40, 40, 70.0, 325.0, seed)
+    found = slew_pair(bench, 40, 40, 70.0, 325.0, predicted)
 
-    # the setup search confirms its bracket first, passing end then failing end
-    assert [setup for setup, _ in bench.probes[:2]] == pytest.approx(first_setups)
+    # the setup centre fails, so only the passing end is run after it
+    assert [setup for setup, _ in bench.probes[:2]] == pytest.approx((9.3, 9.3 + half))
     assert found["s_ind_ps"] == pytest.approx(9.3, abs=0.05)
     assert found["margin_ps"] == pytest.approx(2.0, abs=0.05)
 
-    # the diagonal's failing end is a run only where the seed names its half width
+    # the diagonal centre passes; its failing end is a run only where it lies above the floor
     diagonal = [p for p in bench.probes if p[0] != 325.0 and p[1] != 325.0]
     assert diagonal[0][0] - found["s_ind_ps"] == pytest.approx(2.0)
-    assert (diagonal[1][0] - found["s_ind_ps"] == pytest.approx(0.5)) == (half is not None)
+    assert (diagonal[1][0] - found["s_ind_ps"] == pytest.approx(0.5)) == low_run
+
+
+@pytest.mark.parametrize("plain", [False, True], ids=["no prediction", "plain"])
+def test_search_without_a_prediction_starts_from_the_first_bracket(plain):
+    from utcorr.measure.constraint import FIRST_BRACKET, PLAIN_MARGIN_PS, Predictor, slew_pair
+
+    prior = {"s_ind_ps": 9.3, "h_ind_ps": 15.2, "margin_ps": 2.0, "source": "committed",
+             "t0_ps": 70.0}
+    predicted = Predictor({40.0: prior}, 70.0).predict(40.0) if plain else None
+    bench = SeedBench()
+    found = slew_pair(bench, 40, 40, 70.0, 325.0, predicted, plain=plain)
+
+    assert [setup for setup, _ in bench.probes[:2]] == [FIRST_BRACKET[1], FIRST_BRACKET[0]]
+    assert found["s_ind_ps"] == pytest.approx(9.3, abs=0.05)
+    assert found["margin_ps"] == pytest.approx(2.0, abs=0.05)
+
+    # the diagonal's passing end lies 2 ps above the floor, or 60 ps for plain bisection
+    floor = max(0.0, (50.0 / 2 - found["s_ind_ps"] - found["h_ind_ps"]) / 2)
+    diagonal = [p for p in bench.probes if p[0] != 325.0 and p[1] != 325.0]
+    above = PLAIN_MARGIN_PS if plain else 2.0
+    assert diagonal[0][0] - found["s_ind_ps"] == pytest.approx(floor + above)

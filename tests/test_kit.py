@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------
 # test_kit.py : kit paths, headers, netlist cut and cell catalogue
 # ------------------------------------------------------------------
+import gzip
 import pickle
+import shutil
 from pathlib import Path
 
 import pytest
@@ -16,6 +18,7 @@ SECTION_CELLS = ["DFFHQNx2_ASAP7_75t_R", "DFFLQNx1_ASAP7_75t_L", "DHLx1_ASAP7_75
                  "DFFASRHQNx1_ASAP7_75t_R"]
 COMBINATIONAL = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R",
                  "XOR2xp5_ASAP7_75t_R"]
+BUILT_GATES   = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
 
 INVERTER = """
 [[cell]]
@@ -115,6 +118,68 @@ def test_header_naming_absent_operating_conditions_raises(tmp_path):
 def test_missing_liberty_file_raises(tmp_path):
     with pytest.raises(kit.KitError, match="absent.lib"):
         kit.read_header(tmp_path / "absent.lib")
+
+
+def test_compressed_header_reads_as_the_plain_one(tmp_path):
+    path = tmp_path / "kit_header.lib.gz"
+    with gzip.open(path, "wt") as handle:
+        handle.write((CASES / "kit_header.lib").read_text())
+
+    assert kit.read_header(path) == kit.read_header(CASES / "kit_header.lib")
+
+
+@pytest.mark.parametrize("cut", [None, 60])
+def test_garbled_compressed_header_raises(tmp_path, cut):
+    path = tmp_path / "kit_header.lib.gz"
+    packed = gzip.compress((CASES / "kit_header.lib").read_bytes())
+    path.write_bytes((CASES / "kit_header.lib").read_bytes() if cut is None else packed[:cut])
+
+    with pytest.raises(kit.KitError, match="cannot read Liberty file .*kit_header.lib.gz"):
+        kit.read_header(path)
+
+
+# ------------------------------------------------------------------
+# Shipped libraries of the combinational cells
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", ["tt", "ff", "ss"])
+@pytest.mark.parametrize("cell, name", [
+    ("INVx1_ASAP7_75t_R",    "asap7sc7p5t_INVBUF_RVT_{}_nldm_220122.lib.gz"),
+    ("NAND2xp5_ASAP7_75t_R", "asap7sc7p5t_SIMPLE_RVT_{}_nldm_211120.lib.gz"),
+])
+def test_shipped_library_of_each_gate(cell, name, corner):
+    assert kit.comb_liberty(cell, corner).name == name.format(corner.upper())
+
+    header = kit.comb_header(cell, corner)
+    expected = kit.CORNERS[corner]
+    assert header.nom_voltage == pytest.approx(expected.vdd)
+    assert header.voltage_map["VDD"] == pytest.approx(expected.vdd)
+    assert header.nom_temperature == pytest.approx(expected.temperature)
+    assert header.slew_derate_from_library == 1
+
+
+def test_shipped_gate_operating_conditions_differ_at_ff():
+    # the SIMPLE file of ff is the 250407 release, which names its conditions FF_0.77_0
+    assert kit.comb_header("INVx1_ASAP7_75t_R", "ff").operating_conditions == "PVT_0P77V_0C"
+    assert kit.comb_header("NAND2xp5_ASAP7_75t_R", "ff").operating_conditions == "FF_0.77_0"
+    assert kit.comb_liberty("NAND2xp5_ASAP7_75t_R", "ff").resolve().name \
+        == "asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407.lib.gz"
+
+
+def test_missing_shipped_gate_library_raises(tmp_path, monkeypatch):
+    folder = tmp_path / "platforms" / "asap7" / "lib" / "NLDM"
+    folder.mkdir(parents=True)
+    shutil.copy(kit.comb_liberty("INVx1_ASAP7_75t_R", "tt"), folder)
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+
+    with pytest.raises(kit.KitError, match="asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz does "
+                                           "not exist"):
+        kit.comb_liberty("INVx1_ASAP7_75t_R", "tt")
+
+
+def test_gate_in_no_shipped_library_raises():
+    with pytest.raises(kit.KitError, match="0 shipped libraries hold cell DFFHQNx2_ASAP7_75t_R"):
+        kit.comb_liberty(FIRST_CELL, "tt")
 
 
 # ------------------------------------------------------------------
@@ -220,9 +285,11 @@ def test_catalogue_holds_every_cell():
     catalogue = kit.load_catalogue()
 
     assert sorted(catalogue.names()) == sorted(SECTION_CELLS + COMBINATIONAL)
-    assert [cell.name for cell in catalogue.built()] == [FIRST_CELL]
+    assert [cell.name for cell in catalogue.built()] == [FIRST_CELL] + BUILT_GATES
     for name in COMBINATIONAL:
         assert catalogue.cell(name).klass == "combinational"
+    for name in BUILT_GATES:
+        assert catalogue.cell(name).reason == ""
 
 
 def test_missing_cell_is_not_built_and_names_its_stand_in():

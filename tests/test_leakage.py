@@ -9,7 +9,7 @@ from utcorr.measure import leakage
 from utcorr.measure.constraint import GLITCH_FRACTION, FlopBench, MeasureError
 from utcorr.spice.cache import Cache
 from utcorr.spice.executor import local_context
-from utcorr.spice.session import check_run
+from utcorr.spice.session import NgspiceError, check_run
 
 FIRST_CELL = "DFFHQNx2_ASAP7_75t_R"
 FLOPS      = ["DFFHQNx2_ASAP7_75t_R", "DFFLQNx1_ASAP7_75t_L", "SDFHx1_ASAP7_75t_R",
@@ -129,6 +129,56 @@ def test_output_past_the_glitch_bound_is_refused():
 def test_closure_that_is_not_a_number_is_refused():
     with pytest.raises(MeasureError, match="miss closure by nan"):
         leakage.judge_state("case", currents(float("nan")), 0.70, 0.70, 0.07)
+
+
+# ------------------------------------------------------------------
+# Warnings of a DC solve
+# ------------------------------------------------------------------
+THERMAL   = "Warning: singular matrix:  check nodes xdut.m3#t and xdut.m3#t"
+COMPLETED = "Note: Dynamic gmin stepping completed"
+FAILED    = "Warning: Dynamic gmin stepping failed"
+START     = "Note: Starting dynamic gmin stepping"
+
+
+@pytest.mark.parametrize("messages", [
+    [START, THERMAL, COMPLETED],
+    [COMPLETED, THERMAL],
+    [START, f"  {THERMAL}\n", f"{COMPLETED}\n"],
+    [START, THERMAL, THERMAL.replace("m3#t", "m7#t"), COMPLETED],
+], ids=["warning then note", "note then warning", "padded lines", "two devices"])
+def test_thermal_node_warning_dropped_after_gmin_stepping(messages):
+    kept = leakage.settled(messages)
+    assert not any("singular" in line for line in kept)
+    assert any(COMPLETED in line for line in kept)
+    check_run(kept, "leakage_low", {})
+
+
+@pytest.mark.parametrize("messages", [
+    [START, THERMAL],
+    [THERMAL],
+    [START, THERMAL, FAILED],
+    [START, THERMAL, "Note: Dynamic gmin stepping completed late"],
+], ids=["no note", "no stepping", "stepping failed", "other note"])
+def test_thermal_node_warning_kept_without_completed_stepping(messages):
+    kept = leakage.settled(messages)
+    assert kept == messages
+    with pytest.raises(NgspiceError):
+        check_run(kept, "leakage_low", {})
+
+
+@pytest.mark.parametrize("warning", [
+    "Warning: singular matrix:  check nodes xdut.net12 and xdut.net12",
+    "Warning: singular matrix:  check nodes xdut.net12 and xdut.m3#t",
+    "Warning: singular matrix:  check nodes xdut.m3#tx and xdut.net12",
+    "Warning: singular matrix:  check node xdut.m3#t",
+    "Warning: Timestep too small",
+], ids=["circuit node", "thermal node second", "longer name", "one node", "other warning"])
+def test_other_warnings_kept_after_gmin_stepping(warning):
+    messages = [START, THERMAL, warning, COMPLETED]
+    kept = leakage.settled(messages)
+    assert kept == [START, warning, COMPLETED]
+    with pytest.raises(NgspiceError):
+        check_run(kept, "leakage_low", {})
 
 
 # ------------------------------------------------------------------

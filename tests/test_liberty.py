@@ -573,3 +573,210 @@ def test_contour_whose_written_point_misses_is_left_out(tmp_path, results, heade
     assert _constraint_tables(path) == {("setup_rising", "fall_constraint"),
                                         ("hold_rising", "rise_constraint")}
     assert "needs hold +0.060 ps over H" in path.read_text()
+
+
+# ------------------------------------------------------------------
+# Combinational library
+# ------------------------------------------------------------------
+COMB_CASES = [Path(__file__).parent / "cases" / name
+              for name in ("results_invx1_tt.json", "results_nand2xp5_tt.json")]
+
+
+@pytest.fixture
+def comb_results():
+    return [copy.deepcopy(liberty.read_results(path)) for path in COMB_CASES]
+
+
+def _write_comb(tmp_path, results, corner="tt", comment_lines=()):
+    name = liberty.library_name("comb", corner)
+    return liberty.write_comb_library(results, corner, kit.load_catalogue(),
+                                      tmp_path / "lib" / f"{name}.lib", list(comment_lines))
+
+
+def test_comb_library_name():
+    assert liberty.library_name("comb", "ff") == "utcorr_comb_ff"
+    with pytest.raises(ValueError, match="'comb' is not a sequential variant"):
+        liberty.write_library([liberty.read_results(CASE)], "comb", "tt",
+                              kit.header("R", "tt"), kit.load_catalogue(), Path("unused.lib"), [])
+
+
+def test_comb_header_from_the_cells_own_libraries(tmp_path, comb_results):
+    text = _write_comb(tmp_path, comb_results, comment_lines=["written by a test"]).read_text()
+    library = parse_liberty(text)
+    header = kit.comb_header("NAND2xp5_ASAP7_75t_R", "tt")
+
+    assert library.args == ["utcorr_comb_tt"]
+    assert _text(library["time_unit"]) == header.time_unit
+    assert _text(library["leakage_power_unit"]) == header.leakage_power_unit
+    assert library["slew_derate_from_library"] == header.slew_derate_from_library
+    assert library["input_threshold_pct_rise"] == header.input_threshold_pct_rise
+    assert library["nom_voltage"] == header.nom_voltage
+    assert _text(library["default_operating_conditions"]) == header.operating_conditions
+    assert library.get_group("operating_conditions", header.operating_conditions)["voltage"] \
+        == header.voltage
+    for expected in ("asap7sc7p5t_INVBUF_RVT_TT_nldm_211120",
+                     "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120",
+                     "NAND2xp5_ASAP7_75t_R A to Y: slowest of the side states B",
+                     "NAND2xp5_ASAP7_75t_R B to Y: slowest of the side states A",
+                     "run case-invx1-tt", "written by a test"):
+        assert expected in text
+    for absent in ("normalized_driver_waveform", "internal_power", "ff (", "setup_rising",
+                   "clock : true"):
+        assert absent not in text
+
+
+@pytest.mark.parametrize("number", [0, 1])
+def test_comb_cell_values(tmp_path, comb_results, number):
+    result = comb_results[number]
+    library = parse_liberty(_write_comb(tmp_path, comb_results).read_text())
+    cell = select_cell(library, result["cell"])
+    catalogue_cell = kit.load_catalogue().cell(result["cell"])
+
+    # Area as the cell's own shipped library gives it
+    parser = LibertyParser()
+    parser.set_cell_name_filter(lambda name: name == result["cell"])
+    shipped = parser.parse_liberty(kit.liberty_text(kit.comb_liberty(result["cell"], "tt")))
+    assert cell["area"] == select_cell(shipped, result["cell"])["area"]
+
+    # Supplies and leakage
+    assert {group.args[0]: _text(group["pg_type"]) for group in cell.get_groups("pg_pin")} \
+        == {"VDD": "primary_power", "VSS": "primary_ground"}
+    values = [state["value_pw"] for state in result["leakage"]]
+    # (35.25 + 37.75) / 2 = 36.5 and (21.8 + 32.9 + 35.2 + 50.5) / 4 = 35.1
+    assert cell["cell_leakage_power"] == pytest.approx((36.5, 35.1)[number], abs=5e-5)
+    assert [(_text(group["when"]), group["value"]) for group in cell.get_groups("leakage_power")] \
+        == [(state["when"], pytest.approx(value))
+            for state, value in zip(result["leakage"], values)]
+
+    # Pins and timing
+    assert _text(select_pin(cell, "Y")["function"]) == catalogue_cell.function["Y"]
+    for pin in catalogue_cell.inputs:
+        info = result["pins"][pin]
+        assert select_pin(cell, pin)["capacitance"] == pytest.approx(
+            (info["rise_capacitance_ff"] + info["fall_capacitance_ff"]) / 2, abs=5e-5)
+        assert select_pin(cell, pin)["rise_capacitance"] == pytest.approx(
+            info["rise_capacitance_ff"])
+    timing = select_pin(cell, "Y").get_groups("timing")
+    assert [_text(group["related_pin"]) for group in timing] == catalogue_cell.inputs
+    for group, arc in zip(timing, result["delay"]):
+        assert _text(group["timing_sense"]) == "negative_unate"
+        assert _text(group["timing_type"]) == "combinational"
+        for name in DELAY_TABLES:
+            table = group.get_group(name)
+            assert table.get_array("index_1").tolist()[0] == pytest.approx(arc["index_1"])
+            assert table.get_array("index_2").tolist()[0] == pytest.approx(arc["index_2"])
+            assert table.get_array("values").tolist() == [pytest.approx(row, abs=5e-5)
+                                                          for row in arc[name]]
+
+
+def test_comb_templates_of_each_grid(tmp_path, comb_results):
+    library = parse_liberty(_write_comb(tmp_path, comb_results).read_text())
+    assert [group.args[0] for group in library.get_groups("lu_table_template")] \
+        == ["delay_template_3x3", "delay_template_3x4", "delay_template_4x4"]
+
+
+def test_opensta_and_yosys_read_the_comb_library(tmp_path, comb_results):
+    path = _write_comb(tmp_path, comb_results)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n" + "".join(
+        f'puts "read [get_full_name [get_lib_cells utcorr_comb_tt/{result["cell"]}]]"\n'
+        for result in comb_results))
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert [line for line in output.splitlines() if "Warning" in line or "Error" in line] == []
+    for result in comb_results:
+        assert f"read utcorr_comb_tt/{result['cell']}" in output
+
+    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"],
+                         capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Imported 2 cell types" in output
+    assert [line for line in output.splitlines()
+            if "warning" in line.lower() or "error" in line.lower()] == []
+
+
+def test_empty_constraints_only_for_combinational_arcs(tmp_path, results):
+    liberty.check_results(liberty.read_results(COMB_CASES[0]), "comb case")
+    results["constraints"] = []
+    with pytest.raises(ResultsError, match="constraints: empty, and only results whose every "
+                                           "delay arc is combinational"):
+        liberty.check_results(results, "flip-flop without constraints")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["delay"].pop(), "no delay arc from B"),
+    (lambda data: data["delay"].append(copy.deepcopy(data["delay"][0])), "repeats the arc from A"),
+    (lambda data: data["delay"][1].update(timing_type="rising_edge"),
+     "constraints: empty, and only results"),
+    (lambda data: data["delay"][0].update(related_pin="Y"), "arc Y to Y is not an input"),
+    (lambda data: data["delay"][0].update(side_states=[{"B": 2}]), "side_states"),
+    (lambda data: data["delay"][1].update(side_states=[{"B": 1}]), "side_states"),
+    (lambda data: data["pins"].update(C={"direction": "output"}), "differ from the catalogue"),
+    (lambda data: data.update(corner="ss"), "corner ss in library of corner tt"),
+    (lambda data: data["constraints"].append(
+        dict(liberty.read_results(CASE)["constraints"][0], pin="A", related_pin="B")),
+     "constraint entries"),
+])
+def test_garbled_comb_results_raise(tmp_path, comb_results, change, message):
+    change(comb_results[1])
+    with pytest.raises(ResultsError, match=message):
+        _write_comb(tmp_path, comb_results)
+    assert not (tmp_path / "lib").exists()
+
+
+def test_comb_writer_refuses_a_flip_flop(tmp_path, results):
+    with pytest.raises(ValueError, match="class flip-flop, and this writer holds combinational"):
+        _write_comb(tmp_path, [results])
+
+
+def test_comb_cell_given_twice(tmp_path, comb_results):
+    with pytest.raises(ResultsError, match="given twice"):
+        _write_comb(tmp_path, comb_results + [copy.deepcopy(comb_results[0])])
+
+
+def test_comb_headers_that_differ_raise(tmp_path, comb_results, monkeypatch):
+    shipped = kit.comb_header
+
+    def header(cell_name, corner):
+        found = shipped(cell_name, corner)
+        if cell_name.startswith("NAND2"):
+            return dataclasses.replace(found, slew_derate_from_library=0.5)
+        return found
+
+    monkeypatch.setattr(kit, "comb_header", header)
+    with pytest.raises(ValueError, match="differ in slew_derate_from_library: INVx1_ASAP7_75t_R "
+                                         r"in \S+ has 1.0, NAND2xp5_ASAP7_75t_R in \S+ has 0.5"):
+        _write_comb(tmp_path, comb_results)
+
+
+def test_comb_library_at_ff_names_the_corner_conditions(tmp_path, comb_results):
+    # INVBUF names its ff conditions PVT_0P77V_0C and SIMPLE's 250407 release FF_0.77_0
+    for result in comb_results:
+        result["corner"] = "ff"
+    text = _write_comb(tmp_path, comb_results, corner="ff").read_text()
+    assert "operating_conditions (PVT_0P77V_0C)" in text
+    assert "default_operating_conditions : PVT_0P77V_0C;" in text
+    assert "FF_0.77_0" not in text
+
+
+def test_comb_headers_that_differ_in_voltage_raise(tmp_path, comb_results, monkeypatch):
+    shipped = kit.comb_header
+
+    def header(cell_name, corner):
+        found = shipped(cell_name, corner)
+        if cell_name.startswith("NAND2"):
+            return dataclasses.replace(found, voltage=found.voltage + 0.01)
+        return found
+
+    monkeypatch.setattr(kit, "comb_header", header)
+    with pytest.raises(ValueError, match="differ in voltage"):
+        _write_comb(tmp_path, comb_results)
+
+
+def test_comb_library_without_shipped_library_raises(tmp_path, comb_results, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "noflow"))
+    with pytest.raises(kit.KitError, match="does not exist"):
+        _write_comb(tmp_path, comb_results)

@@ -7,7 +7,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from utcorr.measure.constraint import GENEROUS_CHANGE, GENEROUS_DOUBLINGS, MeasureError, nominal
+from utcorr.measure.constraint import (GENEROUS_CHANGE, GENEROUS_DOUBLINGS, MeasureError,
+                                       generous_met, nominal)
 from utcorr.measure.outcome import NOT_CAPTURED, Run, judge_capture
 
 PS     = 1e-12
@@ -32,6 +33,8 @@ class Bench:
         self.outputs = list(outputs)
         self.out_old, self.out_new = (0.0, VDD) if rising else (VDD, 0.0)
         self.cell = SimpleNamespace(name="DFFHQNx2_ASAP7_75t_R")
+        self.corner = SimpleNamespace(name="ss")
+        self.contour = "rise"
         self.skews = []
 
     def widths(self, data_slew, clock_slew):
@@ -98,6 +101,10 @@ def test_clean_crossing_gives_t0(rising):
     assert result["t0_ps"] == pytest.approx(T0, abs=1e-6)
     assert result["generous_ps"] == FIRST
     assert result["runs"] == 2
+    assert result["generous_met"] is True
+    assert result["generous_moved_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert [g for g, _ in result["generous_trail"]] == [FIRST, 2 * FIRST]
+    assert generous_met(result["generous_trail"])
     assert bench.skews == generous_skews(2)
 
 
@@ -137,12 +144,25 @@ def test_change_just_under_the_bound_is_accepted(sign):
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["growing", "shrinking"])
-def test_change_just_over_the_bound_runs_out_of_doublings(sign):
+def test_change_just_over_the_bound_runs_out_of_doublings(sign, capsys):
     step = sign * (GENEROUS_CHANGE + 0.001)
-    bench = Bench([clean(T0 + count * step) for count in range(GENEROUS_DOUBLINGS + 1)])
-    with pytest.raises(MeasureError, match=f"after {GENEROUS_DOUBLINGS} doublings"):
-        nominal(bench, SLEW, SLEW)
+    delays = [T0 + count * step for count in range(GENEROUS_DOUBLINGS + 1)]
+    bench = Bench([clean(delay) for delay in delays])
+    result = nominal(bench, SLEW, SLEW)
+
+    # G is the last skew run and t0 its delay, with the rule recorded as not met
+    assert result["generous_met"] is False
+    assert result["generous_ps"] == FIRST * 2 ** GENEROUS_DOUBLINGS
+    assert result["t0_ps"] == pytest.approx(delays[-1], abs=1e-6)
+    assert result["generous_moved_ps"] == pytest.approx(abs(step), abs=1e-6)
+    assert result["runs"] == GENEROUS_DOUBLINGS + 1
+    trail = result["generous_trail"]
+    assert [g for g, _ in trail] == [FIRST * 2 ** count
+                                     for count in range(GENEROUS_DOUBLINGS + 1)]
+    assert [t0 for _, t0 in trail] == pytest.approx(delays, abs=1e-6)
+    assert generous_met(trail) is False
     assert bench.skews == generous_skews(GENEROUS_DOUBLINGS + 1)
+    assert "not found by the 0.05 ps rule" in capsys.readouterr().out
 
 
 def test_change_over_the_bound_then_under_on_the_last_doubling():
@@ -154,3 +174,35 @@ def test_change_over_the_bound_then_under_on_the_last_doubling():
     assert result["t0_ps"] == pytest.approx(delays[-2], abs=1e-6)
     assert result["generous_ps"] == FIRST * 2 ** (GENEROUS_DOUBLINGS - 1)
     assert result["runs"] == GENEROUS_DOUBLINGS + 1
+    assert result["generous_met"] is True
+    assert len(result["generous_trail"]) == GENEROUS_DOUBLINGS + 1
+
+
+# ------------------------------------------------------------------
+# G rule from the trail
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("moved, met", [(0.049, True), (-0.049, True), (0.051, False),
+                                        (-0.051, False)])
+def test_last_move_decides_the_rule(moved, met):
+    assert generous_met([[FIRST, 66.0], [2 * FIRST, 66.0 + moved]]) is met
+
+
+@pytest.mark.parametrize("moves, met", [((0.3, 0.02), True), ((0.02, 0.3), False)])
+def test_only_the_last_doubling_counts(moves, met):
+    trail = [[FIRST, 66.0], [2 * FIRST, 66.0 + moves[0]],
+             [4 * FIRST, 66.0 + moves[0] + moves[1]]]
+    assert generous_met(trail) is met
+
+
+@pytest.mark.parametrize("trail", [
+    [[FIRST, 66.0]],
+    [],
+    [[FIRST, 66.0], [1.5 * FIRST, 66.01]],
+    [[FIRST, 66.0], [2 * FIRST, 66.01], [3 * FIRST, 66.02]],
+    [[FIRST, 66.0], [2 * FIRST]],
+    [[FIRST, 66.0, 1.0], [2 * FIRST, 66.01, 1.0]],
+], ids=["one step", "empty", "not doubled", "not doubled last", "short step", "long step"])
+def test_trail_that_cannot_be_judged_fails(trail):
+    with pytest.raises(MeasureError, match="G trail"):
+        generous_met(trail)
+

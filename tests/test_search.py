@@ -380,3 +380,97 @@ def test_step_after_a_line_lies_above_the_line():
     line = 10.0 + (LIMIT - third.delay_ps) * (40.0 - 10.0) / (first.delay_ps - third.delay_ps)
     assert -20.0 < line < -18.0
     assert result.probes[3].skew_ps == pytest.approx((line + 10.0) / 2)
+
+
+# ------------------------------------------------------------------
+# Centre of a predicted bracket
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("centre, second", [(5.0, -20.0), (3.72, -20.0), (3.71, 40.0),
+                                            (2.0, 40.0), (-19.99, 40.0), (39.99, -20.0)])
+def test_centre_runs_first_then_the_end_across_its_outcome(centre, second):
+    flop = Flop(3.0)
+    result = least_passing(flop, -20.0, 40.0, LIMIT, centre=centre)
+
+    assert flop.calls[:2] == [centre, second]
+    assert (40.0 if second == -20.0 else -20.0) not in flop.calls
+    assert_found(result, flop)
+
+
+@pytest.mark.parametrize("centre", [-20.0, 40.0, -20.01, 40.01, -35.0, 55.0])
+def test_centre_on_or_outside_the_bracket_is_ignored(centre):
+    flop = Flop(3.0)
+    result = least_passing(flop, -20.0, 40.0, LIMIT, centre=centre)
+    blind = least_passing(Flop(3.0), -20.0, 40.0, LIMIT)
+
+    assert flop.calls[:2] == [40.0, -20.0]
+    assert [p.skew_ps for p in result.probes] == [p.skew_ps for p in blind.probes]
+
+
+@pytest.mark.parametrize("known_fail", [0.0, 0.5])
+def test_centre_on_the_known_failing_skew_is_ignored(known_fail):
+    flop = Flop(3.0)
+    result = least_passing(flop, -1.0, 8.0, LIMIT, known_fail=known_fail, centre=known_fail)
+    blind = least_passing(Flop(3.0), -1.0, 8.0, LIMIT, known_fail=known_fail)
+
+    assert flop.calls[:2] == [8.0, -1.0]
+    assert known_fail not in flop.calls
+    assert [p.skew_ps for p in result.probes] == [p.skew_ps for p in blind.probes]
+
+
+def test_centre_on_the_known_failing_end_is_ignored():
+    flop = Flop(3.0)
+    result = least_passing(flop, 0.0, 8.0, LIMIT, known_fail=0.0, centre=0.0)
+
+    assert flop.calls[0] == 8.0
+    assert 0.0 not in flop.calls
+    assert result.probes[1].skew_ps == 0.0 and not result.probes[1].simulated
+    assert_found(result, flop)
+
+
+def test_good_centre_takes_fewer_runs():
+    guessed = least_passing(Flop(3.0), 2.2, 5.2, LIMIT, centre=3.7)
+    blind = least_passing(Flop(3.0), 2.2, 5.2, LIMIT)
+    assert guessed.runs < blind.runs
+
+
+# ------------------------------------------------------------------
+# Plain bisection
+# ------------------------------------------------------------------
+def midpoints(passes, low, high):
+    skews = []
+    while high - low > RESOLUTION_PS:
+        middle = (low + high) / 2
+        skews.append(middle)
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return skews
+
+
+@pytest.mark.parametrize("x0", [3.0, -12.3])
+def test_plain_search_takes_exactly_the_midpoints(x0):
+    flop = Flop(x0)
+    result = least_passing(flop, -20.0, 40.0, LIMIT, secant=False)
+
+    # 60 ps halved to 0.05 ps takes 11 steps after the two ends
+    expected = midpoints(lambda skew: Flop(x0)(skew).outcome == PASS, -20.0, 40.0)
+    assert len(expected) == 11
+    assert [p.skew_ps for p in result.probes] == [40.0, -20.0] + expected
+    assert result.runs == 13
+    assert_found(result, flop)
+
+
+def test_plain_search_from_a_centre_halves_the_half_it_keeps():
+    flop = Flop(3.0)
+    result = least_passing(flop, -20.0, 40.0, LIMIT, secant=False, centre=10.0)
+
+    expected = midpoints(lambda skew: Flop(3.0)(skew).outcome == PASS, -20.0, 10.0)
+    assert [p.skew_ps for p in result.probes] == [10.0, -20.0] + expected
+    assert_found(result, flop)
+
+
+def test_plain_search_ignores_delays_that_would_steer_a_secant():
+    plain = least_passing(Flop(3.0), -20.0, 40.0, LIMIT, secant=False)
+    steered = least_passing(Flop(3.0), -20.0, 40.0, LIMIT)
+    assert steered.runs < plain.runs

@@ -13,13 +13,18 @@ ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_CONFIG = ROOT / "configs" / "default.toml"
 
 RUN_KEYS = {"name": str, "kit": str, "cells": list, "corners": list, "pushout_fraction": float,
-            "point_policy": str, "data_slews_ps": list, "clock_slews_ps": list}
+            "point_policy": str}
 CROSSCHECK_KEYS = {"contour": str, "data_slew_ps": (int, float), "clock_slew_ps": (int, float)}
-GRID_KEYS       = {"refine_passes": int, "gate_pairs_ps": list, "grid_found_by": str,
-                   "centres": bool}
+GRID_KEYS       = {"data_slews_ps": list, "clock_slews_ps": list, "refine_passes": int,
+                   "gate_pairs_ps": list, "grid_found_by": str, "centres": bool}
 CONTOUR_KEYS    = {"corners": list, "slew_pairs_ps": list}
+SEEDS_KEYS      = {"file": str, "corners": list}
+COMPARISON_KEYS = {"corner": str}
+TABLES          = ("run", "crosscheck", "constraint_grid", "contour", "seeds",
+                   "search_comparison")
+OPTIONAL        = ("seeds", "search_comparison")
 MAX_REFINE      = 2
-LEAST_GATE      = 4
+LEAST_GATE      = 2
 
 
 class ConfigError(ValueError):
@@ -37,37 +42,54 @@ def load_config(path):
         raise ConfigError(f"{path}: cannot be read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: not valid TOML ({error})") from None
-    unknown = set(data) - {"run", "crosscheck", "constraint_grid", "contour"}
+    unknown = set(data) - set(TABLES)
     if unknown:
         raise ConfigError(f"{path}: unknown tables {sorted(unknown)}")
     run = _section(path, data, "run", RUN_KEYS)
     crosscheck = _section(path, data, "crosscheck", CROSSCHECK_KEYS)
-    grid = _section(path, data, "constraint_grid", GRID_KEYS)
     contour = _section(path, data, "contour", CONTOUR_KEYS)
+    seeds = _section(path, data, "seeds", SEEDS_KEYS) if "seeds" in data else None
+    comparison = (_section(path, data, "search_comparison", COMPARISON_KEYS)
+                  if "search_comparison" in data else None)
     if not 0 < run["pushout_fraction"] < 1:
         raise ConfigError(f"{path}: run.pushout_fraction must lie between 0 and 1")
     if run["point_policy"] != "diagonal":
         raise ConfigError(f"{path}: run.point_policy {run['point_policy']!r} is not built; "
                           f"only 'diagonal' is")
-    for key in ("data_slews_ps", "clock_slews_ps"):
-        slews = run[key]
-        if len(slews) < 2 or any(isinstance(s, bool) or not isinstance(s, (int, float))
-                                 or s <= 0 for s in slews):
-            raise ConfigError(f"{path}: run.{key} must hold at least two positive slews")
-        if any(lower >= upper for lower, upper in zip(slews, slews[1:])):
-            raise ConfigError(f"{path}: run.{key} must rise strictly, got {slews}")
     for key in ("cells", "corners"):
         if not run[key] or not all(isinstance(name, str) for name in run[key]):
             raise ConfigError(f"{path}: run.{key} must name at least one {key[:-1]}")
+        if len(set(run[key])) != len(run[key]):
+            raise ConfigError(f"{path}: run.{key} names a {key[:-1]} twice")
+
+    # one grid a corner
+    grids = data.get("constraint_grid")
+    if not isinstance(grids, dict):
+        raise ConfigError(f"{path}: table [constraint_grid] is missing")
+    unknown = set(grids) - set(run["corners"])
+    if unknown:
+        raise ConfigError(f"{path}: [constraint_grid] holds corners {sorted(unknown)} that "
+                          f"run.corners does not name")
+    for corner in run["corners"]:
+        grid = _section(path, grids, corner, GRID_KEYS, f"constraint_grid.{corner}")
+        _check_grid(path, grid, f"constraint_grid.{corner}")
+
     if crosscheck["contour"] not in ("rise", "fall"):
         raise ConfigError(f"{path}: crosscheck.contour must be 'rise' or 'fall'")
-    for key, slews in (("data_slew_ps", "data_slews_ps"), ("clock_slew_ps", "clock_slews_ps")):
-        if crosscheck[key] not in run[slews]:
-            raise ConfigError(f"{path}: crosscheck.{key} {crosscheck[key]} is not one of "
-                              f"run.{slews}")
-
-    _check_grid(path, grid, run)
-    _check_contour(path, contour, run)
+    for corner in run["corners"]:
+        for key, slews in (("data_slew_ps", "data_slews_ps"),
+                           ("clock_slew_ps", "clock_slews_ps")):
+            if crosscheck[key] not in grids[corner][slews]:
+                raise ConfigError(f"{path}: crosscheck.{key} {crosscheck[key]} is not one of "
+                                  f"constraint_grid.{corner}.{slews}")
+    _check_contour(path, contour, run, grids)
+    if seeds is not None:
+        if not seeds["file"].strip() or any(c not in run["corners"] for c in seeds["corners"]):
+            raise ConfigError(f"{path}: seeds.file must name a file and seeds.corners only "
+                              f"corners of run.corners")
+    if comparison is not None and comparison["corner"] not in run["corners"]:
+        raise ConfigError(f"{path}: search_comparison.corner {comparison['corner']!r} is not "
+                          f"one of run.corners")
 
     from utcorr import kit
     try:
@@ -79,36 +101,55 @@ def load_config(path):
             kit.model_file(corner)
     except kit.KitError as error:
         raise ConfigError(f"{path}: {error}") from None
-    run["constraint_grid"] = grid
+    if not any(catalogue.cell(cell).klass != "combinational" for cell in run["cells"]):
+        raise ConfigError(f"{path}: run.cells must name at least one sequential cell")
+    run["constraint_grid"] = {corner: grids[corner] for corner in run["corners"]}
     run["contour"] = contour
+    run["seeds"] = seeds
+    run["search_comparison"] = comparison
     return {"run": run, "crosscheck": crosscheck, "path": str(path)}
 
 
-def _check_grid(path, grid, run):
+def corner_settings(run, corner):
+    """The run's settings at one corner: its own grid, slews and gate pairs."""
+    grid = run["constraint_grid"][corner]
+    return dict(run, constraint_grid=grid, data_slews_ps=grid["data_slews_ps"],
+                clock_slews_ps=grid["clock_slews_ps"])
+
+
+def _check_grid(path, grid, name):
+    for key in ("data_slews_ps", "clock_slews_ps"):
+        slews = grid[key]
+        if len(slews) < 2 or any(isinstance(s, bool) or not isinstance(s, (int, float))
+                                 or s <= 0 for s in slews):
+            raise ConfigError(f"{path}: {name}.{key} must hold at least two positive slews")
+        if any(lower >= upper for lower, upper in zip(slews, slews[1:])):
+            raise ConfigError(f"{path}: {name}.{key} must rise strictly, got {slews}")
+
     passes = grid["refine_passes"]
     if not 0 <= passes <= MAX_REFINE:
-        raise ConfigError(f"{path}: constraint_grid.refine_passes must lie between 0 and "
+        raise ConfigError(f"{path}: {name}.refine_passes must lie between 0 and "
                           f"{MAX_REFINE}, got {passes}")
 
     # centres and origin of the grid
     if not grid["centres"] and passes:
-        raise ConfigError(f"{path}: constraint_grid.refine_passes must be 0 when "
-                          f"constraint_grid.centres is false, because refinement is judged at "
+        raise ConfigError(f"{path}: {name}.refine_passes must be 0 when "
+                          f"{name}.centres is false, because refinement is judged at "
                           f"the centres")
     if not grid["grid_found_by"].strip():
-        raise ConfigError(f"{path}: constraint_grid.grid_found_by must name the run that "
+        raise ConfigError(f"{path}: {name}.grid_found_by must name the run that "
                           f"found the grid")
 
     # gate pairs
     pairs = grid["gate_pairs_ps"]
     if len(pairs) < LEAST_GATE:
-        raise ConfigError(f"{path}: constraint_grid.gate_pairs_ps must hold at least "
+        raise ConfigError(f"{path}: {name}.gate_pairs_ps must hold at least "
                           f"{LEAST_GATE} pairs of data and clock slew")
-    for (data_slew, clock_slew), where in _pairs(path, "constraint_grid.gate_pairs_ps", pairs):
-        if data_slew in run["data_slews_ps"] or clock_slew in run["clock_slews_ps"]:
+    for (data_slew, clock_slew), where in _pairs(path, f"{name}.gate_pairs_ps", pairs):
+        if data_slew in grid["data_slews_ps"] or clock_slew in grid["clock_slews_ps"]:
             raise ConfigError(f"{where} lies on a slew of the grid")
-        if not (min(run["data_slews_ps"]) < data_slew < max(run["data_slews_ps"])
-                and min(run["clock_slews_ps"]) < clock_slew < max(run["clock_slews_ps"])):
+        if not (min(grid["data_slews_ps"]) < data_slew < max(grid["data_slews_ps"])
+                and min(grid["clock_slews_ps"]) < clock_slew < max(grid["clock_slews_ps"])):
             raise ConfigError(f"{where} lies outside the grid")
 
 
@@ -128,7 +169,7 @@ def _pairs(path, key, pairs):
         yield pair, where
 
 
-def _check_contour(path, contour, run):
+def _check_contour(path, contour, run, grids):
     corners = contour["corners"]
     if not corners or any(corner not in run["corners"] for corner in corners):
         raise ConfigError(f"{path}: contour.corners must name at least one corner, each of "
@@ -138,13 +179,16 @@ def _check_contour(path, contour, run):
         raise ConfigError(f"{path}: contour.slew_pairs_ps must hold at least one pair of data "
                           f"and clock slew")
     for pair, where in _pairs(path, "contour.slew_pairs_ps", pairs):
-        if pair[0] not in run["data_slews_ps"] or pair[1] not in run["clock_slews_ps"]:
-            raise ConfigError(f"{where} is not a pair of run.data_slews_ps and "
-                              f"run.clock_slews_ps")
+        for corner in corners:
+            grid = grids[corner]
+            if pair[0] not in grid["data_slews_ps"] or pair[1] not in grid["clock_slews_ps"]:
+                raise ConfigError(f"{where} is not a pair of constraint_grid.{corner}."
+                                  f"data_slews_ps and clock_slews_ps")
 
 
-def _section(path, data, name, keys):
-    section = data.get(name)
+def _section(path, data, key, keys, name=None):
+    name = name or key
+    section = data.get(key)
     if not isinstance(section, dict):
         raise ConfigError(f"{path}: table [{name}] is missing")
     unknown = set(section) - set(keys)
@@ -174,17 +218,37 @@ def results_path(build, corner, cell):
 # commands
 # ------------------------------------------------------------------
 def command_run(args):
-    from utcorr.measure import characterise
+    from utcorr import kit
+    from utcorr.measure import characterise, seeds
 
     config = load_config(args.config)
+    run = config["run"]
     run_id = run_identifier(config)
     command = "utcorr " + " ".join(sys.argv[1:]) if sys.argv[1:] else "utcorr run"
     build = Path(args.build)
+    catalogue = kit.load_catalogue()
+    committed = seeds.read_seeds(run["seeds"]["file"]) if run["seeds"] else None
+    seeded_corners = run["seeds"]["corners"] if run["seeds"] else []
     started = clock.perf_counter()
     print(f"run {run_id}: {command}", flush=True)
-    for corner in config["run"]["corners"]:
-        for cell in config["run"]["cells"]:
-            results = characterise.characterise(cell, corner, config["run"], build, args.workers)
+    measured = {}
+    for corner in run["corners"]:
+        settings = corner_settings(run, corner)
+        for cell in run["cells"]:
+            if catalogue.cell(cell).klass == "combinational":
+                from utcorr.measure import combinational
+
+                results = combinational.characterise(cell, corner, settings, build,
+                                                     args.workers, characterise.Stage)
+            else:
+                priors = seeds.priors(cell, corner,
+                                      committed if corner in seeded_corners else None,
+                                      measured.get(cell))
+                comparison = run["search_comparison"]
+                results = characterise.characterise(
+                    cell, corner, settings, build, args.workers, priors,
+                    compare=bool(comparison) and comparison["corner"] == corner)
+                measured.setdefault(cell, results)
             path = characterise.write_results(results, results_path(build, corner, cell),
                                               run_id, command)
             print(f"results {path}", flush=True)
@@ -201,6 +265,13 @@ def command_run(args):
     return 0
 
 
+def split_cells(cells):
+    """Sequential and combinational cells of a configuration, in its order."""
+    from utcorr import kit
+
+    return kit.load_catalogue().split(cells)
+
+
 def command_write(args, config=None):
     from utcorr import kit
     from utcorr.views import liberty
@@ -208,11 +279,12 @@ def command_write(args, config=None):
     config = config or load_config(args.config)
     build = Path(args.build)
     catalogue = kit.load_catalogue()
+    sequential, gates = split_cells(config["run"]["cells"])
     written = []
     for corner in config["run"]["corners"]:
         results = [liberty.read_results(results_path(build, corner, cell))
-                   for cell in config["run"]["cells"]]
-        flavours = {kit.flavour_of(cell) for cell in config["run"]["cells"]}
+                   for cell in sequential]
+        flavours = {kit.flavour_of(cell) for cell in sequential}
         headers = {flavour: kit.header(flavour, corner) for flavour in flavours}
         header = next(iter(headers.values()))
         if len({(h.time_unit, h.nom_voltage, h.slew_derate_from_library)
@@ -227,6 +299,19 @@ def command_write(args, config=None):
                         f"variant {variant}"]
             path = liberty.write_library(results, variant, corner, header, catalogue,
                                          build / "lib" / f"{name}.lib", comments)
+            written.append(path)
+            print(f"liberty {path}", flush=True)
+
+        # combinational cells in a file of their own
+        if gates:
+            results = [liberty.read_results(results_path(build, corner, cell))
+                       for cell in gates]
+            name = liberty.library_name("comb", corner)
+            run_ids = ", ".join(sorted({result["run_id"] for result in results}))
+            comments = [f"generated by utcorr write from {run_ids}",
+                        f"measured by: {results[0]['command']}"]
+            path = liberty.write_comb_library(results, corner, catalogue,
+                                              build / "lib" / f"{name}.lib", comments)
             written.append(path)
             print(f"liberty {path}", flush=True)
     return written
@@ -248,8 +333,9 @@ def command_crosscheck(args):
     reports = []
     run_ids = set()
     started = clock.perf_counter()
+    sequential, _ = split_cells(config["run"]["cells"])
     for corner in config["run"]["corners"]:
-        for cell in config["run"]["cells"]:
+        for cell in sequential:
             results = liberty.read_results(results_path(build, corner, cell))
             run_ids.add(results["run_id"])
             entries = [e for e in results["constraints"]
@@ -293,8 +379,9 @@ def command_solver(args):
     config = load_config(args.config)
     build = Path(args.build)
     outcomes, run_ids = [], set()
+    sequential, _ = split_cells(config["run"]["cells"])
     for corner in config["run"]["corners"]:
-        for cell in config["run"]["cells"]:
+        for cell in sequential:
             results = liberty.read_results(results_path(build, corner, cell))
             run_ids.add(results["run_id"])
             jobs = solver.jobs(results, cell, corner, (solver.REFERENCE, args.against))
@@ -351,23 +438,36 @@ def command_transient(args):
 
 
 def command_gate(args):
-    from utcorr.measure import constraint_grid, contour
+    from utcorr.measure import constraint, constraint_grid, contour
     from utcorr.views import liberty
+
+    def searches(results):
+        lines, met = constraint.generous_lines(results)
+        compared, agreed = constraint.comparison_lines(results)
+        return lines + compared, met and agreed
 
     config = load_config(args.config)
     build = Path(args.build)
     pairs = config["run"]["contour"]["slew_pairs_ps"]
-    chosen = [args.only] if args.only else ["grid", "contour"]
+    chosen = [args.only] if args.only else ["grid", "contour", "searches"]
     listed = contour.listed_contours(args.pending) if "contour" in chosen else {}
+    grids = config["run"]["constraint_grid"]
     gates = {"grid": lambda results: constraint_grid.report_lines(
-                 results, config["run"]["constraint_grid"]["gate_pairs_ps"]),
-             "contour": lambda results: contour.report_lines(results, pairs, listed)}
+                 results, grids[results["corner"]]["gate_pairs_ps"]),
+             "contour": lambda results: contour.report_lines(results, pairs, listed),
+             "searches": searches}
     traced = config["run"]["contour"]["corners"]
+    sequential, _ = split_cells(config["run"]["cells"])
     failed = 0
     out = []
     run_ids = set()
-    for corner in config["run"]["corners"]:
-        for cell in config["run"]["cells"]:
+    corners = config["run"]["corners"]
+    if args.corner:
+        if args.corner not in corners:
+            raise ConfigError(f"corner {args.corner} is not one of run.corners of {args.config}")
+        corners = [args.corner]
+    for corner in corners:
+        for cell in sequential:
             results = liberty.read_results(results_path(build, corner, cell))
             run_ids.add(results.get("run_id"))
             for name in chosen:
@@ -387,7 +487,7 @@ def command_gate(args):
             raise ConfigError(f"the gates judged results of runs {sorted(map(str, run_ids))}; "
                               f"a gate report belongs to one run")
         head = [f"run {run_ids.pop()} : own gates ({', '.join(chosen)}) of configuration "
-                f"{args.config}, pushout fraction f = "
+                f"{args.config} at {', '.join(corners)}, pushout fraction f = "
                 f"{config['run']['pushout_fraction']:.2f}, pending list {args.pending}; "
                 f"written by utcorr gate"]
         path.write_text("\n".join(head + out) + "\n")
@@ -403,7 +503,7 @@ def progress_bar(done, total, text, width=24):
 
 def command_contour(args):
     from utcorr import kit
-    from utcorr.measure import contour
+    from utcorr.measure import constraint, contour
     from utcorr.report import contour_plot
     from utcorr.spice.executor import local_context
     from utcorr.views import contour_record, liberty
@@ -417,13 +517,16 @@ def command_contour(args):
     if not found.built:
         raise ConfigError(f"{cell} is not built yet: {found.reason}")
     kit.model_file(args.corner)
+    if args.corner not in run["constraint_grid"]:
+        raise ConfigError(f"corner {args.corner} has no grid in {args.config}")
+    grid = run["constraint_grid"][args.corner]
     build = Path(args.build)
     run_id = f"contour-{datetime.now(timezone.utc).strftime('%Y%m%dT%H%M%SZ')}"
     command = "utcorr " + " ".join(sys.argv[1:]) if sys.argv[1:] else "utcorr contour"
     job = {"cell": cell, "corner": args.corner, "contour": args.edge,
            "pin": args.pin or found.arcs[0]["pin"], "data_slew_ps": args.data_slew,
            "clock_slew_ps": args.clock_slew, "pushout": run["pushout_fraction"],
-           "t0_data_slew_ps": max(run["data_slews_ps"]),
+           "t0_data_slew_ps": constraint.t0_data_slew(grid["data_slews_ps"]),
            "cache": str(build / "cache.sqlite")}
 
     # anchors from this build's results where they hold the slew pair
@@ -436,7 +539,7 @@ def command_contour(args):
                    and float(e["clock_slew_ps"]) == args.clock_slew]
         if entries:
             job = contour.jobs_for(job, entries, [(args.data_slew, args.clock_slew)],
-                                   {"data_slews_ps": run["data_slews_ps"],
+                                   {"data_slews_ps": grid["data_slews_ps"],
                                     "pushout_fraction": run["pushout_fraction"]},
                                    contours=(args.edge,))[0]
             job["pin"] = args.pin or job["pin"]
@@ -513,6 +616,29 @@ def command_contour(args):
     return 0 if record["passed"] else 1
 
 
+def command_seeds(args):
+    from utcorr.measure import seeds
+    from utcorr.views import liberty
+
+    config = load_config(args.config)
+    build = Path(args.build)
+    sequential, _ = split_cells(config["run"]["cells"])
+    corners = args.corner or config["run"]["corners"]
+    for corner in corners:
+        if corner not in config["run"]["corners"]:
+            raise ConfigError(f"corner {corner} is not one of run.corners of {args.config}")
+    results = [liberty.read_results(results_path(build, corner, cell))
+               for corner in corners for cell in sequential]
+    run_ids = sorted({result["run_id"] for result in results})
+    if len(run_ids) != 1:
+        raise ConfigError(f"the results come from {len(run_ids)} runs; seeds come from one")
+    command = "utcorr " + " ".join(sys.argv[1:]) if sys.argv[1:] else "utcorr seeds"
+    path = seeds.write_seeds(results, args.out, run_ids[0], command)
+    print(f"seeds {path}: {sum(len(r['constraints']) for r in results)} entries of run "
+          f"{run_ids[0]}", flush=True)
+    return 0
+
+
 def command_report(args):
     from utcorr.report import sample
 
@@ -534,8 +660,9 @@ def main(argv=None):
     commands.add_parser("crosscheck", help="independent setup again in a plain batch deck")
     gate = commands.add_parser("gate", help="own accuracy gates judged from the stored runs: "
                                "constraint tables between grid points, contour replay and shape")
-    gate.add_argument("--only", choices=("grid", "contour"), help="one gate")
+    gate.add_argument("--only", choices=("grid", "contour", "searches"), help="one gate")
     gate.add_argument("--out", help="also write the gate lines to this file")
+    gate.add_argument("--corner", help="judge this corner only (every corner of the run)")
     gate.add_argument("--pending", default="signoff/pending",
                       help="pending list that names the contours that are not monotone")
     check = commands.add_parser("solver", help="final bracket ends rerun with another solver")
@@ -560,6 +687,9 @@ def main(argv=None):
     study.add_argument("--out", default="reports/transient.txt")
     study.add_argument("--judge", action="store_true",
                        help="judge the stored study file again without simulating")
+    seeds = commands.add_parser("seeds", help="write the seeds file of the build's results")
+    seeds.add_argument("--out", default="configs/seeds.json")
+    seeds.add_argument("--corner", action="append", help="a corner to seed (every corner)")
     report = commands.add_parser("report", help="write the short sample report")
     report.add_argument("--out", default="reports/ci-sample.txt")
     report.add_argument("--pending", default="signoff/pending",
@@ -569,7 +699,7 @@ def main(argv=None):
     handlers = {"run": command_run, "write": command_write_status,
                 "crosscheck": command_crosscheck, "gate": command_gate,
                 "solver": command_solver, "contour": command_contour,
-                "transient": command_transient,
+                "transient": command_transient, "seeds": command_seeds,
                 "report": command_report}
     try:
         return handlers[args.command](args)

@@ -2,9 +2,11 @@
 # kit.py : ASAP7 kit paths, Liberty headers and cell catalogue
 # ------------------------------------------------------------------
 import functools
+import gzip
 import os
 import re
 import tomllib
+import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +15,10 @@ KITS            = (KIT_NAME,)
 FLAVOURS        = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 LIBERTY_RELEASE = "220123"
 CATALOGUE_PATH  = Path(__file__).resolve().parent.parent / "cells.toml"
+
+# Shipped combinational libraries, each at the release that the flow's platform
+# config names. At ff the SIMPLE 211120 file is a link to the 250407 release.
+COMB_LIBRARIES  = (("INVBUF", "220122"), ("SIMPLE", "211120"))
 
 
 class KitError(Exception):
@@ -122,12 +128,37 @@ def threshold_name(flavour):
     return FLAVOURS[_flavour(flavour)]
 
 
+def _liberty_folder():
+    return _environment_path("FLOW_HOME") / "platforms" / KIT_NAME / "lib" / "NLDM"
+
+
 def seq_liberty(flavour, corner):
     _corner(corner)
     name = (f"asap7sc7p5t_SEQ_{threshold_name(flavour)}_{corner.upper()}"
             f"_nldm_{LIBERTY_RELEASE}.lib")
-    folder = _environment_path("FLOW_HOME") / "platforms" / KIT_NAME / "lib" / "NLDM"
-    return _existing(folder / name, "Liberty file")
+    return _existing(_liberty_folder() / name, "Liberty file")
+
+
+def comb_liberty(cell_name, corner):
+    """The shipped library that holds a combinational cell at one corner."""
+    _corner(corner)
+    flavour = threshold_name(flavour_of(cell_name))
+    searched, holding = [], []
+    for family, release in COMB_LIBRARIES:
+        name = f"asap7sc7p5t_{family}_{flavour}_{corner.upper()}_nldm_{release}.lib.gz"
+        path = _existing(_liberty_folder() / name, "Liberty file")
+        searched.append(name)
+        if cell_name in _cell_names(str(path)):
+            holding.append(path)
+    if len(holding) != 1:
+        raise KitError(f"{len(holding)} shipped libraries hold cell {cell_name} at {corner}, "
+                       f"not one (searched {', '.join(searched)})")
+    return holding[0]
+
+
+@functools.lru_cache(maxsize=None)
+def _cell_names(path):
+    return frozenset(CELL_GROUP.findall(liberty_text(path)))
 
 
 # ------------------------------------------------------------------
@@ -172,6 +203,7 @@ NUMBER_ATTRIBUTES = (
     "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage")
 CONDITION_ATTRIBUTES = ("process", "temperature", "voltage")
 UNIT_FORM = re.compile(r"^\d+(\.\d+)?[A-Za-z]+$")
+CELL_GROUP = re.compile(r"^\s*cell\s*\(\s*\"?([^)\"\s]+)\"?\s*\)", re.MULTILINE)
 
 LIBERTY_TOKEN = re.compile(r"""
       (?P<space>[ \t\r\f]+|\\\r?\n)
@@ -304,12 +336,23 @@ def _number(path, name, raw, line):
         raise KitError(f"{path} line {line}: {name} value {raw!r} is not a number") from None
 
 
-def read_header(path):
+def liberty_text(path):
+    """Text of a Liberty file, plain or gzip-compressed (.gz)."""
     path = Path(path)
     try:
-        text = path.read_text()
+        if path.suffix == ".gz":
+            with gzip.open(path, "rt") as handle:
+                return handle.read()
+        return path.read_text()
     except OSError as error:
-        raise KitError(f"cannot read Liberty file {path}: {error.strerror}") from None
+        raise KitError(f"cannot read Liberty file {path}: {error.strerror or error}") from None
+    except (EOFError, zlib.error, UnicodeDecodeError) as error:
+        raise KitError(f"cannot read Liberty file {path}: {error}") from None
+
+
+def read_header(path):
+    path = Path(path)
+    text = liberty_text(path)
     library = _LibertyReader(path, text).library()
 
     def simple(name, group=library):
@@ -368,6 +411,15 @@ def read_header(path):
 @functools.lru_cache(maxsize=None)
 def header(flavour, corner):
     return read_header(seq_liberty(flavour, corner))
+
+
+@functools.lru_cache(maxsize=None)
+def _header_of(path):
+    return read_header(path)
+
+
+def comb_header(cell_name, corner):
+    return _header_of(str(comb_liberty(cell_name, corner)))
 
 
 # ------------------------------------------------------------------
@@ -690,6 +742,11 @@ class Catalogue:
 
     def built(self):
         return [cell for cell in self.cells.values() if cell.built]
+
+    def split(self, names):
+        """Sequential and combinational cells among the names, each in their order."""
+        gates = [name for name in names if self.cell(name).klass == "combinational"]
+        return [name for name in names if name not in gates], gates
 
 
 class _Entry:

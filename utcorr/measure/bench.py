@@ -70,7 +70,7 @@ SETTING = SETTINGS["klu_2ps_short"]
 
 # Raise whenever the pass rule or a measure changes, so that no stored result of the old rule
 # is read back. tests/test_cache.py keeps the fingerprint of the code that this number names.
-MEASURES_VERSION = 5
+MEASURES_VERSION = 6
 
 
 def template(name):

@@ -7,7 +7,7 @@ import time as clock
 from pathlib import Path
 
 from utcorr import kit
-from utcorr.measure import capacitance, constraint, constraint_grid, contour, delay, leakage
+from utcorr.measure import capacitance, constraint, constraint_grid, contour, delay, leakage, search
 from utcorr.spice.executor import progress_printer, run_jobs
 
 RESULTS_FORMAT = 1
@@ -47,8 +47,13 @@ class Stage:
                 sum(entry["hits"] for entry in cls.log))
 
 
-def characterise(cell_name, corner, settings, build="build", workers=None):
-    """Every measurement of one flip-flop at one corner, written as a results file."""
+def characterise(cell_name, corner, settings, build="build", workers=None, priors=None,
+                 compare=False):
+    """Every measurement of one flip-flop at one corner, written as a results file.
+
+    priors seed the searches of each contour and clock slew (seeds.priors). compare searches
+    every slew pair again by plain bisection and keeps both run counts.
+    """
     catalogue = kit.load_catalogue()
     cell = catalogue.cell(cell_name)
     if not cell.built:
@@ -81,10 +86,15 @@ def characterise(cell_name, corner, settings, build="build", workers=None):
 
     # constraints
     stage = Stage(f"constraints {corner}")
+    priors = priors or {}
     jobs = [dict(base, contour=contour, clock_slew_ps=clock_slew,
                  data_slews_ps=settings["data_slews_ps"], pushout=pushout,
-                 t0_data_slew_ps=max(settings["data_slews_ps"]))
+                 t0_data_slew_ps=constraint.t0_data_slew(settings["data_slews_ps"]),
+                 seeds=priors.get((contour, float(clock_slew))))
             for contour in ("rise", "fall") for clock_slew in settings["clock_slews_ps"]]
+    sources = sorted({prior["source"] for job in jobs for prior in (job["seeds"] or {}).values()})
+    print(f"  searches seeded from: {', '.join(sources) if sources else 'nothing'}; "
+          f"neighbouring slew pairs of each clock slew seed the rest", flush=True)
     outcomes = run_jobs(constraint.clock_slew_job, jobs, workers=workers, root=runs,
                         progress=progress_printer("constraint jobs"))
     entries = []
@@ -92,6 +102,7 @@ def characterise(cell_name, corner, settings, build="build", workers=None):
         stage.add(result)
         entries.extend(result["entries"])
     stage.close()
+    comparison = compare_searches(jobs, entries, workers, runs) if compare else None
 
     # tables between grid points
     entries, grid_record = constraint_grid.refine_and_gate(base, settings, entries, workers,
@@ -124,8 +135,57 @@ def characterise(cell_name, corner, settings, build="build", workers=None):
                         "index_1": slews, "index_2": loads}, **tables)],
         "constraints": entries,
         "constraint_grid": grid_record,
-        "contours": contours,
-    }
+    } | ({"contours": contours} if contours else {}) \
+      | ({"search_comparison": comparison} if comparison else {})
+
+
+def compare_searches(jobs, entries, workers, runs):
+    """Every search of the constraint grid again by plain bisection, side by side with the
+    seeded searches just made.
+
+    The seeded searches are read back from the cache, so only the plain ones run. Both search
+    to the same resolution from the same t0 and G, the plain diagonal on the seeded s_ind and
+    h_ind, and each counts its runs and cache hits together, which is its runs on a cold
+    cache. The margin is compared as the diagonal's own search value.
+    """
+    corner = jobs[0]["corner"]
+    stage = Stage(f"plain bisection {corner}")
+    outcomes = run_jobs(constraint.clock_slew_job, [dict(job, plain=True) for job in jobs],
+                        workers=workers, root=runs,
+                        progress=progress_printer("plain bisection jobs"))
+    found = {(e["contour"], float(e["data_slew_ps"]), float(e["clock_slew_ps"])): e
+             for e in entries}
+    arcs = []
+    for job, result in zip(jobs, outcomes):
+        stage.add({"simulated": result["plain_simulated"], "hits": result["plain_hits"],
+                   "sim_seconds": result["plain_sim_seconds"]})
+        if result["simulated"]:
+            raise constraint.MeasureError(
+                f"the seeded searches of {job['contour']} at clock {job['clock_slew_ps']:g} ps "
+                f"ran {result['simulated']} times again instead of reading the cache")
+        for plain in result["plain"]:
+            entry = found[(job["contour"], float(plain["data_slew_ps"]),
+                           float(job["clock_slew_ps"]))]
+            values = {"s_ind": (entry["s_ind_ps"], plain["s_ind_ps"]),
+                      "h_ind": (entry["h_ind_ps"], plain["h_ind_ps"]),
+                      "point": (entry["point"]["setup_ps"] - entry["s_ind_ps"],
+                                plain["margin_ps"])}
+            for kind in ("s_ind", "h_ind", "point"):
+                arcs.append({"contour": job["contour"], "data_slew_ps": plain["data_slew_ps"],
+                             "clock_slew_ps": job["clock_slew_ps"], "search": kind,
+                             "seeded_runs": entry["runs"][kind] + entry["hits"][kind],
+                             "seeded_hits": entry["hits"][kind],
+                             "seed": entry["seeds"][kind]["source"] if entry["seeds"]
+                             else "none",
+                             "plain_runs": plain["runs"][kind] + plain["hits"][kind],
+                             "seeded_ps": values[kind][0], "plain_ps": values[kind][1]})
+    stage.close()
+    seeded = sum(arc["seeded_runs"] for arc in arcs) / len(arcs)
+    plain = sum(arc["plain_runs"] for arc in arcs) / len(arcs)
+    print(f"  searches at {corner}: seeded {seeded:.2f} runs a search, plain bisection "
+          f"{plain:.2f}, ratio {seeded / plain:.3f} over {len(arcs)} searches", flush=True)
+    return {"corner": corner, "resolution_ps": search.RESOLUTION_PS, "arcs": arcs,
+            "seeded_runs_mean": seeded, "plain_runs_mean": plain, "ratio": seeded / plain}
 
 
 def delay_grid(base, loads, stage, workers, runs):

@@ -77,7 +77,8 @@ def seed(written, data_slews, clock_slews, contour, data_slew, clock_slew):
         return lookup(data_slews, clock_slews, written[name(contour, quantity)],
                       data_slew, clock_slew)
     return {"s_ind_ps": at("s_ind"), "h_ind_ps": at("h_ind"),
-            "margin_ps": at("setup") - at("s_ind"), "half_width_ps": SEED_HALF_PS}
+            "margin_ps": at("setup") - at("s_ind"), "half_width_ps": SEED_HALF_PS,
+            "source": "grid"}
 
 
 def cell_text(data_slews, clock_slews, data_slew, clock_slew):
@@ -139,7 +140,7 @@ def refine_and_gate(base, settings, entries, workers, runs, stage_class):
     grid = settings["constraint_grid"]
     data_slews = sorted({float(e["data_slew_ps"]) for e in entries})
     clock_slews = sorted({float(e["clock_slew_ps"]) for e in entries})
-    t0_slew = max(data_slews)
+    t0_slew = constraint.t0_data_slew(data_slews)
     entries = list(entries)
     record = {"refine_pct": REFINE_PCT, "refine_floor_ps": REFINE_FLOOR,
               "gate_pct": GATE_PCT, "gate_floor_ps": GATE_FLOOR,
@@ -176,7 +177,7 @@ def refine_grid(base, settings, entries, record, workers, runs, stage_class):
     passes = settings["constraint_grid"]["refine_passes"]
     data_slews = sorted({float(e["data_slew_ps"]) for e in entries})
     clock_slews = sorted({float(e["clock_slew_ps"]) for e in entries})
-    t0_slew = max(data_slews)
+    t0_slew = constraint.t0_data_slew(data_slews)
     entries = list(entries)
     centre_entries = []
 

@@ -534,7 +534,7 @@ def record_of(job, traced, replays):
 
 def jobs_for(base, entries, pairs, settings, contours=("rise", "fall")):
     """One trace job for each contour at each slew pair, anchored on the grid's entries."""
-    t0_slew = max(settings["data_slews_ps"])
+    t0_slew = constraint.t0_data_slew(settings["data_slews_ps"])
     found = {(e["contour"], float(e["data_slew_ps"]), float(e["clock_slew_ps"])): e
              for e in entries}
     jobs = []
@@ -544,6 +544,10 @@ def jobs_for(base, entries, pairs, settings, contours=("rise", "fall")):
             if entry is None:
                 raise MeasureError(f"no grid entry of the {edge} contour at data "
                                    f"{data_slew:g} ps, clock {clock_slew:g} ps to trace from")
+            if entry.get("generous_met") is False:
+                raise MeasureError(f"the {edge} contour at data {data_slew:g} ps, clock "
+                                   f"{clock_slew:g} ps has no G by its rule, and a contour is "
+                                   f"traced only from one G")
             anchors = {key: entry[key] for key in ("data_slew_ps", "clock_slew_ps", "t0_ps",
                                                    "generous_ps", "s_ind_ps", "h_ind_ps",
                                                    "point")}

@@ -4,6 +4,7 @@
 import itertools
 import json
 import math
+import re
 import time as clock
 
 from utcorr import kit
@@ -15,6 +16,8 @@ CLOSURE_PA      = 2.0
 RELEASE_DECADES = (0.0, 15.0)     # forcing resistance from 1 ohm to 1e15 ohm
 RELEASE_STEP    = 0.1             # decades a sweep point
 LEVEL_NAMES     = ("low", "high")
+THERMAL_SINGULAR = re.compile(r"Warning: singular matrix:\s+check nodes \S+#t and \S+")
+GMIN_COMPLETED   = "Note: Dynamic gmin stepping completed"
 
 # The DC solves keep ngspice's sparse solver. With KLU the state CLK & !D & RESETN & SETN & QN
 # of DFFASRHQNx1_ASAP7_75t_R closed to -2.38 pA, outside the 2 pA bound.
@@ -89,12 +92,25 @@ def leakage_deck(cell, corner, data_pin, sides, clock_level, netlist, run_dir):
     return Deck(f"leakage_{LEVEL_NAMES[clock_level]}", text, included, run_dir)
 
 
+def settled(messages):
+    """Messages of a DC solve, less a singular-matrix warning at an OSDI thermal node that
+    dynamic gmin stepping then got past.
+
+    Where Newton fails on the first point (DFFHQNx2_ASAP7_75t_R, !CLK & D & !QN at ss), gmin
+    stepping warns of the thermal node of a device with self-heating off and then converges.
+    Every other warning stands, and the closure and output checks judge the solution.
+    """
+    if not any(line.strip() == GMIN_COMPLETED for line in messages):
+        return list(messages)
+    return [line for line in messages if not THERMAL_SINGULAR.fullmatch(line.strip())]
+
+
 def release(deck, levels, output, params):
     """Output and source currents at the last point of the release sweep."""
     ngspice = deck.load()
     for source, volts in sorted(levels.items()):
         ngspice.alter(source, volts)
-    check_run(ngspice.command("run"), deck.name, params)
+    check_run(settled(ngspice.command("run")), deck.name, params)
     try:
         sweep = ngspice.vector("v-sweep")
         currents = {name.removesuffix("#branch"): float(ngspice.vector(name)[-1])

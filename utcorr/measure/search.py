@@ -11,7 +11,17 @@ MAX_WIDENINGS = 4
 
 
 class SearchError(RuntimeError):
-    """A search that ended without a value."""
+    """A search that ended without a value, with the runs and cache hits it spent.
+
+    unheld marks a bracket that did not hold after its widenings, which a search from a wider
+    bracket can still find.
+    """
+
+    def __init__(self, message, runs=0, hits=0, unheld=False):
+        super().__init__(message)
+        self.runs = runs
+        self.hits = hits
+        self.unheld = unheld
 
 
 @dataclass
@@ -35,14 +45,18 @@ class SearchResult:
 
 def least_passing(evaluate, fail_guess, pass_guess, limit_ps, known_fail=None,
                   resolution=RESOLUTION_PS, max_runs=MAX_RUNS, max_widenings=MAX_WIDENINGS,
-                  ceiling=None, label="search", max_probes=MAX_PROBES):
+                  ceiling=None, label="search", max_probes=MAX_PROBES, secant=True,
+                  centre=None):
     """Least skew at which evaluate(skew) passes, to the resolution.
 
     evaluate returns a Run. The bracket [fail_guess, pass_guess] is confirmed before use and
     widened at most max_widenings times, each time doubling its width on the side that did not
     hold. known_fail is a skew known to fail without a run (the diagonal's origin). Secant steps on
     the measured delay against limit_ps are taken while both ends carry a delay, whether it was
-    simulated or read from the cache. Only simulated runs count against max_runs.
+    simulated or read from the cache. Only simulated runs count against max_runs. With secant
+    false every step halves the bracket. A centre, a predicted value inside the bracket, is run
+    first, and only the end on the other side of its outcome after it, so a good prediction
+    starts from half the bracket.
     """
     if not fail_guess < pass_guess:
         raise SearchError(f"{label}: bracket [{fail_guess}, {pass_guess}] is not ordered")
@@ -57,10 +71,11 @@ def least_passing(evaluate, fail_guess, pass_guess, limit_ps, known_fail=None,
             probes.append(result)
             return result
         if runs >= max_runs:
-            raise SearchError(f"{label}: no result within {max_runs} runs; probes {summary(probes)}")
+            raise SearchError(f"{label}: no result within {max_runs} runs; probes "
+                              f"{summary(probes)}", runs, hits)
         if len(probes) >= max_probes:
             raise SearchError(f"{label}: no result within {max_probes} probes; "
-                              f"probes {summary(probes)}")
+                              f"probes {summary(probes)}", runs, hits)
         run = evaluate(skew)
         runs += run.simulated
         hits += run.cached
@@ -71,13 +86,22 @@ def least_passing(evaluate, fail_guess, pass_guess, limit_ps, known_fail=None,
     # confirm the bracket
     widenings = 0
     low, high = fail_guess, pass_guess
+    if centre is not None and low < centre < high and centre != known_fail:
+        centre_probe = probe(centre)
+        if centre_probe.outcome == "pass":
+            high, high_probe = centre, centre_probe
+            low_probe = probe(low)
+        else:
+            low, low_probe = centre, centre_probe
+            high_probe = probe(high)
+    else:
+        high_probe = probe(high)
+        low_probe  = probe(low)
     width = high - low
-    high_probe = probe(high)
-    low_probe  = probe(low)
     while not (high_probe.outcome == "pass" and low_probe.outcome != "pass"):
         if widenings >= max_widenings:
             raise SearchError(f"{label}: bracket did not hold after {max_widenings} widenings; "
-                              f"probes {summary(probes)}")
+                              f"probes {summary(probes)}", runs, hits, unheld=True)
         widenings += 1
         width *= 2
         if high_probe.outcome != "pass":
@@ -85,7 +109,8 @@ def least_passing(evaluate, fail_guess, pass_guess, limit_ps, known_fail=None,
             high = low + width
             if ceiling is not None and high > ceiling:
                 raise SearchError(f"{label}: passing end would pass the generous skew "
-                                  f"{ceiling:.2f} ps; probes {summary(probes)}")
+                                  f"{ceiling:.2f} ps; probes {summary(probes)}", runs, hits,
+                                  unheld=True)
             high_probe = probe(high)
         else:
             high, high_probe = low, low_probe
@@ -96,7 +121,8 @@ def least_passing(evaluate, fail_guess, pass_guess, limit_ps, known_fail=None,
     stalled = 0
     while high - low > resolution:
         width = high - low
-        estimate = interpolate(probes, low, high, limit_ps) if stalled < 2 else None
+        estimate = (interpolate(probes, low, high, limit_ps) if secant and stalled < 2
+                    else None)
         if estimate is None:
             candidate = (low + high) / 2
         elif estimate - low < resolution:

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
-# liberty.py : sequential Liberty written from stored results
+# liberty.py : Liberty libraries written from stored results
 # ------------------------------------------------------------------
+import dataclasses
 import functools
 import json
 import math
@@ -13,7 +14,10 @@ from utcorr.views.contour_record import missed as missed_contours
 from utcorr.views.mapping import CONTOURS, KINDS, constraint_positions, timing_type
 
 RESULTS_FORMAT = 1
-VARIANTS = {"contour": "utcorr_seq_{corner}", "independent": "utcorr_seq_independent_{corner}"}
+VARIANTS = {"contour":     "utcorr_seq_{corner}",
+            "independent": "utcorr_seq_independent_{corner}",
+            "comb":        "utcorr_comb_{corner}"}
+SEQUENTIAL_VARIANTS = ("contour", "independent")
 CONSTRAINT_SLEWS = 3
 POWER_PIN = "VDD"
 GROUND_PIN = "VSS"
@@ -160,7 +164,12 @@ def check_results(data, source):
             check.table(arc, key, where, rows, columns)
 
     # Constraint entries
-    _, entries = check.items(data, "constraints", "", list)
+    name, entries = check.field(data, "constraints", "")
+    if not isinstance(entries, list):
+        check.fail(name, "not a list")
+    if not entries and any(arc["timing_type"] != "combinational" for arc in arcs):
+        check.fail(name, "empty, and only results whose every delay arc is combinational may "
+                         "hold no constraint")
     for number, entry in enumerate(entries):
         where = f"constraints[{number}]"
         for key in ("pin", "related_pin"):
@@ -300,15 +309,22 @@ def _table(text, name, template, index_1, index_2, rows, quantity):
 @functools.lru_cache(maxsize=None)
 def _shipped_text(path):
     try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise ValueError(f"shipped Liberty {path} cannot be read ({error.strerror})") from error
+        return kit.liberty_text(path)
+    except kit.KitError as error:
+        raise ValueError(f"shipped Liberty {error}") from error
 
 
 def shipped_area(cell_name, corner):
     # Area is a scalar of the cell group, not a table, and no bench measures
     # it, so it is taken from the shipped library of the same flavour and corner.
-    path = kit.seq_liberty(kit.flavour_of(cell_name), corner)
+    return _area_in(kit.seq_liberty(kit.flavour_of(cell_name), corner), cell_name)
+
+
+def shipped_comb_area(cell_name, corner):
+    return _area_in(kit.comb_liberty(cell_name, corner), cell_name)
+
+
+def _area_in(path, cell_name):
     text = _shipped_text(str(path))
     library = re.search(r"^\s*library\s*\(\s*([^)\s]+)\s*\)", text, re.MULTILINE)
     start = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell_name)}\"?\s*\)\s*\{{", text,
@@ -317,7 +333,8 @@ def shipped_area(cell_name, corner):
         raise ValueError(f"shipped Liberty {path} has no cell ({cell_name})")
     following = re.search(r"^\s*cell\s*\(", text[start.end():], re.MULTILINE)
     group = text[start.end():start.end() + following.start()] if following else text[start.end():]
-    area = re.search(r"^\s*area\s*:\s*([^;]*);", group, re.MULTILINE)
+    # the INVBUF libraries end the area line without a semicolon
+    area = re.search(r"^\s*area\s*:\s*([^;\n]*?)\s*(?:;|$)", group, re.MULTILINE)
     try:
         value = float(area.group(1)) if area else math.nan
     except ValueError:
@@ -426,7 +443,25 @@ def _shared(results, key):
     return values.pop()
 
 
+def _checked(results, corner, catalogue):
+    """Each results file of one library, checked, with its name in messages and its cell."""
+    seen = set()
+    for number, result in enumerate(results):
+        check_results(result, f"entry {number}")
+        source = f"entry {number} ({result['cell']})"
+        if result["corner"] != corner:
+            raise ResultsError(f"results {source}: corner {result['corner']} in library of "
+                               f"corner {corner}")
+        if result["cell"] in seen:
+            raise ResultsError(f"results {source}: cell given twice")
+        seen.add(result["cell"])
+        yield source, result, catalogue.cell(result["cell"])
+
+
 def write_library(results, variant, corner, header, catalogue, out_path, comment_lines):
+    if variant not in SEQUENTIAL_VARIANTS:
+        raise ValueError(f"variant {variant!r} is not a sequential variant "
+                         f"({', '.join(SEQUENTIAL_VARIANTS)})")
     name = library_name(variant, corner)
     if not results:
         raise ValueError(f"library {name} has no cells")
@@ -437,19 +472,8 @@ def write_library(results, variant, corner, header, catalogue, out_path, comment
 
     # Cells and their results
     cells = []
-    seen = set()
     left = []
-    for number, result in enumerate(results):
-        source = f"entry {number}"
-        check_results(result, source)
-        source = f"entry {number} ({result['cell']})"
-        if result["corner"] != corner:
-            raise ResultsError(f"results {source}: corner {result['corner']} in library of "
-                               f"corner {corner}")
-        if result["cell"] in seen:
-            raise ResultsError(f"results {source}: cell given twice")
-        seen.add(result["cell"])
-        cell = catalogue.cell(result["cell"])
+    for source, result, cell in _checked(results, corner, catalogue):
         if not cell.ff:
             raise ValueError(f"cell {cell.name} has no ff group in the catalogue, and this "
                              "writer holds flip-flops only")
@@ -519,11 +543,139 @@ def write_library(results, variant, corner, header, catalogue, out_path, comment
                             f"{units.time.text(entry['h_ind_ps'])} ({header.time_unit})")
     comment.extend(left)
     comment.extend(comment_lines)
+    _check_comment(comment)
+
+    # Header and templates
+    text = _library_header(name, comment, header)
+    for (data_slews, clock_slews), template in constraint_templates.items():
+        text.open(f"lu_table_template ({template})")
+        text.line("variable_1 : constrained_pin_transition;")
+        text.line("variable_2 : related_pin_transition;")
+        text.line(f'index_1 ("{units.time.row(data_slews)}");')
+        text.line(f'index_2 ("{units.time.row(clock_slews)}");')
+        text.close()
+    _delay_template_groups(text, delay_templates, units)
+
+    for result, cell, arcs, library, area in cells:
+        _write_cell(text, result, cell, arcs, library, area, units,
+                    constraint_templates, delay_templates)
+    return _finish(text, out_path)
+
+
+def _shared_header(cells, corner):
+    """One header for cells whose shipped libraries agree in every value the file carries.
+
+    The operating conditions take the corner's own name, because the SIMPLE library at ff
+    names the same process, voltage and temperature FF_0.77_0 where the others say
+    PVT_0P77V_0C.
+    """
+    first_result, _, first, first_library = cells[0][:4]
+    for result, _, header, library in (entry[:4] for entry in cells[1:]):
+        for field in dataclasses.fields(first):
+            if field.name in ("library", "operating_conditions"):
+                continue
+            mine, theirs = getattr(first, field.name), getattr(header, field.name)
+            if mine != theirs:
+                raise ValueError(
+                    f"shipped headers of the {corner} combinational cells differ in "
+                    f"{field.name}: {first_result['cell']} in {first_library} has {mine!r}, "
+                    f"{result['cell']} in {library} has {theirs!r}; one library cannot hold "
+                    f"both")
+    return dataclasses.replace(first,
+                               operating_conditions=kit.CORNERS[corner].operating_conditions)
+
+
+def _comb_arcs(result, cell, source):
+    arcs = {}
+    for number, arc in enumerate(result["delay"]):
+        where = f"results {source}: delay[{number}]"
+        if arc["timing_type"] != "combinational":
+            raise ResultsError(f"{where}: timing_type {arc['timing_type']} in a "
+                               "combinational cell")
+        if arc["pin"] != cell.output or arc["related_pin"] not in cell.inputs:
+            raise ResultsError(f"{where}: arc {arc['related_pin']} to {arc['pin']} is not an "
+                               f"input to {cell.output}")
+        if arc["related_pin"] in arcs:
+            raise ResultsError(f"{where}: repeats the arc from {arc['related_pin']}")
+        sides = [pin for pin in cell.inputs if pin != arc["related_pin"]]
+        states = arc.get("side_states", [])
+        if not isinstance(states, list) or not all(
+                isinstance(state, dict) and sorted(state) == sorted(sides)
+                and all(level in (0, 1) and not isinstance(level, bool)
+                        for level in state.values())
+                for state in states):
+            raise ResultsError(f"{where}: side_states {states!r} do not give each of "
+                               f"{sides} a level of 0 or 1")
+        arcs[arc["related_pin"]] = arc
+    missing = [pin for pin in cell.inputs if pin not in arcs]
+    if missing:
+        raise ResultsError(f"results {source}: no delay arc from {', '.join(missing)}")
+
+
+def write_comb_library(results, corner, catalogue, out_path, comment_lines):
+    name = library_name("comb", corner)
+    if not results:
+        raise ValueError(f"library {name} has no cells")
+
+    # Cells, their results and their shipped libraries
+    cells = []
+    for source, result, cell in _checked(results, corner, catalogue):
+        if cell.klass != "combinational":
+            raise ValueError(f"cell {cell.name} is of class {cell.klass}, and this writer holds "
+                             "combinational cells only")
+        if result["constraints"] or result.get("contours"):
+            raise ResultsError(f"results {source}: a combinational cell has constraint "
+                               "entries or contours")
+        expected = {pin: "input" for pin in cell.inputs} | {pin: "output" for pin in cell.outputs}
+        found = {pin: info["direction"] for pin, info in result["pins"].items()}
+        if found != expected:
+            raise ResultsError(f"results {source}: pins {found} differ from the catalogue's "
+                               f"{expected}")
+        _comb_arcs(result, cell, source)
+        header = kit.comb_header(cell.name, corner)
+        library, area = shipped_comb_area(cell.name, corner)
+        cells.append((result, cell, header, library, area))
+
+    header = _shared_header(cells, corner)
+    units = _Units(header)
+    for power_name in (POWER_PIN, GROUND_PIN):
+        if power_name not in header.voltage_map:
+            raise ValueError(f"header of {header.library} has no voltage_map for {power_name}")
+    delay_grids = [(tuple(arc["index_1"]), tuple(arc["index_2"]))
+                   for result, *_ in cells for arc in result["delay"]]
+    delay_templates = _template_names(delay_grids, "delay_template")
+
+    # Comment
+    libraries = sorted({header.library for _, _, header, _, _ in cells})
+    comment = [f"{name}: utcorr combinational cells",
+               f"header values as given by the shipped libraries {', '.join(libraries)}"]
+    for result, cell, _, _, _ in cells:
+        comment.append(f"{cell.name}: run {result['run_id']}, command {result['command']}")
+        for arc in result["delay"]:
+            states = arc.get("side_states") or []
+            if any(states):
+                listed = ", ".join(" & ".join(("" if level else "!") + pin
+                                              for pin, level in state.items())
+                                   for state in states)
+                comment.append(f"{cell.name} {arc['related_pin']} to {arc['pin']}: slowest of "
+                               f"the side states {listed}")
+    comment.extend(comment_lines)
+    _check_comment(comment)
+
+    text = _library_header(name, comment, header)
+    _delay_template_groups(text, delay_templates, units)
+    for result, cell, _, library, area in cells:
+        _write_cell(text, result, cell, [], library, area, units, {}, delay_templates)
+    return _finish(text, out_path)
+
+
+def _check_comment(comment):
     for line in comment:
         if not isinstance(line, str) or "*/" in line or "\n" in line:
             raise ValueError(f"comment line {line!r} cannot go into a Liberty comment")
 
-    # Header
+
+def _library_header(name, comment, header):
     text = _Text()
     text.open(f"library ({name})")
     text.line("/*")
@@ -551,15 +703,10 @@ def write_library(results, variant, corner, header, catalogue, out_path, comment
     text.line(f"voltage : {_plain(header.voltage)};")
     text.close()
     text.line(f"default_operating_conditions : {header.operating_conditions};")
+    return text
 
-    # Templates
-    for (data_slews, clock_slews), template in constraint_templates.items():
-        text.open(f"lu_table_template ({template})")
-        text.line("variable_1 : constrained_pin_transition;")
-        text.line("variable_2 : related_pin_transition;")
-        text.line(f'index_1 ("{units.time.row(data_slews)}");')
-        text.line(f'index_2 ("{units.time.row(clock_slews)}");')
-        text.close()
+
+def _delay_template_groups(text, delay_templates, units):
     for (slews, loads), template in delay_templates.items():
         text.open(f"lu_table_template ({template})")
         text.line("variable_1 : input_net_transition;")
@@ -568,11 +715,9 @@ def write_library(results, variant, corner, header, catalogue, out_path, comment
         text.line(f'index_2 ("{units.load.row(loads)}");')
         text.close()
 
-    for result, cell, arcs, library, area in cells:
-        _write_cell(text, result, cell, arcs, library, area, units,
-                    constraint_templates, delay_templates)
-    text.close()
 
+def _finish(text, out_path):
+    text.close()
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text("\n".join(text.lines) + "\n")
@@ -609,11 +754,12 @@ def _write_cell(text, result, cell, arcs, library, area, units,
         text.close()
 
     # State
-    first, second = cell.ff["state"]
-    text.open(f"ff ({first},{second})")
-    text.line(f'clocked_on : "{cell.ff["clocked_on"]}";')
-    text.line(f'next_state : "{cell.ff["next_state"]}";')
-    text.close()
+    if cell.ff:
+        first, second = cell.ff["state"]
+        text.open(f"ff ({first},{second})")
+        text.line(f'clocked_on : "{cell.ff["clocked_on"]}";')
+        text.line(f'next_state : "{cell.ff["next_state"]}";')
+        text.close()
 
     for pin, info in result["pins"].items():
         text.open(f"pin ({pin})")

@@ -6,7 +6,9 @@ the independent setup s_ind and hold h_ind, and the diagonal point of the setup 
 at which both margins over the independent values are equal. It also traces the whole contour
 of chosen slew pairs and replays unseen points of it in ngspice. The contour library holds the
 diagonal point and the independent library holds s_ind and h_ind, with the same delay,
-transition, capacitance and leakage data. A run passes when the output crosses 50% toward the
+transition, capacitance and leakage data. DFFHQNx2_ASAP7_75t_R is characterised at tt, ff and
+ss, and the path's first combinational cells, INVx1_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R, go into
+a library of their own at every corner. A run passes when the output crosses 50% toward the
 captured value within (1 + f) t0 of the clock edge and stays there; the pushout fraction f is 10%
 unless the configuration says otherwise, and every output prints it.
 
@@ -17,7 +19,7 @@ the Python packages at the versions in constraints.txt and run.
 
 | command     | does                                                                      |
 |-------------|---------------------------------------------------------------------------|
-| `make run`  | measures DFFHQNx2_ASAP7_75t_R at tt (configs/default.toml) with its contours at all nine slew pairs, and writes build/lib |
+| `make run`  | measures DFFHQNx2_ASAP7_75t_R, INVx1_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R at tt, ff and ss (configs/default.toml), refines every constraint grid, traces the contours at tt at all nine slew pairs, and writes build/lib |
 | `make test` | runs the test suite                                                       |
 
 `make run CONFIG=configs/ci.toml` runs the CI sample. With the environment in place,
@@ -29,15 +31,18 @@ the Python packages at the versions in constraints.txt and run.
 | `write`      | rewrites the libraries from stored results without simulating                 |
 | `crosscheck` | finds the independent setup of one slew pair again in a plain ngspice batch deck |
 | `gate`       | judges the own gates from the stored runs, exit 1 on a miss (below)          |
+| `seeds`      | writes configs/seeds.json, the search seeds of a full run's results (`--corner` to choose) |
 | `contour`    | traces and replays one contour with a progress bar, prints it, and writes its file and plot to build/contours |
 | `solver`     | reruns both ends of every final bracket of the first landing with sparse and KLU, reports/solver.txt |
 | `transient`  | measures every transient setting against a tight reference and applies the adoption rule, reports/transient.txt (`--judge` judges the stored study again) |
 | `report`     | writes the short sample report, the contour plots and the histograms against the kit's tables |
 
-`gate --only grid` judges the written constraints at the configured off-grid slew pairs. `gate
---only contour` judges the traced contours' replay, the batch deck's true hold, the written point
+`gate --only grid` judges the written constraints at the configured off-grid slew pairs of every
+corner. `gate --only searches` judges every constraint entry against its own trail of G and t0
+and the seeded searches against their plain bisection. `gate --only contour` judges the traced contours' replay, the batch deck's true hold, the written point
 over each contour's span, and each contour's shape against the contours that signoff/pending lists
-as not monotone (`--pending FILE` names another list). `--out FILE` keeps the lines. `contour`
+as not monotone (`--pending FILE` names another list). `--out FILE` keeps the lines and `--corner`
+judges one corner. `contour`
 takes `--cell`, `--pin`, `--edge` (rise or fall, named by the captured value), `--corner`,
 `--data-slew` and `--clock-slew`, and reads t0, the independent values and the diagonal point from
 the build's results where they hold that slew pair.
@@ -56,9 +61,9 @@ repository.
 |-----------------------|-----------------------------------------------------------------|
 | ngspice 45, libngspice | every simulation, with the kit's BSIM-CMG OSDI model and KLU   |
 | ASAP7 ($PDK_ROOT/asap7) | extracted cell netlists, device models                        |
-| shipped ASAP7 Liberty ($FLOW_HOME/platforms/asap7/lib/NLDM) | header values, cell area    |
+| shipped ASAP7 Liberty ($FLOW_HOME/platforms/asap7/lib/NLDM) | header values and cell area, from the SEQ, INVBUF and SIMPLE files of each corner |
 | Yosys                 | mapping a two-flop design with each written library             |
-| OpenSTA (sta)         | reading the written Liberty in the tests                        |
+| OpenSTA (sta)         | reading the written Liberty, the combinational file too, in the tests |
 | signoff               | sign-off of both written libraries                              |
 
 `signoff` is the project's sign-off and a tool that the project needs: `signoff run
@@ -77,13 +82,13 @@ The table below shows where each part lives.
 | pyproject.toml, constraints.txt | the package and the tested versions of its dependencies |
 | utcorr/spice/     | libngspice session, stimulus, executor, result cache         |
 | decks/            | SPICE deck templates                                         |
-| utcorr/measure/   | constraint search, delay, capacitance, leakage, batch cross-check |
-| utcorr/views/     | Liberty writer, table lookup, contour mapping, Yosys check   |
+| utcorr/measure/   | constraint search and its seeds, contours, delay, capacitance, leakage, combinational cells, batch cross-check |
+| utcorr/views/     | Liberty writers (sequential and combinational), table lookup, contour mapping, Yosys check |
 | utcorr/report/    | the sample report                                            |
-| configs/          | run configurations (default.toml, ci.toml)                   |
+| configs/          | run configurations (default.toml, ci.toml) and the search seeds of the last full run (seeds.json, written by `utcorr seeds`) |
 | signoff/          | signoff configurations, locked limits, pending list          |
-| samples/          | a committed Liberty sample of the CI run                     |
-| reports/          | short committed reports                                      |
+| samples/          | committed Liberty samples of the CI run at tt (sequential and combinational) |
+| reports/          | short committed reports: the CI sample, the full run's gates at each corner and its signoff |
 | doc/              | design review table                                          |
 
 ## 4 Results
