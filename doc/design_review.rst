@@ -48,13 +48,14 @@ and runs.
        101 minutes of characterisation against 20 minutes budgeted.
      - high
      - The CI sample holds DFFHQNx2_ASAP7_75t_R at three corners and two
-       combinational cells, and the budget counts runs. Searches are seeded
-       from the neighbouring slew pair and interpolate on the measured delay.
-       At tt they average 9.56 runs (runs ci-20261220T120908Z and
-       ci-20261220T153116Z), and the aim of 6 comes with the ff and ss
-       corners.
-     - The CI log prints runs and minutes for every stage (.ci/run), kept in
-       reports/ci-sample.txt.
+       combinational cells, and the budget counts runs. Searches start
+       from seeds (the last full run at tt, tt of the same run at ff and
+       ss), run the predicted value first and interpolate on the measured
+       delay. They average 3.87 runs against 7.69 before, and 5.33 runs
+       against 12.67 for plain bisection on the same searches at ff.
+     - reports/ci-sample.txt of run ci-20261221T070000Z (runs and minutes of
+       every row of the budget, projected to two cores, 11.36 minutes in
+       all), the whole CI in 13.7 minutes on two cores.
    * - DR-4
      - Own accuracy gates written as signoff spec rows must hold at every
        corner, which the CI sample cannot meet. A row added to the locked
@@ -112,16 +113,21 @@ and runs.
      - medium
      - The reduced sample of DR-3 is used, with the combinational cells only
        in the contour configuration.
-     - The CI log prints the seconds of each signoff run (.ci/run).
+     - The CI log prints the seconds of each signoff run (.ci/run), 20 and
+       18 s for three corners in run ci-20261221T070000Z.
    * - DR-10
      - The kit's median constraint is 6.6 to 15.3 ps, so a uniform offset of
        1.65 to 3.8 ps reaches the 25% median error.
      - medium
-     - The goal is locked at 25%. A corner that misses it is left out of the
-       written library and listed by name with its measured error.
-     - kit_median_error_tt_constraints_pct in reports/ci-sample.txt with the
-       median in ps and the histogram reports/reference_tt_constraints.png,
-       from signoff's reference table (tests/test_reference.py).
+     - The goal is 25% at every corner, locked at tt and a goal of the
+       independent configuration at ff and ss until the next review. A
+       corner that misses it is left out of the written library and listed
+       by name with its measured error.
+     - kit_median_error_CORNER_constraints_pct in reports/ci-sample.txt with
+       the median in ps and the histograms reports/reference_CORNER_*.png,
+       from signoff's reference table (tests/test_reference.py). In run
+       ci-20261221T070000Z ff read 23.33% (0.856 ps), the closest to the
+       bound.
    * - DR-11
      - Each libngspice session kept every run's vectors and grew by about
        2.1 MB a run, which exhausts 24 GiB on eight workers within about an
@@ -908,7 +914,9 @@ the same columns as section 1.
      - medium
      - t0 and G come from a data slew of 160 ps or the grid's slowest,
        whichever is slower, at every corner and in every configuration.
-     - tests/test_nominal.py, the G lines of reports/ci-sample.txt.
+     - tests/test_nominal.py (grids that stop at 40 and at 160 ps take the
+       same slew), the G lines of reports/ci-sample.txt, whose ss trails
+       start at 306 to 325 ps as in the main job.
    * - CS-4
      - The side-by-side run counted runs but never compared the values,
        so a second pass or fail crossing found by one method only went
@@ -928,7 +936,7 @@ the same columns as section 1.
      - A seeded bracket that does not hold is searched again from the
        fixed bracket within the same bound of 24 runs.
      - tests/test_searches_gate.py (a seed 25 ps off still finds the
-       value), the ss full run (one diagonal fell back).
+       value), run default-20261221T061904Z (one diagonal at ss fell back).
    * - CS-6
      - The runs a search in CI rest on the committed seeds of the last
        full run, and the edge prior of the requirements is missing.
@@ -979,6 +987,7 @@ the same columns as section 1.
        two cores as if nothing waited.
      - medium
      - The report gives the total of what ran and a second total with the
-       labelled estimate of the further cells. The whole CI's wall time
-       is printed beside it by .ci/run.
+       labelled estimate of the further cells. .ci/run prints the whole
+       CI's wall time, 13.7 minutes against 11.36 projected in run
+       ci-20261221T070000Z.
      - tests/test_report.py (the projection checked by hand).

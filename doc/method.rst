@@ -184,7 +184,7 @@ every slew pair at ff again by plain bisection in a bench of its own, from -20 t
 60 ps of margin on the diagonal, which is placed on the seeded s_ind and h_ind), halving every
 bracket with no seed and no secant step. Both methods count runs and cache hits together, t0 and
 G runs are counted in neither, and every pair of values must lie within 0.05 ps or the gate of
-section 10 fails. The table below gives the figures of CI run ci-20261221T063822Z, two workers on
+section 10 fails. The table below gives the figures of CI run ci-20261221T070000Z, two workers on
 two cores, where tt took the seeds of run default-20261221T063229Z.
 
 .. list-table::
@@ -262,8 +262,8 @@ starts on the same seven transitions and seven loads doubling from the pin's own
 the 2.5% centre rule refines it. Every start grid missed that rule, by about 3% at the 240 ps
 centre, and one pass met it (INVx1_ASAP7_75t_R at tt 7 by 7 to 10 by 11). Pin capacitance is the
 charge over swing at a 40 ps ramp, and leakage the supply power of every input state from a DC
-solve, within 0.5 pA of closure. The three corners took 1837 runs and 2.70 minutes in CI run
-ci-20261221T063822Z.
+solve, within 0.5 pA of closure. The three corners took 1837 runs and 2.09 minutes in CI run
+ci-20261221T070000Z.
 
 The cells go into utcorr_comb_CORNER.lib with the header of their own shipped libraries
 (asap7sc7p5t_INVBUF_RVT and asap7sc7p5t_SIMPLE_RVT of the corner), which must agree in every value
@@ -526,7 +526,7 @@ the kit's, because the kit's constraints pass through zero and a percentage is u
 entries. The median in percent is signoff's own kit_median_error_CORNER_constraints_pct, held to
 25% by a goal at every corner. Delay and slew errors are drawn against the kit's tables and, from
 signoff's arc items, against signoff's own ngspice runs. The table below gives the figures of CI
-run ci-20261221T063822Z and, from reports/full-signoff.txt, of the main job's libraries (run
+run ci-20261221T070000Z and, from reports/full-signoff.txt, of the main job's libraries (run
 default-20261221T063229Z), which hold the refined grids.
 
 .. list-table::

@@ -206,3 +206,14 @@ def test_trail_that_cannot_be_judged_fails(trail):
     with pytest.raises(MeasureError, match="G trail"):
         generous_met(trail)
 
+
+
+# ------------------------------------------------------------------
+# Data slew of the t0 runs
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("slews, expected", [([10, 25, 40], 160.0), ([10, 40, 160], 160.0),
+                                             ([10, 40, 160.01], 160.01), ([40, 10], 160.0)])
+def test_t0_slew_follows_no_grid_below_160_ps(slews, expected):
+    from utcorr.measure.constraint import t0_data_slew
+
+    assert t0_data_slew(slews) == expected

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------
 # constraint.py : independent values and the diagonal point
 # ------------------------------------------------------------------
-import json
 import math
 import time as clock
 from dataclasses import dataclass
@@ -313,9 +312,9 @@ class Predictor:
     run ('corner', scaled by the ratio of the two t0), or the bilinear value of the written grid
     ('grid'). A prior is moved by the offset that the latest measured data slew showed against
     its own prior, and a diagonal margin by the ratio, because the margins of two corners
-    differ by a share of the margin. With no prior, the values of the data slews found so far are extrapolated
-    ('neighbour'). The half width follows the error of the latest prediction, within the
-    source's own bound.
+    differ by a share of the margin. With no prior, the values of the data slews found so far
+    are extrapolated ('neighbour'). The half width follows the error of the latest prediction,
+    within the source's own bound.
     """
 
     def __init__(self, priors, t0):
@@ -358,7 +357,8 @@ class Predictor:
                 value = last[1][quantity]
                 if len(self.found) > 1:
                     (d1, m1, _), (d2, m2, _) = self.found[-2], self.found[-1]
-                    value = m2[quantity] + (m2[quantity] - m1[quantity]) * (data_slew - d2) / (d2 - d1)
+                    slope = (m2[quantity] - m1[quantity]) / (d2 - d1)
+                    value = m2[quantity] + slope * (data_slew - d2)
             half = bound if residual is None else min(bound, max(LEAST_HALF_PS,
                                                                  RESIDUAL_FACTOR * residual))
             predicted[quantity] = (value, half, source)

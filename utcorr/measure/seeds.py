@@ -40,7 +40,8 @@ def write_seeds(results, path, run_id, command):
             for entry in sorted(entries, key=lambda e: tuple(e[key] for key in KEYS))]
 
     # one entry a line, so that a new full run reads as a short diff
-    text = json.dumps(head, indent=1)[:-2] + ',\n "entries": [\n  ' + ",\n  ".join(rows) + "\n ]\n}\n"
+    text = (json.dumps(head, indent=1)[:-2] + ',\n "entries": [\n  ' + ",\n  ".join(rows)
+            + "\n ]\n}\n")
     json.loads(text)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -89,7 +89,7 @@ The table below shows where each part lives.
 | signoff/          | signoff configurations, locked limits, pending list          |
 | samples/          | committed Liberty samples of the CI run at tt (sequential and combinational) |
 | reports/          | short committed reports: the CI sample, the full run's gates at each corner and its signoff |
-| doc/              | design review table                                          |
+| doc/              | the method as built, and the design review table             |
 
 ## 4 Results
 
@@ -101,71 +101,64 @@ sparse solver. In run transient-20261221T043617Z (reports/transient.txt) its
 worst differences from the reference were t0 0.030 ps, s_ind 0.068 ps and h_ind 0.115 ps, at
 0.234 s of CPU a run against 1.019 s for the first landing's sparse setting.
 
-reports/ci-sample.txt holds the figures of the CI sample, DFFHQNx2_ASAP7_75t_R at tt, and names
-the run that made them, with the contour plots and the histograms against the kit's tables beside
-it. The table below gives its main figures from run ci-20261221T053624Z, a clean clone on two
-cores (taskset -c 0,1) whose whole CI took 5.7 minutes.
+reports/ci-sample.txt holds the figures of the CI sample and names the run that made them, with
+the contour plots and the histograms against the kit's tables of each corner beside it. The
+sample is DFFHQNx2_ASAP7_75t_R at tt on the main job's 6 by 6 grid and at ff and ss on the
+sample grid of 10, 25 and 40 ps, with INVx1_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R at every corner.
+The table below gives its main figures from run ci-20261221T070000Z, a clean clone on two cores
+(taskset -c 0,1) whose whole CI took 13.7 minutes. Both signoff runs ended in SIGNOFF PASS.
 
 | figure                                                      | value           |
 |-------------------------------------------------------------|-----------------|
-| kit_median_error_tt_constraints_pct (independent library)   | 15.19%, 1.522 ps |
-| kit_median_error_tt_plain_pct (delays and transitions)      | 4.30%           |
-| s_ind, h_ind at 40/40 ps slews, rising data                 | 10.35, 15.70 ps |
-| s_ind, h_ind at 40/40 ps slews, falling data                | -0.41, -4.71 ps |
-| setup arm and hold arm points at 40/40 ps, rising data      | 9 and 7         |
-| setup arm and hold arm points at 40/40 ps, falling data     | 12 and 7        |
-| worst replay error over the 8 unseen points                 | +0.318 ps against 2 ps |
-| batch deck's true hold against the session's, rise and fall | +0.041, +0.031 ps against 0.2 ps |
-| written point over its contour, greatest excess             | -0.063 ps (falling data, setup arm) |
-| greatest rise at 40/40 ps, rising and falling data          | 0.491, 0.111 ps, both on signoff/pending |
-| overshoot of the hold over h_ind at 40/40 ps, rising data   | +0.331 ps       |
-| runs a searched contour point, rising and falling data      | 5.62, 6.32      |
-| constraint grid                                             | 5 by 5 slews of run default-20261220T222013Z, no centres measured |
-| worst written constraint at the off-grid pairs              | +0.595 ps against 2 ps |
-| leakage of the eight states, mean                           | 181.8 to 228.6 pW, 203.9 pW |
-| runs per search on the grid, mean and most                  | 7.69, 13        |
-| ngspice runs and cache hits                                 | 1692, 16        |
-| ngspice seconds per run                                     | 0.243           |
+| kit_median_error_CORNER_constraints_pct (independent library), tt, ff, ss | 14.73%, 23.33%, 8.92% |
+| median constraint error in ps, tt, ff, ss                   | 1.457, 0.856, 0.955 ps |
+| kit_median_error_CORNER_plain_pct (delays and transitions), tt, ff, ss | 4.30%, 3.06%, 6.36% |
+| s_ind, h_ind at 40/40 ps, rising data, tt, ff, ss           | 10.36, 15.69; 6.56, 12.29; 16.51, 21.89 ps |
+| s_ind, h_ind at 40/40 ps, falling data, tt, ff, ss          | -0.41, -4.71; -0.67, -3.11; 0.98, -6.78 ps |
+| G rule at ss, rising data                                    | not met at any clock slew (last move -0.107 to -0.108 ps), values written over G from 306 to 325 ps up to 4.9 to 5.2 ns |
+| worst replay error over the 8 unseen points at tt           | +0.318 ps against 2 ps |
+| batch deck's true hold against the session's, rise and fall | +0.005, +0.008 ps against 0.2 ps |
+| written point over its contour, greatest excess             | +0.000 ps (falling data, setup arm, confirmed by its batch run) |
+| greatest rise at 40/40 ps, rising and falling data          | 0.492, 0.115 ps, both on signoff/pending |
+| worst written constraint at the off-grid pairs, tt, ff, ss  | +0.598, +0.434, +0.313 ps against 2 ps |
+| runs a search, tt from the seeds of run default-20261221T063229Z, ff and ss from tt | 3.03, 5.32 |
+| runs a search over the whole sample, mean and most          | 3.87, 8         |
+| runs a search at ff, seeded and plain bisection             | 5.33 and 12.67, ratio 0.421 |
+| greatest difference between a seeded and a plain value      | 0.041 ps against 0.05 ps |
+| ngspice runs and cache hits                                 | 4796, 51        |
 
-The stages of the measurement took the runs and minutes below in the same run. The unit tests
-took 0.9 minutes, the measurement and its cross-check 3.8 minutes, and each signoff run
-0.1 minutes.
+The rows of the plan's CI budget took the runs and minutes below in the same run. The projection
+to two cores is the runs times the measured seconds a run of those stages, divided by two.
 
-| stage                                   | runs | s a run | minutes |
-|-----------------------------------------|------|---------|---------|
-| capacitance and leakage                 | 12   | 0.156   | 0.04    |
-| delay grid                              | 85   | 0.532   | 0.47    |
-| constraints on the 5 by 5 grid          | 1173 | 0.232   | 2.33    |
-| off-grid gate                           | 149  | 0.225   | 0.30    |
-| contour traces, both arms of both edges at 40/40 ps, with the written-point and dip runs | 200 | 0.198 | 0.41 |
-| contour replay, 8 unseen points and 2 batch true holds | 73 | 0.266 | 0.19 |
+| row                                                 | runs | minutes | projected minutes |
+|-----------------------------------------------------|------|---------|-------------------|
+| install                                             |      | 0.63    | 0.63              |
+| unit tests and small ngspice cases                  |      | 1.22    | 1.22              |
+| DFFHQNx2_ASAP7_75t_R at tt, 6 by 6 grid and gate    | 914  | 2.22    | 2.02              |
+| contours at tt with replay and point gate           | 268  | 0.65    | 0.54              |
+| DFFHQNx2_ASAP7_75t_R at ff and ss, 3 by 3 grid and gate | 1095 | 3.76 | 3.37              |
+| combinational cells, 3 corners                      | 1837 | 2.09    | 1.33              |
+| plain bisection at ff                               | 682  | 1.66    | 1.59              |
+| crosscheck, Yosys and signoff                       |      | 0.65    | 0.65              |
+| total                                               | 4796 | 12.88   | 11.36             |
 
-From these rates the report projects the full CI sample of the plan's section 11. The table below
-gives the projection of the same run, at 0.231 s a constraint run, 7.69 runs a search, two workers
-and 7% overhead.
+The further sequential cells of the plan are not built. At this run's rates they would add about
+1152 runs and 2.3 projected minutes. The rerun of the sample on a copy of the warm cache in the
+same CI made no ngspice run and read 4847 cache hits.
 
-| part                                                         | runs | minutes |
-|--------------------------------------------------------------|------|---------|
-| DFFHQNx2_ASAP7_75t_R at ff and ss on the 3 by 3 sample grid  | 1051 | 2.16    |
-| further sequential cells, 18 edges on the 2 by 2 sample grid | 2183 | 4.49    |
-| combinational cells, 3 corners                               | 500  | 2.37    |
-| reference cell at tt, as measured                            | 1692 | 3.67    |
-| total                                                        |      | 12.70   |
-
-The rerun of the sample on a copy of the warm cache in the same CI (run ci-20261221T054013Z) made
-no ngspice run and read 1708 cache hits.
-
-The main job traced both arms of all 18 contours at tt in run default-20261221T053049Z, whose gate
-lines are reports/full-tt.txt. Its grid, constraint and delay stages ran in run
-default-20261221T052515Z, and the second run read them back from the cache and searched the batch
-deck's true holds again from brackets about h*. The table below gives its contour figures.
+The main job, run default-20261221T063229Z, measured all three cells at every corner and refined
+every grid (tt 6 by 6, ff 5 by 5, ss 6 by 9). Its gate lines are reports/full-CORNER.txt, and
+signoff's lines on its libraries reports/full-signoff.txt, where the constraint medians were
+14.73%, 24.61% and 9.07% at tt, ff and ss. It read its grid, constraint and contour runs from the
+cache of run default-20261221T061904Z and ran the combinational cells. The table below gives its
+contour figures at tt.
 
 | figure                                                    | value                          |
 |-----------------------------------------------------------|--------------------------------|
 | worst replay error over the 72 unseen points              | +1.542 ps against 2 ps (rising data, 160/160 ps) |
-| batch deck's true hold against the session's, 18 points   | -0.003 to +0.055 ps against 0.2 ps |
+| batch deck's true hold against the session's, 18 points   | -0.007 to +0.055 ps against 0.2 ps |
 | greatest excess of a written point over its contour       | 0.000 ps, each confirmed by a batch run |
-| greatest overshoot of the hold over h_ind                 | +0.331 ps (rising data, 40/40 ps) |
+| greatest overshoot of the hold over h_ind                 | +0.337 ps (rising data, 40/40 ps) |
 | contours that are not monotone                            | 15 of 18, each on signoff/pending |
 | greatest rise                                             | 5.607 ps (rising data, 10/160 ps) |
 
