@@ -22,7 +22,6 @@ SEEDS_KEYS      = {"file": str, "corners": list}
 COMPARISON_KEYS = {"corner": str}
 TABLES          = ("run", "crosscheck", "constraint_grid", "contour", "seeds",
                    "search_comparison")
-OPTIONAL        = ("seeds", "search_comparison")
 MAX_REFINE      = 2
 LEAST_GATE      = 2
 
@@ -101,7 +100,7 @@ def load_config(path):
             kit.model_file(corner)
     except kit.KitError as error:
         raise ConfigError(f"{path}: {error}") from None
-    if not any(catalogue.cell(cell).klass != "combinational" for cell in run["cells"]):
+    if not catalogue.split(run["cells"])[0]:
         raise ConfigError(f"{path}: run.cells must name at least one sequential cell")
     run["constraint_grid"] = {corner: grids[corner] for corner in run["corners"]}
     run["contour"] = contour

@@ -9,7 +9,7 @@ import time as clock
 from dataclasses import dataclass
 from pathlib import Path
 
-from utcorr import kit
+from utcorr import kit, read_json
 from utcorr.measure import constraint, crosscheck
 from utcorr.measure.bench import MEASURES_VERSION
 from utcorr.measure.constraint import FlopBench, MeasureError, constraint_sources
@@ -788,13 +788,7 @@ def write_record(record, path, run_id, command):
 def read_record(path):
     """A contour file written by utcorr contour; a missing or garbled one raises MeasureError."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise MeasureError(f"contour file {path} cannot be read ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise MeasureError(f"contour file {path} is not valid JSON ({error.msg} at line "
-                           f"{error.lineno})") from None
+    data = read_json(path, "contour file", MeasureError)
     found = data.get("format") if isinstance(data, dict) else None
     if type(found) is not int or found != CONTOUR_FORMAT:
         raise MeasureError(f"contour file {path} is not of format {CONTOUR_FORMAT}")

@@ -5,6 +5,8 @@ import json
 import math
 from pathlib import Path
 
+from utcorr import read_json
+
 SEEDS_FORMAT = 1
 GENERATOR    = "utcorr seeds"
 KEYS         = ("cell", "corner", "contour", "data_slew_ps", "clock_slew_ps")
@@ -52,12 +54,7 @@ def write_seeds(results, path, run_id, command):
 def read_seeds(path):
     """{(cell, corner, contour, data slew, clock slew): seed} of a seeds file, with its run."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise SeedError(f"seeds file {path} cannot be read ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise SeedError(f"seeds file {path} is not valid JSON ({error.msg})") from None
+    data = read_json(path, "seeds file", SeedError)
     if not isinstance(data, dict) or data.get("format") != SEEDS_FORMAT \
             or data.get("generator") != GENERATOR:
         raise SeedError(f"seeds file {path} is not format {SEEDS_FORMAT} of {GENERATOR}")

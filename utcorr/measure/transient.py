@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from utcorr import kit
+from utcorr import kit, read_json
 from utcorr.measure.bench import CANDIDATES, FINE, REFERENCE, SETTING, SETTINGS
 from utcorr.measure.constraint import FlopBench, MeasureError
 from utcorr.measure.search import SearchError, least_passing
@@ -567,14 +567,7 @@ def store_verdict(study):
 
 
 def read_study(path):
-    path = Path(path)
-    try:
-        study = json.loads(path.read_text())
-    except OSError as error:
-        raise StudyError(f"study file {path} cannot be read ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise StudyError(f"study file {path} is not valid JSON ({error.msg})") from None
-    return check_study(study)
+    return check_study(read_json(path, "study file", StudyError))
 
 
 def write_study(study, path, run_id, command):

@@ -7,7 +7,7 @@ import math
 import re
 from pathlib import Path
 
-from utcorr import kit
+from utcorr import kit, read_json
 from utcorr.measure import constraint, constraint_grid, contour
 from utcorr.measure.constraint import HALF_WIDTHS, MeasureError
 from utcorr.report.inputs import ReportError, signoff_figure
@@ -54,13 +54,7 @@ PENDING = Path(__file__).resolve().parents[2] / "signoff" / "pending"
 
 
 def _read_json(path, what):
-    path = Path(path)
-    try:
-        return json.loads(path.read_text())
-    except OSError as error:
-        raise ReportError(f"{what} {path} cannot be read ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{what} {path} is not valid JSON ({error.msg})") from None
+    return read_json(path, what, ReportError)
 
 
 def _is_number(value):
@@ -138,7 +132,7 @@ def seed_lines(entries):
 # ------------------------------------------------------------------
 # search comparison
 # ------------------------------------------------------------------
-def comparison_lines(results):
+def comparison_counts(results):
     """Seeded and plain runs a search of one results file's comparison, refused where the
     stored means differ from those of its arcs."""
     cell, corner = results["cell"], results["corner"]
@@ -582,7 +576,7 @@ def lines(config, build, pictures=None, pending=None):
     out.append(f"cache_hits_per_search_mean = {hits_mean:.2f}")
     for result in sequential:
         if "search_comparison" in result:
-            out += comparison_lines(result)
+            out += comparison_counts(result)
     if simulated:
         out.append(f"seconds_per_run_mean = {seconds / simulated:.3f}")
     else:

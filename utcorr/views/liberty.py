@@ -444,7 +444,8 @@ def _shared(results, key):
 
 
 def _checked(results, corner, catalogue):
-    """Each results file of one library, checked, with its name in messages and its cell."""
+    """Each results file of one library, checked against its corner and its catalogue pins,
+    with its name in messages and its cell."""
     seen = set()
     for number, result in enumerate(results):
         check_results(result, f"entry {number}")
@@ -455,7 +456,13 @@ def _checked(results, corner, catalogue):
         if result["cell"] in seen:
             raise ResultsError(f"results {source}: cell given twice")
         seen.add(result["cell"])
-        yield source, result, catalogue.cell(result["cell"])
+        cell = catalogue.cell(result["cell"])
+        expected = {pin: "input" for pin in cell.inputs} | {pin: "output" for pin in cell.outputs}
+        found = {pin: info["direction"] for pin, info in result["pins"].items()}
+        if found != expected:
+            raise ResultsError(f"results {source}: pins {found} differ from the catalogue's "
+                               f"{expected}")
+        yield source, result, cell
 
 
 def write_library(results, variant, corner, header, catalogue, out_path, comment_lines):
@@ -477,11 +484,6 @@ def write_library(results, variant, corner, header, catalogue, out_path, comment
         if not cell.ff:
             raise ValueError(f"cell {cell.name} has no ff group in the catalogue, and this "
                              "writer holds flip-flops only")
-        expected = {pin: "input" for pin in cell.inputs} | {pin: "output" for pin in cell.outputs}
-        found = {pin: info["direction"] for pin, info in result["pins"].items()}
-        if found != expected:
-            raise ResultsError(f"results {source}: pins {found} differ from the catalogue's "
-                               f"{expected}")
         missed = missed_contours(result) if variant == "contour" else []
         arcs = _constraint_arcs(result, cell, variant, source,
                                 {record["contour"] for record in missed})
@@ -626,11 +628,6 @@ def write_comb_library(results, corner, catalogue, out_path, comment_lines):
         if result["constraints"] or result.get("contours"):
             raise ResultsError(f"results {source}: a combinational cell has constraint "
                                "entries or contours")
-        expected = {pin: "input" for pin in cell.inputs} | {pin: "output" for pin in cell.outputs}
-        found = {pin: info["direction"] for pin, info in result["pins"].items()}
-        if found != expected:
-            raise ResultsError(f"results {source}: pins {found} differ from the catalogue's "
-                               f"{expected}")
         _comb_arcs(result, cell, source)
         header = kit.comb_header(cell.name, corner)
         library, area = shipped_comb_area(cell.name, corner)
