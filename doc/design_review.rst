@@ -33,7 +33,9 @@ and runs.
      - The specify block is read by the project's own reader, which accepts
        exactly the forms that the writer emits and knows the argument order
        of each system task. Icarus compiles every model.
-     - Comes with the Verilog reader of the view comparison.
+     - utcorr/views/model_reader.py with tests/test_verilog.py and
+       tests/test_compare.py (a specify line of an unknown form fails), the
+       CI steps `utcorr views` and `utcorr reads`.
    * - DR-2
      - A contour's setup and hold belong to opposite data edges. Paired on
        one edge, the hold of DFFHQNx2_ASAP7_75t_R at tt and 40 ps slews is
@@ -169,17 +171,23 @@ section 1.
        is negative, because its $setuphold has five arguments and no delayed
        signals.
      - high
-     - Not built yet. Each $setuphold names delayed_reference and
-       delayed_data, the functional model is driven from them, and the view
-       comparison requires both.
-     - Pending row views:verilog:negative_limits.
+     - Each $setuphold names delayed_reference and delayed_data, the
+       functional model is driven from them, and the view comparison
+       requires both. Icarus 13 copies the delayed signals and evaluates no
+       check, as its warning says, so the negative limits are judged by the
+       comparison alone.
+     - tests/test_compare.py (a $setuphold of five arguments, a state
+       clocked by CLK and a state taking D each fail) and signoff's logic
+       check on the models in CI.
    * - DR-14
      - Scan and clock-gate checks carry no condition in Verilog and SDF.
      - high
-     - Not built yet. Each Liberty sdf_cond is written as a &&& condition
-       in $setuphold and as a matching COND in SDF, which the reader reads
-       and the view comparison compares.
-     - Pending row views:compare:conditions.
+     - The reader reads a &&& condition and the comparison fails every
+       condition, because no sdf_cond is written yet. Each Liberty sdf_cond
+       is to be written as a &&& condition in $setuphold and as a matching
+       COND in SDF once a cell with a when is characterised.
+     - Pending row views:compare:conditions, narrowed to the cells whose
+       arcs carry a when.
    * - DR-15
      - The STA minimum period is wrong for half-cycle paths.
      - high

@@ -667,3 +667,151 @@ An entry must record the rule as its trail gives it and sit at the G that the ru
 where G is not found it must hold both measurements of its range and write the greater values.
 It also fails any seeded value at the comparison corner that lies 0.05 ps or more from its plain
 bisection. Both failures name the entry, and CI fails with them.
+
+11 SDF and Verilog views
+========================
+
+11.1 Harness and SDF
+--------------------
+
+The harness design (designs/harness.toml, written out as designs/harness.v by `utcorr harness`)
+holds one instance of each characterised cell with a stated transition on every input and a load
+on every output. The instances of the CI sample are listed below. Each value lies between grid
+points of every corner's tables, so every SDF value is interpolated in both axes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 25 25
+
+   * - instance
+     - cell
+     - input transitions (ps)
+     - output load (fF)
+   * - u_dffhqnx2
+     - DFFHQNx2_ASAP7_75t_R
+     - CLK 30, D 20
+     - QN 3.0
+   * - u_invx1
+     - INVx1_ASAP7_75t_R
+     - A 30
+     - Y 1.5
+   * - u_nand2xp5
+     - NAND2xp5_ASAP7_75t_R
+     - A 30, B 50
+     - Y 1.5
+
+`utcorr write` writes build/sdf/harness_contour.sdf and build/sdf/harness_independent.sdf with
+TIMESCALE 1ps and values to 1 fs. Every value is a triple whose positions hold ff, tt and ss,
+which the header states as VOLTAGE 0.77:0.70:0.63 and TEMPERATURE 0:25:100. Values are looked up
+with the project's table lookup (bilinear inside the grid, linear from the last interval outside
+it) in the tables of the stored results that the Liberty writer writes, and edges come from
+cells.toml, so neither is read back from a written Liberty. A clocked output has an
+edge-sensitive IOPATH such as (IOPATH (posedge CLK) QN (rise) (fall)), and a gate input a plain
+IOPATH. Each constrained pin has one SETUPHOLD a data edge, whose setup and hold come from
+different contours as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - check
+     - setup from
+     - hold from
+   * - SETUPHOLD (posedge D) (posedge CLK)
+     - setup_rising rise_constraint, the contour capturing a one
+     - hold_rising rise_constraint, the contour capturing a zero
+   * - SETUPHOLD (negedge D) (posedge CLK)
+     - setup_rising fall_constraint, the contour capturing a zero
+     - hold_rising fall_constraint, the contour capturing a one
+
+A data edge whose setup or hold table is left out of the library, because its contour misses a
+gate, gets no check in SDF or Verilog, and the writer and the comparison print a note naming it.
+
+11.2 Verilog models
+-------------------
+
+Each cell has a model in build/verilog/contour and build/verilog/independent. A flip-flop's state
+is clocked in an always block on the catalogue's edge of delayed_CLK and takes delayed_D, and a
+notifier block sets it to x. The specify block declares specparams named after their Liberty
+entries (tpd_CLK_QN_rise, tsetup_D_rise, thold_D_fall and so on), holding tt values at the input
+transition and load of the configuration's [views] table (40 ps and 2 fF), which the model's
+header states. The paths and checks are written as below.
+
+.. code-block:: verilog
+
+   (posedge CLK => (QN : D)) = (tpd_CLK_QN_rise, tpd_CLK_QN_fall);
+   $setuphold(posedge CLK, posedge D, tsetup_D_rise, thold_D_rise, notifier, , ,
+              delayed_CLK, delayed_D);
+
+$setuphold is used because IEEE 1364 allows negative limits only there, and the delayed signals
+let a simulator that honours them capture with a negative setup or hold what the cell captures.
+A gate's function is a continuous assignment through a buffer, with one path an input. signoff's
+logic check simulates the contour models against the transistors ([library] verilog).
+
+11.3 View comparison
+--------------------
+
+`utcorr views` reads every written Liberty with liberty-parser, each SDF with sdf-timing and each
+model with the project's own reader, which accepts exactly the lines that the model writer emits
+and names any other line. sdf-timing keys the entries of an instance by type and pins, so the two
+SETUPHOLD checks of one pin would overwrite each other. The comparison therefore collects every
+entry as the parser hands it to its cell table. It also names a two-value delay list fast and
+slow, which are read as rise and fall.
+
+Every SDF IOPATH and SETUPHOLD and every specparam is traced to its Liberty table by cell, pin,
+related pin, timing type, edge and corner, and looked up again at the harness instance's
+transitions and load, or at the model's reference. The comparison fails on any of the following,
+and each message names the cell, pin, arc and both values:
+
+* a difference of more than 0.01 ps;
+* a triple in another corner order, which the message names (for example SS:TT:FF);
+* an edge, or a reference event, that is not the Liberty related pin's edge or the catalogue's
+  reference edge, such as a $setuphold with reference and data swapped;
+* a constraint group's timing type or an ff group's clocked_on that differs from cells.toml;
+* a missing or extra entry or specparam, a missing delayed signal, or a state not clocked from
+  the delayed reference or not taking the delayed data;
+* a condition (&&& or COND), because no Liberty sdf_cond is written yet;
+* a missing, unreadable or garbled file.
+
+11.4 Tool reads
+---------------
+
+`utcorr reads` reads each corner's Liberty of each variant, with the combinational library, the
+harness netlist and that variant's SDF into OpenSTA (sta/read_views.tcl: read_liberty,
+read_verilog, link_design, read_sdf). Any warning or error fails, and report_annotated_delay and
+report_annotated_check must show every cell arc and setup and hold check annotated. Icarus
+(iverilog -gspecify) compiles every model with the harness and a generated testbench, which
+annotates the SDF and drives each delay arc in turn, at -T min, typ and max. Each output arrival
+after its input edge must equal the written IOPATH value of that triple position within 1 fs.
+
+Icarus 13 prints two warnings on these models, which the CI log and the sample report quote.
+
+* "Timing checks are not supported. Delayed reference and data signals become copies of the
+  original reference and data signals." (compile, once a $setuphold)
+* "SDF WARNING: TIMINGCHECK not supported." (run, once a TIMINGCHECK block)
+
+Icarus therefore evaluates no setup or hold check and does not delay the reference and data
+signals, so neither the limits nor their negative values are simulated here. Both are judged by
+the view comparison alone, which fails a model whose state is not driven from the delayed
+signals.
+
+11.5 Faults
+-----------
+
+Each fault is a patch under tests/faults, applied by signoff to a copy of the project. Its build
+writes every view again from the stored results (`utcorr write`), and its command is the view
+comparison, which must fail and print the line that `says` names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - fault
+     - patch changes
+     - caught by
+   * - setup_swapped
+     - the model writer emits $setuphold with reference and data swapped
+     - the comparison on the D setup_rising and hold_rising arc
+   * - sdf_triple_order
+     - the SDF writer writes every triple max:typ:min
+     - the comparison on each SETUPHOLD and IOPATH triple

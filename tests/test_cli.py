@@ -5,9 +5,12 @@ import json
 from pathlib import Path
 
 import pytest
+from view_cases import HARNESS, written_build
 
+from utcorr import kit
 from utcorr.cli import ConfigError, corner_settings, load_config, main, split_cells
 from utcorr.measure import seeds
+from utcorr.views import harness as harnesses
 
 CONFIGS = Path(__file__).parents[1] / "configs"
 CASES   = Path(__file__).parent / "cases"
@@ -599,3 +602,104 @@ def test_searches_gate_without_results_fails(tmp_path, capsys):
                    str(tmp_path / "build"), "gate", "--only", "searches"])
     assert status == 2
     assert "cannot be read" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------
+CI_TEXT = (CONFIGS / "ci.toml").read_text()
+VIEWS   = """
+[views]
+harness       = "designs/harness.toml"
+model_slew_ps = 40
+model_load_ff = 2.0
+"""
+
+
+@pytest.mark.parametrize("name", sorted(SHIPPED))
+def test_shipped_views_tables(name):
+    assert load_config(CONFIGS / name)["run"]["views"] == {
+        "harness": "designs/harness.toml", "model_slew_ps": 40.0, "model_load_ff": 2.0}
+
+
+@pytest.mark.parametrize("text, message", [
+    (GOOD + VIEWS, r"\[views\] writes SDF triples of ff, tt, ss, and run\.corners lacks ff, ss"),
+    (TWO_CORNERS + VIEWS, r"run\.corners lacks ss$"),
+    (changed("model_load_ff = 2.0\n", 'model_load_ff = 2.0\nmodel_corner  = "tt"\n', CI_TEXT),
+     r"unknown keys \['model_corner'\] in \[views\]"),
+    (changed('harness       = "designs/harness.toml"\n', "", CI_TEXT),
+     r"views\.harness is missing"),
+    (changed('harness       = "designs/harness.toml"', "harness = 1", CI_TEXT),
+     r"views\.harness has the wrong type"),
+    (changed("model_slew_ps = 40", "model_slew_ps = true", CI_TEXT),
+     r"views\.model_slew_ps has the wrong type"),
+    (changed("model_slew_ps = 40", "model_slew_ps = 0", CI_TEXT),
+     r"views\.model_slew_ps must be positive"),
+    (changed("model_load_ff = 2.0", "model_load_ff = -2.0", CI_TEXT),
+     r"views\.model_load_ff must be positive"),
+])
+def test_bad_views_table(tmp_path, text, message):
+    refused(tmp_path, text, message)
+
+
+def test_write_without_views_table(tmp_path, capsys):
+    build, _ = stored_build(tmp_path)
+    path = write_config(tmp_path, GOOD)
+    assert main(["--config", str(path), "--build", str(build), "write"]) == 0
+    out = capsys.readouterr().out
+    assert f"sdf and verilog: not written, {path} has no [views] table\n" in out
+    assert not (build / "sdf").exists() and not (build / "verilog").exists()
+
+
+def test_write_and_views_of_three_corners(tmp_path, capsys):
+    build = written_build(tmp_path / "build")
+    out = capsys.readouterr().out
+    for variant in ("contour", "independent"):
+        assert f"sdf {build}/sdf/harness_{variant}.sdf\n" in out
+        for cell in (FLOP, INV, NAND):
+            assert f"verilog {build}/verilog/{variant}/{cell}.v\n" in out
+
+    assert main(["--config", str(CONFIGS / "ci.toml"), "--build", str(build), "views"]) == 0
+    out = capsys.readouterr().out
+    assert "FAIL" not in out
+    assert out.count(": passes\n") == 10
+    assert out.endswith(f"views of run case-views: every view agrees with its Liberty; figures "
+                        f"{build}/check/views.json\n")
+    figures = json.loads((build / "check" / "views.json").read_text())
+    assert (figures["run_id"], figures["passed"]) == ("case-views", True)
+
+
+def test_views_of_a_build_without_sdf_fails(tmp_path, capsys):
+    build = written_build(tmp_path / "build")
+    for variant in ("contour", "independent"):
+        (build / "sdf" / f"harness_{variant}.sdf").unlink()
+    capsys.readouterr()
+    assert main(["--config", str(CONFIGS / "ci.toml"), "--build", str(build), "views"]) == 1
+    out = capsys.readouterr().out
+    for variant in ("contour", "independent"):
+        path = build / "sdf" / f"harness_{variant}.sdf"
+        assert f"  FAIL: SDF {path}: cannot be read (No such file or directory)\n" in out
+    assert "a view differs from its Liberty" in out
+    assert json.loads((build / "check" / "views.json").read_text())["passed"] is False
+
+
+@pytest.mark.parametrize("command", ["views", "harness"])
+def test_views_commands_need_a_views_table(tmp_path, capsys, command):
+    build, _ = stored_build(tmp_path)
+    path = write_config(tmp_path, GOOD)
+    assert main(["--config", str(path), "--build", str(build), command]) == 2
+    assert f"{path} has no [views] table" in capsys.readouterr().err
+
+
+def test_harness_command_writes_the_design(tmp_path, capsys):
+    verilog = tmp_path / "harness_case.v"
+    harness = tmp_path / "harness_case.toml"
+    harness.write_text(HARNESS.read_text().replace('"designs/harness.v"', f'"{verilog}"'))
+    path = write_config(tmp_path, changed('"designs/harness.toml"', f'"{harness}"', CI_TEXT))
+    assert main(["--config", str(path), "harness"]) == 0
+    assert capsys.readouterr().out == f"harness {verilog}: 3 instances\n"
+
+    catalogue = kit.load_catalogue()
+    text = harnesses.verilog_text(harnesses.read_harness(harness, catalogue), catalogue,
+                                  str(harness))
+    assert verilog.read_text() == text

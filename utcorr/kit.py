@@ -671,6 +671,98 @@ def write_dc(cell, dest_dir):
 
 
 # ------------------------------------------------------------------
+# Function strings
+# ------------------------------------------------------------------
+FUNCTION_TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<constant>[01])"
+                            r"|(?P<operator>[!&*|+^()]))")
+
+
+class Function:
+    """A Liberty function string over input pins, evaluated at given levels.
+
+    Inversion binds first, then XOR, then AND, then OR, as the Liberty format defines.
+    """
+
+    def __init__(self, text, pins, where):
+        self.text = text
+        self.where = where
+        self.tokens = []
+        position = 0
+        text = text.rstrip()
+        while position < len(text):
+            match = FUNCTION_TOKEN.match(text, position)
+            if not match:
+                raise self.error(f"cannot read {text[position:]!r}")
+            kind = match.lastgroup
+            value = match.group(kind)
+            if kind == "name" and value not in pins:
+                raise self.error(f"names {value}, which is not an input ({', '.join(pins)})")
+            self.tokens.append((kind, value))
+            position = match.end()
+        if not self.tokens:
+            raise self.error("is empty")
+        self.value({pin: 0 for pin in pins})
+
+    def error(self, text):
+        return KitError(f"{self.where}: function {self.text!r} {text}")
+
+    def value(self, levels):
+        self.levels = levels
+        self.position = 0
+        result = self._or()
+        if self.position != len(self.tokens):
+            raise self.error(f"has {self.tokens[self.position][1]!r} where it should end")
+        return result
+
+    def _peek(self):
+        return self.tokens[self.position][1] if self.position < len(self.tokens) else None
+
+    def _or(self):
+        result = self._and()
+        while self._peek() in ("|", "+"):
+            self.position += 1
+            result |= self._and()
+        return result
+
+    def _and(self):
+        result = self._xor()
+        while self._peek() in ("&", "*"):
+            self.position += 1
+            result &= self._xor()
+        return result
+
+    def _xor(self):
+        result = self._not()
+        while self._peek() == "^":
+            self.position += 1
+            result ^= self._not()
+        return result
+
+    def _not(self):
+        if self._peek() == "!":
+            self.position += 1
+            return 1 - self._not()
+        return self._atom()
+
+    def _atom(self):
+        if self.position >= len(self.tokens):
+            raise self.error("ends early")
+        kind, value = self.tokens[self.position]
+        self.position += 1
+        if kind == "name":
+            return self.levels[value]
+        if kind == "constant":
+            return int(value)
+        if value == "(":
+            result = self._or()
+            if self._peek() != ")":
+                raise self.error("has an unclosed parenthesis")
+            self.position += 1
+            return result
+        raise self.error(f"has {value!r} where a pin or '(' should be")
+
+
+# ------------------------------------------------------------------
 # Cell catalogue
 # ------------------------------------------------------------------
 

@@ -44,7 +44,7 @@ CI_TIMES           = "ci-times.json"
 CI_TIMED = {
     "install":    ("install",),
     "unit_tests": ("unit tests",),
-    "views":      ("Yosys mapping",),
+    "views":      ("Yosys mapping", "views comparison", "tool reads"),
     "signoff":    ("signoff utcorr", "signoff utcorr-independent"),
     "crosscheck": ("crosscheck",),
 }
@@ -292,8 +292,7 @@ ROW_TEXT = {
     "corners_ff_ss":            "DFFHQNx2_ASAP7_75t_R at ff and ss",
     "further_sequential_cells": "further sequential cells at tt",
     "combinational_cells":      "combinational cells at every corner",
-    "views":                    "Yosys mapping of the written libraries (OpenSTA and Icarus "
-                                "views are not built in this release)",
+    "views":                    "Yosys mapping, view comparison, OpenSTA reads and Icarus runs",
     "path_correlation_tt":      "path correlation at tt",
     "signoff":                  "signoff run of both configurations, their times summed",
     "search_comparison":        "search comparison by plain bisection, outside the sample "
@@ -648,6 +647,12 @@ def lines(config, build, pictures=None, pending=None):
         out.append(f"{key} = s_ind {item['s_ind_ps']:.3f} ps, batch deck {item['above']} at "
                    f"+{item['tolerance_ps']} ps and {item['below']} at -{item['tolerance_ps']} ps")
 
+    # views and tool reads
+    if run.get("views") is None:
+        out.append(f"views = not written, {config_path} has no [views] table")
+    else:
+        out += view_lines(build, run_id)
+
     # signoff figures
     report = signoff_report(build, "utcorr-independent", "independent", run_id, run["corners"])
     for corner in run["corners"]:
@@ -663,6 +668,64 @@ def lines(config, build, pictures=None, pending=None):
             table = (build / "signoff" / "utcorr-independent" / "models"
                      / f"reference.{corner}.csv")
             out += reference.compare(table, report, corner, pictures).lines
+    return out
+
+
+def view_lines(build, run_id):
+    """Figures of the view comparison and of the OpenSTA and Icarus reads."""
+    path = build / "check" / "views.json"
+    views = _read_json(path, "view comparison")
+    if not isinstance(views, dict) or not isinstance(views.get("variants"), dict) \
+            or not views["variants"]:
+        raise ReportError(f"view comparison {path} holds no variant")
+    same_run(run_id, views.get("run_id"), f"view comparison {path}")
+    out = []
+    try:
+        for variant, found in views["variants"].items():
+            items = [("sdf", found["sdf"])] + [(f"verilog.{cell}", figure) for cell, figure
+                                               in found["verilog"].items()]
+            for name, figure in items:
+                verdict = "pass" if not figure["failures"] else \
+                    f"FAIL ({len(figure['failures'])}: {figure['failures'][0]})"
+                unit = "triples" if name == "sdf" else "specparams"
+                out.append(f"views.{variant}.{name} = {figure['compared']} {unit} compared with "
+                           f"the Liberty, worst difference {figure['worst_ps']:.4f} ps against "
+                           f"{views['tolerance_ps']} ps; {verdict}")
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"view comparison {path} lacks {error}") from None
+    out.append(f"views = {'pass' if views.get('passed') is True else 'FAIL'} (every SDF triple "
+               f"and specparam against its Liberty entry, by cell, pin, arc, edge and corner)")
+
+    path = build / "check" / "reads.json"
+    reads = _read_json(path, "tool reads")
+    if not isinstance(reads, dict):
+        raise ReportError(f"tool reads {path} is not an object")
+    same_run(run_id, reads.get("run_id"), f"tool reads {path}")
+    try:
+        for item in reads["opensta"]:
+            out.append(f"reads.opensta.{item['variant']}.{item['corner']} = no warning or error; "
+                       f"{item['delay_arcs']['annotated']} delay arcs, "
+                       f"{item['setup_checks']['annotated']} setup and "
+                       f"{item['hold_checks']['annotated']} hold checks annotated, "
+                       f"{len(item['not_annotated'])} left out")
+        quoted = set()
+        for item in reads["icarus"]:
+            out.append(f"reads.icarus.{item['variant']} = {len(item['arrivals'])} arrivals at "
+                       f"-T min, typ and max, worst difference "
+                       f"{item['worst_difference_ps'] * 1000:.3f} fs against 1 fs")
+            quoted |= {re.sub(r"^\S+:\d+: ", "", re.sub(r"^(SDF WARNING: )\S+:\d+: ", r"\1",
+                                                        warning))
+                       for warning in item["warnings"]}
+        for number, warning in enumerate(sorted(quoted), start=1):
+            out.append(f"reads.icarus.warning_{number} = \"{warning}\"")
+        for failure in reads["failures"]:
+            out.append(f"reads.failure = {failure.splitlines()[0]}")
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"tool reads {path} lacks {error}") from None
+    out.append("reads.timing_checks = judged by the view comparison alone, because Icarus "
+               "evaluates no timing check and copies the delayed signals, as the warnings "
+               "above say")
+    out.append(f"reads = {'pass' if reads.get('passed') is True else 'FAIL'}")
     return out
 
 

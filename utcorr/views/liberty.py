@@ -234,7 +234,7 @@ def read_results(path):
 # Units
 # ------------------------------------------------------------------
 
-def _unit_scale(text, units, what):
+def unit_scale(text, units, what):
     match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([A-Za-z]+)\s*", str(text))
     if not match or match.group(2).lower() not in units or float(match.group(1)) <= 0.0:
         raise ValueError(f"{what} {text!r} cannot be converted (known units: {', '.join(units)})")
@@ -258,11 +258,11 @@ class _Quantity:
 
 class _Units:
     def __init__(self, header):
-        self.time = _Quantity(1e-12, _unit_scale(header.time_unit, TIME_SECONDS, "time_unit"))
+        self.time = _Quantity(1e-12, unit_scale(header.time_unit, TIME_SECONDS, "time_unit"))
         load_scale, load_unit = header.capacitive_load_unit
-        self.load = _Quantity(1e-15, _unit_scale(f"{load_scale}{load_unit}", CAPACITANCE_FARADS,
+        self.load = _Quantity(1e-15, unit_scale(f"{load_scale}{load_unit}", CAPACITANCE_FARADS,
                                                  "capacitive_load_unit"))
-        self.power = _Quantity(1e-12, _unit_scale(header.leakage_power_unit, POWER_WATTS,
+        self.power = _Quantity(1e-12, unit_scale(header.leakage_power_unit, POWER_WATTS,
                                                   "leakage_power_unit"))
 
 
@@ -409,6 +409,45 @@ def _constraint_arcs(results, cell, variant, source, left_out=()):
                      "data_slews": data_slews, "clock_slews": clock_slews, "tables": tables,
                      "group": group})
     return arcs
+
+
+# ------------------------------------------------------------------
+# Written tables
+# ------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Table:
+    index_1: tuple
+    index_2: tuple
+    values:  tuple
+
+
+def written_tables(result, cell, variant):
+    """Delay and constraint tables of one cell as the writer puts them into the library,
+    keyed by pin, related pin, timing type and table name (ps, fF)."""
+    if variant not in VARIANTS:
+        raise ValueError(f"unknown Liberty variant {variant!r}")
+    source = f"{result['cell']} at {result['corner']}"
+    check_results(result, source)
+    if result["cell"] != cell.name:
+        raise ResultsError(f"results {source}: not of cell {cell.name}")
+    missed = missed_contours(result) if variant == "contour" else []
+    arcs = _constraint_arcs(result, cell, variant, source, {record["contour"] for record in missed})
+
+    tables = {}
+    for arc in result["delay"]:
+        for name in ("cell_rise", "cell_fall"):
+            key = (arc["pin"], arc["related_pin"], arc["timing_type"], name)
+            tables[key] = Table(tuple(arc["index_1"]), tuple(arc["index_2"]),
+                                tuple(tuple(row) for row in arc[name]))
+    for arc in arcs:
+        for kind in KINDS:
+            for position, rows in arc["tables"][kind].items():
+                key = (arc["pin"], arc["related_pin"], timing_type(kind, arc["reference_edge"]),
+                       position)
+                tables[key] = Table(tuple(arc["data_slews"]), tuple(arc["clock_slews"]),
+                                    tuple(tuple(row) for row in rows))
+    return tables
 
 
 # ------------------------------------------------------------------

@@ -39,3 +39,29 @@ def timing_type(kind, reference_edge):
     _check("constraint kind", kind, KINDS)
     _check("reference edge", reference_edge, EDGES)
     return f"{kind}_{REFERENCE_SUFFIX[reference_edge]}"
+
+
+# ------------------------------------------------------------------
+# SDF and Verilog names
+# ------------------------------------------------------------------
+
+SDF_EDGE = {"rise": "posedge", "fall": "negedge"}
+CLOCKED_EDGE = {"rising_edge": "rise", "falling_edge": "fall"}
+DELAY_TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
+
+
+def delay_specparam(related_pin, pin, edge):
+    _check("output edge", edge, EDGES)
+    return f"tpd_{related_pin}_{pin}_{edge}"
+
+
+def check_specparam(kind, pin, data_edge):
+    _check("constraint kind", kind, KINDS)
+    _check("data edge", data_edge, EDGES)
+    return f"t{kind}_{pin}_{data_edge}"
+
+
+def check_key(kind, pin, related_pin, reference_edge, data_edge):
+    """Liberty table of one part of a setup and hold check on one data edge."""
+    _check("data edge", data_edge, EDGES)
+    return (pin, related_pin, timing_type(kind, reference_edge), f"{data_edge}_constraint")

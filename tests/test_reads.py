@@ -1,0 +1,213 @@
+# ------------------------------------------------------------------
+# test_reads.py : OpenSTA and Icarus reads of the written views
+# ------------------------------------------------------------------
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from utcorr import kit
+from utcorr.views import liberty, reads
+from utcorr.views.reads import ReadError
+
+CASES   = Path(__file__).parent / "cases"
+READS   = (CASES / "reads").resolve()
+NETLIST = READS / "harness.v"
+SDF     = READS / "harness.sdf"
+MODELS  = [READS / f"{cell}.v" for cell in
+           ("DFFHQNx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")]
+INSTANCES = {"u_dffhqnx2": "DFFHQNx2_ASAP7_75t_R", "u_invx1": "INVx1_ASAP7_75t_R",
+             "u_nand2xp5": "NAND2xp5_ASAP7_75t_R"}
+
+# FF:TT:SS delays of harness.sdf by instance, input pin and output edge
+DELAYS = {
+    ("u_dffhqnx2", "CLK", "rise"): (10.123, 12.456, 15.789),
+    ("u_dffhqnx2", "CLK", "fall"): (11.101, 13.202, 16.303),
+    ("u_invx1",    "A",   "rise"): ( 5.001,  6.002,  7.003),
+    ("u_invx1",    "A",   "fall"): ( 4.101,  5.202,  6.303),
+    ("u_nand2xp5", "A",   "rise"): ( 7.111,  8.222,  9.333),
+    ("u_nand2xp5", "A",   "fall"): ( 6.444,  7.555,  8.666),
+    ("u_nand2xp5", "B",   "rise"): ( 7.211,  8.322,  9.433),
+    ("u_nand2xp5", "B",   "fall"): ( 6.544,  7.655,  8.766),
+}
+
+TIMING_CHECK_WARNING = ("warning: Timing checks are not supported. Delayed reference and data "
+                        "signals become copies of the original reference and data signals.")
+
+
+def _edited(source, folder, old, new):
+    text = source.read_text()
+    assert old in text
+    target = folder / source.name
+    target.write_text(text.replace(old, new))
+    return target
+
+
+# ------------------------------------------------------------------
+# OpenSTA read
+# ------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def libraries(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lib")
+    catalogue = kit.load_catalogue()
+    results = liberty.read_results(CASES / "results_dffhqnx2_tt.json")
+    header = kit.header(kit.flavour_of(results["cell"]), "tt")
+    sequential = liberty.write_library([results], "contour", "tt", header, catalogue,
+                                       folder / "utcorr_seq_tt.lib", [])
+    gates = [liberty.read_results(CASES / name)
+             for name in ("results_invx1_tt.json", "results_nand2xp5_tt.json")]
+    combinational = liberty.write_comb_library(gates, "tt", catalogue,
+                                               folder / "utcorr_comb_tt.lib", [])
+    return [sequential, combinational]
+
+
+def test_opensta_clean_read(tmp_path, libraries):
+    result = reads.opensta_read(libraries, NETLIST, "harness", SDF, tmp_path)
+
+    assert result["command"][1:4] == ["-no_init", "-no_splash", "-exit"]
+    assert Path(result["log"]).is_file()
+    assert result["delay_arcs"]   == {"annotated": 4, "not_annotated": 0}
+    assert result["setup_checks"] == {"annotated": 1, "not_annotated": 0}
+    assert result["hold_checks"]  == {"annotated": 1, "not_annotated": 0}
+    assert "delay u_nand2xp5/B -> u_nand2xp5/Y" in result["annotated"]
+    assert "setup u_dffhqnx2/CLK -> u_dffhqnx2/D" in result["annotated"]
+    assert result["not_annotated"] == []
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("(IOPATH A Y (5.001", "(IOPATH A Y ((5.001", r"harness\.sdf line \d+, syntax error"),
+    ("      (SETUPHOLD (negedge D)", "      // (SETUPHOLD (negedge D)",
+     r"arcs of harness not annotated \(2\):\n.*line \d+: hold u_dffhqnx2/CLK -> u_dffhqnx2/D\n"
+     r".*line \d+: setup u_dffhqnx2/CLK -> u_dffhqnx2/D$"),
+    ("(INSTANCE u_invx1)", "(INSTANCE u_invx9)", r"instance u_invx9 not found"),
+], ids=["garbled", "arc-left-out", "unknown-instance"])
+def test_opensta_broken_sdf(tmp_path, libraries, old, new, message):
+    sdf = _edited(SDF, tmp_path, old, new)
+    with pytest.raises(ReadError, match=message):
+        reads.opensta_read(libraries, NETLIST, "harness", sdf, tmp_path)
+
+
+def test_opensta_missing_sdf(tmp_path, libraries):
+    with pytest.raises(ReadError, match="SDF file .*absent.sdf does not exist"):
+        reads.opensta_read(libraries, NETLIST, "harness", tmp_path / "absent.sdf", tmp_path)
+
+
+def test_opensta_not_on_path(tmp_path, libraries, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ReadError, match="sta not found on PATH"):
+        reads.opensta_read(libraries, NETLIST, "harness", SDF, tmp_path)
+
+
+# ------------------------------------------------------------------
+# Arcs of catalogue cells
+# ------------------------------------------------------------------
+
+def test_arcs_of_the_flip_flop():
+    arcs = reads.arcs_for("DFFHQNx2_ASAP7_75t_R", "u_dffhqnx2")
+
+    assert [(arc["from_pin"], arc["from_edge"], arc["to_pin"], arc["to_edge"])
+            for arc in arcs] == [("CLK", "rise", "QN", "rise"), ("CLK", "rise", "QN", "fall")]
+    # QN is IQN, so a captured zero makes it rise
+    rise, fall = arcs
+    assert rise["setup"] == [{"CLK": 0, "D": 1}, {"CLK": 1}, {"CLK": 0}, {"D": 0}]
+    assert fall["setup"] == [{"CLK": 0, "D": 0}, {"CLK": 1}, {"CLK": 0}, {"D": 1}]
+
+
+def test_arcs_of_the_nand():
+    arcs = reads.arcs_for("NAND2xp5_ASAP7_75t_R", "u_nand2xp5")
+
+    assert [(arc["from_pin"], arc["from_edge"], arc["to_edge"], arc["setup"]) for arc in arcs] == [
+        ("A", "fall", "rise", [{"A": 1, "B": 1}]),
+        ("A", "rise", "fall", [{"A": 0, "B": 1}]),
+        ("B", "fall", "rise", [{"A": 1, "B": 1}]),
+        ("B", "rise", "fall", [{"A": 1, "B": 0}]),
+    ]
+
+
+def test_arcs_of_a_pin_without_effect():
+    nand = kit.load_catalogue().cell("NAND2xp5_ASAP7_75t_R")
+    cell = dataclasses.replace(nand, name="NAND2xp5_MADEUP", function={"Y": "!A"})
+    with pytest.raises(ReadError, match="output Y does not depend on input B"):
+        reads.arcs_for(cell, "u_madeup")
+
+
+# ------------------------------------------------------------------
+# Icarus run
+# ------------------------------------------------------------------
+
+@pytest.fixture
+def arcs():
+    measured = []
+    for instance, cell in INSTANCES.items():
+        for arc in reads.arcs_for(cell, instance):
+            delays = DELAYS[(instance, arc["from_pin"], arc["to_edge"])]
+            measured.append({**arc, "expected_ps": dict(zip(("min", "typ", "max"), delays))})
+    return measured
+
+
+def _arc(arcs, instance, from_pin, to_edge):
+    return next(arc for arc in arcs if (arc["instance"], arc["from_pin"], arc["to_edge"])
+                == (instance, from_pin, to_edge))
+
+
+def test_icarus_clean_run(tmp_path, arcs):
+    result = reads.icarus_run(MODELS, NETLIST, "harness", SDF, arcs, tmp_path)
+
+    assert len(result["arrivals"]) == 3 * len(DELAYS)
+    assert all(entry["measured_ps"] == pytest.approx(entry["expected_ps"], abs=1e-6)
+               for entry in result["arrivals"])
+    assert result["worst_difference_ps"] <= 1e-3
+    flop = READS / "DFFHQNx2_ASAP7_75t_R.v"
+    assert result["warnings"] == [f"{flop}:35: {TIMING_CHECK_WARNING}",
+                                  f"{flop}:36: {TIMING_CHECK_WARNING}",
+                                  f"SDF WARNING: {SDF}:22: TIMINGCHECK not supported."]
+
+
+def test_icarus_in_a_relative_folder(tmp_path, arcs, monkeypatch):
+    # tools run in the work folder, so a relative folder must not be taken from there again
+    monkeypatch.chdir(tmp_path)
+    result = reads.icarus_run(MODELS, NETLIST, "harness", SDF, arcs, Path("check") / "icarus")
+    assert result["worst_difference_ps"] <= 1e-3
+    assert Path(result["testbench"]).is_absolute()
+
+
+def test_opensta_in_a_relative_folder(tmp_path, libraries, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    result = reads.opensta_read(libraries, NETLIST, "harness", SDF, Path("check") / "sta")
+    assert result["delay_arcs"] == {"annotated": 4, "not_annotated": 0}
+
+
+def test_icarus_expected_off(tmp_path, arcs):
+    _arc(arcs, "u_nand2xp5", "B", "fall")["expected_ps"]["typ"] += 0.002
+    with pytest.raises(ReadError) as caught:
+        reads.icarus_run(MODELS, NETLIST, "harness", SDF, arcs, tmp_path)
+    message = str(caught.value)
+    assert "1 of 24 arrivals fail, limit 0.001 ps" in message
+    assert ("u_nand2xp5 B rise to Y fall at -T typ: arrival 7.655000 ps, "
+            "expected 7.657000 ps, difference -0.002000 ps") in message
+
+
+def test_icarus_min_and_max_swapped(tmp_path, arcs):
+    expected = _arc(arcs, "u_invx1", "A", "rise")["expected_ps"]
+    expected["min"], expected["max"] = expected["max"], expected["min"]
+    with pytest.raises(ReadError) as caught:
+        reads.icarus_run(MODELS, NETLIST, "harness", SDF, arcs, tmp_path)
+    message = str(caught.value)
+    assert "u_invx1 A fall to Y rise at -T min: arrival 5.001000 ps, expected 7.003000" in message
+    assert "u_invx1 A fall to Y rise at -T max: arrival 7.003000 ps, expected 5.001000" in message
+    assert "at -T typ" not in message
+
+
+def test_icarus_output_never_moves(tmp_path, arcs):
+    models = [_edited(MODELS[0], tmp_path, "buf (QN, IQN);", "buf (QN, 1'b0);"), *MODELS[1:]]
+    with pytest.raises(ReadError,
+                       match="u_dffhqnx2 CLK rise to QN rise at -T min: QN did not move within "
+                             "1000 ps"):
+        reads.icarus_run(models, NETLIST, "harness", SDF, arcs, tmp_path / "run")
+
+
+def test_icarus_not_on_path(tmp_path, arcs, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ReadError, match="iverilog not found on PATH"):
+        reads.icarus_run(MODELS, NETLIST, "harness", SDF, arcs, tmp_path)

@@ -1,0 +1,627 @@
+# ------------------------------------------------------------------
+# compare.py : SDF and Verilog views against the written Liberty
+# ------------------------------------------------------------------
+import itertools
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from utcorr import kit
+from utcorr.views.liberty import CAPACITANCE_FARADS, TIME_SECONDS, Table, unit_scale
+from utcorr.views.lookup import TableError, lookup
+from utcorr.views.mapping import (CLOCKED_EDGE, DELAY_TABLES, EDGES, KINDS, REFERENCE_SUFFIX,
+                                  SDF_EDGE, check_specparam, delay_specparam)
+from utcorr.views.model_reader import ModelError, read_model
+from utcorr.views.sdf import SDF_CORNERS, SDF_VERSION, TIMESCALE, ViewError
+
+TOLERANCE_PS  = 0.01
+VOLTAGE_TOLERANCE = 1e-6
+CONSTRAINT_TYPES = {f"{kind}_{suffix}": (kind, edge)
+                    for kind in KINDS for edge, suffix in REFERENCE_SUFFIX.items()}
+EDGE_OF_WORD = {word: edge for edge, word in SDF_EDGE.items()}
+
+
+@dataclass
+class LibertyCell:
+    name:       str
+    source:     str
+    clocked_on: str | None = None
+    tables:     dict = field(default_factory=dict)   # (pin, related, type, table) -> Table
+
+
+@dataclass
+class Verdict:
+    """What one comparison found: failures, notes and the values it compared."""
+    failures:   list = field(default_factory=list)
+    notes:      list = field(default_factory=list)
+    compared:   int = 0
+    worst_ps:   float = 0.0
+    worst_what: str = ""
+
+    def fail(self, message):
+        self.failures.append(message)
+
+    def value(self, what, written, expected):
+        self.compared += 1
+        difference = abs(written - expected)
+        if difference > self.worst_ps or not self.worst_what:
+            self.worst_ps, self.worst_what = difference, what
+        if difference > TOLERANCE_PS:
+            self.fail(f"{what}: written {written:.4f} ps, Liberty {expected:.4f} ps, "
+                      f"{difference:.4f} ps apart")
+
+
+# ------------------------------------------------------------------
+# Liberty
+# ------------------------------------------------------------------
+
+def _text(value):
+    return str(value).strip().strip('"')
+
+
+def read_liberty(paths):
+    """Cells of the given Liberty files, their ff clock and their delay and constraint tables
+    in ps and fF."""
+    cells = {}
+    for path in paths:
+        path = Path(path)
+        try:
+            library = parse_liberty(path.read_text())
+        except OSError as error:
+            raise ViewError(f"Liberty {path}: cannot be read ({error.strerror})") from None
+        except Exception as error:
+            raise ViewError(f"Liberty {path}: cannot be parsed ({error})") from None
+        try:
+            time = unit_scale(_text(library["time_unit"]), TIME_SECONDS, "time_unit") / 1e-12
+            (scale, unit), = library.get_attributes("capacitive_load_unit")
+            load = unit_scale(f"{scale}{unit}", CAPACITANCE_FARADS, "capacitive_load_unit") \
+                / 1e-15
+        except (KeyError, TypeError, ValueError) as error:
+            raise ViewError(f"Liberty {path}: units cannot be read ({error})") from None
+
+        for group in library.get_groups("cell"):
+            name = group.args[0]
+            if name in cells:
+                raise ViewError(f"Liberty {path}: cell {name} is also in {cells[name].source}")
+            cell = LibertyCell(name, str(path))
+            flops = group.get_groups("ff")
+            if flops:
+                cell.clocked_on = _text(flops[0]["clocked_on"])
+            for pin in group.get_groups("pin"):
+                for timing in pin.get_groups("timing"):
+                    kind = _text(timing["timing_type"])
+                    related = _text(timing["related_pin"])
+                    for table_name in ("cell_rise", "cell_fall", "rise_constraint",
+                                       "fall_constraint"):
+                        for table in timing.get_groups(table_name):
+                            key = (pin.args[0], related, kind, table_name)
+                            if key in cell.tables:
+                                raise ViewError(f"Liberty {path}: {name} holds {key} twice")
+                            delay = table_name.startswith("cell")
+                            first = [value * time for value in table.get_array("index_1")[0]]
+                            second = [value * (load if delay else time)
+                                      for value in table.get_array("index_2")[0]]
+                            values = [[value * time for value in row]
+                                      for row in table.get_array("values").tolist()]
+                            cell.tables[key] = Table(tuple(first), tuple(second),
+                                                     tuple(tuple(row) for row in values))
+            cells[name] = cell
+    return cells
+
+
+def _liberty_value(table, first, second, what):
+    try:
+        return lookup(table.index_1, table.index_2, table.values, first, second)
+    except TableError as error:
+        raise ViewError(f"{what}: {error}") from None
+
+
+def check_catalogue(cells, catalogue, verdict, where):
+    """Each constraint group's timing type and each ff group's clock against cells.toml."""
+    for cell in cells.values():
+        entry = catalogue.cell(cell.name)
+        if entry.klass == "combinational":
+            continue
+        if entry.ff:
+            expected = entry.ff["clocked_on"]
+            if cell.clocked_on != expected:
+                verdict.fail(f"{where} {cell.name}: ff clocked_on {cell.clocked_on!r}, the "
+                             f"catalogue gives {expected!r}")
+        for pin, related, kind, table in cell.tables:
+            if kind not in CONSTRAINT_TYPES:
+                continue
+            constraint, edge = CONSTRAINT_TYPES[kind]
+            if related != entry.reference_pin or edge != entry.reference_edge:
+                verdict.fail(f"{where} {cell.name} pin {pin} arc {related} {kind} {table}: "
+                             f"reference {related} {edge}, the catalogue gives "
+                             f"{entry.reference_pin} {entry.reference_edge}")
+
+
+def _expected_checks(cell):
+    """Setup and hold tables of each (pin, related pin, data edge), by constraint kind."""
+    checks = {}
+    for pin, related, kind, table in cell.tables:
+        if kind in CONSTRAINT_TYPES:
+            constraint, reference_edge = CONSTRAINT_TYPES[kind]
+            data_edge = table.split("_")[0]
+            checks.setdefault((pin, related, data_edge), {})[constraint] = \
+                ((pin, related, kind, table), reference_edge)
+    return checks
+
+
+def _checks_everywhere(cells):
+    """Parts of each check that the Liberty of every corner holds."""
+    found = [_expected_checks(cell) for cell in cells]
+    checks = {}
+    for key in dict.fromkeys(key for checks_of in found for key in checks_of):
+        kinds = set.intersection(*(set(checks_of.get(key, {})) for checks_of in found))
+        checks[key] = {kind: found[0][key][kind] for kind in kinds}
+    return checks
+
+
+def _expected_delays(cell):
+    delays = {}
+    for pin, related, kind, table in cell.tables:
+        if table in DELAY_TABLES.values():
+            delays.setdefault((pin, related), set()).add(kind)
+    return delays
+
+
+def _left_out(checks, verdict, where, view):
+    """Checks whose setup or hold table is left out of the library, noted and removed."""
+    complete = {}
+    for key, parts in checks.items():
+        if len(parts) == len(KINDS):
+            complete[key] = parts
+        else:
+            held = ", ".join(parts[kind][0][2] for kind in parts)
+            verdict.notes.append(f"{where}: {key[0]} {SDF_EDGE[key[2]]} check not in the "
+                                 f"{view}, because only {held} is in the library")
+    return complete
+
+
+# ------------------------------------------------------------------
+# SDF
+# ------------------------------------------------------------------
+
+def read_sdf(path):
+    """Header and every entry of an SDF file, through sdf-timing.
+
+    sdf-timing keys the entries of an instance by type and pins, so the two SETUPHOLD checks
+    of one pin would overwrite each other. Every entry is therefore collected as the parser
+    hands it to its cell table.
+    """
+    from sdf_timing import sdfparse, sdfyacc
+
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ViewError(f"SDF {path}: cannot be read ({error.strerror})") from None
+    entries = []
+    keep = sdfyacc.add_delays_to_cell
+
+    def collect(cell_type, instance, delays):
+        keep(cell_type, instance, delays)
+        entries.extend((cell_type, instance, dict(delay)) for delay in delays or [])
+
+    sdfyacc.add_delays_to_cell = collect
+    try:
+        timings = sdfparse.parse(text)
+    except AttributeError:
+        # sdf-timing's error rule reads the offending token, which is None at the end
+        raise ViewError(f"SDF {path}: cannot be parsed (it ends before its last group is "
+                        f"closed)") from None
+    except Exception as error:
+        raise ViewError(f"SDF {path}: cannot be parsed ({error})") from None
+    finally:
+        sdfyacc.add_delays_to_cell = keep
+
+    # sdf-timing keeps the condition of a check's reference port only, so every COND is
+    # refused here while no Liberty sdf_cond is written
+    for number, line in enumerate(text.splitlines(), start=1):
+        if re.search(r"\(\s*COND\b", line):
+            raise ViewError(f"SDF {path} line {number}: a COND, which no Liberty sdf_cond of "
+                            f"these cells asks for")
+    return timings.get("header", {}), entries
+
+
+def _triple(values, what):
+    if not isinstance(values, dict) or any(
+            not isinstance(values.get(key), (int, float)) for key in ("min", "avg", "max")):
+        raise ViewError(f"{what}: {values!r} is not a full min:typ:max triple")
+    return (values["min"], values["avg"], values["max"])
+
+
+def judge_triple(verdict, what, written, expected):
+    """A triple against the Liberty values of each corner, positions FF, TT and SS."""
+    verdict.compared += 1
+    differences = [abs(written[position] - expected[corner])
+                   for position, corner in enumerate(SDF_CORNERS)]
+    if max(differences) > verdict.worst_ps or not verdict.worst_what:
+        verdict.worst_ps, verdict.worst_what = max(differences), what
+    if max(differences) <= TOLERANCE_PS:
+        return
+    shown = ":".join(f"{value:.4f}" for value in written)
+    liberty = ":".join(f"{expected[corner]:.4f}" for corner in SDF_CORNERS)
+    order = ":".join(corner.upper() for corner in SDF_CORNERS)
+    for corners in itertools.permutations(SDF_CORNERS):
+        if corners != SDF_CORNERS and all(abs(written[position] - expected[corner])
+                                          <= TOLERANCE_PS
+                                          for position, corner in enumerate(corners)):
+            verdict.fail(f"{what}: triple in {':'.join(c.upper() for c in corners)} order "
+                         f"({shown}), Liberty gives ({liberty}) as {order}")
+            return
+    worst = max(range(len(SDF_CORNERS)), key=lambda position: differences[position])
+    verdict.fail(f"{what}: triple ({shown}) against Liberty ({liberty}) as {order}, "
+                 f"{SDF_CORNERS[worst]} {differences[worst]:.4f} ps apart")
+
+
+def _header(verdict, header, harness, where):
+    for key, wanted in (("sdfversion", SDF_VERSION), ("divider", "/")):
+        if header.get(key) != wanted:
+            verdict.fail(f"{where}: {key.upper()} {header.get(key)!r}, not {wanted!r}")
+    if header.get("timescale") != TIMESCALE:
+        verdict.fail(f"{where}: TIMESCALE {header.get('timescale')!r}, not {TIMESCALE}")
+    if header.get("design") != harness.name:
+        verdict.fail(f"{where}: DESIGN {header.get('design')!r}, not {harness.name}")
+    for key, attribute in (("voltage", "vdd"), ("temperature", "temperature")):
+        try:
+            written = _triple(header.get(key), f"{where}: {key.upper()}")
+        except ViewError as error:
+            verdict.fail(str(error))
+            continue
+        expected = {corner: getattr(kit.CORNERS[corner], attribute) for corner in SDF_CORNERS}
+        if any(abs(written[position] - expected[corner]) > VOLTAGE_TOLERANCE
+               for position, corner in enumerate(SDF_CORNERS)):
+            verdict.fail(f"{where}: {key.upper()} {':'.join(f'{v:g}' for v in written)} is not "
+                         f"the corners {':'.join(f'{expected[c]:g}' for c in SDF_CORNERS)} in "
+                         f"{':'.join(c.upper() for c in SDF_CORNERS)} order")
+
+
+def compare_sdf(path, harness, libraries, catalogue):
+    """libraries maps each SDF corner to the cells of its Liberty files."""
+    verdict = Verdict()
+    header, entries = read_sdf(path)
+    where = f"SDF {path}"
+    _header(verdict, header, harness, where)
+
+    seen = set()
+    for cell_type, instance_name, entry in entries:
+        at = f"{where} instance {instance_name} ({cell_type})"
+        try:
+            instance = harness.instance(instance_name)
+        except ValueError as error:
+            verdict.fail(f"{at}: {error}")
+            continue
+        if cell_type != instance.cell:
+            verdict.fail(f"{at}: CELLTYPE is not the harness cell {instance.cell}")
+            continue
+        cells = {corner: libraries[corner].get(cell_type) for corner in SDF_CORNERS}
+        if any(cell is None for cell in cells.values()):
+            verdict.fail(f"{at}: cell {cell_type} is not in the Liberty of every corner")
+            continue
+        entry_cell = catalogue.cell(cell_type)
+        kind = entry["type"]
+        if kind == "iopath":
+            key = _iopath(verdict, at, entry, instance, cells, entry_cell)
+        elif kind == "setuphold":
+            key = _setuphold(verdict, at, entry, instance, cells, entry_cell)
+        else:
+            verdict.fail(f"{at}: {kind} entry, which the SDF writer does not emit")
+            continue
+        if key is None:
+            continue
+        if key in seen:
+            verdict.fail(f"{at}: {key[1]} {key[2]} {key[3]} is written twice")
+        seen.add(key)
+
+    # every Liberty entry of a harness cell is in the SDF
+    for instance in harness.instances:
+        cells = [libraries[corner].get(instance.cell) for corner in SDF_CORNERS]
+        if any(cell is None for cell in cells):
+            verdict.fail(f"{where}: harness cell {instance.cell} is not in the Liberty of every "
+                         f"corner")
+            continue
+        at = f"{where} instance {instance.name} ({instance.cell})"
+        for pin, related in _expected_delays(cells[1]):
+            if (instance.name, "iopath", related, pin) not in seen:
+                verdict.fail(f"{at}: no IOPATH for the Liberty arc {related} to {pin}")
+        for pin, related, data_edge in _left_out(_checks_everywhere(cells), verdict, at, "SDF"):
+            if (instance.name, "setuphold", pin, data_edge) not in seen:
+                verdict.fail(f"{at}: no SETUPHOLD ({SDF_EDGE[data_edge]} {pin}) for the Liberty "
+                             f"checks of {pin} against {related}")
+    return verdict
+
+
+def _iopath(verdict, at, entry, instance, cells, catalogue_cell):
+    source, output = entry["from_pin"], entry["to_pin"]
+    arc = f"{at} IOPATH {source} to {output}"
+    kinds = {key[2] for key in cells["tt"].tables
+             if key[0] == output and key[1] == source and key[3] in DELAY_TABLES.values()}
+    if len(kinds) != 1:
+        verdict.fail(f"{arc}: the Liberty holds {len(kinds)} delay arcs from {source} to "
+                     f"{output}, not 1")
+        return None
+    timing_type = kinds.pop()
+    edge = EDGE_OF_WORD.get(entry["from_pin_edge"]) if entry["from_pin_edge"] else None
+    expected = CLOCKED_EDGE.get(timing_type)
+    if edge != expected or (expected and expected != catalogue_cell.reference_edge):
+        verdict.fail(f"{arc}: source edge {entry['from_pin_edge'] or 'none'}, the Liberty arc is "
+                     f"{timing_type} and the catalogue's reference edge is "
+                     f"{catalogue_cell.reference_edge or 'none'}")
+        return None
+    if entry.get("to_pin_edge") or entry.get("is_cond"):
+        verdict.fail(f"{arc}: an output edge or a condition, which the SDF writer does not emit")
+        return None
+    if entry.get("is_absolute") is not True or entry.get("is_incremental"):
+        verdict.fail(f"{arc}: an INCREMENT delay; the writer gives ABSOLUTE values")
+        return None
+
+    # sdf-timing names the rise and fall triples of a two-value list fast and slow.
+    values = entry.get("delay_paths", {})
+    if set(values) != {"fast", "slow"}:
+        verdict.fail(f"{arc}: {sorted(values)} delays, not one rise and one fall triple")
+        return None
+    for name, edge_name in (("fast", "rise"), ("slow", "fall")):
+        table = DELAY_TABLES[edge_name]
+        key = (output, source, timing_type, table)
+        expected_values = {corner: _liberty_value(cells[corner].tables[key],
+                                                  instance.slews[source],
+                                                  instance.loads[output], arc)
+                           for corner in SDF_CORNERS}
+        judge_triple(verdict, f"{arc} {edge_name} (Liberty {timing_type} {table})",
+                     _triple(values[name], arc), expected_values)
+    return (instance.name, "iopath", source, output)
+
+
+def _setuphold(verdict, at, entry, instance, cells, catalogue_cell):
+    reference, data = entry["from_pin"], entry["to_pin"]
+    data_edge = EDGE_OF_WORD.get(entry["to_pin_edge"])
+    reference_edge = EDGE_OF_WORD.get(entry["from_pin_edge"])
+    arc = (f"{at} pin {data} SETUPHOLD ({entry['to_pin_edge']} {data}) "
+           f"({entry['from_pin_edge']} {reference})")
+    if entry.get("is_cond"):
+        verdict.fail(f"{arc}: a COND, which no Liberty sdf_cond of this cell asks for")
+        return None
+    parts = _expected_checks(cells["tt"]).get((data, reference, data_edge))
+    if data_edge is None or not parts:
+        related = sorted({key[1] for key in cells["tt"].tables
+                          if key[0] == data and key[2] in CONSTRAINT_TYPES}) or ["none"]
+        verdict.fail(f"{arc}: the Liberty has no {data} check of that edge against "
+                     f"{reference}; its related pin is {', '.join(related)}, so the reference "
+                     f"event must be that pin's {catalogue_cell.reference_edge} edge")
+        return None
+    for kind in KINDS:
+        if kind not in parts:
+            verdict.fail(f"{arc}: the Liberty has no {kind} table for it")
+            return None
+        key, liberty_edge = parts[kind]
+        if reference_edge != liberty_edge or reference_edge != catalogue_cell.reference_edge:
+            verdict.fail(f"{arc}: reference event {entry['from_pin_edge']} {reference}, the "
+                         f"Liberty {key[2]} and the catalogue give {SDF_EDGE[liberty_edge]} and "
+                         f"{SDF_EDGE[catalogue_cell.reference_edge]}")
+            return None
+    values = entry.get("delay_paths", {})
+    for kind in KINDS:
+        key = parts[kind][0]
+        expected_values = {corner: _liberty_value(cells[corner].tables[key],
+                                                  instance.slews[data],
+                                                  instance.slews[reference], arc)
+                           for corner in SDF_CORNERS}
+        judge_triple(verdict, f"{arc} {kind} (Liberty {key[2]} {key[3]})",
+                     _triple(values.get(kind), arc), expected_values)
+    return (instance.name, "setuphold", data, data_edge)
+
+
+# ------------------------------------------------------------------
+# Verilog
+# ------------------------------------------------------------------
+
+def compare_model(path, cell, catalogue_cell, reference):
+    """cell is the tt Liberty cell; reference the configured slew (ps) and load (fF)."""
+    verdict = Verdict()
+    try:
+        model = read_model(path)
+    except ModelError as error:
+        verdict.fail(str(error))
+        return verdict
+    where = f"Verilog {path}"
+    if model.name != cell.name:
+        verdict.fail(f"{where}: module {model.name}, the file is of {cell.name}")
+        return verdict
+    expected_ports = catalogue_cell.inputs + catalogue_cell.outputs
+    if sorted(model.ports) != sorted(expected_ports) \
+            or sorted(model.outputs) != sorted(catalogue_cell.outputs):
+        verdict.fail(f"{where}: ports {model.ports} (outputs {model.outputs}), the catalogue "
+                     f"gives inputs {catalogue_cell.inputs} and outputs "
+                     f"{catalogue_cell.outputs}")
+    for key in ("slew_ps", "load_ff"):
+        if not math.isclose(model.reference.get(key, math.nan), reference[key], abs_tol=1e-9):
+            verdict.fail(f"{where}: header states {key} {model.reference.get(key)}, the "
+                         f"configuration {reference[key]}")
+    slew, load = reference["slew_ps"], reference["load_ff"]
+    used = set()
+
+    # Paths
+    delays = _expected_delays(cell)
+    found = set()
+    for path_line in model.paths:
+        at = f"{where} line {path_line.line} path {path_line.source} to {path_line.output}"
+        kinds = delays.get((path_line.output, path_line.source), set())
+        if len(kinds) != 1:
+            verdict.fail(f"{at}: the Liberty holds {len(kinds)} delay arcs from "
+                         f"{path_line.source} to {path_line.output}, not 1")
+            continue
+        timing_type = next(iter(kinds))
+        expected = CLOCKED_EDGE.get(timing_type)
+        edge = EDGE_OF_WORD.get(path_line.edge) if path_line.edge else None
+        if edge != expected or (expected and expected != catalogue_cell.reference_edge):
+            verdict.fail(f"{at}: edge {path_line.edge or 'none'}, the Liberty arc is "
+                         f"{timing_type} and the catalogue's reference edge is "
+                         f"{catalogue_cell.reference_edge or 'none'}")
+        if (path_line.output, path_line.source) in found:
+            verdict.fail(f"{at}: the arc has two paths")
+        found.add((path_line.output, path_line.source))
+        for output_edge, name in (("rise", path_line.rise), ("fall", path_line.fall)):
+            wanted = delay_specparam(path_line.source, path_line.output, output_edge)
+            if name != wanted:
+                verdict.fail(f"{at}: {output_edge} delay {name}, the arc's specparam is "
+                             f"{wanted}")
+        used.update((path_line.rise, path_line.fall))
+    for output, source in delays:
+        if (output, source) not in found:
+            verdict.fail(f"{where}: no path for the Liberty arc {source} to {output}")
+
+    # Checks
+    checks = _left_out(_expected_checks(cell), verdict, where, "model")
+    matched = set()
+    for check in model.checks:
+        written = (f"$setuphold({check.reference.edge} {check.reference.signal}, "
+                   f"{check.data.edge} {check.data.signal}, ...)")
+        data_edge = EDGE_OF_WORD[check.data.edge]
+        key = (check.data.signal, check.reference.signal, data_edge)
+        if key not in checks:
+            swapped = (check.reference.signal, check.data.signal, EDGE_OF_WORD[
+                check.reference.edge])
+            if swapped in checks:
+                types = " and ".join(checks[swapped][kind][0][2] for kind in KINDS)
+                verdict.fail(f"{where} line {check.line} {cell.name} pin {swapped[0]} arc "
+                             f"{swapped[1]} {types}: {written} gives the reference event "
+                             f"{check.reference.edge} {check.reference.signal}, which is not "
+                             f"the related pin's edge {SDF_EDGE[checks[swapped]['setup'][1]]} "
+                             f"{swapped[1]}; reference and data are swapped")
+            else:
+                related = sorted({entry[1] for entry in checks
+                                  if entry[0] == check.data.signal}) or ["none"]
+                verdict.fail(f"{where} line {check.line} {cell.name} pin {check.data.signal}: "
+                             f"{written} gives the reference event {check.reference.edge} "
+                             f"{check.reference.signal}, and the Liberty related pin of "
+                             f"{check.data.signal} {SDF_EDGE[data_edge]} is "
+                             f"{', '.join(related)}")
+            continue
+        parts = checks[key]
+        types = " and ".join(parts[kind][0][2] for kind in KINDS)
+        arc = (f"{where} line {check.line} {cell.name} pin {check.data.signal} arc "
+               f"{check.reference.signal} {types} {written}")
+        reference_edge = EDGE_OF_WORD[check.reference.edge]
+        liberty_edge = parts["setup"][1]
+        if reference_edge != liberty_edge or reference_edge != catalogue_cell.reference_edge:
+            verdict.fail(f"{arc}: reference event {check.reference.edge} "
+                         f"{check.reference.signal}, the Liberty {parts['setup'][0][2]} and the "
+                         f"catalogue give {SDF_EDGE[liberty_edge]} and "
+                         f"{SDF_EDGE[catalogue_cell.reference_edge]}")
+        for event in (check.reference, check.data):
+            if event.condition is not None:
+                verdict.fail(f"{arc}: condition {event.condition!r}, which no Liberty sdf_cond "
+                             f"of this cell asks for")
+        for kind, name in (("setup", check.setup), ("hold", check.hold)):
+            wanted = check_specparam(kind, check.data.signal, data_edge)
+            if name != wanted:
+                verdict.fail(f"{arc}: {kind} limit {name or 'missing'}, the "
+                             f"{parts[kind][0][2]} {parts[kind][0][3]} specparam is {wanted}")
+        if not check.notifier:
+            verdict.fail(f"{arc}: no notifier")
+        for role, name in (("delayed_reference", check.delayed_reference),
+                           ("delayed_data", check.delayed_data)):
+            if not name:
+                verdict.fail(f"{arc}: no {role} signal, so a negative setup or hold is not "
+                             f"simulated as the cell captures")
+            elif model.nets.get(name) != "wire":
+                verdict.fail(f"{arc}: {role} {name} is not a declared wire")
+        if key in matched:
+            verdict.fail(f"{arc}: the check is written twice")
+        matched.add(key)
+        used.update((check.setup, check.hold))
+    for key in checks:
+        if key not in matched:
+            verdict.fail(f"{where}: no $setuphold for the Liberty checks of {key[0]} "
+                         f"{SDF_EDGE[key[2]]} against {key[1]}")
+    _delayed_function(verdict, where, model, catalogue_cell)
+
+    # Specparams
+    wanted = {}
+    for (pin, related, kind, table), _ in cell.tables.items():
+        if table in DELAY_TABLES.values():
+            edge = "rise" if table == "cell_rise" else "fall"
+            wanted[delay_specparam(related, pin, edge)] = ((pin, related, kind, table),
+                                                           slew, load)
+    for (pin, related, data_edge), parts in checks.items():
+        for kind in KINDS:
+            wanted[check_specparam(kind, pin, data_edge)] = (parts[kind][0], slew, slew)
+    for name, (written, line) in model.specparams.items():
+        if name not in wanted:
+            verdict.fail(f"{where} line {line}: specparam {name} has no Liberty entry")
+            continue
+        key, first, second = wanted[name]
+        expected = _liberty_value(cell.tables[key], first, second, f"{where} {name}")
+        verdict.value(f"{where} line {line} {cell.name} pin {key[0]} arc {key[1]} {key[2]} "
+                      f"{key[3]} specparam {name}", written, expected)
+        if name not in used:
+            verdict.fail(f"{where} line {line}: specparam {name} is used by no path or check")
+    for name, (key, _, _) in wanted.items():
+        if name not in model.specparams:
+            verdict.fail(f"{where}: no specparam {name} for the Liberty {key[2]} {key[3]} of "
+                         f"{key[0]} from {key[1]}")
+    return verdict
+
+
+def _delayed_function(verdict, where, model, catalogue_cell):
+    """A clocked model must take its state from the delayed signals of its checks, and its
+    notifier must set that state to x."""
+    if catalogue_cell.klass == "combinational":
+        if model.clocked or model.checks or model.notified:
+            verdict.fail(f"{where}: a combinational cell with a clocked block or a check")
+        return
+    if not model.clocked:
+        verdict.fail(f"{where}: no clocked always block")
+        return
+
+    # one delayed signal a pin, never shared between reference and data
+    delayed = {}
+    for check in model.checks:
+        for pin, name in ((check.reference.signal, check.delayed_reference),
+                          (check.data.signal, check.delayed_data)):
+            if name and delayed.setdefault(pin, name) != name:
+                verdict.fail(f"{where} line {check.line}: {pin} is delayed as {name} here and "
+                             f"as {delayed[pin]} in another check")
+    shared = [name for name in set(delayed.values()) if list(delayed.values()).count(name) > 1]
+    if shared:
+        verdict.fail(f"{where}: {', '.join(sorted(shared))} stands for more than one pin")
+    reference = catalogue_cell.reference_pin
+    clock = delayed.get(reference, reference)
+    data = {pin: name for pin, name in delayed.items() if pin != reference}
+
+    targets = set()
+    for edge, signal, assigned, line in model.clocked:
+        at = f"{where} line {line}"
+        if signal != clock:
+            verdict.fail(f"{at}: the state is clocked by {signal}, not by {clock}"
+                         + (", the delayed reference of the checks, so a negative hold is not "
+                            "simulated as the cell captures" if clock != reference else ""))
+        if EDGE_OF_WORD[edge] != catalogue_cell.reference_edge:
+            verdict.fail(f"{at}: the state is clocked on {edge}, the catalogue's reference edge "
+                         f"is {SDF_EDGE[catalogue_cell.reference_edge]}")
+        for target, names in assigned.items():
+            targets.add(target)
+            undelayed = [name for name in names if name in data or name == reference
+                         or name == clock]
+            if undelayed:
+                verdict.fail(f"{at}: {target} takes {', '.join(undelayed)} and not the delayed "
+                             f"data {', '.join(sorted(data.values())) or '(none)'}, so a "
+                             f"negative setup is not simulated as the cell captures")
+
+    # notifier
+    notifiers = {check.notifier for check in model.checks}
+    if len(notifiers) > 1:
+        verdict.fail(f"{where}: the checks name the notifiers {', '.join(sorted(notifiers))}")
+    for notifier in notifiers:
+        if model.nets.get(notifier) != "reg":
+            verdict.fail(f"{where}: notifier {notifier} is not a declared reg")
+        blocks = [cleared for signal, cleared, _ in model.notified if signal == notifier]
+        if not blocks or set(blocks[0]) != targets:
+            verdict.fail(f"{where}: no always block on {notifier} sets the state "
+                         f"{', '.join(sorted(targets))} to x")

@@ -12,6 +12,12 @@ a library of their own at every corner. A run passes when the output crosses 50%
 captured value within (1 + f) t0 of the clock edge and stays there; the pushout fraction f is 10%
 unless the configuration says otherwise, and every output prints it.
 
+From the same stored results the write stage also gives an SDF file of a harness design, whose
+triples hold the ff, tt and ss values, and a Verilog model of every cell with a specify block.
+`utcorr views` traces every SDF value and specparam back to its Liberty table and looks it up
+again, and `utcorr reads` reads every Liberty and SDF file into OpenSTA and simulates the
+SDF-annotated harness in Icarus.
+
 ## 1 Commands
 
 The two commands below do all set-up on a fresh machine of this kind: they create `.venv`, install
@@ -19,7 +25,7 @@ the Python packages at the versions in constraints.txt and run.
 
 | command     | does                                                                      |
 |-------------|---------------------------------------------------------------------------|
-| `make run`  | measures DFFHQNx2_ASAP7_75t_R, INVx1_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R at tt, ff and ss (configs/default.toml), refines every constraint grid, traces the contours at tt at all nine slew pairs, and writes build/lib |
+| `make run`  | measures DFFHQNx2_ASAP7_75t_R, INVx1_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R at tt, ff and ss (configs/default.toml), refines every constraint grid, traces the contours at tt at all nine slew pairs, and writes build/lib, build/sdf and build/verilog |
 | `make test` | runs the test suite                                                       |
 
 `make run CONFIG=configs/ci.toml` runs the CI sample. With the environment in place,
@@ -28,7 +34,10 @@ the Python packages at the versions in constraints.txt and run.
 | command      | does                                                                          |
 |--------------|-------------------------------------------------------------------------------|
 | `run`        | measures every cell and corner of the configuration, traces and replays its contours, and writes the libraries |
-| `write`      | rewrites the libraries from stored results without simulating                 |
+| `write`      | rewrites the libraries, the harness SDF and the Verilog models from stored results without simulating |
+| `harness`    | writes designs/harness.v from designs/harness.toml                            |
+| `views`      | compares every SDF triple and specparam with its Liberty entry, exit 1 on a difference over 0.01 ps (doc/method.rst section 11.3) |
+| `reads`      | reads every Liberty and SDF file into OpenSTA and runs the SDF-annotated harness in Icarus at min, typ and max |
 | `crosscheck` | finds the independent setup of one slew pair again in a plain ngspice batch deck |
 | `gate`       | judges the own gates from the stored runs, exit 1 on a miss (below)          |
 | `seeds`      | writes configs/seeds.json, the search seeds of a full run's results (`--corner` to choose) |
@@ -63,12 +72,15 @@ repository.
 | ASAP7 ($PDK_ROOT/asap7) | extracted cell netlists, device models                        |
 | shipped ASAP7 Liberty ($FLOW_HOME/platforms/asap7/lib/NLDM) | header values and cell area, from the SEQ, INVBUF and SIMPLE files of each corner |
 | Yosys                 | mapping a two-flop design with each written library             |
-| OpenSTA (sta)         | reading the written Liberty, the combinational file too, in the tests |
-| signoff               | sign-off of both written libraries                              |
+| OpenSTA (sta)         | reading every written Liberty with the harness netlist and its SDF |
+| Icarus Verilog 13 (iverilog -gspecify) | compiling the models and simulating the SDF-annotated harness |
+| liberty-parser, sdf-timing (PyPI) | reading the written Liberty and SDF in the view comparison |
+| signoff               | sign-off of both written libraries and their Verilog models      |
 
 `signoff` is the project's sign-off and a tool that the project needs: `signoff run
 signoff/utcorr.toml` and `signoff run signoff/utcorr-independent.toml` judge the written
-libraries against fresh ngspice runs and the kit's tables. Only a run whose last line is
+libraries and their Verilog models against fresh ngspice runs and the kit's tables, and plant the
+faults setup_swapped and sdf_triple_order in a copy, where the view comparison must catch them. Only a run whose last line is
 SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands
 on signoff/pending, which lists every figure and part not yet met with its reason.
 
@@ -83,7 +95,10 @@ The table below shows where each part lives.
 | utcorr/spice/     | libngspice session, stimulus, executor, result cache         |
 | decks/            | SPICE deck templates                                         |
 | utcorr/measure/   | constraint search and its seeds, contours, delay, capacitance, leakage, combinational cells, batch cross-check |
-| utcorr/views/     | Liberty writers (sequential and combinational), table lookup, contour mapping, Yosys check |
+| utcorr/views/     | Liberty, SDF and Verilog writers, table lookup, contour mapping, model reader, view comparison, OpenSTA and Icarus reads, Yosys check |
+| designs/          | the harness of the cell-level views (harness.toml and the harness.v written from it) and the two-flop design |
+| sta/              | the OpenSTA script of the tool reads                          |
+| tests/faults/     | the planted faults that signoff applies to a copy of the project |
 | utcorr/report/    | the sample report                                            |
 | configs/          | run configurations (default.toml, ci.toml) and the search seeds of the last full run (seeds.json, written by `utcorr seeds`) |
 | signoff/          | signoff configurations, locked limits, pending list          |
