@@ -999,3 +999,149 @@ the same columns as section 1.
        CI's wall time, 13.7 minutes against 11.36 projected in run
        ci-20261221T070000Z.
      - tests/test_report.py (the projection checked by hand).
+
+
+12 Review of the SDF and Verilog views
+======================================
+
+The views follow the plan's sections 5.2, 5.3, 7.1 and 7.2 without a change to the plan. Their
+code was examined for failures once it ran: a review that edited the written views and the
+writers in a copy and ran the comparison, and the tests of the writers and the comparison. The
+table below lists the cases VR-1 to VR-16 with the same columns as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - VR-1
+     - The comparison took the triple order from the SDF writer's constant,
+       so a writer with the order ss, tt, ff in that constant wrote
+       VOLTAGE 0.63:0.70:0.77 and every triple reversed, and passed.
+     - high
+     - The comparison spells out its own corner order, TIMESCALE, edge
+       words, timing types, table names and specparam names, and imports no
+       constant of the writers.
+     - tests/test_compare.py (each writer constant changed in turn fails,
+       and the comparison's own order is pinned).
+   * - VR-2
+     - An SDF with TIMESCALE 1ns and numbers in ps passed the comparison
+       and the Icarus run, because Icarus reads SDF numbers in the design's
+       unit.
+     - high
+     - The comparison requires 1ps. The Icarus check scales the expected
+       arrivals by the SDF's TIMESCALE, so such a file fails there too.
+     - tests/test_compare.py, tests/test_reads.py (TIMESCALE read and
+       garbled).
+   * - VR-3
+     - Swapped edge words or swapped rise and fall tables in the shared
+       mapping changed the SDF and the comparison alike.
+     - high
+     - Covered by the fix of VR-1.
+     - tests/test_compare.py (edge words, rise and fall tables).
+   * - VR-4
+     - The SDF and the models take their tables from the Liberty writer's
+       own table builder, so a fault there (setup and hold of the point
+       swapped) is in every view and the comparison agrees.
+     - medium
+     - Plan section 5.2 takes every value from the tables that the Liberty
+       writer writes, and edges from the catalogue. The table builder's
+       mapping is guarded by its own tests and by signoff's arcs check,
+       which runs the cell at each written setup and hold.
+     - tests/test_mapping.py, tests/test_liberty.py, signoff's arcs check
+       in CI.
+   * - VR-5
+     - A state taking a declared wire that no $setuphold drives, an output
+       buffered from an input, and a path whose data source is the output
+       passed the comparison.
+     - medium
+     - Every name read by the clocked block must be the delayed data of a
+       check or an input without checks, each output must be buffered from
+       the state that the catalogue's function names (or a gate's assigned
+       net), and the data source must be the catalogue's next_state. The
+       function itself is signoff's logic check.
+     - tests/test_compare.py (model body cases).
+   * - VR-6
+     - A table present at tt and missing at ff stopped the comparison with
+       a KeyError, and the other variant was not judged.
+     - medium
+     - Each corner's table is looked for, and a missing one fails with the
+       cell, arc and corner.
+     - tests/test_compare.py (a table of one corner missing).
+   * - VR-7
+     - The Liberty reader ignored the template variables, so a template
+       with its variables swapped read as the same tables, and a table
+       without its own index stopped the reader.
+     - medium
+     - Each table is ordered by its template's variables, and a missing
+       index is taken from the template.
+     - tests/test_compare.py (template variables in both orders, a table
+       without index_1).
+   * - VR-8
+     - A view file that is not text stopped the comparison with a
+       UnicodeDecodeError.
+     - medium
+     - Such a file fails as unreadable.
+     - tests/test_compare.py.
+   * - VR-9
+     - The model reader took expressions such as "((( delayed_D &".
+     - low
+     - Expressions are read token by token, with operands and operators in
+       turn and parentheses balanced.
+     - tests/test_compare.py.
+   * - VR-10
+     - An unknown Liberty cell stopped the catalogue check.
+     - low
+     - It fails as a named item.
+     - tests/test_compare.py.
+   * - VR-11
+     - A model reference of 2.0004 fF was written as 2.000 in the header,
+       so every correct model failed.
+     - low
+     - The header states the reference at full precision.
+     - tests/test_verilog.py (the header line).
+   * - VR-12
+     - A contour that misses at tt, the only corner traced in either
+       configuration, made the SDF writer refuse the tt and ff tables as
+       different, so no view was written.
+     - high
+     - A check whose setup or hold table is left out at any corner is not
+       written, with a note in the writer's output and the comparison.
+       Delay tables must still agree at every corner.
+     - tests/test_sdf.py, tests/test_compare.py (a contour missed at tt
+       only).
+   * - VR-13
+     - With every check of a flop left out, the model was still clocked by
+       delayed_CLK, which nothing drives, and never captured.
+     - high
+     - A pin without checks has no delayed signal and drives the state
+       directly, and the comparison expects that.
+     - tests/test_verilog.py, tests/test_compare.py.
+   * - VR-14
+     - A COND on the data port of a SETUPHOLD and an INCREMENT delay
+       passed, because sdf-timing keeps the condition of the reference port
+       only.
+     - medium
+     - Any COND in the file fails while no sdf_cond is written, and every
+       IOPATH must be ABSOLUTE.
+     - tests/test_compare.py.
+   * - VR-15
+     - A missing notifier block, an undeclared notifier and delayed
+       signals swapped in one $setuphold passed.
+     - medium
+     - The notifier must be a declared reg with a block that sets every
+       state to x, and each pin has one delayed signal in every check.
+     - tests/test_compare.py.
+   * - VR-16
+     - A missed contour leaves out both SETUPHOLDs of the pin, because it
+       feeds the setup of one data edge and the hold of the other, so the
+       surviving halves are not checked in SDF or Verilog.
+     - low
+     - $setup and $hold take no negative limit in IEEE 1364, so the halves
+       are not written alone. The cell stands on the pending list with its
+       contour while it misses, and the note names the check.
+     - tests/test_sdf.py (the note).

@@ -405,3 +405,165 @@ def test_missed_contour_model_passes_with_notes(missed_build, catalogue, referen
                                     libraries["tt"][FLOP], catalogue.cell(FLOP), reference)
     assert len(verdict.notes) == 2
     assert verdict.failures == []
+
+
+# ------------------------------------------------------------------
+# Independence from the writers' constants
+# ------------------------------------------------------------------
+
+def rewritten_sdf(tmp_path, catalogue, harness, monkeypatch, module, name, value):
+    """An SDF written with one writer constant changed, as a fault in it would."""
+    from utcorr.views import sdf
+
+    monkeypatch.setattr(module, name, value)
+    tables = {corner: {cell: liberty.written_tables(result, catalogue.cell(cell), "contour")
+                       for cell, result in by_cell.items()}
+              for corner, by_cell in three_corners().items()}
+    text, _ = sdf.sdf_text(harness, tables, catalogue)
+    monkeypatch.undo()
+    return text
+
+
+@pytest.mark.parametrize("module_name, name, value, part", [
+    ("sdf",     "SDF_CORNERS",  ("ss", "tt", "ff"), "triple in SS:TT:FF order"),
+    ("sdf",     "TIMESCALE",    "1ns",              "TIMESCALE '1ns', not 1ps"),
+    ("mapping", "SDF_EDGE",     {"rise": "negedge", "fall": "posedge"},
+     "reference event negedge CLK"),
+    ("mapping", "DELAY_TABLES", {"rise": "cell_fall", "fall": "cell_rise"},
+     "IOPATH CLK to QN rise (Liberty rising_edge cell_rise): triple"),
+], ids=["corner order", "timescale", "edge words", "rise and fall tables"])
+def test_writer_constant_faults_fail(tmp_path, catalogue, harness, libraries, monkeypatch,
+                                     module_name, name, value, part):
+    from utcorr.views import mapping, sdf
+
+    module = {"sdf": sdf, "mapping": mapping}[module_name]
+    if module_name == "mapping":
+        # sdf.py holds its own references to the mapping's names
+        text = rewritten_sdf(tmp_path, catalogue, harness, monkeypatch, sdf, name, value)
+    else:
+        text = rewritten_sdf(tmp_path, catalogue, harness, monkeypatch, module, name, value)
+    verdict = judge_sdf(tmp_path, text, harness, libraries, catalogue)
+    failure(verdict, part)
+
+
+def test_comparison_spells_out_its_own_order():
+    assert compare.CORNER_ORDER == ("ff", "tt", "ss")
+    assert compare.SDF_TIMESCALE == "1ps"
+    assert compare.EDGE_OF_WORD == {"posedge": "rise", "negedge": "fall"}
+
+
+# ------------------------------------------------------------------
+# Liberty read by its templates
+# ------------------------------------------------------------------
+
+def _template_swapped(text, transpose):
+    """The constraint template with its variables swapped, and the tables transposed too when
+    asked, which describes the same tables."""
+    text = text.replace("variable_1 : constrained_pin_transition;\n    variable_2 : "
+                        "related_pin_transition;", "variable_1 : related_pin_transition;\n    "
+                        "variable_2 : constrained_pin_transition;")
+    if not transpose:
+        return text
+    from liberty.parser import parse_liberty
+
+    library = parse_liberty(text)
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for name in ("rise_constraint", "fall_constraint"):
+                    for table in timing.get_groups(name):
+                        first = table.get_array("index_1")
+                        second = table.get_array("index_2")
+                        values = table.get_array("values")
+                        table.set_array("index_1", second)
+                        table.set_array("index_2", first)
+                        table.set_array("values", values.T)
+    return str(library)
+
+
+@pytest.mark.parametrize("transpose, passes", [(True, True), (False, False)])
+def test_template_variables_order_the_axes(tmp_path, build, harness, catalogue, transpose,
+                                           passes):
+    libraries = {}
+    for corner in SCALES:
+        sequential = build / "lib" / f"{liberty.library_name('contour', corner)}.lib"
+        copied = tmp_path / sequential.name
+        copied.write_text(_template_swapped(sequential.read_text(), transpose))
+        libraries[corner] = compare.read_liberty(
+            [copied, build / "lib" / f"{liberty.library_name('comb', corner)}.lib"])
+    verdict = compare.compare_sdf(build / "sdf" / "harness_contour.sdf", harness, libraries,
+                                  catalogue)
+    assert (not verdict.failures) == passes, verdict.failures
+
+
+def test_table_without_index_takes_its_template(tmp_path, build):
+    sequential = build / "lib" / f"{liberty.library_name('contour', 'tt')}.lib"
+    text = sequential.read_text()
+    key = ("D", "CLK", "setup_rising", "rise_constraint")
+    whole = compare.read_liberty([sequential])[FLOP].tables[key]
+    lines = text.splitlines()
+    start = next(number for number, line in enumerate(lines)
+                 if line.strip().startswith("rise_constraint ("))
+    del lines[start + 1]
+    copied = tmp_path / sequential.name
+    copied.write_text("\n".join(lines) + "\n")
+    assert compare.read_liberty([copied])[FLOP].tables[key] == whole
+
+
+def test_table_of_one_corner_missing_is_named(tmp_path, build, harness, catalogue):
+    libraries = read_libraries(build, "contour")
+    del libraries["ff"][FLOP].tables[("D", "CLK", "hold_rising", "fall_constraint")]
+    verdict = compare.compare_sdf(build / "sdf" / "harness_contour.sdf", harness, libraries,
+                                  catalogue)
+    failure(verdict, "SETUPHOLD (negedge D) (posedge CLK)",
+            "the Liberty at ff has no hold_rising fall_constraint of D from CLK")
+
+
+def test_unknown_liberty_cell_is_named(catalogue, libraries):
+    cells = {"nokit_cell": compare.LibertyCell("nokit_cell", "case.lib")}
+    verdict = Verdict()
+    compare.check_catalogue(cells, catalogue, verdict, "Liberty contour tt")
+    failure(verdict, "Liberty contour tt nokit_cell:")
+
+
+@pytest.mark.parametrize("name", ["harness_contour.sdf", f"{FLOP}.v"])
+def test_file_that_is_not_text_fails(tmp_path, harness, libraries, catalogue, reference, name):
+    path = tmp_path / name
+    path.write_bytes(b"\xff\xfe\x00garbled")
+    if name.endswith(".sdf"):
+        with pytest.raises(ViewError, match="cannot be read"):
+            compare.compare_sdf(path, harness, libraries["contour"], catalogue)
+    else:
+        verdict = compare.compare_model(path, libraries["contour"]["tt"][FLOP],
+                                        catalogue.cell(FLOP), reference)
+        failure(verdict, "cannot be read")
+
+
+# ------------------------------------------------------------------
+# Model body
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("old, new, part", [
+    ("    IQ  <= delayed_D;", "    IQ  <= held_D;",
+     "IQ takes held_D, which is neither the delayed data of a check nor an input"),
+    ("  buf (QN, IQN);", "  buf (QN, D);", "output QN is buffered from D, the catalogue's "
+                                           "function gives the state IQN"),
+    ("(posedge CLK => (QN : D))", "(posedge CLK => (QN : QN))",
+     "data source QN, the catalogue's next_state is D"),
+    ("    IQ  <= delayed_D;", "    IQ  <= ((( delayed_D &;", "is not an expression"),
+    ("    IQ  <= delayed_D;", "    IQ  <= delayed_D delayed_D;", "is not an expression"),
+], ids=["undriven wire", "output from input", "data source", "open parentheses",
+        "two operands"])
+def test_broken_model_body_fails(tmp_path, build, libraries, catalogue, reference, old, new,
+                                 part):
+    text = edited(model_text(build), old, new)
+    if "held_D" in new:
+        text = edited(text, "  wire   delayed_D;\n", "  wire   delayed_D;\n  wire   held_D;\n")
+    verdict = judge_model(tmp_path, text, libraries, catalogue, reference)
+    failure(verdict, part)
+
+
+def test_gate_output_from_an_input_fails(tmp_path, build, libraries, catalogue, reference):
+    text = edited(model_text(build, NAND), "  buf (Y, function_Y);", "  buf (Y, A);")
+    verdict = judge_model(tmp_path, text, libraries, catalogue, reference, cell=NAND)
+    failure(verdict, "output Y is buffered from A, which is not a net assigned from the inputs")

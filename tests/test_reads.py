@@ -211,3 +211,15 @@ def test_icarus_not_on_path(tmp_path, arcs, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ReadError, match="iverilog not found on PATH"):
         reads.icarus_run(MODELS, NETLIST, "harness", SDF, arcs, tmp_path)
+
+
+@pytest.mark.parametrize("text, picoseconds", [("1ps", 1.0), ("1ns", 1000.0), ("10 ps", 10.0),
+                                               ("100fs", 0.1), ("1.0ps", 1.0)])
+def test_timescale_of_the_sdf(text, picoseconds):
+    assert reads.timescale_ps(text) == pytest.approx(picoseconds)
+
+
+@pytest.mark.parametrize("text", [None, "", "2ps", "1 s", "ps"])
+def test_garbled_timescale_fails(text):
+    with pytest.raises(ReadError, match="TIMESCALE"):
+        reads.timescale_ps(text)

@@ -44,7 +44,7 @@ def test_specparam_by_hand(catalogue):
     # = 1.875 + 7.875 + 1.375 + 5.625 = 16.75
     # Swapped axes and cell_fall both give 20.75, twice the value 33.5, ff 13.4 and ss 21.775.
     assert "    specparam tpd_A_Y_rise = 16.750;\n" in text
-    assert "// specparams: tt values at input transition 35.000 ps and load 2.100 fF\n" in text
+    assert "// specparams: tt values at input transition 35 ps and load 2.1 fF\n" in text
 
 
 # ------------------------------------------------------------------

@@ -532,7 +532,8 @@ def command_reads(args):
 
         # Icarus at min, typ and max, against the written IOPATH triples
         try:
-            _, entries = compare.read_sdf(sdf)
+            header, entries = compare.read_sdf(sdf)
+            unit = reads.timescale_ps(header.get("timescale"))
             written = {(instance, entry["from_pin"], entry["to_pin"]): entry["delay_paths"]
                        for _, instance, entry in entries if entry["type"] == "iopath"}
             arcs = []
@@ -544,8 +545,9 @@ def command_reads(args):
                                               f"{arc['to_pin']} for instance {instance.name}")
                     # sdf-timing names the rise and fall triples fast and slow
                     values = written[key]["fast" if arc["to_edge"] == "rise" else "slow"]
-                    arc["expected_ps"] = {"min": values["min"], "typ": values["avg"],
-                                          "max": values["max"]}
+                    arc["expected_ps"] = {"min": values["min"] * unit,
+                                          "typ": values["avg"] * unit,
+                                          "max": values["max"] * unit}
                     arcs.append(arc)
             models = [build / "verilog" / variant / f"{cell}.v" for cell in cells]
             found = reads.icarus_run(models, netlist, harness.name, sdf, arcs,

@@ -12,16 +12,34 @@ from liberty.parser import parse_liberty
 from utcorr import kit
 from utcorr.views.liberty import CAPACITANCE_FARADS, TIME_SECONDS, Table, unit_scale
 from utcorr.views.lookup import TableError, lookup
-from utcorr.views.mapping import (CLOCKED_EDGE, DELAY_TABLES, EDGES, KINDS, REFERENCE_SUFFIX,
-                                  SDF_EDGE, check_specparam, delay_specparam)
 from utcorr.views.model_reader import ModelError, read_model
-from utcorr.views.sdf import SDF_CORNERS, SDF_VERSION, TIMESCALE, ViewError
+from utcorr.views.sdf import ViewError
 
-TOLERANCE_PS  = 0.01
+# The comparison spells out the format's own names and orders, so that a fault in a constant
+# of the writers cannot agree with itself here.
+TOLERANCE_PS      = 0.01
 VOLTAGE_TOLERANCE = 1e-6
-CONSTRAINT_TYPES = {f"{kind}_{suffix}": (kind, edge)
-                    for kind in KINDS for edge, suffix in REFERENCE_SUFFIX.items()}
-EDGE_OF_WORD = {word: edge for edge, word in SDF_EDGE.items()}
+CORNER_ORDER      = ("ff", "tt", "ss")      # min, typ and max positions of a triple
+SDF_VERSION       = "3.0"
+SDF_TIMESCALE     = "1ps"
+KINDS             = ("setup", "hold")
+EDGE_OF_WORD      = {"posedge": "rise", "negedge": "fall"}
+WORD_OF_EDGE      = {"rise": "posedge", "fall": "negedge"}
+CLOCKED_TYPES     = {"rising_edge": "rise", "falling_edge": "fall"}
+CONSTRAINT_TYPES  = {"setup_rising":  ("setup", "rise"), "hold_rising":  ("hold", "rise"),
+                     "setup_falling": ("setup", "fall"), "hold_falling": ("hold", "fall")}
+DELAY_TABLES      = {"rise": "cell_rise", "fall": "cell_fall"}
+TABLE_NAMES       = ("cell_rise", "cell_fall", "rise_constraint", "fall_constraint")
+TABLE_AXES        = {"cell": ("input_net_transition", "total_output_net_capacitance"),
+                     "constraint": ("constrained_pin_transition", "related_pin_transition")}
+
+
+def delay_specparam(related_pin, pin, edge):
+    return f"tpd_{related_pin}_{pin}_{edge}"
+
+
+def check_specparam(kind, pin, data_edge):
+    return f"t{kind}_{pin}_{data_edge}"
 
 
 @dataclass
@@ -58,20 +76,65 @@ class Verdict:
 # Liberty
 # ------------------------------------------------------------------
 
+def _reason(error):
+    return getattr(error, "strerror", None) or str(error)
+
+
 def _text(value):
     return str(value).strip().strip('"')
 
 
+def _index(group, name):
+    try:
+        values = group.get_array(name)
+    except Exception:
+        return None
+    return None if values is None else [float(value) for value in values[0]]
+
+
+def _templates(library, path):
+    templates = {}
+    for group in library.get_groups("lu_table_template"):
+        variables = tuple(_text(group[key]) if group[key] is not None else None
+                          for key in ("variable_1", "variable_2"))
+        templates[group.args[0]] = (variables, _index(group, "index_1"), _index(group, "index_2"))
+    return templates
+
+
+def _oriented(table, templates, axes, scales, where):
+    """Index and values of a table in the order of axes, whatever the template's order."""
+    if not table.args or table.args[0] not in templates:
+        raise ViewError(f"{where}: template {table.args[:1]} is not defined in the library")
+    variables, *indices = templates[table.args[0]]
+    if sorted(variables, key=str) != sorted(axes):
+        raise ViewError(f"{where}: template variables {variables}, not {axes}")
+    first, second = [_index(table, name) or default
+                     for name, default in zip(("index_1", "index_2"), indices)]
+    if first is None or second is None:
+        raise ViewError(f"{where}: no index_1 or index_2 in the table or its template")
+    try:
+        rows = table.get_array("values").tolist()
+    except Exception as error:
+        raise ViewError(f"{where}: values cannot be read ({error})") from None
+    if variables != axes:
+        first, second = second, first
+        rows = [list(column) for column in zip(*rows)]
+    scale_1, scale_2 = (scales[axis] for axis in axes)
+    return Table(tuple(value * scale_1 for value in first),
+                 tuple(value * scale_2 for value in second),
+                 tuple(tuple(value * scales["time"] for value in row) for row in rows))
+
+
 def read_liberty(paths):
     """Cells of the given Liberty files, their ff clock and their delay and constraint tables
-    in ps and fF."""
+    in ps and fF, each table ordered as its template's variables say."""
     cells = {}
     for path in paths:
         path = Path(path)
         try:
             library = parse_liberty(path.read_text())
-        except OSError as error:
-            raise ViewError(f"Liberty {path}: cannot be read ({error.strerror})") from None
+        except (OSError, UnicodeDecodeError) as error:
+            raise ViewError(f"Liberty {path}: cannot be read ({_reason(error)})") from None
         except Exception as error:
             raise ViewError(f"Liberty {path}: cannot be parsed ({error})") from None
         try:
@@ -81,6 +144,9 @@ def read_liberty(paths):
                 / 1e-15
         except (KeyError, TypeError, ValueError) as error:
             raise ViewError(f"Liberty {path}: units cannot be read ({error})") from None
+        scales = {"time": time, "input_net_transition": time, "constrained_pin_transition": time,
+                  "related_pin_transition": time, "total_output_net_capacitance": load}
+        templates = _templates(library, path)
 
         for group in library.get_groups("cell"):
             name = group.args[0]
@@ -94,20 +160,16 @@ def read_liberty(paths):
                 for timing in pin.get_groups("timing"):
                     kind = _text(timing["timing_type"])
                     related = _text(timing["related_pin"])
-                    for table_name in ("cell_rise", "cell_fall", "rise_constraint",
-                                       "fall_constraint"):
+                    for table_name in TABLE_NAMES:
+                        axes = TABLE_AXES["cell" if table_name.startswith("cell")
+                                          else "constraint"]
                         for table in timing.get_groups(table_name):
                             key = (pin.args[0], related, kind, table_name)
+                            where = f"Liberty {path}: {name} pin {key[0]} {related} {kind} " \
+                                    f"{table_name}"
                             if key in cell.tables:
-                                raise ViewError(f"Liberty {path}: {name} holds {key} twice")
-                            delay = table_name.startswith("cell")
-                            first = [value * time for value in table.get_array("index_1")[0]]
-                            second = [value * (load if delay else time)
-                                      for value in table.get_array("index_2")[0]]
-                            values = [[value * time for value in row]
-                                      for row in table.get_array("values").tolist()]
-                            cell.tables[key] = Table(tuple(first), tuple(second),
-                                                     tuple(tuple(row) for row in values))
+                                raise ViewError(f"{where} is given twice")
+                            cell.tables[key] = _oriented(table, templates, axes, scales, where)
             cells[name] = cell
     return cells
 
@@ -122,7 +184,11 @@ def _liberty_value(table, first, second, what):
 def check_catalogue(cells, catalogue, verdict, where):
     """Each constraint group's timing type and each ff group's clock against cells.toml."""
     for cell in cells.values():
-        entry = catalogue.cell(cell.name)
+        try:
+            entry = catalogue.cell(cell.name)
+        except kit.KitError as error:
+            verdict.fail(f"{where} {cell.name}: {error}")
+            continue
         if entry.klass == "combinational":
             continue
         if entry.ff:
@@ -178,7 +244,7 @@ def _left_out(checks, verdict, where, view):
             complete[key] = parts
         else:
             held = ", ".join(parts[kind][0][2] for kind in parts)
-            verdict.notes.append(f"{where}: {key[0]} {SDF_EDGE[key[2]]} check not in the "
+            verdict.notes.append(f"{where}: {key[0]} {WORD_OF_EDGE[key[2]]} check not in the "
                                  f"{view}, because only {held} is in the library")
     return complete
 
@@ -199,8 +265,8 @@ def read_sdf(path):
     path = Path(path)
     try:
         text = path.read_text()
-    except OSError as error:
-        raise ViewError(f"SDF {path}: cannot be read ({error.strerror})") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ViewError(f"SDF {path}: cannot be read ({_reason(error)})") from None
     entries = []
     keep = sdfyacc.add_delays_to_cell
 
@@ -240,32 +306,32 @@ def judge_triple(verdict, what, written, expected):
     """A triple against the Liberty values of each corner, positions FF, TT and SS."""
     verdict.compared += 1
     differences = [abs(written[position] - expected[corner])
-                   for position, corner in enumerate(SDF_CORNERS)]
+                   for position, corner in enumerate(CORNER_ORDER)]
     if max(differences) > verdict.worst_ps or not verdict.worst_what:
         verdict.worst_ps, verdict.worst_what = max(differences), what
     if max(differences) <= TOLERANCE_PS:
         return
     shown = ":".join(f"{value:.4f}" for value in written)
-    liberty = ":".join(f"{expected[corner]:.4f}" for corner in SDF_CORNERS)
-    order = ":".join(corner.upper() for corner in SDF_CORNERS)
-    for corners in itertools.permutations(SDF_CORNERS):
-        if corners != SDF_CORNERS and all(abs(written[position] - expected[corner])
+    liberty = ":".join(f"{expected[corner]:.4f}" for corner in CORNER_ORDER)
+    order = ":".join(corner.upper() for corner in CORNER_ORDER)
+    for corners in itertools.permutations(CORNER_ORDER):
+        if corners != CORNER_ORDER and all(abs(written[position] - expected[corner])
                                           <= TOLERANCE_PS
                                           for position, corner in enumerate(corners)):
             verdict.fail(f"{what}: triple in {':'.join(c.upper() for c in corners)} order "
                          f"({shown}), Liberty gives ({liberty}) as {order}")
             return
-    worst = max(range(len(SDF_CORNERS)), key=lambda position: differences[position])
+    worst = max(range(len(CORNER_ORDER)), key=lambda position: differences[position])
     verdict.fail(f"{what}: triple ({shown}) against Liberty ({liberty}) as {order}, "
-                 f"{SDF_CORNERS[worst]} {differences[worst]:.4f} ps apart")
+                 f"{CORNER_ORDER[worst]} {differences[worst]:.4f} ps apart")
 
 
 def _header(verdict, header, harness, where):
     for key, wanted in (("sdfversion", SDF_VERSION), ("divider", "/")):
         if header.get(key) != wanted:
             verdict.fail(f"{where}: {key.upper()} {header.get(key)!r}, not {wanted!r}")
-    if header.get("timescale") != TIMESCALE:
-        verdict.fail(f"{where}: TIMESCALE {header.get('timescale')!r}, not {TIMESCALE}")
+    if header.get("timescale") != SDF_TIMESCALE:
+        verdict.fail(f"{where}: TIMESCALE {header.get('timescale')!r}, not {SDF_TIMESCALE}")
     if header.get("design") != harness.name:
         verdict.fail(f"{where}: DESIGN {header.get('design')!r}, not {harness.name}")
     for key, attribute in (("voltage", "vdd"), ("temperature", "temperature")):
@@ -274,12 +340,12 @@ def _header(verdict, header, harness, where):
         except ViewError as error:
             verdict.fail(str(error))
             continue
-        expected = {corner: getattr(kit.CORNERS[corner], attribute) for corner in SDF_CORNERS}
+        expected = {corner: getattr(kit.CORNERS[corner], attribute) for corner in CORNER_ORDER}
         if any(abs(written[position] - expected[corner]) > VOLTAGE_TOLERANCE
-               for position, corner in enumerate(SDF_CORNERS)):
+               for position, corner in enumerate(CORNER_ORDER)):
             verdict.fail(f"{where}: {key.upper()} {':'.join(f'{v:g}' for v in written)} is not "
-                         f"the corners {':'.join(f'{expected[c]:g}' for c in SDF_CORNERS)} in "
-                         f"{':'.join(c.upper() for c in SDF_CORNERS)} order")
+                         f"the corners {':'.join(f'{expected[c]:g}' for c in CORNER_ORDER)} in "
+                         f"{':'.join(c.upper() for c in CORNER_ORDER)} order")
 
 
 def compare_sdf(path, harness, libraries, catalogue):
@@ -300,7 +366,7 @@ def compare_sdf(path, harness, libraries, catalogue):
         if cell_type != instance.cell:
             verdict.fail(f"{at}: CELLTYPE is not the harness cell {instance.cell}")
             continue
-        cells = {corner: libraries[corner].get(cell_type) for corner in SDF_CORNERS}
+        cells = {corner: libraries[corner].get(cell_type) for corner in CORNER_ORDER}
         if any(cell is None for cell in cells.values()):
             verdict.fail(f"{at}: cell {cell_type} is not in the Liberty of every corner")
             continue
@@ -321,7 +387,7 @@ def compare_sdf(path, harness, libraries, catalogue):
 
     # every Liberty entry of a harness cell is in the SDF
     for instance in harness.instances:
-        cells = [libraries[corner].get(instance.cell) for corner in SDF_CORNERS]
+        cells = [libraries[corner].get(instance.cell) for corner in CORNER_ORDER]
         if any(cell is None for cell in cells):
             verdict.fail(f"{where}: harness cell {instance.cell} is not in the Liberty of every "
                          f"corner")
@@ -332,8 +398,8 @@ def compare_sdf(path, harness, libraries, catalogue):
                 verdict.fail(f"{at}: no IOPATH for the Liberty arc {related} to {pin}")
         for pin, related, data_edge in _left_out(_checks_everywhere(cells), verdict, at, "SDF"):
             if (instance.name, "setuphold", pin, data_edge) not in seen:
-                verdict.fail(f"{at}: no SETUPHOLD ({SDF_EDGE[data_edge]} {pin}) for the Liberty "
-                             f"checks of {pin} against {related}")
+                verdict.fail(f"{at}: no SETUPHOLD ({WORD_OF_EDGE[data_edge]} {pin}) for the "
+                             f"Liberty checks of {pin} against {related}")
     return verdict
 
 
@@ -348,7 +414,7 @@ def _iopath(verdict, at, entry, instance, cells, catalogue_cell):
         return None
     timing_type = kinds.pop()
     edge = EDGE_OF_WORD.get(entry["from_pin_edge"]) if entry["from_pin_edge"] else None
-    expected = CLOCKED_EDGE.get(timing_type)
+    expected = CLOCKED_TYPES.get(timing_type)
     if edge != expected or (expected and expected != catalogue_cell.reference_edge):
         verdict.fail(f"{arc}: source edge {entry['from_pin_edge'] or 'none'}, the Liberty arc is "
                      f"{timing_type} and the catalogue's reference edge is "
@@ -369,13 +435,23 @@ def _iopath(verdict, at, entry, instance, cells, catalogue_cell):
     for name, edge_name in (("fast", "rise"), ("slow", "fall")):
         table = DELAY_TABLES[edge_name]
         key = (output, source, timing_type, table)
-        expected_values = {corner: _liberty_value(cells[corner].tables[key],
-                                                  instance.slews[source],
-                                                  instance.loads[output], arc)
-                           for corner in SDF_CORNERS}
+        expected_values = _corner_values(verdict, arc, cells, key, instance.slews[source],
+                                         instance.loads[output])
+        if expected_values is None:
+            return None
         judge_triple(verdict, f"{arc} {edge_name} (Liberty {timing_type} {table})",
                      _triple(values[name], arc), expected_values)
     return (instance.name, "iopath", source, output)
+
+
+def _corner_values(verdict, arc, cells, key, first, second):
+    missing = [corner for corner in CORNER_ORDER if key not in cells[corner].tables]
+    if missing:
+        verdict.fail(f"{arc}: the Liberty at {', '.join(missing)} has no {key[2]} {key[3]} of "
+                     f"{key[0]} from {key[1]}")
+        return None
+    return {corner: _liberty_value(cells[corner].tables[key], first, second, arc)
+            for corner in CORNER_ORDER}
 
 
 def _setuphold(verdict, at, entry, instance, cells, catalogue_cell):
@@ -402,16 +478,17 @@ def _setuphold(verdict, at, entry, instance, cells, catalogue_cell):
         key, liberty_edge = parts[kind]
         if reference_edge != liberty_edge or reference_edge != catalogue_cell.reference_edge:
             verdict.fail(f"{arc}: reference event {entry['from_pin_edge']} {reference}, the "
-                         f"Liberty {key[2]} and the catalogue give {SDF_EDGE[liberty_edge]} and "
-                         f"{SDF_EDGE[catalogue_cell.reference_edge]}")
+                         f"Liberty {key[2]} and the catalogue give "
+                         f"{WORD_OF_EDGE[liberty_edge]} and "
+                         f"{WORD_OF_EDGE[catalogue_cell.reference_edge]}")
             return None
     values = entry.get("delay_paths", {})
     for kind in KINDS:
         key = parts[kind][0]
-        expected_values = {corner: _liberty_value(cells[corner].tables[key],
-                                                  instance.slews[data],
-                                                  instance.slews[reference], arc)
-                           for corner in SDF_CORNERS}
+        expected_values = _corner_values(verdict, arc, cells, key, instance.slews[data],
+                                         instance.slews[reference])
+        if expected_values is None:
+            return None
         judge_triple(verdict, f"{arc} {kind} (Liberty {key[2]} {key[3]})",
                      _triple(values.get(kind), arc), expected_values)
     return (instance.name, "setuphold", data, data_edge)
@@ -457,12 +534,16 @@ def compare_model(path, cell, catalogue_cell, reference):
                          f"{path_line.source} to {path_line.output}, not 1")
             continue
         timing_type = next(iter(kinds))
-        expected = CLOCKED_EDGE.get(timing_type)
+        expected = CLOCKED_TYPES.get(timing_type)
         edge = EDGE_OF_WORD.get(path_line.edge) if path_line.edge else None
         if edge != expected or (expected and expected != catalogue_cell.reference_edge):
             verdict.fail(f"{at}: edge {path_line.edge or 'none'}, the Liberty arc is "
                          f"{timing_type} and the catalogue's reference edge is "
                          f"{catalogue_cell.reference_edge or 'none'}")
+        if edge is not None and catalogue_cell.ff \
+                and path_line.data != catalogue_cell.ff["next_state"].strip():
+            verdict.fail(f"{at}: data source {path_line.data}, the catalogue's next_state is "
+                         f"{catalogue_cell.ff['next_state']}")
         if (path_line.output, path_line.source) in found:
             verdict.fail(f"{at}: the arc has two paths")
         found.add((path_line.output, path_line.source))
@@ -492,7 +573,7 @@ def compare_model(path, cell, catalogue_cell, reference):
                 verdict.fail(f"{where} line {check.line} {cell.name} pin {swapped[0]} arc "
                              f"{swapped[1]} {types}: {written} gives the reference event "
                              f"{check.reference.edge} {check.reference.signal}, which is not "
-                             f"the related pin's edge {SDF_EDGE[checks[swapped]['setup'][1]]} "
+                             f"the related pin's edge {WORD_OF_EDGE[checks[swapped]['setup'][1]]} "
                              f"{swapped[1]}; reference and data are swapped")
             else:
                 related = sorted({entry[1] for entry in checks
@@ -500,7 +581,7 @@ def compare_model(path, cell, catalogue_cell, reference):
                 verdict.fail(f"{where} line {check.line} {cell.name} pin {check.data.signal}: "
                              f"{written} gives the reference event {check.reference.edge} "
                              f"{check.reference.signal}, and the Liberty related pin of "
-                             f"{check.data.signal} {SDF_EDGE[data_edge]} is "
+                             f"{check.data.signal} {WORD_OF_EDGE[data_edge]} is "
                              f"{', '.join(related)}")
             continue
         parts = checks[key]
@@ -512,8 +593,8 @@ def compare_model(path, cell, catalogue_cell, reference):
         if reference_edge != liberty_edge or reference_edge != catalogue_cell.reference_edge:
             verdict.fail(f"{arc}: reference event {check.reference.edge} "
                          f"{check.reference.signal}, the Liberty {parts['setup'][0][2]} and the "
-                         f"catalogue give {SDF_EDGE[liberty_edge]} and "
-                         f"{SDF_EDGE[catalogue_cell.reference_edge]}")
+                         f"catalogue give {WORD_OF_EDGE[liberty_edge]} and "
+                         f"{WORD_OF_EDGE[catalogue_cell.reference_edge]}")
         for event in (check.reference, check.data):
             if event.condition is not None:
                 verdict.fail(f"{arc}: condition {event.condition!r}, which no Liberty sdf_cond "
@@ -539,7 +620,7 @@ def compare_model(path, cell, catalogue_cell, reference):
     for key in checks:
         if key not in matched:
             verdict.fail(f"{where}: no $setuphold for the Liberty checks of {key[0]} "
-                         f"{SDF_EDGE[key[2]]} against {key[1]}")
+                         f"{WORD_OF_EDGE[key[2]]} against {key[1]}")
     _delayed_function(verdict, where, model, catalogue_cell)
 
     # Specparams
@@ -575,6 +656,12 @@ def _delayed_function(verdict, where, model, catalogue_cell):
     if catalogue_cell.klass == "combinational":
         if model.clocked or model.checks or model.notified:
             verdict.fail(f"{where}: a combinational cell with a clocked block or a check")
+        for pin in catalogue_cell.outputs:
+            source = model.buffers.get(pin)
+            if source not in model.assigns or any(name not in model.inputs
+                                                  for name in model.assigns[source]):
+                verdict.fail(f"{where}: output {pin} is buffered from {source or 'nothing'}, "
+                             f"which is not a net assigned from the inputs")
         return
     if not model.clocked:
         verdict.fail(f"{where}: no clocked always block")
@@ -596,6 +683,7 @@ def _delayed_function(verdict, where, model, catalogue_cell):
     data = {pin: name for pin, name in delayed.items() if pin != reference}
 
     targets = set()
+    unchecked = [pin for pin in model.inputs if pin != reference and pin not in data]
     for edge, signal, assigned, line in model.clocked:
         at = f"{where} line {line}"
         if signal != clock:
@@ -604,7 +692,7 @@ def _delayed_function(verdict, where, model, catalogue_cell):
                             "simulated as the cell captures" if clock != reference else ""))
         if EDGE_OF_WORD[edge] != catalogue_cell.reference_edge:
             verdict.fail(f"{at}: the state is clocked on {edge}, the catalogue's reference edge "
-                         f"is {SDF_EDGE[catalogue_cell.reference_edge]}")
+                         f"is {WORD_OF_EDGE[catalogue_cell.reference_edge]}")
         for target, names in assigned.items():
             targets.add(target)
             undelayed = [name for name in names if name in data or name == reference
@@ -613,6 +701,19 @@ def _delayed_function(verdict, where, model, catalogue_cell):
                 verdict.fail(f"{at}: {target} takes {', '.join(undelayed)} and not the delayed "
                              f"data {', '.join(sorted(data.values())) or '(none)'}, so a "
                              f"negative setup is not simulated as the cell captures")
+            others = [name for name in names if name not in undelayed
+                      and name not in data.values() and name not in unchecked]
+            if others:
+                verdict.fail(f"{at}: {target} takes {', '.join(others)}, which is neither the "
+                             f"delayed data of a check nor an input without checks")
+
+    # outputs from the state
+    for pin in catalogue_cell.outputs:
+        source = model.buffers.get(pin)
+        wanted = catalogue_cell.function.get(pin, "").strip()
+        if source != wanted or source not in targets:
+            verdict.fail(f"{where}: output {pin} is buffered from {source or 'nothing'}, the "
+                         f"catalogue's function gives the state {wanted}")
 
     # notifier
     notifiers = {check.notifier for check in model.checks}

@@ -30,7 +30,6 @@ PATH      = re.compile(rf"    \((?P<source>{NAME}) => (?P<output>{NAME})\) = "
 SETUPHOLD = re.compile(r"    \$setuphold\((?P<arguments>[^;]*)\);")
 EVENT     = re.compile(rf"(?P<edge>{EDGE}) (?P<signal>{NAME})(?: &&& (?P<condition>.+))?")
 WORD      = re.compile(NAME)
-EXPRESSION = re.compile(rf"[~&|^() ]*(?:(?:{NAME}|1'b[01])[~&|^() ]*)+")
 
 # IEEE 1364 order of the $setuphold arguments
 SETUPHOLD_ARGUMENTS = ("reference", "data", "setup", "hold", "notifier", "timestamp_condition",
@@ -93,6 +92,37 @@ class Model:
 # Reading
 # ------------------------------------------------------------------
 
+TOKEN = re.compile(rf"\s*(?:(?P<operand>{NAME}|1'b[01])|(?P<unary>~)|(?P<binary>[&|^])"
+                   r"|(?P<open>\()|(?P<close>\)))")
+
+
+def well_formed(text):
+    """An expression of operands, ~, &, |, ^ and balanced parentheses, as the writer emits."""
+    position, depth, operand = 0, 0, False
+    text = text.strip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match or not match.group(match.lastgroup):
+            return False
+        kind = match.lastgroup
+        if kind == "operand" or kind in ("unary", "open"):
+            if operand:
+                return False
+            depth += kind == "open"
+            operand = kind == "operand"
+        else:
+            if not operand:
+                return False
+            if kind == "close":
+                depth -= 1
+                if depth < 0:
+                    return False
+            else:
+                operand = False
+        position = match.end()
+    return operand and depth == 0
+
+
 def _names(text):
     return [word for word in WORD.findall(text) if not re.fullmatch(r"b[01]", word)]
 
@@ -106,8 +136,9 @@ class _Reader:
         self.path = Path(path)
         try:
             self.lines = self.path.read_text().split("\n")
-        except OSError as error:
-            raise ModelError(f"model {self.path}: cannot be read ({error.strerror})") from None
+        except (OSError, UnicodeDecodeError) as error:
+            reason = getattr(error, "strerror", None) or str(error)
+            raise ModelError(f"model {self.path}: cannot be read ({reason})") from None
         if self.lines and self.lines[-1] == "":
             self.lines.pop()
         self.position = 0
@@ -188,7 +219,7 @@ class _Reader:
                     self.fail("a notifier block may only set its state to 1'bx", number)
                 self.model.notified.append((match["signal"], sorted(targets), number + 1))
             elif match := ASSIGN.fullmatch(line):
-                if not EXPRESSION.fullmatch(match["value"]):
+                if not well_formed(match["value"]):
                     self.fail(f"{match['value']!r} is not an expression of the writer", number)
                 self.model.assigns[match["target"]] = _names(match["value"])
             elif match := BUFFER.fullmatch(line):
@@ -211,7 +242,7 @@ class _Reader:
             if not match:
                 self.fail(f"{line!r} is not an assignment of the writer")
             value = match["value"].strip()
-            if value != "1'bx" and not EXPRESSION.fullmatch(value):
+            if value != "1'bx" and not well_formed(value):
                 self.fail(f"{value!r} is not an expression of the writer")
             targets[match["target"]] = [] if value == "1'bx" else _names(value)
 

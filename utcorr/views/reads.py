@@ -46,8 +46,21 @@ INSTANCE   = re.compile(r"^([A-Za-z_]\w*)\s+([A-Za-z_]\w*)\s*\((.*)\)$", re.DOTA
 CONNECTION = re.compile(r"\s*\.([A-Za-z_]\w*)\s*\(\s*([A-Za-z_]\w*)\s*\)\s*(,|$)")
 
 
+TIMESCALE_UNITS = {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6}
+TIMESCALE       = re.compile(r"\s*(1|10|100)(?:\.0*)?\s*(fs|ps|ns|us)\s*")
+
+
 class ReadError(RuntimeError):
     """A tool refused a written view, or a read could not be made or checked."""
+
+
+def timescale_ps(text):
+    """Picoseconds of one SDF unit. Icarus reads SDF numbers in the design's time unit
+    whatever TIMESCALE says, so expected arrivals are scaled by it here."""
+    match = TIMESCALE.fullmatch(str(text or ""))
+    if not match:
+        raise ReadError(f"SDF TIMESCALE {text!r} is not 1, 10 or 100 of fs, ps, ns or us")
+    return float(match.group(1)) * TIMESCALE_UNITS[match.group(2)]
 
 
 def _existing(path, what):

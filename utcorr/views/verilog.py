@@ -79,8 +79,8 @@ def model_text(cell, tables, reference, comments):
              f"// {cell.name}.v : utcorr model of {cell.name}",
              "// " + "-" * 66]
     lines += [f"// {line}" for line in comments]
-    lines += [f"// specparams: tt values at input transition {number(slew)} ps and load "
-              f"{number(load)} fF"]
+    lines += [f"// specparams: tt values at input transition {slew:.10g} ps and load "
+              f"{load:.10g} fF"]
     lines += [f"// {note}" for note in notes]
     lines += [TIMESCALE, "`celldefine",
               f"module {cell.name} ({', '.join(cell.inputs + cell.outputs)});"]
