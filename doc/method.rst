@@ -725,7 +725,7 @@ different contours as the table below shows.
      - hold_rising fall_constraint, the contour capturing a one
 
 The positions of a triple are corners, not a numeric order. The independent hold of a rising
-data edge in run ci-20261221T094804Z reads (-2.259:-2.956:-4.338), its min above its max, because
+data edge in run ci-20261221T101530Z reads (-2.259:-2.956:-4.338), its min above its max, because
 the hold grows more negative from ff to ss. A data edge whose setup or hold table is left out of
 the library at any corner, because its contour misses a gate, gets no check in SDF or Verilog,
 and the writer and the comparison print a note naming it.

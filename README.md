@@ -120,8 +120,10 @@ reports/ci-sample.txt holds the figures of the CI sample and names the run that 
 the contour plots and the histograms against the kit's tables of each corner beside it. The
 sample is DFFHQNx2_ASAP7_75t_R at tt on the main job's 6 by 6 grid and at ff and ss on the
 sample grid of 10, 25 and 40 ps, with INVx1_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R at every corner.
-The table below gives its main figures from run ci-20261221T070000Z, a clean clone on two cores
-(taskset -c 0,1) whose whole CI took 13.7 minutes. Both signoff runs ended in SIGNOFF PASS.
+The table below gives its main figures from run ci-20261221T101530Z, a clean clone on two cores
+(taskset -c 0,1) whose whole CI took 31.5 minutes, at 0.666 s a constraint run against 0.236 s in
+run ci-20261221T070000Z on a faster machine, where the same figures were measured. Both signoff
+runs ended in SIGNOFF PASS, and both faults were caught.
 
 | figure                                                      | value           |
 |-------------------------------------------------------------|-----------------|
@@ -141,24 +143,28 @@ The table below gives its main figures from run ci-20261221T070000Z, a clean clo
 | runs a search at ff, seeded and plain bisection             | 5.33 and 12.67, ratio 0.421 |
 | greatest difference between a seeded and a plain value      | 0.041 ps against 0.05 ps |
 | ngspice runs and cache hits                                 | 4796, 51        |
+| SDF triples and specparams against their Liberty entries, both variants | 24 and 24, worst difference 0.0005 ps against 0.01 ps |
+| OpenSTA reads of every Liberty with the harness and its SDF | 6, no warning, every arc and check annotated |
+| Icarus arrivals at -T min, typ and max, both variants       | 48, worst difference 0.000 fs against 1 fs |
 
 The rows of the plan's CI budget took the runs and minutes below in the same run. The projection
 to two cores is the runs times the measured seconds a run of those stages, divided by two.
 
 | row                                                 | runs | minutes | projected minutes |
 |-----------------------------------------------------|------|---------|-------------------|
-| install                                             |      | 0.63    | 0.63              |
-| unit tests and small ngspice cases                  |      | 1.22    | 1.22              |
-| DFFHQNx2_ASAP7_75t_R at tt, 6 by 6 grid and gate    | 914  | 2.22    | 2.02              |
-| contours at tt with replay and point gate           | 268  | 0.65    | 0.54              |
-| DFFHQNx2_ASAP7_75t_R at ff and ss, 3 by 3 grid and gate | 1095 | 3.76 | 3.37              |
-| combinational cells, 3 corners                      | 1837 | 2.09    | 1.33              |
-| plain bisection at ff                               | 682  | 1.66    | 1.59              |
-| crosscheck, Yosys and signoff                       |      | 0.65    | 0.65              |
-| total                                               | 4796 | 12.88   | 11.36             |
+| install                                             |      | 0.98    | 0.98              |
+| unit tests and small ngspice cases                  |      | 2.42    | 2.42              |
+| DFFHQNx2_ASAP7_75t_R at tt, 6 by 6 grid and gate    | 914  | 5.75    | 5.25              |
+| contours at tt with replay and point gate           | 268  | 1.55    | 1.30              |
+| DFFHQNx2_ASAP7_75t_R at ff and ss, 3 by 3 grid and gate | 1095 | 8.26 | 7.33              |
+| combinational cells, 3 corners                      | 1837 | 5.02    | 3.17              |
+| plain bisection at ff                               | 682  | 2.68    | 2.53              |
+| views: Yosys, view comparison, OpenSTA and Icarus   |      | 0.18    | 0.18              |
+| crosscheck and signoff (with the two faults)        |      | 2.39    | 2.39              |
+| total                                               | 4796 | 29.23   | 25.54             |
 
 The further sequential cells of the plan are not built. At this run's rates they would add about
-1152 runs and 2.3 projected minutes. The rerun of the sample on a copy of the warm cache in the
+1152 runs and 6.4 projected minutes. The rerun of the sample on a copy of the warm cache in the
 same CI made no ngspice run and read 4847 cache hits.
 
 The main job, run default-20261221T063229Z, measured all three cells at every corner and refined
