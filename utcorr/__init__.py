@@ -2,6 +2,7 @@
 # __init__.py : utcorr package
 # ------------------------------------------------------------------
 import json
+import tomllib
 from pathlib import Path
 
 
@@ -16,3 +17,16 @@ def read_json(path, what, error):
     except json.JSONDecodeError as failure:
         raise error(f"{what} {path} is not valid JSON ({failure.msg} at line "
                     f"{failure.lineno})") from None
+
+
+def read_toml(path, what, error):
+    """The TOML of an input file; a missing or garbled one raises error, naming the file after
+    what it holds where that is given."""
+    path = Path(path)
+    name = f"{what} {path}" if what else str(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as failure:
+        raise error(f"{name}: cannot be read ({failure.strerror})") from None
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{name}: not valid TOML ({failure})") from None

@@ -5,9 +5,10 @@ import argparse
 import json
 import sys
 import time as clock
-import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
+
+from utcorr import read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_CONFIG = ROOT / "configs" / "default.toml"
@@ -37,12 +38,7 @@ class ConfigError(ValueError):
 # ------------------------------------------------------------------
 def load_config(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise ConfigError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, "", ConfigError)
     unknown = set(data) - set(TABLES)
     if unknown:
         raise ConfigError(f"{path}: unknown tables {sorted(unknown)}")

@@ -243,7 +243,7 @@ def _left_out(checks, verdict, where, view):
         if len(parts) == len(KINDS):
             complete[key] = parts
         else:
-            held = ", ".join(parts[kind][0][2] for kind in parts)
+            held = ", ".join(parts[kind][0][2] for kind in parts) or "none of its tables"
             verdict.notes.append(f"{where}: {key[0]} {WORD_OF_EDGE[key[2]]} check not in the "
                                  f"{view}, because only {held} is in the library")
     return complete

@@ -4,9 +4,10 @@
 import math
 import re
 import textwrap
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from utcorr import read_toml
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 DESIGN_KEYS = {"name", "verilog"}
@@ -71,12 +72,7 @@ def _table(data, key, where, keys):
 
 def read_harness(path, catalogue):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise HarnessError(f"harness {path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise HarnessError(f"harness {path}: not valid TOML ({error})") from None
+    data = read_toml(path, "harness", HarnessError)
     unknown = set(data) - {"design", "instance"}
     if unknown:
         raise HarnessError(f"harness {path}: unknown tables {sorted(unknown)}")
