@@ -89,6 +89,20 @@ def anchored(results):
     return results
 
 
+def with_contours(results, broken=None):
+    """The results with both traced contours at data 40 ps, clock 40 ps. The contour of the
+    edge broken, where given, is 2.001 ps wrong at one unseen point, just past the replay
+    bound, so the contour library leaves it out."""
+    records = {"rise": stored("rise"), "fall": stored("fall")}
+    if broken:
+        replay = records[broken]["replay"][1]
+        replay["true_hold_ps"] = replay["hold_ps"] - 2.001
+        replay["true_fail_ps"] = replay["true_hold_ps"] - replay["resolution_ps"]
+        replay["error_ps"] = 2.001
+    results["contours"] = [records["rise"], records["fall"]]
+    return anchored(results)
+
+
 def pending_rows(*records):
     """Pending rows that name each contour of the records that is not monotone."""
     from utcorr.views.contour_record import contour_key, greatest, measured, rises

@@ -9,7 +9,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
-from contour_cases import anchored, restamped
+from contour_cases import anchored, restamped, with_contours
 from liberty.parser import LibertyParser, parse_liberty
 from liberty.types import select_cell, select_pin
 
@@ -489,23 +489,6 @@ def test_shipped_area_of_unknown_cell():
 # ------------------------------------------------------------------
 # Contours that miss their gate
 # ------------------------------------------------------------------
-CONTOUR_CASES = {edge: Path(__file__).parent / "cases" / f"contour_dffhqnx2_tt_{edge}_d40_c40.json"
-                 for edge in ("rise", "fall")}
-
-
-def _with_contours(results, broken=None):
-    records = {edge: json.loads(path.read_text())["contour"]
-               for edge, path in CONTOUR_CASES.items()}
-    if broken:
-        # 2.001 ps of error at one unseen point, just past the replay bound
-        replay = records[broken]["replay"][1]
-        replay["true_hold_ps"] = replay["hold_ps"] - 2.001
-        replay["true_fail_ps"] = replay["true_hold_ps"] - replay["resolution_ps"]
-        replay["error_ps"] = 2.001
-    results["contours"] = [records["rise"], records["fall"]]
-    return anchored(results)
-
-
 
 def _constraint_tables(path):
     cell = select_cell(parse_liberty(path.read_text()), "DFFHQNx2_ASAP7_75t_R")
@@ -524,7 +507,7 @@ def _constraint_tables(path):
     ("fall", {("setup_rising", "rise_constraint"), ("hold_rising", "fall_constraint")}),
 ])
 def test_contour_that_misses_is_left_out(tmp_path, results, header, broken, kept):
-    path = _write(tmp_path, _with_contours(results, broken), header)
+    path = _write(tmp_path, with_contours(results, broken), header)
     assert _constraint_tables(path) == kept
     text = path.read_text()
     assert ("left out" in text) == (broken is not None)
@@ -534,13 +517,13 @@ def test_contour_that_misses_is_left_out(tmp_path, results, header, broken, kept
 
 
 def test_independent_variant_keeps_every_table(tmp_path, results, header):
-    path = _write(tmp_path, _with_contours(results, "rise"), header, "independent")
+    path = _write(tmp_path, with_contours(results, "rise"), header, "independent")
     assert len(_constraint_tables(path)) == 4
     assert "left out" not in path.read_text()
 
 
 def test_garbled_contour_in_results_raises(tmp_path, results):
-    results = _with_contours(results)
+    results = with_contours(results)
     results["contours"][0]["setup_arm"][3]["hold_ps"] = "x"
     path = tmp_path / "results.json"
     path.write_text(json.dumps(results))
@@ -550,7 +533,7 @@ def test_garbled_contour_in_results_raises(tmp_path, results):
 
 @pytest.mark.parametrize("key", ["s_ind_ps", "h_ind_ps"])
 def test_contour_of_another_anchor_than_the_written_one_is_refused(tmp_path, results, key):
-    results = _with_contours(results)
+    results = with_contours(results)
     entry = [e for e in results["constraints"] if (e["contour"], e["data_slew_ps"],
                                                     e["clock_slew_ps"]) == ("rise", 40, 40)][0]
     entry[key] += 0.1
@@ -562,7 +545,7 @@ def test_contour_of_another_anchor_than_the_written_one_is_refused(tmp_path, res
 
 def test_contour_whose_written_point_misses_is_left_out(tmp_path, results, header):
     # the written hold lies 0.06 ps under the greatest hold that the setup arm needs at s >= S
-    results = _with_contours(results)
+    results = with_contours(results)
     record = results["contours"][0]
     setup = record["point"]["setup_ps"]
     record["point"]["hold_ps"] = max(p["hold_ps"] for p in record["setup_arm"]

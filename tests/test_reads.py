@@ -12,7 +12,7 @@ from utcorr.views.reads import ReadError
 
 CASES   = Path(__file__).parent / "cases"
 READS   = (CASES / "reads").resolve()
-NETLIST = READS / "harness.v"
+NETLIST = Path(__file__).parents[1] / "designs" / "harness.v"
 SDF     = READS / "harness.sdf"
 MODELS  = [READS / f"{cell}.v" for cell in
            ("DFFHQNx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")]

@@ -6,7 +6,7 @@ import json
 import re
 from pathlib import Path
 
-from contour_cases import FALL_FILE, RISE_FILE, anchored
+from contour_cases import with_contours
 
 from utcorr import kit
 from utcorr.cli import main
@@ -66,16 +66,9 @@ def three_corners(bases=None):
 
 
 def with_missed_contour(results, edge):
-    """The results with both traced contours at data 40 ps, clock 40 ps, the one of the given
-    edge 2.001 ps wrong at an unseen point, so the contour library leaves it out."""
-    records = {"rise": json.loads(RISE_FILE.read_text())["contour"],
-               "fall": json.loads(FALL_FILE.read_text())["contour"]}
-    replay = records[edge]["replay"][1]
-    replay["true_hold_ps"] = replay["hold_ps"] - 2.001
-    replay["true_fail_ps"] = replay["true_hold_ps"] - replay["resolution_ps"]
-    replay["error_ps"] = 2.001
-    results["contours"] = [records["rise"], records["fall"]]
-    return anchored(results)
+    """The results with both traced contours, the one of the given edge missing its replay
+    bound, so the contour library leaves it out."""
+    return with_contours(results, edge)
 
 
 def hand_results():

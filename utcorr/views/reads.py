@@ -537,6 +537,20 @@ def _arrivals(output, log, offset, arcs, selection):
     return found
 
 
+def _step(command, what, log, before, expected, warnings, work_dir):
+    """One tool call whose output is added to the log; any message but the expected ones, or
+    a non-zero exit, fails. Returns the whole log text."""
+    code, output = _run(command, what, cwd=work_dir)
+    log.write_text(before + output)
+    seen, other = _messages(output, log, len(before.splitlines()), expected)
+    warnings += [line for line in seen if line not in warnings]
+    if other:
+        raise ReadError(f"{what} printed warnings or errors:\n" + "\n".join(other))
+    if code != 0:
+        raise ReadError(f"{what} exited with {code}, see {log}")
+    return before + output
+
+
 def icarus_run(models, netlist, top, sdf, arcs, work_dir):
     """Simulate the SDF-annotated harness at each delay selection and check every arrival."""
     models  = [_existing(path, "Verilog model") for path in models]
@@ -567,28 +581,12 @@ def icarus_run(models, netlist, top, sdf, arcs, work_dir):
         commands[selection] = [compile_command, run_command]
         logs[selection] = str(log)
 
-        # compile
-        code, compiled = _run(compile_command, f"iverilog -T {selection}", cwd=work_dir)
-        log.write_text(compiled)
-        seen, other = _messages(compiled, log, 0, COMPILE_EXPECTED)
-        warnings += [line for line in seen if line not in warnings]
-        if other:
-            raise ReadError(f"iverilog -T {selection} printed warnings or errors:\n"
-                            + "\n".join(other))
-        if code != 0:
-            raise ReadError(f"iverilog -T {selection} exited with {code}, see {log}")
-
-        # simulate
+        # compile, then simulate, into one log
+        compiled = _step(compile_command, f"iverilog -T {selection}", log, "",
+                         COMPILE_EXPECTED, warnings, work_dir)
         offset = len(compiled.splitlines())
-        code, output = _run(run_command, f"vvp at -T {selection}", cwd=work_dir)
-        log.write_text(compiled + output)
-        seen, other = _messages(output, log, offset, RUN_EXPECTED)
-        warnings += [line for line in seen if line not in warnings]
-        if other:
-            raise ReadError(f"vvp at -T {selection} printed warnings or errors:\n"
-                            + "\n".join(other))
-        if code != 0:
-            raise ReadError(f"vvp at -T {selection} exited with {code}, see {log}")
+        output = _step(run_command, f"vvp at -T {selection}", log, compiled, RUN_EXPECTED,
+                       warnings, work_dir)[len(compiled):]
 
         # arrivals
         found = _arrivals(output, log, offset, arcs, selection)
