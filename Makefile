@@ -19,6 +19,7 @@ setup: $(BIN)/utcorr
 
 run: setup
 	$(BIN)/utcorr --config $(CONFIG) run
+	$(BIN)/utcorr --config $(CONFIG) path --out build/path/report.txt
 
 test: setup
 	$(BIN)/python -m pytest -q

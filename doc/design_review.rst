@@ -68,15 +68,21 @@ and runs.
        change only at a review.
      - The replay and shape gates: tests/test_contour.py (an error of
        2.001 ps and a rise of 0.0501 ps fail, 2.0 and 0.05 ps pass) and the
-       CI step `utcorr gate --only contour`. The path gate comes with the
-       path correlation.
+       CI step `utcorr gate --only contour`. The path gate:
+       tests/test_path_report.py (errors of 10.1% fail and 9.9% pass on
+       either side) and the CI step `utcorr gate --only path`.
    * - DR-5
      - The pessimism figure mixed one design-wide failing period with
        per-path STA periods, and its sign was fixed before any run.
      - medium
      - A failing period is found for each capturing register, and three
        timings are compared (independent values, library point, own point).
-     - Comes with the path report.
+       The report names each register that the clock rather than its data
+       limits, so pessimism against such a period is not read as a setup
+       figure.
+     - The path report of the first pipeline at tt in CI
+       (reports/path-tt.txt), the hand period of one register within 5%
+       (`utcorr gate --only path`), and tests/test_path_report.py.
    * - DR-6
      - A data pulse shorter than its ramps was simulated as another
        waveform. ngspice gave only a warning, and the falling 50% crossing
@@ -162,10 +168,12 @@ section 1.
      - A failure at an upstream register is counted again at every later
        register, which moves the failing period and the path report.
      - high
-     - Not built yet. For each tested launch edge only the interval to its
-       capture edge is shortened, earlier periods stay long, and the
-       register is judged at that capture edge only.
-     - Pending row path:period:upstream_failure.
+     - For each tested launch edge only the interval to its capture edge
+       is shortened, earlier periods stay long, and the register is judged
+       at that capture edge only.
+     - tests/test_path_period.py (R1 to R2 needing 80 ps and R2 to R3
+       50 ps, in both orders, where shortening every interval would charge
+       R2's period to R3).
    * - DR-13
      - A Verilog model captures the wrong value when a setup or hold limit
        is negative, because its $setuphold has five arguments and no delayed
@@ -191,9 +199,11 @@ section 1.
    * - DR-15
      - The STA minimum period is wrong for half-cycle paths.
      - high
-     - Not built yet. The slack is divided by the fraction of the period
-       that lies between the launch and capture edges.
-     - Pending row path:sta:half_cycle.
+     - The slack is divided by the share of the period that lies between
+       the launch and capture edges.
+     - tests/test_path_sta.py (a rising launch into a falling capture at
+       200 ps with 40 ps of slack gives 120 ps). The run waits for a
+       DFFLQNx1_ASAP7_75t_L stage, pending row path:sta:half_cycle.
    * - DR-16
      - An SE contour named by its captured value does not tell which edge
        was constrained.
@@ -1145,3 +1155,129 @@ table below lists the cases VR-1 to VR-16 with the same columns as section 1.
        are not written alone. The cell stands on the pending list with its
        contour while it misses, and the note names the check.
      - tests/test_sdf.py (the note).
+
+13 Review of the path correlation
+=================================
+
+The path correlation follows the plan's section 8 without a change to the plan. Its code was
+examined once it ran on the CI sample: a review of the built code against the requirements with
+scripts on a built record, probes of Yosys, OpenSTA and libngspice, and the tests. DR-32 of the
+second review is covered here too. The table below lists DR-32 and the cases PR-1 to PR-12 with
+the same columns as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - DR-32
+     - Path delay compared a pattern's slowest transition with STA's worst
+       arc, which can miss the XOR2 side state of the worst arc.
+     - high
+     - Each capturing register's stimulus launches OpenSTA's worst setup
+       path with every side input held at the value its arcs need, and a
+       path that no input sequence sensitises is refused with its name.
+     - tests/test_path_period.py (a stimulus of another transition and a
+       reconverging cone each name the path) and the CI path report.
+   * - PR-1
+     - R3's independent and own-point minimum periods came from the rising
+       data path, while ngspice ran the falling one, so their pessimism
+       read -17.19 ps where the simulated path gives -20.28 ps.
+     - high
+     - Every timing's setup, slack and minimum period are taken on the
+       simulated data edge, and a timing that another edge limits is named
+       with that edge's period.
+     - tests/test_path_report.py (another edge named) and the CI path
+       report.
+   * - PR-2
+     - `gate --only path` passed a record copied into an empty build, a
+       record with a register removed, and the record a failed run left.
+     - high
+     - The record is removed when its corner starts. The gate requires the
+       run of the build's results, every register that OpenSTA timed and
+       the pattern check.
+     - tests/test_cli.py (a record of another run, a missing and a garbled
+       record fail) and tests/test_path_report.py.
+   * - PR-3
+     - The cache key of a path run left out the largest step, so runs at
+       another step would read the stored 2 ps outcomes.
+     - medium
+     - The step is part of the key.
+     - tests/test_path_deck.py (two steps give two keys).
+   * - PR-4
+     - The hand sum of an STA arrival took OpenSTA's own transitions and
+       loads, so a swapped transition table or pin capacitance passed.
+     - low
+     - Loads come from the written pin capacitances and transitions are
+       carried through the written transition tables. The pipeline's own
+       arrivals are not summed, because OpenSTA keeps the worst transition
+       of all arcs at a pin (R2's hand arrival lies 1.1% under OpenSTA's).
+     - tests/test_path_sta.py (the two-stage case within 0.5%).
+   * - PR-5
+     - libngspice cuts a command near 1000 characters without a message,
+       and an alter of 30 PWL points set another waveform.
+     - high
+     - The session refuses a command over 1000 characters, and the path
+       deck writes each run's waves into the deck.
+     - tests/test_session.py (966 characters read whole, 1001 refused) and
+       tests/test_path_deck.py (a pattern's clock written whole).
+   * - PR-6
+     - abc names its merged cache of a Liberty file under TMPDIR without
+       regard to the contents, so a library rewritten at one path was
+       mapped from the old one.
+     - high
+     - Every mapping runs with a temporary folder of its own as TMPDIR.
+     - tests/test_path_mapping.py (a library without NAND2 rewritten at the
+       same path maps without NAND2).
+   * - PR-7
+     - abc's default script, which ends in &nf, stops with status B on the
+       written libraries and the kit's.
+     - medium
+     - The gates are mapped with `strash; dch -f; map; topo`.
+     - tests/test_path_mapping.py and the CI step `utcorr map`.
+   * - PR-8
+     - write_json kept abc's private cell names while write_verilog
+       renamed them, so the deck and OpenSTA named the gates differently.
+     - medium
+     - The JSON netlist is written from the Verilog read back.
+     - tests/test_path_mapping.py (every JSON instance is in the Verilog).
+   * - PR-9
+     - The pattern run aborted at 15.69 ns, where a falling clock corner
+       lies one rounding from the time reached with a 2 ps step and the
+       step collapsed to 2.5e-24 s. Steps of 1.9 and 2.1 ps pass.
+     - medium
+     - A run whose abort lies on a source corner runs once more with a
+       largest step 5% shorter, and the rerun is counted. Any other abort
+       is an error.
+     - tests/test_path_deck.py (an abort on a corner and one 2 fs from it)
+       and the CI pattern check.
+   * - PR-10
+     - A capturing register that switched at the launch edge would be
+       judged on a clock-to-output delay still recovering from it.
+     - medium
+     - The stimulus search requires the capturing register to hold
+       through the launch edge.
+     - tests/test_path_period.py.
+   * - PR-11
+     - R3 fails at 100.2 ps at tt with its data 23.3 ps ahead of the
+       capture edge, where no setup exceeds 11.4 ps, because the clock's
+       50.1 ps phases fail. Its pessimism would read as a setup figure.
+     - high
+     - The report names a register whose failing run's data led the largest
+       setup by more than 2 ps as limited by the clock, and the hand period
+       takes a register that its data limits. Minimum pulse width stays on
+       the pending list with this figure.
+     - tests/test_path_report.py (2.1 and 1.9 ps past the largest setup)
+       and the CI path report.
+   * - PR-12
+     - The own point relaxed only the worst data edge, so R3's other edge
+       became worst and kept the library point's setup.
+     - high
+     - The own point is searched for both data edges of each register and
+       both are annotated.
+     - tests/test_path_sta.py (the SDF of both edges) and the CI path
+       report.

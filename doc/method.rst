@@ -253,17 +253,49 @@ supply charge over 3 to 6 ns gives 203.3 pW against 198.0 pW at DC. Its mean set
 4.2 Combinational cells
 -----------------------
 
-INVx1_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R are measured at every corner with the same ramps and
-thresholds. Each input pin has one combinational timing arc to Y, with the other inputs at the
-level that lets Y follow the pin (B high for A of NAND2xp5_ASAP7_75t_R). Where several side states
-do so, each is run and the slowest is kept at every table point. One run ramps the input, lets Y
+INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R, NOR2xp33_ASAP7_75t_R and XOR2xp5_ASAP7_75t_R are
+measured at every corner with the same ramps and thresholds. An input pin that Y follows with one
+sense has one combinational timing arc to Y, with the other inputs at the levels that let Y follow
+the pin (B high for A of NAND2xp5_ASAP7_75t_R, B low for A of NOR2xp33_ASAP7_75t_R). Where several
+side states do so, each is run and the slowest is kept at every table point. A pin of both senses
+has one arc for each side state, measured in that state alone and written under its when and
+sdf_cond. The arcs of XOR2xp5_ASAP7_75t_R are given in the table below, those of B taking A as
+their side pin in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - arc
+     - when
+     - sdf_cond
+     - timing_sense
+   * - A to Y, B low
+     - !B
+     - B == 1'b0
+     - positive_unate
+   * - A to Y, B high
+     - B
+     - B == 1'b1
+     - negative_unate
+
+The shipped library writes the same conditions as ~B and B. An sdf_cond is written here as an
+equality with a constant, because Icarus 13 cannot parse ~ or ! in an SDF COND and stops reading
+the file there, while OpenSTA matches either form against the COND text. The Liberty writer takes
+two arcs from one pin only when their whens are exclusive and together cover every side state in
+which Y follows the pin, each when allows the same states as its sdf_cond, the sense is the one
+the function gives in those states, and the side states measured are exactly those the when
+allows. Any other set of arcs fails with the pin and the states named.
+
+One run ramps the input, lets Y
 settle to within 0.2% of VDD of its rail and ramps it back, and gives all four tables. The grid
 starts on the same seven transitions and seven loads doubling from the pin's own capacitance, and
 the 2.5% centre rule refines it. Every start grid missed that rule, by about 3% at the 240 ps
 centre, and one pass met it (INVx1_ASAP7_75t_R at tt 7 by 7 to 10 by 11). Pin capacitance is the
-charge over swing at a 40 ps ramp, and leakage the supply power of every input state from a DC
-solve, within 0.5 pA of closure. The three corners took 1837 runs and 2.09 minutes in CI run
-ci-20261221T070000Z.
+charge over swing at a 40 ps ramp, in the first side state of the pin's first arc (the other
+input low for XOR2xp5_ASAP7_75t_R), and leakage the supply power of every input state from a DC
+solve, within 0.5 pA of closure. The three corners of INVx1_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R
+took 1837 runs and 2.09 minutes in CI run ci-20261221T070000Z.
 
 The cells go into utcorr_comb_CORNER.lib with the header of their own shipped libraries
 (asap7sc7p5t_INVBUF_RVT and asap7sc7p5t_SIMPLE_RVT of the corner), which must agree in every value
@@ -699,6 +731,14 @@ points of every corner's tables, so every SDF value is interpolated in both axes
      - NAND2xp5_ASAP7_75t_R
      - A 30, B 50
      - Y 1.5
+   * - u_nor2xp33
+     - NOR2xp33_ASAP7_75t_R
+     - A 35, B 55
+     - Y 1.3
+   * - u_xor2xp5
+     - XOR2xp5_ASAP7_75t_R
+     - A 45, B 25
+     - Y 1.7
 
 `utcorr write` writes build/sdf/harness_contour.sdf and build/sdf/harness_independent.sdf with
 TIMESCALE 1ps and values to 1 fs. Every value is a triple whose positions hold ff, tt and ss,
@@ -707,7 +747,8 @@ with the project's table lookup (bilinear inside the grid, linear from the last 
 it) in the tables of the stored results that the Liberty writer writes, and edges come from
 cells.toml, so neither is read back from a written Liberty. A clocked output has an
 edge-sensitive IOPATH such as (IOPATH (posedge CLK) QN (rise) (fall)), and a gate input a plain
-IOPATH. Each constrained pin has one SETUPHOLD a data edge, whose setup and hold come from
+IOPATH. A gate arc under a when has its IOPATH inside a COND of its sdf_cond, such as
+(COND B == 1'b0 (IOPATH A Y (rise) (fall))). Each constrained pin has one SETUPHOLD a data edge, whose setup and hold come from
 different contours as the table below shows.
 
 .. list-table::
@@ -748,8 +789,15 @@ header states. The paths and checks are written as below.
 
 $setuphold is used because IEEE 1364 allows negative limits only there, and the delayed signals
 let a simulator that honours them capture with a negative setup or hold what the cell captures.
-A gate's function is a continuous assignment through a buffer, with one path an input. signoff's
-logic check simulates the contour models against the transistors ([library] verilog).
+A gate's function is a continuous assignment through a buffer, with one path an input. An arc
+under a when is a state-dependent path whose condition is the arc's sdf_cond and whose specparams
+carry the side state as a suffix.
+
+.. code-block:: verilog
+
+   if (B == 1'b0) (A => Y) = (tpd_A_Y_rise_B0, tpd_A_Y_fall_B0);
+
+signoff's logic check simulates the contour models against the transistors ([library] verilog).
 
 11.3 View comparison
 --------------------
@@ -759,11 +807,15 @@ model with the project's own reader, which accepts exactly the lines that the mo
 and names any other line. sdf-timing keys the entries of an instance by type and pins, so the two
 SETUPHOLD checks of one pin would overwrite each other. The comparison therefore collects every
 entry as the parser hands it to its cell table. It also names a two-value delay list fast and
-slow, which are read as rise and fall.
+slow, which are read as rise and fall. sdf-timing keeps one condition for the whole file, so each
+COND is read from the file text, where it must hold exactly one condition and one IOPATH, and is
+taken off before the parser sees the IOPATH.
 
 Every SDF IOPATH and SETUPHOLD and every specparam is traced to its Liberty table by cell, pin,
-related pin, timing type, edge and corner, and looked up again at the harness instance's
-transitions and load, or at the model's reference. The comparison fails on any of the following,
+related pin, timing type, edge, sdf_cond and corner, and looked up again at the harness
+instance's transitions and load, or at the model's reference. A COND or an `if` of a gate arc is
+accepted only when it is the Liberty sdf_cond of the arc whose table gives its values. The
+comparison fails on any of the following,
 and each message names the cell, pin, arc and both values:
 
 * a difference of more than 0.01 ps;
@@ -773,7 +825,10 @@ and each message names the cell, pin, arc and both values:
 * a constraint group's timing type or an ff group's clocked_on that differs from cells.toml;
 * a missing or extra entry or specparam, a missing delayed signal, or a state not clocked from
   the delayed reference or not taking the delayed data;
-* a condition (&&& or COND), because no Liberty sdf_cond is written yet;
+* a COND or `if` that names no Liberty sdf_cond of its pin pair, a conditional arc written
+  without one, or values that belong to another condition's arc, which the message names as
+  swapped;
+* a COND around a check, a condition of a $setuphold event, or a CONDELSE;
 * a missing, unreadable or garbled file.
 
 11.4 Tool reads
@@ -786,6 +841,7 @@ report_annotated_check must show every cell arc and setup and hold check annotat
 (iverilog -gspecify) compiles every model with the harness and a generated testbench, which
 annotates the SDF and drives each delay arc in turn, at -T min, typ and max. Each output arrival
 after its input edge must equal the written IOPATH value of that triple position within 1 fs.
+A gate arc under a when is driven in its own side state, and OpenSTA lists it with its sdf_cond.
 
 Icarus 13 prints two warnings on these models, which the CI log and the sample report quote.
 
@@ -797,6 +853,13 @@ Icarus therefore evaluates no setup or hold check and does not delay the referen
 signals, so neither the limits nor their negative values are simulated here. Both are judged by
 the view comparison alone, which fails a model whose state is not driven from the delayed
 signals.
+
+Icarus 13 parses a COND IOPATH and drops it, and says "SDF WARNING: COND not supported." only
+when vvp is given -sdf-warn, which every run passes. It does evaluate the model's `if`
+conditions, so the arcs of XOR2xp5_ASAP7_75t_R keep the specparams of their own side state. Their
+arrivals are compared with those specparams, each COND line of the SDF must be named by one such
+warning, and the reads print that the SDF values of these arcs are judged by OpenSTA and the
+view comparison alone.
 
 11.5 Faults
 -----------
@@ -818,3 +881,116 @@ comparison, which must fail and print the line that `says` names.
    * - sdf_triple_order
      - the SDF writer writes every triple max:typ:min
      - the comparison on each SETUPHOLD and IOPATH triple
+
+12 Path correlation
+===================
+
+12.1 Design and mapping
+-----------------------
+
+The first pipeline (designs/pipeline3.v) holds three DFFHQNx2_ASAP7_75t_R registers in a chain.
+The stage from R1 to R2 passes an inverter, a NAND2, the XOR2 and a NOR2, and the stage from R2
+to R3 an inverter and a NAND2, so the two capturing registers fail at different periods. The
+XOR2 is instanced, because abc otherwise builds it from NAND2 and NOR2 gates whose cone
+reconverges from R1. The clock, the input delay and transition and the output load are stated
+once in designs/pipeline3.toml, which the deck and sta/correlate.tcl both read. The table below
+gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - figure
+     - value
+   * - long period, every interval a run does not shorten
+     - 1000 ps
+   * - clock transition
+     - 20 ps
+   * - input delay after each rising edge
+     - 100 ps
+   * - input transition
+     - 20 ps
+   * - load on y
+     - 3 fF
+
+Yosys maps the design with synth/map_path.tcl: dfflibmap on a written sequential library and
+abc on the written combinational library. The registers keep their names through `rename -wire
+-move-to-cell`. abc's default script ends in &nf, which stops with status B on these libraries,
+so the gates are mapped by `strash; dch -f; map; topo`. The JSON netlist is written from the
+Verilog read back, because write_verilog renames the cells that abc named privately. Every run
+has a temporary folder of its own as TMPDIR, because abc names its merged cache of a Liberty file
+without regard to its contents and would map a rewritten library from the old one. A mapped cell
+that is not a characterised cell of both libraries, a missing register or a Yosys error fails.
+`utcorr map` maps the design with both sequential variants and the combinational library of
+every corner, and CI runs it.
+
+12.2 OpenSTA timings
+--------------------
+
+sta/correlate.tcl times the mapped netlist with a 1000 ps clock and the stated constraints. For
+both data edges of every register data pin it writes report_checks -format json of the worst
+setup and hold paths, and, because the JSON of OpenSTA 3.1 has no rise or fall and four digits,
+the edge, arrival and slew of every point from the path objects. The two are held against each
+other pin by pin. Any warning or error of sta fails.
+
+The STA minimum period of a path is its period less its setup slack divided by the share of the
+period between launch and capture edges. Three timings are given for each capturing register.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50
+
+   * - timing
+     - setup and hold of the capturing register
+   * - independent
+     - the independent library (s_ind, h_ind)
+   * - library point
+     - the contour library (the diagonal point)
+   * - own point
+     - for each data edge, the setup that one ngspice search finds at the hold margin of that
+       edge's trailing transition, written as SETUP and HOLD on the register in SDF and read
+       with read_sdf on the contour library
+
+The hold margin is the data arrival of the trailing edge's hold path less the clock arrival. The
+own point's values are held against the setup and hold that the annotated reports use.
+
+12.3 Failing period
+-------------------
+
+The JSON netlist becomes a deck in which every instance is the kit's extracted subcircuit of its
+cell, run with the engine's setting (KLU, 2 ps). The clock is a PWL ramp source on every
+register's clock pin, primary inputs change 100 ps after each rising edge, and y carries its
+load. Each run's waves are written into its deck, because libngspice cuts a command near 1000
+characters. A run whose step collapses to 2.5e-24 s on a source corner, as one of the pattern's
+falling clock edges does at 15.69 ns with a 2 ps step, is run once more with a largest step 5%
+shorter. Any other abort is an error.
+
+For each capturing register the stimulus launches OpenSTA's worst setup path into it. A
+breadth-first search over input vectors and register states in the zero-delay evaluation finds
+the shortest sequence after which the launching register makes the path's launch edge, every
+side input holds the value the path's arcs need, the capturing register holds its value through
+the launch edge, and no side input depends on a register that changes at that edge. A path that
+no sequence sensitises is refused with its name. A fixed-seed pattern of 16 further cycles at the
+long period checks every register against the zero-delay evaluation.
+
+Only the interval from the launch edge to the capture edge is shortened to T, with the clock high
+for its first half. A run passes when the register takes the predicted value within (1 + f) of
+its clock-to-output delay at the long period. The failing period, the largest failing T, is
+bracketed about the library point's STA minimum period and halved to 0.5 ps in at most 15 runs.
+The ngspice path delay is taken on the same transition at the long period, from the launch
+clock's 50% to the data pin's 50%.
+
+The data pin of a register reached 50% some time before the capture edge in its failing run. A
+margin more than 2 ps over the largest setup of the three timings means that the failure was the
+clock's high or low phase, which no timing here checks, so the report names such a register as
+limited by the clock.
+
+12.4 Report and gate
+--------------------
+
+`utcorr path` writes build/path/CORNER/correlation.json and the report lines, and `utcorr gate
+--only path` judges them. Path delay within 10% of ngspice on every path is an accuracy gate. The
+failing period of the first register that its data limits is compared with a hand period from
+the stored results, the clock-to-output of the launching register, each arc at its input
+transition and load, and the independent setup of the capturing register, which must agree
+within 5%.

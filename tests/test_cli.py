@@ -2,6 +2,7 @@
 # test_cli.py : run configuration and the command's errors
 # ------------------------------------------------------------------
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -17,6 +18,8 @@ CASES   = Path(__file__).parent / "cases"
 FLOP    = "DFFHQNx2_ASAP7_75t_R"
 INV     = "INVx1_ASAP7_75t_R"
 NAND    = "NAND2xp5_ASAP7_75t_R"
+NOR     = "NOR2xp33_ASAP7_75t_R"
+XOR     = "XOR2xp5_ASAP7_75t_R"
 
 RUN = """\
 [run]
@@ -113,8 +116,8 @@ SHIPPED = {
 def test_shipped_configs_load_with_their_grids(name):
     config = load_config(CONFIGS / name)
     run = config["run"]
-    assert run["cells"] == [FLOP, INV, NAND]
-    assert split_cells(run["cells"]) == ([FLOP], [INV, NAND])
+    assert run["cells"] == [FLOP, INV, NAND, NOR, XOR]
+    assert split_cells(run["cells"]) == ([FLOP], [INV, NAND, NOR, XOR])
     assert run["corners"] == ["tt", "ff", "ss"]
     assert run["pushout_fraction"] == 0.10
     assert run["point_policy"] == "diagonal"
@@ -656,13 +659,13 @@ def test_write_and_views_of_three_corners(tmp_path, capsys):
     out = capsys.readouterr().out
     for variant in ("contour", "independent"):
         assert f"sdf {build}/sdf/harness_{variant}.sdf\n" in out
-        for cell in (FLOP, INV, NAND):
+        for cell in (FLOP, INV, NAND, NOR, XOR):
             assert f"verilog {build}/verilog/{variant}/{cell}.v\n" in out
 
     assert main(["--config", str(CONFIGS / "ci.toml"), "--build", str(build), "views"]) == 0
     out = capsys.readouterr().out
     assert "FAIL" not in out
-    assert out.count(": passes\n") == 10
+    assert out.count(": passes\n") == 14
     assert out.endswith(f"views of run case-views: every view agrees with its Liberty; figures "
                         f"{build}/check/views.json\n")
     figures = json.loads((build / "check" / "views.json").read_text())
@@ -697,9 +700,57 @@ def test_harness_command_writes_the_design(tmp_path, capsys):
     harness.write_text(HARNESS.read_text().replace('"designs/harness.v"', f'"{verilog}"'))
     path = write_config(tmp_path, changed('"designs/harness.toml"', f'"{harness}"', CI_TEXT))
     assert main(["--config", str(path), "harness"]) == 0
-    assert capsys.readouterr().out == f"harness {verilog}: 3 instances\n"
+    assert capsys.readouterr().out == f"harness {verilog}: 5 instances\n"
 
     catalogue = kit.load_catalogue()
     text = harnesses.verilog_text(harnesses.read_harness(harness, catalogue), catalogue,
                                   str(harness))
     assert verilog.read_text() == text
+
+
+# ------------------------------------------------------------------
+# Path gate
+# ------------------------------------------------------------------
+def _correlation(run_id):
+    timing = {"setup_ps": 10.0, "hold_ps": 12.0, "slack_ps": 880.0, "minimum_period_ps": 120.0}
+    return {"design": "pipeline3", "corner": "tt", "run_id": run_id,
+            "timed_registers": ["R2"], "pattern": {"checked": 51},
+            "registers": [{"register": "R2", "path": "R1/QN fall, R2/D rise",
+                           "ngspice_delay_ps": 110.0, "sta_delay_ps": 112.0,
+                           "failing_period_ps": 118.0, "failing_data_ps": 108.0,
+                           "period_runs": 8, "hold_margin_ps": 100.0,
+                           "timings": {"independent": timing, "library": timing,
+                                       "own": timing}}],
+            "hand": {"register": "R2", "hand_period_ps": 119.0, "failing_period_ps": 118.0}}
+
+
+@pytest.fixture
+def path_build(tmp_path, monkeypatch):
+    from utcorr.views import liberty
+
+    monkeypatch.setattr(liberty, "read_results", lambda path: {"run_id": "ci-one"})
+    (tmp_path / "build" / "path" / "tt").mkdir(parents=True)
+    return tmp_path / "build"
+
+
+def test_path_gate_of_its_own_run_passes(path_build, capsys):
+    record = path_build / "path" / "tt" / "correlation.json"
+    record.write_text(json.dumps(_correlation("ci-one")))
+
+    assert main(["--config", str(CONFIGS / "ci.toml"), "--build", str(path_build), "gate",
+                 "--only", "path"]) == 0
+    assert "pipeline3.tt.path = pass" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "correlation record .* cannot be read"),
+    (json.dumps(_correlation("ci-other")), "comes from run 'ci-other'"),
+    ("{", "not valid JSON"),
+])
+def test_path_gate_of_a_missing_or_stale_record_fails(path_build, capsys, text, message):
+    if text is not None:
+        (path_build / "path" / "tt" / "correlation.json").write_text(text)
+
+    assert main(["--config", str(CONFIGS / "ci.toml"), "--build", str(path_build), "gate",
+                 "--only", "path"]) == 2
+    assert re.search(message, capsys.readouterr().err)

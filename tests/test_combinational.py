@@ -19,6 +19,8 @@ from utcorr.views import liberty
 
 INVERTER = "INVx1_ASAP7_75t_R"
 NAND     = "NAND2xp5_ASAP7_75t_R"
+NOR      = "NOR2xp33_ASAP7_75t_R"
+XOR      = "XOR2xp5_ASAP7_75t_R"
 PS       = 1e-12
 
 
@@ -45,20 +47,53 @@ def only_crossing(time, values, level):
 # Functions and arcs
 # ------------------------------------------------------------------
 
-def test_arcs_of_the_built_gates(catalogue):
+def unconditional(pin, sense, sides):
+    return {"pin": pin, "timing_sense": sense, "sides": sides, "when": "", "sdf_cond": ""}
+
+
+def test_arcs_of_the_unate_gates(catalogue):
     assert combinational.gate_arcs(catalogue.cell(INVERTER)) == [
-        {"pin": "A", "timing_sense": "negative_unate", "sides": [{}]}]
+        unconditional("A", "negative_unate", [{}])]
     assert combinational.gate_arcs(catalogue.cell(NAND)) == [
-        {"pin": "A", "timing_sense": "negative_unate", "sides": [{"B": 1}]},
-        {"pin": "B", "timing_sense": "negative_unate", "sides": [{"A": 1}]}]
-    assert [arc["sides"] for arc in combinational.gate_arcs(
-        catalogue.cell("NOR2xp33_ASAP7_75t_R"))] == [[{"B": 0}], [{"A": 0}]]
+        unconditional("A", "negative_unate", [{"B": 1}]),
+        unconditional("B", "negative_unate", [{"A": 1}])]
+    assert combinational.gate_arcs(catalogue.cell(NOR)) == [
+        unconditional("A", "negative_unate", [{"B": 0}]),
+        unconditional("B", "negative_unate", [{"A": 0}])]
 
 
-def test_arc_of_two_senses_is_not_built(catalogue):
-    with pytest.raises(MeasureError, match="XOR2xp5_ASAP7_75t_R is not built: its A to Y arc is "
-                                           "positive unate in some side states"):
-        combinational.gate_arcs(catalogue.cell("XOR2xp5_ASAP7_75t_R"))
+def test_arcs_of_both_senses_split_by_side_state(catalogue):
+    # positive unate with the other input low, negative unate with it high
+    assert combinational.gate_arcs(catalogue.cell(XOR)) == [
+        {"pin": "A", "timing_sense": "positive_unate", "sides": [{"B": 0}], "when": "!B",
+         "sdf_cond": "B == 1'b0"},
+        {"pin": "A", "timing_sense": "negative_unate", "sides": [{"B": 1}], "when": "B",
+         "sdf_cond": "B == 1'b1"},
+        {"pin": "B", "timing_sense": "positive_unate", "sides": [{"A": 0}], "when": "!A",
+         "sdf_cond": "A == 1'b0"},
+        {"pin": "B", "timing_sense": "negative_unate", "sides": [{"A": 1}], "when": "A",
+         "sdf_cond": "A == 1'b1"}]
+
+
+def test_xnor_arcs_take_the_senses_of_its_function(catalogue):
+    xnor = dataclasses.replace(catalogue.cell(XOR), name="nokit_XNOR2", function={"Y": "!(A ^ B)"})
+    arcs = combinational.gate_arcs(xnor)
+    assert [(arc["pin"], arc["when"], arc["timing_sense"]) for arc in arcs] == [
+        ("A", "!B", "negative_unate"), ("A", "B", "positive_unate"),
+        ("B", "!A", "negative_unate"), ("B", "A", "positive_unate")]
+
+
+def test_pin_the_output_does_not_follow_raises(catalogue):
+    stuck = dataclasses.replace(catalogue.cell(NAND), name="nokit_STUCK", function={"Y": "!A"})
+    with pytest.raises(MeasureError, match="nokit_STUCK: output Y does not depend on B"):
+        combinational.gate_arcs(stuck)
+
+
+def test_bench_takes_the_sense_of_its_side_state(catalogue, context):
+    low = GateBench(catalogue.cell(XOR), "tt", "A", {"B": 0}, context)
+    high = GateBench(catalogue.cell(XOR), "tt", "A", {"B": 1}, context)
+    assert (low.sense, high.sense) == ("positive_unate", "negative_unate")
+    assert low.deck.name != high.deck.name
 
 
 @pytest.mark.parametrize("text, rule", [
@@ -156,13 +191,13 @@ def planar(side, slew, load):
 def test_grid_keeps_the_slowest_state_at_each_point(monkeypatch, sides):
     run, batches = fake_grid_runs(planar)
     monkeypatch.setattr(combinational, "run_jobs", run)
-    arc = {"pin": "A", "timing_sense": "negative_unate", "sides": sides}
+    arc = unconditional("A", "negative_unate", sides)
     pins = {"A": {"rise_capacitance_ff": 0.5, "fall_capacitance_ff": 0.5}}
     stage = Tally()
 
     grids = combinational.delay_grids({"cell": NAND, "corner": "tt"}, [arc], pins, stage, 1,
                                       "unused")
-    slews, loads, tables = grids["A"]
+    slews, loads, tables = grids[0]
 
     assert len(batches) == 1
     assert slews == list(delay.SLEW_GRID_PS) and loads == delay.load_grid(0.5)
@@ -175,6 +210,29 @@ def test_grid_keeps_the_slowest_state_at_each_point(monkeypatch, sides):
             assert tables["fall_transition"][i][j] == planar(HIGH, slew, load)["fall_transition"]
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_each_conditional_arc_takes_its_own_side_state(monkeypatch, order, catalogue):
+    # B = 0 is slower on the rising output and B = 1 on the falling one, and neither arc
+    # of A may take the other state's values
+    run, batches = fake_grid_runs(planar)
+    monkeypatch.setattr(combinational, "run_jobs", run)
+    arcs = [arc for arc in combinational.gate_arcs(catalogue.cell(XOR)) if arc["pin"] == "A"]
+    arcs = arcs if order == 0 else arcs[::-1]
+    pins = {"A": {"rise_capacitance_ff": 0.5, "fall_capacitance_ff": 0.5}}
+
+    grids = combinational.delay_grids({"cell": XOR, "corner": "tt"}, arcs, pins, Tally(), 1,
+                                      "unused")
+
+    assert len(batches[0]) == 2 * 13
+    for number, arc in enumerate(arcs):
+        slews, loads, tables = grids[number]
+        side = arc["sides"][0]
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                assert {name: tables[name][i][j] for name in delay.TABLES} \
+                    == planar(side, slew, load), (arc["when"], slew, load)
+
+
 def test_grid_that_still_misses_after_the_passes_raises(monkeypatch):
     first = set(delay.SLEW_GRID_PS)
 
@@ -185,7 +243,7 @@ def test_grid_that_still_misses_after_the_passes_raises(monkeypatch):
 
     run, batches = fake_grid_runs(bent)
     monkeypatch.setattr(combinational, "run_jobs", run)
-    arc = {"pin": "A", "timing_sense": "negative_unate", "sides": [{}]}
+    arc = unconditional("A", "negative_unate", [{}])
     pins = {"A": {"rise_capacitance_ff": 0.5, "fall_capacitance_ff": 0.5}}
 
     with pytest.raises(MeasureError, match=f"still misses the 2.5% rule after "
@@ -324,8 +382,15 @@ def test_characterise_refuses_what_it_cannot_build(tmp_path):
     with pytest.raises(MeasureError, match="is not combinational"):
         combinational.characterise("DFFHQNx2_ASAP7_75t_R", "tt", settings, tmp_path,
                                    stage_class=characterise.Stage)
-    with pytest.raises(kit.KitError, match="XOR2xp5_ASAP7_75t_R is not built yet"):
-        combinational.characterise("XOR2xp5_ASAP7_75t_R", "tt", settings, tmp_path,
+
+
+def test_characterise_refuses_a_gate_not_built(tmp_path, monkeypatch):
+    settings = {"pushout_fraction": 0.1, "point_policy": "diagonal"}
+    gate = kit.load_catalogue().cell(XOR)
+    unbuilt = dataclasses.replace(gate, built=False, reason="held back in this case")
+    monkeypatch.setattr(kit.Catalogue, "cell", lambda self, name: unbuilt)
+    with pytest.raises(kit.KitError, match=f"{XOR} is not built yet: held back in this case"):
+        combinational.characterise(XOR, "tt", settings, tmp_path,
                                    stage_class=characterise.Stage)
 
 

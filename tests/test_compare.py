@@ -4,8 +4,8 @@
 import re
 
 import pytest
-from view_cases import (CELLS, CI, FLOP, HARNESS, INV, NAND, SCALES, line_of, three_corners,
-                        triples, with_missed_contour, written_build)
+from view_cases import (CELLS, CI, FLOP, HARNESS, INV, NAND, NOR, SCALES, XOR, line_of,
+                        three_corners, triples, with_missed_contour, written_build)
 
 from utcorr import kit
 from utcorr.cli import load_config
@@ -14,7 +14,7 @@ from utcorr.views import harness as harnesses
 from utcorr.views.compare import Verdict, ViewError
 
 VARIANTS       = ("contour", "independent")
-SPECPARAMS     = {FLOP: 6, INV: 2, NAND: 4}
+SPECPARAMS     = {FLOP: 6, INV: 2, NAND: 4, NOR: 4, XOR: 8}
 LIBERTY_TRIPLE = re.compile(r"Liberty (?:gives )?\((-?[\d.]+):(-?[\d.]+):(-?[\d.]+)\)")
 VOLTAGES       = {corner: f"{kit.CORNERS[corner].vdd:.2f}" for corner in ("ff", "tt", "ss")}
 
@@ -72,6 +72,21 @@ def dropped(text, start):
     return edited(text, line_of(text, start) + "\n", "")
 
 
+def edited_in(text, instance, old, new):
+    """The text with one edit inside the CELL group of one instance."""
+    start = text.index(f"(INSTANCE {instance})")
+    end = text.find("(CELL", start)
+    end = len(text) if end < 0 else end
+    return text[:start] + edited(text[start:end], old, new) + text[end:]
+
+
+def dropped_in(text, instance, start):
+    begin = text.index(f"(INSTANCE {instance})")
+    end = text.find("(CELL", begin)
+    end = len(text) if end < 0 else end
+    return edited_in(text, instance, line_of(text[begin:end], start) + "\n", "")
+
+
 def judge_sdf(tmp_path, text, harness, libraries, catalogue, variant="contour"):
     path = tmp_path / f"harness_{variant}.sdf"
     path.write_text(text)
@@ -110,8 +125,8 @@ def test_clean_views_pass(build, harness, libraries, catalogue, reference, varia
     path = build / "sdf" / f"harness_{variant}.sdf"
     verdict = compare.compare_sdf(path, harness, libraries[variant], catalogue)
     assert (verdict.failures, verdict.notes) == ([], [])
-    # rise and fall of four IOPATHs, setup and hold of two checks
-    assert verdict.compared == 12
+    # rise and fall of ten IOPATHs (four under COND), setup and hold of two checks
+    assert verdict.compared == 24
     assert verdict.worst_ps <= compare.TOLERANCE_PS
 
     for cell in CELLS:
@@ -184,13 +199,13 @@ def test_sdf_value_bound(tmp_path, build, harness, libraries, catalogue, shift, 
     (lambda text: edited(text, "(IOPATH (posedge CLK) QN", "(IOPATH (negedge CLK) QN"),
      [f"u_dffhqnx2 ({FLOP}) IOPATH CLK to QN: source edge negedge, the Liberty arc is "
       f"rising_edge and the catalogue's reference edge is rise"]),
-    (lambda text: edited(text, "(IOPATH B Y (", "(IOPATH (posedge B) Y ("),
+    (lambda text: edited_in(text, "u_nand2xp5", "(IOPATH B Y (", "(IOPATH (posedge B) Y ("),
      ["u_nand2xp5 (NAND2xp5_ASAP7_75t_R) IOPATH B to Y: source edge posedge, the Liberty arc is "
       "combinational"]),
     (lambda text: dropped(text, "(SETUPHOLD (negedge D)"),
      [f"u_dffhqnx2 ({FLOP}): no SETUPHOLD (negedge D) for the Liberty checks of D against "
       f"CLK"]),
-    (lambda text: dropped(text, "(IOPATH B Y"),
+    (lambda text: dropped_in(text, "u_nand2xp5", "(IOPATH B Y"),
      ["u_nand2xp5 (NAND2xp5_ASAP7_75t_R): no IOPATH for the Liberty arc B to Y"]),
     (lambda text: edited(text, "(VOLTAGE {ff}:{tt}:{ss})".format(**VOLTAGES),
                          "(VOLTAGE {ss}:{tt}:{ff})".format(**VOLTAGES)),
@@ -213,11 +228,129 @@ def test_incremental_delay_fails(tmp_path, build, harness, libraries, catalogue)
 
 
 def test_condition_on_the_data_port_fails(tmp_path, build, harness, libraries, catalogue):
-    # sdf-timing keeps the COND of a check's reference port only, so the file text is searched
+    # sdf-timing keeps one COND for the whole file, so the file text is searched
     text = sdf_text(build).replace("(SETUPHOLD (posedge D) (posedge CLK)",
                                    "(SETUPHOLD (COND CLK (posedge D)) (posedge CLK)", 1)
-    with pytest.raises(ViewError, match=r"line \d+: a COND, which no Liberty sdf_cond"):
+    with pytest.raises(ViewError, match=r"line \d+: a COND that holds no IOPATH"):
         judge_sdf(tmp_path, text, harness, libraries, catalogue)
+
+
+# ------------------------------------------------------------------
+# Conditions of the arcs of both senses
+# ------------------------------------------------------------------
+XOR_LOW  = "(COND B == 1'b0 (IOPATH A Y"
+XOR_HIGH = "(COND B == 1'b1 (IOPATH A Y"
+LOW_COND, HIGH_COND = '"B == 1\'b0"', '"B == 1\'b1"'
+
+
+def swapped_conditions(text, low, high):
+    return edited(edited(text, low, "SWAPPED"), high, low).replace("SWAPPED", high)
+
+
+def test_conditions_of_the_xor_are_read_back(build):
+    _, entries = compare.read_sdf(build / "sdf" / "harness_contour.sdf")
+    found = [(entry["from_pin"], entry["condition"]) for _, instance, entry in entries
+             if instance == "u_xor2xp5"]
+    assert found == [("A", "B == 1'b0"), ("A", "B == 1'b1"), ("B", "A == 1'b0"),
+                     ("B", "A == 1'b1")]
+    assert all(entry["condition"] == "" for _, instance, entry in entries
+               if instance != "u_xor2xp5" and entry["type"] == "iopath")
+
+
+def test_swapped_conditions_fail(tmp_path, build, harness, libraries, catalogue):
+    text = swapped_conditions(sdf_text(build), XOR_LOW, XOR_HIGH)
+    verdict = judge_sdf(tmp_path, text, harness, libraries, catalogue)
+    failure(verdict, f"u_xor2xp5 ({XOR}) IOPATH A to Y COND B == 1'b0 rise: the values are "
+                     f"those of the Liberty arc under sdf_cond {HIGH_COND}, not of the COND's "
+                     f"{LOW_COND}; the conditions are swapped")
+    failure(verdict, f"IOPATH A to Y COND B == 1'b1 fall: the values are those of the Liberty "
+                     f"arc under sdf_cond {LOW_COND}")
+
+
+@pytest.mark.parametrize("old, new, parts", [
+    (XOR_LOW, "(COND ~B (IOPATH A Y",
+     [f"IOPATH A to Y COND ~B: condition '~B', the Liberty arcs from A to Y carry the sdf_cond "
+      f"{LOW_COND}, {HIGH_COND}",
+      f"({XOR}): no IOPATH for the Liberty arc A to Y under sdf_cond {LOW_COND}"]),
+    (XOR_LOW, "(COND A == 1'b0 (IOPATH A Y",
+     [f"IOPATH A to Y COND A == 1'b0: condition {chr(34)}A == 1'b0{chr(34)}, the Liberty arcs"]),
+    (XOR_LOW, "(COND B == 1'b0 && A == 1'b1 (IOPATH A Y", ["the Liberty arcs from A to Y carry"]),
+], ids=["another form", "another pin", "another state"])
+def test_condition_other_than_the_sdf_cond_fails(tmp_path, build, harness, libraries,
+                                                 catalogue, old, new, parts):
+    verdict = judge_sdf(tmp_path, edited(sdf_text(build), old, new), harness, libraries,
+                        catalogue)
+    for part in parts:
+        failure(verdict, part)
+
+
+def test_condition_left_out_fails(tmp_path, build, harness, libraries, catalogue):
+    line = line_of(sdf_text(build), XOR_LOW)
+    bare = line.replace(XOR_LOW, "(IOPATH A Y")[:-1]
+    verdict = judge_sdf(tmp_path, edited(sdf_text(build), line, bare), harness, libraries,
+                        catalogue)
+    failure(verdict, f"u_xor2xp5 ({XOR}) IOPATH A to Y: condition none, the Liberty arcs from "
+                     f"A to Y carry the sdf_cond {LOW_COND}, {HIGH_COND}")
+
+
+def test_condition_on_an_unconditional_arc_fails(tmp_path, build, harness, libraries,
+                                                 catalogue):
+    text = sdf_text(build)
+    start = text.index("(INSTANCE u_nand2xp5)")
+    line = line_of(text[start:text.index("(CELL", start)], "(IOPATH A Y")
+    verdict = judge_sdf(tmp_path, edited(text, line, line.replace(
+        "(IOPATH A Y", "(COND B == 1'b1 (IOPATH A Y") + ")"), harness, libraries, catalogue)
+    failure(verdict, f"u_nand2xp5 (NAND2xp5_ASAP7_75t_R) IOPATH A to Y COND B == 1'b1: "
+                     f"condition {HIGH_COND}, the Liberty arcs from A to Y carry the sdf_cond "
+                     f"none")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("(COND B == 1'b0 (IOPATH A Y", "(CONDELSE (IOPATH A Y", "a CONDELSE"),
+    ("(COND B == 1'b0 (IOPATH A Y", "(COND (IOPATH A Y", "a COND that is not one condition"),
+    ("(SETUPHOLD (posedge D) (posedge CLK)", "(COND CLK == 1'b1 (SETUPHOLD (posedge D) "
+     "(posedge CLK)", "a COND that holds no IOPATH"),
+], ids=["condelse", "empty", "around a check"])
+def test_other_conditions_fail(tmp_path, build, harness, libraries, catalogue, old, new,
+                               message):
+    with pytest.raises(ViewError, match=rf"line \d+: {message}"):
+        judge_sdf(tmp_path, edited(sdf_text(build), old, new), harness, libraries, catalogue)
+
+
+def test_right_if_of_the_model_passes(build, libraries, catalogue, reference):
+    verdict = compare.compare_model(build / "verilog" / "contour" / f"{XOR}.v",
+                                    libraries["contour"]["tt"][XOR], catalogue.cell(XOR),
+                                    reference)
+    assert verdict.failures == []
+    assert verdict.compared == SPECPARAMS[XOR]
+
+
+@pytest.mark.parametrize("edit, parts", [
+    (lambda text: swapped_conditions(text, "if (B == 1'b0) (A => Y)", "if (B == 1'b1) (A => Y)"),
+     ["path A to Y if (B == 1'b1): rise delay tpd_A_Y_rise_B0, the arc's specparam is "
+      "tpd_A_Y_rise_B1",
+      "path A to Y if (B == 1'b0): fall delay tpd_A_Y_fall_B1, the arc's specparam is "
+      "tpd_A_Y_fall_B0"]),
+    (lambda text: edited(text, "if (B == 1'b0) (A => Y)", "(A => Y)"),
+     [f"path A to Y: condition none, the Liberty arcs from A to Y carry the sdf_cond "
+      f"{LOW_COND}, {HIGH_COND}",
+      f"no path for the Liberty arc A to Y under sdf_cond {LOW_COND}"]),
+    (lambda text: edited(text, "if (B == 1'b0) (A => Y)", "if (A == 1'b0) (A => Y)"),
+     [f"path A to Y if (A == 1'b0): condition {chr(34)}A == 1'b0{chr(34)}, the Liberty arcs"]),
+], ids=["swapped", "left out", "another pin"])
+def test_wrong_if_of_the_model_fails(tmp_path, build, libraries, catalogue, reference, edit,
+                                     parts):
+    verdict = judge_model(tmp_path, edit(model_text(build, XOR)), libraries, catalogue,
+                          reference, cell=XOR)
+    for part in parts:
+        failure(verdict, part)
+
+
+def test_if_on_an_unconditional_path_fails(tmp_path, build, libraries, catalogue, reference):
+    text = edited(model_text(build, NAND), "    (A => Y)", "    if (B == 1'b1) (A => Y)")
+    verdict = judge_model(tmp_path, text, libraries, catalogue, reference, cell=NAND)
+    failure(verdict, f"path A to Y if (B == 1'b1): condition {HIGH_COND}, the Liberty arcs from "
+                     f"A to Y carry the sdf_cond none")
 
 
 def test_missing_sdf_file(tmp_path, harness, libraries, catalogue):
@@ -499,7 +632,7 @@ def test_template_variables_order_the_axes(tmp_path, build, harness, catalogue, 
 def test_table_without_index_takes_its_template(tmp_path, build):
     sequential = build / "lib" / f"{liberty.library_name('contour', 'tt')}.lib"
     text = sequential.read_text()
-    key = ("D", "CLK", "setup_rising", "rise_constraint")
+    key = ("D", "CLK", "setup_rising", "rise_constraint", "")
     whole = compare.read_liberty([sequential])[FLOP].tables[key]
     lines = text.splitlines()
     start = next(number for number, line in enumerate(lines)
@@ -512,7 +645,7 @@ def test_table_without_index_takes_its_template(tmp_path, build):
 
 def test_table_of_one_corner_missing_is_named(tmp_path, build, harness, catalogue):
     libraries = read_libraries(build, "contour")
-    del libraries["ff"][FLOP].tables[("D", "CLK", "hold_rising", "fall_constraint")]
+    del libraries["ff"][FLOP].tables[("D", "CLK", "hold_rising", "fall_constraint", "")]
     verdict = compare.compare_sdf(build / "sdf" / "harness_contour.sdf", harness, libraries,
                                   catalogue)
     failure(verdict, "SETUPHOLD (negedge D) (posedge CLK)",

@@ -13,6 +13,7 @@ PACKAGE = Path(__file__).parents[1] / "utcorr"
 FLOORS = (
     ("utcorr/cli.py",),
     ("utcorr/report/",),
+    ("utcorr/path/",),
     ("utcorr/measure/",),
     ("utcorr/views/",),
     ("utcorr/kit.py", "utcorr/spice/", "utcorr/__init__.py"),

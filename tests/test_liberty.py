@@ -5,6 +5,8 @@ import copy
 import dataclasses
 import json
 import math
+import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -691,7 +693,8 @@ def test_empty_constraints_only_for_combinational_arcs(tmp_path, results):
 
 @pytest.mark.parametrize("change, message", [
     (lambda data: data["delay"].pop(), "no delay arc from B"),
-    (lambda data: data["delay"].append(copy.deepcopy(data["delay"][0])), "repeats the arc from A"),
+    (lambda data: data["delay"].append(copy.deepcopy(data["delay"][0])),
+     r"arcs from A under when '\(none\)' and '\(none\)' overlap in B"),
     (lambda data: data["delay"][1].update(timing_type="rising_edge"),
      "constraints: empty, and only results"),
     (lambda data: data["delay"][0].update(related_pin="Y"), "arc Y to Y is not an input"),
@@ -763,3 +766,108 @@ def test_comb_library_without_shipped_library_raises(tmp_path, comb_results, mon
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "noflow"))
     with pytest.raises(kit.KitError, match="does not exist"):
         _write_comb(tmp_path, comb_results)
+
+
+# ------------------------------------------------------------------
+# Arcs of both senses
+# ------------------------------------------------------------------
+XOR_CASE = Path(__file__).parent / "cases" / "results_xor2xp5_tt.json"
+XOR_READS = {name: Path(__file__).parent / "cases" / f"xor_states.{name}"
+             for name in ("v", "sdf", "tcl")}
+SECTION = re.compile(r"^utcorr section (.+)$")
+
+
+@pytest.fixture
+def xor_results():
+    return copy.deepcopy(liberty.read_results(XOR_CASE))
+
+
+def test_xor_arcs_carry_when_and_sdf_cond(tmp_path, xor_results):
+    text = _write_comb(tmp_path, [xor_results]).read_text()
+    cell = select_cell(parse_liberty(text), "XOR2xp5_ASAP7_75t_R")
+    timing = select_pin(cell, "Y").get_groups("timing")
+
+    assert [(_text(group["related_pin"]), _text(group["timing_sense"]), _text(group["when"]),
+             _text(group["sdf_cond"])) for group in timing] == [
+        ("A", "positive_unate", "!B", "B == 1'b0"), ("A", "negative_unate", "B", "B == 1'b1"),
+        ("B", "positive_unate", "!A", "A == 1'b0"), ("B", "negative_unate", "A", "A == 1'b1")]
+    for group, arc in zip(timing, xor_results["delay"]):
+        assert group.get_group("cell_rise").get_array("values").tolist() \
+            == [pytest.approx(row, abs=5e-5) for row in arc["cell_rise"]]
+    assert "XOR2xp5_ASAP7_75t_R A to Y when !B: measured in the side state !B alone" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["delay"].pop(1),
+     r"the whens '!B' of the arcs from A leave B without an arc"),
+    (lambda data: data["delay"][1].update(when="!B", sdf_cond="B == 1'b0",
+                                          timing_sense="positive_unate",
+                                          side_states=[{"B": 0}]),
+     r"arcs from A under when '!B' and '!B' overlap in !B"),
+    (lambda data: data["delay"][1].update(when="B | !B"),
+     r"when 'B \| !B' allows !B, B, its sdf_cond \"B == 1'b1\" allows B"),
+    (lambda data: data["delay"][0].update(timing_sense="negative_unate"),
+     r"timing_sense negative_unate, the function gives positive_unate in !B"),
+    (lambda data: data["delay"][2].update(side_states=[{"A": 1}]),
+     r"measured in the side states \[\{'A': 1\}\], its when allows !A"),
+    (lambda data: data["delay"][0].pop("sdf_cond"), r"delay\[0\]\.sdf_cond: missing"),
+    (lambda data: data["delay"][0].update(sdf_cond='B == "0"'), "is not an SDF condition"),
+    (lambda data: data["delay"][3].update(when="A;"), "is not a Liberty boolean expression"),
+], ids=["missing", "overlapping", "when and sdf_cond differ", "sense", "side state",
+        "no sdf_cond", "garbled sdf_cond", "garbled when"])
+def test_garbled_xor_results_raise(tmp_path, xor_results, change, message):
+    change(xor_results)
+    with pytest.raises(ResultsError, match=message):
+        _write_comb(tmp_path, [xor_results])
+    assert not (tmp_path / "lib").exists()
+
+
+def test_opensta_reads_each_side_state_of_the_xor(tmp_path, xor_results):
+    path = _write_comb(tmp_path, [xor_results])
+    environment = dict(os.environ, UTCORR_LIBERTY=str(path),
+                       UTCORR_NETLIST=str(XOR_READS["v"]), UTCORR_SDF=str(XOR_READS["sdf"]))
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(XOR_READS["tcl"])],
+                         capture_output=True, text=True, timeout=120, env=environment)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert [line for line in output.splitlines() if "Warning" in line or "Error" in line] == []
+    sections, current = {}, None
+    for line in output.splitlines():
+        if match := SECTION.match(line):
+            current = match.group(1)
+            sections[current] = []
+        elif current is not None and line.strip():
+            sections[current].append(line.strip())
+    assert list(sections) == ["cell", "edges", "b0 rise", "b0 fall", "b1 rise", "b1 fall",
+                              "annotated", "end"]
+
+    # every when with the senses it carries
+    cell = sections["cell"]
+    for when, edges in (("!B", ["^ -> ^", "v -> v"]), ("B", ["^ -> v", "v -> ^"]),
+                        ("!A", ["^ -> ^", "v -> v"]), ("A", ["^ -> v", "v -> ^"])):
+        at = cell.index(f"when {when}")
+        assert cell[at + 1:at + 3] == edges, when
+    assert [line for line in sections["edges"] if line.startswith("Condition")] \
+        == ["Condition: B", "Condition: !B"]
+
+    # B held low takes the positive arc, B held high the negative one; 20 ps and 1 fF are
+    # the second grid point of each axis
+    arcs = {arc["when"]: arc for arc in xor_results["delay"] if arc["related_pin"] == "A"}
+    for level, when, edges in (("0", "!B", {"rise": "^", "fall": "v"}),
+                               ("1", "B", {"rise": "v", "fall": "^"})):
+        for edge, start in edges.items():
+            lines = sections[f"b{level} {edge}"]
+            assert f"0.000    0.000 {start} a (in)" in lines
+            table = arcs[when][f"cell_{edge}"]
+            found = [line for line in lines if "u_xor/Y (XOR2xp5_ASAP7_75t_R)" in line]
+            assert len(found) == 1 and float(found[0].split()[0]) \
+                == pytest.approx(table[1][1], abs=5e-4), (level, edge, found)
+
+    # each COND annotates the arc whose sdf_cond it names
+    annotated = sections["annotated"]
+    assert annotated[annotated.index("Annotated Arcs") + 1:] == [
+        "delay              u_xor/A -> u_xor/Y B == 1'b1",
+        "delay              u_xor/A -> u_xor/Y B == 1'b0",
+        "delay              u_xor/B -> u_xor/Y A == 1'b1",
+        "delay              u_xor/B -> u_xor/Y A == 1'b0",
+        "Unannotated Arcs"]

@@ -14,10 +14,11 @@ CASES   = Path(__file__).parent / "cases"
 READS   = (CASES / "reads").resolve()
 NETLIST = Path(__file__).parents[1] / "designs" / "harness.v"
 SDF     = READS / "harness.sdf"
-MODELS  = [READS / f"{cell}.v" for cell in
-           ("DFFHQNx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")]
 INSTANCES = {"u_dffhqnx2": "DFFHQNx2_ASAP7_75t_R", "u_invx1": "INVx1_ASAP7_75t_R",
-             "u_nand2xp5": "NAND2xp5_ASAP7_75t_R"}
+             "u_nand2xp5": "NAND2xp5_ASAP7_75t_R", "u_nor2xp33": "NOR2xp33_ASAP7_75t_R",
+             "u_xor2xp5": "XOR2xp5_ASAP7_75t_R"}
+MODELS  = [READS / f"{cell}.v" for cell in INSTANCES.values()]
+XOR     = READS / "XOR2xp5_ASAP7_75t_R.v"
 
 # FF:TT:SS delays of harness.sdf by instance, input pin and output edge
 DELAYS = {
@@ -29,7 +30,22 @@ DELAYS = {
     ("u_nand2xp5", "A",   "fall"): ( 6.444,  7.555,  8.666),
     ("u_nand2xp5", "B",   "rise"): ( 7.211,  8.322,  9.433),
     ("u_nand2xp5", "B",   "fall"): ( 6.544,  7.655,  8.766),
+    ("u_nor2xp33", "A",   "rise"): ( 9.011, 10.122, 11.233),
+    ("u_nor2xp33", "A",   "fall"): ( 8.344,  9.455, 10.566),
+    ("u_nor2xp33", "B",   "rise"): ( 9.111, 10.222, 11.333),
+    ("u_nor2xp33", "B",   "fall"): ( 8.444,  9.555, 10.666),
 }
+
+# Specparams of the XOR2 model by input pin, output edge and condition. Icarus 13 drops the
+# COND IOPATHs of harness.sdf, so these are the arrivals of its arcs at every selection.
+SPECPARAMS = {
+    ("A", "rise", "B == 1'b0"): 16.1, ("A", "fall", "B == 1'b0"): 17.2,
+    ("A", "rise", "B == 1'b1"): 18.3, ("A", "fall", "B == 1'b1"): 19.4,
+    ("B", "rise", "A == 1'b0"): 20.5, ("B", "fall", "A == 1'b0"): 21.6,
+    ("B", "rise", "A == 1'b1"): 22.7, ("B", "fall", "A == 1'b1"): 23.8,
+}
+COND_LINES = [61, 62, 63, 64]
+ARRIVALS   = 3 * (len(DELAYS) + len(SPECPARAMS))
 
 TIMING_CHECK_WARNING = ("warning: Timing checks are not supported. Delayed reference and data "
                         "signals become copies of the original reference and data signals.")
@@ -56,7 +72,8 @@ def libraries(tmp_path_factory):
     sequential = liberty.write_library([results], "contour", "tt", header, catalogue,
                                        folder / "utcorr_seq_tt.lib", [])
     gates = [liberty.read_results(CASES / name)
-             for name in ("results_invx1_tt.json", "results_nand2xp5_tt.json")]
+             for name in ("results_invx1_tt.json", "results_nand2xp5_tt.json",
+                          "results_nor2xp33_tt.json", "results_xor2xp5_tt.json")]
     combinational = liberty.write_comb_library(gates, "tt", catalogue,
                                                folder / "utcorr_comb_tt.lib", [])
     return [sequential, combinational]
@@ -67,10 +84,13 @@ def test_opensta_clean_read(tmp_path, libraries):
 
     assert result["command"][1:4] == ["-no_init", "-no_splash", "-exit"]
     assert Path(result["log"]).is_file()
-    assert result["delay_arcs"]   == {"annotated": 4, "not_annotated": 0}
+    assert result["delay_arcs"]   == {"annotated": 10, "not_annotated": 0}
     assert result["setup_checks"] == {"annotated": 1, "not_annotated": 0}
     assert result["hold_checks"]  == {"annotated": 1, "not_annotated": 0}
     assert "delay u_nand2xp5/B -> u_nand2xp5/Y" in result["annotated"]
+    # each XOR2 arc is annotated from the COND that names its own sdf_cond
+    for condition in ("B == 1'b0", "B == 1'b1"):
+        assert f"delay u_xor2xp5/A -> u_xor2xp5/Y {condition}" in result["annotated"]
     assert "setup u_dffhqnx2/CLK -> u_dffhqnx2/D" in result["annotated"]
     assert result["not_annotated"] == []
 
@@ -81,7 +101,10 @@ def test_opensta_clean_read(tmp_path, libraries):
      r"arcs of harness not annotated \(2\):\n.*line \d+: hold u_dffhqnx2/CLK -> u_dffhqnx2/D\n"
      r".*line \d+: setup u_dffhqnx2/CLK -> u_dffhqnx2/D$"),
     ("(INSTANCE u_invx1)", "(INSTANCE u_invx9)", r"instance u_invx9 not found"),
-], ids=["garbled", "arc-left-out", "unknown-instance"])
+    ("(COND B == 1'b0 (IOPATH A Y", "(COND B == 1'b1 (IOPATH A Y",
+     r"arcs of harness not annotated \(1\):\n.*line \d+: delay u_xor2xp5/A -> u_xor2xp5/Y "
+     r"B == 1'b0$"),
+], ids=["garbled", "arc-left-out", "unknown-instance", "cond-of-another-arc"])
 def test_opensta_broken_sdf(tmp_path, libraries, old, new, message):
     sdf = _edited(SDF, tmp_path, old, new)
     with pytest.raises(ReadError, match=message):
@@ -125,10 +148,40 @@ def test_arcs_of_the_nand():
     ]
 
 
+def test_arcs_of_the_xor_in_each_side_state():
+    arcs = reads.arcs_for("XOR2xp5_ASAP7_75t_R", "u_xor2xp5")
+
+    assert [(arc["from_pin"], arc["from_edge"], arc["to_edge"], arc["condition"], arc["setup"])
+            for arc in arcs] == [
+        ("A", "rise", "rise", "B == 1'b0", [{"A": 0, "B": 0}]),
+        ("A", "fall", "fall", "B == 1'b0", [{"A": 1, "B": 0}]),
+        ("A", "fall", "rise", "B == 1'b1", [{"A": 1, "B": 1}]),
+        ("A", "rise", "fall", "B == 1'b1", [{"A": 0, "B": 1}]),
+        ("B", "rise", "rise", "A == 1'b0", [{"A": 0, "B": 0}]),
+        ("B", "fall", "fall", "A == 1'b0", [{"A": 0, "B": 1}]),
+        ("B", "fall", "rise", "A == 1'b1", [{"A": 1, "B": 1}]),
+        ("B", "rise", "fall", "A == 1'b1", [{"A": 1, "B": 0}]),
+    ]
+
+
+def test_specparam_delays_of_a_conditional_arc():
+    arcs = reads.arcs_for("XOR2xp5_ASAP7_75t_R", "u_xor2xp5")
+    for arc in arcs:
+        value = SPECPARAMS[(arc["from_pin"], arc["to_edge"], arc["condition"])]
+        assert reads.specparam_delays(XOR, arc) == {"min": value, "typ": value, "max": value}
+
+
+def test_specparam_delays_of_a_path_not_in_the_model(tmp_path):
+    arc = reads.arcs_for("XOR2xp5_ASAP7_75t_R", "u_xor2xp5")[0]
+    with pytest.raises(ReadError, match=r"0 paths from A to Y under B == 1'b0, not 1"):
+        reads.specparam_delays(_edited(XOR, tmp_path, "if (B == 1'b0) (A => Y)",
+                                       "if (B == 1'b1) (A => Y)"), arc)
+
+
 def test_arcs_of_a_pin_without_effect():
     nand = kit.load_catalogue().cell("NAND2xp5_ASAP7_75t_R")
     cell = dataclasses.replace(nand, name="NAND2xp5_MADEUP", function={"Y": "!A"})
-    with pytest.raises(ReadError, match="output Y does not depend on input B"):
+    with pytest.raises(ReadError, match="output Y does not depend on B"):
         reads.arcs_for(cell, "u_madeup")
 
 
@@ -141,7 +194,11 @@ def arcs():
     measured = []
     for instance, cell in INSTANCES.items():
         for arc in reads.arcs_for(cell, instance):
-            delays = DELAYS[(instance, arc["from_pin"], arc["to_edge"])]
+            if arc["condition"]:
+                value = SPECPARAMS[(arc["from_pin"], arc["to_edge"], arc["condition"])]
+                delays = (value, value, value)
+            else:
+                delays = DELAYS[(instance, arc["from_pin"], arc["to_edge"])]
             measured.append({**arc, "expected_ps": dict(zip(("min", "typ", "max"), delays))})
     return measured
 
@@ -154,14 +211,30 @@ def _arc(arcs, instance, from_pin, to_edge):
 def test_icarus_clean_run(tmp_path, arcs):
     result = reads.icarus_run(MODELS, NETLIST, "harness", SDF, arcs, tmp_path)
 
-    assert len(result["arrivals"]) == 3 * len(DELAYS)
+    assert len(result["arrivals"]) == ARRIVALS
     assert all(entry["measured_ps"] == pytest.approx(entry["expected_ps"], abs=1e-6)
                for entry in result["arrivals"])
     assert result["worst_difference_ps"] <= 1e-3
     flop = READS / "DFFHQNx2_ASAP7_75t_R.v"
     assert result["warnings"] == [f"{flop}:35: {TIMING_CHECK_WARNING}",
                                   f"{flop}:36: {TIMING_CHECK_WARNING}",
-                                  f"SDF WARNING: {SDF}:22: TIMINGCHECK not supported."]
+                                  f"SDF WARNING: {SDF}:22: TIMINGCHECK not supported."] + [
+        f"SDF WARNING: {SDF}:{line}: COND not supported." for line in COND_LINES]
+    assert result["cond_lines"] == COND_LINES
+    assert len(result["conditional_arcs"]) == len(SPECPARAMS)
+
+
+def test_icarus_cond_left_unnamed_fails(tmp_path, arcs):
+    # a COND that Icarus does not name as dropped would leave its arc unexplained
+    sdf = _edited(SDF, tmp_path, "  (CELL\n    (CELLTYPE \"NOR2xp33_ASAP7_75t_R\")",
+                  "  // (COND kept in a comment\n  (CELL\n    (CELLTYPE \"NOR2xp33_ASAP7_75t_R\")")
+    with pytest.raises(ReadError) as caught:
+        reads.icarus_run(MODELS, NETLIST, "harness", sdf, arcs, tmp_path / "run")
+    message = str(caught.value)
+    assert f"0 of {ARRIVALS} arrivals fail, limit 0.001 ps, and 3 runs leave a COND unnamed" \
+        in message
+    assert ("vvp at -T min: Icarus names the COND lines [62, 63, 64, 65] of harness.sdf as not "
+            "supported, the file holds COND on lines [46, 62, 63, 64, 65]") in message
 
 
 def test_icarus_in_a_relative_folder(tmp_path, arcs, monkeypatch):
@@ -175,7 +248,7 @@ def test_icarus_in_a_relative_folder(tmp_path, arcs, monkeypatch):
 def test_opensta_in_a_relative_folder(tmp_path, libraries, monkeypatch):
     monkeypatch.chdir(tmp_path)
     result = reads.opensta_read(libraries, NETLIST, "harness", SDF, Path("check") / "sta")
-    assert result["delay_arcs"] == {"annotated": 4, "not_annotated": 0}
+    assert result["delay_arcs"] == {"annotated": 10, "not_annotated": 0}
 
 
 def test_icarus_expected_off(tmp_path, arcs):
@@ -183,7 +256,7 @@ def test_icarus_expected_off(tmp_path, arcs):
     with pytest.raises(ReadError) as caught:
         reads.icarus_run(MODELS, NETLIST, "harness", SDF, arcs, tmp_path)
     message = str(caught.value)
-    assert "1 of 24 arrivals fail, limit 0.001 ps" in message
+    assert f"1 of {ARRIVALS} arrivals fail, limit 0.001 ps" in message
     assert ("u_nand2xp5 B rise to Y fall at -T typ: arrival 7.655000 ps, "
             "expected 7.657000 ps, difference -0.002000 ps") in message
 

@@ -2,8 +2,8 @@
 # test_sdf.py : SDF writer of the harness
 # ------------------------------------------------------------------
 import pytest
-from view_cases import (FLOP, INV, hand_results, line_of, three_corners, with_missed_contour,
-                        written_tables)
+from view_cases import (FLOP, INV, XOR, hand_results, line_of, three_corners, triples,
+                        with_missed_contour, written_tables)
 
 from utcorr import kit
 from utcorr.views import harness as harnesses
@@ -77,6 +77,55 @@ def test_setuphold_by_hand(harness, catalogue):
     assert line_of(text, "(SETUPHOLD (posedge D)") \
         == ("      (SETUPHOLD (posedge D) (posedge CLK) (14.600:18.250:23.725) "
             "(-5.000:-6.250:-8.125))")
+
+
+XOR_HARNESS = """\
+[design]
+name    = "hand"
+verilog = "hand.v"
+
+[[instance]]
+name    = "u_xor"
+cell    = "XOR2xp5_ASAP7_75t_R"
+slew_ps = {A = 50, B = 35}
+load_ff = {Y = 1.25}
+"""
+
+
+def test_conditional_iopaths_by_hand(tmp_path, catalogue):
+    path = tmp_path / "hand.toml"
+    path.write_text(XOR_HARNESS)
+    harness = harnesses.read_harness(path, catalogue)
+    text, notes = sdf.sdf_text(harness, written_tables(three_corners(), "contour"), catalogue)
+    assert notes == []
+
+    # the case's arc of A under B == 1'b0 has cell_rise 16 + 1.5 i + 2.25 j + 0.01 i j on
+    # 5, 20, 80 ps by 0.5, 1, 2, 4 fF; A 50 ps gives w1 = 0.5 and Y 1.25 fF w2 = 0.25
+    # corners (20,1)=19.76 (20,2)=22.02 (80,1)=21.27 (80,2)=23.54
+    # 0.375*19.76 + 0.125*22.02 + 0.375*21.27 + 0.125*23.54 = 21.08125
+    # Its cell_fall starts 10 ps higher, and the arc under B == 1'b1 5 ps higher than each.
+    lines = [line.strip() for line in text.splitlines() if "IOPATH" in line]
+    assert [line[:line.index(" Y (") + 2] for line in lines] == [
+        "(COND B == 1'b0 (IOPATH A Y", "(COND B == 1'b1 (IOPATH A Y",
+        "(COND A == 1'b0 (IOPATH B Y", "(COND A == 1'b1 (IOPATH B Y"]
+    assert all(line.endswith("))") for line in lines)
+    for line, rise in zip(lines[:2], (21.08125, 26.08125)):
+        (fast, typical, slow), (fall_fast, fall_typical, fall_slow) = triples(line)
+        assert (fast, typical, slow) == (pytest.approx(0.8 * rise, abs=6e-4),
+                                         pytest.approx(rise, abs=6e-4),
+                                         pytest.approx(1.3 * rise, abs=6e-4))
+        assert fall_typical == pytest.approx(rise + 10, abs=6e-4)
+
+
+def test_condition_on_a_clocked_arc_is_refused(harness, catalogue):
+    tables = written_tables(three_corners(), "contour")
+    for corner in tables:
+        flop = tables[corner][FLOP]
+        for key in [key for key in flop if key[2] == "rising_edge"]:
+            flop[(*key[:4], "CLK == 1'b1")] = flop.pop(key)
+    with pytest.raises(ViewError, match=r"the CLK to QN rising_edge arc has the sdf_cond "
+                                        r"\"CLK == 1'b1\", and only gate arcs carry one"):
+        sdf.sdf_text(harness, tables, catalogue)
 
 
 # ------------------------------------------------------------------

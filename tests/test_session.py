@@ -79,6 +79,22 @@ def test_alter_pwl_moves_the_edge(ngspice, tmp_path):
     assert value == pytest.approx([0.0, VDD], abs=1e-9)
 
 
+@pytest.mark.parametrize("count, cut", [(27, False), (28, True)])
+def test_alter_pwl_longer_than_a_command_is_refused(ngspice, tmp_path, count, cut):
+    load(ngspice, tmp_path, "rc", rc_deck())
+    points = [(index * 10e-12, (index % 2) * VDD) for index in range(count)]
+
+    # 27 points make a command of 966 characters, 28 one of 1001
+    if cut:
+        with pytest.raises(NgspiceError, match="1001 characters is longer than the 1000"):
+            ngspice.alter_pwl("vin", points)
+        return
+    ngspice.alter_pwl("vin", points)
+    waves, _ = ngspice.tran("1p", f"{points[-1][0]:.6e}", ["v(a)"], uic=False)
+    last = np.interp(points[-1][0] * 0.999, waves["time"], waves["v(a)"])
+    assert last == pytest.approx(points[-1][1], abs=0.05)
+
+
 def test_alter_pwl_times_that_round_together_fail(ngspice, tmp_path):
     load(ngspice, tmp_path, "rc", rc_deck("0 0 1n 0 1.1n 0.7 3n 0.7"))
     points = [(0.0, 0.0), (1e-9, 0.0), (1e-9 * (1 + 1e-14), VDD), (3e-9, VDD)]

@@ -4,8 +4,8 @@
 import re
 
 import pytest
-from view_cases import (FLOP, INV, NAND, hand_results, three_corners, with_missed_contour,
-                        written_tables)
+from view_cases import (FLOP, INV, NAND, NOR, XOR, hand_results, three_corners,
+                        with_missed_contour, written_tables)
 
 from utcorr import kit
 from utcorr.views import verilog
@@ -80,7 +80,24 @@ def test_gate_is_its_function(catalogue, typical):
     assert "always" not in text and "$setuphold" not in text
 
 
-@pytest.mark.parametrize("cell", [FLOP, INV, NAND])
+def test_arcs_of_both_senses_are_state_dependent_paths(catalogue, typical):
+    text, notes = model(catalogue, typical, XOR)
+    assert notes == []
+    assert "  assign function_Y = (A ^ B);\n  buf (Y, function_Y);\n" in text
+
+    # A 40 ps lies a third into 20..80 ps and Y 2 fF on the grid; the case's arc of A under
+    # B == 1'b0 has cell_rise 22.02 at (20, 2) and 23.54 at (80, 2), so 22.527, and the arc
+    # under B == 1'b1 starts 5 ps higher
+    assert "    specparam tpd_A_Y_rise_B0 = 22.527;\n" in text
+    assert "    specparam tpd_A_Y_rise_B1 = 27.527;\n" in text
+    for pin, side in (("A", "B"), ("B", "A")):
+        for level in (0, 1):
+            names = f"tpd_{pin}_Y_rise_{side}{level}, tpd_{pin}_Y_fall_{side}{level}"
+            assert f"    if ({side} == 1'b{level}) ({pin} => Y) = ({names});\n" in text
+    assert "    (A => Y)" not in text and "tpd_A_Y_rise " not in text
+
+
+@pytest.mark.parametrize("cell", [FLOP, INV, NAND, NOR, XOR])
 def test_reader_takes_what_the_writer_writes(tmp_path, catalogue, typical, cell):
     path, _ = verilog.write_model(catalogue.cell(cell), typical[cell], REFERENCE, [],
                                   tmp_path / "verilog" / f"{cell}.v")
@@ -90,7 +107,28 @@ def test_reader_takes_what_the_writer_writes(tmp_path, catalogue, typical, cell)
     assert (found.inputs, found.outputs) == (entry.inputs, entry.outputs)
     assert found.reference == REFERENCE
     assert len(found.checks) == (2 if cell == FLOP else 0)
-    assert len(found.paths) == len(entry.inputs) - (1 if cell == FLOP else 0)
+    paths = {FLOP: 1, XOR: 4}.get(cell, len(entry.inputs))
+    assert len(found.paths) == paths
+    if cell == XOR:
+        assert [(path.source, path.condition) for path in found.paths] == [
+            ("A", "B == 1'b0"), ("A", "B == 1'b1"), ("B", "A == 1'b0"), ("B", "A == 1'b1")]
+    else:
+        assert all(path.condition is None for path in found.paths)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("if (B == 1'b0) (A => Y)", "if (~B) (A => Y)"),
+    ("if (B == 1'b0) (A => Y)", "if (B == 1'b0 || A == 1'b1) (A => Y)"),
+    ("if (B == 1'b0) (A => Y)", "if(B == 1'b0) (A => Y)"),
+    ("if (B == 1'b0) (A => Y)", "ifnone (A => Y)"),
+])
+def test_reader_refuses_other_conditions(tmp_path, catalogue, typical, old, new):
+    text, _ = model(catalogue, typical, XOR)
+    assert text.count(old) == 1
+    path = tmp_path / f"{XOR}.v"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ModelError, match="is not a specify line the model writer emits"):
+        read_model(path)
 
 
 # ------------------------------------------------------------------

@@ -19,12 +19,16 @@ HARNESS = ROOT / "designs" / "harness.toml"
 FLOP    = "DFFHQNx2_ASAP7_75t_R"
 INV     = "INVx1_ASAP7_75t_R"
 NAND    = "NAND2xp5_ASAP7_75t_R"
-CELLS   = (FLOP, INV, NAND)
+NOR     = "NOR2xp33_ASAP7_75t_R"
+XOR     = "XOR2xp5_ASAP7_75t_R"
+CELLS   = (FLOP, INV, NAND, NOR, XOR)
 RUN_ID  = "case-views"
 
 RESULT_FILES = {FLOP: "results_dffhqnx2_tt.json",
                 INV:  "results_invx1_tt.json",
-                NAND: "results_nand2xp5_tt.json"}
+                NAND: "results_nand2xp5_tt.json",
+                NOR:  "results_nor2xp33_tt.json",
+                XOR:  "results_xor2xp5_tt.json"}
 
 # ff faster and ss slower than tt, so the three positions of a triple differ
 SCALES = {"ff": 0.8, "tt": 1.0, "ss": 1.3}

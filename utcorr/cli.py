@@ -22,8 +22,9 @@ CONTOUR_KEYS    = {"corners": list, "slew_pairs_ps": list}
 SEEDS_KEYS      = {"file": str, "corners": list}
 COMPARISON_KEYS = {"corner": str}
 VIEWS_KEYS      = {"harness": str, "model_slew_ps": float, "model_load_ff": float}
+PATH_KEYS       = {"design": str, "corners": list}
 TABLES          = ("run", "crosscheck", "constraint_grid", "contour", "seeds",
-                   "search_comparison", "views")
+                   "search_comparison", "views", "path")
 VIEW_VARIANTS   = ("contour", "independent")
 MAX_REFINE      = 2
 LEAST_GATE      = 2
@@ -49,6 +50,7 @@ def load_config(path):
     comparison = (_section(path, data, "search_comparison", COMPARISON_KEYS)
                   if "search_comparison" in data else None)
     views = _section(path, data, "views", VIEWS_KEYS) if "views" in data else None
+    timed = _section(path, data, "path", PATH_KEYS) if "path" in data else None
     if not 0 < run["pushout_fraction"] < 1:
         raise ConfigError(f"{path}: run.pushout_fraction must lie between 0 and 1")
     if run["point_policy"] != "diagonal":
@@ -100,6 +102,15 @@ def load_config(path):
             if not views[key] > 0:
                 raise ConfigError(f"{path}: views.{key} must be positive")
 
+    if timed is not None:
+        corners = timed["corners"]
+        if not corners or len(set(corners)) != len(corners) \
+                or any(corner not in run["corners"] for corner in corners):
+            raise ConfigError(f"{path}: path.corners must name corners of run.corners, each "
+                              f"once, got {corners!r}")
+        if not (ROOT / timed["design"]).is_file():
+            raise ConfigError(f"{path}: path.design {timed['design']} does not exist")
+
     from utcorr import kit
     try:
         kit.check_kit(run["kit"])
@@ -117,6 +128,7 @@ def load_config(path):
     run["seeds"] = seeds
     run["search_comparison"] = comparison
     run["views"] = views
+    run["path"] = timed
     return {"run": run, "crosscheck": crosscheck, "path": str(path)}
 
 
@@ -530,20 +542,27 @@ def command_reads(args):
         try:
             header, entries = compare.read_sdf(sdf)
             unit = reads.timescale_ps(header.get("timescale"))
-            written = {(instance, entry["from_pin"], entry["to_pin"]): entry["delay_paths"]
+            written = {(instance, entry["from_pin"], entry["to_pin"], entry["condition"]):
+                       entry["delay_paths"]
                        for _, instance, entry in entries if entry["type"] == "iopath"}
             arcs = []
             for instance in harness.instances:
                 for arc in reads.arcs_for(catalogue.cell(instance.cell), instance.name):
-                    key = (instance.name, arc["from_pin"], arc["to_pin"])
+                    condition = arc.get("condition", "")
+                    key = (instance.name, arc["from_pin"], arc["to_pin"], condition)
                     if key not in written:
                         raise reads.ReadError(f"{sdf} has no IOPATH {arc['from_pin']} to "
-                                              f"{arc['to_pin']} for instance {instance.name}")
+                                              f"{arc['to_pin']} for instance {instance.name}"
+                                              + (f" under COND {condition}" if condition else ""))
                     # sdf-timing names the rise and fall triples fast and slow
                     values = written[key]["fast" if arc["to_edge"] == "rise" else "slow"]
-                    arc["expected_ps"] = {"min": values["min"] * unit,
-                                          "typ": values["avg"] * unit,
-                                          "max": values["max"] * unit}
+                    arc["sdf_ps"] = {"min": values["min"] * unit, "typ": values["avg"] * unit,
+                                     "max": values["max"] * unit}
+                    arc["expected_ps"] = arc["sdf_ps"]
+                    if condition:
+                        # Icarus 13 drops a COND IOPATH, so the path keeps its specparams
+                        model = build / "verilog" / variant / f"{instance.cell}.v"
+                        arc["expected_ps"] = reads.specparam_delays(model, arc)
                     arcs.append(arc)
             models = [build / "verilog" / variant / f"{cell}.v" for cell in cells]
             found = reads.icarus_run(models, netlist, harness.name, sdf, arcs,
@@ -559,6 +578,12 @@ def command_reads(args):
               f"{reads.TOLERANCE_PS * 1000:.0f} fs", flush=True)
         for warning in found["warnings"]:
             print(f"  Icarus warns: {warning}", flush=True)
+        if found["conditional_arcs"]:
+            print(f"  Icarus 13 drops every COND IOPATH ({len(found['cond_lines'])} in "
+                  f"{sdf.name}, each named by its warning), so the "
+                  f"{len(found['conditional_arcs'])} conditional arc edges keep the specparams "
+                  f"of their if paths and their arrivals are compared with those; their SDF "
+                  f"values are judged by OpenSTA and utcorr views alone", flush=True)
         print("  Icarus evaluates no timing check and does not delay the reference and data "
               "signals, so setup, hold and the negative limits are judged by utcorr views "
               "alone", flush=True)
@@ -573,6 +598,166 @@ def command_reads(args):
           f"{len(figures['icarus'])} Icarus runs passed, {len(failures)} failed, "
           f"{minutes:.2f} min; figures {out}", flush=True)
     return 1 if failures else 0
+
+
+def path_design(config):
+    from utcorr.path.design import read_design
+
+    timed = config["run"]["path"]
+    if timed is None:
+        raise ConfigError(f"{config['path']} has no [path] table naming a design")
+    return read_design(ROOT / timed["design"])
+
+
+def command_map(args):
+    """Yosys maps the path design with each sequential variant and the combinational library
+    of every corner."""
+    from utcorr import kit
+    from utcorr.path import mapping
+    from utcorr.views import liberty
+
+    config = load_config(args.config)
+    design = path_design(config)
+    build = Path(args.build)
+    catalogue = kit.load_catalogue()
+    failed = 0
+    for corner in config["run"]["corners"]:
+        comb = build / "lib" / f"{liberty.library_name('comb', corner)}.lib"
+        for variant in VIEW_VARIANTS:
+            seq = build / "lib" / f"{liberty.library_name(variant, corner)}.lib"
+            try:
+                _, _, counts = mapping.map_design(design, seq, comb,
+                                                  build / "path" / corner / variant, catalogue)
+            except mapping.PathError as error:
+                print(f"map {design.name} {corner} {variant}: FAIL {error}", flush=True)
+                failed += 1
+                continue
+            cells = ", ".join(f"{cell} {count}" for cell, count in counts.items())
+            print(f"map {design.name} {corner} {variant}: {seq.name} and {comb.name}, "
+                  f"cells {cells}", flush=True)
+    return 1 if failed else 0
+
+
+def correlation_record(design, corner, run_id, counts, timings, paths, periods, hand):
+    """One corner's figures of every capturing register, as utcorr gate --only path reads
+    them."""
+    if not set(paths) == set(timings) == set(periods["registers"]):
+        raise ConfigError(f"{design.name} at {corner}: OpenSTA times registers "
+                          f"{sorted(timings)}, its setup paths reach {sorted(paths)} and "
+                          f"ngspice ran {sorted(periods['registers'])}")
+    registers = []
+    for register in design.registers:
+        if register not in paths:
+            continue
+        path, timed, found = paths[register], timings[register], periods["registers"][register]
+        registers.append({
+            "register":          register,
+            "launch":            path.launch,
+            "path":              ", ".join(f"{point.pin} {point.edge}" for point in path.points),
+            "ngspice_delay_ps":  found["path_delay_ps"],
+            "sta_delay_ps":      path.data_arrival_ps,
+            "failing_period_ps": found["failing_period_ps"],
+            "failing_data_ps":   found["failing_data_ps"],
+            "bracket_ps":        found["bracket_ps"],
+            "period_runs":       found["runs"],
+            "hold_margin_ps":    timed["hold_margin_ps"],
+            "timings":           {name: dict(timing, minimum_period_ps=timing["min_period_ps"])
+                                  for name, timing in timed["timings"].items()},
+            "own_point":         timed["own_point"],
+            "ngspice":           found,
+        })
+    return {"design": design.name, "corner": corner, "run_id": run_id, "cells": counts,
+            "timed_registers": sorted(paths), "registers": registers, "hand": hand,
+            "pattern": periods["pattern"]}
+
+
+def command_path(args):
+    """Map the path design, time it three ways with OpenSTA, and find each capturing register's
+    failing period in ngspice."""
+    from utcorr import kit
+    from utcorr.path import mapping, period, report, sta
+    from utcorr.path.netlist import Logic, read_netlist
+    from utcorr.views import liberty
+
+    config = load_config(args.config)
+    design = path_design(config)
+    design_file = ROOT / config["run"]["path"]["design"]
+    build = Path(args.build)
+    catalogue = kit.load_catalogue()
+    cells = config["run"]["cells"]
+    pushout = config["run"]["pushout_fraction"]
+    cache = build / "cache.sqlite"
+    out = []
+    failed = 0
+    for corner in config["run"]["path"]["corners"]:
+        results = {cell: liberty.read_results(results_path(build, corner, cell))
+                   for cell in cells}
+        run_ids = sorted({result["run_id"] for result in results.values()})
+        if len(run_ids) != 1:
+            raise ConfigError(f"results at {corner} come from runs {', '.join(run_ids)}; one "
+                              f"run's libraries are timed together")
+        folder = build / "path" / corner
+        correlation_path(build, corner).unlink(missing_ok=True)
+        lib = {variant: build / "lib" / f"{liberty.library_name(variant, corner)}.lib"
+               for variant in ("contour", "independent", "comb")}
+        print(f"path {design.name} {corner}: mapping", flush=True)
+        verilog, netlist, counts = mapping.map_design(design, lib["contour"], lib["comb"],
+                                                      folder / "mapped", catalogue)
+
+        print(f"path {design.name} {corner}: OpenSTA, three timings", flush=True)
+        timings = sta.time_design(design, verilog,
+                                  {"independent": [lib["independent"], lib["comb"]],
+                                   "library": [lib["contour"], lib["comb"]]},
+                                  corner, folder / "sta", workers=args.workers, cache=cache,
+                                  pushout=pushout)
+        paths = sta.setup_paths(design, verilog, [lib["contour"], lib["comb"]],
+                                folder / "paths")
+
+        print(f"path {design.name} {corner}: ngspice failing periods", flush=True)
+        periods = period.failing_periods(
+            netlist, design_file, corner, paths, args.workers, root=build / "runs",
+            cache_path=cache, pushout=pushout,
+            sta_periods={register: timings[register]["timings"]["library"]["min_period_ps"]
+                         for register in paths})
+
+        record = correlation_record(design, corner, run_ids[0], counts, timings, paths,
+                                    periods, None)
+
+        # hand period of the first register whose data limits its failing period
+        chosen = report.data_limited(record)
+        if chosen is None:
+            raise report.PathError(f"{design.name} at {corner}: the clock limits the failing "
+                                   f"period of every register, so no failing period can be "
+                                   f"compared with a hand period")
+        logic = Logic(read_netlist(netlist, design, catalogue), catalogue)
+        found = period.hand_period(paths[chosen], logic, results, design)
+        record["hand"] = {"register": chosen, "hand_period_ps": found["period_ps"],
+                          "failing_period_ps": periods["registers"][chosen]["failing_period_ps"],
+                          "setup": found["setup"], "terms": found["terms"]}
+        path = correlation_path(build, corner)
+        path.write_text(json.dumps(record, indent=1) + "\n")
+        lines, passed = report.gate_lines(record)
+        pattern = periods["pattern"]
+        lines.insert(0, f"{design.name}.{corner}.cells = "
+                        + ", ".join(f"{cell} {count}" for cell, count in counts.items()))
+        lines.insert(1, f"{design.name}.{corner}.pattern = {pattern['checked']} register "
+                        f"values over {pattern['cycles']} cycles of seed {pattern['seed']} at "
+                        f"{design.period_ps:g} ps agree with the zero-delay evaluation")
+        print("\n".join(lines), flush=True)
+        out += lines
+        failed += not passed
+        print(f"path {design.name} {corner}: record {path}", flush=True)
+
+    if args.out:
+        head = [f"run {run_ids[0]} : path correlation of {design.name} "
+                f"({config['run']['path']['design']}) at "
+                f"{', '.join(config['run']['path']['corners'])}, configuration {args.config}, "
+                f"pushout fraction f = {pushout:.2f}; written by utcorr path"]
+        target = Path(args.out)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text("\n".join(head + out) + "\n")
+        print(f"report {target}", flush=True)
+    return 1 if failed else 0
 
 
 def command_write_status(args):
@@ -706,6 +891,8 @@ def command_gate(args):
 
     config = load_config(args.config)
     build = Path(args.build)
+    if args.only == "path":
+        return path_gate(config, build, args)
     pairs = config["run"]["contour"]["slew_pairs_ps"]
     chosen = [args.only] if args.only else ["grid", "contour", "searches"]
     listed = contour.listed_contours(args.pending) if "contour" in chosen else {}
@@ -749,6 +936,52 @@ def command_gate(args):
                 f"{config['run']['pushout_fraction']:.2f}, pending list {args.pending}; "
                 f"written by utcorr gate"]
         path.write_text("\n".join(head + out) + "\n")
+        print(f"report {path}", flush=True)
+    return 1 if failed else 0
+
+
+def correlation_path(build, corner):
+    return Path(build) / "path" / corner / "correlation.json"
+
+
+def path_gate(config, build, args):
+    """Path delay of every timed path against ngspice, and the hand period, at every corner of
+    the configuration's [path] table."""
+    from utcorr import read_json
+    from utcorr.path import report
+    from utcorr.path.timing import PathError
+
+    timed = config["run"]["path"]
+    if timed is None:
+        raise ConfigError(f"{config['path']} has no [path] table; no path was timed")
+    corners = timed["corners"]
+    if args.corner:
+        if args.corner not in corners:
+            raise ConfigError(f"corner {args.corner} is not one of path.corners of "
+                              f"{args.config}")
+        corners = [args.corner]
+    from utcorr.views import liberty
+
+    out, failed = [], 0
+    for corner in corners:
+        record = read_json(correlation_path(build, corner), "correlation record", PathError)
+        if not isinstance(record, dict) or record.get("corner") != corner:
+            raise PathError(f"correlation record of {corner} holds corner "
+                            f"{record.get('corner') if isinstance(record, dict) else record!r}")
+        run_ids = {liberty.read_results(results_path(build, corner, cell))["run_id"]
+                   for cell in config["run"]["cells"]}
+        if run_ids != {record.get("run_id")}:
+            raise PathError(f"correlation record of {corner} comes from run "
+                            f"{record.get('run_id')!r}, and the results of the build from "
+                            f"{', '.join(sorted(run_ids))}")
+        lines, passed = report.gate_lines(record)
+        print("\n".join(lines), flush=True)
+        out += lines
+        failed += not passed
+    if args.out:
+        path = Path(args.out)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(out) + "\n")
         print(f"report {path}", flush=True)
     return 1 if failed else 0
 
@@ -920,10 +1153,15 @@ def main(argv=None):
     commands.add_parser("views", help="compare the SDF and Verilog views with the Liberty")
     commands.add_parser("reads", help="OpenSTA reads of every Liberty and SDF, and Icarus runs "
                         "of the SDF-annotated harness")
+    commands.add_parser("map", help="Yosys maps the path design with every written library")
+    timed = commands.add_parser("path", help="path correlation: OpenSTA's three timings and the "
+                                "ngspice failing period of each capturing register")
+    timed.add_argument("--workers", type=int, default=None, help="worker processes (nproc)")
+    timed.add_argument("--out", help="also write the report lines to this file")
     commands.add_parser("crosscheck", help="independent setup again in a plain batch deck")
     gate = commands.add_parser("gate", help="own accuracy gates judged from the stored runs: "
-                               "constraint tables between grid points, contour replay and shape")
-    gate.add_argument("--only", choices=("grid", "contour", "searches"), help="one gate")
+                               "constraint tables between grid points, contour replay and shape, timed paths")
+    gate.add_argument("--only", choices=("grid", "contour", "searches", "path"), help="one gate")
     gate.add_argument("--out", help="also write the gate lines to this file")
     gate.add_argument("--corner", help="judge this corner only (every corner of the run)")
     gate.add_argument("--pending", default="signoff/pending",
@@ -960,7 +1198,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     handlers = {"run": command_run, "write": command_write_status, "harness": command_harness,
-                "views": command_views, "reads": command_reads,
+                "views": command_views, "reads": command_reads, "map": command_map,
+                "path": command_path,
                 "crosscheck": command_crosscheck, "gate": command_gate,
                 "solver": command_solver, "contour": command_contour,
                 "transient": command_transient, "seeds": command_seeds,

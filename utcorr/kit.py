@@ -161,6 +161,11 @@ def _cell_names(path):
     return frozenset(CELL_GROUP.findall(liberty_text(path)))
 
 
+def liberty_cells(path):
+    """Names of the cell groups of a Liberty file."""
+    return _cell_names(str(path))
+
+
 # ------------------------------------------------------------------
 # Liberty header
 # ------------------------------------------------------------------

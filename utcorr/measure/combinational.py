@@ -18,13 +18,13 @@ from utcorr.measure.leakage import DC_SOLVER, judge_state
 from utcorr.measure.outcome import crossing_times
 from utcorr.spice.executor import progress_printer, run_jobs
 from utcorr.spice.stimulus import Ramp, full_ramp, pulse_points
+from utcorr.views import conditions
 from utcorr.views.liberty import RESULTS_FORMAT
 
 PS              = 1e-12
 START_PS        = 20.0      # first input ramp starts here, after the operating point
 SETTLED         = 0.002     # output within this share of VDD of its rail before the next edge
 EDGE_PAIRS      = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
-SENSES          = {1: "positive_unate", 0: "negative_unate"}
 
 
 # ------------------------------------------------------------------
@@ -42,27 +42,16 @@ def output_function(cell):
 
 
 def gate_arcs(cell):
-    """Every input pin's arc to the output, with its timing sense and sensitising side states."""
-    function = output_function(cell)
-    arcs = []
-    for pin in cell.inputs:
-        others = [other for other in cell.inputs if other != pin]
-        sides, senses = [], set()
-        for levels in itertools.product((0, 1), repeat=len(others)):
-            side = dict(zip(others, levels))
-            low = function.value(dict(side, **{pin: 0}))
-            high = function.value(dict(side, **{pin: 1}))
-            if low != high:
-                sides.append(side)
-                senses.add(SENSES[high])
-        if not sides:
-            raise MeasureError(f"{cell.name}: output {cell.output} does not depend on {pin}")
-        if len(senses) > 1:
-            raise MeasureError(f"{cell.name} is not built: its {pin} to {cell.output} arc is "
-                               f"positive unate in some side states and negative unate in "
-                               f"others, and no bench measures such an arc yet")
-        arcs.append({"pin": pin, "timing_sense": senses.pop(), "sides": sides})
-    return arcs
+    """Every arc of an input pin to the output, with its timing sense, its sensitising side
+    states and, for a pin of both senses, the when and sdf_cond of its one side state."""
+    try:
+        return conditions.gate_arcs(output_function(cell), cell.inputs, cell.output, cell.name)
+    except conditions.ConditionError as error:
+        raise MeasureError(str(error)) from None
+
+
+def arc_name(arc):
+    return arc["pin"] + (f" when {arc['when']}" if arc["when"] else "")
 
 
 def when_text(pins, levels):
@@ -117,11 +106,12 @@ class GateBench:
     def __init__(self, cell, corner_name, pin, side, context, cache=None, setting=None):
         if cell.klass != "combinational":
             raise MeasureError(f"{cell.name}: class {cell.klass!r} has no gate bench")
-        arc = next((arc for arc in gate_arcs(cell) if arc["pin"] == pin), None)
-        if arc is None:
+        if pin not in cell.inputs:
             raise MeasureError(f"{cell.name}: {pin} is not an input")
         side = dict(side)
-        if side not in arc["sides"]:
+        arc = next((arc for arc in gate_arcs(cell)
+                    if arc["pin"] == pin and side in arc["sides"]), None)
+        if arc is None:
             raise MeasureError(f"{cell.name}: side state {side} does not make {cell.output} "
                                f"follow {pin}")
         self.cell     = cell
@@ -392,59 +382,63 @@ def _centres(slews, loads):
 def delay_grids(base, arcs, pins, stage, workers, runs):
     """Tables of every arc, slowest side state at each point, refined by the 2.5% rule.
 
-    All arcs still open are measured in one batch a pass, grid points and centres together.
+    Arcs are keyed by their position in arcs. All arcs still open are measured in one batch a
+    pass, grid points and centres together.
     """
     grids = {}
-    for arc in arcs:
+    for number, arc in enumerate(arcs):
         capacitance = pins[arc["pin"]]
         own = (capacitance["rise_capacitance_ff"] + capacitance["fall_capacitance_ff"]) / 2
-        grids[arc["pin"]] = {"arc": arc, "slews": list(delay.SLEW_GRID_PS),
-                             "loads": delay.load_grid(own), "measured": {}}
+        grids[number] = {"arc": arc, "slews": list(delay.SLEW_GRID_PS),
+                         "loads": delay.load_grid(own), "measured": {}}
     finished = {}
     for refined in range(delay.REFINE_PASSES + 1):
         # points of every open arc and side state, one job a slew row
         wanted = {}
-        for pin, grid in grids.items():
+        for number, grid in grids.items():
             points = [(slew, load) for slew in grid["slews"] for load in grid["loads"]]
             points += list(_centres(grid["slews"], grid["loads"]).values())
-            wanted[pin] = [point for point in dict.fromkeys(points)
-                           if point not in grid["measured"]]
-        jobs = []
-        for pin, points in wanted.items():
-            for side in grids[pin]["arc"]["sides"]:
+            wanted[number] = [point for point in dict.fromkeys(points)
+                              if point not in grid["measured"]]
+        jobs, owners = [], []
+        for number, points in wanted.items():
+            arc = grids[number]["arc"]
+            for side in arc["sides"]:
                 for slew in sorted({slew for slew, _ in points}):
-                    jobs.append(dict(base, pin=pin, side=sorted(side.items()),
+                    jobs.append(dict(base, pin=arc["pin"], side=sorted(side.items()),
                                      points=[point for point in points if point[0] == slew]))
+                    owners.append(number)
         results = run_jobs(delay_job, jobs, workers=workers, root=runs,
                            progress=progress_printer(f"{base['cell']} delay jobs"))
         by_point = {}
-        for job, result in zip(jobs, results):
+        for number, job, result in zip(owners, jobs, results):
             stage.add(result)
             for point, values in zip(job["points"], result["points"]):
-                by_point.setdefault((job["pin"], *point), []).append((dict(job["side"]), values))
+                by_point.setdefault((number, *point), []).append((dict(job["side"]), values))
 
         # slowest state, tables and centres of each arc
-        for pin in list(grids):
-            grid = grids[pin]
+        for number in list(grids):
+            grid = grids[number]
             slews, loads = grid["slews"], grid["loads"]
-            for point in wanted[pin]:
-                grid["measured"][point] = slowest(by_point[(pin, *point)])
+            for point in wanted[number]:
+                grid["measured"][point] = slowest(by_point[(number, *point)])
             tables = delay.assemble(slews, loads, grid["measured"])
             centres = {cell: grid["measured"][point]
                        for cell, point in _centres(slews, loads).items()}
             add_slews, add_loads, worst = delay.refinements(slews, loads, tables, centres)
-            print(f"  {base['cell']} {pin} delay grid {len(slews)}x{len(loads)}: worst centre "
+            name = arc_name(grid["arc"])
+            print(f"  {base['cell']} {name} delay grid {len(slews)}x{len(loads)}: worst centre "
                   f"error {worst[0]:.2f}% ({worst[1]} at {worst[2]:.1f} ps, {worst[3]:.3f} fF)",
                   flush=True)
             if not add_slews and not add_loads:
-                finished[pin] = (slews, loads, tables)
-                del grids[pin]
+                finished[number] = (slews, loads, tables)
+                del grids[number]
                 continue
 
             # stop before a pass beyond the limit
             if refined == delay.REFINE_PASSES:
                 raise MeasureError(
-                    f"{base['cell']} {base['corner']} {pin}: delay grid still misses the "
+                    f"{base['cell']} {base['corner']} {name}: delay grid still misses the "
                     f"{delay.REFINE_PCT}% rule after {delay.REFINE_PASSES} refinements "
                     f"(worst {worst[0]:.2f}%)")
             grid["slews"] = sorted(set(slews) | set(add_slews))
@@ -477,13 +471,16 @@ def characterise(cell_name, corner, settings, build="build", workers=None, stage
           f"{header.library}", flush=True)
     stage = stage_class(f"combinational {corner}")
 
-    # capacitance and leakage
-    jobs = [dict(base, kind="capacitance", pin=arc["pin"], side=sorted(arc["sides"][0].items()))
-            for arc in arcs] + [dict(base, kind="leakage")]
+    # capacitance of each pin in its first arc's first side state, and leakage
+    first = {}
+    for arc in arcs:
+        first.setdefault(arc["pin"], arc)
+    jobs = [dict(base, kind="capacitance", pin=pin, side=sorted(arc["sides"][0].items()))
+            for pin, arc in first.items()] + [dict(base, kind="leakage")]
     outcomes = run_jobs(static_job, jobs, workers=workers, root=runs)
     for outcome in outcomes:
         stage.add(outcome)
-    pins = {arc["pin"]: outcome["pin"] for arc, outcome in zip(arcs, outcomes)}
+    pins = {pin: outcome["pin"] for pin, outcome in zip(first, outcomes)}
     pins[cell.output] = {"direction": "output"}
 
     # delay grids
@@ -491,12 +488,13 @@ def characterise(cell_name, corner, settings, build="build", workers=None, stage
     stage.close()
 
     delays = []
-    for arc in arcs:
-        slews, loads, tables = grids[arc["pin"]]
+    for number, arc in enumerate(arcs):
+        slews, loads, tables = grids[number]
+        conditional = {"when": arc["when"], "sdf_cond": arc["sdf_cond"]} if arc["when"] else {}
         delays.append(dict({"pin": cell.output, "related_pin": arc["pin"],
                             "timing_type": "combinational", "timing_sense": arc["timing_sense"],
-                            "side_states": arc["sides"], "index_1": slews, "index_2": loads},
-                           **tables))
+                            "side_states": arc["sides"], **conditional,
+                            "index_1": slews, "index_2": loads}, **tables))
     return {
         "format":           RESULTS_FORMAT,
         "cell":             cell_name,

@@ -10,6 +10,8 @@ from pathlib import Path
 from utcorr import kit, read_json
 from utcorr.measure import constraint, constraint_grid, contour
 from utcorr.measure.constraint import HALF_WIDTHS, MeasureError
+from utcorr.path import report as path_report
+from utcorr.path.timing import PathError
 from utcorr.report.inputs import ReportError, signoff_figure
 from utcorr.views.liberty import library_name, read_results
 
@@ -47,6 +49,7 @@ CI_TIMED = {
     "views":      ("Yosys mapping", "views comparison", "tool reads"),
     "signoff":    ("signoff utcorr", "signoff utcorr-independent"),
     "crosscheck": ("crosscheck",),
+    "path_correlation_tt": ("path correlation",),
 }
 NOT_MEASURED = f"not measured in this run (no build/{CI_TIMES})"
 
@@ -279,7 +282,7 @@ ROWS = (
     ("further_sequential_cells", "estimate"),
     ("combinational_cells",      "stages"),
     ("views",                    "timed"),
-    ("path_correlation_tt",      "not built"),
+    ("path_correlation_tt",      "timed"),
     ("signoff",                  "timed"),
     ("search_comparison",        "stages"),
     ("crosscheck",               "timed"),
@@ -293,7 +296,8 @@ ROW_TEXT = {
     "further_sequential_cells": "further sequential cells at tt",
     "combinational_cells":      "combinational cells at every corner",
     "views":                    "Yosys mapping, view comparison, OpenSTA reads and Icarus runs",
-    "path_correlation_tt":      "path correlation at tt",
+    "path_correlation_tt":      "Yosys mapping, OpenSTA timings and ngspice failing periods of the "
+                                "first pipeline at tt",
     "signoff":                  "signoff run of both configurations, their times summed",
     "search_comparison":        "search comparison by plain bisection, outside the sample "
                                 "table and inside the total",
@@ -448,8 +452,7 @@ def budget(stages, corners, run_id, times, runs_per_search):
         elif kind == "estimate":
             lines, estimate = _estimate_part(key, text, stages, rows, runs_per_search, run_id)
         else:
-            lines = [f"{key} = {text}, not built in this release", f"{key}.runs = 0",
-                     f"{key}.minutes = 0.00", f"{key}.projected_minutes = 0.00"]
+            raise ValueError(f"budget row {row} has the unknown kind {kind!r}")
         out += lines
 
     # totals
@@ -653,6 +656,13 @@ def lines(config, build, pictures=None, pending=None):
     else:
         out += view_lines(build, run_id)
 
+    # path correlation
+    if run.get("path") is None:
+        out.append(f"path = not timed, {config_path} has no [path] table")
+    else:
+        for corner in run["path"]["corners"]:
+            out += path_lines(build, corner, run_id)
+
     # signoff figures
     report = signoff_report(build, "utcorr-independent", "independent", run_id, run["corners"])
     for corner in run["corners"]:
@@ -727,6 +737,20 @@ def view_lines(build, run_id):
                "above say")
     out.append(f"reads = {'pass' if reads.get('passed') is True else 'FAIL'}")
     return out
+
+
+def path_lines(build, corner, run_id):
+    """The path correlation's lines of one corner, from its stored record."""
+    path = build / "path" / corner / "correlation.json"
+    record = _read_json(path, "correlation record")
+    if not isinstance(record, dict):
+        raise ReportError(f"correlation record {path} is not an object")
+    same_run(run_id, record.get("run_id"), f"correlation record {path}")
+    try:
+        lines, _ = path_report.gate_lines(record)
+    except PathError as error:
+        raise ReportError(f"correlation record {path}: {error}") from None
+    return [f"path.{line}" for line in lines]
 
 
 def write(config, build, path, pending=None):

@@ -11,6 +11,11 @@ import numpy as np
 
 MAX_POINTS_DEFAULT = 20000
 
+# libngspice cuts a longer command at its line buffer without a message, and an alter of 30 PWL
+# points then sets another waveform, so such a command is refused. 1000 characters were read
+# back whole.
+MAX_COMMAND_CHARS = 1000
+
 # The kit's BSIM-CMG cards carry four parameters that the OSDI build does not
 # implement. ngspice prints a model warning for each card at load; only these
 # four names are accepted, and any other model or source warning is an error.
@@ -156,6 +161,10 @@ class Session:
 
     # commands
     def command(self, text):
+        if len(text) > MAX_COMMAND_CHARS:
+            raise NgspiceError(f"command of {len(text)} characters is longer than the "
+                               f"{MAX_COMMAND_CHARS} that libngspice reads whole: "
+                               f"'{text[:60]} ...'", self.deck_name)
         self.messages = []
         code = self.lib.ngSpice_Command(text.encode())
         new = self.messages

@@ -32,10 +32,31 @@ DELAY_TABLES      = {"rise": "cell_rise", "fall": "cell_fall"}
 TABLE_NAMES       = ("cell_rise", "cell_fall", "rise_constraint", "fall_constraint")
 TABLE_AXES        = {"cell": ("input_net_transition", "total_output_net_capacitance"),
                      "constraint": ("constrained_pin_transition", "related_pin_transition")}
+COND_TERM         = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*==\s*1'b([01])\s*")
 
 
-def delay_specparam(related_pin, pin, edge):
-    return f"tpd_{related_pin}_{pin}_{edge}"
+def delay_specparam(related_pin, pin, edge, condition=""):
+    return f"tpd_{related_pin}_{pin}_{edge}{_condition_suffix(condition)}"
+
+
+def _condition_suffix(condition):
+    """Specparam suffix of an sdf_cond such as B == 1'b0 (_B0); None where the sdf_cond is not
+    a conjunction of such terms."""
+    suffix = ""
+    for term in condition.split("&&") if condition else []:
+        match = COND_TERM.fullmatch(term)
+        if not match:
+            return None
+        suffix += f"_{match.group(1)}{match.group(2)}"
+    return suffix
+
+
+def _spaced(text):
+    return " ".join(str(text).split())
+
+
+def _cond_text(condition):
+    return repr(condition) if condition else "none"
 
 
 def check_specparam(kind, pin, data_edge):
@@ -47,7 +68,7 @@ class LibertyCell:
     name:       str
     source:     str
     clocked_on: str | None = None
-    tables:     dict = field(default_factory=dict)   # (pin, related, type, table) -> Table
+    tables:     dict = field(default_factory=dict)   # (pin, related, type, table, sdf_cond)
 
 
 @dataclass
@@ -160,13 +181,16 @@ def read_liberty(paths):
                 for timing in pin.get_groups("timing"):
                     kind = _text(timing["timing_type"])
                     related = _text(timing["related_pin"])
+                    condition = _spaced(_text(timing["sdf_cond"])) \
+                        if timing["sdf_cond"] is not None else ""
                     for table_name in TABLE_NAMES:
                         axes = TABLE_AXES["cell" if table_name.startswith("cell")
                                           else "constraint"]
                         for table in timing.get_groups(table_name):
-                            key = (pin.args[0], related, kind, table_name)
+                            key = (pin.args[0], related, kind, table_name, condition)
                             where = f"Liberty {path}: {name} pin {key[0]} {related} {kind} " \
-                                    f"{table_name}"
+                                    f"{table_name}" + (f" sdf_cond {condition!r}" if condition
+                                                       else "")
                             if key in cell.tables:
                                 raise ViewError(f"{where} is given twice")
                             cell.tables[key] = _oriented(table, templates, axes, scales, where)
@@ -196,7 +220,7 @@ def check_catalogue(cells, catalogue, verdict, where):
             if cell.clocked_on != expected:
                 verdict.fail(f"{where} {cell.name}: ff clocked_on {cell.clocked_on!r}, the "
                              f"catalogue gives {expected!r}")
-        for pin, related, kind, table in cell.tables:
+        for pin, related, kind, table, _ in cell.tables:
             if kind not in CONSTRAINT_TYPES:
                 continue
             constraint, edge = CONSTRAINT_TYPES[kind]
@@ -209,12 +233,12 @@ def check_catalogue(cells, catalogue, verdict, where):
 def _expected_checks(cell):
     """Setup and hold tables of each (pin, related pin, data edge), by constraint kind."""
     checks = {}
-    for pin, related, kind, table in cell.tables:
+    for pin, related, kind, table, condition in cell.tables:
         if kind in CONSTRAINT_TYPES:
             constraint, reference_edge = CONSTRAINT_TYPES[kind]
             data_edge = table.split("_")[0]
             checks.setdefault((pin, related, data_edge), {})[constraint] = \
-                ((pin, related, kind, table), reference_edge)
+                ((pin, related, kind, table, condition), reference_edge)
     return checks
 
 
@@ -229,11 +253,17 @@ def _checks_everywhere(cells):
 
 
 def _expected_delays(cell):
+    """Timing types of each delay arc, keyed by pin, related pin and sdf_cond."""
     delays = {}
-    for pin, related, kind, table in cell.tables:
+    for pin, related, kind, table, condition in cell.tables:
         if table in DELAY_TABLES.values():
-            delays.setdefault((pin, related), set()).add(kind)
+            delays.setdefault((pin, related, condition), set()).add(kind)
     return delays
+
+
+def _conditions(cell, output, source):
+    return sorted({key[4] for key in cell.tables
+                   if key[0] == output and key[1] == source and key[3] in DELAY_TABLES.values()})
 
 
 def _left_out(checks, verdict, where, view):
@@ -253,8 +283,63 @@ def _left_out(checks, verdict, where, view):
 # SDF
 # ------------------------------------------------------------------
 
+SDF_GROUP  = re.compile(r"\(\s*(COND|CONDELSE|IOPATH)\b")
+IOPATH     = re.compile(r"\(\s*IOPATH\b")
+COND_CLOSE = re.compile(r"\s*\)")
+
+
+def _closing(text, opening):
+    depth = 0
+    for position in range(opening, len(text)):
+        if text[position] == "(":
+            depth += 1
+        elif text[position] == ")":
+            depth -= 1
+            if depth == 0:
+                return position
+    return None
+
+
+def conditional_paths(text, where):
+    """The SDF text with each (COND expression (IOPATH ...)) reduced to its IOPATH, and the
+    condition of every IOPATH in text order ("" for none).
+
+    sdf-timing keeps one condition for the whole file, so conditions are read here. A COND
+    anywhere else, or a CONDELSE, fails.
+    """
+    kept, conditions, position = [], [], 0
+    while match := SDF_GROUP.search(text, position):
+        line = text.count("\n", 0, match.start()) + 1
+        if match.group(1) == "IOPATH":
+            conditions.append("")
+            kept.append(text[position:match.end()])
+            position = match.end()
+            continue
+        if match.group(1) == "CONDELSE":
+            raise ViewError(f"{where} line {line}: a CONDELSE, which no Liberty arc of these "
+                            f"cells asks for")
+        opening = text.find("(", match.end())
+        if opening < 0 or not IOPATH.match(text, opening):
+            raise ViewError(f"{where} line {line}: a COND that holds no IOPATH; only the IOPATH "
+                            f"of a gate arc carries its Liberty sdf_cond")
+        condition = _spaced(text[match.end():opening])
+        closing = _closing(text, opening)
+        after = COND_CLOSE.match(text, closing + 1) if closing is not None else None
+        if not condition or after is None:
+            raise ViewError(f"{where} line {line}: a COND that is not one condition and one "
+                            f"IOPATH")
+        lines = text.count("\n", match.start(), after.end()) \
+            - text.count("\n", opening, closing + 1)
+        kept.append(text[position:match.start()] + text[opening:closing + 1] + "\n" * lines)
+        conditions.append(condition)
+        position = after.end()
+    kept.append(text[position:])
+    return "".join(kept), conditions
+
+
 def read_sdf(path):
-    """Header and every entry of an SDF file, through sdf-timing.
+    """Header and every entry of an SDF file, through sdf-timing, each IOPATH with its
+    condition ("" for none).
 
     sdf-timing keys the entries of an instance by type and pins, so the two SETUPHOLD checks
     of one pin would overwrite each other. Every entry is therefore collected as the parser
@@ -267,6 +352,7 @@ def read_sdf(path):
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise ViewError(f"SDF {path}: cannot be read ({_reason(error)})") from None
+    text, conditions = conditional_paths(text, f"SDF {path}")
     entries = []
     keep = sdfyacc.add_delays_to_cell
 
@@ -286,12 +372,12 @@ def read_sdf(path):
     finally:
         sdfyacc.add_delays_to_cell = keep
 
-    # sdf-timing keeps the condition of a check's reference port only, so every COND is
-    # refused here while no Liberty sdf_cond is written
-    for number, line in enumerate(text.splitlines(), start=1):
-        if re.search(r"\(\s*COND\b", line):
-            raise ViewError(f"SDF {path} line {number}: a COND, which no Liberty sdf_cond of "
-                            f"these cells asks for")
+    paths = [entry for _, _, entry in entries if entry.get("type") == "iopath"]
+    if len(paths) != len(conditions):
+        raise ViewError(f"SDF {path}: sdf-timing read {len(paths)} IOPATH entries, the text "
+                        f"holds {len(conditions)}")
+    for entry, condition in zip(paths, conditions):
+        entry["condition"] = condition
     return timings.get("header", {}), entries
 
 
@@ -382,7 +468,9 @@ def compare_sdf(path, harness, libraries, catalogue):
         if key is None:
             continue
         if key in seen:
-            verdict.fail(f"{at}: {key[1]} {key[2]} {key[3]} is written twice")
+            verdict.fail(f"{at}: {key[1]} {key[2]} {key[3]}"
+                         + (f" COND {key[4]!r}" if len(key) > 4 and key[4] else "")
+                         + " is written twice")
         seen.add(key)
 
     # every Liberty entry of a harness cell is in the SDF
@@ -393,9 +481,10 @@ def compare_sdf(path, harness, libraries, catalogue):
                          f"corner")
             continue
         at = f"{where} instance {instance.name} ({instance.cell})"
-        for pin, related in _expected_delays(cells[1]):
-            if (instance.name, "iopath", related, pin) not in seen:
-                verdict.fail(f"{at}: no IOPATH for the Liberty arc {related} to {pin}")
+        for pin, related, condition in _expected_delays(cells[1]):
+            if (instance.name, "iopath", related, pin, condition) not in seen:
+                verdict.fail(f"{at}: no IOPATH for the Liberty arc {related} to {pin}"
+                             + (f" under sdf_cond {condition!r}" if condition else ""))
         for pin, related, data_edge in _left_out(_checks_everywhere(cells), verdict, at, "SDF"):
             if (instance.name, "setuphold", pin, data_edge) not in seen:
                 verdict.fail(f"{at}: no SETUPHOLD ({WORD_OF_EDGE[data_edge]} {pin}) for the "
@@ -405,12 +494,22 @@ def compare_sdf(path, harness, libraries, catalogue):
 
 def _iopath(verdict, at, entry, instance, cells, catalogue_cell):
     source, output = entry["from_pin"], entry["to_pin"]
-    arc = f"{at} IOPATH {source} to {output}"
+    condition = _spaced(entry.get("condition", ""))
+    arc = f"{at} IOPATH {source} to {output}" + (f" COND {condition}" if condition else "")
+
+    # a condition must name the sdf_cond of the Liberty arc whose tables give its values
+    liberty_conditions = _conditions(cells["tt"], output, source)
+    if condition not in liberty_conditions:
+        listed = ", ".join(_cond_text(found) for found in liberty_conditions) or "no arc"
+        verdict.fail(f"{arc}: condition {_cond_text(condition)}, the Liberty arcs from "
+                     f"{source} to {output} carry the sdf_cond {listed}")
+        return None
     kinds = {key[2] for key in cells["tt"].tables
-             if key[0] == output and key[1] == source and key[3] in DELAY_TABLES.values()}
+             if key[0] == output and key[1] == source and key[3] in DELAY_TABLES.values()
+             and key[4] == condition}
     if len(kinds) != 1:
         verdict.fail(f"{arc}: the Liberty holds {len(kinds)} delay arcs from {source} to "
-                     f"{output}, not 1")
+                     f"{output} under sdf_cond {_cond_text(condition)}, not 1")
         return None
     timing_type = kinds.pop()
     edge = EDGE_OF_WORD.get(entry["from_pin_edge"]) if entry["from_pin_edge"] else None
@@ -434,14 +533,34 @@ def _iopath(verdict, at, entry, instance, cells, catalogue_cell):
         return None
     for name, edge_name in (("fast", "rise"), ("slow", "fall")):
         table = DELAY_TABLES[edge_name]
-        key = (output, source, timing_type, table)
+        key = (output, source, timing_type, table, condition)
         expected_values = _corner_values(verdict, arc, cells, key, instance.slews[source],
                                          instance.loads[output])
         if expected_values is None:
             return None
-        judge_triple(verdict, f"{arc} {edge_name} (Liberty {timing_type} {table})",
-                     _triple(values[name], arc), expected_values)
-    return (instance.name, "iopath", source, output)
+        written = _triple(values[name], arc)
+        failed = len(verdict.failures)
+        judge_triple(verdict, f"{arc} {edge_name} (Liberty {timing_type} {table}"
+                     + (f" sdf_cond {condition!r})" if condition else ")"),
+                     written, expected_values)
+        if len(verdict.failures) == failed:
+            continue
+
+        # values of another condition's arc name a swapped COND
+        for other in liberty_conditions:
+            other_key = (output, source, timing_type, table, other)
+            if other == condition or any(other_key not in cells[corner].tables
+                                         for corner in CORNER_ORDER):
+                continue
+            others = {corner: _liberty_value(cells[corner].tables[other_key],
+                                             instance.slews[source], instance.loads[output], arc)
+                      for corner in CORNER_ORDER}
+            if all(abs(written[position] - others[corner]) <= TOLERANCE_PS
+                   for position, corner in enumerate(CORNER_ORDER)):
+                verdict.fail(f"{arc} {edge_name}: the values are those of the Liberty arc "
+                             f"under sdf_cond {_cond_text(other)}, not of the COND's "
+                             f"{_cond_text(condition)}; the conditions are swapped")
+    return (instance.name, "iopath", source, output, condition)
 
 
 def _corner_values(verdict, arc, cells, key, first, second):
@@ -527,8 +646,16 @@ def compare_model(path, cell, catalogue_cell, reference):
     delays = _expected_delays(cell)
     found = set()
     for path_line in model.paths:
-        at = f"{where} line {path_line.line} path {path_line.source} to {path_line.output}"
-        kinds = delays.get((path_line.output, path_line.source), set())
+        condition = _spaced(path_line.condition or "")
+        at = f"{where} line {path_line.line} path {path_line.source} to {path_line.output}" \
+            + (f" if ({condition})" if condition else "")
+        liberty_conditions = _conditions(cell, path_line.output, path_line.source)
+        if condition not in liberty_conditions:
+            listed = ", ".join(_cond_text(found) for found in liberty_conditions) or "no arc"
+            verdict.fail(f"{at}: condition {_cond_text(condition)}, the Liberty arcs from "
+                         f"{path_line.source} to {path_line.output} carry the sdf_cond {listed}")
+            continue
+        kinds = delays.get((path_line.output, path_line.source, condition), set())
         if len(kinds) != 1:
             verdict.fail(f"{at}: the Liberty holds {len(kinds)} delay arcs from "
                          f"{path_line.source} to {path_line.output}, not 1")
@@ -544,18 +671,22 @@ def compare_model(path, cell, catalogue_cell, reference):
                 and path_line.data != catalogue_cell.ff["next_state"].strip():
             verdict.fail(f"{at}: data source {path_line.data}, the catalogue's next_state is "
                          f"{catalogue_cell.ff['next_state']}")
-        if (path_line.output, path_line.source) in found:
+        if (path_line.output, path_line.source, condition) in found:
             verdict.fail(f"{at}: the arc has two paths")
-        found.add((path_line.output, path_line.source))
+        found.add((path_line.output, path_line.source, condition))
+        if _condition_suffix(condition) is None:
+            verdict.fail(f"{at}: the Liberty sdf_cond {condition!r} names no specparam")
+            continue
         for output_edge, name in (("rise", path_line.rise), ("fall", path_line.fall)):
-            wanted = delay_specparam(path_line.source, path_line.output, output_edge)
+            wanted = delay_specparam(path_line.source, path_line.output, output_edge, condition)
             if name != wanted:
                 verdict.fail(f"{at}: {output_edge} delay {name}, the arc's specparam is "
                              f"{wanted}")
         used.update((path_line.rise, path_line.fall))
-    for output, source in delays:
-        if (output, source) not in found:
-            verdict.fail(f"{where}: no path for the Liberty arc {source} to {output}")
+    for output, source, condition in delays:
+        if (output, source, condition) not in found:
+            verdict.fail(f"{where}: no path for the Liberty arc {source} to {output}"
+                         + (f" under sdf_cond {condition!r}" if condition else ""))
 
     # Checks
     checks = _left_out(_expected_checks(cell), verdict, where, "model")
@@ -625,11 +756,11 @@ def compare_model(path, cell, catalogue_cell, reference):
 
     # Specparams
     wanted = {}
-    for (pin, related, kind, table), _ in cell.tables.items():
-        if table in DELAY_TABLES.values():
+    for (pin, related, kind, table, condition), _ in cell.tables.items():
+        if table in DELAY_TABLES.values() and _condition_suffix(condition) is not None:
             edge = "rise" if table == "cell_rise" else "fall"
-            wanted[delay_specparam(related, pin, edge)] = ((pin, related, kind, table),
-                                                           slew, load)
+            wanted[delay_specparam(related, pin, edge, condition)] = (
+                (pin, related, kind, table, condition), slew, load)
     for (pin, related, data_edge), parts in checks.items():
         for kind in KINDS:
             wanted[check_specparam(kind, pin, data_edge)] = (parts[kind][0], slew, slew)

@@ -9,6 +9,7 @@ import re
 from pathlib import Path
 
 from utcorr import kit
+from utcorr.views.conditions import ConditionError, judge_pin_arcs
 from utcorr.views.contour_record import RecordError, check_record
 from utcorr.views.contour_record import missed as missed_contours
 from utcorr.views.mapping import CONTOURS, KINDS, constraint_positions, timing_type
@@ -33,6 +34,7 @@ DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 RUN_COUNTS = ("t0", "s_ind", "h_ind", "point")
 PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 CONDITION = re.compile(r"[A-Za-z0-9_!&|*+^() ]+")
+SDF_CONDITION = re.compile(r"[A-Za-z0-9_!&|~=' ()]+")
 
 TIME_SECONDS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
 CAPACITANCE_FARADS = {"ff": 1e-15, "pf": 1e-12}
@@ -158,6 +160,11 @@ def check_results(data, source):
             check.text(arc, key, where, allowed=tuple(pins))
         check.text(arc, "timing_type", where, allowed=DELAY_TIMING_TYPES)
         check.text(arc, "timing_sense", where, allowed=TIMING_SENSES)
+        if "when" in arc or "sdf_cond" in arc:
+            if not CONDITION.fullmatch(check.text(arc, "when", where)):
+                check.fail(f"{where}.when", "is not a Liberty boolean expression")
+            if not SDF_CONDITION.fullmatch(check.text(arc, "sdf_cond", where)):
+                check.fail(f"{where}.sdf_cond", "is not an SDF condition")
         rows = len(check.index(arc, "index_1", where))
         columns = len(check.index(arc, "index_2", where))
         for key in DELAY_TABLES:
@@ -424,7 +431,7 @@ class Table:
 
 def written_tables(result, cell, variant):
     """Delay and constraint tables of one cell as the writer puts them into the library,
-    keyed by pin, related pin, timing type and table name (ps, fF)."""
+    keyed by pin, related pin, timing type, table name and sdf_cond ("" for none) (ps, fF)."""
     if variant not in VARIANTS:
         raise ValueError(f"unknown Liberty variant {variant!r}")
     source = f"{result['cell']} at {result['corner']}"
@@ -434,17 +441,24 @@ def written_tables(result, cell, variant):
     missed = missed_contours(result) if variant == "contour" else []
     arcs = _constraint_arcs(result, cell, variant, source, {record["contour"] for record in missed})
 
+    if cell.klass == "combinational":
+        _comb_arcs(result, cell, source)
     tables = {}
     for arc in result["delay"]:
         for name in ("cell_rise", "cell_fall"):
-            key = (arc["pin"], arc["related_pin"], arc["timing_type"], name)
+            key = (arc["pin"], arc["related_pin"], arc["timing_type"], name,
+                   arc.get("sdf_cond", ""))
+            if key in tables:
+                raise ResultsError(f"results {source}: the {arc['related_pin']} to "
+                                   f"{arc['pin']} arc {key[4] or 'without a condition'} is "
+                                   "given twice")
             tables[key] = Table(tuple(arc["index_1"]), tuple(arc["index_2"]),
                                 tuple(tuple(row) for row in arc[name]))
     for arc in arcs:
         for kind in KINDS:
             for position, rows in arc["tables"][kind].items():
                 key = (arc["pin"], arc["related_pin"], timing_type(kind, arc["reference_edge"]),
-                       position)
+                       position, "")
                 tables[key] = Table(tuple(arc["data_slews"]), tuple(arc["clock_slews"]),
                                     tuple(tuple(row) for row in rows))
     return tables
@@ -627,6 +641,8 @@ def _shared_header(cells, corner):
 
 
 def _comb_arcs(result, cell, source):
+    """Arcs of a gate by input pin. Two arcs from one pin are taken only when their whens are
+    exclusive and together cover every side state in which the output follows the pin."""
     arcs = {}
     for number, arc in enumerate(result["delay"]):
         where = f"results {source}: delay[{number}]"
@@ -636,8 +652,6 @@ def _comb_arcs(result, cell, source):
         if arc["pin"] != cell.output or arc["related_pin"] not in cell.inputs:
             raise ResultsError(f"{where}: arc {arc['related_pin']} to {arc['pin']} is not an "
                                f"input to {cell.output}")
-        if arc["related_pin"] in arcs:
-            raise ResultsError(f"{where}: repeats the arc from {arc['related_pin']}")
         sides = [pin for pin in cell.inputs if pin != arc["related_pin"]]
         states = arc.get("side_states", [])
         if not isinstance(states, list) or not all(
@@ -647,10 +661,22 @@ def _comb_arcs(result, cell, source):
                 for state in states):
             raise ResultsError(f"{where}: side_states {states!r} do not give each of "
                                f"{sides} a level of 0 or 1")
-        arcs[arc["related_pin"]] = arc
+        arcs.setdefault(arc["related_pin"], []).append(arc)
     missing = [pin for pin in cell.inputs if pin not in arcs]
     if missing:
         raise ResultsError(f"results {source}: no delay arc from {', '.join(missing)}")
+
+    # whens of each pin against the catalogue's function
+    if cell.output not in cell.function:
+        raise ResultsError(f"results {source}: the catalogue gives {cell.output} of {cell.name} "
+                           "no function")
+    try:
+        function = kit.Function(cell.function[cell.output], cell.inputs, cell.name)
+        for pin, found in arcs.items():
+            judge_pin_arcs(function, cell.inputs, pin, found, f"results {source}")
+    except (ConditionError, kit.KitError) as error:
+        raise ResultsError(str(error)) from None
+    return arcs
 
 
 def write_comb_library(results, corner, catalogue, out_path, comment_lines):
@@ -689,10 +715,13 @@ def write_comb_library(results, corner, catalogue, out_path, comment_lines):
         comment.append(f"{cell.name}: run {result['run_id']}, command {result['command']}")
         for arc in result["delay"]:
             states = arc.get("side_states") or []
-            if any(states):
-                listed = ", ".join(" & ".join(("" if level else "!") + pin
-                                              for pin, level in state.items())
-                                   for state in states)
+            listed = ", ".join(" & ".join(("" if level else "!") + pin
+                                          for pin, level in state.items())
+                               for state in states)
+            if arc.get("when"):
+                comment.append(f"{cell.name} {arc['related_pin']} to {arc['pin']} when "
+                               f"{arc['when']}: measured in the side state {listed} alone")
+            elif any(states):
                 comment.append(f"{cell.name} {arc['related_pin']} to {arc['pin']}: slowest of "
                                f"the side states {listed}")
     comment.extend(comment_lines)
@@ -827,6 +856,9 @@ def _write_cell(text, result, cell, arcs, library, area, units,
             text.line(f'related_pin : "{arc["related_pin"]}";')
             text.line(f"timing_sense : {arc['timing_sense']};")
             text.line(f"timing_type : {arc['timing_type']};")
+            if arc.get("when"):
+                text.line(f'when : "{arc["when"]}";')
+                text.line(f'sdf_cond : "{arc["sdf_cond"]}";')
             for table in DELAY_TABLES:
                 _table(text, table, template, slews, loads, arc[table], units.time)
             text.close()

@@ -50,9 +50,11 @@ CLOCKED_EDGE = {"rising_edge": "rise", "falling_edge": "fall"}
 DELAY_TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
 
 
-def delay_specparam(related_pin, pin, edge):
+def delay_specparam(related_pin, pin, edge, state=None):
+    """A delay specparam, with the side state of a conditional arc as a suffix (_B0)."""
     _check("output edge", edge, EDGES)
-    return f"tpd_{related_pin}_{pin}_{edge}"
+    suffix = "".join(f"_{side}{level}" for side, level in (state or {}).items())
+    return f"tpd_{related_pin}_{pin}_{edge}{suffix}"
 
 
 def check_specparam(kind, pin, data_edge):
@@ -64,4 +66,4 @@ def check_specparam(kind, pin, data_edge):
 def check_key(kind, pin, related_pin, reference_edge, data_edge):
     """Liberty table of one part of a setup and hold check on one data edge."""
     _check("data edge", data_edge, EDGES)
-    return (pin, related_pin, timing_type(kind, reference_edge), f"{data_edge}_constraint")
+    return (pin, related_pin, timing_type(kind, reference_edge), f"{data_edge}_constraint", "")

@@ -27,6 +27,9 @@ EDGE_PATH = re.compile(rf"    \((?P<edge>{EDGE}) (?P<source>{NAME}) => \((?P<out
                        rf"(?P<data>{NAME})\)\) = \((?P<rise>{NAME}), (?P<fall>{NAME})\);")
 PATH      = re.compile(rf"    \((?P<source>{NAME}) => (?P<output>{NAME})\) = "
                        rf"\((?P<rise>{NAME}), (?P<fall>{NAME})\);")
+TERM      = rf"{NAME} == 1'b[01]"
+COND_PATH = re.compile(rf"    if \((?P<condition>{TERM}(?: && {TERM})*)\) \((?P<source>{NAME}) => "
+                       rf"(?P<output>{NAME})\) = \((?P<rise>{NAME}), (?P<fall>{NAME})\);")
 SETUPHOLD = re.compile(r"    \$setuphold\((?P<arguments>[^;]*)\);")
 EVENT     = re.compile(rf"(?P<edge>{EDGE}) (?P<signal>{NAME})(?: &&& (?P<condition>.+))?")
 WORD      = re.compile(NAME)
@@ -61,13 +64,14 @@ class Check:
 
 @dataclass(frozen=True)
 class ModulePath:
-    edge:   str | None
-    source: str
-    output: str
-    data:   str | None
-    rise:   str
-    fall:   str
-    line:   int
+    edge:      str | None
+    source:    str
+    output:    str
+    data:      str | None
+    rise:      str
+    fall:      str
+    line:      int
+    condition: str | None = None
 
 
 @dataclass
@@ -267,6 +271,10 @@ class _Reader:
             elif match := PATH.fullmatch(line):
                 self.model.paths.append(ModulePath(None, match["source"], match["output"], None,
                                                    match["rise"], match["fall"], number + 1))
+            elif match := COND_PATH.fullmatch(line):
+                self.model.paths.append(ModulePath(None, match["source"], match["output"], None,
+                                                   match["rise"], match["fall"], number + 1,
+                                                   match["condition"]))
             elif match := SETUPHOLD.fullmatch(line):
                 self.model.checks.append(self.setuphold(match["arguments"], number))
             else:

@@ -10,6 +10,9 @@ import subprocess
 from pathlib import Path
 
 from utcorr import kit
+from utcorr.views.conditions import ConditionError
+from utcorr.views.conditions import gate_arcs as conditional_arcs
+from utcorr.views.model_reader import ModelError, read_model
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 STA_SCRIPT = REPOSITORY / "sta" / "read_views.tcl"
@@ -29,7 +32,7 @@ TABLE_TITLE     = re.compile(r"^(Delay|Check) type\s+Total\s+Annotated\s+Annotat
 TABLE_RULE      = re.compile(r"^-+$")
 TABLE_ROW       = re.compile(r"^(\S.*?)\s+(\d+)\s+(\d+)\s+(\d+)$")
 TABLE_TOTAL     = re.compile(r"^(\d+)\s+(\d+)\s+(\d+)$")
-ARC_ENTRY       = re.compile(r"^(\w+)\s+(\S+) -> (\S+)$")
+ARC_ENTRY       = re.compile(r"^(\w+)\s+(\S+) -> (\S+)(?:\s+(\S.*))?$")
 
 # Icarus 13 runs no timing check, so these two warnings come with every
 # $setuphold of a model and every TIMINGCHECK block of an SDF.
@@ -37,6 +40,13 @@ COMPILE_EXPECTED = re.compile(
     r"^.+:\d+: warning: Timing checks are not supported\. Delayed reference and data "
     r"signals become copies of the original reference and data signals\.$")
 RUN_EXPECTED     = re.compile(r"^SDF WARNING: .+:\d+: TIMINGCHECK not supported\.$")
+
+# Icarus 13 parses a COND IOPATH and drops it, and says so only under -sdf-warn. Every run
+# passes that flag, so each COND of the SDF must be named once, and a conditional path keeps
+# the specparams of its if in the model.
+COND_EXPECTED    = re.compile(r"^SDF WARNING: (.+):(\d+): COND not supported\.$")
+COND_LINE        = re.compile(r"\(\s*COND\b")
+SDF_WARN_FLAG    = "-sdf-warn"
 ARRIVAL_LINE     = re.compile(r"^utcorr arc (\d+) before (\S+) (?:arrival (\S+)|(none))$")
 DONE_LINE        = "utcorr done"
 
@@ -190,8 +200,8 @@ def _sections(log, lines):
 
 
 def _entry_text(entry):
-    kind, source, sink = entry
-    return f"{kind} {source} -> {sink}"
+    kind, source, sink, condition = entry
+    return f"{kind} {source} -> {sink}" + (f" {condition}" if condition else "")
 
 
 def opensta_read(libraries, netlist, top, sdf, work_dir):
@@ -311,23 +321,22 @@ def _flop_arcs(cell, instance):
                       dict(stored[after])]
             arcs.append({"instance": instance, "from_pin": reference,
                          "from_edge": cell.reference_edge, "to_pin": output,
-                         "to_edge": to_edge, "setup": setup})
+                         "to_edge": to_edge, "condition": "", "setup": setup})
     return arcs
 
 
 def _gate_arcs(cell, instance):
+    """Each edge of every gate arc in its first side state, with the arc's sdf_cond."""
     arcs = []
     for output in cell.outputs:
         function = kit.Function(cell.function[output], cell.inputs,
                                 f"cell {cell.name} function of {output}")
-        for pin in cell.inputs:
-            sides = [other for other in cell.inputs if other != pin]
-            sensitising = next((levels for levels in _levels(sides)
-                                if function.value({**levels, pin: 0})
-                                != function.value({**levels, pin: 1})), None)
-            if sensitising is None:
-                raise ReadError(f"cell {cell.name}: output {output} does not depend on "
-                                f"input {pin}, so no side levels make an arc")
+        try:
+            found = conditional_arcs(function, cell.inputs, output, f"cell {cell.name}")
+        except ConditionError as error:
+            raise ReadError(f"{error}, so no side levels make an arc") from None
+        for arc in found:
+            pin, sensitising = arc["pin"], arc["sides"][0]
             for to_edge in EDGES:
                 target = 1 if to_edge == "rise" else 0
                 after  = next(level for level in (0, 1)
@@ -335,9 +344,30 @@ def _gate_arcs(cell, instance):
                 levels = {**sensitising, pin: 1 - after}
                 arcs.append({"instance": instance, "from_pin": pin,
                              "from_edge": "rise" if after else "fall", "to_pin": output,
-                             "to_edge": to_edge,
+                             "to_edge": to_edge, "condition": arc["sdf_cond"],
                              "setup": [{name: levels[name] for name in cell.inputs}]})
     return arcs
+
+
+def specparam_delays(model_path, arc):
+    """Rise or fall specparam of the model path that an arc takes, in ps, for a path whose
+    SDF value Icarus does not annotate."""
+    try:
+        model = read_model(model_path)
+    except ModelError as error:
+        raise ReadError(str(error)) from None
+    paths = [path for path in model.paths
+             if path.source == arc["from_pin"] and path.output == arc["to_pin"]
+             and (path.condition or "") == arc.get("condition", "")]
+    if len(paths) != 1:
+        raise ReadError(f"model {model_path}: {len(paths)} paths from {arc['from_pin']} to "
+                        f"{arc['to_pin']} under {arc.get('condition') or 'no condition'}, not 1")
+    name = paths[0].rise if arc["to_edge"] == "rise" else paths[0].fall
+    if name not in model.specparams:
+        raise ReadError(f"model {model_path}: path line {paths[0].line} names the undeclared "
+                        f"specparam {name}")
+    value = model.specparams[name][0]
+    return {selection: value for selection in SELECTIONS}
 
 
 def arcs_for(cell, instance):
@@ -406,7 +436,8 @@ def _harness(netlist, top):
 
 def _arc_name(arc):
     return (f"{arc['instance']} {arc['from_pin']} {arc['from_edge']} to "
-            f"{arc['to_pin']} {arc['to_edge']}")
+            f"{arc['to_pin']} {arc['to_edge']}"
+            + (f" if ({arc['condition']})" if arc.get("condition") else ""))
 
 
 def _checked_arcs(arcs, ports, instances, netlist):
@@ -564,12 +595,15 @@ def icarus_run(models, netlist, top, sdf, arcs, work_dir):
 
     ports, instances = _harness(netlist, top)
     arcs = _checked_arcs(arcs, ports, instances, netlist)
+    conditions = [number for number, line in enumerate(sdf.read_text().splitlines(), 1)
+                  if COND_LINE.search(line)]
+    run_expected = re.compile(f"{RUN_EXPECTED.pattern}|{COND_EXPECTED.pattern}")
     largest = max(arc["expected_ps"][selection] for arc in arcs for selection in SELECTIONS)
     gap = MINIMUM_GAP_PS * max(1, math.ceil(GAP_DELAY_RATIO * largest / MINIMUM_GAP_PS))
     bench = work_dir / "icarus_bench.v"
     bench.write_text(_testbench(top, ports, sdf, arcs, gap))
 
-    commands, logs, warnings, arrivals, failures = {}, {}, [], [], []
+    commands, logs, warnings, arrivals, failures, unnamed = {}, {}, [], [], [], []
     for selection in SELECTIONS:
         image = work_dir / f"icarus_{selection}.vvp"
         log   = work_dir / f"icarus_{selection}.log"
@@ -577,7 +611,7 @@ def icarus_run(models, netlist, top, sdf, arcs, work_dir):
         # takes 1ps/1fs from it.
         compile_command = [iverilog, "-gspecify", "-T", selection, "-s", BENCH_MODULE,
                            "-o", str(image), str(bench), str(netlist), *map(str, models)]
-        run_command = [vvp, "-n", str(image)]
+        run_command = [vvp, "-n", str(image), SDF_WARN_FLAG]
         commands[selection] = [compile_command, run_command]
         logs[selection] = str(log)
 
@@ -585,8 +619,17 @@ def icarus_run(models, netlist, top, sdf, arcs, work_dir):
         compiled = _step(compile_command, f"iverilog -T {selection}", log, "",
                          COMPILE_EXPECTED, warnings, work_dir)
         offset = len(compiled.splitlines())
-        output = _step(run_command, f"vvp at -T {selection}", log, compiled, RUN_EXPECTED,
+        output = _step(run_command, f"vvp at -T {selection}", log, compiled, run_expected,
                        warnings, work_dir)[len(compiled):]
+
+        # every COND dropped, and named
+        named = sorted(int(match.group(2)) for match in map(COND_EXPECTED.match,
+                                                             output.splitlines())
+                       if match and Path(match.group(1)).resolve() == sdf)
+        if named != conditions:
+            unnamed.append(f"vvp at -T {selection}: Icarus names the COND lines {named} of "
+                            f"{sdf.name} as not supported, the file holds COND on lines "
+                            f"{conditions}")
 
         # arrivals
         found = _arrivals(output, log, offset, arcs, selection)
@@ -616,10 +659,12 @@ def icarus_run(models, netlist, top, sdf, arcs, work_dir):
                 failures.append(f"{name}: arrival {arrival:.6f} ps, expected {expected:.6f} ps, "
                                 f"difference {difference:+.6f} ps")
 
-    if failures:
+    if failures or unnamed:
         raise ReadError(f"Icarus run of {netlist.name} with {sdf.name}: {len(failures)} of "
-                        f"{len(arcs) * len(SELECTIONS)} arrivals fail, limit {TOLERANCE_PS} ps:\n"
-                        + "\n".join(failures))
+                        f"{len(arcs) * len(SELECTIONS)} arrivals fail, limit {TOLERANCE_PS} ps"
+                        + (f", and {len(unnamed)} runs leave a COND unnamed" if unnamed else "")
+                        + ":\n" + "\n".join(failures + unnamed))
+    conditional = sorted({_arc_name(arc) for arc in arcs if arc.get("condition")})
     return {
         "commands":            commands,
         "testbench":           str(bench),
@@ -627,4 +672,6 @@ def icarus_run(models, netlist, top, sdf, arcs, work_dir):
         "arrivals":            arrivals,
         "worst_difference_ps": max(abs(entry["difference_ps"]) for entry in arrivals),
         "warnings":            warnings,
+        "cond_lines":          conditions,
+        "conditional_arcs":    conditional,
     }

@@ -58,13 +58,17 @@ def held_everywhere(corners):
 
 
 def delay_arcs(cell, tables):
-    """Output pin, related pin, timing type and SDF edge of each delay arc, edges from the
-    catalogue."""
-    arcs = sorted({key[:3] for key in tables if key[3] in DELAY_TABLES.values()},
+    """Output pin, related pin, timing type, SDF edge and sdf_cond ("" for none) of each delay
+    arc, edges from the catalogue."""
+    arcs = sorted({(*key[:3], key[4]) for key in tables if key[3] in DELAY_TABLES.values()},
                   key=lambda arc: ((cell.outputs + cell.inputs).index(arc[0]),
-                                   (cell.inputs).index(arc[1])))
+                                   (cell.inputs).index(arc[1]), arc[3]))
     found = []
-    for pin, related_pin, timing_type in arcs:
+    for pin, related_pin, timing_type, condition in arcs:
+        if condition and timing_type != "combinational":
+            raise ViewError(f"{cell.name}: the {related_pin} to {pin} {timing_type} arc has the "
+                            f"sdf_cond {condition!r}, and only gate arcs carry one in SDF and "
+                            f"Verilog")
         if timing_type == "combinational":
             if cell.klass != "combinational":
                 raise ViewError(f"{cell.name}: the {related_pin} to {pin} combinational arc of "
@@ -79,9 +83,10 @@ def delay_arcs(cell, tables):
             raise ViewError(f"{cell.name}: timing type {timing_type} of the {related_pin} to "
                             f"{pin} arc is not a delay arc")
         for name in DELAY_TABLES.values():
-            if (pin, related_pin, timing_type, name) not in tables:
-                raise ViewError(f"{cell.name}: the {related_pin} to {pin} arc has no {name}")
-        found.append((pin, related_pin, timing_type, edge))
+            if (pin, related_pin, timing_type, name, condition) not in tables:
+                raise ViewError(f"{cell.name}: the {related_pin} to {pin} arc "
+                                f"{condition or 'without a condition'} has no {name}")
+        found.append((pin, related_pin, timing_type, edge, condition))
     return found
 
 
@@ -136,16 +141,17 @@ def sdf_text(harness, tables, catalogue):
 
         # Delays
         paths = []
-        for pin, related_pin, timing_type, edge in delay_arcs(cell, everywhere):
+        for pin, related_pin, timing_type, edge, condition in delay_arcs(cell, everywhere):
             source = related_pin if edge is None else f"({SDF_EDGE[edge]} {related_pin})"
             delays = []
             for name in DELAY_TABLES.values():
-                key = (pin, related_pin, timing_type, name)
+                key = (pin, related_pin, timing_type, name, condition)
                 delays.append(triple({corner: value(corners[corner][key],
                                                     instance.slews[related_pin],
                                                     instance.loads[pin])
                                       for corner in SDF_CORNERS}))
-            paths.append(f"(IOPATH {source} {pin} {' '.join(delays)})")
+            path = f"(IOPATH {source} {pin} {' '.join(delays)})"
+            paths.append(f"(COND {condition} {path})" if condition else path)
 
         # Setup and hold
         checks = []

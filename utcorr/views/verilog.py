@@ -4,6 +4,7 @@
 from pathlib import Path
 
 from utcorr import kit
+from utcorr.views.conditions import ConditionError, sdf_cond_state
 from utcorr.views.mapping import (DELAY_TABLES, KINDS, SDF_EDGE, check_specparam,
                                   delay_specparam)
 from utcorr.views.sdf import ViewError, check_arcs, delay_arcs, number, value
@@ -49,14 +50,23 @@ def model_text(cell, tables, reference, comments):
     specparams, paths, checks, notes = [], [], [], []
 
     # Delays
-    for pin, related_pin, timing_type, edge in delay_arcs(cell, tables):
+    for pin, related_pin, timing_type, edge, condition in delay_arcs(cell, tables):
+        state = None
+        if condition:
+            sides = [other for other in cell.inputs if other != related_pin]
+            try:
+                state = sdf_cond_state(condition, sides, f"{cell.name} {related_pin} to {pin}")
+            except ConditionError as error:
+                raise ViewError(str(error)) from None
         names = []
         for output_edge, table in DELAY_TABLES.items():
-            name = delay_specparam(related_pin, pin, output_edge)
-            specparams.append((name, value(tables[(pin, related_pin, timing_type, table)],
-                                           slew, load)))
+            name = delay_specparam(related_pin, pin, output_edge, state)
+            specparams.append((name, value(tables[(pin, related_pin, timing_type, table,
+                                                   condition)], slew, load)))
             names.append(name)
-        if edge is None:
+        if condition:
+            paths.append(f"if ({condition}) ({related_pin} => {pin}) = ({', '.join(names)});")
+        elif edge is None:
             paths.append(f"({related_pin} => {pin}) = ({', '.join(names)});")
         else:
             source = _data_source(cell)

@@ -43,4 +43,26 @@
       )
     )
   )
+  (CELL
+    (CELLTYPE "NOR2xp33_ASAP7_75t_R")
+    (INSTANCE u_nor2xp33)
+    (DELAY
+      (ABSOLUTE
+        (IOPATH A Y (9.011:10.122:11.233) (8.344:9.455:10.566))
+        (IOPATH B Y (9.111:10.222:11.333) (8.444:9.555:10.666))
+      )
+    )
+  )
+  (CELL
+    (CELLTYPE "XOR2xp5_ASAP7_75t_R")
+    (INSTANCE u_xor2xp5)
+    (DELAY
+      (ABSOLUTE
+        (COND B == 1'b0 (IOPATH A Y (11.101:12.202:13.303) (11.404:12.505:13.606)))
+        (COND B == 1'b1 (IOPATH A Y (11.707:12.808:13.909) (12.010:13.111:14.212)))
+        (COND A == 1'b0 (IOPATH B Y (12.313:13.414:14.515) (12.616:13.717:14.818)))
+        (COND A == 1'b1 (IOPATH B Y (12.919:14.020:15.121) (13.222:14.323:15.424)))
+      )
+    )
+  )
 )

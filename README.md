@@ -7,16 +7,24 @@ at which both margins over the independent values are equal. It also traces the 
 of chosen slew pairs and replays unseen points of it in ngspice. The contour library holds the
 diagonal point and the independent library holds s_ind and h_ind, with the same delay,
 transition, capacitance and leakage data. DFFHQNx2_ASAP7_75t_R is characterised at tt, ff and
-ss, and the path's first combinational cells, INVx1_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R, go into
-a library of their own at every corner. A run passes when the output crosses 50% toward the
-captured value within (1 + f) t0 of the clock edge and stays there; the pushout fraction f is 10%
-unless the configuration says otherwise, and every output prints it.
+ss, and the path's combinational cells, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R,
+NOR2xp33_ASAP7_75t_R and XOR2xp5_ASAP7_75t_R, go into a library of their own at every corner.
+XOR2xp5_ASAP7_75t_R has one arc for each state of its other input, written under `when` and
+sdf_cond and carried into SDF as COND and into Verilog as state-dependent paths. A run passes
+when the output crosses 50% toward the captured value within (1 + f) t0 of the clock edge and
+stays there; the pushout fraction f is 10% unless the configuration says otherwise, and every
+output prints it.
 
 From the same stored results the write stage also gives an SDF file of a harness design, whose
 triples hold the ff, tt and ss values, and a Verilog model of every cell with a specify block.
 `utcorr views` traces every SDF value and specparam back to its Liberty table and looks it up
 again, and `utcorr reads` reads every Liberty and SDF file into OpenSTA and simulates the
 SDF-annotated harness in Icarus.
+
+The correlate stage maps a three-register pipeline (designs/pipeline3.v) onto the written
+libraries with Yosys, times it in OpenSTA with the independent library, the contour library and
+each register's own contour point, and finds every capturing register's failing period in a
+transistor-level ngspice run of the same transition (doc/method.rst section 12).
 
 ## 1 Commands
 
@@ -25,7 +33,7 @@ the Python packages at the versions in constraints.txt and run.
 
 | command     | does                                                                      |
 |-------------|---------------------------------------------------------------------------|
-| `make run`  | measures DFFHQNx2_ASAP7_75t_R, INVx1_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R at tt, ff and ss (configs/default.toml), refines every constraint grid, traces the contours at tt at all nine slew pairs, and writes build/lib, build/sdf and build/verilog |
+| `make run`  | measures DFFHQNx2_ASAP7_75t_R and the four gates at tt, ff and ss (configs/default.toml), refines every constraint grid, traces the contours at tt at all nine slew pairs, writes build/lib, build/sdf and build/verilog, and correlates the first pipeline at tt, ff and ss |
 | `make test` | runs the test suite                                                       |
 
 `make run CONFIG=configs/ci.toml` runs the CI sample. With the environment in place,
@@ -38,6 +46,8 @@ the Python packages at the versions in constraints.txt and run.
 | `harness`    | writes designs/harness.v from designs/harness.toml                            |
 | `views`      | compares every SDF triple and specparam with its Liberty entry, exit 1 on a difference over 0.01 ps (doc/method.rst section 11.3) |
 | `reads`      | reads every Liberty and SDF file into OpenSTA and runs the SDF-annotated harness in Icarus at min, typ and max |
+| `map`        | maps the path design with Yosys onto both sequential variants and the combinational library of every corner |
+| `path`       | correlates the path design at each corner of the configuration's [path] table: mapping, OpenSTA's three timings and the ngspice failing period of each capturing register (`--out FILE` keeps the lines) |
 | `crosscheck` | finds the independent setup of one slew pair again in a plain ngspice batch deck |
 | `gate`       | judges the own gates from the stored runs, exit 1 on a miss (below)          |
 | `seeds`      | writes configs/seeds.json, the search seeds of a full run's results (`--corner` to choose) |
@@ -51,7 +61,9 @@ corner. `gate --only searches` judges every constraint entry against its own tra
 and the seeded searches against their plain bisection. `gate --only contour` judges the traced contours' replay, the batch deck's true hold, the written point
 over each contour's span, and each contour's shape against the contours that signoff/pending lists
 as not monotone (`--pending FILE` names another list). `--out FILE` keeps the lines and `--corner`
-judges one corner. `contour`
+judges one corner. `gate --only path` judges the path correlation's records: OpenSTA's path
+delay within 10% of ngspice on every path and the hand period within 5% of one failing period.
+`contour`
 takes `--cell`, `--pin`, `--edge` (rise or fall, named by the captured value), `--corner`,
 `--data-slew` and `--clock-slew`, and reads t0, the independent values and the diagonal point from
 the build's results where they hold that slew pair.
@@ -71,8 +83,8 @@ repository.
 | ngspice 45, libngspice | every simulation, with the kit's BSIM-CMG OSDI model and KLU   |
 | ASAP7 ($PDK_ROOT/asap7) | extracted cell netlists, device models                        |
 | shipped ASAP7 Liberty ($FLOW_HOME/platforms/asap7/lib/NLDM) | header values and cell area, from the SEQ, INVBUF and SIMPLE files of each corner |
-| Yosys                 | mapping a two-flop design with each written library             |
-| OpenSTA (sta)         | reading every written Liberty with the harness netlist and its SDF |
+| Yosys                 | mapping the pipeline with each written library                  |
+| OpenSTA (sta)         | reading every written Liberty with the harness netlist and its SDF, and timing the pipeline |
 | Icarus Verilog 13 (iverilog -gspecify) | compiling the models and simulating the SDF-annotated harness |
 | liberty-parser, sdf-timing (PyPI) | reading the written Liberty and SDF in the view comparison |
 | signoff               | sign-off of both written libraries and their Verilog models      |
@@ -96,8 +108,9 @@ The table below shows where each part lives.
 | decks/            | SPICE deck templates                                         |
 | utcorr/measure/   | constraint search and its seeds, contours, delay, capacitance, leakage, combinational cells, batch cross-check |
 | utcorr/views/     | Liberty, SDF and Verilog writers, table lookup, contour mapping, model reader, view comparison, OpenSTA and Icarus reads, Yosys check |
-| designs/          | the harness of the cell-level views (harness.toml and the harness.v written from it) and the two-flop design |
-| sta/              | the OpenSTA script of the tool reads                          |
+| utcorr/path/      | path design, Yosys mapping, netlist to deck, sensitised stimulus and failing period, OpenSTA driver and own point, path report and gate |
+| designs/          | the harness of the cell-level views (harness.toml and the harness.v written from it), the two-flop design and the first pipeline (pipeline3.v and its figures in pipeline3.toml) |
+| sta/, synth/      | OpenSTA scripts of the tool reads and the path timing, Yosys scripts |
 | tests/faults/     | the planted faults that signoff applies to a copy of the project |
 | utcorr/report/    | the sample report                                            |
 | configs/          | run configurations (default.toml, ci.toml) and the search seeds of the last full run (seeds.json, written by `utcorr seeds`) |
@@ -187,6 +200,22 @@ Monotonicity is the first use case's acceptance figure, and most contours of DFF
 at tt miss it. The falling contours need up to 0.66 ps less setup than s_ind at holds of 20 to
 140 ps, and the rising contours at a 10 or 40 ps data slew fall under h_ind after the knee and rise
 back to it. doc/method.rst section 6 gives each contour's figures.
+
+The first pipeline is correlated at tt in CI (reports/path-tt.txt). The table below gives its
+figures from run ci-20261221T132728Z, in which OpenSTA's path delay lay within 5.4% of ngspice's on both
+paths.
+
+| register | ngspice path delay | OpenSTA | failing period | STA minimum period: independent, library point, own point | limited by |
+|----------|--------------------|---------|----------------|------------------------------------------------------------|------------|
+| R2 (R1 through INV, NAND2, XOR2, NOR2) | 112.874 ps | 118.922 ps (+5.36%) | 123.062 ps | 129.063, 131.062, 129.007 ps | data |
+| R3 (R2 through INV, NAND2) | 76.942 ps | 80.316 ps (+4.39%) | 100.205 ps | 79.922, 91.705, 79.968 ps | the clock's 50.1 ps phases |
+
+At R2 the own point, at its hold margin of 111.4 ps, removes 2.06 ps of the library point's
+pessimism, and its setup lies within 0.06 ps of s_ind because the contour has flattened there.
+R3 fails with its data 23.3 ps ahead of the capture edge, so its failing period is the clock's and
+the optimism of every timing there is a missing pulse-width check (release:min_pulse_width on
+signoff/pending). The hand period of R2 from the stored cell delays is 127.484 ps, 3.59% over the
+ngspice failing period.
 
 doc/method.rst describes the method as built, and doc/design_review.rst the review findings with
 their covering tests.
