@@ -5,7 +5,10 @@
 .options {options}
 
 * supplies
-vdd  VDD 0 {vdd}
+* The supply ramps up from zero, so the operating point is the trivial one. With three
+* flip-flops held by their slave latches, the operating point of the full supply failed to
+* converge at ff, and every register is set by the synchronising edges anyway.
+vdd  VDD 0 PWL(0 0 {supply_ramp} {vdd})
 vss  VSS 0 0
 
 * clock and primary inputs

@@ -1263,9 +1263,10 @@ the same columns as section 1.
        through the launch edge.
      - tests/test_path_period.py.
    * - PR-11
-     - R3 fails at 100.2 ps at tt with its data 23.3 ps ahead of the
-       capture edge, where no setup exceeds 11.4 ps, because the clock's
-       50.1 ps phases fail. Its pessimism would read as a setup figure.
+     - R3 fails at 99.1 ps at tt with its data 21.8 ps ahead of the
+       capture edge, where no setup exceeds 11.8 ps, because the clock's
+       49.6 ps phases fail (run ci-20261221T144544Z). Its pessimism would
+       read as a setup figure.
      - high
      - The report names a register whose failing run's data led the largest
        setup by more than 2 ps as limited by the clock, and the hand period

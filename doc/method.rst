@@ -297,6 +297,15 @@ input low for XOR2xp5_ASAP7_75t_R), and leakage the supply power of every input 
 solve, within 0.5 pA of closure. The three corners of INVx1_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R
 took 1837 runs and 2.09 minutes in CI run ci-20261221T070000Z.
 
+The full grids of all four gates took 4030 runs and 18.4 minutes on two cores in CI run
+ci-20261221T135510Z, XOR2xp5_ASAP7_75t_R alone 0.9 s a run, because its loads reach 61.6 fF and
+a run lasts two settle times of 300 ps and 100 ps a femtofarad. CI therefore measures the gates
+on a delay sample grid, the [combinational] table of configs/ci.toml: the full grid's transitions
+up to 40 ps and its first four loads, with no centre and no refinement. The full run measures and
+refines the whole grid. signoff's arcs and reference checks passed every gate on the sample grid
+(run ci-20261221T144544Z), and every transition and load of the harness lies between points of
+both grids.
+
 The cells go into utcorr_comb_CORNER.lib with the header of their own shipped libraries
 (asap7sc7p5t_INVBUF_RVT and asap7sc7p5t_SIMPLE_RVT of the corner), which must agree in every value
 that the file carries. The operating conditions take the corner's own name, because the SIMPLE
@@ -990,7 +999,49 @@ limited by the clock.
 
 `utcorr path` writes build/path/CORNER/correlation.json and the report lines, and `utcorr gate
 --only path` judges them. Path delay within 10% of ngspice on every path is an accuracy gate. The
-failing period of the first register that its data limits is compared with a hand period from
-the stored results, the clock-to-output of the launching register, each arc at its input
-transition and load, and the independent setup of the capturing register, which must agree
-within 5%.
+gate refuses a record of another run than the build's results, one that leaves out a register
+OpenSTA timed, and one without the pattern check.
+
+The failing period of the first register that its data limits is compared with a hand period
+from the stored results: the clock-to-output of the launching register, each arc at its carried
+input transition and load, and the independent setup of the capturing register at its
+transitions. The whole period must agree within 10%, which catches a factor of 2 and leaves room
+for the tables' delay error of about 5%. The failing period less the ngspice path delay must lie
+within 2 ps of the hand setup, which catches a swapped data edge, because the two setups of R2
+differ by about 10 ps.
+
+12.5 Figures
+------------
+
+The table below gives the figures of the main job's run default-20261221T132721Z
+(reports/full-path.txt). Path delay errors are OpenSTA against ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - corner
+     - R2 path delay error, failing period
+     - R3 path delay error, failing period
+     - R2 capture part against hand setup
+     - limited by the clock
+   * - tt
+     - +5.69%, 122.062 ps
+     - +4.40%, 99.705 ps
+     - 9.540 against 9.905 ps
+     - R3 (phases of 49.853 ps)
+   * - ff
+     - +4.09%, 80.031 ps
+     - +4.17%, 69.713 ps
+     - -0.702 against -0.548 ps
+     - R3 (phases of 34.856 ps)
+   * - ss
+     - +5.06%, 191.690 ps
+     - +4.10%, 155.441 ps
+     - 19.080 against 18.910 ps
+     - R3 (phases of 77.721 ps)
+
+At every corner R2 is limited by its data and R3 by the clock's high or low phase. The own point
+removes 2.1 to 9.5 ps of the library point's pessimism at R2, where its hold margins of 74 to
+169 ps lie far past the knee of the contour, so its setups sit within 0.09 ps of the independent
+library's at every corner and register.

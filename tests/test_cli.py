@@ -721,7 +721,8 @@ def _correlation(run_id):
                            "period_runs": 8, "hold_margin_ps": 100.0,
                            "timings": {"independent": timing, "library": timing,
                                        "own": timing}}],
-            "hand": {"register": "R2", "hand_period_ps": 119.0, "failing_period_ps": 118.0}}
+            "hand": {"register": "R2", "hand_period_ps": 119.0, "failing_period_ps": 118.0,
+                     "hand_setup_ps": 8.5, "ngspice_delay_ps": 110.0}}
 
 
 @pytest.fixture
@@ -754,3 +755,24 @@ def test_path_gate_of_a_missing_or_stale_record_fails(path_build, capsys, text, 
     assert main(["--config", str(CONFIGS / "ci.toml"), "--build", str(path_build), "gate",
                  "--only", "path"]) == 2
     assert re.search(message, capsys.readouterr().err)
+
+
+@pytest.mark.parametrize("table, message", [
+    ("[combinational]\nmax_slew_ps = 30\nfirst_loads = 4\n", "max_slew_ps 30.0 is not a"),
+    ("[combinational]\nmax_slew_ps = 40\nfirst_loads = 9\n", "first_loads 9 is not between"),
+    ("[combinational]\nmax_slew_ps = 40\n", r"combinational.first_loads is missing"),
+])
+def test_bad_delay_sample_grid_fails(tmp_path, table, message):
+    text = (CONFIGS / "ci.toml").read_text()
+    start = text.index("[combinational]")
+    path = tmp_path / "ci.toml"
+    path.write_text(text[:start] + table)
+
+    with pytest.raises(ConfigError, match=message):
+        load_config(path)
+
+
+def test_main_job_measures_the_full_delay_grid():
+    assert load_config(CONFIGS / "default.toml")["run"]["combinational"] is None
+    assert load_config(CONFIGS / "ci.toml")["run"]["combinational"] == {"max_slew_ps": 40.0,
+                                                                       "first_loads": 4}

@@ -419,3 +419,26 @@ def test_small_characterisation_writes_a_library(tmp_path, monkeypatch):
     library = liberty.write_comb_library([stored], "tt", kit.load_catalogue(),
                                          tmp_path / "utcorr_comb_tt.lib", [])
     assert "cell (INVx1_ASAP7_75t_R)" in library.read_text()
+
+
+# ------------------------------------------------------------------
+# Delay sample grid
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("sample, slews, loads", [
+    ({"max_slew_ps": 40.0, "first_loads": 4}, [5.0, 10.0, 20.0, 40.0], 4),
+    ({"max_slew_ps": 10.0, "first_loads": 2}, [5.0, 10.0], 2),
+    ({"max_slew_ps": 320.0, "first_loads": 7}, [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0], 7),
+])
+def test_sample_grid_takes_the_first_points_of_the_full_grid(sample, slews, loads):
+    assert combinational.sample_grid(sample) == (slews, loads)
+
+
+@pytest.mark.parametrize("sample, message", [
+    ({"max_slew_ps": 30.0, "first_loads": 4}, "max_slew_ps 30.0 is not a transition"),
+    ({"max_slew_ps": 5.0, "first_loads": 4}, "max_slew_ps 5.0 is not a transition"),
+    ({"max_slew_ps": 40.0, "first_loads": 1}, "first_loads 1 is not between 2 and 7"),
+    ({"max_slew_ps": 40.0, "first_loads": 8}, "first_loads 8 is not between 2 and 7"),
+])
+def test_sample_grid_off_the_full_grid_fails(sample, message):
+    with pytest.raises(MeasureError, match=message):
+        combinational.sample_grid(sample)

@@ -68,7 +68,7 @@ def test_every_instance_on_its_subcircuit_ports(deck):
     assert "cload_y n_y 0 3f" in text
     assert "vclk_clk n_clk 0 PWL(0.000000e+00 0.000000e+00" in text
     assert "vin_e n_e 0 PWL(0.000000e+00 0.000000e+00" in text
-    assert "vdd  VDD 0 0.7" in text and ".temp 25.0" in text
+    assert "vdd  VDD 0 PWL(0 0 20p 0.7)" in text and ".temp 25.0" in text
     assert text.count(".include") == 6
     assert ".options klu" in text
 

@@ -26,7 +26,8 @@ def _record(*entries):
     return {"design": "pipeline3", "corner": "tt", "registers": list(entries),
             "timed_registers": [entry["register"] for entry in entries],
             "pattern": {"checked": 51, "cycles": 16, "seed": 1},
-            "hand": {"register": "R3", "hand_period_ps": 103.0, "failing_period_ps": 100.0}}
+            "hand": {"register": "R3", "hand_period_ps": 103.0, "failing_period_ps": 100.0,
+                     "hand_setup_ps": 10.0, "ngspice_delay_ps": 90.0}}
 
 
 def test_error_just_under_the_bound_passes():
@@ -77,12 +78,25 @@ def test_optimistic_independent_timing_is_named():
     assert "pipeline3.tt.R2.independent = optimistic by 2.500 ps" in lines
 
 
-@pytest.mark.parametrize("hand, passed", [(104.9, True), (105.1, False), (94.9, False)])
+@pytest.mark.parametrize("hand, passed", [(109.9, True), (110.1, False), (89.9, False)])
 def test_hand_period_bound(hand, passed):
     record = _record(_entry("R2", 100.0, 101.0))
     record["hand"]["hand_period_ps"] = hand
 
     assert report.gate_lines(record)[1] is passed
+
+
+@pytest.mark.parametrize("setup, passed", [(8.1, True), (7.9, False), (12.1, False),
+                                           (11.9, True)])
+def test_capture_part_just_inside_and_past_its_bound(setup, passed):
+    # failing period 100 ps less the ngspice path delay 90 ps: a capture part of 10 ps
+    record = _record(_entry("R2", 100.0, 101.0))
+    record["hand"]["hand_setup_ps"] = setup
+
+    lines, met = report.gate_lines(record)
+    assert met is passed
+    assert any(line.startswith("pipeline3.tt.hand.capture = R3: failing period less the "
+                               "ngspice path delay 10.000 ps") for line in lines)
 
 
 @pytest.mark.parametrize("damage", [
@@ -91,6 +105,8 @@ def test_hand_period_bound(hand, passed):
     lambda record: record["registers"][0].update(ngspice_delay_ps=float("nan")),
     lambda record: record["registers"][0]["timings"].pop("own"),
     lambda record: record.pop("hand"),
+    lambda record: record["hand"].pop("hand_setup_ps"),
+    lambda record: record["hand"].pop("ngspice_delay_ps"),
     lambda record: record.update(registers=[]),
     lambda record: record.update(timed_registers=["R2", "R3"]),
     lambda record: record.pop("timed_registers"),

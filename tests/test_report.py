@@ -1163,7 +1163,8 @@ CORRELATION = {
                    "timings": {"independent": _timing(10.1, 13.1, 871.0, 129.0),
                                "library":     _timing(12.1, 14.8, 869.0, 131.0),
                                "own":         _timing(10.1, 111.0, 871.0, 129.0)}}],
-    "hand": {"register": "R2", "hand_period_ps": 127.0, "failing_period_ps": 123.0},
+    "hand": {"register": "R2", "hand_period_ps": 127.0, "failing_period_ps": 123.0,
+             "hand_setup_ps": 10.0, "ngspice_delay_ps": 112.0},
     "timed_registers": ["R2"], "pattern": {"checked": 51, "cycles": 16, "seed": 20261221},
 }
 
@@ -1182,7 +1183,10 @@ def test_path_lines(build):
     # 6 / 112 ps, then 4 / 123 ps
     assert values["path.pipeline3.tt.R2.delay"] == ("ngspice 112.000 ps, OpenSTA 118.000 ps, "
                                                     "error +5.36% against 10%: pass")
-    assert values["path.pipeline3.tt.hand"].endswith("error +3.25% against 5%: pass")
+    assert values["path.pipeline3.tt.hand"].endswith("error +3.25% against 10%: pass")
+    # 123 - 112 = 11 ps against 10 ps
+    assert values["path.pipeline3.tt.hand.capture"].endswith("difference +1.000 ps against 2 ps: "
+                                                             "pass")
     assert values["path.pipeline3.tt.path"].startswith("pass")
 
 

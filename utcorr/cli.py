@@ -23,8 +23,9 @@ SEEDS_KEYS      = {"file": str, "corners": list}
 COMPARISON_KEYS = {"corner": str}
 VIEWS_KEYS      = {"harness": str, "model_slew_ps": float, "model_load_ff": float}
 PATH_KEYS       = {"design": str, "corners": list}
+GATE_GRID_KEYS  = {"max_slew_ps": float, "first_loads": int}
 TABLES          = ("run", "crosscheck", "constraint_grid", "contour", "seeds",
-                   "search_comparison", "views", "path")
+                   "search_comparison", "views", "path", "combinational")
 VIEW_VARIANTS   = ("contour", "independent")
 MAX_REFINE      = 2
 LEAST_GATE      = 2
@@ -51,6 +52,8 @@ def load_config(path):
                   if "search_comparison" in data else None)
     views = _section(path, data, "views", VIEWS_KEYS) if "views" in data else None
     timed = _section(path, data, "path", PATH_KEYS) if "path" in data else None
+    gates = (_section(path, data, "combinational", GATE_GRID_KEYS)
+             if "combinational" in data else None)
     if not 0 < run["pushout_fraction"] < 1:
         raise ConfigError(f"{path}: run.pushout_fraction must lie between 0 and 1")
     if run["point_policy"] != "diagonal":
@@ -102,6 +105,15 @@ def load_config(path):
             if not views[key] > 0:
                 raise ConfigError(f"{path}: views.{key} must be positive")
 
+    if gates is not None:
+        from utcorr.measure.combinational import sample_grid
+        from utcorr.measure.constraint import MeasureError
+
+        try:
+            sample_grid(gates)
+        except MeasureError as error:
+            raise ConfigError(f"{path}: [combinational] {error}") from None
+
     if timed is not None:
         corners = timed["corners"]
         if not corners or len(set(corners)) != len(corners) \
@@ -129,6 +141,7 @@ def load_config(path):
     run["search_comparison"] = comparison
     run["views"] = views
     run["path"] = timed
+    run["combinational"] = gates
     return {"run": run, "crosscheck": crosscheck, "path": str(path)}
 
 
@@ -731,8 +744,11 @@ def command_path(args):
                                    f"compared with a hand period")
         logic = Logic(read_netlist(netlist, design, catalogue), catalogue)
         found = period.hand_period(paths[chosen], logic, results, design)
+        measured = periods["registers"][chosen]
         record["hand"] = {"register": chosen, "hand_period_ps": found["period_ps"],
-                          "failing_period_ps": periods["registers"][chosen]["failing_period_ps"],
+                          "failing_period_ps": measured["failing_period_ps"],
+                          "hand_setup_ps": found["setup_ps"],
+                          "ngspice_delay_ps": measured["path_delay_ps"],
                           "setup": found["setup"], "terms": found["terms"]}
         path = correlation_path(build, corner)
         path.write_text(json.dumps(record, indent=1) + "\n")

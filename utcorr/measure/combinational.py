@@ -379,25 +379,42 @@ def _centres(slews, loads):
             for i in range(len(slews) - 1) for j in range(len(loads) - 1)}
 
 
-def delay_grids(base, arcs, pins, stage, workers, runs):
+def sample_grid(sample):
+    """Transitions and load count of a delay sample grid, checked against the full grid."""
+    slews = [slew for slew in delay.SLEW_GRID_PS if slew <= sample["max_slew_ps"]]
+    if sample["max_slew_ps"] not in delay.SLEW_GRID_PS or len(slews) < 2:
+        raise MeasureError(f"delay sample grid: max_slew_ps {sample['max_slew_ps']} is not a "
+                           f"transition of {list(delay.SLEW_GRID_PS)} past the first")
+    if not 2 <= sample["first_loads"] <= delay.LOAD_STEPS:
+        raise MeasureError(f"delay sample grid: first_loads {sample['first_loads']} is not "
+                           f"between 2 and {delay.LOAD_STEPS}")
+    return slews, sample["first_loads"]
+
+
+def delay_grids(base, arcs, pins, stage, workers, runs, sample=None):
     """Tables of every arc, slowest side state at each point, refined by the 2.5% rule.
 
     Arcs are keyed by their position in arcs. All arcs still open are measured in one batch a
-    pass, grid points and centres together.
+    pass, grid points and centres together. A sample grid, where given, takes the transitions
+    up to its largest and the first loads of the full grid, with no centre and no refinement.
     """
+    slews, count = list(delay.SLEW_GRID_PS), delay.LOAD_STEPS
+    if sample is not None:
+        slews, count = sample_grid(sample)
     grids = {}
     for number, arc in enumerate(arcs):
         capacitance = pins[arc["pin"]]
         own = (capacitance["rise_capacitance_ff"] + capacitance["fall_capacitance_ff"]) / 2
-        grids[number] = {"arc": arc, "slews": list(delay.SLEW_GRID_PS),
-                         "loads": delay.load_grid(own), "measured": {}}
+        grids[number] = {"arc": arc, "slews": list(slews),
+                         "loads": delay.load_grid(own)[:count], "measured": {}}
     finished = {}
     for refined in range(delay.REFINE_PASSES + 1):
         # points of every open arc and side state, one job a slew row
         wanted = {}
         for number, grid in grids.items():
             points = [(slew, load) for slew in grid["slews"] for load in grid["loads"]]
-            points += list(_centres(grid["slews"], grid["loads"]).values())
+            if sample is None:
+                points += list(_centres(grid["slews"], grid["loads"]).values())
             wanted[number] = [point for point in dict.fromkeys(points)
                               if point not in grid["measured"]]
         jobs, owners = [], []
@@ -423,10 +440,16 @@ def delay_grids(base, arcs, pins, stage, workers, runs):
             for point in wanted[number]:
                 grid["measured"][point] = slowest(by_point[(number, *point)])
             tables = delay.assemble(slews, loads, grid["measured"])
+            name = arc_name(grid["arc"])
+            if sample is not None:
+                print(f"  {base['cell']} {name} delay sample grid {len(slews)}x{len(loads)}, "
+                      f"no centres", flush=True)
+                finished[number] = (slews, loads, tables)
+                del grids[number]
+                continue
             centres = {cell: grid["measured"][point]
                        for cell, point in _centres(slews, loads).items()}
             add_slews, add_loads, worst = delay.refinements(slews, loads, tables, centres)
-            name = arc_name(grid["arc"])
             print(f"  {base['cell']} {name} delay grid {len(slews)}x{len(loads)}: worst centre "
                   f"error {worst[0]:.2f}% ({worst[1]} at {worst[2]:.1f} ps, {worst[3]:.3f} fF)",
                   flush=True)
@@ -484,7 +507,7 @@ def characterise(cell_name, corner, settings, build="build", workers=None, stage
     pins[cell.output] = {"direction": "output"}
 
     # delay grids
-    grids = delay_grids(base, arcs, pins, stage, workers, runs)
+    grids = delay_grids(base, arcs, pins, stage, workers, runs, settings.get("combinational"))
     stage.close()
 
     delays = []

@@ -13,6 +13,7 @@ from utcorr.spice.stimulus import Ramp, full_ramp, pulse_points
 
 PS             = 1e-12
 FIRST_EDGE_PS  = 200.0      # operating point to the first rising clock edge
+SUPPLY_RAMP_PS = 20.0       # supply rise from zero at the start of every run
 POINTS_PER_PS  = 2.0        # accepted time points allowed per ps of a run
 PAIRS_A_LINE   = 6          # PWL time and value pairs on one deck line
 LEAST_POINTS   = 20000
@@ -132,6 +133,7 @@ class PathDeck:
             "temp":          self.corner.temp,
             "options":       self.setting.options,
             "vdd":           self.vdd,
+            "supply_ramp":   f"{SUPPLY_RAMP_PS:g}p",
             "instances":     "\n".join(lines),
             "loads":         "\n".join(loads),
             "probes":        " ".join(f"v({probe})" for probe in self.probes),

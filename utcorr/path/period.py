@@ -572,7 +572,7 @@ def failing_periods(netlist_path, design_path, corner, paths, workers, root="bui
     paths maps each capturing register to OpenSTA's worst setup path into it, and sta_periods,
     where given, to its STA minimum period, which seeds the bracket.
     """
-    from utcorr.spice.executor import run_jobs
+    from utcorr.spice.executor import progress_printer, run_jobs
 
     catalogue = kit.load_catalogue(catalogue_path)
     design = read_design(design_path)
@@ -589,7 +589,9 @@ def failing_periods(netlist_path, design_path, corner, paths, workers, root="bui
     jobs = [{**common, "kind": "pattern"}]
     jobs += [{**common, "kind": "register", "path": paths[register],
               "sta_period_ps": sta_periods.get(register)} for register in sorted(paths)]
-    results = run_jobs(path_job, jobs, workers=workers, root=root)
+    results = run_jobs(path_job, jobs, workers=workers, root=root,
+                       progress=progress_printer(f"{design.name} {corner} pattern and "
+                                                 f"failing period jobs"))
     return {"pattern": results[0],
             "registers": {result["register"]: result for result in results[1:]}}
 

@@ -6,7 +6,8 @@ import math
 from utcorr.path.timing import PathError
 
 DELAY_BOUND_PCT = 10.0      # OpenSTA path delay against ngspice, every path
-HAND_BOUND_PCT  = 5.0       # hand period against the ngspice failing period, one register
+HAND_BOUND_PCT  = 10.0      # hand period against the ngspice failing period, one register
+HAND_SETUP_PS   = 2.0       # its capture part against the hand setup
 CLOCK_MARGIN_PS = 2.0       # data this far beyond the largest setup: the failure is the clock's
 TIMINGS = {"independent": "independent", "library": "library point", "own": "own point"}
 
@@ -130,18 +131,31 @@ def data_limited(record):
 
 
 def hand_lines(prefix, hand):
-    """The hand period of one register against its ngspice failing period."""
+    """The hand period of one register against its ngspice failing period, whole and in the
+    part that the capture adds to the path delay.
+
+    The whole period carries the delay error of the written tables (about 5% here) and so
+    catches a factor of 2. The capture part, the failing period less the ngspice path delay
+    against the hand setup, catches a swapped data edge, whose setups differ by some 10 ps.
+    """
     where = f"{prefix}.hand"
     register = hand.get("register") if isinstance(hand, dict) else None
     period = _figure(hand, "hand_period_ps", where)
     failing = _figure(hand, "failing_period_ps", where)
+    setup = _figure(hand, "hand_setup_ps", where)
+    delay = _figure(hand, "ngspice_delay_ps", where)
     if not failing > 0:
         raise PathError(f"{where}: failing period {failing} ps is not positive")
     error = 100.0 * (period - failing) / failing
-    passed = abs(error) <= HAND_BOUND_PCT
+    whole = abs(error) <= HAND_BOUND_PCT
+    capture = failing - delay
+    part = abs(capture - setup) <= HAND_SETUP_PS
     return [f"{where} = {register}: hand period {period:.3f} ps from the measured cell delays, "
             f"ngspice failing period {failing:.3f} ps, error {error:+.2f}% against "
-            f"{HAND_BOUND_PCT:g}%: {'pass' if passed else 'FAIL'}"], passed
+            f"{HAND_BOUND_PCT:g}%: {'pass' if whole else 'FAIL'}",
+            f"{where}.capture = {register}: failing period less the ngspice path delay "
+            f"{capture:.3f} ps, hand setup {setup:.3f} ps, difference {capture - setup:+.3f} ps "
+            f"against {HAND_SETUP_PS:g} ps: {'pass' if part else 'FAIL'}"], whole and part
 
 
 def gate_lines(record):
@@ -173,5 +187,6 @@ def gate_lines(record):
     lines += more
     passed &= met
     lines.append(f"{prefix}.path = {'pass' if passed else 'FAIL'} (path delay within "
-                 f"{DELAY_BOUND_PCT:g}% on every path, hand period within {HAND_BOUND_PCT:g}%)")
+                 f"{DELAY_BOUND_PCT:g}% on every path, hand period within {HAND_BOUND_PCT:g}% "
+                 f"and its capture part within {HAND_SETUP_PS:g} ps)")
     return lines, passed

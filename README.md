@@ -132,7 +132,8 @@ worst differences from the reference were t0 0.030 ps, s_ind 0.068 ps and h_ind 
 reports/ci-sample.txt holds the figures of the CI sample and names the run that made them, with
 the contour plots and the histograms against the kit's tables of each corner beside it. The
 sample is DFFHQNx2_ASAP7_75t_R at tt on the main job's 6 by 6 grid and at ff and ss on the
-sample grid of 10, 25 and 40 ps, with INVx1_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R at every corner.
+sample grid of 10, 25 and 40 ps, with the four gates at every corner on the delay sample grid of
+input transitions up to 40 ps and their first four loads.
 The table below gives its main figures from run ci-20261221T101530Z, a clean clone on two cores
 (taskset -c 0,1) whose whole CI took 31.5 minutes, at 0.666 s a constraint run against 0.236 s in
 run ci-20261221T070000Z on a faster machine, where the same figures were measured. Both signoff
@@ -202,20 +203,26 @@ at tt miss it. The falling contours need up to 0.66 ps less setup than s_ind at 
 back to it. doc/method.rst section 6 gives each contour's figures.
 
 The first pipeline is correlated at tt in CI (reports/path-tt.txt). The table below gives its
-figures from run ci-20261221T132728Z, in which OpenSTA's path delay lay within 5.4% of ngspice's on both
-paths.
+figures from run ci-20261221T144544Z of configs/ci.toml, in which OpenSTA's path delay lay within
+5.9% of ngspice's on both paths.
 
 | register | ngspice path delay | OpenSTA | failing period | STA minimum period: independent, library point, own point | limited by |
 |----------|--------------------|---------|----------------|------------------------------------------------------------|------------|
-| R2 (R1 through INV, NAND2, XOR2, NOR2) | 112.874 ps | 118.922 ps (+5.36%) | 123.062 ps | 129.063, 131.062, 129.007 ps | data |
-| R3 (R2 through INV, NAND2) | 76.942 ps | 80.316 ps (+4.39%) | 100.205 ps | 79.922, 91.705, 79.968 ps | the clock's 50.1 ps phases |
+| R2 (R1 through INV, NAND2, XOR2, NOR2) | 112.436 ps | 119.011 ps (+5.85%) | 121.660 ps | 129.159, 131.160, 129.102 ps | data |
+| R3 (R2 through INV, NAND2) | 77.033 ps | 80.334 ps (+4.28%) | 99.105 ps | 80.146, 92.105, 80.184 ps | the clock's 49.6 ps phases |
 
 At R2 the own point, at its hold margin of 111.4 ps, removes 2.06 ps of the library point's
 pessimism, and its setup lies within 0.06 ps of s_ind because the contour has flattened there.
-R3 fails with its data 23.3 ps ahead of the capture edge, so its failing period is the clock's and
-the optimism of every timing there is a missing pulse-width check (release:min_pulse_width on
-signoff/pending). The hand period of R2 from the stored cell delays is 127.484 ps, 3.59% over the
-ngspice failing period.
+R3 fails with its data 21.8 ps ahead of the capture edge, so its failing period is the clock's,
+and the optimism of every timing there is a missing pulse-width check (release:min_pulse_width on
+signoff/pending). The hand period of R2 from the stored cell delays is 127.457 ps, 4.77% over the
+ngspice failing period, and the failing period less the ngspice path delay, 9.224 ps, lies 0.682
+ps under the hand setup.
+
+The main job, run default-20261221T132721Z, correlated the pipeline at tt, ff and ss
+(reports/full-path.txt). The path delay error was at most +5.69%, +4.17% and +5.06%, R2 was
+limited by its data and R3 by the clock at every corner, and the capture part of R2's hand period
+lay within 0.37 ps.
 
 doc/method.rst describes the method as built, and doc/design_review.rst the review findings with
 their covering tests.
