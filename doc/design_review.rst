@@ -1265,7 +1265,7 @@ the same columns as section 1.
    * - PR-11
      - R3 fails at 99.1 ps at tt with its data 21.8 ps ahead of the
        capture edge, where no setup exceeds 11.8 ps, because the clock's
-       49.6 ps phases fail (run ci-20261221T144544Z). Its pessimism would
+       49.6 ps phases fail (CI run ci-20261221T150043Z). Its pessimism would
        read as a setup figure.
      - high
      - The report names a register whose failing run's data led the largest

@@ -303,7 +303,7 @@ a run lasts two settle times of 300 ps and 100 ps a femtofarad. CI therefore mea
 on a delay sample grid, the [combinational] table of configs/ci.toml: the full grid's transitions
 up to 40 ps and its first four loads, with no centre and no refinement. The full run measures and
 refines the whole grid. signoff's arcs and reference checks passed every gate on the sample grid
-(run ci-20261221T144544Z), and every transition and load of the harness lies between points of
+(CI run ci-20261221T150043Z), and every transition and load of the harness lies between points of
 both grids.
 
 The cells go into utcorr_comb_CORNER.lib with the header of their own shipped libraries

@@ -134,10 +134,10 @@ the contour plots and the histograms against the kit's tables of each corner bes
 sample is DFFHQNx2_ASAP7_75t_R at tt on the main job's 6 by 6 grid and at ff and ss on the
 sample grid of 10, 25 and 40 ps, with the four gates at every corner on the delay sample grid of
 input transitions up to 40 ps and their first four loads.
-The table below gives its main figures from run ci-20261221T101530Z, a clean clone on two cores
-(taskset -c 0,1) whose whole CI took 31.5 minutes, at 0.666 s a constraint run against 0.236 s in
-run ci-20261221T070000Z on a faster machine, where the same figures were measured. Both signoff
-runs ended in SIGNOFF PASS, and both faults were caught.
+The table below gives its main figures from run ci-20261221T150043Z, a clean clone on two cores
+(taskset -c 0,1) whose whole CI took 33.9 minutes, at 0.814 s a constraint run at tt against
+0.236 s in run ci-20261221T070000Z on a faster machine, where the same constraint figures were
+measured. Both signoff runs ended in SIGNOFF PASS, and both faults were caught.
 
 | figure                                                      | value           |
 |-------------------------------------------------------------|-----------------|
@@ -156,30 +156,33 @@ runs ended in SIGNOFF PASS, and both faults were caught.
 | runs a search over the whole sample, mean and most          | 3.87, 8         |
 | runs a search at ff, seeded and plain bisection             | 5.33 and 12.67, ratio 0.421 |
 | greatest difference between a seeded and a plain value      | 0.041 ps against 0.05 ps |
-| ngspice runs and cache hits                                 | 4796, 51        |
-| SDF triples and specparams against their Liberty entries, both variants | 24 and 24, worst difference 0.0005 ps against 0.01 ps |
-| OpenSTA reads of every Liberty with the harness and its SDF | 6, no warning, every arc and check annotated |
-| Icarus arrivals at -T min, typ and max, both variants       | 48, worst difference 0.000 fs against 1 fs |
+| ngspice runs and cache hits                                 | 3454, 16        |
+| SDF triples and specparams against their Liberty entries, each variant | 24 and 24, worst difference 0.0005 ps against 0.01 ps |
+| OpenSTA reads of every Liberty with the harness and its SDF | 6, no warning, 10 delay arcs and both checks annotated in each |
+| Icarus arrivals at -T min, typ and max, each variant        | 60, worst difference 0.000 fs against 1 fs |
 
 The rows of the plan's CI budget took the runs and minutes below in the same run. The projection
 to two cores is the runs times the measured seconds a run of those stages, divided by two.
 
 | row                                                 | runs | minutes | projected minutes |
 |-----------------------------------------------------|------|---------|-------------------|
-| install                                             |      | 0.98    | 0.98              |
-| unit tests and small ngspice cases                  |      | 2.42    | 2.42              |
-| DFFHQNx2_ASAP7_75t_R at tt, 6 by 6 grid and gate    | 914  | 5.75    | 5.25              |
-| contours at tt with replay and point gate           | 268  | 1.55    | 1.30              |
-| DFFHQNx2_ASAP7_75t_R at ff and ss, 3 by 3 grid and gate | 1095 | 8.26 | 7.33              |
-| combinational cells, 3 corners                      | 1837 | 5.02    | 3.17              |
-| plain bisection at ff                               | 682  | 2.68    | 2.53              |
-| views: Yosys, view comparison, OpenSTA and Icarus   |      | 0.18    | 0.18              |
-| crosscheck and signoff (with the two faults)        |      | 2.39    | 2.39              |
-| total                                               | 4796 | 29.23   | 25.54             |
+| install                                             |      | 1.08    | 1.08              |
+| unit tests and small ngspice cases                  |      | 3.28    | 3.28              |
+| DFFHQNx2_ASAP7_75t_R at tt, 6 by 6 grid and gate    | 914  | 6.69    | 6.20              |
+| contours at tt with replay and point gate           | 268  | 1.93    | 1.55              |
+| DFFHQNx2_ASAP7_75t_R at ff and ss, 3 by 3 grid and gate | 1095 | 8.62 | 7.67              |
+| four gates, 3 corners, delay sample grid            | 495  | 2.30    | 0.68              |
+| plain bisection at ff                               | 682  | 3.26    | 3.13              |
+| views: Yosys, view comparison, OpenSTA and Icarus   |      | 0.25    | 0.25              |
+| path correlation at tt                              |      | 1.75    | 1.75              |
+| crosscheck and signoff (with the two faults)        |      | 2.25    | 2.25              |
+| total                                               | 3454 | 31.41   | 27.85             |
 
 The further sequential cells of the plan are not built. At this run's rates they would add about
-1152 runs and 6.4 projected minutes. The rerun of the sample on a copy of the warm cache in the
-same CI made no ngspice run and read 4847 cache hits.
+7.1 projected minutes (budget.total_with_estimates.projected_minutes 34.95). The full delay grids
+of the four gates took 4030 runs and 18.4 minutes in CI run ci-20261221T135510Z, which is why CI
+measures them on the delay sample grid. The rerun of the sample on a copy of the warm cache in the
+same CI made no ngspice run and read 3470 cache hits.
 
 The main job, run default-20261221T063229Z, measured all three cells at every corner and refined
 every grid (tt 6 by 6, ff 5 by 5, ss 6 by 9). Its gate lines are reports/full-CORNER.txt, and
@@ -203,7 +206,7 @@ at tt miss it. The falling contours need up to 0.66 ps less setup than s_ind at 
 back to it. doc/method.rst section 6 gives each contour's figures.
 
 The first pipeline is correlated at tt in CI (reports/path-tt.txt). The table below gives its
-figures from run ci-20261221T144544Z of configs/ci.toml, in which OpenSTA's path delay lay within
+figures from CI run ci-20261221T150043Z, in which OpenSTA's path delay lay within
 5.9% of ngspice's on both paths.
 
 | register | ngspice path delay | OpenSTA | failing period | STA minimum period: independent, library point, own point | limited by |
