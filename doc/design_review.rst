@@ -1282,3 +1282,76 @@ the same columns as section 1.
        both are annotated.
      - tests/test_path_sta.py (the SDF of both edges) and the CI path
        report.
+
+14 Review of the delay sample grid of the gates in CI
+=====================================================
+
+CI measures the four gates on a delay sample grid (section 4.2 of the method) since CI run
+ci-20261221T135510Z spent 18.4 of its 54.0 minutes on their full grids. The plan's CI table says
+"delay grids" for the gates and budgets about 500 short runs, so the change was reviewed against
+plan section 11 after it was built, with scripts on the sample build and the main job's build. The
+table below lists the cases GR-1 to GR-6 with the same columns as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - GR-1
+     - CI no longer checks the 2.5% rule between points of the gate
+       tables. INVx1_ASAP7_75t_R at ff, A to Y cell_fall at 30 ps and
+       2.034 fF: the sample table gives 13.800 ps and a direct run
+       14.160 ps (-2.54%).
+     - medium
+     - The sample grid is a fixed part of the range, as the flip-flop's
+       constraint grids at ff and ss are, and the CI log says that
+       centres and refinement are left to the full run, which adds 30 ps
+       to that interval. signoff still judges a point between grid points
+       of every table within 5%.
+     - signoff's arcs check in CI, and the refined grids of the main job's
+       run default-20261221T132721Z.
+   * - GR-2
+     - The budget row projects 0.68 minutes for the gates, while they took
+       2.30 minutes on the same two cores, mostly in starting two worker
+       pools for each cell and corner.
+     - medium
+     - The report gives the measured minutes beside the projection. One
+       batch of jobs for all gates of a corner is left to the budget work
+       that projects CI to the slowest machine.
+     - reports/ci-sample.txt (budget.combinational_cells).
+   * - GR-3
+     - No signoff run judged the gate tables beyond the sample grid.
+     - medium
+     - signoff ran on the main job's libraries.
+     - reports/full-signoff.txt (run default-20261221T132721Z, arcs 329 of
+       329 and 52 of 52).
+   * - GR-4
+     - The harness transition of INVx1_ASAP7_75t_R, 30 ps, lay on a point
+       of its refined grid at ff, and nothing checked the claim.
+     - low
+     - `utcorr write` fails where a harness transition or load is not
+       strictly between two points of a table it is looked up in, and the
+       gate transitions avoid the midpoints that refinement adds.
+     - tests/test_harness.py (a value on a point and one past the grid
+       fail on each axis).
+   * - GR-5
+     - The pipeline looks up gates below their first load, XOR2xp5 A to Y
+       at 0.328 fF where the grid starts at 0.962 fF, +2.20% against a
+       direct run.
+     - low
+     - The load grid starts at the pin's own capacitance (method section
+       4.2), and the path delay gate of 10% holds with it. Left as it is.
+     - The CI path report (path delay within 5.9%).
+   * - GR-6
+     - The plan's CI table still says "delay grids" for the gates, a sample
+       equal to the whole grid was accepted with refinement silently off,
+       and the sample grid had no test of its points.
+     - low
+     - A sample equal to the whole start grid is refused, and the plan's
+       text stands on the pending list as scale:gate_sample_grid.
+     - tests/test_combinational.py (the points of a sample grid, the whole
+       grid refused).

@@ -303,8 +303,8 @@ a run lasts two settle times of 300 ps and 100 ps a femtofarad. CI therefore mea
 on a delay sample grid, the [combinational] table of configs/ci.toml: the full grid's transitions
 up to 40 ps and its first four loads, with no centre and no refinement. The full run measures and
 refines the whole grid. signoff's arcs and reference checks passed every gate on the sample grid
-(CI run ci-20261221T150043Z), and every transition and load of the harness lies between points of
-both grids.
+(CI run ci-20261221T150043Z) and on the main job's refined grids (run default-20261221T132721Z,
+reports/full-signoff.txt).
 
 The cells go into utcorr_comb_CORNER.lib with the header of their own shipped libraries
 (asap7sc7p5t_INVBUF_RVT and asap7sc7p5t_SIMPLE_RVT of the corner), which must agree in every value
@@ -568,7 +568,7 @@ entries. The median in percent is signoff's own kit_median_error_CORNER_constrai
 25% by a goal at every corner. Delay and slew errors are drawn against the kit's tables and, from
 signoff's arc items, against signoff's own ngspice runs. The table below gives the figures of CI
 run ci-20261221T070000Z and, from reports/full-signoff.txt, of the main job's libraries (run
-default-20261221T063229Z), which hold the refined grids.
+default-20261221T132721Z), which hold the refined grids.
 
 .. list-table::
    :header-rows: 1
@@ -580,19 +580,19 @@ default-20261221T063229Z), which hold the refined grids.
      - delay and slew median, CI sample
    * - tt
      - 14.73%, 1.457 ps over 144 entries
-     - 14.73%
+     - 14.70%
      - 4.30%
    * - ff
      - 23.33%, 0.856 ps over 36 entries
-     - 24.61%
+     - 24.80%
      - 3.06%
    * - ss
      - 8.92%, 0.955 ps over 36 entries
-     - 9.07%
+     - 9.09%
      - 6.36%
 
 At ff the kit's constraints are the smallest of the three corners, so the median lies within
-1.7 percentage points of its 25% bound although the median error is under 1 ps. A uniform shift
+1.7 percentage points of its 25% bound in the CI sample and 0.2 in the main job although the median error is under 1 ps. A uniform shift
 of a few tenths of a picosecond would carry it over, and signoff would then fail the goal.
 
 8 Transient settings
@@ -717,8 +717,10 @@ bisection. Both failures name the entry, and CI fails with them.
 
 The harness design (designs/harness.toml, written out as designs/harness.v by `utcorr harness`)
 holds one instance of each characterised cell with a stated transition on every input and a load
-on every output. The instances of the CI sample are listed below. Each value lies between grid
-points of every corner's tables, so every SDF value is interpolated in both axes.
+on every output. The instances of the CI sample are listed below. Each value lies strictly
+between two points of every table it is looked up in at every corner, so every SDF value is
+interpolated in both axes, and `utcorr write` fails where one does not. The gate transitions
+avoid 15, 25, 30 and 35 ps, which a refinement of the delay grid can add.
 
 .. list-table::
    :header-rows: 1
@@ -730,23 +732,23 @@ points of every corner's tables, so every SDF value is interpolated in both axes
      - output load (fF)
    * - u_dffhqnx2
      - DFFHQNx2_ASAP7_75t_R
-     - CLK 30, D 20
+     - CLK 33, D 20
      - QN 3.0
    * - u_invx1
      - INVx1_ASAP7_75t_R
-     - A 30
+     - A 23
      - Y 1.5
    * - u_nand2xp5
      - NAND2xp5_ASAP7_75t_R
-     - A 30, B 50
+     - A 27, B 17
      - Y 1.5
    * - u_nor2xp33
      - NOR2xp33_ASAP7_75t_R
-     - A 35, B 55
+     - A 33, B 23
      - Y 1.3
    * - u_xor2xp5
      - XOR2xp5_ASAP7_75t_R
-     - A 45, B 25
+     - A 37, B 27
      - Y 1.7
 
 `utcorr write` writes build/sdf/harness_contour.sdf and build/sdf/harness_independent.sdf with

@@ -427,7 +427,7 @@ def test_small_characterisation_writes_a_library(tmp_path, monkeypatch):
 @pytest.mark.parametrize("sample, slews, loads", [
     ({"max_slew_ps": 40.0, "first_loads": 4}, [5.0, 10.0, 20.0, 40.0], 4),
     ({"max_slew_ps": 10.0, "first_loads": 2}, [5.0, 10.0], 2),
-    ({"max_slew_ps": 320.0, "first_loads": 7}, [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0], 7),
+    ({"max_slew_ps": 320.0, "first_loads": 6}, [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0], 6),
 ])
 def test_sample_grid_takes_the_first_points_of_the_full_grid(sample, slews, loads):
     assert combinational.sample_grid(sample) == (slews, loads)
@@ -438,7 +438,43 @@ def test_sample_grid_takes_the_first_points_of_the_full_grid(sample, slews, load
     ({"max_slew_ps": 5.0, "first_loads": 4}, "max_slew_ps 5.0 is not a transition"),
     ({"max_slew_ps": 40.0, "first_loads": 1}, "first_loads 1 is not between 2 and 7"),
     ({"max_slew_ps": 40.0, "first_loads": 8}, "first_loads 8 is not between 2 and 7"),
+    ({"max_slew_ps": 320.0, "first_loads": 7}, "it is the whole start grid"),
 ])
 def test_sample_grid_off_the_full_grid_fails(sample, message):
     with pytest.raises(MeasureError, match=message):
         combinational.sample_grid(sample)
+
+
+class _Stage:
+    def __init__(self):
+        self.added = []
+
+    def add(self, result):
+        self.added.append(result)
+
+
+def test_sample_grid_measures_its_points_alone(monkeypatch, catalogue):
+    # every point of the 4 by 4 grid of each NOR2 arc once, no centre and no second pass
+    requested = []
+
+    def run_jobs(function, jobs, workers=None, root=None, progress=None):
+        requested.extend(jobs)
+        return [{"points": [{"cell_rise": slew + load, "cell_fall": slew + 2 * load,
+                             "rise_transition": slew, "fall_transition": load}
+                            for slew, load in job["points"]]} for job in jobs]
+
+    monkeypatch.setattr(combinational, "run_jobs", run_jobs)
+    arcs = combinational.gate_arcs(catalogue.cell(NOR))
+    pins = {"A": {"rise_capacitance_ff": 0.3, "fall_capacitance_ff": 0.3},
+            "B": {"rise_capacitance_ff": 0.4, "fall_capacitance_ff": 0.4}}
+    found = combinational.delay_grids({"cell": NOR, "corner": "tt"}, arcs, pins, _Stage(), 1,
+                                      "runs", {"max_slew_ps": 40.0, "first_loads": 4})
+
+    slews, loads, tables = found[0]
+    assert slews == [5.0, 10.0, 20.0, 40.0]
+    assert loads == [0.3, 0.6, 1.2, 2.4]
+    assert found[1][1] == [0.4, 0.8, 1.6, 3.2]
+    points = [point for job in requested for point in job["points"]]
+    assert len(points) == 2 * 16 and len(set((job["pin"], *point) for job in requested
+                                             for point in job["points"])) == 32
+    assert tables["cell_fall"][3][2] == pytest.approx(40.0 + 2 * 1.2)

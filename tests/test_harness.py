@@ -10,6 +10,7 @@ from utcorr import kit
 from utcorr.cli import load_config
 from utcorr.views import harness as harnesses
 from utcorr.views.harness import HarnessError
+from utcorr.views.liberty import Table
 
 DESIGN = """\
 [design]
@@ -193,3 +194,57 @@ def test_ports_that_collide(tmp_path, catalogue):
                           .replace("{A = 30}", "{Y_A = 30}"))
     with pytest.raises(HarnessError, match="port u_x_Y_A given twice"):
         read(tmp_path, text, _Renamed(catalogue))
+
+
+# ------------------------------------------------------------------
+# Values between grid points
+# ------------------------------------------------------------------
+def _tables(slews, loads, data=(10.0, 25.0, 40.0), clocks=(10.0, 25.0, 40.0)):
+    values = tuple(tuple(1.0 for _ in loads) for _ in slews)
+    return {
+        INV: {("Y", "A", "combinational", "cell_rise", ""): Table(slews, loads, values)},
+        FLOP: {("D", "CLK", "setup_rising", "rise_constraint", ""):
+               Table(data, clocks, tuple(tuple(1.0 for _ in clocks) for _ in data))},
+    }
+
+
+def _two_cells(tmp_path, inverter_slew=23, inverter_load=1.5, clock=33, data=20):
+    path = tmp_path / "harness.toml"
+    path.write_text(f"""\
+[design]
+name    = "harness"
+verilog = "designs/harness.v"
+
+[[instance]]
+name    = "u_dffhqnx2"
+cell    = "{FLOP}"
+slew_ps = {{CLK = {clock}, D = {data}}}
+load_ff = {{QN = 3.0}}
+
+[[instance]]
+name    = "u_invx1"
+cell    = "{INV}"
+slew_ps = {{A = {inverter_slew}}}
+load_ff = {{Y = {inverter_load}}}
+""")
+    return harnesses.read_harness(path, kit.load_catalogue())
+
+
+def test_values_between_grid_points_pass(tmp_path):
+    harnesses.check_between(_two_cells(tmp_path), _tables((5.0, 20.0, 40.0), (0.6, 1.2, 2.4)),
+                            "tt")
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"inverter_slew": 20}, r"u_invx1 transition of A 20 is not between .* cell_rise at tt"),
+    ({"inverter_slew": 41}, r"u_invx1 transition of A 41 is not between"),
+    ({"inverter_load": 2.4}, r"u_invx1 load of Y 2.4 is not between"),
+    ({"inverter_load": 0.5}, r"u_invx1 load of Y 0.5 is not between"),
+    ({"data": 25}, r"u_dffhqnx2 transition of D 25 is not between .* setup_rising"),
+    ({"clock": 40}, r"u_dffhqnx2 transition of CLK 40 is not between .* setup_rising"),
+])
+def test_value_on_or_past_a_grid_point_fails(tmp_path, change, message):
+    harness = _two_cells(tmp_path, **change)
+
+    with pytest.raises(HarnessError, match=message):
+        harnesses.check_between(harness, _tables((5.0, 20.0, 40.0), (0.6, 1.2, 2.4)), "tt")

@@ -378,6 +378,8 @@ def write_views(config, build, measured, catalogue):
         tables = {corner: {cell: liberty.written_tables(result, catalogue.cell(cell), variant)
                            for cell, result in by_cell.items()}
                   for corner, by_cell in measured.items()}
+        for corner, by_cell in tables.items():
+            harnesses.check_between(harness, by_cell, corner)
         path, notes = sdf.write_sdf(harness, tables, catalogue,
                                     build / "sdf" / f"{harness.name}_{variant}.sdf")
         written.append(path)

@@ -388,6 +388,9 @@ def sample_grid(sample):
     if not 2 <= sample["first_loads"] <= delay.LOAD_STEPS:
         raise MeasureError(f"delay sample grid: first_loads {sample['first_loads']} is not "
                            f"between 2 and {delay.LOAD_STEPS}")
+    if len(slews) == len(delay.SLEW_GRID_PS) and sample["first_loads"] == delay.LOAD_STEPS:
+        raise MeasureError("delay sample grid: it is the whole start grid, which is measured "
+                           "with its centres and refined where no sample grid is given")
     return slews, sample["first_loads"]
 
 

@@ -133,6 +133,35 @@ def covers(harness, cells):
                            f"cell: missing {missing or 'none'}, not written {extra or 'none'}")
 
 
+def _inside(value, index):
+    return index[0] < value < index[-1] and value not in index
+
+
+def check_between(harness, tables, corner):
+    """Every transition and load of the harness lies strictly between two points of each
+    table it is looked up in, so each SDF value is interpolated in both axes.
+
+    tables maps each cell to its written tables at the corner, keyed as written_tables gives
+    them: (pin, related pin, timing type, table, sdf_cond). Delay tables take the related
+    pin's transition and the pin's load, constraint tables the data and clock transitions.
+    """
+    for instance in harness.instances:
+        for (pin, related, timing_type, name, _), table in tables[instance.cell].items():
+            if name.startswith("cell_"):
+                axes = ((related, instance.slews, table.index_1, "transition"),
+                        (pin, instance.loads, table.index_2, "load"))
+            else:
+                axes = ((pin, instance.slews, table.index_1, "transition"),
+                        (related, instance.slews, table.index_2, "transition"))
+            for axis_pin, values, index, what in axes:
+                if not _inside(values[axis_pin], index):
+                    raise HarnessError(
+                        f"harness {harness.source}: instance {instance.name} {what} of "
+                        f"{axis_pin} {values[axis_pin]:g} is not between two points of "
+                        f"{instance.cell} {related} to {pin} {timing_type} {name} at "
+                        f"{corner} ({', '.join(f'{value:g}' for value in index)})")
+
+
 # ------------------------------------------------------------------
 # Verilog
 # ------------------------------------------------------------------

@@ -185,11 +185,13 @@ measures them on the delay sample grid. The rerun of the sample on a copy of the
 same CI made no ngspice run and read 3470 cache hits.
 
 The main job, run default-20261221T063229Z, measured all three cells at every corner and refined
-every grid (tt 6 by 6, ff 5 by 5, ss 6 by 9). Its gate lines are reports/full-CORNER.txt, and
-signoff's lines on its libraries reports/full-signoff.txt, where the constraint medians were
-14.73%, 24.61% and 9.07% at tt, ff and ss. It read its grid, constraint and contour runs from the
-cache of run default-20261221T061904Z and ran the combinational cells. The table below gives its
-contour figures at tt.
+every grid (tt 6 by 6, ff 5 by 5, ss 6 by 9). Its gate lines are reports/full-CORNER.txt. It read
+its grid, constraint and contour runs from the cache of run default-20261221T061904Z and ran the
+combinational cells. The main job's run default-20261221T132721Z measured the same grids and
+contours with the four gates and correlated the pipeline. signoff's lines on its libraries are
+reports/full-signoff.txt, where the arcs, reference, liberty and logic checks of both
+configurations passed and the constraint medians were 14.70%, 24.80% and 9.09% at tt, ff and ss.
+The table below gives the contour figures at tt of run default-20261221T063229Z.
 
 | figure                                                    | value                          |
 |-----------------------------------------------------------|--------------------------------|
