@@ -1351,7 +1351,9 @@ table below lists the cases GR-1 to GR-6 with the same columns as section 1.
        equal to the whole grid was accepted with refinement silently off,
        and the sample grid had no test of its points.
      - low
-     - A sample equal to the whole start grid is refused, and the plan's
-       text stands on the pending list as scale:gate_sample_grid.
+     - A sample equal to the whole start grid is refused. The plan's text
+       is a locked file, and the locked pending list takes no new row of
+       this kind, so the change of its CI table waits for the plan's next
+       review and is named in the closing note of this work.
      - tests/test_combinational.py (the points of a sample grid, the whole
        grid refused).
