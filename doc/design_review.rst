@@ -1357,3 +1357,27 @@ table below lists the cases GR-1 to GR-6 with the same columns as section 1.
        review and is named in the closing note of this work.
      - tests/test_combinational.py (the points of a sample grid, the whole
        grid refused).
+
+
+15 Data edges of two slews
+==========================
+
+The table below gives a limit of the contour library that shows only with data edges of two
+different slews, with the same columns as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - item
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - SL-1
+     - A data pulse with a much slower trailing edge fails at the written
+       point.
+     - medium
+     - Contours are traced at one data slew, as specified. The limit is
+       stated in the README and method section 3.2.
+     - None, a stated limit.

@@ -136,7 +136,10 @@ The diagonal point lies at equal margins m over s_ind and h_ind. A pulse whose 5
 s + h is at most half its ramp never reaches 50% and is decided as not captured without a run, so
 the search on m starts at max(0, (w_data/2 - s_ind - h_ind)/2) as its known failing end. At 160 ps
 data slew this width floor puts the diagonal point 33 to 40 ps above both independent values for
-the rising contour and 50 to 59 ps above them for the falling contour at tt.
+the rising contour and 50 to 59 ps above them for the falling contour at tt. Each contour is
+traced with both data edges at the same slew, and the written point is checked only for such
+pulses, so it fails for a data pulse whose trailing edge is much slower than its leading edge,
+because STA looks up the hold at the trailing edge's transition.
 
 3.3 Seeds
 ---------

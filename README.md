@@ -6,8 +6,11 @@ the independent setup s_ind and hold h_ind, and the diagonal point of the setup 
 at which both margins over the independent values are equal. It also traces the whole contour
 of chosen slew pairs and replays unseen points of it in ngspice. The contour library holds the
 diagonal point and the independent library holds s_ind and h_ind, with the same delay,
-transition, capacitance and leakage data. DFFHQNx2_ASAP7_75t_R is characterised at tt, ff and
-ss, and the path's combinational cells, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R,
+transition, capacitance and leakage data. Each contour is traced with both data edges at the same
+slew, and the written point is checked only for such pulses. It fails for a data pulse whose
+trailing edge is much slower than its leading edge, because STA looks up the hold at the trailing
+edge's transition. DFFHQNx2_ASAP7_75t_R is characterised at tt, ff and ss, and the path's
+combinational cells, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R,
 NOR2xp33_ASAP7_75t_R and XOR2xp5_ASAP7_75t_R, go into a library of their own at every corner.
 XOR2xp5_ASAP7_75t_R has one arc for each state of its other input, written under `when` and
 sdf_cond and carried into SDF as COND and into Verilog as state-dependent paths. A run passes
